@@ -1,0 +1,114 @@
+"""Sizing file"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import KIT
+from .topology import CAPACITORS, CELL, MOSFETS
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Mosfet:
+    name: str
+    model: str
+    nodes: tuple
+    l: float
+    w: float
+    nf: int
+
+    @property
+    def w_total(self):
+        return round(self.w * self.nf, 6)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    nodes: tuple
+    w: float
+    l: float
+    units: int
+
+
+@dataclass(frozen=True)
+class Sizing:
+    cell: str
+    kit: str
+    ibias_ua: float
+    cload_pf: float
+    mosfets: tuple
+    capacitors: tuple
+    source: Path
+
+
+def _number(table, key, where, integer=False):
+    if key not in table:
+        raise SizingError(f"{where}: missing '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: '{key}' is not a number: {value!r}")
+    if integer and not isinstance(value, int):
+        raise SizingError(f"{where}: '{key}' must be a whole number: {value!r}")
+    if value <= 0:
+        raise SizingError(f"{where}: '{key}' must be positive: {value!r}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: sizing file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a readable TOML file: {error}") from error
+
+    block = data.get("block")
+    if not isinstance(block, dict):
+        raise SizingError(f"{path}: missing [block] table")
+    kit = block.get("kit")
+    if kit != KIT:
+        raise SizingError(f"{path}: kit {kit!r} is not supported; only {KIT!r} is")
+    cell = block.get("cell")
+    if cell != CELL:
+        raise SizingError(f"{path}: cell {cell!r} is not {CELL!r}")
+
+    devices = data.get("device", {})
+    capacitors = data.get("capacitor", {})
+    for table, known, kind in ((devices, MOSFETS, "device"), (capacitors, CAPACITORS, "capacitor")):
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: [{kind}] is not a table")
+        unknown = sorted(set(table) - set(known))
+        missing = sorted(set(known) - set(table))
+        if unknown:
+            raise SizingError(f"{path}: unknown {kind} {', '.join(unknown)}")
+        if missing:
+            raise SizingError(f"{path}: missing {kind} {', '.join(missing)}")
+
+    mosfets = []
+    for name, (model, nodes) in MOSFETS.items():
+        entry = devices[name]
+        where = f"{path}: device {name}"
+        mosfets.append(Mosfet(name, model, nodes,
+                              _number(entry, "l", where), _number(entry, "w", where),
+                              _number(entry, "nf", where, integer=True)))
+    caps = []
+    for name, (model, nodes) in CAPACITORS.items():
+        entry = capacitors[name]
+        where = f"{path}: capacitor {name}"
+        width = _number(entry, "w", where)
+        length = _number(entry, "l", where)
+        if width > 30 or length > 30:
+            raise SizingError(f"{where}: a MIM unit is at most 30 um on a side")
+        caps.append(Capacitor(name, model, nodes, width, length,
+                              _number(entry, "units", where, integer=True)))
+
+    return Sizing(cell, kit, _number(block, "ibias_ua", f"{path}: [block]"),
+                  _number(block, "cload_pf", f"{path}: [block]"),
+                  tuple(mosfets), tuple(caps), path)

@@ -1,0 +1,18 @@
+* integrator OTA input-referred noise, unity feedback
+.include $ROOT/build/integrator_ota/bias.spice
+vdd vdd 0 {vdd}
+ib ibias 0 {ibias}
+xdut vinp vout vout vcm ibias vdd 0 integrator_ota
+cl vout 0 {cload}
+
+* drive the input from vcm, so the reference's own noise counts
+vin vinp vcm dc 0 ac 1
+
+.control
+* start the sweep on 10 kHz, so the first point is the figure
+noise v(vout) vin dec 10 10k 100k
+setplot noise1
+let vn_nvrthz = inoise_spectrum[0] * 1e9
+print vn_nvrthz
+.endc
+.end

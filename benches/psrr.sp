@@ -1,0 +1,15 @@
+* integrator OTA supply rejection, unity feedback
+.include $ROOT/build/integrator_ota/bias.spice
+vdd vdd 0 dc {vdd} ac 1
+ib ibias 0 {ibias}
+cl vout 0 {cload}
+
+* drive the input straight from vcm, so the reference's supply ripple counts
+xdut vcm vout vout vcm ibias vdd 0 integrator_ota
+
+.control
+ac dec 10 10k 100k
+let psrr_db = -db(v(vout)[0])
+print psrr_db
+.endc
+.end

@@ -1,0 +1,34 @@
+* integrator OTA vcm pin loaded by a switched 1 pF sampling capacitor
+.include $ROOT/build/integrator_ota/bias.spice
+.param csample = 1p
+.param kick = 0.45
+.param period = 244.140625n
+vdd vdd 0 {vdd}
+ib ibias 0 {ibias}
+xdut vcm vout vout vcm ibias vdd 0 integrator_ota
+cl vout 0 {cload}
+
+* charge the capacitor 0.45 V above vcm in phase 1, share it with vcm in phase 2
+rcm vcm ref 1g
+ccm ref 0 1
+vkick level ref dc {kick}
+vphase1 p1 0 pulse(0 1 0 1n 1n {period / 2 - 4n} {period})
+vphase2 p2 0 pulse(0 1 {period / 2} 1n 1n {period / 2 - 4n} {period})
+s1 level top p1 0 sw_bench
+s2 top vcm p2 0 sw_bench
+cs top 0 {csample}
+.model sw_bench sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* use gear integration, because trapezoidal steps stall for minutes on the
+* RC-extracted netlist at some corners
+.option method=gear
+
+.control
+tran 0.5n 740n 0 0.5n
+meas tran vcm_quiet find v(vcm) at=100n
+* sample the end of the third phase 2, 3 periods less 3.5 ns
+meas tran vcm_sampled find v(vcm) at=728.92n
+let vcm_error_uv = abs(vcm_sampled - vcm_quiet) * 1e6
+print vcm_error_uv
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review faults
+====================
+
+The integrator OTA plan was read against nine faults found in its design review, and a second
+review added two cases on the common-mode reference. This page lists each one, what was done about
+it and which test, run or open item covers it. An entry that names a row of ``signoff/pending`` is
+still open, and that row holds it until the work lands.
+
+Faults of the first review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Project ngspice runs lack the kit's ``set ngbehavior=hsa``, so an nf = 20 device carries the
+       wrong current and the project disagrees with sign-off.
+     - high
+     - The runner in ``ansatz_sizer/spice.py`` writes ``set ngbehavior=hsa`` and ``set ng_nomodcheck``
+       as ``.spiceinit`` into every run folder.
+     - ``tests/test_spice.py``: an nf = 20 nfet_01v8_lvt and pfet_01v8_lvt against twenty single
+       fingers, within 1%.
+   * - 2
+     - An opened tail lowers the supply current, and a row with only a maximum cannot catch it.
+     - high
+     - The supply floor (least measured current less half the least tail current) is written by
+       ``ansatz-sizer verify`` into the row ``supply_current_floor``.
+     - Open: ``sizer:schematic_corners`` (the verification run that writes the floor) and
+       ``fault:opened_tail``.
+   * - 3
+     - No fixed input common mode fits every corner, and the slew step leaves the checked range.
+     - high
+     - The block has its own reference on the ``vcm`` pin (M9 to M12), and every bench takes its input
+       common mode from it. The slew bench steps 0.2 V centred on vcm. The reference differs from the
+       plan's formula because of case 1 of the second review below.
+     - The project rows ``gain_at_step_low`` and ``gain_at_step_high`` (bench ``swing``) judge the
+       gain at both ends of the step at every corner. The sizer's headroom check is open in
+       ``sizer:schematic_corners``.
+   * - 4
+     - Bisecting each op-amp figure alone for the modulator returns a point that fails when the three
+       are combined, because SQNDR is not monotonic.
+     - high
+     - A fixed logarithmic grid scanned downward, first along a common scale and then one parameter at
+       a time until nothing changes.
+     - Open: ``model:least_opamp_search``.
+   * - 5
+     - The doubled Miller capacitor, planted before the sizer's correction loop, is corrected away.
+     - high
+     - The patch doubles Cc in the netlist and layout generators, and the fault build reruns only those
+       two steps.
+     - Open: ``fault:doubled_miller_cap``.
+   * - 6
+     - CI overruns 60 minutes on 2 cores.
+     - high
+     - The full schematic verification runs outside CI. The README records measured times of
+       ``signoff run`` with ``-j 8`` and ``-j 2`` and of the whole ``.ci/run``.
+     - The timed runs in the README. The short verification in CI is open in
+       ``sizer:schematic_corners``.
+   * - 7
+     - Phase margin is predicted without drain, overlap and wiring capacitance.
+     - high
+     - Tables swept with the generators' ad, as, pd and ps, and 20 fF of wiring on the two inner
+       nodes.
+     - Open: ``sizer:lookup_tables`` and ``sizer:prediction``.
+   * - 8
+     - The stage-two short voids the ac run instead of failing gain.
+     - medium
+     - The unity-gain measure of the ac bench is listed in the bench's ``may_fail``, so ``gain_db`` is
+       still judged when there is no crossing.
+     - ``benches/ac.sp`` and its ``may_fail`` entry. The fault entry is open in
+       ``fault:stage2_input_output_short``.
+   * - 9
+     - Offset is predicted from the per-device mismatch coefficient as if it were the pair's, with a
+       margin of 10%.
+     - medium
+     - The pair term is sqrt(2) times the per-device term, the mirror term is weighted by gm3/gm1, and
+       the row gets 30% of margin.
+     - Open: ``sizer:prediction``. The offset row itself is judged by ``signoff run`` over 30
+       samples at every corner.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What was done
+     - Covered by
+   * - 1
+     - The plan's reference, vcm = VGS3 - VSG1 + 0.3 V, gives at most 0.17 V at sf, -40 C and
+       1.35 V, so M6 has no headroom and the integrator clips at vss.
+     - The case holds. One operating point of the first sizing at sf, -40 C and 1.35 V gives
+       VGS3 = 0.553 V and VSG1 = 0.678 V, so the plan's formula gives vcm = 0.175 V. A follower held
+       there leaves M6 with VDS = 0.178 V against VDSAT = 0.090 V, and 0.078 V at the bottom of the
+       step. The block's reference is instead a pfet_01v8_lvt diode (M9) from vdd in strong
+       inversion, fed by an nfet mirror (M10 to M12), so vcm = VDD - VSG9. VSG9 tracks VSG1 and sits
+       0.3 V to 0.5 V above it, which puts vcm at 0.367 V at that corner and between 0.37 V and
+       1.05 V over the 21 corners on the schematic.
+     - Rows ``gain_at_step_low`` and ``gain_at_step_high``.
+   * - 2
+     - vcm must absorb the charge of the switched-capacitor network, but it is a small bias branch
+       tested only as a gate bias.
+     - Each half period at 4.096 MHz, a 1 pF sampling capacitor moves by up to 0.45 V (0.3 V DAC
+       and 0.15 V tone), so vcm must absorb 0.45 pC in 122 ns. The allowed error at the end of the
+       half period is 10 uV, about -90 dB of the 0.3 V full scale. The bench ``vcm_load`` switches
+       that capacitor onto vcm, and the project row ``vcm_settling`` judges the error. The case
+       holds. On the schematic of the first sizing the error is 21 mV to 46 mV over the 21 corners,
+       because the reference is an unbuffered diode branch of about 32 kOhm at typical. The same
+       reference also sets the noise and supply rejection of the block, since the noise and psrr
+       testbenches drive the input straight from vcm.
+     - Row ``vcm_settling`` and its hand check in ``tests/test_benches.py`` (charge sharing with the
+       pin's resistance and capacitance from an AC run). Open in ``signoff/pending`` until the
+       reference is buffered within the 150 uA.

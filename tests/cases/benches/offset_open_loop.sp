@@ -1,0 +1,19 @@
+* integrator OTA open-loop input that puts vout at vcm
+.include $ROOT/build/integrator_ota/bias.spice
+vdd vdd 0 {vdd}
+ib ibias 0 {ibias}
+vd vinp vcm dc 0
+xdut vinp vcm vout vcm ibias vdd 0 integrator_ota
+cl vout 0 {cload}
+
+.control
+op
+let vcm_v = v(vcm)
+print vcm_v
+dc vd -20m 20m 10u
+let error = v(vout) - v(vcm)
+meas dc balance when error=0
+let vos_open_mv = -balance * 1e3
+print vos_open_mv
+.endc
+.end

@@ -1,0 +1,317 @@
+"""Netlist step tests"""
+
+import os
+import re
+import shutil
+import stat
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ansatz_sizer import ROOT, netlist
+from ansatz_sizer.sizing import load
+from ansatz_sizer.topology import CELL, PORTS
+
+CASES = Path(__file__).parent / "cases" / "netlist"
+SIZING = CASES / "sizing.toml"
+DESIGN_SIZING = ROOT / "designs" / CELL / "sizing.toml"
+OUTPUTS = (f"{CELL}.spice", "bias.spice", "netlist_report.txt")
+PLAIN_NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?$")
+
+# Hand-worked junction geometry: 0.29 um strips, drain ceil(nf/2) strips, source the rest
+HAND_JUNCTIONS = {
+    "xm1": {"ad": 14.5, "as": 15.08, "pd": 114.5, "ps": 119.08},   # 2 um x 50: 25 and 26 strips
+    "xm6": {"ad": 2.9, "as": 2.9, "pd": 25.8, "ps": 25.8},         # 1 um x 19: 10 and 10 strips
+    "xm9": {"ad": 0.58, "as": 0.58, "pd": 4.58, "ps": 4.58},       # 2 um x 1: 1 and 1 strip
+    "xm11": {"ad": 0.58, "as": 0.58, "pd": 5.16, "ps": 5.16},      # 1 um x 3: 2 and 2 strips
+}
+
+
+def instances(text):
+    """Cell, ports and {instance: (model, nodes, {parameter: text})}, read independently of the product."""
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    assert joined[0].lower().startswith(".subckt"), joined[0]
+    assert joined[-1].lower().startswith(".ends"), joined[-1]
+    header = joined[0].split()
+    devices = {}
+    for statement in joined[1:-1]:
+        tokens = statement.split()
+        assert tokens[0][0] in "xX", statement
+        names = [token for token in tokens[1:] if "=" not in token]
+        params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+        devices[tokens[0].lower()] = (names[-1], tuple(names[:-1]), params)
+    return header[1], tuple(header[2:]), devices
+
+
+def device_set(text):
+    _, _, devices = instances(text)
+    rows = set()
+    for name, (model, nodes, params) in devices.items():
+        sizes = tuple(float(params[key]) if key in params else None
+                      for key in ("w", "l", "nf", "ad", "as", "pd", "ps"))
+        rows.add((name, model, nodes) + sizes)
+    return rows
+
+
+def expected_sizes(path):
+    data = tomllib.loads(Path(path).read_text())
+    sizes = {}
+    for name, entry in data["device"].items():
+        sizes[f"x{name.lower()}"] = (round(entry["w"] * entry["nf"], 6), entry["l"], entry["nf"])
+    for name, entry in data["capacitor"].items():
+        for unit in range(1, entry["units"] + 1):
+            sizes[f"x{name.lower()}{unit}"] = (entry["w"], entry["l"], None)
+    return sizes
+
+
+def run(tmp_path, *args, sizing=SIZING, environment=None, monkeypatch=None):
+    out = tmp_path / "out"
+    if environment:
+        for key, value in environment.items():
+            monkeypatch.setenv(key, value)
+    status = netlist.main(["--sizing", str(sizing), "--out", str(out), *args])
+    return status, out
+
+
+def report(out):
+    return (out / "netlist_report.txt").read_text()
+
+
+def require_hdl21():
+    python = netlist.HDL21_PYTHON
+    assert python.is_file(), f"{python} is missing; build it with `python3 -m venv .venv-hdl21` " \
+                             "and `.venv-hdl21/bin/pip install hdl21==7.0.0 sky130-hdl21==7.0.0`"
+
+
+@pytest.fixture(autouse=True)
+def no_override(monkeypatch):
+    monkeypatch.delenv("ANSATZ_HDL21_PYTHON", raising=False)
+
+
+# Both paths
+
+@pytest.mark.parametrize("sizing", [SIZING, DESIGN_SIZING], ids=["case", "design"])
+def test_paths_agree(tmp_path, sizing, capsys):
+    require_hdl21()
+    status, hdl21_out = run(tmp_path / "hdl21", "--path", "hdl21", sizing=sizing)
+    assert status == 0
+    assert "netlist path: hdl21" in capsys.readouterr().out
+    assert report(hdl21_out).startswith("path: hdl21\n")
+    status, plain_out = run(tmp_path / "plain", "--path", "plain", sizing=sizing)
+    assert status == 0
+    assert report(plain_out).startswith("path: plain\n")
+
+    hdl21_text = (hdl21_out / f"{CELL}.spice").read_text()
+    plain_text = (plain_out / f"{CELL}.spice").read_text()
+    print(f"comparing {len(device_set(plain_text))} instances of both paths")
+    assert device_set(hdl21_text) == device_set(plain_text)
+    for text in (hdl21_text, plain_text):
+        cell, ports, devices = instances(text)
+        assert (cell, ports) == (CELL, PORTS)
+        nets = {node for _, nodes, _ in devices.values() for node in nodes}
+        assert nets == set(PORTS) | {"tail", "mir", "x", "cmn"}
+    assert (hdl21_out / "bias.spice").read_text() == (plain_out / "bias.spice").read_text()
+
+
+def test_auto_prefers_hdl21(tmp_path, capsys):
+    require_hdl21()
+    status, out = run(tmp_path)
+    assert status == 0
+    assert "netlist path: hdl21" in capsys.readouterr().out
+    assert report(out).startswith("path: hdl21\nsizing: tests/cases/netlist/sizing.toml\nrequested: --path auto\n")
+
+
+def test_hdl21_extras_are_kit_defaults(tmp_path):
+    require_hdl21()
+    status, out = run(tmp_path, "--path", "hdl21")
+    assert status == 0
+    _, _, devices = instances((out / f"{CELL}.spice").read_text())
+    extras = {key: value for _, _, params in devices.values() for key, value in params.items()
+              if key not in ("w", "l", "nf", "ad", "as", "pd", "ps")}
+    print(f"hdl21 extra parameters: {sorted(extras)}")
+    assert "nrd" not in extras and "nrs" not in extras
+    for key, value in extras.items():
+        assert float(value) == netlist.KIT_DEFAULTS[key], (key, value)
+
+
+@pytest.mark.parametrize("path", ["hdl21", "plain"])
+def test_sizes_are_plain_micrometres(tmp_path, path):
+    if path == "hdl21":
+        require_hdl21()
+    status, out = run(tmp_path, "--path", path)
+    assert status == 0
+    text = (out / f"{CELL}.spice").read_text()
+    _, _, devices = instances(text)
+    expected = expected_sizes(SIZING)
+    assert set(devices) == set(expected)
+    for name, (model, nodes, params) in devices.items():
+        for key in ("w", "l", "nf", "ad", "as", "pd", "ps"):
+            if key in params:
+                assert PLAIN_NUMBER.match(params[key]), f"{name} {key}={params[key]}"
+        width, length, fingers = expected[name]
+        assert float(params["w"]) == pytest.approx(width, rel=1e-9), name
+        assert float(params["l"]) == pytest.approx(length, rel=1e-9), name
+        if fingers is not None:
+            assert int(params["nf"]) == fingers, name
+    for name, junctions in HAND_JUNCTIONS.items():
+        for key, value in junctions.items():
+            assert float(devices[name][2][key]) == pytest.approx(value, rel=1e-9), (path, name, key)
+
+
+def test_mim_units_repeated(tmp_path):
+    status, out = run(tmp_path, "--path", "plain")
+    assert status == 0
+    _, _, devices = instances((out / f"{CELL}.spice").read_text())
+    units = sorted(name for name in devices if name.startswith("xcc"))
+    assert units == ["xcc1", "xcc2", "xcc3"]
+    assert all(devices[name][1] == ("x", "vout") and "m" not in devices[name][2] for name in units)
+
+
+# Fallback
+
+def test_missing_hdl21_environment_falls_back(tmp_path, monkeypatch, capsys):
+    made_up = tmp_path / "no-such-venv" / "bin" / "python"
+    status, out = run(tmp_path, environment={"ANSATZ_HDL21_PYTHON": str(made_up)}, monkeypatch=monkeypatch)
+    assert status == 0
+    printed = capsys.readouterr().out
+    assert "netlist path: plain" in printed
+    text = report(out)
+    assert text.startswith("path: plain\n")
+    assert "fallback: no Hdl21 environment" in text and str(made_up) in text
+    assert (out / f"{CELL}.spice").read_text() == netlist.plain_spice(load(SIZING))
+
+
+def test_python_without_hdl21_falls_back(tmp_path):
+    status, out = run(tmp_path, "--hdl21-python", sys.executable)
+    assert status == 0
+    text = report(out)
+    assert text.startswith("path: plain\n")
+    assert "No module named 'hdl21'" in text
+
+
+def fake_python(tmp_path):
+    fake = tmp_path / "fake_hdl21_python"
+    shutil.copy(CASES / "fake_hdl21_python", fake)
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    return fake
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("unit", "w=100u is not a plain number"),
+    ("swap", "xm4: nodes mir x vss vss, expected x mir vss vss"),
+    ("multiplier", "xm1: m=2, expected 1"),
+    ("garbage", "unexpected statement: 'Hdl21 wrote nothing usable'"),
+    ("empty", "no complete .subckt"),
+])
+def test_wrong_hdl21_output_falls_back(tmp_path, monkeypatch, fault, message):
+    monkeypatch.setenv("FAKE_HDL21_FAULT", fault)
+    status, out = run(tmp_path, "--hdl21-python", str(fake_python(tmp_path)))
+    assert status == 0
+    text = report(out)
+    print(text)
+    assert text.startswith("path: plain\n")
+    assert "fallback: Hdl21 output does not match the sizing" in text
+    assert message in text
+
+
+def test_forced_hdl21_that_cannot_run_fails(tmp_path, capsys):
+    made_up = tmp_path / "no-such-venv" / "bin" / "python"
+    status, out = run(tmp_path, "--path", "hdl21", "--hdl21-python", str(made_up))
+    assert status != 0
+    assert "no Hdl21 environment" in capsys.readouterr().err
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_forced_hdl21_with_wrong_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FAKE_HDL21_FAULT", "unit")
+    status, out = run(tmp_path, "--path", "hdl21", "--hdl21-python", str(fake_python(tmp_path)))
+    assert status != 0
+    assert not out.exists() or not any(out.iterdir())
+
+
+# Bad input
+
+@pytest.mark.parametrize("path", ["auto", "plain", "hdl21"])
+@pytest.mark.parametrize("sizing, message", [
+    ("missing.toml", "sizing file not found"),
+    ("garbled.toml", "not a readable TOML file"),
+    ("nokit.toml", "kit 'nokit' is not supported"),
+])
+def test_bad_sizing_writes_nothing(tmp_path, capsys, path, sizing, message):
+    status, out = run(tmp_path, "--path", path, sizing=CASES / sizing)
+    assert status != 0
+    assert message in capsys.readouterr().err
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_bad_sizing_removes_earlier_outputs(tmp_path, capsys):
+    status, out = run(tmp_path, "--path", "plain")
+    assert status == 0 and all((out / name).exists() for name in OUTPUTS)
+    status, out = run(tmp_path, "--path", "plain", sizing=CASES / "garbled.toml")
+    assert status != 0
+    assert not any((out / name).exists() for name in OUTPUTS)
+
+
+def test_hdl21_script_refuses_nokit():
+    require_hdl21()
+    result = subprocess.run([str(netlist.HDL21_PYTHON), "-m", "ansatz_sizer.hdl21_netlist",
+                             str(CASES / "nokit.toml")], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert result.returncode != 0
+    assert "kit 'nokit' is not supported" in result.stderr
+    assert result.stdout == ""
+
+
+# Checker
+
+def plain_case():
+    return netlist.plain_spice(load(SIZING))
+
+
+def test_checker_accepts_plain_against_itself():
+    assert netlist.differences(plain_case(), plain_case()) == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" W=100 ", " W=100.0000002 ", "xm1: w=100.0000002, expected 100"),
+    (" L=0.15 ", " L=0.150001 ", "xm6: l=0.150001, expected 0.15"),
+    (" W=100 ", " W=100u ", "xm1: w=100u is not a plain number"),
+    (" W=100 ", " W='100' ", "is not a plain number"),
+    ("XCC3 x vout", "XCC3 vout x", "xcc3: nodes vout x"),
+    (" ad=14.5 ", " ", "xm1: parameter ad missing"),
+    (" nf=50 ", " nf=50 sa=0.1 ", "xm1: sa=0.1, expected 0"),
+    (" nf=50 ", " nf=50 nrd=0 ", "xm1: unexpected parameter nrd=0"),
+    (" nf=50 ", " nf=50 delvto=0.1 ", "xm1: unexpected parameter delvto"),
+    ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "model sky130_fd_pr__nfet_01v8"),
+    ("vinp vinn vout", "vinn vinp vout", "ports vinn vinp vout"),
+    (f".subckt {CELL}", ".subckt other_ota", "subcircuit 'other_ota'"),
+    ("XCC3 x vout sky130_fd_pr__cap_mim_m3_1 W=16 L=12.5\n", "", "instance xcc3 missing"),
+    (f".ends {CELL}", f"XCC4 x vout sky130_fd_pr__cap_mim_m3_1 W=16 L=12.5\n.ends {CELL}",
+     "instance xcc4 not in the sizing"),
+    (f".ends {CELL}", "", "no complete .subckt"),
+    (f".ends {CELL}", f".param extra = 1\n.ends {CELL}", "unexpected statement"),
+])
+def test_checker_finds_each_difference(old, new, message):
+    reference = plain_case()
+    assert old in reference
+    found = netlist.differences(reference, reference.replace(old, new, 1))
+    print(found)
+    assert any(message in line for line in found), found
+
+
+def test_checker_tolerance_edge():
+    reference = plain_case()
+    just_inside = reference.replace(" W=100 ", " W=100.00000009 ", 1)
+    assert netlist.differences(reference, just_inside) == []
+
