@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ansatz_sizer import BUILD, ROOT
+from ansatz_sizer import BUILD, ROOT, pdk_file
 
 LIMITS = ROOT / "signoff" / "integrator_ota.limits.toml"
 RUNS = BUILD / "spice"
@@ -95,13 +95,10 @@ def corners_from_limits(path=LIMITS):
 
 
 def kit_library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SpiceError("PDK_ROOT is not set, so the kit models cannot be found")
-    library = Path(pdk_root) / KIT_LIBRARY
-    if not library.is_file():
-        raise SpiceError(f"kit library {library} does not exist")
-    return library
+    try:
+        return pdk_file(KIT_LIBRARY)
+    except FileNotFoundError as error:
+        raise SpiceError(f"kit models cannot be found: {error}") from error
 
 
 def library_sections(library):

@@ -60,8 +60,9 @@ Faults of the first review
      - high
      - The full schematic verification runs outside CI. The README records measured times of
        ``signoff run`` with ``-j 8`` and ``-j 2`` and of the whole ``.ci/run``.
-     - The timed runs in the README. The short verification in CI is open in
-       ``sizer:schematic_corners``.
+     - The timed runs in the README at commit 5046af3: ``signoff run`` took 8 min 31 s with
+       ``-j 8`` and 32 min 10 s with ``-j 2``, and ``.ci/run`` took 10 min 46 s on 8 cores. The
+       short verification in CI is open in ``sizer:schematic_corners``.
    * - 7
      - Phase margin is predicted without drain, overlap and wiring capacitance.
      - high
