@@ -6,7 +6,7 @@ HDL21_VENV := .venv-hdl21
 JOBS ?= $(shell nproc)
 CONFIG := signoff/integrator_ota.toml
 
-.PHONY: all venv run test pytest signoff clean
+.PHONY: all venv run test pytest verify-short signoff clean
 
 all: run
 
@@ -22,19 +22,28 @@ $(HDL21_VENV)/.installed: constraints/hdl21.txt
 	$(HDL21_VENV)/bin/pip install --quiet -c constraints/hdl21.txt hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
-# Build every view from the committed sizing
+# Sweep the tables, size from the default requirement and build every view
 run: venv
 	$(VENV)/bin/ansatz-sizer run
 
 pytest: run
 	$(VENV)/bin/pytest -v
 
+verify-short: run
+	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS)
+
 signoff: run
 	signoff run $(CONFIG) -j $(JOBS)
 
-test: pytest signoff
-	@echo "Open items in signoff/pending:"
-	@cat signoff/pending
+# Run every check, then print the open items whether or not one failed
+test: run
+	@status=0; \
+	$(VENV)/bin/pytest -v || status=1; \
+	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	echo "Open items in signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

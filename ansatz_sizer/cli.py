@@ -4,6 +4,10 @@ import importlib
 import sys
 
 STEPS = {
+    "lut": ("ansatz_sizer.lut", "sweep the gm/ID lookup tables, one ngspice run a corner"),
+    "size": ("ansatz_sizer.size", "choose the sizing from the tables and write its prediction report"),
+    "verify": ("ansatz_sizer.verify", "run every bench on the schematic at every corner, feed misses back"),
+    "check-prediction": ("ansatz_sizer.verify:check_main", "compare predicted gm, gds and GBW with ngspice at typical"),
     "netlist": ("ansatz_sizer.netlist", "write the schematic netlist and bias parameters"),
     "layout": ("ansatz_sizer.layout", "write and run the Magic layout script"),
     "run": ("ansatz_sizer.run", "every step from the committed sizing"),
@@ -25,8 +29,9 @@ def main(argv=None):
     if step not in STEPS:
         print(f"ansatz-sizer: unknown step '{step}'\n{usage()}", file=sys.stderr)
         return 2
-    module = importlib.import_module(STEPS[step][0])
-    return module.main(argv[1:])
+    module_name, _, function = STEPS[step][0].partition(":")
+    module = importlib.import_module(module_name)
+    return getattr(module, function or "main")(argv[1:])
 
 
 if __name__ == "__main__":

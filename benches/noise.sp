@@ -1,6 +1,11 @@
 * integrator OTA input-referred noise, unity feedback
 .include $ROOT/build/integrator_ota/bias.spice
 vdd vdd 0 {vdd}
+
+* start the operating point near the loop's own solution, because gmin stepping from zero
+* takes over ten times as long on the RC-extracted netlist
+.nodeset v(vout)={vdd - 0.8} v(vcm)={vdd - 0.8}
+
 ib ibias 0 {ibias}
 xdut vinp vout vout vcm ibias vdd 0 integrator_ota
 cl vout 0 {cload}

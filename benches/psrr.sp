@@ -1,6 +1,11 @@
 * integrator OTA supply rejection, unity feedback
 .include $ROOT/build/integrator_ota/bias.spice
 vdd vdd 0 dc {vdd} ac 1
+
+* start the operating point near the loop's own solution, because gmin stepping from zero
+* takes over ten times as long on the RC-extracted netlist
+.nodeset v(vout)={vdd - 0.8} v(vcm)={vdd - 0.8}
+
 ib ibias 0 {ibias}
 cl vout 0 {cload}
 

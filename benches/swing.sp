@@ -2,6 +2,11 @@
 .include $ROOT/build/integrator_ota/bias.spice
 .param step = 0.1
 vdd vdd 0 {vdd}
+
+* start the operating point near the loop's own solution, because gmin stepping from zero
+* takes over ten times as long on the RC-extracted netlist
+.nodeset v(vout)={vdd - 0.8} v(vcm)={vdd - 0.8}
+
 ib ibias 0 {ibias}
 xdut vinp vfb vout vcm ibias vdd 0 integrator_ota
 cl vout 0 {cload}

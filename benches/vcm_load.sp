@@ -4,6 +4,11 @@
 .param kick = 0.45
 .param period = 244.140625n
 vdd vdd 0 {vdd}
+
+* start the operating point near the loop's own solution, because gmin stepping from zero
+* takes over ten times as long on the RC-extracted netlist
+.nodeset v(vout)={vdd - 0.8} v(vcm)={vdd - 0.8}
+
 ib ibias 0 {ibias}
 xdut vcm vout vout vcm ibias vdd 0 integrator_ota
 cl vout 0 {cload}

@@ -2,8 +2,8 @@ Design review faults
 ====================
 
 The integrator OTA plan was read against nine faults found in its design review, and a second
-review added two cases on the common-mode reference. This page lists each one, what was done about
-it and which test, run or open item covers it. An entry that names a row of ``signoff/pending`` is
+review added two cases on the common-mode reference. Later runs of the sizer found three more, listed last. This page lists each one, what was done
+about it and which test, run or open item covers it. An entry that names a row of ``signoff/pending`` is
 still open, and that row holds it until the work lands.
 
 Faults of the first review
@@ -31,8 +31,9 @@ Faults of the first review
      - high
      - The supply floor (least measured current less half the least tail current) is written by
        ``ansatz-sizer verify`` into the row ``supply_current_floor``.
-     - Open: ``sizer:schematic_corners`` (the verification run that writes the floor) and
-       ``fault:opened_tail``.
+     - ``ansatz-sizer verify`` writes the floor into ``signoff/integrator_ota.toml``, and
+       ``tests/test_verify.py`` checks the row against ``designs/integrator_ota/verification.md``. The
+       fault entry is open in ``fault:opened_tail``.
    * - 3
      - No fixed input common mode fits every corner, and the slew step leaves the checked range.
      - high
@@ -40,8 +41,10 @@ Faults of the first review
        common mode from it. The slew bench steps 0.2 V centred on vcm. The reference differs from the
        plan's formula because of case 1 of the second review below.
      - The project rows ``gain_at_step_low`` and ``gain_at_step_high`` (bench ``swing``) judge the
-       gain at both ends of the step at every corner. The sizer's headroom check is open in
-       ``sizer:schematic_corners``.
+       gain at both ends of the step at every corner. The sizer checks VDS >= VDSAT + 50 mV for every
+       device that must be saturated at vcm and vcm plus and minus 0.1 V at all 21 corners
+       (``Circuit.headroom`` in ``ansatz_sizer/prediction.py``), and ``tests/test_size.py`` has a
+       candidate just past that limit.
    * - 4
      - Bisecting each op-amp figure alone for the modulator returns a point that fails when the three
        are combined, because SQNDR is not monotonic.
@@ -60,15 +63,19 @@ Faults of the first review
      - high
      - The full schematic verification runs outside CI. The README records measured times of
        ``signoff run`` with ``-j 8`` and ``-j 2`` and of the whole ``.ci/run``.
-     - The timed runs in the README at commit 5046af3: ``signoff run`` took 8 min 31 s with
-       ``-j 8`` and 32 min 10 s with ``-j 2``, and ``.ci/run`` took 10 min 46 s on 8 cores. The
-       short verification in CI is open in ``sizer:schematic_corners``.
+     - The timed runs in the README. CI runs one sizing pass and ``ansatz-sizer verify --short``
+       (typical and the two corners with the least predicted margin, mismatch copies in one deck), and
+       the full verification runs outside CI.
    * - 7
      - Phase margin is predicted without drain, overlap and wiring capacitance.
      - high
      - Tables swept with the generators' ad, as, pd and ps, and 20 fF of wiring on the two inner
        nodes.
-     - Open: ``sizer:lookup_tables`` and ``sizer:prediction``.
+     - ``ansatz-sizer lut`` sweeps the generators' ad, as, pd and ps and stores capbd, capbs, cgdo and
+       cgso, and ``tests/test_lut.py`` compares a table point with a direct operating point within 1%.
+       The wiring allowance sits in ``requirements/first_integrator.toml``. The prediction test
+       (``ansatz-sizer check-prediction``) compares the predicted phase margin with the loop bench at
+       typical within 4 deg. Finding 1 below adds the intrinsic charge terms.
    * - 8
      - The stage-two short voids the ac run instead of failing gain.
      - medium
@@ -82,8 +89,9 @@ Faults of the first review
      - medium
      - The pair term is sqrt(2) times the per-device term, the mirror term is weighted by gm3/gm1, and
        the row gets 30% of margin.
-     - Open: ``sizer:prediction``. The offset row itself is judged by ``signoff run`` over 30
-       samples at every corner.
+     - ``tests/test_size.py`` compares the predicted sigma with a hand calculation, and
+       ``tests/test_verify.py`` compares it with 30 mismatch copies at typical within 25%. The offset
+       row itself is judged by ``signoff run`` over 30 samples at every corner.
 
 Cases of the second review
 --------------------------
@@ -121,3 +129,44 @@ Cases of the second review
      - Row ``vcm_settling`` and its hand check in ``tests/test_benches.py`` (charge sharing with the
        pin's resistance and capacitance from an AC run). Open in ``signoff/pending`` until the
        reference is buffered within the 150 uA.
+
+Findings of the sizer issue
+---------------------------
+
+These came out of runs of the first sizer output, not out of a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What was done
+     - Covered by
+   * - 1
+     - The nodal model took the intrinsic capacitances as two-terminal ones and left out the drain
+       charge that follows the gate (cdg). For a large pair (2 x 96 fingers of 2 um at L = 1.5 um) it
+       predicted a phase margin of 60.8 deg at typical without wiring, where the loop bench on the
+       schematic gave 54.8 deg.
+     - The tables store every intrinsic charge derivative of gate, drain and source, and the nodal
+       model stamps the full 4 x 4 matrix. The analytic screen adds the pair's right-half-plane zero
+       at gm1 / cdg. The same sizing is then predicted at 52.5 deg, and the first cut (with M9 at
+       L = 1 um, as the tables hold no 1.25 um) at 67.8 deg against 68.0 deg on the schematic.
+     - The phase-margin bound of the prediction test.
+   * - 2
+     - Layout parasitics of a wide cell. That sizing gave a 352 um by 41 um cell whose extracted
+       phase margin was 44.6 deg at typical and 39.5 deg at worst. Shorting every extracted resistor
+       raised it to 50.1 deg, so the wiring resistance took 5.5 deg and the wiring capacitance
+       another 4.7 deg.
+     - The wiring allowance was raised to that extraction (80 fF on x, 35 fF from x to vout, 68 fF
+       on mir, 345 fF on tail, 95 fF on vout), and the requirement now gives up offset before any
+       other row when no candidate meets them all, which favours small, fast first stages. The
+       resistance is not modelled.
+     - The extracted loop bench in ``signoff run``. The resistance stays for the layout issue, whose
+       folded rows shorten the wires.
+   * - 3
+     - The operating point of the RC-extracted netlist needed gmin stepping, 46 s for one offset
+       sample against 4 s for the first cut, which put the 630 samples of sign-off near an hour.
+     - Every bench sets ``.nodeset`` on vout and vcm at VDD - 0.8 V, which brought one sample to
+       3.7 s with the same offset to 2 uV.
+     - The sign-off times in the README.

@@ -1,0 +1,390 @@
+"""Integrator OTA predictions from the gm/ID tables"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT
+from .lut import FINGER_WIDTH, corner_key
+
+REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
+
+# Kind, length and finger-count keys of each transistor
+DEVICES = {
+    "M1": ("pfet", "l1", "nf1"),
+    "M2": ("pfet", "l1", "nf1"),
+    "M3": ("nfet", "l3", "nf3"),
+    "M4": ("nfet", "l3", "nf3"),
+    "M5": ("pfet", "ls", "nf5"),
+    "M6": ("nfet", "l6", "nf6"),
+    "M7": ("pfet", "ls", "nf7"),
+    "M8": ("pfet", "ls", "nf8"),
+    "M9": ("pfet", "l9", "nf9"),
+    "M10": ("pfet", "ls", "nf10"),
+    "M11": ("nfet", "l11", "nf11"),
+    "M12": ("nfet", "l11", "nf12"),
+}
+# Devices whose drain is not their gate, checked for saturation
+SATURATED = ("M1", "M2", "M4", "M5", "M6", "M7", "M10", "M12")
+
+# Per-device threshold mismatch of the kit, sw_mm_vth0 in V um
+MISMATCH_VTH = {"pfet": 10.89e-3, "nfet": 5.456e-3}
+
+FIELDS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css", "capbd", "capbs",
+          "cgdo", "cgso", "vdsat")
+PER_FINGER = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css", "capbd",
+              "capbs", "cgdo", "cgso")
+TERMINALS = ("g", "d", "s")
+
+SLEW_STEP = 0.2
+FREQUENCIES = np.logspace(5, 10, 201)
+
+
+class RequirementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Requirement:
+    cload: float
+    margins: dict
+    headroom: float
+    step: float
+    wiring: dict
+    relax: tuple
+    source: Path
+
+
+def _section(data, name, keys, path):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise RequirementError(f"{path}: missing [{name}] table")
+    values = {}
+    for key in keys:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RequirementError(f"{path}: [{name}] {key} is missing or not a number: {value!r}")
+        if value < 0:
+            raise RequirementError(f"{path}: [{name}] {key} must not be negative: {value!r}")
+        values[key] = float(value)
+    unknown = sorted(set(table) - set(keys) - {"cell", "kit"})
+    if unknown:
+        raise RequirementError(f"{path}: [{name}] has unknown keys {', '.join(unknown)}")
+    return values
+
+
+def load_requirement(path=REQUIREMENT):
+    path = Path(path)
+    if not path.is_file():
+        raise RequirementError(f"{path}: requirement file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RequirementError(f"{path}: not a readable TOML file: {error}") from error
+    block = _section(data, "block", ("cload_pf",), path)
+    if data["block"].get("kit") != "sky130":
+        raise RequirementError(f"{path}: kit {data['block'].get('kit')!r} is not supported; only 'sky130' is")
+    margins = _section(data, "margins", ("gain", "unity_gain_bandwidth", "phase_margin_deg", "slew",
+                                          "supply_current", "input_offset"), path)
+    if margins["supply_current"] >= 1:
+        raise RequirementError(f"{path}: a supply margin of {margins['supply_current']} leaves no current")
+    headroom = _section(data, "headroom", ("margin_v", "step_v"), path)
+    wiring = _section(data, "wiring", ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff"), path)
+    if block["cload_pf"] <= 0:
+        raise RequirementError(f"{path}: cload_pf must be positive")
+    search = data.get("search", {})
+    relax = search.get("relax", []) if isinstance(search, dict) else None
+    known = ("gain", "gain_at_step_low", "gain_at_step_high", "unity_gain_bandwidth", "phase_margin", "slew_rise",
+             "slew_fall", "supply_current", "input_offset")
+    if not isinstance(relax, list) or any(row not in known for row in relax) or len(set(relax)) != len(relax):
+        raise RequirementError(f"{path}: [search] relax must list distinct rows of {', '.join(known)}")
+    return Requirement(block["cload_pf"] * 1e-12, margins, headroom["margin_v"], headroom["step_v"],
+                       {key[:-3]: value * 1e-15 for key, value in wiring.items()}, tuple(relax), path)
+
+
+class Circuit:
+    """Bias point and small-signal values of a set of candidates at one corner."""
+
+    def __init__(self, table, vdd, design, requirement, shift=0.0, fields=FIELDS, devices=None):
+        self.table, self.vdd, self.design, self.requirement = table, vdd, design, requirement
+        self.fields = fields
+        self.devices = devices or {name: table.device(kind, design[length], design[count])
+                                   for name, (kind, length, count) in DEVICES.items()}
+        self._solve(shift)
+
+    def fingers(self, name):
+        return self.design[DEVICES[name][2]]
+
+    def current(self, name, vgs, vds):
+        return self.table.lookup(self.devices[name], ("id",), vgs, vds)["id"] * self.fingers(name)
+
+    def gate(self, name, current, vds):
+        return self.table.gate_voltage(self.devices[name], current / self.fingers(name), vds)
+
+    def diode(self, name, current):
+        return self.table.diode_voltage(self.devices[name], current / self.fingers(name))
+
+    def _solve(self, shift):
+        vdd, design = self.vdd, self.design
+        shape = np.shape(design["ibias"])
+
+        # Bias diode and common-mode reference
+        vsg8 = self.diode("M8", design["ibias"])
+        vsd10 = np.full(shape, vdd - 0.5)
+        for _ in range(4):
+            i10 = self.current("M10", vsg8, vsd10)
+            vgs11 = self.diode("M11", i10)
+            vsd10 = vdd - vgs11
+        vcm = np.full(shape, vdd - 0.6)
+        for _ in range(4):
+            i12 = self.current("M12", vgs11, vcm)
+            vsg9 = self.diode("M9", i12)
+            vcm = vdd - vsg9
+
+        # First stage, the pair's body on the tail
+        vin = vcm + shift
+        tail, mir = vin + 0.5, np.full(shape, 0.4)
+        for _ in range(5):
+            i5 = self.current("M5", vsg8, vdd - tail)
+            mir = self.diode("M3", i5 / 2)
+            vsg1 = self.gate("M1", i5 / 2, tail - mir)
+            tail = vin + vsg1
+
+        # Second stage in unity feedback
+        vout = vin
+        i7 = self.current("M7", vsg8, vdd - vout)
+        x = self.gate("M6", i7, vout)
+
+        self.nodes = {"vcm": vcm, "vin": vin, "tail": tail, "mir": mir, "x": x, "vout": vout, "ibias": vdd - vsg8}
+        self.bias = {
+            "M1": (vsg1, tail - mir), "M2": (vsg1, tail - x), "M3": (mir, mir), "M4": (mir, x),
+            "M5": (vsg8, vdd - tail), "M6": (x, vout), "M7": (vsg8, vdd - vout), "M8": (vsg8, vsg8),
+            "M9": (vsg9, vsg9), "M10": (vsg8, vsd10), "M11": (vgs11, vgs11), "M12": (vgs11, vcm),
+        }
+        self.op = {}
+        for name, (vgs, vds) in self.bias.items():
+            if self.fields != FIELDS and name not in SATURATED:
+                continue
+            values = self.table.lookup(self.devices[name], self.fields, vgs, vds)
+            for field in PER_FINGER:
+                if field in values:
+                    values[field] = values[field] * self.fingers(name)
+            values["vgs"], values["vds"] = vgs, vds
+            self.op[name] = values
+        self.currents = {"M5": i5, "M7": i7, "M8": design["ibias"], "M10": i10, "M12": i12}
+
+    def headroom(self):
+        """Least VDS - VDSAT - margin over the devices that must be saturated."""
+        margins = [self.op[name]["vds"] - self.op[name]["vdsat"] - self.requirement.headroom
+                   for name in SATURATED]
+        return np.min(np.stack(margins), axis=0)
+
+    def supply(self):
+        return sum(self.currents.values())
+
+    def miller(self):
+        design = self.design
+        return design["cc_units"] * self.table.mim(design["cc_side"]) + self.requirement.wiring["x_to_vout"] \
+            + self.op["M6"]["cgdo"]
+
+    def gain(self):
+        op = self.op
+        return op["M2"]["gm"] / (op["M2"]["gds"] + op["M4"]["gds"]) * op["M6"]["gm"] / (
+            op["M6"]["gds"] + op["M7"]["gds"])
+
+    def offset(self):
+        """Systematic offset and the 1-sigma random offset, in V."""
+        design, op = self.design, self.op
+        i1 = self.currents["M5"] / 2
+        mirror_ratio = self.current("M4", *self.bias["M4"]) / self.current("M3", *self.bias["M3"])
+        pair_ratio = self.current("M2", *self.bias["M2"]) / self.current("M1", *self.bias["M1"])
+        systematic = (mirror_ratio - pair_ratio) * i1 / op["M1"]["gm"]
+        area1 = design["nf1"] * FINGER_WIDTH["pfet"] * design["l1"]
+        area3 = design["nf3"] * FINGER_WIDTH["nfet"] * design["l3"]
+        pair = math.sqrt(2) * MISMATCH_VTH["pfet"] / np.sqrt(area1)
+        mirror = math.sqrt(2) * MISMATCH_VTH["nfet"] / np.sqrt(area3) * op["M3"]["gm"] / op["M1"]["gm"]
+        return systematic, np.sqrt(pair**2 + mirror**2)
+
+    def slew_current(self, iterations=16):
+        """Difference of the pair currents with the slew step across the inputs."""
+        per_finger = self.currents["M5"] / self.fingers("M1")
+        vds = self.bias["M1"][1]
+        low, high = np.zeros_like(per_finger), np.full_like(per_finger, 1.65)
+        for _ in range(iterations):
+            middle = (low + high) / 2
+            total = self.current("M1", middle + SLEW_STEP / 2, vds) + self.current("M1", middle - SLEW_STEP / 2, vds)
+            above = total > self.currents["M5"]
+            high, low = np.where(above, middle, high), np.where(above, low, middle)
+        middle = (low + high) / 2
+        return self.current("M1", middle + SLEW_STEP / 2, vds) - self.current("M1", middle - SLEW_STEP / 2, vds)
+
+    def capacitances(self):
+        """Capacitance of the inner nodes and the output to AC ground."""
+        op, wiring = self.op, self.requirement.wiring
+
+        def gate_source(name):
+            return -op[name]["cgs"] + op[name]["cgso"]
+
+        def gate_bulk(name):
+            return op[name]["cgg"] + op[name]["cgs"] + op[name]["cgd"]
+
+        x = gate_source("M6") + gate_bulk("M6") + op["M4"]["capbd"] + op["M4"]["cgdo"] + op["M2"]["capbd"] \
+            + op["M2"]["cgdo"] + wiring["x"]
+        mir = op["M3"]["cgg"] + op["M3"]["cgso"] + op["M4"]["cgg"] + op["M4"]["cgso"] + op["M3"]["capbd"] \
+            + op["M1"]["capbd"] + op["M1"]["cgdo"] + wiring["mir"]
+        out = self.requirement.cload + op["M6"]["capbd"] + op["M7"]["capbd"] + op["M7"]["cgdo"] + wiring["vout"]
+        return {"x": x, "mir": mir, "out": out}
+
+    def analytic_loop(self):
+        """Unity-gain frequency and phase margin from the two-pole model with zero and doublet."""
+        op, caps, miller = self.op, self.capacitances(), self.miller()
+        gm1, gm6, gm3 = op["M2"]["gm"], op["M6"]["gm"], op["M3"]["gm"]
+        pole2 = gm6 * miller / (caps["x"] * caps["out"] + miller * (caps["x"] + caps["out"]))
+        zero = gm6 / miller
+        pole3 = gm3 / caps["mir"]
+        # The pair's drain charge follows its gate, a zero in the right half plane at gm1 / |cdg|
+        pair_zero = gm1 / np.maximum(np.abs(op["M1"]["cdg"]), 1e-21)
+        unity = gm1 / miller
+        for _ in range(3):
+            unity = gm1 / miller / np.sqrt(1 + (unity / pole2) ** 2)
+        phase = 90 - np.degrees(np.arctan(unity / pole2) + np.arctan(unity / zero) + np.arctan(unity / pole3)
+                                - np.arctan(unity / (2 * pole3)) + np.arctan(unity / pair_zero))
+        return unity / (2 * math.pi), phase
+
+    def transfer(self, mode, frequencies=FREQUENCIES):
+        """Open-loop response by nodal analysis: 'ac' drives vinp, 'loop' drives vinn with its load on vout."""
+        op, wiring = self.op, self.requirement.wiring
+        count = np.size(self.design["ibias"])
+        nodes = {"tail": 0, "mir": 1, "x": 2, "out": 3, "vinp": 4, "vinn": 5, "ground": None}
+        conductance = np.zeros((count, 6, 6))
+        capacitance = np.zeros((count, 6, 6))
+
+        def add(matrix, row, column, value):
+            if row is not None and column is not None:
+                matrix[:, row, column] += np.broadcast_to(value, (count,))
+
+        def capacitor(a, b, value):
+            a, b = nodes[a], nodes[b]
+            add(capacitance, a, a, value)
+            add(capacitance, b, b, value)
+            add(capacitance, a, b, -value)
+            add(capacitance, b, a, -value)
+
+        def transistor(name, drain, gate, source, body):
+            values = op[name]
+            d, g, s, b = (nodes[node] for node in (drain, gate, source, body))
+            gm, gds, gmb = values["gm"], values["gds"], values["gmbs"]
+            for row, sign in ((d, 1), (s, -1)):
+                add(conductance, row, g, sign * gm)
+                add(conductance, row, d, sign * gds)
+                add(conductance, row, b, sign * gmb)
+                add(conductance, row, s, -sign * (gm + gds + gmb))
+
+            # Intrinsic charge derivatives, the body row and column by charge conservation
+            index = {"g": g, "d": d, "s": s, "b": b}
+            matrix = {(x, y): values[f"c{x}{y}"] for x in TERMINALS for y in TERMINALS}
+            for x in TERMINALS:
+                matrix[(x, "b")] = -sum(matrix[(x, y)] for y in TERMINALS)
+            for y in TERMINALS + ("b",):
+                matrix[("b", y)] = -sum(matrix[(x, y)] for x in TERMINALS)
+            for (x, y), value in matrix.items():
+                add(capacitance, index[x], index[y], value)
+            capacitor(gate, source, values["cgso"])
+            capacitor(gate, drain, values["cgdo"])
+            capacitor(drain, body, values["capbd"])
+            capacitor(source, body, values["capbs"])
+
+        transistor("M1", "mir", "vinn", "tail", "tail")
+        transistor("M2", "x", "vinp", "tail", "tail")
+        transistor("M3", "mir", "mir", "ground", "ground")
+        transistor("M4", "x", "mir", "ground", "ground")
+        transistor("M5", "tail", "ground", "ground", "ground")
+        transistor("M6", "out", "x", "ground", "ground")
+        transistor("M7", "out", "ground", "ground", "ground")
+        capacitor("x", "out", self.design["cc_units"] * self.table.mim(self.design["cc_side"])
+                  + wiring["x_to_vout"])
+        capacitor("x", "ground", wiring["x"])
+        capacitor("mir", "ground", wiring["mir"])
+        capacitor("tail", "ground", wiring["tail"])
+        capacitor("out", "ground", wiring["vout"] + self.requirement.cload)
+        if mode == "loop":
+            # Drive the gate of M1 and load the output with its gate charge, as the closed loop does
+            values = op["M1"]
+            tail, mir, out = nodes["tail"], nodes["mir"], nodes["out"]
+            add(capacitance, out, out, values["cgg"])
+            add(capacitance, out, mir, values["cgd"])
+            add(capacitance, out, tail, -values["cgg"] - values["cgd"])
+            capacitor("out", "tail", values["cgso"])
+            capacitor("out", "mir", values["cgdo"])
+            driven = nodes["vinn"]
+        elif mode == "ac":
+            driven = nodes["vinp"]
+        else:
+            raise ValueError(f"unknown mode {mode!r}")
+
+        omega = 2 * math.pi * np.asarray(frequencies)
+        admittance = conductance[:, None] + 1j * omega[None, :, None, None] * capacitance[:, None]
+        inner = admittance[:, :, :4, :4]
+        drive = -admittance[:, :, :4, driven]
+        solution = np.linalg.solve(inner, drive[..., None])[..., 0]
+        response = solution[:, :, nodes["out"]]
+        return response if mode == "ac" else -response
+
+
+def crossing(frequencies, response):
+    """Frequency of the first fall through unity and the unwrapped phase there, per candidate."""
+    magnitude = np.log(np.abs(response))
+    phase = np.degrees(np.unwrap(np.angle(response), axis=1))
+    below = magnitude < 0
+    found = below.any(axis=1) & ~below[:, 0]
+    index = np.where(found, np.argmax(below, axis=1), 1)
+    rows = np.arange(len(index))
+    m0, m1 = magnitude[rows, index - 1], magnitude[rows, index]
+    fraction = m0 / (m0 - m1)
+    logf = np.log(frequencies)
+    frequency = np.exp(logf[index - 1] + fraction * (logf[index] - logf[index - 1]))
+    angle = phase[rows, index - 1] + fraction * (phase[rows, index] - phase[rows, index - 1])
+    return np.where(found, frequency, np.nan), np.where(found, angle, np.nan)
+
+
+def predict(tables, corners, design, requirement, exact=True):
+    """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates)."""
+    names = ("gain_db", "gain_low_db", "gain_high_db", "ugbw_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus",
+             "idd_ua", "vos_mv", "sigma_mv", "systematic_mv", "headroom_v", "vcm_v")
+    figures = {name: [] for name in names}
+    circuits = []
+    for corner in corners:
+        table = tables[corner_key(corner.process, corner.temp)]
+        circuit = Circuit(table, corner.vdd, design, requirement)
+        headroom = circuit.headroom()
+        for shift, name in ((-requirement.step, "gain_low_db"), (requirement.step, "gain_high_db")):
+            shifted = Circuit(table, corner.vdd, design, requirement, shift, ("gm", "gds", "vdsat"), circuit.devices)
+            headroom = np.minimum(headroom, shifted.headroom())
+            figures[name].append(20 * np.log10(shifted.gain()))
+        systematic, sigma = circuit.offset()
+        miller = circuit.miller()
+        caps = circuit.capacitances()
+        slew = circuit.slew_current() / miller
+        rise = np.minimum(slew, circuit.currents["M7"] / (caps["out"] + miller))
+        if exact:
+            unity, _ = crossing(FREQUENCIES, circuit.transfer("ac"))
+            _, angle = crossing(FREQUENCIES, circuit.transfer("loop"))
+            margin = 180 + angle
+        else:
+            unity, margin = circuit.analytic_loop()
+        figures["gain_db"].append(20 * np.log10(circuit.gain()))
+        figures["ugbw_mhz"].append(unity / 1e6)
+        figures["pm_deg"].append(margin)
+        figures["sr_rise_vus"].append(rise / 1e6)
+        figures["sr_fall_vus"].append(slew / 1e6)
+        figures["idd_ua"].append(circuit.supply() * 1e6)
+        figures["vos_mv"].append((np.abs(systematic) + 3 * sigma) * 1e3)
+        figures["sigma_mv"].append(sigma * 1e3)
+        figures["systematic_mv"].append(systematic * 1e3)
+        figures["headroom_v"].append(headroom)
+        figures["vcm_v"].append(circuit.nodes["vcm"])
+        circuits.append(circuit)
+    return {name: np.array(values) for name, values in figures.items()}, circuits

@@ -1,0 +1,440 @@
+"""Corner-aware gm/ID sizer"""
+
+import argparse
+import itertools
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT
+from .lut import TABLES, TableError, corner_key, load_tables
+from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, RequirementError, load_requirement,
+                         predict)
+from .sizing import SizingError, load
+from .spice import LIMITS, TYPICAL, SpiceError, corners_from_limits
+from .topology import CELL, MOSFETS
+
+SIZING = ROOT / "designs" / CELL / "sizing.toml"
+CONFIG = ROOT / "signoff" / f"{CELL}.toml"
+REPORT = ROOT / "designs" / CELL / "prediction.md"
+GENERATOR = "ansatz-sizer size"
+
+# Candidate grid, enumerated in this order
+BIAS = ((2.5e-6, 1.0, 1.25e-6), (2.5e-6, 1.0, 0.625e-6), (2.5e-6, 2.0, 0.625e-6))
+REFERENCE = ((1.0, 1, 1), (2.0, 1, 1), (3.0, 1, 1), (2.0, 1, 2))
+MILLER = ((14.0, 1), (16.0, 1), (18.0, 1), (20.0, 1), (17.0, 2), (20.0, 2))
+PAIR = tuple(itertools.product((0.75, 1.0, 1.5, 2.0), (24, 48, 96)))
+MIRROR = tuple(itertools.product((0.5, 1.0, 1.5), (4, 8, 16)))
+SECOND_STAGE_LENGTHS = (0.35, 0.5, 1.0)
+TAIL_FINGERS = tuple(range(2, 41))
+OUTPUT_FINGERS = (8, 12, 16, 24, 32, 40, 48, 56, 64, 80, 96, 112, 128, 144, 160, 192, 224)
+NOMINAL_OUTPUT_FINGERS = 40
+MIRROR_LENGTH_REFERENCE = 1.0
+
+# Rows the sizer predicts, with the sense of each limit
+ROWS = {
+    "gain": ("gain_db", "min"),
+    "gain_at_step_low": ("gain_low_db", "min"),
+    "gain_at_step_high": ("gain_high_db", "min"),
+    "unity_gain_bandwidth": ("ugbw_mhz", "min"),
+    "phase_margin": ("pm_deg", "min"),
+    "slew_rise": ("sr_rise_vus", "min"),
+    "slew_fall": ("sr_fall_vus", "min"),
+    "supply_current": ("idd_ua", "max"),
+    "input_offset": ("vos_mv", "max"),
+}
+# Extra margin the analytic screen asks for, taken back by the exact check
+SCREEN_SLACK = {"ugbw_mhz": 1.10, "pm_deg": 1.0}
+SHORTLIST = 60
+
+
+class SizerError(Exception):
+    pass
+
+
+def limits(path=LIMITS, config=CONFIG):
+    """Limits of the rows the sizer predicts, the locked ones and the project's own."""
+    rows = []
+    for source in (Path(path), Path(config)):
+        try:
+            rows += tomllib.loads(source.read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SizerError(f"cannot read limits from {source}: {error}") from error
+    found = {}
+    for row in rows:
+        name = row.get("name")
+        if name in ROWS and not row.get("stretch", False):
+            sense = ROWS[name][1]
+            if sense not in row or isinstance(row[sense], bool) or not isinstance(row[sense], (int, float)):
+                raise SizerError(f"{path}: row {name} has no numeric {sense}")
+            found[name] = float(row[sense])
+    missing = sorted(set(ROWS) - set(found))
+    if missing:
+        raise SizerError(f"{path} and {config}: no binding row for {', '.join(missing)}")
+    return found
+
+
+def targets(row_limits, requirement):
+    """Predicted value each row must reach, the limit with its margin."""
+    margins = requirement.margins
+    return {
+        "gain": row_limits["gain"] + 20 * math.log10(1 + margins["gain"]),
+        "gain_at_step_low": row_limits["gain_at_step_low"] + 20 * math.log10(1 + margins["gain"]),
+        "gain_at_step_high": row_limits["gain_at_step_high"] + 20 * math.log10(1 + margins["gain"]),
+        "unity_gain_bandwidth": row_limits["unity_gain_bandwidth"] * (1 + margins["unity_gain_bandwidth"]),
+        "phase_margin": row_limits["phase_margin"] + margins["phase_margin_deg"],
+        "slew_rise": row_limits["slew_rise"] * (1 + margins["slew"]),
+        "slew_fall": row_limits["slew_fall"] * (1 + margins["slew"]),
+        "supply_current": row_limits["supply_current"] * (1 - margins["supply_current"]),
+        "input_offset": row_limits["input_offset"] / (1 + margins["input_offset"]),
+    }
+
+
+def worst(figures, row):
+    """Worst corner value of a row over the corner axis."""
+    name, sense = ROWS[row]
+    values = np.where(np.isnan(figures[name]), -np.inf if sense == "min" else np.inf, figures[name])
+    return values.min(axis=0) if sense == "min" else values.max(axis=0)
+
+
+def shortfall(figures, goals, row_limits):
+    """Shortfall of each candidate against each goal, as a fraction of the row's margin, zero where met."""
+    misses = {}
+    for row, goal in goals.items():
+        value = worst(figures, row)
+        sense = ROWS[row][1]
+        span = max(abs(goal - row_limits[row]), 1e-9)
+        gap = goal - value if sense == "min" else value - goal
+        misses[row] = np.where(np.isfinite(value), np.maximum(gap, 0) / span, 10.0)
+    misses["headroom"] = np.maximum(-figures["headroom_v"].min(axis=0), 0) / 0.05
+    return misses
+
+
+def worst_corners(figures, goals, row_limits, corners, count=2):
+    """Corners where the prediction keeps the least of any row's margin."""
+    slack = []
+    for index, corner in enumerate(corners):
+        least = np.inf
+        for row, goal in goals.items():
+            name, sense = ROWS[row]
+            value = figures[name][index, 0]
+            span = max(abs(goal - row_limits[row]), 1e-9)
+            kept = (value - row_limits[row]) / span if sense == "min" else (row_limits[row] - value) / span
+            least = min(least, kept)
+        slack.append((least, index))
+    return [corners[index].name for _, index in sorted(slack)[:count]]
+
+
+def passing(misses):
+    return np.all(np.stack([miss <= 0 for miss in misses.values()]), axis=0)
+
+
+def shapes():
+    """The fixed grid of first-stage shapes, before the currents and the second stage are chosen."""
+    keys = ("ibias", "ls", "unit", "l9", "nf9", "reference_ratio", "cc_side", "cc_units", "l1", "nf1", "l3", "nf3")
+    rows = [(ibias, ls, unit, l9, nf9, ratio, side, units, l1, nf1, l3, nf3)
+            for (ibias, ls, unit), (l9, nf9, ratio), (side, units), (l1, nf1), (l3, nf3)
+            in itertools.product(BIAS, REFERENCE, MILLER, PAIR, MIRROR)]
+    columns = np.array(rows, dtype=float)
+    design = {key: columns[:, index] for index, key in enumerate(keys)}
+    design["nf8"] = np.round(design.pop("unit") ** -1 * design["ibias"])
+    design["nf10"] = design["nf8"]
+    design["l11"] = np.full_like(design["ibias"], MIRROR_LENGTH_REFERENCE)
+    design["nf11"] = np.maximum(1, design["nf8"] / 2)
+    design["nf12"] = design["nf11"] * design.pop("reference_ratio")
+    return design
+
+
+def unique_rows(design, keys):
+    """Distinct combinations of some design columns, and the index of each candidate's combination."""
+    stacked = np.stack([design[key] for key in keys], axis=1)
+    distinct, inverse = np.unique(stacked, axis=0, return_inverse=True)
+    return {key: distinct[:, index] for index, key in enumerate(keys)}, inverse.ravel()
+
+
+def tail_fingers(tables, corners, design, goal_mhz, requirement):
+    """Least tail finger count whose pair gm gives the bandwidth goal at every corner, by the one-pole estimate."""
+    keys = ("ibias", "ls", "nf8", "cc_side", "cc_units", "l1", "nf1")
+    distinct, inverse = unique_rows(design, keys)
+    chosen = np.full(distinct["ibias"].shape, np.nan)
+    for count in TAIL_FINGERS:
+        enough = np.ones(distinct["ibias"].shape, dtype=bool)
+        for corner in corners:
+            table = tables[corner_key(corner.process, corner.temp)]
+            capacitance = distinct["cc_units"] * table.mim(distinct["cc_side"]) + requirement.wiring["x_to_vout"]
+            pair = table.device("pfet", distinct["l1"], distinct["nf1"])
+            source = table.device("pfet", distinct["ls"], distinct["nf8"])
+            vsg8 = table.diode_voltage(source, distinct["ibias"] / distinct["nf8"])
+            tail = table.device("pfet", distinct["ls"], np.full_like(distinct["ibias"], count))
+            current = table.lookup(tail, ("id",), vsg8, 0.3)["id"] * count / 2
+            vsg1 = table.gate_voltage(pair, current / distinct["nf1"], 0.4)
+            gm = table.lookup(pair, ("gm",), vsg1, 0.4)["gm"] * distinct["nf1"]
+            enough &= gm / (2 * math.pi * capacitance) >= goal_mhz * 1e6 * SCREEN_SLACK["ugbw_mhz"]
+        chosen = np.where(np.isnan(chosen) & enough, count, chosen)
+    return chosen[inverse]
+
+
+def second_stage_fingers(tables, design):
+    """M6 fingers that put its gate at the mirror's VGS at typical, for no systematic offset."""
+    table = tables[corner_key(TYPICAL.process, TYPICAL.temp)]
+    mirror = table.device("nfet", design["l3"], design["nf3"])
+    source = table.device("pfet", design["ls"], design["nf8"])
+    vsg8 = table.diode_voltage(source, design["ibias"] / design["nf8"])
+    tail = table.device("pfet", design["ls"], design["nf5"])
+    output = table.device("pfet", design["ls"], design["nf7"])
+    half = table.lookup(tail, ("id",), vsg8, 0.35)["id"] * design["nf5"] / 2
+    vgs3 = table.diode_voltage(mirror, half / design["nf3"])
+    i7 = table.lookup(output, ("id",), vsg8, TYPICAL.vdd / 2)["id"] * design["nf7"]
+    stage = table.device("nfet", design["l6"], np.ones_like(design["l6"]))
+    per_finger = table.lookup(stage, ("id",), vgs3, TYPICAL.vdd / 2)["id"]
+    return np.maximum(1, np.round(i7 / per_finger))
+
+
+def expand(design, values, key):
+    """Every candidate once for each value of a new column."""
+    count = len(values)
+    expanded = {name: np.repeat(column, count) for name, column in design.items()}
+    expanded[key] = np.tile(np.asarray(values, dtype=float), len(design["ibias"]))
+    return expanded
+
+
+def take(design, index):
+    return {key: values[index] for key, values in design.items()}
+
+
+def screen(tables, corners, design, requirement, goals, row_limits, chunk=20000):
+    """Analytic shortfall of every row for each candidate, in chunks, and the typical supply."""
+    misses, supply = {}, []
+    for start in range(0, len(design["ibias"]), chunk):
+        part = take(design, slice(start, start + chunk))
+        figures, _ = predict(tables, corners, part, requirement, exact=False)
+        for row, miss in shortfall(figures, goals, row_limits).items():
+            misses.setdefault(row, []).append(miss)
+        supply.append(figures["idd_ua"][0])
+    if not supply:
+        return {row: np.zeros(0) for row in list(goals) + ["headroom"]}, np.zeros(0)
+    return {row: np.concatenate(values) for row, values in misses.items()}, np.concatenate(supply)
+
+
+def meets(misses, rows):
+    return np.all(np.stack([misses[row] <= 0 for row in rows]), axis=0)
+
+
+def concatenate(parts):
+    return {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
+
+
+def search(tables, corners, requirement, row_limits, log=print):
+    goals = targets(row_limits, requirement)
+    screen_goals = dict(goals, phase_margin=goals["phase_margin"] + SCREEN_SLACK["pm_deg"])
+    design = shapes()
+    log(f"grid: {len(design['ibias'])} first-stage shapes")
+
+    # Drop pairs too small for the offset goal on their own, unless offset may be given up
+    if "input_offset" not in requirement.relax:
+        area = design["nf1"] * 2.0 * design["l1"]
+        pair_sigma = math.sqrt(2) * MISMATCH_VTH["pfet"] / np.sqrt(area)
+        design = take(design, 3e3 * pair_sigma <= goals["input_offset"])
+        log(f"offset of the pair alone leaves {len(design['ibias'])} shapes")
+
+    # Choose the tail current of each shape from the bandwidth goal
+    design["nf5"] = tail_fingers(tables, corners, design, goals["unity_gain_bandwidth"], requirement)
+    design = take(design, ~np.isnan(design["nf5"]))
+    log(f"bandwidth goal reached by {len(design['ibias'])} shapes")
+
+    # Judge the first stage with a nominal second stage
+    trial = dict(design, l6=np.full_like(design["ibias"], SECOND_STAGE_LENGTHS[1]),
+                 nf7=np.full_like(design["ibias"], NOMINAL_OUTPUT_FINGERS))
+    trial["nf6"] = second_stage_fingers(tables, trial)
+    misses, _ = screen(tables, corners, trial, requirement, goals, row_limits)
+    rows = ["slew_fall", "headroom"] + (["input_offset"] if "input_offset" not in requirement.relax else [])
+    design = take(design, meets(misses, rows))
+    log(f"{', '.join(rows)} leave {len(design['ibias'])} shapes")
+    if not len(design["ibias"]):
+        raise SizerError(f"no first-stage shape meets {', '.join(rows)}; widen the grid")
+
+    # Raise the output current of each shape and second-stage length until it meets every row
+    active = expand(design, SECOND_STAGE_LENGTHS, "l6")
+    seen, seen_misses, seen_supply = [], [], []
+    for count in OUTPUT_FINGERS:
+        if not len(active["ibias"]):
+            break
+        active["nf7"] = np.full_like(active["ibias"], count)
+        active["nf6"] = second_stage_fingers(tables, active)
+        misses, supply = screen(tables, corners, active, requirement, screen_goals, row_limits)
+        seen.append(dict(active))
+        seen_misses.append(misses)
+        seen_supply.append(supply)
+        done = meets(misses, tuple(goals) + ("headroom",)) | (misses["supply_current"] > 0)
+        active = take(active, ~done)
+    design = concatenate(seen)
+    misses = concatenate(seen_misses)
+    supply = np.concatenate(seen_supply)
+    total = sum(misses.values())
+    log(f"screen: {int(meets(misses, tuple(misses)).sum())} of {len(supply)} candidates meet every row "
+        "at every corner; rows met: " + ", ".join(f"{row} {int((miss <= 0).sum())}" for row, miss in misses.items()))
+
+    # Confirm the cheapest candidates with the nodal loop and the exact slew, giving up rows in the
+    # requirement's order when none is left
+    relaxed = []
+    for step in range(len(requirement.relax) + 1):
+        if step:
+            relaxed.append(requirement.relax[step - 1])
+        kept = [row for row in misses if row not in relaxed]
+        given_up = sum((misses[row] for row in relaxed), np.zeros_like(supply))
+        order = [index for index in np.lexsort((np.arange(len(supply)), supply, given_up))
+                 if meets(misses, kept)[index]]
+        for rank, index in enumerate(order[:SHORTLIST]):
+            candidate = take(design, np.array([index]))
+            figures, _ = predict(tables, corners, candidate, requirement, exact=True)
+            exact = shortfall(figures, goals, row_limits)
+            if all(exact[row][0] <= 0 for row in kept):
+                unmet = [row for row, miss in exact.items() if miss[0] > 0]
+                if relaxed:
+                    log(f"no candidate meets every row; with {', '.join(relaxed)} given up, candidate {index} "
+                        f"misses {', '.join(unmet) or 'nothing'}")
+                else:
+                    log(f"chosen: candidate {index}, rank {rank + 1} by typical supply current")
+                return candidate, figures, unmet
+
+    # Fall back to the candidate that eats least into the margins, by the exact check of the best screened
+    best = None
+    for index in np.lexsort((np.arange(len(total)), supply, total))[:SHORTLIST]:
+        candidate = take(design, np.array([index]))
+        figures, _ = predict(tables, corners, candidate, requirement, exact=True)
+        exact = shortfall(figures, goals, row_limits)
+        score = (float(sum(miss[0] for miss in exact.values())), float(supply[index]), int(index))
+        if best is None or score < best[0]:
+            best = (score, candidate, figures, exact)
+    (_, _, index), candidate, figures, exact = best
+    unmet = [row for row, miss in exact.items() if miss[0] > 0]
+    log(f"no candidate meets every row; writing candidate {index} with unmet rows {', '.join(unmet)}")
+    return candidate, figures, unmet
+
+
+def number(value):
+    return f"{float(value):.6g}"
+
+
+def sizing_text(candidate, requirement, unmet):
+    values = {key: float(value[0]) for key, value in candidate.items()}
+    source = requirement.source.resolve()
+    source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+    lines = [f"# Generated by {GENERATOR} (ansatz_sizer/size.py) from {source}",
+             "# and the gm/ID tables. Lengths and widths in um, widths per finger. Do not edit.", ""]
+    if unmet:
+        lines += [f"# Unmet predicted rows: {', '.join(unmet)}", ""]
+    lines += ["[block]", f'cell = "{CELL}"', 'kit = "sky130"', f"ibias_ua = {number(values['ibias'] * 1e6)}",
+              f"cload_pf = {number(requirement.cload * 1e12)}", ""]
+    for name, (kind, length, count) in DEVICES.items():
+        width = 2.0 if kind == "pfet" else 1.0
+        lines += [f"[device.{name}]", f"l = {number(values[length])}", f"w = {number(width)}",
+                  f"nf = {int(values[count])}", ""]
+    lines += ["[capacitor.CC]", f"w = {number(values['cc_side'])}", f"l = {number(values['cc_side'])}",
+              f"units = {int(values['cc_units'])}"]
+    return "\n".join(lines) + "\n"
+
+
+def design_from_sizing(sizing):
+    """Design arrays of one committed sizing, for the prediction code."""
+    by_name = {device.name: device for device in sizing.mosfets}
+    design = {"ibias": np.array([sizing.ibias_ua * 1e-6])}
+    for name, (kind, length, count) in DEVICES.items():
+        device = by_name[name]
+        expected = 2.0 if kind == "pfet" else 1.0
+        if abs(device.w - expected) > 1e-9:
+            raise SizerError(f"{name}: finger width {device.w} um, the tables hold {expected} um")
+        for key, value in ((length, device.l), (count, device.nf)):
+            if key in design and abs(design[key][0] - value) > 1e-9:
+                raise SizerError(f"{name}: {key} = {value} differs from the rest of its group")
+            design[key] = np.array([float(value)])
+    capacitor = sizing.capacitors[0]
+    if abs(capacitor.w - capacitor.l) > 1e-9:
+        raise SizerError("the Miller capacitor units must be square")
+    design["cc_side"] = np.array([capacitor.w])
+    design["cc_units"] = np.array([float(capacitor.units)])
+    return design
+
+
+def report_text(figures, goals, row_limits, corners, unmet, extreme=None):
+    lines = [f"# Integrator OTA sizing prediction", "",
+             f"Written by `{GENERATOR}` from the gm/ID tables. Each figure is the sizer's prediction at the corner "
+             "named, before layout.", ""]
+    lines += ["| Row | Limit | Sizing goal | Predicted worst | Corner |", "|---|---|---|---|---|"]
+    for row, (name, sense) in ROWS.items():
+        values = figures[name][:, 0]
+        index = int(np.nanargmin(values) if sense == "min" else np.nanargmax(values))
+        bound = "at least" if sense == "min" else "at most"
+        lines.append(f"| {row} | {bound} {row_limits[row]:g} | {goals[row]:.2f} | {values[index]:.2f} | "
+                     f"{corners[index].name} |")
+    headroom = figures["headroom_v"][:, 0]
+    index = int(np.argmin(headroom))
+    lines.append(f"| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | {headroom[index] * 1e3:.0f} mV | "
+                 f"{corners[index].name} |")
+    lines += ["", f"Unmet rows: {', '.join(unmet) if unmet else 'none'}.", "",
+              f"Corners with the least margin kept: {', '.join(worst_corners(figures, goals, row_limits, corners))}.",
+              ""]
+    lines += ["## Every corner", "", "| Corner | Gain dB | Gain low dB | Gain high dB | UGBW MHz | PM deg | SR rise | "
+              "SR fall | IDD uA | Offset mV | Sigma mV | Headroom mV | vcm V |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for index, corner in enumerate(corners):
+        row = [figures[name][index, 0] for name in ("gain_db", "gain_low_db", "gain_high_db", "ugbw_mhz", "pm_deg",
+                                                      "sr_rise_vus", "sr_fall_vus", "idd_ua", "vos_mv", "sigma_mv")]
+        lines.append(f"| {corner.name} | " + " | ".join(f"{value:.2f}" for value in row)
+                     + f" | {figures['headroom_v'][index, 0] * 1e3:.0f} | {figures['vcm_v'][index, 0]:.3f} |")
+    if extreme:
+        lines += ["", "## Finger count at an extreme corner", "", extreme]
+    return "\n".join(lines) + "\n"
+
+
+def finger_effect(tables, corners, candidate, requirement):
+    """Drain currents at the corner of the largest spread, from single-finger tables and from the blended ones."""
+    corner = next(corner for corner in corners if corner.process == "sf" and corner.temp < 0 and corner.vdd < 1.5)
+    table = tables[corner_key(corner.process, corner.temp)]
+    blended = Circuit(table, corner.vdd, candidate, requirement)
+    lines = [f"At {corner.name}, the drain current of each current source at the bias point of the blended "
+             "tables, read again from the single-finger table:", "",
+             "| Device | Fingers | Blended table uA | Single-finger table uA | Difference |", "|---|---|---|---|---|"]
+    for name in ("M5", "M7", "M10"):
+        kind, length, count = DEVICES[name]
+        vgs, vds = blended.bias[name]
+        one = table.device(kind, candidate[length], np.ones_like(candidate[count]))
+        current_single = table.lookup(one, ("id",), vgs, vds)["id"] * candidate[count]
+        current_blended = blended.op[name]["id"]
+        lines.append(f"| {name} | {int(candidate[count][0])} | {current_blended[0] * 1e6:.3f} | "
+                     f"{current_single[0] * 1e6:.3f} | {100 * (current_single[0] / current_blended[0] - 1):+.1f}% |")
+    return "\n".join(lines)
+
+
+def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REPORT, log=print):
+    requirement = load_requirement(requirement_path)
+    row_limits = limits()
+    corners = corners_from_limits()
+    tables = load_tables(corners, tables_dir)
+    candidate, figures, unmet = search(tables, corners, requirement, row_limits, log)
+    goals = targets(row_limits, requirement)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(sizing_text(candidate, requirement, unmet))
+    extreme = finger_effect(tables, corners, candidate, requirement)
+    Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme))
+    log(f"wrote {out}")
+    log(f"wrote {report}")
+    return candidate, figures, unmet
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ansatz-sizer size")
+    parser.add_argument("--requirement", default=REQUIREMENT)
+    parser.add_argument("--tables", default=TABLES)
+    parser.add_argument("--out", default=SIZING)
+    parser.add_argument("--report", default=REPORT)
+    args = parser.parse_args(argv)
+    try:
+        size(args.requirement, args.tables, args.out, args.report)
+    except (RequirementError, SizerError, TableError, SpiceError, SizingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0

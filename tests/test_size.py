@@ -1,0 +1,169 @@
+"""Sizer tests"""
+
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from ansatz_sizer import BUILD, ROOT, lut, size, spice, verify
+from ansatz_sizer.prediction import MISMATCH_VTH, RequirementError, load_requirement, predict
+from ansatz_sizer.sizing import load
+from ansatz_sizer.spice import TYPICAL, Corner
+
+REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
+LIMITS = {"gain": 60.0, "gain_at_step_low": 60.0, "gain_at_step_high": 60.0, "unity_gain_bandwidth": 20.0, "phase_margin": 55.0, "slew_rise": 8.0, "slew_fall": 8.0,
+          "supply_current": 150.0, "input_offset": 8.0}
+
+
+@pytest.fixture(autouse=True)
+def runs_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "RUNS", tmp_path / "runs")
+
+
+@pytest.fixture(scope="module")
+def requirement():
+    return load_requirement(REQUIREMENT)
+
+
+@pytest.fixture(scope="module")
+def goals(requirement):
+    return size.targets(size.limits(), requirement)
+
+
+def figures_at(goals, **changes):
+    """Figures of one candidate at two corners, every row exactly on its goal unless changed."""
+    values = {name: goals[row] for row, (name, _) in size.ROWS.items()}
+    values["sr_fall_vus"] = goals["slew_fall"]
+    values["headroom_v"] = 0.0
+    values.update(changes)
+    return {name: np.array([[value], [value]], dtype=float) for name, value in values.items()}
+
+
+def test_goals_follow_the_margins(goals):
+    print(f"goals: {goals}")
+    assert goals["gain"] == pytest.approx(60 + 20 * math.log10(1.1))
+    assert goals["gain_at_step_low"] == goals["gain"]
+    assert goals["unity_gain_bandwidth"] == pytest.approx(22.0)
+    assert goals["phase_margin"] == pytest.approx(60.0)
+    assert goals["slew_rise"] == pytest.approx(8.8)
+    assert goals["supply_current"] == pytest.approx(135.0)
+    assert goals["input_offset"] == pytest.approx(8 / 1.3)
+
+
+def test_candidate_on_every_goal_passes(goals):
+    assert size.passing(size.shortfall(figures_at(goals), goals, LIMITS))[0]
+
+
+@pytest.mark.parametrize("row", list(size.ROWS) + ["headroom"])
+def test_candidate_just_past_each_goal_fails(goals, row):
+    if row == "headroom":
+        name, step = "headroom_v", -1e-4
+    else:
+        name, sense = size.ROWS[row]
+        step = -1e-3 if sense == "min" else 1e-3
+        step *= abs(goals[row])
+    value = (goals[row] if row != "headroom" else 0.0) + step
+    misses = size.shortfall(figures_at(goals, **{name: value}), goals, LIMITS)
+    print(f"{row}: {value:.6g} gives shortfall {misses[row][0]:.3g}")
+    assert not size.passing(misses)[0]
+    assert misses[row][0] > 0
+
+
+def test_worst_corner_is_read_in_both_orders(goals):
+    for first, second in ((58.0, 62.0), (62.0, 58.0)):
+        figures = figures_at(goals)
+        figures["pm_deg"] = np.array([[first], [second]])
+        figures["idd_ua"] = np.array([[140.0 - first], [140.0 - second]])
+        assert size.worst(figures, "phase_margin")[0] == 58.0
+        assert size.worst(figures, "supply_current")[0] == 82.0
+
+
+def test_missing_crossing_counts_as_a_miss(goals):
+    misses = size.shortfall(figures_at(goals, ugbw_mhz=np.nan), goals, LIMITS)
+    assert misses["unity_gain_bandwidth"][0] > 0
+
+
+def test_least_current_candidate_is_chosen_in_both_orders():
+    for supplies in ((120.0, 110.0, 130.0), (110.0, 120.0, 130.0)):
+        supply = np.array(supplies)
+        passed = np.array([True, True, False])
+        order = [index for index in np.lexsort((np.arange(3), supply)) if passed[index]]
+        print(f"supplies {supplies}: order {order}")
+        assert supply[order[0]] == 110.0
+
+
+def test_worst_corners_in_both_orders(goals):
+    corners = [Corner("a", "tt", 1.5, 27), Corner("b", "ss", 1.35, 125), Corner("c", "ff", 1.65, -40)]
+    for values in ((56.0, 58.0, 62.0), (62.0, 58.0, 56.0)):
+        figures = figures_at(goals)
+        figures = {name: np.repeat(array[:1], 3, axis=0) for name, array in figures.items()}
+        figures["pm_deg"] = np.array(values)[:, None]
+        names = size.worst_corners(figures, goals, LIMITS, corners)
+        print(f"phase margins {values}: least margin at {names}")
+        assert names[0] == corners[values.index(56.0)].name
+
+
+def test_offset_prediction_against_a_hand_calculation(requirement):
+    tables = lut.load_tables([TYPICAL])
+    design = size.design_from_sizing(load(size.SIZING))
+    _, circuits = predict(tables, [TYPICAL], design, requirement, exact=False)
+    circuit = circuits[0]
+    systematic, sigma = circuit.offset()
+    pair_area = design["nf1"][0] * 2.0 * design["l1"][0]
+    mirror_area = design["nf3"][0] * 1.0 * design["l3"][0]
+    gm_ratio = circuit.op["M3"]["gm"][0] / circuit.op["M1"]["gm"][0]
+    hand = math.hypot(math.sqrt(2) * 10.89e-3 / math.sqrt(pair_area),
+                      math.sqrt(2) * 5.456e-3 / math.sqrt(mirror_area) * gm_ratio)
+    print(f"offset sigma: predicted {sigma[0] * 1e3:.4f} mV, hand {hand * 1e3:.4f} mV, "
+          f"systematic {systematic[0] * 1e3:.4f} mV")
+    assert MISMATCH_VTH == {"pfet": 10.89e-3, "nfet": 5.456e-3}
+    assert sigma[0] == pytest.approx(hand, rel=1e-6)
+
+
+def test_kit_mismatch_coefficients_match_the_kit():
+    text = (spice.kit_library().parent / "continuous" / "models_global.spice").read_text()
+    for kind, value in MISMATCH_VTH.items():
+        model = lut.KINDS[kind].replace("sky130_fd_pr__", "")
+        found = [float(number) for number in
+                 __import__("re").findall(rf"sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*(\S+)", text)]
+        print(f"{kind}: kit {found}, sizer {value}")
+        assert found and found[0] == pytest.approx(value)
+
+
+def test_requirement_errors(tmp_path):
+    with pytest.raises(RequirementError, match="not found"):
+        load_requirement(tmp_path / "missing.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[margins\ngain = ")
+    with pytest.raises(RequirementError, match="not a readable TOML"):
+        load_requirement(garbled)
+    text = REQUIREMENT.read_text()
+    for old, new, message in (("gain = 0.1\n", "gain = -0.1\n", "must not be negative"),
+                              ("gain = 0.1\n", "gain = \"ten\"\n", "not a number"),
+                              ('kit = "sky130"', 'kit = "nokit"', "not supported"),
+                              ("supply_current = 0.1\n", "supply_current = 1.0\n", "leaves no current")):
+        broken = tmp_path / "broken.toml"
+        assert text.count(old) == 1
+        broken.write_text(text.replace(old, new))
+        with pytest.raises(RequirementError, match=message):
+            load_requirement(broken)
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 60\n')
+    with pytest.raises(size.SizerError, match="no binding row"):
+        size.limits(path, path)
+
+
+def test_sizer_rewrites_the_committed_files():
+    # make run has sized from the committed requirement; the files must be as committed
+    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", "designs/integrator_ota/sizing.toml",
+                             "designs/integrator_ota/prediction.md"], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:] or "sizing and prediction report as committed")
+    assert result.returncode == 0, "the sizer wrote a sizing that differs from the committed one"
+
+
+def test_prediction_at_typical(tmp_path):
+    assert verify.check_prediction(work=tmp_path)

@@ -14,9 +14,8 @@ nulling resistor. M8 is the bias diode on the `ibias` pin.
 
 The block carries its own input common-mode reference on the `vcm` pin. A pfet_01v8_lvt diode (M9)
 from vdd, fed by an nfet mirror (M10 to M12), puts vcm one VSG9 below the supply. VSG9 tracks the
-pair's VSG1 over the corners and sits 0.3 V to 0.5 V above it, which keeps the tail source, the pair
-and M6 in saturation at 1.35 V from sf, -40 C to fs, 125 C. Every testbench drives the
-non-inverting input from `vcm`.
+pair's VSG1 over the corners, which keeps the tail source, the pair and M6 in saturation at 1.35 V
+from sf, -40 C to fs, 125 C. Every testbench drives the non-inverting input from `vcm`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -27,39 +26,98 @@ non-inverting input from `vcm`.
 | vdd, vss | supply | 1.5 V nominal, 1.35 V to 1.65 V |
 
 The specification rows and corners are in `signoff/integrator_ota.limits.toml`, a copy of the
-locked file. The current sizing is a first cut from gm/ID estimates, written by
-`designs/integrator_ota/first_cut.py` into `designs/integrator_ota/sizing.toml`. It passes DRC
-and LVS, and it meets bandwidth, phase margin, slew and supply current at every corner after
-extraction. Gain, offset, the project's step rows and the vcm settling row are still open in
-`signoff/pending`.
+locked file. The sizing in `designs/integrator_ota/sizing.toml` is written by `ansatz-sizer size`
+and committed as a generated file, with its prediction report `designs/integrator_ota/prediction.md`.
+Open items are listed in `signoff/pending`.
+
+| Device | Role | Kind | L (um) | Fingers of 2 um (p) or 1 um (n) |
+|---|---|---|---|---|
+| M1, M2 | input pair | pfet_01v8_lvt | 0.75 | 48 each |
+| M3, M4 | mirror load | nfet_01v8_lvt | 0.5 | 8 each |
+| M5 | tail source | pfet_01v8_lvt | 2 | 31 |
+| M6 | second stage | nfet_01v8_lvt | 0.5 | 83 |
+| M7 | output source | pfet_01v8_lvt | 2 | 160 |
+| M8 | bias diode, IBIAS 2.5 uA | pfet_01v8_lvt | 2 | 4 |
+| M9 | common-mode diode | pfet_01v8_lvt | 2 | 1 |
+| M10 | common-mode bias source | pfet_01v8_lvt | 2 | 4 |
+| M11, M12 | common-mode mirror | nfet_01v8_lvt | 1 | 2 each |
+| CC | Miller capacitor | cap_mim_m3_1 | 20 by 20 | 1 unit |
+
+## Sizing
+
+The sizer follows the gm/ID method on lookup tables of the kit's own models.
+
+`ansatz-sizer lut` runs one ngspice process for each process and temperature that the 21 corners
+use (11 of them, because the typical point is the only corner at 27 C). Each process loads the kit
+models once and sweeps VGS and VDS at three VSB values for every length of both devices, at 1, 4
+and 16 fingers with the ad, as, pd and ps of Magic's generators. The kit shifts vth0 by a term in
+1/W of the total width at every corner but tt, so a device in between is blended linearly in 1/nf.
+The tables keep ID, gm, gds, gmbs, every intrinsic charge derivative of gate, drain and source,
+capbd, capbs, the overlap capacitances, vth and vdsat, and the capacitance of MIM units from 8 um to
+30 um on a side. They are written to `build/lut/`.
+
+`ansatz-sizer size` reads the tables, the locked limits, the project rows of
+`signoff/integrator_ota.toml` and the requirement `requirements/first_integrator.toml`. For every
+candidate of a fixed grid it solves the bias point at each corner and predicts every row: DC gain
+at vcm and at vcm plus and minus 0.1 V, unity-gain frequency and phase margin by nodal analysis
+with the full charge matrix of each transistor and the wiring allowance, both slew rates from the
+pair's large-signal current at the 0.2 V step, supply current, offset (the pair term
+sqrt(2) sw_mm_vth0 / sqrt(WL), the mirror term weighted by gm3/gm1, and the systematic offset) and
+the saturation margin VDS - VDSAT - 50 mV of every device at all three input levels. It keeps the
+candidate with the least typical supply current that meets every row at every corner with the
+requirement's margins (10%, 5 deg on phase margin, 10% below the supply maximum, 30% on offset).
+When none does, it gives up rows in the order of the requirement's `[search] relax` list and
+writes the best candidate with its unmet rows. The search takes about 3.5 minutes.
+
+`ansatz-sizer verify` sizes, runs every deck bench of the sign-off configuration on the schematic
+at all 21 corners, and measures the offset from 30 mismatch copies of the block in one deck a
+corner. A missed row raises its margin in the requirement file and the sizer runs again, for at
+most three rounds, and the rounds stop early when the raised margins leave the sizing unchanged.
+It writes `designs/integrator_ota/verification.md` and the row `supply_current_floor` (the least
+supply current less half the least tail current) of `signoff/integrator_ota.toml`. CI runs
+`ansatz-sizer verify --short`, which covers typical and the two corners with the least predicted
+margin and fails on a missed row that is not pending.
+
+`ansatz-sizer check-prediction` compares the predicted gm and gds of every transistor and the
+predicted unity-gain frequency at typical with the ngspice operating point and AC run of the
+netlist, within 15%, and the predicted gain, phase margin, supply current and slew rates within
+2 dB, 4 deg, 5% and 35%. The slew prediction leaves out the charge that the tail node takes during
+the edge, so it reads high.
 
 ## Figures
 
-The table gives the typical value and the worst corner of each row on the schematic, from
-`signoff sim signoff/integrator_ota.toml BENCH --schematic` at commit 5046af3, and the worst
-corner after RC extraction, from `signoff run signoff/integrator_ota.toml -j 8` at the same
-commit.
+The worst corner of each row after RC extraction comes from
+`signoff run signoff/integrator_ota.toml -j 8` on the sizing of this commit, before it was
+committed. The schematic figures come from `ansatz-sizer verify` on the same sizing, and the
+predictions from `designs/integrator_ota/prediction.md`.
 
-| Row | Limit | Typical, schematic | Worst, schematic | Worst, extracted |
+| Row | Limit | Predicted worst | Worst, schematic | Worst, extracted |
 |---|---|---|---|---|
-| gain | 60 dB or more | 61.6 dB | 56.6 dB (fs, 125 C, 1.35 V) | 55.5 dB (fs, 125 C, 1.35 V) |
-| unity-gain bandwidth | 20 MHz or more | 24.0 MHz | 21.3 MHz (ss, 125 C, 1.35 V) | 20.4 MHz (ss, 125 C, 1.35 V) |
-| phase margin | 55 deg or more | 68.0 deg | 66.1 deg (ss, 125 C, 1.35 V) | 63.5 deg (ss, 125 C, 1.65 V) |
-| slew rate, rise | 8 V/us or more | 16.8 V/us | 15.9 V/us (sf, 125 C, 1.35 V) | 14.8 V/us (sf, 125 C, 1.35 V) |
-| slew rate, fall | 8 V/us or more | 16.3 V/us | 15.3 V/us (ss, 125 C, 1.35 V) | 15.2 V/us (ss, 125 C, 1.35 V) |
-| supply current | 150 uA or less | 134.1 uA | 144.5 uA (fs, 125 C, 1.65 V) | 148.6 uA (fs, 125 C, 1.65 V) |
-| input offset, mean plus and minus 3 sigma | 8 mV or less | -7.0 mV and 10.6 mV | 11.6 mV (fs, 125 C, 1.35 V) | 14.8 mV (fs, 125 C, 1.35 V) |
-| input noise at 10 kHz (stretch) | 50 nV/rtHz or less | 238 nV/rtHz | 290 nV/rtHz (fs, 125 C, 1.65 V) | 292 nV/rtHz (fs, 125 C, 1.65 V) |
-| PSRR at 10 kHz (stretch) | 60 dB or more | 0.47 dB | 0.43 dB (sf, 125 C, 1.65 V) | 0.43 dB (sf, 125 C, 1.65 V) |
-| area (stretch) | 15000 um2 or less | not applicable | not applicable | 5555 um2 |
-| gain at vcm - 0.1 V (project) | 60 dB or more | 60.9 dB | 50.8 dB (fs, 125 C, 1.35 V) | 48.5 dB (fs, 125 C, 1.35 V) |
-| gain at vcm + 0.1 V (project) | 60 dB or more | 61.8 dB | 58.0 dB (fs, 125 C, 1.35 V) | 57.6 dB (fs, 125 C, 1.35 V) |
-| vcm settling (project) | 10 uV or less | 33 mV | 46 mV (ss, 125 C, 1.35 V) | 48 mV (ss, 125 C, 1.35 V) |
+| gain | 60 dB or more | 62.1 dB (fs, 125 C, 1.35 V) | 62.1 dB (fs, 125 C, 1.35 V) | 61.6 dB (fs, 125 C, 1.35 V) |
+| unity-gain bandwidth | 20 MHz or more | 22.4 MHz (ss, 125 C, 1.35 V) | 23.7 MHz (tt, 125 C, 1.65 V) | 23.3 MHz (ss, 125 C, 1.35 V) |
+| phase margin | 55 deg or more | 60.7 deg (ss, 125 C, 1.35 V) | 64.8 deg (ss, 125 C, 1.35 V) | 60.1 deg (ss, 125 C, 1.35 V) |
+| slew rate, rise | 8 V/us or more | 14.5 V/us (fs, 125 C, 1.65 V) | 17.0 V/us (sf, 125 C, 1.35 V) | 16.0 V/us (sf, 125 C, 1.35 V) |
+| slew rate, fall | 8 V/us or more | 14.5 V/us (fs, 125 C, 1.65 V) | 18.2 V/us (ss, 125 C, 1.35 V) | 18.2 V/us (ss, 125 C, 1.35 V) |
+| supply current | 150 uA or less | 132.6 uA (fs, 125 C, 1.65 V) | 132.3 uA (fs, 125 C, 1.65 V) | 137.9 uA (fs, 125 C, 1.65 V) |
+| input offset, 3 sigma about the mean | 8 mV or less | 15.2 mV (ff, -40 C, 1.65 V) | 16.0 mV (fs, -40 C, 1.65 V) | 12.9 mV (fs, -40 C, 1.65 V) |
+| input noise at 10 kHz (stretch) | 50 nV/rtHz or less | not predicted | not run | 287 nV/rtHz (fs, 125 C, 1.65 V) |
+| PSRR at 10 kHz (stretch) | 60 dB or more | not predicted | not run | 0.35 dB (sf, 125 C, 1.65 V) |
+| area (stretch) | 15000 um2 or less | not predicted | not applicable | 17120 um2 |
+| gain at vcm - 0.1 V (project) | 60 dB or more | 59.0 dB (fs, 125 C, 1.35 V) | 59.1 dB (fs, 125 C, 1.35 V) | 57.5 dB (fs, 125 C, 1.35 V) |
+| gain at vcm + 0.1 V (project) | 60 dB or more | 62.0 dB (fs, 125 C, 1.35 V) | 62.0 dB (fs, 125 C, 1.35 V) | 61.9 dB (fs, 125 C, 1.35 V) |
+| supply floor (project) | 117.1 uA or more | not predicted | 126.3 uA (fs, -40 C, 1.35 V) | 132.6 uA, the least over the corners |
+| vcm settling (project) | 10 uV or less | not predicted | not run | 170 mV (ss, 125 C, 1.35 V) |
 
-Bandwidth and supply current pass after extraction with little room (2% and 1%), so the sizer
-must hold them when it replaces the first cut. The noise and PSRR rows are dominated by the vcm reference, which follows the supply
-(vcm = VDD - VSG9) and has no filtering. The stretch row for the modulator's SQNDR is not measured
-yet.
+The schematic offset column is the larger magnitude of the mean plus and minus 3 sigma of 30
+copies in one deck; sign-off judges its own 30 seeded samples against the maximum alone. Noise,
+PSRR and vcm settling are run by `ansatz-sizer verify` but are not rows it judges.
+
+Offset is given up first because the grid holds no sizing that meets it together with the phase
+margin inside 135 uA, and the modulator takes the first integrator's offset as a DC term. The
+noise and PSRR rows are set by the vcm reference, which follows the supply (vcm = VDD - VSG9) and
+has no filtering, and the vcm settling row by its high output resistance. The cell is
+397.6 um by 43.1 um, because every device is still one row of fingers. The stretch row for the
+modulator's SQNDR is not measured yet.
 
 ## Set-up
 
@@ -70,24 +128,33 @@ is listed in `signoff/pending`.
 
 Two commands cover the work:
 
-    make          # builds the netlist and layout of the embedded default sizing
-    make test     # runs the tests and the whole sign-off
+    make          # sweeps the tables, sizes from the default requirement, builds netlist and layout
+    make test     # runs the tests, the short verification and the whole sign-off
 
 `make` creates two virtual environments, `.venv` for the project and `.venv-hdl21` for the Hdl21
-netlister, and runs `ansatz-sizer run`. `.ci/run` installs what CI needs and calls `make test`.
+netlister, and runs `ansatz-sizer run`. `make test` prints the pending list at the end whether or
+not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 
 ## Flow
 
 | Step | Command | Writes |
 |---|---|---|
+| lookup tables | `ansatz-sizer lut` | `build/lut/PROCESS_TEMP.npz` |
+| sizing | `ansatz-sizer size` | `designs/integrator_ota/sizing.toml`, `prediction.md` |
+| verification | `ansatz-sizer verify` | `designs/integrator_ota/verification.md`, the floor row |
+| prediction test | `ansatz-sizer check-prediction` | nothing; exits non-zero on a miss |
 | netlist | `ansatz-sizer netlist` | `build/integrator_ota/integrator_ota.spice`, `bias.spice`, `netlist_report.txt` |
 | layout | `ansatz-sizer layout` | `build/integrator_ota/layout.tcl`, `.mag`, `.gds`, `.lef` |
-| every step | `ansatz-sizer run` | all of the above |
+| every step | `ansatz-sizer run` | tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
 
+`ansatz-sizer run --from-sizing` builds the netlist and layout from the sizing file as it is. After
+a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`, and
+commit the sizing, its reports and the LEF. CI checks that the sizer writes the committed sizing
+and prediction report again.
+
 The LEF is a hand-over view, so a copy is committed as `designs/integrator_ota/integrator_ota.lef`.
-Sign-off fails when the LEF just built differs from it. After a change to the sizing or the layout
-script, run `ansatz-sizer run` and copy the new LEF over the committed one.
+Sign-off fails when the LEF just built differs from it.
 
 The netlist is written by Hdl21 with sky130-hdl21 in `.venv-hdl21`. Where that step fails, the same
 netlist is written as plain SPICE, and `netlist_report.txt` names the path that ran.
@@ -114,7 +181,9 @@ The ac, loop, slew and swing testbenches take the DC level of vcm through a 1 GO
 low-pass, so they judge the amplifier alone. The noise and psrr testbenches drive the input straight
 from vcm, because the modulator uses the same pin as its reference, so the reference's own noise and
 supply ripple count in those rows. The swing and vcm_load rows are the project's own, and
-`doc/design_review.rst` explains why they exist.
+`doc/design_review.rst` explains why they exist. Every bench sets `.nodeset` on vout and vcm at
+VDD - 0.8 V, because the operating point of the RC-extracted netlist took over ten times as long
+through gmin stepping without it.
 
 You can run one testbench on the schematic at every corner while you work:
 
@@ -126,19 +195,27 @@ a second simulation.
 
 ## Run times
 
-The times below were measured at commit 5046af3 on a machine with 8 cores. The runs came one after
-another, and during the first minutes of the `-j 2` run the schematic testbenches ran on two other
-cores.
+The sign-off time was measured on a machine with 8 cores, on the sizing of this commit before it
+was committed.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `signoff run signoff/integrator_ota.toml -j 8` | 8 min 31 s | 64.6 min |
-| `signoff run signoff/integrator_ota.toml -j 2` | 32 min 10 s | 62.5 min |
-| `.ci/run` on a clean clone with an empty HOME (sign-off with `-j 8`) | 10 min 46 s | 66.4 min |
+| `signoff run signoff/integrator_ota.toml -j 8` | 16 min 14 s | 117.8 min |
+| `ansatz-sizer verify -j 8`, two rounds, the second stopping on an unchanged sizing | 8 min 50 s | 26.5 min |
+| `ansatz-sizer size` alone | about 3.5 min | one core |
 
-Sign-off makes 798 ngspice runs on the RC-extracted netlist, which holds about 11,500 resistors.
-One offset sample took 4.2 s of CPU in a run of its own, so the 630 samples are about two thirds
-of the CPU time. The slew and vcm_load testbenches use gear
-integration and a 0.5 ns step, because trapezoidal steps stalled for more than 20 minutes at some
-corners on that netlist. On a 2-core machine `.ci/run` is expected to take about 40 minutes, the
-sign-off time above plus the tests.
+The RC-extracted netlist now holds about 18,000 resistors, because every device is one long row,
+and the slew and offset testbenches take most of the CPU time. A run with `-j 2` was not measured
+for this sizing. From the CPU time it would take about an hour, so on a 2-core machine `.ci/run`
+would overrun its 60 minutes until the folded layout of the layout issue shortens the wiring.
+
+## Sizing against an optimizer
+
+The lab manual's optimization script (Integrated Heterogeneous Systems Design, Lab Manual,
+section 4.4) runs a genetic search of 1000 iterations, each with an AC and a transient analysis,
+so 2000 simulations for one corner. From the requirement to a verified sizing, this project made 200
+ngspice runs, each loading the models once: the 11 table sweeps of `ansatz-sizer lut` (43 s on
+8 cores) and the 189 schematic runs of `ansatz-sizer verify` (timed above), which are 168
+testbench runs and one deck of 30 mismatch copies at each of the 21 corners. The sizer itself
+makes no ngspice run, and each of its two passes predicted 72,834 candidates at all 21 corners
+from the tables.
