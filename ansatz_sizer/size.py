@@ -13,9 +13,9 @@ from . import ROOT
 from .lut import TABLES, TableError, corner_key, load_tables
 from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, RequirementError, load_requirement,
                          predict)
-from .sizing import SizingError, load
+from .sizing import SizingError
 from .spice import LIMITS, TYPICAL, SpiceError, corners_from_limits
-from .topology import CELL, MOSFETS
+from .topology import CELL
 
 SIZING = ROOT / "designs" / CELL / "sizing.toml"
 CONFIG = ROOT / "signoff" / f"{CELL}.toml"
@@ -360,7 +360,7 @@ def design_from_sizing(sizing):
 
 
 def report_text(figures, goals, row_limits, corners, unmet, extreme=None):
-    lines = [f"# Integrator OTA sizing prediction", "",
+    lines = ["# Integrator OTA sizing prediction", "",
              f"Written by `{GENERATOR}` from the gm/ID tables. Each figure is the sizer's prediction at the corner "
              "named, before layout.", ""]
     lines += ["| Row | Limit | Sizing goal | Predicted worst | Corner |", "|---|---|---|---|---|"]

@@ -14,7 +14,7 @@ import numpy as np
 from . import BUILD, ROOT
 from . import netlist as netlist_step
 from . import size as sizer
-from .lut import TABLES, TableError, load_tables
+from .lut import TableError, load_tables
 from .prediction import REQUIREMENT, RequirementError, load_requirement, predict
 from .sizing import SizingError, load
 from .spice import TYPICAL, SpiceError, corners_from_limits, header, run_many

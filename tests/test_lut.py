@@ -1,7 +1,6 @@
 """Lookup table tests"""
 
 import re
-import shutil
 
 import numpy as np
 import pytest

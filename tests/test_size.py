@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ansatz_sizer import BUILD, ROOT, lut, size, spice, verify
+from ansatz_sizer import ROOT, lut, size, spice, verify
 from ansatz_sizer.prediction import MISMATCH_VTH, RequirementError, load_requirement, predict
 from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL, Corner

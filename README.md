@@ -213,9 +213,10 @@ would overrun its 60 minutes until the folded layout of the layout issue shorten
 
 The lab manual's optimization script (Integrated Heterogeneous Systems Design, Lab Manual,
 section 4.4) runs a genetic search of 1000 iterations, each with an AC and a transient analysis,
-so 2000 simulations for one corner. From the requirement to a verified sizing, this project made 200
-ngspice runs, each loading the models once: the 11 table sweeps of `ansatz-sizer lut` (43 s on
-8 cores) and the 189 schematic runs of `ansatz-sizer verify` (timed above), which are 168
-testbench runs and one deck of 30 mismatch copies at each of the 21 corners. The sizer itself
+so 2000 simulations for one corner. From the requirement to a sizing run through every testbench
+at every corner on the schematic, this project made 200 ngspice runs, each loading the models
+once: the 11 table sweeps of `ansatz-sizer lut` (43 s on 8 cores) and the 189 schematic runs of
+`ansatz-sizer verify` (timed above), which are 168 testbench runs and one deck of 30 mismatch
+copies at each of the 21 corners. The sizer itself
 makes no ngspice run, and each of its two passes predicted 72,834 candidates at all 21 corners
 from the tables.
