@@ -285,8 +285,8 @@ def search(tables, corners, requirement, row_limits, log=print):
             relaxed.append(requirement.relax[step - 1])
         kept = [row for row in misses if row not in relaxed]
         given_up = sum((misses[row] for row in relaxed), np.zeros_like(supply))
-        order = [index for index in np.lexsort((np.arange(len(supply)), supply, given_up))
-                 if meets(misses, kept)[index]]
+        eligible = meets(misses, kept)
+        order = [index for index in np.lexsort((np.arange(len(supply)), supply, given_up)) if eligible[index]]
         for rank, index in enumerate(order[:SHORTLIST]):
             candidate = take(design, np.array([index]))
             figures, _ = predict(tables, corners, candidate, requirement, exact=True)

@@ -67,7 +67,7 @@ the saturation margin VDS - VDSAT - 50 mV of every device at all three input lev
 candidate with the least typical supply current that meets every row at every corner with the
 requirement's margins (10%, 5 deg on phase margin, 10% below the supply maximum, 30% on offset).
 When none does, it gives up rows in the order of the requirement's `[search] relax` list and
-writes the best candidate with its unmet rows. The search takes about 3.5 minutes.
+writes the best candidate with its unmet rows. The search took 1 min 47 s on one core.
 
 `ansatz-sizer verify` sizes, runs every deck bench of the sign-off configuration on the schematic
 at all 21 corners, and measures the offset from 30 mismatch copies of the block in one deck a
@@ -202,7 +202,7 @@ was committed.
 |---|---|---|
 | `signoff run signoff/integrator_ota.toml -j 8` | 16 min 14 s | 117.8 min |
 | `ansatz-sizer verify -j 8`, two rounds, the second stopping on an unchanged sizing | 8 min 50 s | 26.5 min |
-| `ansatz-sizer size` alone | about 3.5 min | one core |
+| `ansatz-sizer size` alone | 1 min 47 s | one core |
 
 The RC-extracted netlist now holds about 18,000 resistors, because every device is one long row,
 and the slew and offset testbenches take most of the CPU time. A run with `-j 2` was not measured
