@@ -4,6 +4,7 @@ import importlib
 import sys
 
 STEPS = {
+    "model": ("ansatz_sizer.model.search", "find the least op-amp gain, slew rate and GBW for the modulator"),
     "lut": ("ansatz_sizer.lut", "sweep the gm/ID lookup tables, one ngspice run a corner"),
     "size": ("ansatz_sizer.size", "choose the sizing from the tables and write its prediction report"),
     "verify": ("ansatz_sizer.verify", "run every bench on the schematic at every corner, feed misses back"),

@@ -58,8 +58,10 @@ class Requirement:
     source: Path
 
 
-def _section(data, name, keys, path):
-    table = data.get(name)
+def read_section(data, name, keys, path, others=()):
+    table = data
+    for part in name.split("."):
+        table = table.get(part) if isinstance(table, dict) else None
     if not isinstance(table, dict):
         raise RequirementError(f"{path}: missing [{name}] table")
     values = {}
@@ -70,29 +72,36 @@ def _section(data, name, keys, path):
         if value < 0:
             raise RequirementError(f"{path}: [{name}] {key} must not be negative: {value!r}")
         values[key] = float(value)
-    unknown = sorted(set(table) - set(keys) - {"cell", "kit"})
+    unknown = sorted(key for key in set(table) - set(keys) - set(others) - {"cell", "kit"}
+                     if not isinstance(table[key], dict))
     if unknown:
         raise RequirementError(f"{path}: [{name}] has unknown keys {', '.join(unknown)}")
     return values
 
 
-def load_requirement(path=REQUIREMENT):
+def read_requirement(path):
+    """Tables of a requirement file."""
     path = Path(path)
     if not path.is_file():
         raise RequirementError(f"{path}: requirement file not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RequirementError(f"{path}: not a readable TOML file: {error}") from error
-    block = _section(data, "block", ("cload_pf",), path)
+
+
+def load_requirement(path=REQUIREMENT):
+    path = Path(path)
+    data = read_requirement(path)
+    block = read_section(data, "block", ("cload_pf",), path)
     if data["block"].get("kit") != "sky130":
         raise RequirementError(f"{path}: kit {data['block'].get('kit')!r} is not supported; only 'sky130' is")
-    margins = _section(data, "margins", ("gain", "unity_gain_bandwidth", "phase_margin_deg", "slew",
+    margins = read_section(data, "margins", ("gain", "unity_gain_bandwidth", "phase_margin_deg", "slew",
                                           "supply_current", "input_offset"), path)
     if margins["supply_current"] >= 1:
         raise RequirementError(f"{path}: a supply margin of {margins['supply_current']} leaves no current")
-    headroom = _section(data, "headroom", ("margin_v", "step_v"), path)
-    wiring = _section(data, "wiring", ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff"), path)
+    headroom = read_section(data, "headroom", ("margin_v", "step_v"), path)
+    wiring = read_section(data, "wiring", ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff"), path)
     if block["cload_pf"] <= 0:
         raise RequirementError(f"{path}: cload_pf must be positive")
     search = data.get("search", {})

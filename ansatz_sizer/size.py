@@ -11,6 +11,8 @@ import numpy as np
 
 from . import ROOT
 from .lut import TABLES, TableError, corner_key, load_tables
+from .model.loop import ModelError
+from .model.search import LEAST, read_least
 from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, RequirementError, load_requirement,
                          predict)
 from .sizing import SizingError
@@ -46,6 +48,15 @@ ROWS = {
     "supply_current": ("idd_ua", "max"),
     "input_offset": ("vos_mv", "max"),
 }
+# Rows the modulator study sets a floor on, with the least figure that applies
+MODULATOR_ROWS = {
+    "gain": "gain_db",
+    "gain_at_step_low": "gain_db",
+    "gain_at_step_high": "gain_db",
+    "unity_gain_bandwidth": "gbw_mhz",
+    "slew_rise": "slew_vus",
+    "slew_fall": "slew_vus",
+}
 # Extra margin the analytic screen asks for, taken back by the exact check
 SCREEN_SLACK = {"ugbw_mhz": 1.10, "pm_deg": 1.0}
 SHORTLIST = 60
@@ -55,7 +66,7 @@ class SizerError(Exception):
     pass
 
 
-def limits(path=LIMITS, config=CONFIG):
+def spec_limits(path=LIMITS, config=CONFIG):
     """Limits of the rows the sizer predicts, the locked ones and the project's own."""
     rows = []
     for source in (Path(path), Path(config)):
@@ -75,6 +86,22 @@ def limits(path=LIMITS, config=CONFIG):
     if missing:
         raise SizerError(f"{path} and {config}: no binding row for {', '.join(missing)}")
     return found
+
+
+def modulator_limits(least=LEAST):
+    """Least figures of the modulator study, by row."""
+    try:
+        figures = read_least(least)
+    except ModelError as error:
+        raise SizerError(str(error)) from error
+    return {row: figures[name] for row, name in MODULATOR_ROWS.items()}
+
+
+def limits(path=LIMITS, config=CONFIG, least=LEAST):
+    """The stricter, row by row, of the specification's limit and the modulator's least figure."""
+    found = spec_limits(path, config)
+    derived = modulator_limits(least)
+    return {row: max(value, derived[row]) if row in derived else value for row, value in found.items()}
 
 
 def targets(row_limits, requirement):
@@ -359,16 +386,20 @@ def design_from_sizing(sizing):
     return design
 
 
-def report_text(figures, goals, row_limits, corners, unmet, extreme=None):
+def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=None, derived=None):
+    spec = row_limits if spec is None else spec
+    derived = {} if derived is None else derived
     lines = ["# Integrator OTA sizing prediction", "",
              f"Written by `{GENERATOR}` from the gm/ID tables. Each figure is the sizer's prediction at the corner "
-             "named, before layout.", ""]
-    lines += ["| Row | Limit | Sizing goal | Predicted worst | Corner |", "|---|---|---|---|---|"]
+             "named, before layout. The sizing goal is the stricter of the specification's limit and the "
+             "modulator study's least figure (`designs/integrator_ota/least_opamp.toml`), with the margin.", ""]
+    lines += ["| Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |", "|---|---|---|---|---|---|"]
     for row, (name, sense) in ROWS.items():
         values = figures[name][:, 0]
         index = int(np.nanargmin(values) if sense == "min" else np.nanargmax(values))
         bound = "at least" if sense == "min" else "at most"
-        lines.append(f"| {row} | {bound} {row_limits[row]:g} | {goals[row]:.2f} | {values[index]:.2f} | "
+        least = f"{derived[row]:.2f}" if row in derived else "-"
+        lines.append(f"| {row} | {bound} {spec[row]:g} | {least} | {goals[row]:.2f} | {values[index]:.2f} | "
                      f"{corners[index].name} |")
     headroom = figures["headroom_v"][:, 0]
     index = int(np.argmin(headroom))
@@ -419,7 +450,8 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(sizing_text(candidate, requirement, unmet))
     extreme = finger_effect(tables, corners, candidate, requirement)
-    Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme))
+    Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(),
+                                        modulator_limits()))
     log(f"wrote {out}")
     log(f"wrote {report}")
     return candidate, figures, unmet

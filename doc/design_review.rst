@@ -50,8 +50,15 @@ Faults of the first review
        are combined, because SQNDR is not monotonic.
      - high
      - A fixed logarithmic grid scanned downward, first along a common scale and then one parameter at
-       a time until nothing changes.
-     - Open: ``model:least_opamp_search``.
+       a time from where it stands, with the others held, until nothing changes
+       (``ansatz_sizer/model/search.py``).
+     - ``tests/test_model.py``: ``test_committed_least_point_reaches_the_target`` runs the model at the
+       committed least point (94.08 dB), and ``test_scan_stops_before_the_first_miss`` gives a scan
+       a profile that falls below 92 dB, rises and falls again, and ties with 92 dB, and checks that
+       it keeps the point before the first miss. In this project's model the naive answer (each figure
+       alone with the others ideal) happens to pass when combined, 97.67 dB in the run of
+       ``ansatz-sizer model`` quoted in ``doc/modulator.rst``, because GBW alone falls to 20 kHz and
+       then never meets a slewing step. The search does not rely on that.
    * - 5
      - The doubled Miller capacitor, planted before the sizer's correction loop, is corrected away.
      - high

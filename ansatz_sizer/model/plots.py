@@ -1,0 +1,68 @@
+"""Plots of the modulator study"""
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .loop import IDEAL, Amplifier, modulate  # noqa: E402
+from .spectrum import analyse  # noqa: E402
+
+# The lab's test04 amplitudes, in dBFS
+AMPLITUDES_DBFS = (-80, -60, -40, -20, -15, -10, -6, -3, -2, -1.5, -1, -0.5, 0, 1.5, 3)
+
+
+def amplitude_sweep(study, amplifier, amplitudes_dbfs):
+    amplitudes = study.loop.full_scale * 10 ** (np.asarray(amplitudes_dbfs, dtype=float) / 20)
+    return analyse(study.loop, modulate(study.loop, amplifier, study.reference, amplitudes)).sqndr_db
+
+
+def psd_plot(study, amplifier, title, path):
+    spectrum = analyse(study.loop, modulate(study.loop, amplifier, study.reference))
+    power = spectrum.power[0]
+    step = spectrum.frequency[1]
+    dbfs = 10 * np.log10(np.maximum(power * step, 1e-30) / (study.loop.full_scale ** 2 / 2))
+    left, right = spectrum.signal_bins[0]
+    figure, axes = plt.subplots(figsize=(8, 4.5))
+    axes.semilogx(spectrum.frequency[1:], dbfs[1:], color="black", linewidth=0.6, label="output")
+    band = slice(1, spectrum.band_bin + 1)
+    axes.semilogx(spectrum.frequency[band], dbfs[band], color="tab:green", linewidth=1.2, label="noise in band")
+    signal = slice(max(left, 1), right + 1)
+    axes.semilogx(spectrum.frequency[signal], dbfs[signal], color="tab:red", linewidth=1.6, label="signal bins")
+    axes.axvline(study.loop.band, color="tab:green", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Frequency [Hz]")
+    axes.set_ylabel("PSD [dBFS/bin]")
+    axes.set_title(f"{title}: SQNDR {spectrum.sqndr_db[0]:.2f} dB ({spectrum.bits[0]:.2f} bits)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    return path
+
+
+def write_plots(study, result, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    least = Amplifier(result.point["gain"], result.point["slew"], result.point["gbw"])
+    paths = [psd_plot(study, study.reference, "Reference point", folder / "psd_reference.png"),
+             psd_plot(study, least, "Least op-amp figures", folder / "psd_least.png")]
+
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for amplifier, label in ((IDEAL, "ideal op-amp"), (study.reference, "reference point"), (least, "least figures")):
+        sqndr = amplitude_sweep(study, amplifier, AMPLITUDES_DBFS)
+        axes.plot(AMPLITUDES_DBFS, sqndr, marker="o", markersize=3, label=label)
+    axes.axhline(study.target_db, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlim(-100, 5)
+    axes.set_ylim(0, 110)
+    axes.set_xlabel("Input amplitude [dBFS]")
+    axes.set_ylabel("SQNDR [dB]")
+    axes.set_title(f"SQNDR against input amplitude, {study.loop.tone / 1e3:g} kHz tone")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left")
+    figure.tight_layout()
+    path = folder / "sqndr_amplitude.png"
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    paths.append(path)
+    return paths

@@ -1,0 +1,329 @@
+"""Modulator model tests"""
+
+import math
+import subprocess
+import tomllib
+
+import numpy as np
+import pytest
+
+from ansatz_sizer import ROOT, size
+from ansatz_sizer.model import search
+from ansatz_sizer.model.loop import IDEAL, Amplifier, Integrator, Loop, ModelError, modulate
+from ansatz_sizer.model.spectrum import analyse
+
+REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
+REFERENCE = Amplifier(1e4, 20e6, 40e6)
+HALF_PERIOD = 0.5 / 4.096e6
+
+
+@pytest.fixture(scope="module")
+def study():
+    return search.load_study(REQUIREMENT)
+
+
+@pytest.fixture(scope="module")
+def ideal(study):
+    bits, quantiser = modulate(study.loop, IDEAL, IDEAL, trace=True)
+    return bits[0], quantiser[0], analyse(study.loop, bits)
+
+
+# Ideal loop
+
+def test_noise_shaping_slope_is_40_db_a_decade(study, ideal):
+    _, _, spectrum = ideal
+    frequency = spectrum.frequency
+    chosen = (frequency >= 20e3) & (frequency <= 200e3)
+    slope, _ = np.polyfit(np.log10(frequency[chosen]), 10 * np.log10(spectrum.power[0][chosen]), 1)
+    print(f"noise from 20 kHz to 200 kHz rises {slope:.2f} dB a decade")
+    assert slope == pytest.approx(40, abs=3)
+
+
+def test_ideal_sqndr_against_the_dynamic_range_formula(study, ideal):
+    bits, quantiser, spectrum = ideal
+    loop = study.loop
+    order, osr = 2, loop.oversampling
+    # Lab manual, section 4, equation 2, for one bit and unit coefficients, at full scale
+    formula = 10 * math.log10(3 * math.pi / 2 * (2 ** 1 - 1) ** 2 * (2 * order + 1) * (osr / math.pi) ** (2 * order + 1))
+    at_amplitude = formula + 20 * math.log10(loop.amplitude / loop.full_scale)
+    # This loop's in-band NTF is (1 - 1/z)^2 / (c ki1 ki2), with c the quantiser's linear gain, and its
+    # error power is measured instead of the formula's (2 FS)^2 / 12
+    gain = np.dot(bits, quantiser) / np.dot(quantiser, quantiser)
+    error = np.var(bits - gain * quantiser)
+    correction = 20 * math.log10(gain * loop.ki1 * loop.ki2) - 10 * math.log10(error / (loop.full_scale ** 2 / 3))
+    expected = at_amplitude + correction
+    got = spectrum.sqndr_db[0]
+    print(f"OSR {osr:g}: formula {formula:.2f} dB at full scale, {at_amplitude:.2f} dB at the tone, "
+          f"quantiser gain {gain:.3f}, error power {error:.3f} V2, expected {expected:.2f} dB, model {got:.2f} dB")
+    assert formula == pytest.approx(109.28, abs=0.01)
+    assert got == pytest.approx(expected, abs=2.0)
+
+
+def test_ideal_integrators_accumulate_exactly(study):
+    integrator = Integrator(0.3, IDEAL, HALF_PERIOD)
+    assert integrator.step(np.array(0.25), np.array(-1.5)) == pytest.approx(0.25 - 0.45, abs=1e-15)
+
+
+def test_sqndr_of_two_tones_against_their_ratio(study):
+    # 1 V at 2 kHz and 1 mV at 5 kHz, both on bins and in the band: 60 dB
+    loop = study.loop
+    n = np.arange(loop.samples)
+    wave = np.sin(2 * np.pi * 2e3 / loop.sample_rate * n) + 1e-3 * np.sin(2 * np.pi * 5e3 / loop.sample_rate * n)
+    spectrum = analyse(loop, wave)
+    step = spectrum.frequency[1]
+    left, right = spectrum.signal_bins[0]
+    level = 10 * np.log10(spectrum.power[0][left:right + 1].sum() * step / (loop.full_scale ** 2 / 2))
+    print(f"SQNDR {spectrum.sqndr_db[0]:.6f} dB, signal bins {left} to {right}, tone level {level:.4f} dBFS")
+    assert spectrum.sqndr_db[0] == pytest.approx(60.0, abs=1e-6)
+    assert level == pytest.approx(20 * math.log10(0.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("bits", (np.ones(1000), np.full(16384, np.nan), np.array([])))
+def test_analysis_refuses_a_bad_bitstream(study, bits):
+    with pytest.raises(ModelError, match="16384 finite samples"):
+        analyse(study.loop, bits)
+
+
+# One sample of each non-ideality
+
+def test_leak_from_finite_gain():
+    integrator = Integrator(0.3, Amplifier(100.0, math.inf, math.inf), HALF_PERIOD)
+    held = integrator.step(np.array(0.5), np.array(0.0))
+    charged = integrator.step(np.array(0.0), np.array(1.0))
+    print(f"G = 100: 0.5 V held becomes {float(held):.6f} V, a 1 V input adds {float(charged):.6f} V")
+    assert held == pytest.approx(0.5 * 1.01 / 1.013, rel=1e-12)
+    assert charged == pytest.approx(0.3 / 1.013, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_one_slewing_step(sign):
+    # 2 V/us for 122.07 ns moves 0.2441 V of the 0.9 V asked for
+    integrator = Integrator(0.3, Amplifier(math.inf, 2e6, 100e6), HALF_PERIOD)
+    got = integrator.step(np.array(0.0), np.array(3.0 * sign))
+    print(f"slewing step: {float(got):.6f} V")
+    assert got == pytest.approx(sign * 2e6 * HALF_PERIOD, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_slewing_then_settling(sign):
+    # tau = 1.3 / (2 pi 10 MHz) = 20.69 ns, slewing ends 20.69 ns before the output would reach 0.9 V
+    integrator = Integrator(0.3, Amplifier(math.inf, 10e6, 10e6), HALF_PERIOD)
+    got = integrator.step(np.array(0.0), np.array(3.0 * sign))
+    tau = 1.3 / (2 * math.pi * 10e6)
+    slewing = 0.9 / 10e6 - tau
+    hand = 0.9 - 10e6 * tau * math.exp(-(HALF_PERIOD - slewing) / tau)
+    print(f"slew then settle: {float(got):.6f} V, hand {hand:.6f} V")
+    assert hand == pytest.approx(0.8838, abs=1e-4)
+    assert got == pytest.approx(sign * hand, rel=1e-12)
+
+
+def test_one_settling_step():
+    # Linear settling from 0 towards 0.1 V in half a period
+    amplifier = Amplifier(math.inf, math.inf, 1e6)
+    feedback = Integrator(0.3, amplifier, HALF_PERIOD).step(np.array(0.0), np.array(1 / 3))
+    lab = Integrator(0.3, amplifier, HALF_PERIOD, feedback_factor=False).step(np.array(0.0), np.array(1 / 3))
+    print(f"settling step: {float(feedback):.6f} V with the feedback factor, {float(lab):.6f} V in the lab's form")
+    assert feedback == pytest.approx(0.1 * (1 - math.exp(-HALF_PERIOD * 2 * math.pi * 1e6 / 1.3)), rel=1e-12)
+    assert lab == pytest.approx(0.1 * (1 - math.exp(-HALF_PERIOD * 2 * math.pi * 1e6)), rel=1e-12)
+    assert feedback == pytest.approx(0.04457, abs=1e-5) and lab == pytest.approx(0.05355, abs=1e-5)
+
+
+# Acceptance and the search
+
+def test_reference_point_gives_more_than_15_bits(study):
+    spectrum = analyse(study.loop, modulate(study.loop, REFERENCE, REFERENCE))
+    print(f"10000, 20 V/us, 40 MHz in both integrators: {spectrum.sqndr_db[0]:.2f} dB, {spectrum.bits[0]:.2f} bits")
+    assert spectrum.bits[0] > 15
+
+
+def test_committed_least_point_reaches_the_target(study):
+    least = tomllib.loads(search.LEAST.read_text())["lab"]
+    amplifier = Amplifier(least["gain"], least["slew_vus"] * 1e6, least["gbw_mhz"] * 1e6)
+    got = analyse(study.loop, modulate(study.loop, amplifier, study.reference)).sqndr_db[0]
+    print(f"least point {amplifier}: {got:.2f} dB, file says {least['sqndr_db']:.2f} dB")
+    assert got >= 92.0
+    assert got == pytest.approx(least["sqndr_db"], abs=1e-3)
+
+
+def test_model_rewrites_the_committed_figures():
+    # make run has run the study from the committed requirement; the file must be as committed
+    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", "designs/integrator_ota/least_opamp.toml"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:] or "least op-amp figures as committed")
+    assert result.returncode == 0, "the model wrote least figures that differ from the committed ones"
+
+
+def profile(values):
+    """Model stand-in whose SQNDR depends on the gain's grid index alone."""
+    column = search.grid(1e4, 20, 1)
+
+    def evaluate(gain, slew, gbw):
+        index = np.rint(-20 * np.log10(np.asarray(gain) / 1e4)).astype(int)
+        assert np.allclose(column[index], gain)
+        return np.asarray(values, dtype=float)[index]
+    return evaluate
+
+
+@pytest.mark.parametrize("values, least", [
+    # falls below, rises above and falls again: the point before the first miss
+    ([97, 96, 95, 93, 91, 94, 95, 96, 90, 80, 70, 60, 50, 40, 30, 20, 10, 5, 4, 3, 2], 3),
+    # the same dip one point lower
+    ([97, 96, 95, 93, 94, 91, 95, 96, 90, 80, 70, 60, 50, 40, 30, 20, 10, 5, 4, 3, 2], 4),
+    # a tie with the target passes, before and after a higher point
+    ([97, 92, 95, 92, 91.99, 96, 95, 96, 90, 80, 70, 60, 50, 40, 30, 20, 10, 5, 4, 3, 2], 3),
+    ([97, 95, 92, 92, 91.99, 96, 95, 96, 90, 80, 70, 60, 50, 40, 30, 20, 10, 5, 4, 3, 2], 3),
+    # every point passes: the grid's floor
+    ([97] * 21, 20),
+])
+def test_scan_stops_before_the_first_miss(values, least):
+    result = search.Result({}, math.nan)
+    scanner = search.Scanner(profile(values), 92.0, 20, result, log=print)
+    column = search.grid(1e4, 20, 1)
+    got = scanner.scan("gain", column, 0, search.held("gain", {"slew": 1.0, "gbw": 1.0}))
+    print(f"profile {values[:9]}: least index {got}, {result.evaluations} evaluations")
+    assert got == least
+
+
+def test_scan_whose_first_point_fails_is_an_error():
+    scanner = search.Scanner(profile([91] + [97] * 20), 92.0, 20, search.Result({}, math.nan))
+    with pytest.raises(ModelError, match="below 92 dB"):
+        scanner.scan("gain", search.grid(1e4, 20, 1), 0, search.held("gain", {"slew": 1.0, "gbw": 1.0}))
+
+
+def separable(floors):
+    """Model stand-in that passes while every parameter stays at or above its floor."""
+    def evaluate(gain, slew, gbw):
+        point = {"gain": gain, "slew": slew, "gbw": gbw}
+        ok = np.all([np.asarray(point[name]) >= floors[name] * (1 - 1e-9) for name in search.PARAMETERS], axis=0)
+        return np.where(ok, 95.0, 80.0)
+    return evaluate
+
+
+@pytest.mark.parametrize("order", (("gain", "slew", "gbw"), ("gbw", "slew", "gain")))
+def test_search_finds_each_floor_in_either_order(order):
+    reference = Amplifier(1e4, 20e6, 40e6)
+    floors = {"gain": 1e4 * 10 ** (-46 / 20), "slew": 20e6 * 10 ** (-8 / 20), "gbw": 40e6 * 10 ** (-30 / 20)}
+    result = search.search(separable(floors), reference, 92.0, 20, 4, 4, order, log=print)
+    print(f"order {order}: {result.point} after {len(result.scans)} scans")
+    assert result.converged
+    for name in search.PARAMETERS:
+        assert result.point[name] == pytest.approx(floors[name], rel=1e-9)
+
+
+def test_search_that_keeps_changing_is_reported():
+    # Each pass lowers the gain floor once more, so four passes end unconverged
+    calls = {"count": 0}
+
+    def evaluate(gain, slew, gbw):
+        calls["count"] += 1
+        floor = 1e4 * 10 ** (-calls["count"] / 20)
+        return np.where(np.asarray(gain) >= floor * (1 - 1e-9), 95.0, 80.0)
+    result = search.search(evaluate, Amplifier(1e4, 20e6, 40e6), 92.0, 20, 4, 2, ("gain", "slew", "gbw"))
+    assert not result.converged
+
+
+def test_sky130_scaling(study):
+    scaled = search.sky130({"gain": 1000.0, "slew": 20e6, "gbw": 40e6}, study)
+    assert scaled == pytest.approx({"gain_db": 60.0, "slew_vus": 3.0, "gbw_mhz": 40.0})
+
+
+# The sizer reads the figures
+
+def write_least(path, gain_db, slew_vus, gbw_mhz):
+    path.write_text(f"[sky130]\ngain_db = {gain_db}\nslew_vus = {slew_vus}\ngbw_mhz = {gbw_mhz}\n")
+    return path
+
+
+def test_sizer_takes_the_stricter_of_limit_and_least_figure(tmp_path):
+    for gain_db, gbw_mhz in ((41.0, 30.0), (70.0, 14.0)):
+        limits = size.limits(least=write_least(tmp_path / "least.toml", gain_db, 1.9, gbw_mhz))
+        print(f"least gain {gain_db} dB and GBW {gbw_mhz} MHz: limits {limits}")
+        assert limits["gain"] == max(60.0, gain_db)
+        assert limits["gain_at_step_low"] == max(60.0, gain_db)
+        assert limits["unity_gain_bandwidth"] == max(20.0, gbw_mhz)
+        assert limits["slew_rise"] == limits["slew_fall"] == 8.0
+        assert limits["phase_margin"] == 55.0
+
+
+def test_sizer_reads_the_committed_least_figures():
+    derived = size.modulator_limits()
+    written = tomllib.loads(search.LEAST.read_text())["sky130"]
+    assert derived["unity_gain_bandwidth"] == written["gbw_mhz"]
+    assert derived["slew_fall"] == written["slew_vus"]
+    assert derived["gain"] == written["gain_db"]
+
+
+@pytest.mark.parametrize("text", ("", "[sky130]\ngain_db = 41\nslew_vus = 1.9\n", "[sky130\n",
+                                  "[sky130]\ngain_db = 41\nslew_vus = 0\ngbw_mhz = 14\n"))
+def test_sizer_refuses_a_bad_least_file(tmp_path, text):
+    path = tmp_path / "least.toml"
+    path.write_text(text)
+    with pytest.raises(size.SizerError):
+        size.limits(least=path)
+    with pytest.raises(size.SizerError, match="cannot read"):
+        size.limits(least=tmp_path / "missing.toml")
+
+
+# Bad input
+
+def edited(tmp_path, old, new):
+    text = REQUIREMENT.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "requirement.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("samples = 16384\n", "samples = 16000\n", "power of two"),
+    ("samples = 16384\n", "samples = 16384.0\n", "whole number"),
+    ("gain = 10000\n", "gain = 0\n", "gain must be positive"),
+    ("gain = 10000\n", "gain = -10000\n", "must not be negative"),
+    ("slew = 20\n", "slew = 0\n", "slew must be positive"),
+    ("gbw = 40\n", "gbw = 0\n", "gbw must be positive"),
+    ("gbw = 40\n", "", "gbw is missing"),
+    ("tone_khz = 2.0\n", "", "tone_khz is missing"),
+    ("tone_khz = 2.0\n", "tone_khz = 9.0\n", "below the band edge"),
+    ('time_constant = "feedback"\n', 'time_constant = "fast"\n', "time_constant"),
+    ('order = ["gbw", "slew", "gain"]\n', 'order = ["gbw", "gbw", "gain"]\n', "order must name"),
+    ("[modulator.sky130]\nfull_scale_v = 0.3\n", "", "missing \\[modulator.sky130\\]"),
+    ("ki1 = 0.3\n", "ki1 = 0.3\nki3 = 0.1\n", "unknown keys ki3"),
+])
+def test_bad_requirement_stops_with_a_clear_error(tmp_path, old, new, message):
+    with pytest.raises(ModelError, match=message):
+        search.load_study(edited(tmp_path, old, new))
+
+
+def test_garbled_or_missing_requirement(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[modulator\nsamples = ")
+    with pytest.raises(ModelError, match="not a readable TOML"):
+        search.load_study(garbled)
+    with pytest.raises(ModelError, match="not found"):
+        search.load_study(tmp_path / "missing.toml")
+    assert search.main(["--requirement", str(garbled), "--no-plots", "--out", str(tmp_path / "out.toml")]) == 2
+    assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("figures", ((0.0, 20e6, 40e6), (1e4, -1.0, 40e6), (1e4, 20e6, 0.0), (1e4, 20e6, math.nan)))
+def test_model_refuses_an_amplifier_that_is_not_positive(figures):
+    with pytest.raises(ModelError, match="must be positive"):
+        modulate(Loop(samples=64), Amplifier(*figures))
+
+
+@pytest.mark.parametrize("samples", (0, 1000, 16385, 2.0 ** 14, True))
+def test_model_refuses_a_sample_count_that_is_not_a_power_of_two(samples):
+    with pytest.raises(ModelError, match="power of two"):
+        Loop(samples=samples)
+
+
+# Plots
+
+def test_plots_are_written(tmp_path, study):
+    result = search.Result({"gain": 1e3, "slew": 15e6, "gbw": 20e6}, math.nan)
+    from ansatz_sizer.model.plots import write_plots
+    paths = write_plots(study, result, tmp_path)
+    print(f"plots: {[path.name for path in paths]}")
+    assert [path.name for path in paths] == ["psd_reference.png", "psd_least.png", "sqndr_amplitude.png"]
+    for path in paths:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and path.stat().st_size > 10000

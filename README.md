@@ -43,6 +43,39 @@ Open items are listed in `signoff/pending`.
 | M11, M12 | common-mode mirror | nfet_01v8_lvt | 1 | 2 each |
 | CC | Miller capacitor | cap_mim_m3_1 | 20 by 20 | 1 unit |
 
+## Modulator study
+
+The OTA's least figures come from a numpy model of the modulator it serves, the reference loop of
+the lab manual (Integrated Heterogeneous Systems Design, Lab Manual, section 4.3): two integrators
+with ki1 = 0.3 and ki2 = 0.7, a feed-forward path kff = 2.0, a one-bit quantiser and DAC, and finite
+gain, slew rate and GBW in each op-amp. It runs at 4.096 MHz for 16384 samples with a 2 kHz tone at
+-6 dBFS and reports SQNDR over the 8 kHz band after a Blackman window, as the lab's test scripts do.
+`doc/modulator.rst` derives the integrator update and describes the search.
+
+`ansatz-sizer model` scales the three figures of the first integrator's op-amp together downward on
+a fixed logarithmic grid from the reference point (10000, 20 V/us, 40 MHz), then scans each alone
+with the others held until nothing changes. It prints the table below and writes the least figures,
+scaled to the sky130 loop (0.3 V full scale, so slew rates times 0.15), into
+`designs/integrator_ota/least_opamp.toml`. `ansatz-sizer size` targets, row by row, the stricter of
+the specification's limit and that figure. The plots of the study go into `build/model/`: the output
+PSD at the reference point and at the least point with the band and signal bins marked, and SQNDR
+against input amplitude from -80 dBFS to +3 dBFS.
+
+This run of `ansatz-sizer model` on the default requirement printed:
+
+| Figure | Each alone, the others ideal | Least together, lab loop | Least together, sky130 loop |
+|---|---|---|---|
+| gain | 63.1 V/V | 112.2 V/V (41.0 dB) | 41.0 dB |
+| slew rate | 7.962 V/us | 12.62 V/us | 1.893 V/us |
+| GBW | 0.020 MHz | 14.19 MHz | 14.19 MHz |
+| SQNDR of the three together | 97.67 dB | 94.08 dB (15.33 bits) | the same |
+
+The reference point gives 97.45 dB (15.90 bits). Every least figure lies below the specification's
+limit, so the specification sets the sizing. The same run timed the model: one evaluation of the
+loop took 1.68 s of CPU, a batch of 20 points costs about the same as one, and the search made
+160 evaluations in 7 scans in 19.3 s of CPU (8.3 evaluations a second). The whole command, with the
+scans of each figure alone and the plots, took 47.0 s of CPU.
+
 ## Sizing
 
 The sizer follows the gm/ID method on lookup tables of the kit's own models.
@@ -117,7 +150,7 @@ margin inside 135 uA, and the modulator takes the first integrator's offset as a
 noise and PSRR rows are set by the vcm reference, which follows the supply (vcm = VDD - VSG9) and
 has no filtering, and the vcm settling row by its high output resistance. The cell is
 397.6 um by 43.1 um, because every device is still one row of fingers. The stretch row for the
-modulator's SQNDR is not measured yet.
+modulator's SQNDR with the extracted OTA is not measured yet.
 
 ## Set-up
 
@@ -128,7 +161,8 @@ is listed in `signoff/pending`.
 
 Two commands cover the work:
 
-    make          # sweeps the tables, sizes from the default requirement, builds netlist and layout
+    make          # runs the modulator study, sweeps the tables, sizes from the default requirement,
+                  # builds netlist and layout
     make test     # runs the tests, the short verification and the whole sign-off
 
 `make` creates two virtual environments, `.venv` for the project and `.venv-hdl21` for the Hdl21
@@ -139,19 +173,20 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 
 | Step | Command | Writes |
 |---|---|---|
+| modulator study | `ansatz-sizer model` | `designs/integrator_ota/least_opamp.toml`, plots in `build/model/` |
 | lookup tables | `ansatz-sizer lut` | `build/lut/PROCESS_TEMP.npz` |
 | sizing | `ansatz-sizer size` | `designs/integrator_ota/sizing.toml`, `prediction.md` |
 | verification | `ansatz-sizer verify` | `designs/integrator_ota/verification.md`, the floor row |
 | prediction test | `ansatz-sizer check-prediction` | nothing; exits non-zero on a miss |
 | netlist | `ansatz-sizer netlist` | `build/integrator_ota/integrator_ota.spice`, `bias.spice`, `netlist_report.txt` |
 | layout | `ansatz-sizer layout` | `build/integrator_ota/layout.tcl`, `.mag`, `.gds`, `.lef` |
-| every step | `ansatz-sizer run` | tables, sizing and every view above |
+| every step | `ansatz-sizer run` | least figures, tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
 
 `ansatz-sizer run --from-sizing` builds the netlist and layout from the sizing file as it is. After
 a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`, and
-commit the sizing, its reports and the LEF. CI checks that the sizer writes the committed sizing
-and prediction report again.
+commit the least figures, the sizing, its reports and the LEF. CI checks that the model and the
+sizer write the committed least figures, sizing and prediction report again.
 
 The LEF is a hand-over view, so a copy is committed as `designs/integrator_ota/integrator_ota.lef`.
 Sign-off fails when the LEF just built differs from it.

@@ -1,18 +1,18 @@
 # Integrator OTA sizing prediction
 
-Written by `ansatz-sizer size` from the gm/ID tables. Each figure is the sizer's prediction at the corner named, before layout.
+Written by `ansatz-sizer size` from the gm/ID tables. Each figure is the sizer's prediction at the corner named, before layout. The sizing goal is the stricter of the specification's limit and the modulator study's least figure (`designs/integrator_ota/least_opamp.toml`), with the margin.
 
-| Row | Limit | Sizing goal | Predicted worst | Corner |
-|---|---|---|---|---|
-| gain | at least 60 | 60.83 | 62.12 | fs_hot_low |
-| gain_at_step_low | at least 60 | 60.83 | 59.04 | fs_hot_low |
-| gain_at_step_high | at least 60 | 60.83 | 62.04 | fs_hot_low |
-| unity_gain_bandwidth | at least 20 | 22.00 | 22.41 | ss_hot_low |
-| phase_margin | at least 55 | 60.00 | 60.65 | ss_hot_low |
-| slew_rise | at least 8 | 8.80 | 14.51 | fs_hot_high |
-| slew_fall | at least 8 | 8.80 | 14.51 | fs_hot_high |
-| supply_current | at most 150 | 135.00 | 132.59 | fs_hot_high |
-| input_offset | at most 8 | 6.15 | 15.20 | ff_cold_high |
+| Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |
+|---|---|---|---|---|---|
+| gain | at least 60 | 41.00 | 60.83 | 62.12 | fs_hot_low |
+| gain_at_step_low | at least 60 | 41.00 | 60.83 | 59.04 | fs_hot_low |
+| gain_at_step_high | at least 60 | 41.00 | 60.83 | 62.04 | fs_hot_low |
+| unity_gain_bandwidth | at least 20 | 14.19 | 22.00 | 22.41 | ss_hot_low |
+| phase_margin | at least 55 | - | 60.00 | 60.65 | ss_hot_low |
+| slew_rise | at least 8 | 1.89 | 8.80 | 14.51 | fs_hot_high |
+| slew_fall | at least 8 | 1.89 | 8.80 | 14.51 | fs_hot_high |
+| supply_current | at most 150 | - | 135.00 | 132.59 | fs_hot_high |
+| input_offset | at most 8 | - | 6.15 | 15.20 | ff_cold_high |
 | headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 22 mV | ss_cold_low |
 
 Unmet rows: gain_at_step_low, input_offset.
