@@ -359,6 +359,44 @@ def crossing(frequencies, response):
     return np.where(found, frequency, np.nan), np.where(found, angle, np.nan)
 
 
+def input_window(table, vdd, design, requirement, span=0.7, step=0.005):
+    """Lowest and highest input common mode of one candidate at which every device keeps its headroom at
+    that level and at the step's ends, with the device that fails first beyond each end. The run of
+    passing levels nearest the reference's own vcm is taken, and NaN stands where no level passes."""
+    shifts = np.round(np.arange(-span, span + step / 2, step), 6)
+    copies = {key: np.repeat(np.asarray(value)[:1], len(shifts)) for key, value in design.items()}
+    margins = {name: np.full(len(shifts), np.inf) for name in SATURATED}
+    for offset in (-requirement.step, 0.0, requirement.step):
+        circuit = Circuit(table, vdd, copies, requirement, shifts + offset, ("gm", "gds", "vdsat"))
+        for name in SATURATED:
+            op = circuit.op[name]
+            margins[name] = np.minimum(margins[name], op["vds"] - op["vdsat"] - requirement.headroom)
+    passed = np.all([margin >= 0 for margin in margins.values()], axis=0)
+    vcm = float(circuit.nodes["vcm"][0])
+    if not passed.any():
+        return math.nan, math.nan, "", ""
+    nearest = int(np.flatnonzero(passed)[np.argmin(np.abs(shifts[passed]))])
+    low = high = nearest
+    while low > 0 and passed[low - 1]:
+        low -= 1
+    while high < len(shifts) - 1 and passed[high + 1]:
+        high += 1
+
+    def failing(index):
+        if not 0 <= index < len(shifts):
+            return "none in range"
+        return min(SATURATED, key=lambda name: (margins[name][index], name))
+    return vcm + shifts[low], vcm + shifts[high], failing(low - 1), failing(high + 1)
+
+
+def common_window(windows):
+    """The levels that lie inside every window: the greatest low end and the least high end."""
+    lows, highs = zip(*[window[:2] for window in windows])
+    if any(math.isnan(value) for value in lows + highs):
+        return math.nan, math.nan
+    return max(lows), min(highs)
+
+
 def predict(tables, corners, design, requirement, exact=True):
     """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates)."""
     names = ("gain_db", "gain_low_db", "gain_high_db", "ugbw_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus",

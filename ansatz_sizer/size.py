@@ -13,8 +13,8 @@ from . import ROOT
 from .lut import TABLES, TableError, corner_key, load_tables
 from .model.loop import ModelError
 from .model.search import LEAST, read_least
-from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, RequirementError, load_requirement,
-                         predict)
+from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, RequirementError, common_window,
+                         input_window, load_requirement, predict)
 from .sizing import SizingError
 from .spice import LIMITS, TYPICAL, SpiceError, corners_from_limits
 from .topology import CELL
@@ -386,7 +386,28 @@ def design_from_sizing(sizing):
     return design
 
 
-def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=None, derived=None):
+def window_text(tables, corners, candidate, requirement):
+    """Input common-mode window of the chosen sizing at each corner, against the reference's vcm."""
+    windows, vcm_levels = [], []
+    for corner in corners:
+        table = tables[corner_key(corner.process, corner.temp)]
+        windows.append(input_window(table, corner.vdd, candidate, requirement))
+        vcm_levels.append(float(Circuit(table, corner.vdd, candidate, requirement).nodes["vcm"][0]))
+    lines = ["The input common mode at which every device that must be saturated keeps VDS - VDSAT of "
+             f"{requirement.headroom * 1e3:.0f} mV or more at that level and {requirement.step:g} V either side, in "
+             "5 mV steps, and the device that fails first beyond each end:", "",
+             "| Corner | vcm V | Lowest V | Fails below | Highest V | Fails above |", "|---|---|---|---|---|---|"]
+    for corner, (low, high, below, above), vcm in zip(corners, windows, vcm_levels):
+        lines.append(f"| {corner.name} | {vcm:.3f} | {low:.3f} | {below} | {high:.3f} | {above} |")
+    low, high = common_window(windows)
+    verdict = f"from {low:.3f} V to {high:.3f} V" if low <= high else "not defined, because a corner has none" \
+        if math.isnan(low) else \
+        f"empty (the highest low end is {low:.3f} V, the least high end {high:.3f} V)"
+    lines += ["", f"One level for every corner would have to lie in the common window, which is {verdict}."]
+    return "\n".join(lines)
+
+
+def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=None, derived=None, window=None):
     spec = row_limits if spec is None else spec
     derived = {} if derived is None else derived
     lines = ["# Integrator OTA sizing prediction", "",
@@ -416,6 +437,8 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
                                                       "sr_rise_vus", "sr_fall_vus", "idd_ua", "vos_mv", "sigma_mv")]
         lines.append(f"| {corner.name} | " + " | ".join(f"{value:.2f}" for value in row)
                      + f" | {figures['headroom_v'][index, 0] * 1e3:.0f} | {figures['vcm_v'][index, 0]:.3f} |")
+    if window:
+        lines += ["", "## Input common-mode window", "", window]
     if extreme:
         lines += ["", "## Finger count at an extreme corner", "", extreme]
     return "\n".join(lines) + "\n"
@@ -450,8 +473,9 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(sizing_text(candidate, requirement, unmet))
     extreme = finger_effect(tables, corners, candidate, requirement)
+    window = window_text(tables, corners, candidate, requirement)
     Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(),
-                                        modulator_limits()))
+                                        modulator_limits(), window))
     log(f"wrote {out}")
     log(f"wrote {report}")
     return candidate, figures, unmet

@@ -2,7 +2,8 @@ Design review faults
 ====================
 
 The integrator OTA plan was read against nine faults found in its design review, and a second
-review added two cases on the common-mode reference. Later runs of the sizer found three more, listed last. This page lists each one, what was done
+review added two cases on the common-mode reference. Later runs of the sizer found three more, and a
+review of a proposed new common-mode reference (R1) found six, listed last. This page lists each one, what was done
 about it and which test, run or open item covers it. An entry that names a row of ``signoff/pending`` is
 still open, and that row holds it until the work lands.
 
@@ -177,3 +178,124 @@ These came out of runs of the first sizer output, not out of a review.
      - Every bench sets ``.nodeset`` on vout and vcm at VDD - 0.8 V, which brought one sample to
        3.7 s with the same offset to 2 uV.
      - The sign-off times in the README.
+
+Review of the reference proposal R1
+-----------------------------------
+
+R1 was proposed to replace the unbuffered vcm diode. M9 and the M10 to M12 mirror make a raw level
+VDD - VSG9. A pseudo-resistor of two back-to-back diode-connected pfet_01v8_lvt devices (1 um by 1 um)
+and a 30 um by 30 um MIM capacitor to vss filter it, and a pfet-input five-transistor amplifier
+(pair of 16 fingers at L = 0.75 um, tail of 16 fingers at L = 2 um, about 10 uA) in unity feedback
+buffers the filter node onto the pin, which carries a 25 um by 25 um MIM capacitor. A reviewer with
+no part in the proposal ran it on the schematic at all 21 corners before anything was built. R1 was
+not built, so every fault below is still open under the pending rows ``vcm_settling`` (project),
+``psrr`` and ``input_noise`` (stretch). The decks are written by the scripts in
+``studies/vcm_reference/``, and ``studies/vcm_reference/review_r1.md`` holds the reviewer's
+report with every figure per corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``vcm_load`` misses at every corner, 3.6 mV to 7.9 mV against 10 uV. The pin jumps 188 mV on
+       each share, and the buffer crosses unity at 3.5 MHz to 5.5 MHz with 10 dB to 28 dB of loop
+       gain, so it cannot pull the pin back in one half period.
+     - high
+     - A buffer whose output can sink several times its quiescent current, with a fast mirror
+       path. R2 below is the first try.
+     - ``studies/vcm_reference/benches.py``; open in ``vcm_settling``.
+   * - 2
+     - PSRR at 10 kHz collapses at 125 C: 1.3 dB at fs, 3.6 dB at ff, 14 dB at tt, 29 dB at ss and
+       39 dB at sf. The pseudo-resistor falls from 7.3 GOhm at typical to 3.5 MOhm at fs, 125 C, so
+       the filter corner moves from about 11 Hz to about 24 kHz. At typical and cold PSRR is 54.6 dB
+       to 57.7 dB, still under 60 dB.
+     - high
+     - No zero-VGS pseudo-resistor over 165 C. Either a level that does not follow vdd, so that no
+       filter is needed (see the window below), or a pseudo-resistor whose gate bias tracks
+       temperature.
+     - ``studies/vcm_reference/benches.py``; open in ``psrr``.
+   * - 3
+     - Input noise at 10 kHz is 81 nV/rtHz to 327 nV/rtHz. The pin's own noise is 67 nV/rtHz to
+       77 nV/rtHz of buffer noise at typical and cold, and up to 321 nV/rtHz where the pseudo-resistor
+       passes the raw level at 125 C. The OTA alone, with an ideal source on vcm, gives 51.7 nV/rtHz
+       at typical and 60.6 nV/rtHz at fs, 125 C, 1.65 V.
+     - medium
+     - Fix 2 first, then a buffer with larger input and mirror devices. The 50 nV/rtHz row also needs
+       a quieter OTA, whatever the reference.
+     - ``studies/vcm_reference/benches.py`` and ``noise_split.py``; open in ``input_noise``.
+   * - 4
+     - Start-up through the pseudo-resistor takes 20.8 s at sf, -40 C, 1.35 V (20.1 s at ss and
+       12.3 s at tt at the same temperature and supply) before vcm is within 1 mV, and 64 ms at
+       typical. Meanwhile vcm sits outside the input window.
+     - high
+     - A start-up switch that shorts the filter node to the raw level for a few microseconds, or no
+       pseudo-resistor.
+     - ``studies/vcm_reference/startup.py``.
+   * - 5
+     - The shared charge pumps the filter node through the buffer's input capacitance. It moves
+       53 uV by the third share at typical, then drifts about -14 uV to -19 uV a period with no sign
+       of stopping: -1.39 mV after 100 periods at typical and -1.92 mV at sf, -40 C, 1.35 V.
+     - high
+     - Keep the buffer's input off a floating node, or refresh that node from the raw level.
+     - ``studies/vcm_reference/kick_long.py``.
+   * - 6
+     - Supply current is 135.8 uA to 143.0 uA, over the sizer's 135 uA goal at every corner. The
+       buffer's tail alone draws about 10 uA.
+     - medium
+     - Take the reference's current off the amplifier's budget before sizing. A sizer run with the
+       supply margin raised by 10 uA (to 125 uA) still met every row the present sizing meets; with
+       20 uA (115 uA) it had to give up gain as well.
+     - The two sizer runs are recorded in ``studies/vcm_reference/README.md``.
+
+The reviewer found no fault in the headroom of the OTA and buffer devices (every margin positive at
+all 21 corners, apart from the diode-connected MB2 in weak inversion at 125 C), in the buffer's
+stability (90 deg to 107 deg with the sampling capacitor connected and not), or in start-up from
+vf = vdd (no latch). Leakage onto the filter node could not be run, because the kit has no model
+for the n-well junction of MR2. A current forced onto the node moves it by 7.35 mV for 10 pA at
+sf, 125 C, 1.35 V. The OTA's own rows on R1, mismatch beyond 20 seeds at one corner, and anything
+after extraction were not run.
+
+Runs after the review
+---------------------
+
+Two runs followed, to choose the next proposal. Neither is built into the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What was found
+     - Covered by
+   * - 1
+     - Does one level of vcm that does not follow vdd fit every corner?
+     - No. The sizer's report now lists, for each corner, the lowest and highest input common mode
+       at which every device keeps its headroom at that level and 0.1 V either side. The high end
+       is set by M5 and follows vdd. The low end is set by M6 at cold ss and sf corners and
+       elsewhere by M2 (M1 at fs, 125 C), whose drain sits at VGS6, so it follows VGS6 less VSG2.
+       The common window is empty: the highest low end is 0.714 V (fs, 125 C) and the least high
+       end 0.413 V (sf, -40 C, 1.35 V). Each corner's own window is 0.19 V to 0.63 V wide, so a
+       level referred to vss that tracks the low end within about 90 mV would fit every corner and
+       would reject the supply without a filter.
+     - ``designs/integrator_ota/prediction.md``, section Input common-mode window, and
+       ``tests/test_size.py::test_input_window_edges_against_direct_solves``.
+   * - 2
+     - Can a buffer meet ``vcm_load`` inside about 10 uA?
+     - Nearly. R2 keeps R1's filter but buffers it with a symmetrical follower: a pfet pair
+       (4 fingers, L = 0.75 um) on a 3-finger tail (about 1.9 uA), nfet diodes, an nfet mirror of
+       ratio 6 that sinks at the pin and a 1:1 nfet and ratio-6 pfet mirror that sources it. With
+       mirrors at L = 1 um it gives 1.7 uV at typical and up to 27 uV at -40 C, but it rings at
+       125 C (47 uV to 147 uV), because the pfet mirror node is slow. With mirrors at L = 0.5 um it
+       gives 15 uV to 37 uV over the 21 corners, and 7 uV to 18 uV of that is the filter node's
+       drift of fault 5, so the buffer alone comes close to the row. Its systematic offset is then
+       +1.4 mV to +32 mV, which puts vcm 1 mV above the window's high end at sf, -40 C, 1.35 V.
+     - ``studies/vcm_reference/buffer_r2.py`` (the runs are listed in
+       ``studies/vcm_reference/README.md``).
+

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from ansatz_sizer import ROOT, lut, size, spice, verify
-from ansatz_sizer.prediction import MISMATCH_VTH, RequirementError, load_requirement, predict
+from ansatz_sizer.prediction import (MISMATCH_VTH, SATURATED, Circuit, RequirementError, common_window,
+                                     input_window, load_requirement, predict)
 from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL, Corner
 
@@ -119,6 +120,36 @@ def test_offset_prediction_against_a_hand_calculation(requirement):
           f"systematic {systematic[0] * 1e3:.4f} mV")
     assert MISMATCH_VTH == {"pfet": 10.89e-3, "nfet": 5.456e-3}
     assert sigma[0] == pytest.approx(hand, rel=1e-6)
+
+
+def test_input_window_edges_against_direct_solves(requirement):
+    tables = lut.load_tables([TYPICAL])
+    table = tables[lut.corner_key(TYPICAL.process, TYPICAL.temp)]
+    design = size.design_from_sizing(load(size.SIZING))
+    low, high, below, above = input_window(table, TYPICAL.vdd, design, requirement)
+    vcm = Circuit(table, TYPICAL.vdd, design, requirement).nodes["vcm"][0]
+
+    def margins(level):
+        found = {}
+        for offset in (-requirement.step, 0.0, requirement.step):
+            circuit = Circuit(table, TYPICAL.vdd, design, requirement, level - vcm + offset)
+            for name in SATURATED:
+                op = circuit.op[name]
+                found[name] = min(found.get(name, np.inf), float(op["vds"][0] - op["vdsat"][0]) - requirement.headroom)
+        return found
+    print(f"typical: vcm {vcm:.3f} V, window {low:.3f} V ({below} below) to {high:.3f} V ({above} above)")
+    assert low < vcm < high
+    assert min(margins(low).values()) >= 0 and min(margins(high).values()) >= 0
+    outside_low, outside_high = margins(low - 0.005), margins(high + 0.005)
+    assert outside_low[below] < 0 and outside_high[above] < 0
+
+
+def test_common_window_in_both_orders():
+    for windows in ([(0.2, 0.5), (0.3, 0.6)], [(0.3, 0.6), (0.2, 0.5)]):
+        assert common_window(windows) == (0.3, 0.5)
+    assert common_window([(0.2, 0.3), (0.4, 0.6)]) == (0.4, 0.3)
+    for windows in ([(math.nan, math.nan), (0.3, 0.6)], [(0.3, 0.6), (math.nan, math.nan)]):
+        assert all(math.isnan(value) for value in common_window(windows))
 
 
 def test_kit_mismatch_coefficients_match_the_kit():

@@ -100,7 +100,10 @@ the saturation margin VDS - VDSAT - 50 mV of every device at all three input lev
 candidate with the least typical supply current that meets every row at every corner with the
 requirement's margins (10%, 5 deg on phase margin, 10% below the supply maximum, 30% on offset).
 When none does, it gives up rows in the order of the requirement's `[search] relax` list and
-writes the best candidate with its unmet rows. The search took 1 min 47 s on one core.
+writes the best candidate with its unmet rows. The search took 1 min 47 s on one core. The
+prediction report also lists, for each corner, the input common-mode window of the chosen sizing:
+the lowest and highest vcm at which every device keeps its saturation margin at that level and
+0.1 V either side, and the device that fails first beyond each end.
 
 `ansatz-sizer verify` sizes, runs every deck bench of the sign-off configuration on the schematic
 at all 21 corners, and measures the offset from 30 mismatch copies of the block in one deck a
@@ -148,7 +151,10 @@ PSRR and vcm settling are run by `ansatz-sizer verify` but are not rows it judge
 Offset is given up first because the grid holds no sizing that meets it together with the phase
 margin inside 135 uA, and the modulator takes the first integrator's offset as a DC term. The
 noise and PSRR rows are set by the vcm reference, which follows the supply (vcm = VDD - VSG9) and
-has no filtering, and the vcm settling row by its high output resistance. The cell is
+has no filtering, and the vcm settling row by its high output resistance. A replacement is being
+studied in `studies/vcm_reference/`: the first proposal was run by a reviewer before anything was
+built, and `doc/design_review.rst` lists what it found and what the runs after it showed. None of
+it is in the block yet. The cell is
 397.6 um by 43.1 um, because every device is still one row of fingers. The stretch row for the
 modulator's SQNDR with the extracted OTA is not measured yet.
 

@@ -45,6 +45,36 @@ Corners with the least margin kept: ff_cold_high, fs_cold_high.
 | fs_hot_low | 62.12 | 59.04 | 62.04 | 22.49 | 61.25 | 15.56 | 15.56 | 132.21 | 14.38 | 4.74 | 87 | 0.802 |
 | fs_hot_high | 65.44 | 65.66 | 64.08 | 22.65 | 61.18 | 14.51 | 14.51 | 132.59 | 14.50 | 4.77 | 128 | 1.089 |
 
+## Input common-mode window
+
+The input common mode at which every device that must be saturated keeps VDS - VDSAT of 50 mV or more at that level and 0.1 V either side, in 5 mV steps, and the device that fails first beyond each end:
+
+| Corner | vcm V | Lowest V | Fails below | Highest V | Fails above |
+|---|---|---|---|---|---|
+| typical | 0.724 | 0.379 | M2 | 0.799 | M5 |
+| tt_cold_low | 0.506 | 0.276 | M2 | 0.536 | M5 |
+| tt_cold_high | 0.793 | 0.278 | M2 | 0.848 | M5 |
+| tt_hot_low | 0.694 | 0.524 | M2 | 0.789 | M5 |
+| tt_hot_high | 0.982 | 0.527 | M2 | 1.097 | M5 |
+| ss_cold_low | 0.434 | 0.229 | M6 | 0.454 | M5 |
+| ss_cold_high | 0.721 | 0.226 | M6 | 0.766 | M5 |
+| ss_hot_low | 0.623 | 0.463 | M2 | 0.708 | M5 |
+| ss_hot_high | 0.911 | 0.461 | M2 | 1.016 | M5 |
+| ff_cold_low | 0.576 | 0.341 | M2 | 0.621 | M5 |
+| ff_cold_high | 0.862 | 0.337 | M2 | 0.927 | M5 |
+| ff_hot_low | 0.762 | 0.587 | M2 | 0.872 | M5 |
+| ff_hot_high | 1.049 | 0.589 | M2 | 1.179 | M5 |
+| sf_cold_low | 0.388 | 0.223 | M6 | 0.413 | M5 |
+| sf_cold_high | 0.675 | 0.225 | M6 | 0.720 | M5 |
+| sf_hot_low | 0.579 | 0.344 | M2 | 0.664 | M5 |
+| sf_hot_high | 0.867 | 0.347 | M2 | 0.972 | M5 |
+| fs_cold_low | 0.621 | 0.461 | M2 | 0.666 | M5 |
+| fs_cold_high | 0.907 | 0.462 | M2 | 0.972 | M5 |
+| fs_hot_low | 0.802 | 0.712 | M1 | 0.912 | M5 |
+| fs_hot_high | 1.089 | 0.714 | M1 | 1.224 | M5 |
+
+One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.714 V, the least high end 0.413 V).
+
 ## Finger count at an extreme corner
 
 At sf_cold_low, the drain current of each current source at the bias point of the blended tables, read again from the single-finger table:

@@ -1,0 +1,50 @@
+# Common-mode reference study
+
+These scripts run candidate references for the `vcm` pin on the schematic of the committed
+sizing, before any of them is built into the block. Each writes its decks and run folders below
+`build/studies/vcm_reference/` and prints what it measured. They read
+`build/integrator_ota/integrator_ota.spice`, so run `make` first, and note that the figures belong
+to the sizing they were run on (the sizing committed in 992ff13).
+
+Both candidates take the block's present raw level, VDD - VSG9 from M9 and the M10 to M12 mirror, and
+filter it with a pseudo-resistor (MR1, MR2) and a MIM capacitor (CF) before a buffer drives the pin.
+
+| Candidate | Generator | Buffer |
+|---|---|---|
+| R1 | `prototype_generator.py` | pfet-input five-transistor follower, about 10 uA |
+| R2 | `buffer_r2.py` | symmetrical follower: pfet pair on a 1.9 uA tail, mirrors of ratio 6 to the pin |
+
+## R1
+
+R1 was read by a reviewer with no part in it. `review_r1.md` is that report, and
+`doc/design_review.rst` lists its six faults. The scripts it ran are kept here:
+
+| Script | Case |
+|---|---|
+| `benches.py` | the supply, psrr, noise and vcm_load testbenches at every corner |
+| `headroom.py`, `headroom_mismatch.py` | VDS - VDSAT - 50 mV of every device, nominal and with 20 mismatch seeds |
+| `buffer_loop.py` | the buffer's loop gain, with and without the sampling capacitor |
+| `startup.py` | time until vcm is within 1 mV, from vf = 0 and vf = vdd |
+| `kick_long.py` | vcm_load over 100 periods, and the drift of the filter node |
+| `leakage.py` | the filter node's shift for a current forced onto it |
+| `noise_split.py` | the OTA's input noise with an ideal source on vcm |
+
+Each takes a comma-separated list of corners, for example
+`python3 kick_long.py typical,sf_cold_low`.
+
+## R2
+
+    python3 buffer_r2.py vcm_load CORNERS "[('l05', {'ln': 0.5, 'lpm': 0.5})]"
+
+runs the vcm_load testbench with the nfet and pfet mirrors at L = 0.5 um. This run at the 21 corners
+gave an error of 15.1 uV (ss, 125 C, 1.35 V) to 37.4 uV (fs, 125 C, 1.35 V), of which the filter
+node's drift was 7.3 uV to 18.1 uV. With the default mirrors at L = 1 um (change list `{}`), the
+same testbench gave 1.7 uV at typical, 9.7 uV to 27.4 uV at -40 C and 47.0 uV to 146.6 uV at 125 C.
+
+## Budget for the reference
+
+Two runs of `ansatz-sizer size` with the requirement's supply margin raised show how much current
+the reference can take from the amplifier. With `supply_current = 0.1667` (a 125 uA goal, 10 uA for
+the reference) the sizer met every row that the committed sizing meets, with 121.6 uA predicted at
+worst. With `supply_current = 0.2333` (115 uA, 20 uA for the reference) it had to give up gain as
+well, at 58.8 dB predicted.
