@@ -155,10 +155,6 @@ def worst_corners(figures, goals, row_limits, corners, count=2):
     return [corners[index].name for _, index in sorted(slack)[:count]]
 
 
-def passing(misses):
-    return np.all(np.stack([miss <= 0 for miss in misses.values()]), axis=0)
-
-
 def shapes():
     """The fixed grid of first-stage shapes, before the currents and the second stage are chosen."""
     keys = ("ibias", "ls", "unit", "l9", "nf9", "reference_ratio", "cc_side", "cc_units", "l1", "nf1", "l3", "nf3")
@@ -246,8 +242,9 @@ def screen(tables, corners, design, requirement, goals, row_limits, chunk=20000)
     return {row: np.concatenate(values) for row, values in misses.items()}, np.concatenate(supply)
 
 
-def meets(misses, rows):
-    return np.all(np.stack([misses[row] <= 0 for row in rows]), axis=0)
+def meets(misses, rows=None):
+    """Candidates that meet the rows named, every row if none are."""
+    return np.all(np.stack([misses[row] <= 0 for row in (misses if rows is None else rows)]), axis=0)
 
 
 def concatenate(parts):

@@ -276,7 +276,8 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
     return "\n".join(lines) + "\n"
 
 
-def predicted_offset_sigma(sizing_path, requirement, corners):
+def predicted_offset_sigma(sizing_path, requirement):
+    """Predicted offset sigma at typical, in mV."""
     tables = load_tables([TYPICAL])
     design = sizer.design_from_sizing(load(sizing_path))
     figures, _ = predict(tables, [TYPICAL], design, requirement, exact=False)
@@ -288,7 +289,8 @@ def short_corners(sizing_path, requirement, corners):
     tables = load_tables(corners)
     design = sizer.design_from_sizing(load(sizing_path))
     figures, _ = predict(tables, corners, design, requirement, exact=True)
-    names = sizer.worst_corners(figures, sizer.targets(sizer.limits(), requirement), sizer.limits(), corners)
+    row_limits = sizer.limits()
+    names = sizer.worst_corners(figures, sizer.targets(row_limits, requirement), row_limits, corners)
     return [corners[0]] + [corner for corner in corners if corner.name in names]
 
 
@@ -322,7 +324,7 @@ def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=No
         write_margins(requirement_path, raised_margins(requirement.margins, verdicts, unmet))
 
     floor = supply_floor(measured)
-    sigma = predicted_offset_sigma(sizer.SIZING, requirement, corners)
+    sigma = predicted_offset_sigma(sizer.SIZING, requirement)
     command = "ansatz-sizer verify --short" if short else "ansatz-sizer verify"
     text = report_text(history, measured, verdicts, floor, sigma, chosen, command)
     if short:

@@ -243,7 +243,11 @@ report with every figure per corner.
        of stopping: -1.39 mV after 100 periods at typical and -1.92 mV at sf, -40 C, 1.35 V.
      - high
      - Keep the buffer's input off a floating node, or refresh that node from the raw level.
-     - ``studies/vcm_reference/kick_long.py``.
+     - Partly an artifact of the run's tolerances, which allow about 0.7 mV at vcm and let a
+       floating node creep (run 3 below). With tight tolerances (``python3 kick_long.py typical
+       tight``) R1's filter node steps +95 uV by the third share and relaxes to +15.6 uV after
+       100 periods. The second review still found R3's node drifting with tight tolerances
+       (fault 8 there), so the fault stays open.
    * - 6
      - Supply current is 135.8 uA to 143.0 uA, over the sizer's 135 uA goal at every corner. The
        buffer's tail alone draws about 10 uA.
@@ -264,7 +268,7 @@ after extraction were not run.
 Runs after the review
 ---------------------
 
-Two runs followed, to choose the next proposal. Neither is built into the block.
+These runs followed, to choose the next proposal. None of it is built into the block.
 
 .. list-table::
    :header-rows: 1
@@ -298,4 +302,116 @@ Two runs followed, to choose the next proposal. Neither is built into the block.
        +1.4 mV to +32 mV, which puts vcm 1 mV above the window's high end at sf, -40 C, 1.35 V.
      - ``studies/vcm_reference/buffer_r2.py`` (the runs are listed in
        ``studies/vcm_reference/README.md``).
+   * - 3
+     - Can the vcm_load testbench resolve 10 uV?
+     - Not as written. Its default tolerances (reltol 1e-3, about 0.7 mV at vcm, and chgtol 1e-14 C,
+       against 3e-17 C for 15 uV on the 2 pF filter node) leave the figure at the level of the
+       row. R2 with mirrors at L = 0.5 um at typical gives 20.6 uV and a filter-node drift of
+       -14.7 uV with the defaults, and 5.6 uV with no drift with ``.option chgtol=1e-20
+       reltol=1e-5 abstol=1e-15 vntol=1e-8``. The same run at the 21 corners gave 4.1 uV to
+       21.3 uV. The testbench needs these options before the row can judge a buffered reference.
+       On the extracted netlist of the present block one run at typical took 476 s with them and
+       171 s without (``tolerance_cost.py``, wall time on a busy machine), so over 21 corners they
+       would add about 100 CPU-minutes to sign-off. They are not in the testbench yet.
+     - ``studies/vcm_reference/buffer_r2.py`` with ``'tight': True``.
+   * - 4
+     - R3: R2 with a 4-finger tail (about 2.5 uA), a 5-finger pair and mirrors of ratio 8 at
+       L = 0.5 um, behind R1's filter.
+     - With tight tolerances the vcm_load error is 1.5 uV to 9.9 uV over the 21 corners (9.9 uV
+       at fs, 125 C, 1.35 V), so it meets the row on the schematic with little margin. Its
+       systematic offset is -0.4 mV to +29 mV, and at sf, -40 C, 1.35 V vcm sits at 0.413 V, on the
+       window's high end. It draws about 14 uA. A sizer run with the supply margin raised by 14 uA
+       (``supply_current = 0.1933``, a 121 uA goal) had to give up gain (58.8 dB predicted), so the
+       amplifier can give up between 10 uA and 14 uA, and R3 needs about 4 uA less or the gain row
+       is lost. Faults 2 (the filter at 125 C) and 4 (start-up) of R1 stay, because R3 keeps its
+       filter. A second reviewer read R3 (below).
+     - ``python3 buffer_r2.py vcm_load all "[('r3', {'r3': True, 'tight': True})]"`` in
+       ``studies/vcm_reference/``.
+
+Review of the reference proposal R3
+-----------------------------------
+
+R3 (run 4 above) was read by a second reviewer with no part in it, on the schematic at all 21
+corners. It meets ``vcm_load`` at the third share everywhere (1.5 uV to 9.9 uV with tight
+tolerances), and every device but M5 keeps its margin. It fails in eight other ways, so it was not
+built either. The report, with every figure per corner, is
+``studies/vcm_reference/review_r3/report.md``, and its scripts are beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The buffer's systematic offset (+9.4 mV to +29 mV) puts vcm on the window's high end at
+       sf, -40 C, 1.35 V, where M5 has -0.3 mV of margin at vcm + 0.1 V. With 30 mismatch copies
+       the offset is 27.9 mV mean and 13.3 mV sigma, and M5 misses in 13 of 30 (2 of 30 for the
+       committed block with the same seed).
+     - high
+     - Far more buffer loop gain (it has 26 dB to 28 dB) and mirror devices of several square
+       micrometres, and a raw level nearer the middle of each corner's window.
+     - ``review_r3/headroom.py``, ``mismatch.py`` and ``mismatch_committed.py``.
+   * - 2
+     - PSRR at 10 kHz is 27.5 dB to 28.2 dB at -40 C and typical, set by the buffer's own
+       rejection, and 1.0 dB at fs, 125 C, where the pseudo-resistor passes the ripple.
+     - high
+     - A level that needs no filter, or a refreshed one, and a buffer with 60 dB of supply
+       rejection at 10 kHz.
+     - ``review_r3/benches.py``; open in ``psrr``.
+   * - 3
+     - Input noise at 10 kHz is 181 nV/rtHz to 380 nV/rtHz. The flicker noise of the small mirror
+       devices (85 nV/rtHz to 95 nV/rtHz each at typical) dominates, and the raw level's noise
+       passes at 125 C.
+     - medium
+     - About 16 times the mirror devices' gate area, and fix 2.
+     - ``review_r3/benches.py`` and ``pseudo.py``; open in ``input_noise``.
+   * - 4
+     - Supply current is 139.8 uA to 149.79 uA, 0.21 uA under the limit at fs, 125 C, 1.65 V.
+       The buffer takes about 17.8 uA there, three quarters of it in the ratio-8 output branch.
+     - high
+     - Count the reference in the sizer's supply model and cut the class-A output current, for
+       example with a class-AB output or a pin capacitor.
+     - ``review_r3/benches.py``.
+   * - 5
+     - Start-up from vf = 0 takes 21.5 s at sf, -40 C, 1.35 V before vcm is within 1 mV, and vcm is
+       still 0.137 V after 1 s. Fault 4 of R1, not addressed.
+     - high
+     - A start-up switch from vf to the raw level, or no pseudo-resistor.
+     - ``review_r3/startup.py``.
+   * - 6
+     - With the sampling capacitor disconnected the buffer has 31.0 deg to 35.4 deg of phase
+       margin (78 MHz to 131 MHz), and 70.9 deg to 76.2 deg with it connected.
+     - medium
+     - A capacitor on the pin, which also shrinks the 0.39 V jump on every share.
+     - ``review_r3/buffer_loop.py``.
+   * - 7
+     - The pseudo-resistor runs from 2.0 TOhm at sf, -40 C to 3.46 MOhm at fs, 125 C, so the filter
+       corner runs from 0.04 Hz to 25.5 kHz. This causes faults 2, 3 and 5.
+     - high
+     - A gate-biased pseudo-resistor whose VGS tracks temperature, or a switched refresh.
+     - ``review_r3/pseudo_direct.py``.
+   * - 8
+     - Run on for 100 periods with tight tolerances, the pin error at the 100th share is -57.9 uV at
+       fs, 125 C, 1.35 V and -15.8 uV at typical, and the filter node is still drifting
+       (-13.7 uV after 100 periods at typical). The row holds only at the third share the
+       testbench reads.
+     - high
+     - Keep the filter node off the kicked tail (a larger CF to gate capacitance ratio, a cascode
+       or a separate input device), and read the testbench's error once the level has settled.
+     - ``review_r3/kick_long.py``.
+
+The reviewer did not run anything after extraction, the OTA's own rows on R3, vcm_load with the
+default tolerances, a transient of the ringing in fault 6, leakage onto vf (the kit has no model for
+MR2's n-well junction), start-up at 125 C or with a ramped supply, mismatch beyond three cold
+corners and one seed, or runs longer than 100 periods.
+
+The two reviews leave these requirements for the next proposal: a level that needs no filter, or a
+filter element that holds its corner over 165 C and starts up in microseconds; a buffer with far
+more loop gain and supply rejection, large mirror devices and a class-AB output inside about 10 uA;
+a pin capacitor; and a vcm_load testbench with tight tolerances that reads the error after the
+level has settled.
 

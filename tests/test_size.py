@@ -53,7 +53,7 @@ def test_goals_follow_the_margins(goals):
 
 
 def test_candidate_on_every_goal_passes(goals):
-    assert size.passing(size.shortfall(figures_at(goals), goals, LIMITS))[0]
+    assert size.meets(size.shortfall(figures_at(goals), goals, LIMITS))[0]
 
 
 @pytest.mark.parametrize("row", list(size.ROWS) + ["headroom"])
@@ -67,7 +67,7 @@ def test_candidate_just_past_each_goal_fails(goals, row):
     value = (goals[row] if row != "headroom" else 0.0) + step
     misses = size.shortfall(figures_at(goals, **{name: value}), goals, LIMITS)
     print(f"{row}: {value:.6g} gives shortfall {misses[row][0]:.3g}")
-    assert not size.passing(misses)[0]
+    assert not size.meets(misses)[0]
     assert misses[row][0] > 0
 
 

@@ -137,7 +137,7 @@ def test_mismatch_sigma_against_the_prediction(tmp_path):
     figures = run(verify.mismatch_deck(TYPICAL, built), "mismatch_copies", names).figures
     samples = [figures[name] for name in names]
     measured = verify.statistics(samples)["sigma_mv"]
-    predicted = verify.predicted_offset_sigma(size.SIZING, load_requirement(REQUIREMENT), [TYPICAL])
+    predicted = verify.predicted_offset_sigma(size.SIZING, load_requirement(REQUIREMENT))
     print(f"offset sigma at typical: {verify.SAMPLES} copies {measured:.3f} mV, predicted {predicted:.3f} mV")
     assert len(set(samples)) == verify.SAMPLES, "every copy must draw its own mismatch"
     assert predicted == pytest.approx(measured, rel=0.25)

@@ -20,9 +20,15 @@ def mos(name, kind, d, g, s, b, l, nf, w1):
 def netlist(p):
     text = BASE.replace("+ vcm vcm vdd vdd", "+ vraw vraw vdd vdd").replace("+ vcm cmn vss vss", "+ vraw cmn vss vss")
     e = ""
-    e += mos("MR1", "pfet", "rmid", "rmid", "vraw", "vraw", 1, 1, 1)
-    e += mos("MR2", "pfet", "rmid", "rmid", "vf", "vf", 1, 1, 1)
-    e += f"xCF vf vss sky130_fd_pr__cap_mim_m3_1 w={p['cf']} l={p['cf']}\n"
+    if p["cf"]:
+        e += mos("MR1", "pfet", "rmid", "rmid", "vraw", "vraw", 1, 1, 1)
+        e += mos("MR2", "pfet", "rmid", "rmid", "vf", "vf", 1, 1, 1)
+        e += f"xCF vf vss sky130_fd_pr__cap_mim_m3_1 w={p['cf']} l={p['cf']}\n"
+    else:
+        # No pseudo-resistor: the buffer follows the raw level, held by a capacitor of side 'hold'
+        text = text.replace("+ vraw vraw vdd vdd", "+ vf vf vdd vdd").replace("+ vraw cmn vss vss", "+ vf cmn vss vss")
+        if p.get("hold"):
+            e += f"xCF vf vss sky130_fd_pr__cap_mim_m3_1 w={p['hold']} l={p['hold']}\n"
     if p.get("cp"):
         e += f"xCP vcm vss sky130_fd_pr__cap_mim_m3_1 w={p['cp']} l={p['cp']}\n"
     # symmetrical OTA follower: pair, two nfet diodes, nfet mirror K to the output,
@@ -38,7 +44,10 @@ def netlist(p):
     e += mos("MB9", "pfet", "vcm", "pd", "vdd", "vdd", p["lpm"], p["pd"] * p["k"], 2)
     return text.replace(".ENDS", e + ".ENDS")
 
+TIGHT = ".option chgtol=1e-20 reltol=1e-5 abstol=1e-15 vntol=1e-8"
 DEFAULT = dict(cf=30, cp=0, tail=3, pair=4, lp=0.75, ln=1, nd=1, k=6, lpm=1, pd=1)
+# The proposal R3: mirrors at L = 0.5 um, a 4-finger tail and a ratio of 8
+R3 = dict(DEFAULT, ln=0.5, lpm=0.5, tail=4, pair=5, k=8)
 
 def deck(bench, corner, p, extra=""):
     b = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -46,6 +55,10 @@ def deck(bench, corner, p, extra=""):
     b = b.split("\n", 1)[1]
     if extra:
         b = b.replace(".endc", extra + "\n.endc")
+    if p.get("tight"):
+        # Resolve microvolts: the default reltol is about 0.7 mV at vcm, and the default chgtol lets
+        # a floating node drift by more than the row
+        b = b.replace(".option method=gear", ".option method=gear\n" + TIGHT)
     return "* vcm buffer R2\n" + header(corner) + netlist(p) + b
 
 CORNERS = {c.name: c for c in spice.corners_from_limits()}
@@ -69,9 +82,11 @@ def sweep(bench, names, variants, parallel=4):
     for (d, name, f), r in zip(jobs, results):
         print(name, {k: round(v, 7) for k, v in r.figures.items()} if hasattr(r, "figures") else r)
 
-# Usage: python3 buffer_r2.py BENCH CORNER[,CORNER...] "[('tag', {changes}), ...]"
+# Usage: python3 buffer_r2.py BENCH CORNER[,CORNER...] "[('tag', {changes}), ...]" [PARALLEL]
+# Changes apply to DEFAULT; {'r3': True} starts from R3 instead.
 if __name__ == "__main__":
     bench = sys.argv[1]
-    names = sys.argv[2].split(",")
-    variants = ast.literal_eval(sys.argv[3])
-    sweep(bench, names, variants)
+    names = list(CORNERS) if sys.argv[2] == "all" else sys.argv[2].split(",")
+    variants = [(tag, dict(R3, **change) if change.pop("r3", False) else change)
+                for tag, change in ast.literal_eval(sys.argv[3])]
+    sweep(bench, names, variants, int(sys.argv[4]) if len(sys.argv) > 4 else 4)

@@ -14,6 +14,8 @@ spice.RUNS = OUT / "runs"
 # R1 as reviewed
 PROPOSAL = proposal_netlist(tail_nf=16, pair_nf=16, mirror_nf=4, cf_side=30, cpin_side=25)
 BENCHES = ROOT / "benches"
+# Options that resolve microvolts on a floating node; the defaults allow about 0.7 mV at vcm
+TIGHT = ".option chgtol=1e-20 reltol=1e-5 abstol=1e-15 vntol=1e-8"
 BIAS = ".param ibias = 2.5e-06\n.param cload = 2e-12"
 CORNERS = {corner.name: corner for corner in corners_from_limits()}
 

@@ -152,9 +152,9 @@ Offset is given up first because the grid holds no sizing that meets it together
 margin inside 135 uA, and the modulator takes the first integrator's offset as a DC term. The
 noise and PSRR rows are set by the vcm reference, which follows the supply (vcm = VDD - VSG9) and
 has no filtering, and the vcm settling row by its high output resistance. A replacement is being
-studied in `studies/vcm_reference/`: the first proposal was run by a reviewer before anything was
-built, and `doc/design_review.rst` lists what it found and what the runs after it showed. None of
-it is in the block yet. The cell is
+studied in `studies/vcm_reference/`: two proposals were each run by a reviewer before anything was
+built, and `doc/design_review.rst` lists what the reviews found and what the runs between them
+showed. None of it is in the block yet. The cell is
 397.6 um by 43.1 um, because every device is still one row of fingers. The stretch row for the
 modulator's SQNDR with the extracted OTA is not measured yet.
 

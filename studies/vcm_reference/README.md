@@ -13,6 +13,7 @@ filter it with a pseudo-resistor (MR1, MR2) and a MIM capacitor (CF) before a bu
 |---|---|---|
 | R1 | `prototype_generator.py` | pfet-input five-transistor follower, about 10 uA |
 | R2 | `buffer_r2.py` | symmetrical follower: pfet pair on a 1.9 uA tail, mirrors of ratio 6 to the pin |
+| R3 | `buffer_r2.py`, `R3` | R2 with a 2.5 uA tail, a 5-finger pair and mirrors of ratio 8 at L = 0.5 um |
 
 ## R1
 
@@ -41,10 +42,39 @@ gave an error of 15.1 uV (ss, 125 C, 1.35 V) to 37.4 uV (fs, 125 C, 1.35 V), of 
 node's drift was 7.3 uV to 18.1 uV. With the default mirrors at L = 1 um (change list `{}`), the
 same testbench gave 1.7 uV at typical, 9.7 uV to 27.4 uV at -40 C and 47.0 uV to 146.6 uV at 125 C.
 
+These figures use the testbench's own tolerances, which cannot resolve 10 uV. Add `'tight': True`
+to a change list to run with `.option chgtol=1e-20 reltol=1e-5 abstol=1e-15 vntol=1e-8`. With it,
+the L = 0.5 um variant gave 4.1 uV to 21.3 uV with the filter node moving 3 uV or less, and
+
+    python3 buffer_r2.py vcm_load all "[('r3', {'r3': True, 'tight': True})]" 2
+
+gave 1.5 uV (fs, -40 C, 1.65 V) to 9.9 uV (fs, 125 C, 1.35 V) for R3, with a systematic buffer
+offset of -0.4 mV to +29 mV. A change list `{'cf': 0, 'hold': 30}` drops the pseudo-resistor and
+keeps only a capacitor on the raw level. R3 built that way gave 45.9 uV to 53.0 uV at four corners,
+because the kick on the buffer's input then decays through the 32 kOhm diode.
+
+`tolerance_cost.py NETLIST` times one vcm_load run at typical on an extracted netlist with the
+testbench's tolerances and with the tight ones. On the extracted netlist of the present block
+(`build/signoff/integrator_ota/netlists/integrator_ota.spice` of a sign-off run) it took 171 s and
+476 s of wall time on a busy machine, and gave 155.2 mV and 155.5 mV.
+
+`kick_long.py CORNERS tight` runs R1 over 100 periods with the same options. At typical the filter
+node stepped +95 uV by the third share and relaxed to +15.6 uV by the hundredth, where the run with
+default tolerances drifted to -1.39 mV.
+
+## Review of R3
+
+R3 was read by a second reviewer. `review_r3/report.md` is that report, with the scripts it ran
+beside it (each takes a comma-separated list of corners, and `common.py` there builds R3 from
+`buffer_r2.py`). `doc/design_review.rst` lists its eight faults. In short, R3 meets vcm_load at the
+third share at every corner, but its offset pushes vcm out of the window at sf, -40 C, 1.35 V, it
+keeps R1's filter with its temperature and start-up faults, it draws about 17.8 uA at worst, it
+rings with the sampling capacitor off, and run on for 100 periods its error grows past the row.
+
 ## Budget for the reference
 
 Two runs of `ansatz-sizer size` with the requirement's supply margin raised show how much current
 the reference can take from the amplifier. With `supply_current = 0.1667` (a 125 uA goal, 10 uA for
 the reference) the sizer met every row that the committed sizing meets, with 121.6 uA predicted at
 worst. With `supply_current = 0.2333` (115 uA, 20 uA for the reference) it had to give up gain as
-well, at 58.8 dB predicted.
+well, at 58.8 dB predicted, and so did `supply_current = 0.1933` (121 uA, 14 uA for the reference).
