@@ -73,11 +73,11 @@ edge. The noise is the rest of the bins from DC to 8 kHz. Note that the walk can
 bins into the signal (at the reference point it runs down to DC), so the figure is the lab's, not
 a noise figure of its own. SQNDR in bits is (SQNDR - 1.76) / 6.02.
 
-With only 20 to 30 noise bins, the figure moves by a few dB with the bit pattern. In a run of the
-ideal loop at 21 amplitudes from 1.00 V to 1.02 V, steps of 0.1% moved SQNDR between 92.1 dB and
-100.2 dB. A single figure near the
-92 dB target therefore says little about a neighbouring point, which is why the search below never
-bisects.
+With only 20 to 30 noise bins, the figure moves by a few dB with the bit pattern. A run of the ideal
+loop at 21 amplitudes from 1.00 V to 1.02 V in steps of 0.1%, made with
+``analyse(loop, modulate(loop, IDEAL, IDEAL, numpy.linspace(1.0, 1.02, 21)))``, gave SQNDR between
+92.1 dB and 100.2 dB. A single figure near the 92 dB target therefore says little about a
+neighbouring point, which is why the search below never bisects.
 
 Least op-amp figures
 --------------------
@@ -142,8 +142,8 @@ ideal loop gives 98.14 dB.
 GBW alone matters little in this loop. With an unlimited slew rate, incomplete linear settling only
 scales the first integrator's coefficient, and a one-bit quantiser takes up a gain change, so GBW can
 fall to 20 kHz. Together with a finite slew rate it cannot, because slewing uses up most of the half
-period and the rest must settle. At 12.6 V/us the 0.9 V step slews for 71 ns, which leaves 51 ns to
-settle, and the least GBW together is 14.2 MHz.
+period and the rest must settle. At 12.6 V/us and 14.2 MHz (tau = 14.6 ns) the 0.9 V step slews for
+57 ns, which leaves 65 ns, about 4.5 tau, to settle, and 14.2 MHz is the least GBW together.
 
 Every least figure lies below the specification's limit (60 dB, 8 V/us and 20 MHz), so the
 specification sets every row of the sizing, and the sizing is the one written before the study.
