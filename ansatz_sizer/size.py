@@ -383,13 +383,10 @@ def design_from_sizing(sizing):
     return design
 
 
-def window_text(tables, corners, candidate, requirement):
+def window_text(tables, corners, candidate, requirement, vcm_levels):
     """Input common-mode window of the chosen sizing at each corner, against the reference's vcm."""
-    windows, vcm_levels = [], []
-    for corner in corners:
-        table = tables[corner_key(corner.process, corner.temp)]
-        windows.append(input_window(table, corner.vdd, candidate, requirement))
-        vcm_levels.append(float(Circuit(table, corner.vdd, candidate, requirement).nodes["vcm"][0]))
+    windows = [input_window(tables[corner_key(corner.process, corner.temp)], corner.vdd, candidate, requirement)
+               for corner in corners]
     lines = ["The input common mode at which every device that must be saturated keeps VDS - VDSAT of "
              f"{requirement.headroom * 1e3:.0f} mV or more at that level and {requirement.step:g} V either side, in "
              "5 mV steps, and the device that fails first beyond each end:", "",
@@ -470,7 +467,7 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(sizing_text(candidate, requirement, unmet))
     extreme = finger_effect(tables, corners, candidate, requirement)
-    window = window_text(tables, corners, candidate, requirement)
+    window = window_text(tables, corners, candidate, requirement, figures["vcm_v"][:, 0])
     Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(),
                                         modulator_limits(), window))
     log(f"wrote {out}")

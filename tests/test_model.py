@@ -45,7 +45,7 @@ def test_ideal_sqndr_against_the_dynamic_range_formula(study, ideal):
     order, osr = 2, loop.oversampling
     # Lab manual, section 4, equation 2, for one bit and unit coefficients, at full scale
     formula = 10 * math.log10(3 * math.pi / 2 * (2 ** 1 - 1) ** 2 * (2 * order + 1) * (osr / math.pi) ** (2 * order + 1))
-    at_amplitude = formula + 20 * math.log10(loop.amplitude / loop.full_scale)
+    at_amplitude = formula + 20 * math.log10(loop.amplitude_v / loop.full_scale)
     # This loop's in-band NTF is (1 - 1/z)^2 / (c ki1 ki2), with c the quantiser's linear gain, and its
     # error power is measured instead of the formula's (2 FS)^2 / 12
     gain = np.dot(bits, quantiser) / np.dot(quantiser, quantiser)

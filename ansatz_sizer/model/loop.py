@@ -17,9 +17,6 @@ class Amplifier:
     slew: float
     gbw: float
 
-    def scaled(self, factor):
-        return Amplifier(self.gain * factor, self.slew * factor, self.gbw * factor)
-
 
 IDEAL = Amplifier(math.inf, math.inf, math.inf)
 
@@ -51,15 +48,11 @@ class Loop:
                              "and the band below half the sample rate")
 
     @property
-    def amplitude(self):
-        return self.amplitude_v
-
-    @property
     def oversampling(self):
         return self.sample_rate / (2 * self.band)
 
     def input(self, amplitude=None):
-        amplitude = self.amplitude if amplitude is None else amplitude
+        amplitude = self.amplitude_v if amplitude is None else amplitude
         n = np.arange(self.samples)
         return np.multiply.outer(np.atleast_1d(amplitude), np.sin(2 * np.pi * self.tone / self.sample_rate * n))
 
@@ -85,13 +78,10 @@ class Integrator:
         slew = np.asarray(amplifier.slew, dtype=float)
         gbw = np.asarray(amplifier.gbw, dtype=float)
         beta = 1 / (1 + k) if feedback_factor else 1.0
-        self.k = k
-        self.half_period = half_period
         denominator = 1 + (1 + k) / gain
         self.hold = (1 + 1 / gain) / denominator
         self.weight = k / denominator
         self.tau = 1 / (2 * np.pi * gbw * beta)
-        self.slew = slew
         with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
             self.decay = np.exp(-half_period / self.tau)
             # Step below which the output never slews, and step above which it slews the whole half period

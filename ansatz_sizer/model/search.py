@@ -14,7 +14,7 @@ from .. import BUILD, ROOT
 from ..prediction import REQUIREMENT, RequirementError, read_requirement, read_section
 from ..topology import CELL
 from .loop import Amplifier, Loop, ModelError, check_amplifier, modulate
-from .spectrum import analyse
+from .spectrum import analyse, bits
 
 LEAST = ROOT / "designs" / CELL / "least_opamp.toml"
 PLOTS = BUILD / "model"
@@ -199,8 +199,8 @@ def alone(evaluate, reference, target_db, steps_per_decade, decades, log=print):
 def evaluator(study):
     """SQNDR of the loop with the first integrator's op-amp given, the second at the reference point."""
     def evaluate(gain, slew, gbw):
-        bits = modulate(study.loop, Amplifier(gain, slew, gbw), study.reference)
-        return analyse(study.loop, bits).sqndr_db
+        stream = modulate(study.loop, Amplifier(gain, slew, gbw), study.reference)
+        return analyse(study.loop, stream).sqndr_db
     return evaluate
 
 
@@ -212,7 +212,6 @@ def sky130(point, study):
 def table_text(result, study, naive):
     lab = result.point
     scaled = sky130(lab, study)
-    bits = (result.sqndr_db - 1.76) / 6.02
     lines = ["| Figure | Each alone, the others ideal | Least together, lab loop (2 V full scale) | "
              "Least together, sky130 loop (0.3 V full scale) |", "|---|---|---|---|",
              f"| gain | {naive.point['gain']:.4g} V/V | {lab['gain']:.4g} V/V ({scaled['gain_db']:.1f} dB) | "
@@ -220,8 +219,8 @@ def table_text(result, study, naive):
              f"| slew rate | {naive.point['slew'] / 1e6:.4g} V/us | {lab['slew'] / 1e6:.4g} V/us | "
              f"{scaled['slew_vus']:.4g} V/us |",
              f"| GBW | {naive.point['gbw'] / 1e6:.4g} MHz | {lab['gbw'] / 1e6:.4g} MHz | {scaled['gbw_mhz']:.4g} MHz |",
-             f"| SQNDR of the three together | {naive.sqndr_db:.2f} dB | {result.sqndr_db:.2f} dB ({bits:.2f} bits) | "
-             "the same |"]
+             f"| SQNDR of the three together | {naive.sqndr_db:.2f} dB | {result.sqndr_db:.2f} dB "
+             f"({bits(result.sqndr_db):.2f} bits) | the same |"]
     return "\n".join(lines)
 
 
@@ -263,7 +262,7 @@ def study_main(study, out, plots, log=print):
     reference = float(analyse(study.loop, modulate(study.loop, study.reference, study.reference)).sqndr_db[0])
     single = time.process_time() - start
     log(f"reference point, both integrators at {study.reference.gain:g}, {study.reference.slew / 1e6:g} V/us, "
-        f"{study.reference.gbw / 1e6:g} MHz: {reference:.2f} dB ({(reference - 1.76) / 6.02:.2f} bits), "
+        f"{study.reference.gbw / 1e6:g} MHz: {reference:.2f} dB ({bits(reference):.2f} bits), "
         f"one evaluation in {single:.2f} s of CPU")
     result = search(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades,
                     study.passes, study.order, log)

@@ -17,7 +17,12 @@ class Spectrum:
 
     @property
     def bits(self):
-        return (self.sqndr_db - 1.76) / 6.02
+        return bits(self.sqndr_db)
+
+
+def bits(sqndr_db):
+    """Effective bits of an SQNDR in dB."""
+    return (sqndr_db - 1.76) / 6.02
 
 
 def blackman(samples):
