@@ -13,10 +13,11 @@ from sky130_hdl21 import Sky130MimParams, Sky130MosParams, primitives
 
 from ansatz_sizer.netlist import diffusion
 from ansatz_sizer.sizing import SizingError, load
-from ansatz_sizer.topology import CELL, INTERNAL_NETS, MIM, NFET, PFET, PORTS
+from ansatz_sizer.topology import CELL, INTERNAL_NETS, MIM, NFET, NFET_STANDARD, PFET, PORTS
 
 KIT_MODULES = {
     NFET: primitives.NMOS_1p8V_LOW,
+    NFET_STANDARD: primitives.NMOS_1p8V_STD,
     PFET: primitives.PMOS_1p8V_LOW,
     MIM: primitives.MIM_M3,
 }

@@ -22,13 +22,11 @@ DEVICES = {
     "M6": ("nfet", "l6", "nf6"),
     "M7": ("pfet", "ls", "nf7"),
     "M8": ("pfet", "ls", "nf8"),
-    "M9": ("pfet", "l9", "nf9"),
     "M10": ("pfet", "ls", "nf10"),
     "M11": ("nfet", "l11", "nf11"),
-    "M12": ("nfet", "l11", "nf12"),
 }
 # Devices whose drain is not their gate, checked for saturation
-SATURATED = ("M1", "M2", "M4", "M5", "M6", "M7", "M10", "M12")
+SATURATED = ("M1", "M2", "M4", "M5", "M6", "M7", "M10")
 
 # Per-device threshold mismatch of the kit, sw_mm_vth0 in V um
 MISMATCH_VTH = {"pfet": 10.89e-3, "nfet": 5.456e-3}
@@ -44,6 +42,10 @@ FREQUENCIES = np.logspace(5, 10, 201)
 
 
 class RequirementError(Exception):
+    pass
+
+
+class PredictionError(Exception):
     pass
 
 
@@ -115,10 +117,14 @@ def load_requirement(path=REQUIREMENT):
 
 
 class Circuit:
-    """Bias point and small-signal values of a set of candidates at one corner."""
+    """Bias point and small-signal values of a set of candidates at one corner, with the reference's
+    pin level and supply current at that corner."""
 
-    def __init__(self, table, vdd, design, requirement, shift=0.0, fields=FIELDS, devices=None):
+    def __init__(self, table, vdd, design, requirement, level, shift=0.0, fields=FIELDS, devices=None):
+        if len(level) != 2 or not all(math.isfinite(value) for value in level):
+            raise PredictionError(f"the reference level must be a finite (vcm, current) pair, not {level!r}")
         self.table, self.vdd, self.design, self.requirement = table, vdd, design, requirement
+        self.level = level
         self.fields = fields
         self.devices = devices or {name: table.device(kind, design[length], design[count])
                                    for name, (kind, length, count) in DEVICES.items()}
@@ -140,18 +146,14 @@ class Circuit:
         vdd, design = self.vdd, self.design
         shape = np.shape(design["ibias"])
 
-        # Bias diode and common-mode reference
+        # Bias diodes, and the pin level the reference step simulated
         vsg8 = self.diode("M8", design["ibias"])
         vsd10 = np.full(shape, vdd - 0.5)
         for _ in range(4):
             i10 = self.current("M10", vsg8, vsd10)
             vgs11 = self.diode("M11", i10)
             vsd10 = vdd - vgs11
-        vcm = np.full(shape, vdd - 0.6)
-        for _ in range(4):
-            i12 = self.current("M12", vgs11, vcm)
-            vsg9 = self.diode("M9", i12)
-            vcm = vdd - vsg9
+        vcm = np.full(shape, float(self.level[0]))
 
         # First stage, the pair's body on the tail
         vin = vcm + shift
@@ -171,7 +173,7 @@ class Circuit:
         self.bias = {
             "M1": (vsg1, tail - mir), "M2": (vsg1, tail - x), "M3": (mir, mir), "M4": (mir, x),
             "M5": (vsg8, vdd - tail), "M6": (x, vout), "M7": (vsg8, vdd - vout), "M8": (vsg8, vsg8),
-            "M9": (vsg9, vsg9), "M10": (vsg8, vsd10), "M11": (vgs11, vgs11), "M12": (vgs11, vcm),
+            "M10": (vsg8, vsd10), "M11": (vgs11, vgs11),
         }
         self.op = {}
         for name, (vgs, vds) in self.bias.items():
@@ -183,7 +185,8 @@ class Circuit:
                     values[field] = values[field] * self.fingers(name)
             values["vgs"], values["vds"] = vgs, vds
             self.op[name] = values
-        self.currents = {"M5": i5, "M7": i7, "M8": design["ibias"], "M10": i10, "M12": i12}
+        self.currents = {"M5": i5, "M7": i7, "M8": design["ibias"], "M10": i10,
+                         "reference": np.full(shape, float(self.level[1]))}
 
     def headroom(self):
         """Least VDS - VDSAT - margin over the devices that must be saturated."""
@@ -359,7 +362,7 @@ def crossing(frequencies, response):
     return np.where(found, frequency, np.nan), np.where(found, angle, np.nan)
 
 
-def input_window(table, vdd, design, requirement, span=0.7, step=0.005):
+def input_window(table, vdd, design, requirement, level, span=0.7, step=0.005):
     """Lowest and highest input common mode of one candidate at which every device keeps its headroom at
     that level and at the step's ends, with the device that fails first beyond each end. The run of
     passing levels nearest the reference's own vcm is taken, and NaN stands where no level passes."""
@@ -367,7 +370,7 @@ def input_window(table, vdd, design, requirement, span=0.7, step=0.005):
     copies = {key: np.repeat(np.asarray(value)[:1], len(shifts)) for key, value in design.items()}
     margins = {name: np.full(len(shifts), np.inf) for name in SATURATED}
     for offset in (-requirement.step, 0.0, requirement.step):
-        circuit = Circuit(table, vdd, copies, requirement, shifts + offset, ("gm", "gds", "vdsat"))
+        circuit = Circuit(table, vdd, copies, requirement, level, shifts + offset, ("gm", "gds", "vdsat"))
         for name in SATURATED:
             op = circuit.op[name]
             margins[name] = np.minimum(margins[name], op["vds"] - op["vdsat"] - requirement.headroom)
@@ -397,18 +400,22 @@ def common_window(windows):
     return max(lows), min(highs)
 
 
-def predict(tables, corners, design, requirement, exact=True):
-    """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates)."""
+def predict(tables, corners, design, requirement, levels, exact=True):
+    """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates), with the
+    reference's (vcm, current) at each corner."""
+    if len(levels) != len(corners):
+        raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
     names = ("gain_db", "gain_low_db", "gain_high_db", "ugbw_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus",
              "idd_ua", "vos_mv", "sigma_mv", "systematic_mv", "headroom_v", "vcm_v")
     figures = {name: [] for name in names}
     circuits = []
-    for corner in corners:
+    for corner, level in zip(corners, levels):
         table = tables[corner_key(corner.process, corner.temp)]
-        circuit = Circuit(table, corner.vdd, design, requirement)
+        circuit = Circuit(table, corner.vdd, design, requirement, level)
         headroom = circuit.headroom()
         for shift, name in ((-requirement.step, "gain_low_db"), (requirement.step, "gain_high_db")):
-            shifted = Circuit(table, corner.vdd, design, requirement, shift, ("gm", "gds", "vdsat"), circuit.devices)
+            shifted = Circuit(table, corner.vdd, design, requirement, level, shift, ("gm", "gds", "vdsat"),
+                              circuit.devices)
             headroom = np.minimum(headroom, shifted.headroom())
             figures[name].append(20 * np.log10(shifted.gain()))
         systematic, sigma = circuit.offset()

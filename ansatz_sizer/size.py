@@ -13,20 +13,22 @@ from . import ROOT
 from .lut import TABLES, TableError, corner_key, load_tables
 from .model.loop import ModelError
 from .model.search import LEAST, read_least
-from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, RequirementError, common_window,
-                         input_window, load_requirement, predict)
+from . import reference
+from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, PredictionError, RequirementError,
+                         common_window, input_window, load_requirement, predict)
 from .sizing import SizingError
 from .spice import LIMITS, TYPICAL, SpiceError, corners_from_limits
-from .topology import CELL
+from .topology import CELL, MOSFETS
 
 SIZING = ROOT / "designs" / CELL / "sizing.toml"
 CONFIG = ROOT / "signoff" / f"{CELL}.toml"
 REPORT = ROOT / "designs" / CELL / "prediction.md"
 GENERATOR = "ansatz-sizer size"
 
-# Candidate grid, enumerated in this order
-BIAS = ((2.5e-6, 1.0, 1.25e-6), (2.5e-6, 1.0, 0.625e-6), (2.5e-6, 2.0, 0.625e-6))
-REFERENCE = ((1.0, 1, 1), (2.0, 1, 1), (3.0, 1, 1), (2.0, 1, 2))
+# Candidate grid, enumerated in this order. The bias is held at the point the earlier, wider grid
+# chose, because the reference's pfet sources and nfet sink mirror M8 and M11.
+BIAS = ((2.5e-6, 2.0, 0.625e-6),)
+REFERENCE_ROUNDS = 3
 MILLER = ((14.0, 1), (16.0, 1), (18.0, 1), (20.0, 1), (17.0, 2), (20.0, 2))
 PAIR = tuple(itertools.product((0.75, 1.0, 1.5, 2.0), (24, 48, 96)))
 MIRROR = tuple(itertools.product((0.5, 1.0, 1.5), (4, 8, 16)))
@@ -157,18 +159,34 @@ def worst_corners(figures, goals, row_limits, corners, count=2):
 
 def shapes():
     """The fixed grid of first-stage shapes, before the currents and the second stage are chosen."""
-    keys = ("ibias", "ls", "unit", "l9", "nf9", "reference_ratio", "cc_side", "cc_units", "l1", "nf1", "l3", "nf3")
-    rows = [(ibias, ls, unit, l9, nf9, ratio, side, units, l1, nf1, l3, nf3)
-            for (ibias, ls, unit), (l9, nf9, ratio), (side, units), (l1, nf1), (l3, nf3)
-            in itertools.product(BIAS, REFERENCE, MILLER, PAIR, MIRROR)]
+    keys = ("ibias", "ls", "unit", "cc_side", "cc_units", "l1", "nf1", "l3", "nf3")
+    rows = [(ibias, ls, unit, side, units, l1, nf1, l3, nf3)
+            for (ibias, ls, unit), (side, units), (l1, nf1), (l3, nf3)
+            in itertools.product(BIAS, MILLER, PAIR, MIRROR)]
     columns = np.array(rows, dtype=float)
     design = {key: columns[:, index] for index, key in enumerate(keys)}
     design["nf8"] = np.round(design.pop("unit") ** -1 * design["ibias"])
-    design["nf10"] = design["nf8"]
+    # Take one finger of bias current for the nfet bias node, which feeds only the reference's level sink
+    design["nf10"] = np.ones_like(design["ibias"])
     design["l11"] = np.full_like(design["ibias"], MIRROR_LENGTH_REFERENCE)
-    design["nf11"] = np.maximum(1, design["nf8"] / 2)
-    design["nf12"] = design["nf11"] * design.pop("reference_ratio")
+    design["nf11"] = np.ones_like(design["ibias"])
     return design
+
+
+def bias_devices(design):
+    """M8, M10 and M11 of the bias row the grid holds, as (model, nodes, length, finger width, fingers)."""
+    values = {key: np.unique(design[key]) for key in ("ls", "nf8", "nf10", "l11", "nf11")}
+    if any(len(value) != 1 for value in values.values()):
+        raise SizerError("the reference step needs a single bias row in the grid")
+    ls, nf8, nf10, l11, nf11 = (float(values[key][0]) for key in ("ls", "nf8", "nf10", "l11", "nf11"))
+    return {"M8": (MOSFETS["M8"][0], MOSFETS["M8"][1], ls, 2.0, int(nf8)),
+            "M10": (MOSFETS["M10"][0], MOSFETS["M10"][1], ls, 2.0, int(nf10)),
+            "M11": (MOSFETS["M11"][0], MOSFETS["M11"][1], l11, 1.0, int(nf11))}
+
+
+def levels_of(sizing, corners):
+    """The committed reference level at each corner, for the prediction code."""
+    return [sizing.level(corner.name) for corner in corners]
 
 
 def unique_rows(design, keys):
@@ -228,12 +246,12 @@ def take(design, index):
     return {key: values[index] for key, values in design.items()}
 
 
-def screen(tables, corners, design, requirement, goals, row_limits, chunk=20000):
+def screen(tables, corners, design, requirement, goals, row_limits, levels, chunk=20000):
     """Analytic shortfall of every row for each candidate, in chunks, and the typical supply."""
     misses, supply = {}, []
     for start in range(0, len(design["ibias"]), chunk):
         part = take(design, slice(start, start + chunk))
-        figures, _ = predict(tables, corners, part, requirement, exact=False)
+        figures, _ = predict(tables, corners, part, requirement, levels, exact=False)
         for row, miss in shortfall(figures, goals, row_limits).items():
             misses.setdefault(row, []).append(miss)
         supply.append(figures["idd_ua"][0])
@@ -251,7 +269,7 @@ def concatenate(parts):
     return {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
 
 
-def search(tables, corners, requirement, row_limits, log=print):
+def search(tables, corners, requirement, row_limits, levels, log=print):
     goals = targets(row_limits, requirement)
     screen_goals = dict(goals, phase_margin=goals["phase_margin"] + SCREEN_SLACK["pm_deg"])
     design = shapes()
@@ -273,7 +291,7 @@ def search(tables, corners, requirement, row_limits, log=print):
     trial = dict(design, l6=np.full_like(design["ibias"], SECOND_STAGE_LENGTHS[1]),
                  nf7=np.full_like(design["ibias"], NOMINAL_OUTPUT_FINGERS))
     trial["nf6"] = second_stage_fingers(tables, trial)
-    misses, _ = screen(tables, corners, trial, requirement, goals, row_limits)
+    misses, _ = screen(tables, corners, trial, requirement, goals, row_limits, levels)
     rows = ["slew_fall", "headroom"] + (["input_offset"] if "input_offset" not in requirement.relax else [])
     design = take(design, meets(misses, rows))
     log(f"{', '.join(rows)} leave {len(design['ibias'])} shapes")
@@ -288,7 +306,7 @@ def search(tables, corners, requirement, row_limits, log=print):
             break
         active["nf7"] = np.full_like(active["ibias"], count)
         active["nf6"] = second_stage_fingers(tables, active)
-        misses, supply = screen(tables, corners, active, requirement, screen_goals, row_limits)
+        misses, supply = screen(tables, corners, active, requirement, screen_goals, row_limits, levels)
         seen.append(dict(active))
         seen_misses.append(misses)
         seen_supply.append(supply)
@@ -313,7 +331,7 @@ def search(tables, corners, requirement, row_limits, log=print):
         order = [index for index in np.lexsort((np.arange(len(supply)), supply, given_up)) if eligible[index]]
         for rank, index in enumerate(order[:SHORTLIST]):
             candidate = take(design, np.array([index]))
-            figures, _ = predict(tables, corners, candidate, requirement, exact=True)
+            figures, _ = predict(tables, corners, candidate, requirement, levels, exact=True)
             exact = shortfall(figures, goals, row_limits)
             if all(exact[row][0] <= 0 for row in kept):
                 unmet = [row for row, miss in exact.items() if miss[0] > 0]
@@ -328,7 +346,7 @@ def search(tables, corners, requirement, row_limits, log=print):
     best = None
     for index in np.lexsort((np.arange(len(total)), supply, total))[:SHORTLIST]:
         candidate = take(design, np.array([index]))
-        figures, _ = predict(tables, corners, candidate, requirement, exact=True)
+        figures, _ = predict(tables, corners, candidate, requirement, levels, exact=True)
         exact = shortfall(figures, goals, row_limits)
         score = (float(sum(miss[0] for miss in exact.values())), float(supply[index]), int(index))
         if best is None or score < best[0]:
@@ -343,7 +361,7 @@ def number(value):
     return f"{float(value):.6g}"
 
 
-def sizing_text(candidate, requirement, unmet):
+def sizing_text(candidate, requirement, unmet, reference_sizes, corners, levels):
     values = {key: float(value[0]) for key, value in candidate.items()}
     source = requirement.source.resolve()
     source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
@@ -357,8 +375,16 @@ def sizing_text(candidate, requirement, unmet):
         width = 2.0 if kind == "pfet" else 1.0
         lines += [f"[device.{name}]", f"l = {number(values[length])}", f"w = {number(width)}",
                   f"nf = {int(values[count])}", ""]
+    for name, (length, width, count) in reference_sizes.items():
+        lines += [f"[device.{name}]", f"l = {number(length)}", f"w = {number(width)}", f"nf = {int(count)}", ""]
     lines += ["[capacitor.CC]", f"w = {number(values['cc_side'])}", f"l = {number(values['cc_side'])}",
-              f"units = {int(values['cc_units'])}"]
+              f"units = {int(values['cc_units'])}", ""]
+    for name, (width, length, units) in reference.CAPACITORS.items():
+        lines += [f"[capacitor.{name}]", f"w = {number(width)}", f"l = {number(length)}", f"units = {units}", ""]
+    lines += [
+              "# The reference's pin level and supply current at each corner, from its own operating point"]
+    for corner, (vcm, current) in zip(corners, levels):
+        lines += ["", f"[level.{corner.name}]", f"vcm_v = {vcm:.6f}", f"idd_ua = {current * 1e6:.6f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -375,7 +401,7 @@ def design_from_sizing(sizing):
             if key in design and abs(design[key][0] - value) > 1e-9:
                 raise SizerError(f"{name}: {key} = {value} differs from the rest of its group")
             design[key] = np.array([float(value)])
-    capacitor = sizing.capacitors[0]
+    capacitor = next(capacitor for capacitor in sizing.capacitors if capacitor.name == "CC")
     if abs(capacitor.w - capacitor.l) > 1e-9:
         raise SizerError("the Miller capacitor units must be square")
     design["cc_side"] = np.array([capacitor.w])
@@ -383,10 +409,15 @@ def design_from_sizing(sizing):
     return design
 
 
-def window_text(tables, corners, candidate, requirement, vcm_levels):
+def windows_of(tables, corners, candidate, requirement, levels):
+    return [input_window(tables[corner_key(corner.process, corner.temp)], corner.vdd, candidate, requirement, level)
+            for corner, level in zip(corners, levels)]
+
+
+def window_text(tables, corners, candidate, requirement, levels):
     """Input common-mode window of the chosen sizing at each corner, against the reference's vcm."""
-    windows = [input_window(tables[corner_key(corner.process, corner.temp)], corner.vdd, candidate, requirement)
-               for corner in corners]
+    windows = windows_of(tables, corners, candidate, requirement, levels)
+    vcm_levels = [level[0] for level in levels]
     lines = ["The input common mode at which every device that must be saturated keeps VDS - VDSAT of "
              f"{requirement.headroom * 1e3:.0f} mV or more at that level and {requirement.step:g} V either side, in "
              "5 mV steps, and the device that fails first beyond each end:", "",
@@ -438,11 +469,13 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
     return "\n".join(lines) + "\n"
 
 
-def finger_effect(tables, corners, candidate, requirement):
+def finger_effect(tables, corners, candidate, requirement, levels):
     """Drain currents at the corner of the largest spread, from single-finger tables and from the blended ones."""
-    corner = next(corner for corner in corners if corner.process == "sf" and corner.temp < 0 and corner.vdd < 1.5)
+    index = next(index for index, corner in enumerate(corners)
+                 if corner.process == "sf" and corner.temp < 0 and corner.vdd < 1.5)
+    corner = corners[index]
     table = tables[corner_key(corner.process, corner.temp)]
-    blended = Circuit(table, corner.vdd, candidate, requirement)
+    blended = Circuit(table, corner.vdd, candidate, requirement, levels[index])
     lines = [f"At {corner.name}, the drain current of each current source at the bias point of the blended "
              "tables, read again from the single-finger table:", "",
              "| Device | Fingers | Blended table uA | Single-finger table uA | Difference |", "|---|---|---|---|---|"]
@@ -462,12 +495,35 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     row_limits = limits()
     corners = corners_from_limits()
     tables = load_tables(corners, tables_dir)
-    candidate, figures, unmet = search(tables, corners, requirement, row_limits, log)
+
+    # Simulate every level candidate of the reference once
+    bias = bias_devices(shapes())
+    log(f"reference: {len(reference.candidates())} level candidates at {len(corners)} corners")
+    simulated = reference.simulate(corners, bias, BIAS[0][0])
+
+    # Size the amplifier with the default level, move the level to the middle of its windows, and size
+    # again, until the level stays or the rounds run out; the last round's sizing is kept either way
+    options = reference.candidates()
+    pick = options.index(reference.DEFAULT)
+    for round_number in range(1, REFERENCE_ROUNDS + 1):
+        levels = list(zip(simulated.vcm[:, pick], simulated.idd[:, pick]))
+        log(f"reference round {round_number}: level candidate {options[pick]}")
+        candidate, figures, unmet = search(tables, corners, requirement, row_limits, levels, log)
+        windows = windows_of(tables, corners, candidate, requirement, levels)
+        margin = float(reference.margins(simulated.vcm[:, [pick]], windows)[0])
+        best, most = reference.choose(simulated.vcm, windows)
+        log(f"reference round {round_number}: {options[pick]} keeps {margin * 1e3:.1f} mV inside every window, "
+            f"{options[best]} would keep {most * 1e3:.1f} mV")
+        if best == pick or most <= margin:
+            break
+        if round_number < REFERENCE_ROUNDS:
+            pick = best
     goals = targets(row_limits, requirement)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(sizing_text(candidate, requirement, unmet))
-    extreme = finger_effect(tables, corners, candidate, requirement)
-    window = window_text(tables, corners, candidate, requirement, figures["vcm_v"][:, 0])
+    Path(out).write_text(sizing_text(candidate, requirement, unmet, reference.sizes(reference.candidates()[pick]),
+                                     corners, levels))
+    extreme = finger_effect(tables, corners, candidate, requirement, levels)
+    window = window_text(tables, corners, candidate, requirement, levels)
     Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(),
                                         modulator_limits(), window))
     log(f"wrote {out}")
@@ -484,7 +540,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         size(args.requirement, args.tables, args.out, args.report)
-    except (RequirementError, SizerError, TableError, SpiceError, SizingError) as error:
+    except (RequirementError, SizerError, TableError, SpiceError, SizingError, PredictionError,
+            reference.ReferenceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

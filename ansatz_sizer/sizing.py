@@ -44,7 +44,15 @@ class Sizing:
     cload_pf: float
     mosfets: tuple
     capacitors: tuple
+    levels: dict
     source: Path
+
+    def level(self, corner):
+        """The reference's simulated (vcm in V, supply current in A) at a corner."""
+        if corner not in self.levels:
+            raise SizingError(f"{self.source}: no reference level for corner {corner!r}")
+        vcm, current = self.levels[corner]
+        return vcm, current * 1e-6
 
 
 def _number(table, key, where, integer=False):
@@ -109,6 +117,17 @@ def load(path):
         caps.append(Capacitor(name, model, nodes, width, length,
                               _number(entry, "units", where, integer=True)))
 
+    # Read the reference's level at each corner
+    levels = data.get("level")
+    if not isinstance(levels, dict) or not levels:
+        raise SizingError(f"{path}: missing [level.CORNER] tables of the reference")
+    read = {}
+    for corner, entry in levels.items():
+        where = f"{path}: level {corner}"
+        if not isinstance(entry, dict) or set(entry) != {"vcm_v", "idd_ua"}:
+            raise SizingError(f"{where}: give exactly vcm_v and idd_ua")
+        read[corner] = (_number(entry, "vcm_v", where), _number(entry, "idd_ua", where))
+
     return Sizing(cell, kit, _number(block, "ibias_ua", f"{path}: [block]"),
                   _number(block, "cload_pf", f"{path}: [block]"),
-                  tuple(mosfets), tuple(caps), path)
+                  tuple(mosfets), tuple(caps), read, path)

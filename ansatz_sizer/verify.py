@@ -15,7 +15,7 @@ from . import BUILD, ROOT
 from . import netlist as netlist_step
 from . import size as sizer
 from .lut import TableError, load_tables
-from .prediction import REQUIREMENT, RequirementError, load_requirement, predict
+from .prediction import DEVICES, REQUIREMENT, RequirementError, load_requirement, predict
 from .sizing import SizingError, load
 from .spice import TYPICAL, SpiceError, corners_from_limits, header, run_many
 from .topology import CELL, MOSFETS
@@ -29,7 +29,7 @@ ROUNDS = 3
 TOLERANCE = 0.15
 # Bounds of the rows the prediction test also reports: dB, degrees and fractions. The slew
 # prediction leaves out the charge the tail node takes during the edge, so it reads high.
-OTHER_BOUNDS = {"gain_db": 2.0, "pm_deg": 4.0, "idd_ua": 0.05, "slew": 0.35}
+OTHER_BOUNDS = {"gain_db": 2.0, "pm_deg": 4.0, "idd_ua": 0.05, "slew": 0.35, "vcm_v": 0.002}
 BIAS_INCLUDE = f".include $ROOT/build/{CELL}/bias.spice"
 FLOOR_ROW = "supply_current_floor"
 FLOOR_BEGIN = "# Supply floor, written by ansatz-sizer verify from designs/integrator_ota/verification.md"
@@ -193,11 +193,17 @@ def raised_margins(margins, verdicts, given_up=()):
 
 def write_margins(path, margins):
     text = Path(path).read_text()
+
+    # Edit the [margins] table alone, since other tables use the same keys
+    found = re.search(r"(?ms)^\[margins\]\s*$(.*?)(?=^\[|\Z)", text)
+    if not found:
+        raise VerifyError(f"{path}: no [margins] table")
+    table = found[1]
     for key, value in margins.items():
-        text, count = re.subn(rf"(?m)^{key} = \S+$", f"{key} = {value:.4g}", text)
+        table, count = re.subn(rf"(?m)^{key} = \S+$", f"{key} = {value:.4g}", table)
         if count != 1:
-            raise VerifyError(f"{path}: expected one line '{key} = ...'")
-    Path(path).write_text(text)
+            raise VerifyError(f"{path}: expected one line '{key} = ...' in [margins]")
+    Path(path).write_text(text[:found.start(1)] + table + text[found.end(1):])
 
 
 def write_floor(floor, config=CONFIG):
@@ -279,16 +285,18 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
 def predicted_offset_sigma(sizing_path, requirement):
     """Predicted offset sigma at typical, in mV."""
     tables = load_tables([TYPICAL])
-    design = sizer.design_from_sizing(load(sizing_path))
-    figures, _ = predict(tables, [TYPICAL], design, requirement, exact=False)
+    sizing = load(sizing_path)
+    design = sizer.design_from_sizing(sizing)
+    figures, _ = predict(tables, [TYPICAL], design, requirement, sizer.levels_of(sizing, [TYPICAL]), exact=False)
     return float(figures["sigma_mv"][0, 0])
 
 
 def short_corners(sizing_path, requirement, corners):
     """Typical and the two corners with the least predicted margin."""
     tables = load_tables(corners)
-    design = sizer.design_from_sizing(load(sizing_path))
-    figures, _ = predict(tables, corners, design, requirement, exact=True)
+    sizing = load(sizing_path)
+    design = sizer.design_from_sizing(sizing)
+    figures, _ = predict(tables, corners, design, requirement, sizer.levels_of(sizing, corners), exact=True)
     row_limits = sizer.limits()
     names = sizer.worst_corners(figures, sizer.targets(row_limits, requirement), row_limits, corners)
     return [corners[0]] + [corner for corner in corners if corner.name in names]
@@ -344,20 +352,24 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
     requirement = load_requirement(requirement_path)
     requirement = dataclasses.replace(requirement, wiring={key: 0.0 for key in requirement.wiring})
     tables = load_tables([TYPICAL])
-    design = sizer.design_from_sizing(load(sizing_path))
-    figures, circuits = predict(tables, [TYPICAL], design, requirement, exact=True)
+    sizing = load(sizing_path)
+    design = sizer.design_from_sizing(sizing)
+    figures, circuits = predict(tables, [TYPICAL], design, requirement, sizer.levels_of(sizing, [TYPICAL]),
+                                exact=True)
     circuit = circuits[0]
 
     built = Path(work) / "prediction"
     netlist_step.write(sizing_path, out_dir=built)
     decks = benches()
     control, names = [], []
-    for name, (model, _) in MOSFETS.items():
+    for name in DEVICES:
+        model = MOSFETS[name][0]
         for field in ("gm", "gds"):
             control += [f"let {field}_{name.lower()} = abs(@m.xdut.x{name.lower()}.m{model}[{field}])",
                         f"print {field}_{name.lower()}"]
             names.append(f"{field}_{name.lower()}")
-    jobs = [(bench_deck(decks["supply"], TYPICAL, built, control), "prediction_op", names + ["idd_ua"]),
+    control += ["let vcm_v = v(vcm)", "print vcm_v"]
+    jobs = [(bench_deck(decks["supply"], TYPICAL, built, control), "prediction_op", names + ["idd_ua", "vcm_v"]),
             (bench_deck(decks["ac"], TYPICAL, built), "prediction_ac", ["gain_db", "ugbw_mhz"]),
             (bench_deck(decks["loop"], TYPICAL, built), "prediction_loop", ["pm_deg"]),
             (bench_deck(decks["slew"], TYPICAL, built), "prediction_slew", ["sr_rise_vus", "sr_fall_vus"])]
@@ -365,7 +377,7 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
 
     # Relative checks of the small-signal values, within the prediction test's tolerance
     rows, failures = [], []
-    for name in MOSFETS:
+    for name in DEVICES:
         for field in ("gm", "gds"):
             predicted = float(circuit.op[name][field][0])
             simulated = operating.figures[f"{field}_{name.lower()}"]
@@ -382,6 +394,7 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
     others = (("gain dB", figures["gain_db"], ac.figures["gain_db"], "abs", OTHER_BOUNDS["gain_db"]),
               ("PM deg", figures["pm_deg"], loop.figures["pm_deg"], "abs", OTHER_BOUNDS["pm_deg"]),
               ("IDD uA", figures["idd_ua"], operating.figures["idd_ua"], "rel", OTHER_BOUNDS["idd_ua"]),
+              ("vcm V", figures["vcm_v"], operating.figures["vcm_v"], "abs", OTHER_BOUNDS["vcm_v"]),
               ("SR rise", figures["sr_rise_vus"], slew.figures["sr_rise_vus"], "rel", OTHER_BOUNDS["slew"]),
               ("SR fall", figures["sr_fall_vus"], slew.figures["sr_fall_vus"], "rel", OTHER_BOUNDS["slew"]))
     for label, predicted, simulated, kind, bound in others:

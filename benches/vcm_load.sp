@@ -28,6 +28,9 @@ cs top 0 {csample}
 * RC-extracted netlist at some corners
 .option method=gear
 
+* tighten the tolerances, because the defaults (about 0.7 mV at vcm) cannot resolve the 10 uV row
+.option reltol=1e-4 vntol=1e-8 chgtol=1e-18
+
 .control
 tran 0.5n 740n 0 0.5n
 meas tran vcm_quiet find v(vcm) at=100n

@@ -415,3 +415,118 @@ more loop gain and supply rejection, large mirror devices and a class-AB output 
 a pin capacitor; and a vcm_load testbench with tight tolerances that reads the error after the
 level has settled.
 
+
+The reference that was built (R4)
+---------------------------------
+
+R4 takes the window's advice (run 1 above): its level is referred to vss, so it needs no filter on
+the supply, and it starts with the bias. ``README.md`` describes the circuit, and
+``studies/vcm_reference/README.md`` lists the runs that chose it. Three faults showed while it was
+being chosen, before the review below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The level drifts by 27 uV to 69 uV over 20 shares at every corner, because each share moves
+       vout, and the large M7 and M5 gates pass that step onto ``ibias`` for about 100 ns, which
+       moves MLA's current.
+     - high
+     - MLA, MB5 and M10 take their gate from ``ibf``, ``ibias`` low-passed by MRN and MRP of
+       10 um and a 20 um MIM capacitor to vdd. The drift fell to 10 uV or less. A pfet alone
+       (gate on vss) left the filter open at sf, -40 C, 1.35 V, where the pin then missed by
+       14 mV, so an nfet conducts beside it.
+     - ``studies/vcm_reference/r4/buffer.py vcm_load all`` with ``'filter': (10, 20)``.
+   * - 2
+     - ``write_margins`` of ``ansatz-sizer verify`` failed on the first miss, because the
+       modulator tables of the requirement hold a second ``gain =`` line.
+     - medium
+     - It edits the ``[margins]`` table alone.
+     - ``tests/test_verify.py::test_raised_margins_touch_only_the_margins_table``.
+   * - 3
+     - An equal-ratio follower inside 10 uA misses ``vcm_load`` by 1.2 mV to 3.4 mV, because the
+       pin can sink only the ratio times the tail.
+     - high
+     - Uneven mirrors (sink 20, source 5) and CFF onto the sink's gate. The row still misses,
+       see below.
+     - ``studies/vcm_reference/r4/buffer.py``.
+
+Review of R4
+------------
+
+R4 was read by a third reviewer with no part in it, on the schematic of an intermediate sizing
+(level candidate MLN 16 um, MLP 7 fingers; the committed sizing took MLN 12 um, MLP 10 fingers in
+a third sizer round). Its report and scripts are in ``studies/vcm_reference/review_r4/``. Faults 1
+to 3 continue the numbering of the faults found while R4 was chosen, above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4
+     - Under 30 mismatch samples vcm leaves the window in 15 of 30 at ss, 125 C, 1.35 V (M5 at
+       vcm + 0.1 V, -59.8 mV), 9 of 30 at fs, 125 C, 1.35 V and 6 of 30 at sf, -40 C, 1.35 V
+       (M6 at vcm - 0.1 V). vcm has a sigma of 41 mV to 47 mV, of which the level takes 35 mV to
+       42 mV. MLN's current is MLA's less MLS's, so the 1 um by 1 um M11 and MLS pair (9.9% to
+       13.5% current mismatch) moves vcm by about 2 mV a percent. The sizing that was reviewed
+       kept 0 mV beyond the 50 mV margin at ss, 125 C, 1.35 V, because the sizer then stopped
+       after two rounds; the committed sizing ran to a stable third round and keeps 20 mV.
+     - high
+     - Open. M10, M11 and MLS of 10 to 20 times the area, or a level that is not a difference of
+       two currents, and a sizer goal of 3 sigma of vcm beyond the margin. The rounds now run until
+       the level stays.
+     - ``review_r4/mismatch.py``, ``level_parts.py``; ``input_offset`` stays pending.
+   * - 5
+     - ``vcm_load`` misses at every corner, 18.7 uV (sf, -40 C, 1.35 V) to 442.8 uV (ss, 125 C,
+       1.65 V), with a steady shift after 20 periods. Each share lifts the pin about 277 mV, and
+       the level node, which has no capacitor, moves -80 uV to -115 uV at 125 C. The bias filter
+       moves 3.5 uV or less.
+     - high
+     - Open, the third attempt. A buffer whose response stays linear over the 0.28 V jump needs
+       more tail current than the budget leaves; a capacitor on the level node was not run.
+     - ``review_r4/vcm_load.py``; ``vcm_settling`` stays pending with the three attempts.
+   * - 6
+     - Input offset is 12.7 mV to 13.4 mV at 3 sigma at the three mismatch corners, against 8 mV.
+     - high
+     - Open, as before R4 (12.9 mV after extraction); the sizer gives the row up first.
+     - ``input_offset`` pending.
+   * - 7
+     - Gain at vcm - 0.1 V is under 60 dB at six cold corners, 56.4 dB at sf, -40 C, 1.35 V,
+       because the level puts vcm at 0.24 V to 0.39 V there and M6 runs short of headroom.
+     - medium
+     - Open. A flatter level (fault 4) that sits higher at -40 C.
+     - ``review_r4/benches.py``; ``gain_at_step_low`` pending.
+   * - 8
+     - PSRR at 10 kHz is 25.7 dB to 31.8 dB against 60 dB, set by the pin. The level ripples at
+       -30 dB to -43 dB and ibf at -56 dB to -84 dB.
+     - medium
+     - Open (stretch). Reject the supply at MLA's drain and at MB9.
+     - ``review_r4/benches.py``; ``tests/test_benches.py::test_pin_supply_rejection_against_the_level``
+       (a listed miss: its hand model reads 6 dB high).
+   * - 9
+     - Input noise at 10 kHz is 406 nV/rtHz to 665 nV/rtHz against 50 nV/rtHz, almost all of it
+       the pin's own noise, worse than the 287 nV/rtHz of the old diode.
+     - medium
+     - Open (stretch). Larger M10, M11 and MLS and a quieter level.
+     - ``review_r4/benches.py``.
+
+The reviewer found no fault in start-up (six corners, a 1 us supply ramp and ibf, level and pin
+forced to 0 and to vdd; vcm within 1 mV in 0.09 us to 9.5 us, no latch), in the buffer's loop
+(69.5 deg to 77.0 deg at all 21 corners with the sampling capacitor on and off; the CFF loop peaks
+at +6 dB with at least 115 deg of phase to spare), in the bench rows at all 21 corners (supply
+125.9 uA to 134.3 uA, gain 61.5 dB, UGBW 23.5 MHz, PM 64.3 deg, slew 18.0 V/us and 19.9 V/us, gain
+at vcm + 0.1 V 63.4 dB, each the least or greatest), in the filter (0.26 MOhm to 1.65 MOhm, one of
+MRN and MRP conducting at every corner) or in leakage onto ibf (10 uV at 125 C). It did not run a
+noise split by device, mismatch at other corners, start-up at the other 15 corners, vcm_load with
+mismatch or with a capacitor on the level, or anything after extraction.

@@ -175,7 +175,9 @@ def test_offset_against_open_loop_balance(built, operating_point):
                  figures=("vos_open_mv", "vcm_v"), seed=1).figures
     print(f"offset: bench {bench['vos_mv']:.4f} mV, open-loop balance {second['vos_open_mv']:.4f} mV, "
           f"without mismatch {operating_point['vos_nominal_mv']:.4f} mV")
-    assert bench["vcm_v"] == pytest.approx(second["vcm_v"], abs=1e-6), "the two runs drew different samples"
+    # Compare the buffered vcm within 10 uV, because the two decks load the pin apart by a few uV,
+    # while two different mismatch samples move it by millivolts
+    assert bench["vcm_v"] == pytest.approx(second["vcm_v"], abs=1e-5), "the two runs drew different samples"
     assert abs(bench["vos_mv"] - operating_point["vos_nominal_mv"]) > 0.05, "mismatch did not act"
     assert abs(bench["vos_mv"]) > 0.2, "the sample is too close to zero to show the sign"
     assert abs(bench["vos_mv"] - second["vos_open_mv"]) <= 0.05 + 0.02 * abs(bench["vos_mv"])
@@ -211,3 +213,47 @@ def test_vcm_settling_against_charge_sharing(built):
     print(f"vcm pin {resistance / 1e3:.1f} kOhm and {capacitance * 1e15:.0f} fF; "
           f"error after a {kick * 1e3:.0f} mV kick: bench {bench:.1f} uV, charge sharing {hand_uv:.1f} uV")
     assert bench == pytest.approx(hand_uv, rel=0.25)
+
+
+# The vcm pin alone
+@pytest.fixture(scope="module")
+def pin_bench(built):
+    figures = run(bench_deck(built, "vcm_pin"), "benches_vcm_pin",
+                  figures=("rout_ohm", "pin_psrr_db", "pin_noise_nvrthz")).figures
+    print(f"vcm pin at 10 kHz: {figures['rout_ohm']:.0f} Ohm, PSRR {figures['pin_psrr_db']:.2f} dB, "
+          f"noise {figures['pin_noise_nvrthz']:.1f} nV/rtHz")
+    return figures
+
+
+def fingers(built):
+    """Finger counts of the reference's devices in the netlist just written"""
+    text = (built / f"{CELL}.spice").read_text().replace("\n+", " ")
+    return {name.upper(): int(count) for name, count in re.findall(r"(?im)^x(m\w+)\s.*?\bnf=(\d+)", text)}
+
+
+def test_pin_resistance_against_the_buffer(built, operating_point, pin_bench):
+    # Hand figure: the pair's series gm steers current into the sink at MB6's ratio and out of the
+    # source at MB9's, and both add at the pin
+    op, count = operating_point, fingers(built)
+    sink, source = count["MB6"] / count["MB3"], count["MB9"] / count["MB8"]
+    pair = op["gm_mb1"] * op["gm_mb2"] / (op["gm_mb1"] + op["gm_mb2"])
+    hand = 1 / ((sink + source) * pair + op["gds_mb6"] + op["gds_mb9"])
+    print(f"pin resistance: bench {pin_bench['rout_ohm']:.0f} Ohm, hand {hand:.0f} Ohm "
+          f"(ratios {sink:g} and {source:g}, pair {pair * 1e6:.2f} uS)")
+    assert pin_bench["rout_ohm"] == pytest.approx(hand, rel=0.25)
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: at typical the bench reads 31.4 dB and this hand model "
+                   "37.3 dB, so it leaves out a buffer term of about twice the MB9 term")
+def test_pin_supply_rejection_against_the_level(built, operating_point, pin_bench):
+    # Hand figure: vdd moves MLA's and M10's currents by their gds, since ibf rides on vdd through CBF;
+    # MLA's change and MLS's copy of M10's set the level through MLN and MLP, and MB9's own change
+    # meets the pin's resistance
+    op = operating_point
+    source, sink = op["gds_mla"], op["gds_m10"]
+    level = (source - sink) / op["gm_mln"] - sink / op["gm_mlp"]
+    hand = abs(level + op["gds_mb9"] * pin_bench["rout_ohm"])
+    hand_db = -20 * math.log10(hand)
+    print(f"pin PSRR at 10 kHz: bench {pin_bench['pin_psrr_db']:.2f} dB, hand {hand_db:.2f} dB "
+          f"(level {level:.3e}, MB9 {op['gds_mb9'] * pin_bench['rout_ohm']:.3e})")
+    assert abs(pin_bench["pin_psrr_db"] - hand_db) <= 3.5

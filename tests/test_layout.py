@@ -10,13 +10,14 @@ import pytest
 from ansatz_sizer import ROOT, layout
 from ansatz_sizer.layout import LayoutError, Rect, clashes
 from ansatz_sizer.sizing import load
-from ansatz_sizer.topology import CAPACITORS, CELL, MIM, MOSFETS, NFET, PFET, PORTS
+from ansatz_sizer.topology import CAPACITORS, CELL, MIM, MOSFETS, NFET, NFET_STANDARD, PFET, PORTS
 
 CASES = Path(__file__).parent / "cases" / "layout"
 SIZING = CASES / "sizing.toml"
 DRAW_CALL = re.compile(r"^\s*(sky130::sky130_fd_pr__(\w+))_draw \[dict merge \[\1_defaults\] \{([^}]*)\}\]$")
 BEGIN = re.compile(r"^\s*begin_device (\S+)$")
-KIT_MODELS = {PFET: "pfet_01v8_lvt", NFET: "nfet_01v8_lvt", MIM: "cap_mim_m3_1"}
+KIT_MODELS = {PFET: "pfet_01v8_lvt", NFET: "nfet_01v8_lvt", NFET_STANDARD: "nfet_01v8",
+              MIM: "cap_mim_m3_1"}
 
 
 @pytest.fixture(scope="module")
@@ -210,9 +211,10 @@ def test_device_frames_match_the_generators(tmp_path, sizing):
     pfet = dataclasses.replace(next(m for m in sizing.mosfets if m.name == "M8"), nf=4, l=1.0)
     nfet = dataclasses.replace(next(m for m in sizing.mosfets if m.name == "M11"), nf=3, l=0.5)
     odd = dataclasses.replace(pfet, nf=1, l=0.35)
+    standard = dataclasses.replace(next(m for m in sizing.mosfets if m.model == NFET_STANDARD), nf=2, l=1.5)
     cap = dataclasses.replace(sizing.capacitors[0], w=10.0, l=12.0, units=3)
     samples = {"sample_p": layout.Transistor(pfet), "sample_n": layout.Transistor(nfet),
-               "sample_odd": layout.Transistor(odd)}
+               "sample_odd": layout.Transistor(odd), "sample_standard": layout.Transistor(standard)}
     lines = ["snap internal"]
     for cell, device in samples.items():
         generator = layout.GENERATORS[device.model]
@@ -306,3 +308,120 @@ def test_pair_well_is_apart_from_the_supply_wells(sizing):
     assert {device.source for device in plan.rows["pair"]} == {"tail"}
     assert tail.bottom - pair.top - 2 * layout.WELL_OVER_RING >= layout.WELL_SPACING
     assert pair.bottom - output.top > layout.WELL_SPACING
+
+
+def test_reference_wells_on_different_nets_are_apart(sizing):
+    print("checking the n-well gaps of the reference rows")
+    plan = layout.Plan(sizing)
+    wells = set()
+    for name in plan.reference_rows:
+        row = plan.rows[name]
+        wells |= {device.body for device in row if device.pfet}
+        for west, east in zip(row, row[1:]):
+            gap = east.left - west.right
+            if west.body == east.body:
+                assert gap == pytest.approx(0.0, abs=1e-9), (west.name, east.name)
+            elif west.pfet:
+                assert gap - 2 * layout.WELL_OVER_RING >= layout.WELL_SPACING - 1e-9, (west.name, east.name)
+            else:
+                assert gap >= layout.SEGMENT_GAP - 1e-9, (west.name, east.name)
+    assert wells == {"vdd", "shift", "btail"}
+
+
+def test_vcm_port_is_on_its_track_at_the_west_edge(sizing):
+    plan = layout.Plan(sizing)
+    label = next(label for label in plan.labels if label[0] == "vcm")
+    _, layer, x0, y0, x1, y1 = label
+    assert x0 == 0.0
+    assert any(shape.layer == layer and shape.net == "vcm" and shape.x0 <= x0 and shape.x1 >= x1
+               and shape.y0 <= y0 and shape.y1 >= y1 for shape in plan.shapes)
+
+
+def test_every_reference_device_has_a_row(sizing):
+    plan = layout.Plan(sizing)
+    placed = [device.name for row in plan.rows.values() for device in row]
+    assert sorted(placed) == sorted(MOSFETS)
+    assert "M9" not in placed and "M12" not in placed
+
+
+def test_reordered_reference_rows_still_route(sizing, monkeypatch):
+    print("routing the reference with its rows in another order")
+    nfets, pfets = layout.REFERENCE_ROWS
+    monkeypatch.setattr(layout, "REFERENCE_ROWS", (
+        (nfets[0], ("MLS", "MB6", "MRN", "MB3", "MB4", "MB7", "MLN")),
+        (pfets[0], ("MB2", "MB1", "MLP", "MB9", "MB8", "MRP", "MB5", "MLA")),
+    ))
+    plan = layout.Plan(sizing)
+    assert not clashes(plan.shapes)
+
+
+def test_row_without_its_device_is_refused(sizing, monkeypatch):
+    nfets, pfets = layout.REFERENCE_ROWS
+    monkeypatch.setattr(layout, "REFERENCE_ROWS", (nfets, (pfets[0], pfets[1][:-1])))
+    with pytest.raises(LayoutError, match="without a row"):
+        layout.Plan(sizing)
+
+
+def test_resistor_rings_carry_the_body_and_sources_are_wired_apart(sizing):
+    print("checking the rings and sources of the bias filter resistor")
+    plan = layout.Plan(sizing)
+    for name, body, source in (("MRN", "vss", "ibias"), ("MRP", "vdd", "ibias")):
+        device = plan.devices[name]
+        assert (device.body, device.source, device.source_tied) == (body, source, False)
+        row = next(row for row in plan.rows.values() if device in row)
+        segment = next(devices for net, devices in layout.segments(row) if device in devices)
+        assert {member.body for member in segment} == {body}
+        drain, source_window = device.drain_window, device.source_window
+        assert drain[1] < source_window[0] or source_window[1] < drain[0], name
+        bars = [shape for shape in plan.shapes if shape.layer == "m2" and shape.net == source
+                and shape.y0 < device.gate_y < shape.y1 and shape.x0 < device.x + device.half_width
+                and shape.x1 > device.x - device.half_width]
+        assert bars, f"{name}: no metal2 bar on its source"
+
+
+def test_source_apart_from_the_body_needs_one_finger(sizing):
+    mrn = next(mosfet for mosfet in sizing.mosfets if mosfet.name == "MRN")
+    with pytest.raises(LayoutError, match="one finger"):
+        layout.Transistor(dataclasses.replace(mrn, nf=2))
+
+
+def test_capacitors_sit_in_one_row_under_the_output_row(sizing):
+    print("checking the capacitor row beside the second stage")
+    plan = layout.Plan(sizing)
+    caps = [plan.capacitors[name] for name in layout.CAPACITOR_ROW]
+    assert sorted(cap.name for cap in caps) == sorted(CAPACITORS)
+    sink, output = plan.rows["sink"][-1], plan.rows["output"][0]
+    for cap in caps:
+        assert cap.top == pytest.approx(output.bottom - layout.CAPACITOR_UNDER_ROW, abs=1e-9), cap.name
+        assert cap.top > sink.top
+    assert sink.right < caps[0].left
+    for west, east in zip(caps, caps[1:]):
+        assert east.left - west.right >= layout.CAPACITOR_GAP - 1e-9, (west.name, east.name)
+    reference = [device for name in plan.reference_rows for device in plan.rows[name]]
+    east_of = caps[-1].right < min(device.left for device in reference)
+    below = max(device.top for device in reference) < min(cap.bottom for cap in caps)
+    assert east_of or below
+
+
+def test_other_metal3_keeps_clear_of_each_mim_plate(sizing):
+    print("checking metal3 clearance around the MIM plates")
+    plan = layout.Plan(sizing)
+    for cap in plan.capacitors.values():
+        for unit in range(cap.units):
+            centre = cap.unit_x(unit)
+            plate = Rect("m3", centre - cap.w / 2, cap.y - cap.l / 2, centre + cap.w / 2, cap.y + cap.l / 2, "capm")
+            for shape in plan.shapes:
+                if shape.layer == "m3" and shape.net != cap.bottom_net:
+                    assert plate.gap(shape) >= layout.MIM_METAL3_CLEARANCE - 1e-6, (cap.name, shape)
+
+
+def test_filtered_bias_reaches_every_gate_and_plate(sizing):
+    plan = layout.Plan(sizing)
+    y = plan.tracks["ibf"]
+    track = [shape for shape in plan.shapes if shape.layer == "m2" and shape.net == "ibf"
+             and shape.y0 <= y <= shape.y1]
+    west, east = min(shape.x0 for shape in track), max(shape.x1 for shape in track)
+    m10, cbf = plan.devices["M10"], plan.capacitors["CBF"]
+    assert m10.gate == "ibf"
+    assert west <= m10.x <= east
+    assert west < cbf.left and any(column[3] == "ibf" and column[0] < cbf.left for column in plan.columns)

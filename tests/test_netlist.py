@@ -25,7 +25,7 @@ PLAIN_NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?$")
 HAND_JUNCTIONS = {
     "xm1": {"ad": 14.5, "as": 15.08, "pd": 114.5, "ps": 119.08},   # 2 um x 50: 25 and 26 strips
     "xm6": {"ad": 2.9, "as": 2.9, "pd": 25.8, "ps": 25.8},         # 1 um x 19: 10 and 10 strips
-    "xm9": {"ad": 0.58, "as": 0.58, "pd": 4.58, "ps": 4.58},       # 2 um x 1: 1 and 1 strip
+    "xmls": {"ad": 0.29, "as": 0.29, "pd": 2.58, "ps": 2.58},      # 1 um x 1: 1 and 1 strip
     "xm11": {"ad": 0.58, "as": 0.58, "pd": 5.16, "ps": 5.16},      # 1 um x 3: 2 and 2 strips
 }
 
@@ -120,7 +120,7 @@ def test_paths_agree(tmp_path, sizing, capsys):
         cell, ports, devices = instances(text)
         assert (cell, ports) == (CELL, PORTS)
         nets = {node for _, nodes, _ in devices.values() for node in nodes}
-        assert nets == set(PORTS) | {"tail", "mir", "x", "cmn"}
+        assert nets == set(PORTS) | {"tail", "mir", "x", "cmn", "ibf", "shift", "level", "btail", "bda", "bdb", "bpd"}
     assert (hdl21_out / "bias.spice").read_text() == (plain_out / "bias.spice").read_text()
 
 
@@ -208,7 +208,7 @@ def fake_python(tmp_path):
 
 
 @pytest.mark.parametrize("fault, message", [
-    ("unit", "w=100u is not a plain number"),
+    ("unit", "xcc1: w=16u is not a plain number"),
     ("swap", "xm4: nodes mir x vss vss, expected x mir vss vss"),
     ("multiplier", "xm1: m=2, expected 1"),
     ("garbage", "unexpected statement: 'Hdl21 wrote nothing usable'"),

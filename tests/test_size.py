@@ -107,8 +107,9 @@ def test_worst_corners_in_both_orders(goals):
 
 def test_offset_prediction_against_a_hand_calculation(requirement):
     tables = lut.load_tables([TYPICAL])
-    design = size.design_from_sizing(load(size.SIZING))
-    _, circuits = predict(tables, [TYPICAL], design, requirement, exact=False)
+    sizing = load(size.SIZING)
+    design = size.design_from_sizing(sizing)
+    _, circuits = predict(tables, [TYPICAL], design, requirement, size.levels_of(sizing, [TYPICAL]), exact=False)
     circuit = circuits[0]
     systematic, sigma = circuit.offset()
     pair_area = design["nf1"][0] * 2.0 * design["l1"][0]
@@ -125,14 +126,17 @@ def test_offset_prediction_against_a_hand_calculation(requirement):
 def test_input_window_edges_against_direct_solves(requirement):
     tables = lut.load_tables([TYPICAL])
     table = tables[lut.corner_key(TYPICAL.process, TYPICAL.temp)]
-    design = size.design_from_sizing(load(size.SIZING))
-    low, high, below, above = input_window(table, TYPICAL.vdd, design, requirement)
-    vcm = Circuit(table, TYPICAL.vdd, design, requirement).nodes["vcm"][0]
+    sizing = load(size.SIZING)
+    design = size.design_from_sizing(sizing)
+    level = sizing.level(TYPICAL.name)
+    low, high, below, above = input_window(table, TYPICAL.vdd, design, requirement, level)
+    vcm = Circuit(table, TYPICAL.vdd, design, requirement, level).nodes["vcm"][0]
 
     def margins(level):
         found = {}
         for offset in (-requirement.step, 0.0, requirement.step):
-            circuit = Circuit(table, TYPICAL.vdd, design, requirement, level - vcm + offset)
+            circuit = Circuit(table, TYPICAL.vdd, design, requirement, sizing.level(TYPICAL.name),
+                              level - vcm + offset)
             for name in SATURATED:
                 op = circuit.op[name]
                 found[name] = min(found.get(name, np.inf), float(op["vds"][0] - op["vdsat"][0]) - requirement.headroom)

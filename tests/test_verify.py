@@ -141,3 +141,20 @@ def test_mismatch_sigma_against_the_prediction(tmp_path):
     print(f"offset sigma at typical: {verify.SAMPLES} copies {measured:.3f} mV, predicted {predicted:.3f} mV")
     assert len(set(samples)) == verify.SAMPLES, "every copy must draw its own mismatch"
     assert predicted == pytest.approx(measured, rel=0.25)
+
+
+def test_raised_margins_touch_only_the_margins_table(tmp_path):
+    path = tmp_path / "requirement.toml"
+    path.write_text("[margins]\ngain = 0.1\nslew = 0.1\n\n[modulator.reference]\ngain = 10000\n")
+    verify.write_margins(path, {"gain": 0.15})
+    text = path.read_text()
+    print(text)
+    assert text == "[margins]\ngain = 0.15\nslew = 0.1\n\n[modulator.reference]\ngain = 10000\n"
+
+
+@pytest.mark.parametrize("text", ["[modulator.reference]\ngain = 10000\n", "[margins]\nslew = 0.1\n"])
+def test_raised_margins_without_their_line_fail(tmp_path, text):
+    path = tmp_path / "requirement.toml"
+    path.write_text(text)
+    with pytest.raises(verify.VerifyError):
+        verify.write_margins(path, {"gain": 0.15})

@@ -12,10 +12,27 @@ pfet_01v8_lvt current-source load (M7) drives the output. The Miller capacitor i
 `sky130_fd_pr__cap_mim_m3_1` unit squares between the first-stage output and the output, with no
 nulling resistor. M8 is the bias diode on the `ibias` pin.
 
-The block carries its own input common-mode reference on the `vcm` pin. A pfet_01v8_lvt diode (M9)
-from vdd, fed by an nfet mirror (M10 to M12), puts vcm one VSG9 below the supply. VSG9 tracks the
-pair's VSG1 over the corners, which keeps the tail source, the pair and M6 in saturation at 1.35 V
-from sf, -40 C to fs, 125 C. Every testbench drives the non-inverting input from `vcm`.
+The block carries its own input common-mode reference on the `vcm` pin. It is built from a level
+referred to vss and a buffer, and it takes no filter on the supply, so the pin does not follow vdd.
+
+- **Level.** MLA sources 1.25 uA into an nfet_01v8 diode MLN, and MLS sinks 0.625 uA from MLP, a
+  pfet_01v8_lvt diode at the input pair's current density whose source and n-well sit on MLN's drain.
+  The level is VGS of MLN less VSG of MLP. It falls where the pair's VSG grows, as the window's high
+  end does, and it moves with temperature much as the window does. The sizer chooses MLN's length and
+  MLP's finger count so that the pin sits as far inside every corner's window as the grid allows.
+- **Bias filter.** MLA, the buffer's tail MB5 and the nfet bias source M10 take their gate from `ibf`,
+  which is `ibias` low-passed by MRN and MRP (an nfet and a pfet of 10 um in parallel) and the MIM
+  capacitor CBF to vdd. Each share of the sampling capacitor moves vout, and through the large M7 and
+  M5 gates it kicks `ibias` for about 100 ns. Without the filter, the level drifted by 27 uV to
+  69 uV by the 20th share.
+- **Buffer.** A pfet pair (MB1 with 2 fingers, MB2 with 8) on a 1.25 uA tail drives nfet diodes.
+  MB6 sinks at the pin at 20 times MB3, and MB9 sources at 5 times MB8. The quiescent pin branch is
+  about 5 uA, and the pin can sink about 25 uA when the shared charge pushes it up. CFF couples the
+  pin onto MB6's gate, so the sink answers before the mirror does. CP is a 15 um MIM capacitor on the
+  pin.
+
+The reference draws about 9 uA, and M10 0.625 uA more. Every testbench drives the non-inverting
+input from `vcm`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -105,6 +122,17 @@ prediction report also lists, for each corner, the input common-mode window of t
 the lowest and highest vcm at which every device keeps its saturation margin at that level and
 0.1 V either side, and the device that fails first beyond each end.
 
+The sizer sizes the common-mode reference in a step of its own before the amplifier.
+`ansatz_sizer/reference.py` simulates 24 level candidates (MLN from 4 um to 16 um long, MLP of 7 to
+20 fingers) with the fixed buffer and filter at each corner, one ngspice operating point a corner,
+and reads the pin's level and the reference's own supply current. The amplifier is then searched
+with that level as its input common mode and that current added to its supply. The level candidate
+farthest inside every corner's window takes the next round, and the rounds stop when the level
+stays (at most three). The bias row of the grid is held at 2.5 uA into four fingers at L = 2 um,
+because the reference's sources mirror M8. The chosen level and current at each corner are written
+into `sizing.toml` as `[level.CORNER]` tables, which the prediction code and `ansatz-sizer verify`
+read.
+
 `ansatz-sizer verify` sizes, runs every deck bench of the sign-off configuration on the schematic
 at all 21 corners, and measures the offset from 30 mismatch copies of the block in one deck a
 corner. A missed row raises its margin in the requirement file and the sizer runs again, for at
@@ -149,14 +177,16 @@ copies in one deck; sign-off judges its own 30 seeded samples against the maximu
 PSRR and vcm settling are run by `ansatz-sizer verify` but are not rows it judges.
 
 Offset is given up first because the grid holds no sizing that meets it together with the phase
-margin inside 135 uA, and the modulator takes the first integrator's offset as a DC term. The
-noise and PSRR rows are set by the vcm reference, which follows the supply (vcm = VDD - VSG9) and
-has no filtering, and the vcm settling row by its high output resistance. A replacement is being
-studied in `studies/vcm_reference/`: two proposals were each run by a reviewer before anything was
-built, and `doc/design_review.rst` lists what the reviews found and what the runs between them
-showed. None of it is in the block yet. The cell is
-397.6 um by 43.1 um, because every device is still one row of fingers. The stretch row for the
-modulator's SQNDR with the extracted OTA is not measured yet.
+margin inside 135 uA, and the modulator takes the first integrator's offset as a DC term.
+
+The table above belongs to the block before the R4 reference was built in. With R4, `ansatz-sizer
+verify -j 6` on the committed sizing met every binding row on the schematic at all 21 corners
+(least gain 61.0 dB, UGBW 23.5 MHz, PM 64.3 deg, slew 18.0 V/us and 19.9 V/us, supply 134.5 uA at
+most) and missed offset (13.6 mV) and gain at vcm - 0.1 V (54.7 dB at sf, -40 C, 1.35 V). The
+review of R4 (`doc/design_review.rst`) measured on the schematic a PSRR of 25.7 dB to 31.8 dB, input
+noise of 406 nV/rtHz to 665 nV/rtHz and a vcm_load error of 18.7 uV to 442.8 uV, so the psrr and
+input_noise stretch rows and the vcm_settling row still miss. The sign-off figures after extraction
+with R4 were not run before this commit.
 
 ## Set-up
 

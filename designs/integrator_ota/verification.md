@@ -1,54 +1,54 @@
 # Integrator OTA schematic verification
 
-Written by `ansatz-sizer verify` at commit 9605361 with uncommitted changes. Every deck bench of `signoff/integrator_ota.toml` was run on the schematic netlist at each corner below, and the offset from 30 mismatch copies of the block in one deck a corner.
+Written by `ansatz-sizer verify` at commit 2ad2442 with uncommitted changes. Every deck bench of `signoff/integrator_ota.toml` was run on the schematic netlist at each corner below, and the offset from 30 mismatch copies of the block in one deck a corner.
 
 ## Rows
 
 | Row | Limit | Worst measured | Corner | Met |
 |---|---|---|---|---|
-| gain | at least 60 | 62.15 | fs_hot_low | yes |
-| gain_at_step_low | at least 60 | 59.11 | fs_hot_low | no |
-| gain_at_step_high | at least 60 | 62.05 | fs_hot_low | yes |
-| unity_gain_bandwidth | at least 20 | 23.74 | tt_hot_high | yes |
-| phase_margin | at least 55 | 64.82 | ss_hot_low | yes |
-| slew_rise | at least 8 | 16.96 | sf_hot_low | yes |
-| slew_fall | at least 8 | 18.16 | ss_hot_low | yes |
-| supply_current | at most 150 | 132.26 | fs_hot_high | yes |
-| input_offset | at most 8 | 16.01 | fs_cold_high | no |
+| gain | at least 60 | 60.98 | sf_cold_low | yes |
+| gain_at_step_low | at least 60 | 54.66 | sf_cold_low | no |
+| gain_at_step_high | at least 60 | 63.26 | sf_cold_low | yes |
+| unity_gain_bandwidth | at least 20 | 23.51 | fs_hot_low | yes |
+| phase_margin | at least 55 | 64.32 | ss_hot_high | yes |
+| slew_rise | at least 8 | 18.04 | ss_hot_low | yes |
+| slew_fall | at least 8 | 19.94 | ss_hot_low | yes |
+| supply_current | at most 150 | 134.54 | fs_hot_high | yes |
+| input_offset | at most 8 | 13.55 | fs_cold_high | no |
 
 ## Every corner
 
 | Corner | Gain dB | Gain low dB | Gain high dB | UGBW MHz | PM deg | SR rise | SR fall | IDD uA | Tail uA | Offset mean mV | Offset sigma mV | Offset mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 65.51 | 64.83 | 65.84 | 27.01 | 66.95 | 18.06 | 19.84 | 128.04 | 18.91 | -0.16 | 5.04 | 15.27 |
-| tt_cold_low | 63.85 | 62.39 | 64.60 | 29.84 | 68.01 | 18.66 | 20.89 | 127.11 | 18.45 | -0.01 | 5.09 | 15.26 |
-| tt_cold_high | 65.84 | 65.43 | 66.11 | 29.65 | 68.29 | 18.72 | 20.88 | 127.61 | 18.55 | -0.14 | 5.16 | 15.63 |
-| tt_hot_low | 63.72 | 61.88 | 64.15 | 23.74 | 65.15 | 17.06 | 18.22 | 129.24 | 19.37 | -0.23 | 4.86 | 14.82 |
-| tt_hot_high | 66.01 | 65.86 | 65.71 | 23.74 | 65.31 | 17.09 | 18.32 | 129.60 | 19.43 | -0.32 | 4.91 | 15.04 |
-| ss_cold_low | 63.41 | 61.57 | 64.34 | 29.97 | 67.74 | 18.59 | 20.83 | 127.74 | 18.38 | 0.03 | 5.00 | 15.04 |
-| ss_cold_high | 65.69 | 65.21 | 66.05 | 29.82 | 68.01 | 18.67 | 20.90 | 128.26 | 18.49 | -0.11 | 5.08 | 15.34 |
-| ss_hot_low | 63.71 | 61.44 | 64.56 | 23.78 | 64.82 | 16.96 | 18.16 | 129.16 | 19.25 | -0.19 | 4.79 | 14.57 |
-| ss_hot_high | 66.23 | 65.91 | 66.24 | 23.80 | 64.98 | 17.01 | 18.27 | 129.51 | 19.31 | -0.29 | 4.84 | 14.80 |
-| ff_cold_low | 64.14 | 62.91 | 64.73 | 29.67 | 68.30 | 18.73 | 20.82 | 126.61 | 18.54 | -0.04 | 5.18 | 15.58 |
-| ff_cold_high | 65.93 | 65.59 | 66.12 | 29.45 | 68.60 | 18.78 | 20.86 | 127.11 | 18.63 | -0.16 | 5.26 | 15.94 |
-| ff_hot_low | 63.42 | 61.95 | 63.21 | 23.80 | 65.47 | 17.26 | 18.38 | 130.18 | 19.64 | -0.26 | 4.93 | 15.07 |
-| ff_hot_high | 65.57 | 65.67 | 64.77 | 23.79 | 65.64 | 17.27 | 18.47 | 130.55 | 19.69 | -0.35 | 4.98 | 15.28 |
-| sf_cold_low | 63.12 | 61.34 | 64.07 | 30.03 | 68.21 | 18.61 | 20.91 | 128.37 | 18.36 | 0.10 | 5.03 | 15.17 |
-| sf_cold_high | 65.42 | 64.92 | 65.79 | 29.92 | 68.44 | 18.72 | 21.01 | 128.90 | 18.47 | -0.06 | 5.09 | 15.34 |
-| sf_hot_low | 63.90 | 62.37 | 64.57 | 23.93 | 65.18 | 16.96 | 18.26 | 129.46 | 19.22 | -0.13 | 4.80 | 14.52 |
-| sf_hot_high | 65.98 | 65.65 | 66.07 | 23.90 | 65.39 | 17.01 | 18.32 | 129.82 | 19.28 | -0.25 | 4.84 | 14.77 |
-| fs_cold_low | 64.00 | 62.07 | 64.77 | 29.46 | 67.94 | 18.70 | 20.70 | 126.25 | 18.59 | -0.10 | 5.19 | 15.66 |
-| fs_cold_high | 66.14 | 65.79 | 66.27 | 29.27 | 68.22 | 18.74 | 20.78 | 126.73 | 18.68 | -0.22 | 5.27 | 16.01 |
-| fs_hot_low | 62.15 | 59.11 | 62.05 | 23.81 | 65.27 | 17.49 | 18.44 | 131.88 | 19.99 | -0.34 | 4.96 | 15.21 |
-| fs_hot_high | 65.41 | 65.63 | 64.07 | 23.93 | 65.30 | 17.53 | 18.67 | 132.26 | 20.04 | -0.40 | 4.99 | 15.37 |
+| typical | 63.63 | 60.98 | 64.98 | 27.70 | 66.77 | 19.59 | 21.73 | 128.66 | 23.61 | -0.97 | 4.12 | 13.32 |
+| tt_cold_low | 62.61 | 59.09 | 64.27 | 31.27 | 67.36 | 20.19 | 22.55 | 126.61 | 22.91 | -0.79 | 4.07 | 13.02 |
+| tt_cold_high | 62.86 | 59.53 | 64.48 | 32.11 | 67.22 | 20.78 | 23.16 | 130.09 | 23.68 | -0.83 | 4.08 | 13.07 |
+| tt_hot_low | 63.80 | 61.81 | 64.64 | 24.00 | 64.82 | 18.08 | 19.97 | 128.23 | 23.56 | -1.15 | 3.95 | 13.01 |
+| tt_hot_high | 64.23 | 62.22 | 65.30 | 24.61 | 64.65 | 18.55 | 20.43 | 131.11 | 24.29 | -1.18 | 3.96 | 13.06 |
+| ss_cold_low | 62.22 | 57.73 | 64.20 | 31.66 | 67.03 | 20.15 | 22.59 | 127.24 | 22.83 | -0.65 | 4.00 | 12.65 |
+| ss_cold_high | 62.51 | 58.31 | 64.43 | 32.59 | 66.85 | 20.77 | 23.23 | 130.91 | 23.65 | -0.69 | 4.01 | 12.71 |
+| ss_hot_low | 64.14 | 61.98 | 65.16 | 24.18 | 64.52 | 18.04 | 19.94 | 128.02 | 23.35 | -1.01 | 3.90 | 12.71 |
+| ss_hot_high | 64.51 | 62.38 | 65.65 | 24.84 | 64.32 | 18.54 | 20.43 | 130.98 | 24.15 | -1.05 | 3.91 | 12.77 |
+| ff_cold_low | 62.75 | 59.75 | 64.21 | 30.74 | 67.77 | 20.21 | 22.50 | 126.03 | 22.99 | -0.93 | 4.16 | 13.43 |
+| ff_cold_high | 63.00 | 60.14 | 64.42 | 31.50 | 67.66 | 20.76 | 23.06 | 129.31 | 23.71 | -0.96 | 4.17 | 13.48 |
+| ff_hot_low | 63.24 | 61.32 | 63.91 | 23.91 | 65.16 | 18.22 | 20.10 | 129.35 | 23.94 | -1.30 | 4.01 | 13.34 |
+| ff_hot_high | 63.80 | 61.80 | 64.83 | 24.47 | 65.04 | 18.66 | 20.53 | 132.17 | 24.61 | -1.33 | 4.02 | 13.39 |
+| sf_cold_low | 60.98 | 54.66 | 63.26 | 32.14 | 67.37 | 20.09 | 22.76 | 127.40 | 22.91 | -0.80 | 3.98 | 12.73 |
+| sf_cold_high | 61.30 | 55.55 | 63.48 | 33.06 | 67.21 | 20.75 | 23.38 | 131.03 | 23.72 | -0.83 | 3.98 | 12.77 |
+| sf_hot_low | 63.53 | 61.66 | 64.52 | 24.68 | 64.54 | 18.16 | 20.09 | 128.04 | 23.45 | -1.15 | 3.86 | 12.73 |
+| sf_hot_high | 63.80 | 61.96 | 64.85 | 25.30 | 64.39 | 18.63 | 20.56 | 130.88 | 24.19 | -1.19 | 3.86 | 12.78 |
+| fs_cold_low | 62.77 | 58.69 | 64.58 | 29.77 | 67.80 | 20.10 | 22.33 | 126.08 | 22.94 | -0.77 | 4.24 | 13.49 |
+| fs_cold_high | 63.08 | 59.23 | 64.86 | 30.53 | 67.67 | 20.66 | 22.90 | 129.42 | 23.68 | -0.80 | 4.25 | 13.55 |
+| fs_hot_low | 62.79 | 59.84 | 63.58 | 23.51 | 65.49 | 18.30 | 20.12 | 131.54 | 24.29 | -1.16 | 4.10 | 13.45 |
+| fs_hot_high | 63.69 | 60.61 | 65.14 | 24.06 | 65.27 | 18.76 | 20.59 | 134.54 | 24.99 | -1.19 | 4.11 | 13.51 |
 
 ## Supply floor
 
-The least supply current is 126.25 uA and the least tail current 18.36 uA, so the floor is 117.1 uA. It is the row `supply_current_floor` of `signoff/integrator_ota.toml`.
+The least supply current is 126.03 uA and the least tail current 22.83 uA, so the floor is 114.6 uA. It is the row `supply_current_floor` of `signoff/integrator_ota.toml`.
 
 ## Offset prediction
 
-At typical the sizer predicts a sigma of 4.831 mV and the 30 copies give 5.036 mV, a ratio of 0.959.
+At typical the sizer predicts a sigma of 4.660 mV and the 30 copies give 4.117 mV, a ratio of 1.132.
 
 ## Rounds
 

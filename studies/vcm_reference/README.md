@@ -78,3 +78,38 @@ the reference can take from the amplifier. With `supply_current = 0.1667` (a 125
 the reference) the sizer met every row that the committed sizing meets, with 121.6 uA predicted at
 worst. With `supply_current = 0.2333` (115 uA, 20 uA for the reference) it had to give up gain as
 well, at 58.8 dB predicted, and so did `supply_current = 0.1933` (121 uA, 14 uA for the reference).
+
+## R4, the reference that was built
+
+R4 drops the filter on the supply. Its level is referred to vss (VGS of an nfet_01v8 diode less VSG
+of a pfet replica of the pair), and a follower with uneven mirrors buffers it. The scripts are in
+`r4/` and read a copy of the committed block's netlist from before R4 was built
+(`build/studies/vcm_reference/r4/base_ota.spice`, copied from `build/integrator_ota/integrator_ota.spice`
+of commit 2ad2442), so the figures below belong to that block with R4 added.
+
+| Script | Case |
+|---|---|
+| `ota_alone.py CORNERS LEVEL` | the OTA with an ideal vcm source: x, VSG2 and PSRR |
+| `level.py CORNERS VARIANTS` | level candidates against each corner's window in `prediction.md` |
+| `buffer.py BENCH CORNERS [VARIANTS] [PERIODS]` | buffers behind the level: vcm_load over 20 periods, loop gain, pin, supply, psrr, noise and mismatch |
+| `wave.py`, `residue.py` | the pin's waveform of a run made with `'wave': True` |
+| `tolerance.py NETLIST CORNERS` | vcm_load with the testbench's tolerances and tighter ones |
+
+Runs that chose R4, all on the schematic:
+
+- `level.py` over MLN lengths and MLP fingers: the standard-Vt diode at L = 8 um behind a 28-finger
+  replica kept 8.2 mV inside every window, and sf, -40 C, 1.35 V set the least margin. The lvt
+  diode's VGS rises with temperature at the densities that give the level, the wrong sense.
+- `buffer.py` found the uneven follower (sink ratio 20, source ratio 5, CFF 4 um, CP 15 um) after the
+  equal-ratio follower scaled to 10 uA missed vcm_load by 1.2 mV to 3.4 mV. It draws 6.6 uA to
+  9.3 uA and keeps 69 deg to 77 deg of phase margin with the sampling capacitor on and off.
+- The level then drifted by 27 uV to 69 uV over 20 shares, because the amplifier kicks `ibias`. With
+  `'filter': (10, 20)` (MRN and MRP of 10 um, CBF of 20 um) the drift fell to 10 uV or less, and
+  the pin's error at the third share was 1.6 uV to 103 uV (103 uV at ss, 125 C, 1.65 V).
+  A sweep of CFF and CP around that point (3 um and 5 um, 12 um and 20 um) was worse at every
+  corner.
+- The comparison of `tolerance.py`, run from a scratch copy of the script before it was committed, at
+  typical, fs, 125 C, 1.35 V and sf, -40 C, 1.35 V on an earlier, equal-ratio buffer gave
+  24.5 uV, 284.2 uV and 44.0 uV with `reltol=1e-4 vntol=1e-8 chgtol=1e-18` against 24.6 uV,
+  283.3 uV and 44.1 uV with the tight set and 25.6 uV, 261.3 uV and 54.8 uV with the defaults, at
+  the same run time on the schematic. The vcm_load testbench now sets the first of these.
