@@ -479,7 +479,7 @@ to 3 continue the numbering of the faults found while R4 was chosen, above.
        vcm + 0.1 V, -59.8 mV), 9 of 30 at fs, 125 C, 1.35 V and 6 of 30 at sf, -40 C, 1.35 V
        (M6 at vcm - 0.1 V). vcm has a sigma of 41 mV to 47 mV, of which the level takes 35 mV to
        42 mV. MLN's current is MLA's less MLS's, so the 1 um by 1 um M11 and MLS pair (9.9% to
-       13.5% current mismatch) moves vcm by about 2 mV a percent. The sizing that was reviewed
+       13.5% current mismatch) moves vcm by about 2 mV a percent. The sizing the reviewer ran
        kept 0 mV beyond the 50 mV margin at ss, 125 C, 1.35 V, because the sizer then stopped
        after two rounds; the committed sizing ran to a stable third round and keeps 20 mV.
      - high

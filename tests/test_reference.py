@@ -82,7 +82,7 @@ def test_reference_current_against_its_mirrors():
     share = sizes["MB2"][2] / (sizes["MB1"][2] + sizes["MB2"][2])
     hand = sizes["MLA"][2] * unit + tail + tail * share * (1 + sizes["MB9"][2] / sizes["MB8"][2])
     simulated = levels.idd[0, reference.candidates().index(reference.DEFAULT)] * 1e6
-    print(f"reference current at typical: {simulated:.3f} uA simulated, {hand:.3f} uA by hand")
+    print(f"reference current at typical: {simulated:.3f} uA simulated, {hand:.3f} uA from the mirror ratios")
     assert simulated == pytest.approx(hand, rel=0.15)
 
 

@@ -1,6 +1,6 @@
 # Review of reference R4 on the provisional sizing
 
-The scripts run on the netlist of build/provisional/sizing2.toml. Make it first, from /work/main:
+The scripts run on the netlist of build/provisional/sizing2.toml. Make it first, from the repository root:
 `.venv/bin/ansatz-sizer netlist --sizing build/provisional/sizing2.toml --out build/studies/vcm_reference/review_r4/net`.
 Runs go to build/studies/vcm_reference/review_r4/runs and decks to .../decks. Every command runs from this folder.
 
