@@ -57,18 +57,24 @@ def diffusion(w_total, nf):
     }
 
 
+def mosfet_line(name, nodes, model, l, w_total, nf):
+    junctions = diffusion(w_total, nf)
+    return (f"X{name} {' '.join(nodes)} {model} L={micrometres(l)} W={micrometres(w_total)} nf={nf} "
+            + " ".join(f"{key}={micrometres(value)}" for key, value in junctions.items()))
+
+
+def capacitor_line(name, nodes, model, w, l):
+    return f"X{name} {' '.join(nodes)} {model} W={micrometres(w)} L={micrometres(l)}"
+
+
 def plain_spice(sizing):
     lines = [f"* {CELL}, written by ansatz-sizer (plain path) from {sizing.source.name}",
              f".subckt {CELL} {' '.join(PORTS)}"]
     for device in sizing.mosfets:
-        junctions = diffusion(device.w_total, device.nf)
-        lines.append(f"X{device.name} {' '.join(device.nodes)} {device.model} "
-                     f"L={micrometres(device.l)} W={micrometres(device.w_total)} nf={device.nf} "
-                     + " ".join(f"{key}={micrometres(value)}" for key, value in junctions.items()))
+        lines.append(mosfet_line(device.name, device.nodes, device.model, device.l, device.w_total, device.nf))
     for cap in sizing.capacitors:
         for unit in range(1, cap.units + 1):
-            lines.append(f"X{cap.name}{unit} {' '.join(cap.nodes)} {cap.model} "
-                         f"W={micrometres(cap.w)} L={micrometres(cap.l)}")
+            lines.append(capacitor_line(f"{cap.name}{unit}", cap.nodes, cap.model, cap.w, cap.l))
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
 

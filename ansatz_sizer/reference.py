@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .netlist import diffusion, micrometres
+from .netlist import capacitor_line, mosfet_line
 from .spice import SpiceError, header, run_many, spice_number
 from .topology import REFERENCE_CAPACITORS, REFERENCE_MOSFETS
 
@@ -67,10 +67,7 @@ def sizes(candidate):
 
 
 def device_line(name, model, nodes, l, w, nf):
-    total = round(w * nf, 6)
-    junctions = diffusion(total, nf)
-    return (f"X{name} {' '.join(nodes)} {model} L={micrometres(l)} W={micrometres(total)} nf={nf} "
-            + " ".join(f"{key}={micrometres(value)}" for key, value in junctions.items()))
+    return mosfet_line(name, nodes, model, l, round(w * nf, 6), nf)
 
 
 def deck(corner, options, bias, ibias):
@@ -97,8 +94,7 @@ def deck(corner, options, bias, ibias):
         for name, (w, l, units) in CAPACITORS.items():
             model, nodes = REFERENCE_CAPACITORS[name]
             nodes = tuple(shared.get(node) or f"{node}{index}" for node in nodes)
-            lines += [f"X{name}{unit}_{index} {' '.join(nodes)} {model} W={micrometres(w)} L={micrometres(l)}"
-                      for unit in range(1, units + 1)]
+            lines += [capacitor_line(f"{name}{unit}_{index}", nodes, model, w, l) for unit in range(1, units + 1)]
         control += [f"let vcm_{index} = v(vcm{index})", f"let idd_{index} = -i(vdd{index}) * 1e6",
                     f"print vcm_{index} idd_{index}"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"

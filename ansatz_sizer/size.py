@@ -381,8 +381,7 @@ def sizing_text(candidate, requirement, unmet, reference_sizes, corners, levels)
               f"units = {int(values['cc_units'])}", ""]
     for name, (width, length, units) in reference.CAPACITORS.items():
         lines += [f"[capacitor.{name}]", f"w = {number(width)}", f"l = {number(length)}", f"units = {units}", ""]
-    lines += [
-              "# The reference's pin level and supply current at each corner, from its own operating point"]
+    lines.append("# The reference's pin level and supply current at each corner, from its own operating point")
     for corner, (vcm, current) in zip(corners, levels):
         lines += ["", f"[level.{corner.name}]", f"vcm_v = {vcm:.6f}", f"idd_ua = {current * 1e6:.6f}"]
     return "\n".join(lines) + "\n"
@@ -503,7 +502,7 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
 
     # Size the amplifier with the default level, move the level to the middle of its windows, and size
     # again, until the level stays or the rounds run out; the last round's sizing is kept either way
-    options = reference.candidates()
+    options = simulated.candidates
     pick = options.index(reference.DEFAULT)
     for round_number in range(1, REFERENCE_ROUNDS + 1):
         levels = list(zip(simulated.vcm[:, pick], simulated.idd[:, pick]))
@@ -520,7 +519,7 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
             pick = best
     goals = targets(row_limits, requirement)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(sizing_text(candidate, requirement, unmet, reference.sizes(reference.candidates()[pick]),
+    Path(out).write_text(sizing_text(candidate, requirement, unmet, reference.sizes(options[pick]),
                                      corners, levels))
     extreme = finger_effect(tables, corners, candidate, requirement, levels)
     window = window_text(tables, corners, candidate, requirement, levels)
