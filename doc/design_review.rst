@@ -2,9 +2,10 @@ Design review faults
 ====================
 
 The integrator OTA plan was read against nine faults found in its design review, and a second
-review added two cases on the common-mode reference. Later runs of the sizer found three more, and a
-review of a proposed new common-mode reference (R1) found six, listed last. This page lists each one, what was done
-about it and which test, run or open item covers it. An entry that names a row of ``signoff/pending`` is
+review added two cases on the common-mode reference. Later runs of the sizer found three more. The
+reviews of the proposed common-mode references R1, R3 and R4 and the runs that followed each of them
+come last. This page lists each fault, what was done about it and which test, run or open item
+covers it. An entry that names a row of ``signoff/pending`` is
 still open, and that row holds it until the work lands.
 
 Faults of the first review
@@ -518,8 +519,10 @@ to 3 continue the numbering of the faults found while R4 was chosen, above.
      - Input noise at 10 kHz is 406 nV/rtHz to 665 nV/rtHz against 50 nV/rtHz, almost all of it
        the pin's own noise, worse than the 287 nV/rtHz of the old diode.
      - medium
-     - Open (stretch). Larger M10, M11 and MLS and a quieter level.
-     - ``review_r4/benches.py``.
+     - Open (stretch). Larger M10, M11 and MLS and a quieter level. Run 1 below splits the noise by
+       device.
+     - ``review_r4/benches.py``; ``tests/test_benches.py::test_pin_noise_against_the_level_and_the_buffer``
+       checks the pin's noise figure against the level node and the buffer measured apart.
 
 The reviewer found no fault in start-up (six corners, a 1 us supply ramp and ibf, level and pin
 forced to 0 and to vdd; vcm within 1 mV in 0.09 us to 9.5 us, no latch), in the buffer's loop
@@ -530,3 +533,86 @@ at vcm + 0.1 V 63.4 dB, each the least or greatest), in the filter (0.26 MOhm to
 MRN and MRP conducting at every corner) or in leakage onto ibf (10 uV at 125 C). It did not run a
 noise split by device, mismatch at other corners, start-up at the other 15 corners, vcm_load with
 mismatch or with a capacitor on the level, or anything after extraction.
+
+Runs after the review of R4
+---------------------------
+
+These runs followed the review of R4, on the committed sizing. The scripts are in
+``studies/vcm_reference/r5/`` and take the netlist folder from ``R5_NET``, so the same script runs on
+the schematic, on an extracted netlist and on a changed sizing. Nothing in the block was changed by
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What was found
+     - Covered by
+   * - 1
+     - Which devices set the pin's noise (R4 fault 9)?
+     - At typical on the schematic the pin carries 481.7 nV/rtHz at 10 kHz. MLS and M11 give 27.3%
+       and 26.2% of the noise power, MB3 10.0%, MLN 8.0%, MLA 6.9%, M10 6.7% and MB1 4.5%. Flicker
+       noise is 62% of the MLS and M11 terms, so larger devices alone would leave their thermal part,
+       about 150 nV/rtHz each, because the level node sees the sink's current through some 300 kOhm.
+       At ss, 125 C, 1.35 V the pin carries 598.6 nV/rtHz in the same proportions.
+     - ``python3 noise_split.py typical,ss_hot_low``; the figure itself is checked by
+       ``tests/test_benches.py::test_pin_noise_against_the_level_and_the_buffer``.
+   * - 2
+     - Does a larger level sink cure the level's spread (R4 fault 4)?
+     - Not by itself. M11 and MLS at 3 fingers of 1 um and L = 3 um (nine times the area, the same
+       W/L) move the level down by 8 mV at sf, -40 C, 1.35 V (0.220 V against 0.228 V for the
+       committed candidate), because the longer sink loses less current to its low VDS. The
+       default level candidate (MLN 8 um, MLP 14 fingers) then leaves no first-stage shape with its
+       headroom, and the sizer stops in its first round. With the committed candidate as the default
+       the sizer gives up gain as well. M11 and MLS at L = 8 um behave the same. The level is a
+       difference of two currents whose nominal value sits on the headroom limit at cold sf, so
+       fault 4 needs a level of another kind, which is a change of architecture with a review of its
+       own.
+     - Open: R4 fault 4 above. The sizer stopping in its first round when the default level leaves
+       no shape is a weakness of ``ansatz-sizer size`` that no test covers yet.
+   * - 3
+     - What limits ``vcm_load`` (R4 fault 5)?
+     - On the schematic each share lifts the pin by 271 mV, and the pin falls back fast, crosses
+       its quiet level 80 ns to 95 ns later and ends the half period on a slow undershoot of the
+       opposite sign: -62.9 uV at typical, -221.7 uV at tt, 125 C, 1.35 V and -290.7 uV at ss,
+       125 C, 1.65 V. The ends of the three half periods agree within 1.2 uV, so nothing builds up from
+       share to share. With the amplifier's input taken off the pin the three errors are 40.9 uV,
+       168.9 uV and 257.0 uV, so the amplifier adds only part. In that run at ss, 125 C, 1.65 V the
+       level is within 14 uV at the sample, while the buffer's mirror nodes are still recovering from the
+       share (bda -89 uV after 170 mV, bpd -68.5 uV after 66 mV, btail -202 uV), and their
+       imbalance of the sink and source currents holds the pin off. The residue is therefore the
+       recovery of MB3's and MB8's diode nodes, not the pin's own RC.
+     - ``python3 settling.py CORNERS [quiet]``.
+   * - 4
+     - What does the buffer's current buy?
+     - A tail of 4 fingers (2.5 uA, mirror ratios unchanged) gives 0.9 uV, 3.0 uV and 16.7 uV at
+       typical, ss, 125 C, 1.65 V and tt, 125 C, 1.35 V on the schematic, for 7.4 uA to 8.4 uA more
+       supply current (142.9 uA at fs, 125 C, 1.65 V on the schematic, against the sizer's goal of
+       135 uA). A tail of 8 fingers gives 0.3 uV to 0.6 uV, but draws 158.9 uA at fs, 125 C, 1.65 V. A tail of
+       3 fingers gives 22.9 uV to 113.5 uV and draws 138.8 uA there. A tail of 4 fingers with half the mirror ratios, so the same pin
+       current, gives 335 uV to 745 uV, because the mirror nodes then swing as far with less
+       current behind the sink.
+     - ``python3 settling.py`` and ``benches.py supply`` with ``R5_NET`` on netlists written from
+       changed copies of the sizing (the commands are listed in ``studies/vcm_reference/README.md``).
+   * - 5
+     - Why is the extracted figure worse than the schematic's?
+     - After extraction the committed block gives 472 uV, 662 uV and 694 uV at the three corners
+       above (sign-off: 224.8 uV to 694.1 uV, the worst at tt, 125 C, 1.35 V), two to eight times
+       the schematic, and the 4-finger tail gives 106.5 uV to 211.7 uV. With every wiring capacitor of
+       the extracted netlist set to zero the committed block gives 34.8 uV at typical and 154.1 uV
+       at tt, 125 C, 1.35 V, while shorting every wiring resistor leaves 436 uV and 530 uV. Taking
+       the wiring capacitance off one group of nets at a time (the pin, the buffer's mirror nodes,
+       its tail, the level nodes, the bias nodes or the amplifier's nodes) does not bring it down,
+       so it is the wiring capacitance of the cell as a whole, in the present layout of one long
+       row, that slows the recovery.
+     - ``python3 settling.py`` with ``R5_NET`` on the extracted netlist and on copies of it with the
+       wiring capacitors or resistors changed.
+
+So ``vcm_settling`` stays pending after three attempts (R1, R3 and R4). The analysis above shows
+what limits it: the recovery of the buffer's mirror nodes within the half period, which needs about
+twice the buffer's current on the schematic (some 8 uA that the supply budget holds only if the
+sizer's own supply margin is spent), and the wiring capacitance of the present layout, which takes
+the extracted figure back to 106 uV to 212 uV even then. The best figure after extraction is R4's,
+224.8 uV to 694.1 uV, and on the schematic R3's 9.9 uV at 14 uA to 18 uA.

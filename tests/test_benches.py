@@ -257,3 +257,35 @@ def test_pin_supply_rejection_against_the_level(built, operating_point, pin_benc
     print(f"pin PSRR at 10 kHz: bench {pin_bench['pin_psrr_db']:.2f} dB, hand {hand_db:.2f} dB "
           f"(level {level:.3e}, MB9 {op['gds_mb9'] * pin_bench['rout_ohm']:.3e})")
     assert abs(pin_bench["pin_psrr_db"] - hand_db) <= 3.5
+
+
+def fixed_level_netlist(built):
+    """A copy of the block in which the buffer's input MB1 takes its gate from a new port lvl."""
+    text = (built / f"{CELL}.spice").read_text().replace("\n+", " ")
+    header = re.compile(rf"(?im)^\.subckt\s+{CELL}\s+([^\n]*?)\s*$")
+    found = header.findall(text)
+    assert len(found) == 1, "expected exactly one .subckt line of the block"
+    text = header.sub(lambda match: f".subckt {CELL}_fixed_level {match[1]} lvl", text)
+    gate = re.compile(r"(?im)^(xmb1\s+\S+\s+)level(\s)")
+    assert len(gate.findall(text)) == 1, "expected exactly one MB1 instance with its gate on level"
+    text = gate.sub(r"\1lvl\2", text)
+    path = built / f"{CELL}_fixed_level.spice"
+    path.write_text(text)
+    return path
+
+
+def test_pin_noise_against_the_level_and_the_buffer(built, pin_bench):
+    # Second simulation: the level node's own noise, passed by the follower's gain, and the noise
+    # of the buffer alone with its input on a noiseless source at the level, added as powers.
+    # The two share only the filtered bias ibf, a few per cent of the pin's noise power.
+    level = run(case_deck(built, "vcm_level_noise"), "benches_vcm_level_noise",
+                figures=("level_noise_nvrthz", "level_v")).figures
+    fixed = fixed_level_netlist(built)
+    buffer = run(case_deck(built, "vcm_buffer_noise", replace=[(".param level = 0.5", f".param level = {level['level_v']}")],
+                           extra=(f".include {fixed}",)),
+                 "benches_vcm_buffer_noise", figures=("buffer_noise_nvrthz", "follower_gain")).figures
+    hand = math.hypot(buffer["follower_gain"] * level["level_noise_nvrthz"], buffer["buffer_noise_nvrthz"])
+    print(f"pin noise at 10 kHz: bench {pin_bench['pin_noise_nvrthz']:.1f} nV/rtHz, level "
+          f"{level['level_noise_nvrthz']:.1f} nV/rtHz through a gain of {buffer['follower_gain']:.3f} with the "
+          f"buffer's own {buffer['buffer_noise_nvrthz']:.1f} nV/rtHz, {hand:.1f} nV/rtHz together")
+    assert pin_bench["pin_noise_nvrthz"] == pytest.approx(hand, rel=0.1)

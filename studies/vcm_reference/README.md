@@ -113,3 +113,35 @@ Runs that chose R4, all on the schematic:
   24.5 uV, 284.2 uV and 44.0 uV with `reltol=1e-4 vntol=1e-8 chgtol=1e-18` against 24.6 uV,
   283.3 uV and 44.1 uV with the tight set and 25.6 uV, 261.3 uV and 54.8 uV with the defaults, at
   the same run time on the schematic. The vcm_load testbench now sets the first of these.
+
+## Runs after the review of R4 (r5)
+
+The scripts in `r5/` run on a netlist folder that holds `integrator_ota.spice` and `bias.spice`,
+named by `R5_NET` (by default `build/integrator_ota`, the schematic of the committed sizing). For
+the extracted netlist, run `signoff extract signoff/integrator_ota.toml` and copy
+`build/extracted/integrator_ota.spice` with `build/integrator_ota/bias.spice` into a folder of their
+own. Runs go below `build/studies/vcm_reference/r5/`.
+
+| Script | Case |
+|---|---|
+| `noise_split.py CORNERS` | the pin's noise at 10 kHz split by device |
+| `settling.py CORNERS [quiet]` | vcm_load with the pin's waveform, and with `quiet` the amplifier's input on the filtered ref |
+| `benches.py BENCHES CORNERS` | any testbench of `benches/` on the netlist |
+| `variants.py [NAMES]` | netlists of the committed sizing with the buffer's tail, sink or source fingers changed |
+| `wiring.py FOLDER GROUPS` | copies of an extracted netlist with some nets' wiring capacitors set to nothing, or (`shorted`) every wiring resistor shorted |
+
+These runs, on the sizing of commit e0dba6d, gave the figures in `doc/design_review.rst`, section
+"Runs after the review of R4":
+
+    python3 noise_split.py typical,ss_hot_low
+    python3 settling.py typical,ss_hot_high,tt_hot_low
+    python3 settling.py typical,ss_hot_high,tt_hot_low quiet
+    python3 variants.py
+    R5_NET=../../../build/studies/vcm_reference/r5/variants/tail4 python3 settling.py typical,ss_hot_high,tt_hot_low
+    R5_NET=../../../build/studies/vcm_reference/r5/variants/tail4 python3 benches.py supply typical,fs_hot_high,ss_hot_low
+    R5_NET=EXTRACTED python3 settling.py typical,ss_hot_high,tt_hot_low
+    python3 wiring.py EXTRACTED all,shorted,pin,mirrors,tailnode,levelnodes,bias,amp
+
+and the same `settling.py` run on each folder that the last two commands wrote. The 4-finger tail
+after extraction came from a scratch copy of the repository in which `tail4.toml` was the sizing,
+built with `ansatz-sizer netlist` and `ansatz-sizer layout` and extracted with `signoff extract`.
