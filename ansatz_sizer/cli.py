@@ -5,10 +5,13 @@ import sys
 
 STEPS = {
     "model": ("ansatz_sizer.model.search", "find the least op-amp gain, slew rate and GBW for the modulator"),
+    "xspice": ("ansatz_sizer.model.xspice", "run the XSPICE loop against the model, and the vcm source resistance study"),
     "lut": ("ansatz_sizer.lut", "sweep the gm/ID lookup tables, one ngspice run a corner"),
     "size": ("ansatz_sizer.size", "choose the sizing from the tables and write its prediction report"),
     "verify": ("ansatz_sizer.verify", "run every bench on the schematic at every corner, feed misses back"),
     "check-prediction": ("ansatz_sizer.verify:check_main", "compare predicted gm, gds and GBW with ngspice at typical"),
+    "check-modulator": ("ansatz_sizer.model.bench:check_main",
+                        "compare sign-off's modulator SQNDR at typical with the model on its ac and slew figures"),
     "netlist": ("ansatz_sizer.netlist", "write the schematic netlist and bias parameters"),
     "layout": ("ansatz_sizer.layout", "write and run the Magic layout script"),
     "run": ("ansatz_sizer.run", "every step from the committed sizing"),

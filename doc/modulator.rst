@@ -190,3 +190,245 @@ Checks
    * - Committed least point
      - 92 dB or more
      -
+
+XSPICE loop
+-----------
+
+``ansatz-sizer xspice`` builds the same loop as a single-ended switched-capacitor circuit in ngspice,
+after the lab's circuit proposal (Integrated Heterogeneous Systems Design Lab Manual, section 4.3,
+Fig. 13(b) and Fig. 15), and runs it next to the numpy model. ``ansatz_sizer/model/xspice.py``
+writes the deck from the study's loop (ki1, ki2, kff, full scale, clock, tone and amplitude), and
+every run goes through ``spice.run_many``. The reference deck is written to ``build/model/xspice_loop.sp``. It is a plain
+ngspice file, and ``ngspice -b xspice_loop.sp`` in that folder writes the DAC output once a clock
+period to ``bits.txt``. The loop works in the lab's units around 0 V, so vcm is 0 V and the DAC
+levels are plus and minus 2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Circuit
+   * - Clock
+     - ``d_osc`` at 4.096 MHz, two non-overlapping phases from a ``d_inverter`` and two
+       cross-coupled ``d_nor`` gates (0.5 ns each). Phase 1 is high while the clock is low.
+   * - Switches
+     - ``aswitch`` with 100 Ohm on and 1 TOhm off, driven through a ``dac_bridge`` (0 V to 1 V)
+   * - First integrator
+     - Cs1 = 1 pF samples the input in phase 1 and takes the DAC in phase 2, Ci1 = Cs1 / ki1
+   * - Second integrator
+     - Cs2 = 0.7 pF samples x1 in phase 1 and takes vcm in phase 2, Ci2 = Cs2 / ki2
+   * - Summer
+     - passive, 0.1 pF from u, 0.1 pF from x2 and kff x 0.1 pF from x1 onto one node that is
+       reset to vcm in phase 2, so the node carries the sign of u + x2 + kff x1 in phase 1
+   * - Quantiser
+     - the summer node less vcm into an ``adc_bridge`` with its threshold at 0 V, latched by a
+       ``d_dff`` on the clock's rising edge (the end of phase 1)
+   * - DAC
+     - ``dac_bridge`` at plus and minus the full scale, 1 ns edges
+   * - Op-amps
+     - the macromodel below, the first at the figures under study, the second at the reference
+       point (10000, 20 V/us, 40 MHz)
+
+The op-amp macromodel is a transconductor gm = 2 pi GBW Cc, limited to plus and minus SR Cc, into an
+output resistance G / gm and a compensation capacitor Cc = 1 pF at its internal node, followed by a
+unity buffer. This is the first-order model of a two-stage Miller op-amp, and its figures do not
+depend on the switched load. The feedback factor 1 / (1 + k) of the transfer phase is in the circuit,
+which is why the numpy model's ``time_constant = "feedback"`` is the one to compare.
+
+The sine is shifted so that the sample taken at the end of phase 1 of clock n is u[n], the quantiser
+decides on u[n] + x2[n] + kff x1[n], and both integrators take their charge in phase 2. This is the
+order of the numpy model. The deck interpolates its output to one point a clock period
+(``.option interp``), half a period after each decision, and ``read_bits`` refuses a file whose points
+are off the clock or whose DAC output is not at plus or minus the full scale. The bitstream then
+goes through ``spectrum.analyse`` exactly as the model's does. The deck uses gear integration,
+because trapezoidal steps collapsed (timestep too small) with 30 kOhm or more on vcm.
+
+The installed ngspice-45 loads the XSPICE code models itself. Its ``spinit``
+(``/usr/local/share/ngspice/scripts/spinit``) holds ``codemodel`` lines for ``analog.cm``,
+``digital.cm``, ``xtradev.cm``, ``xtraevt.cm`` and the others in ``/usr/local/lib/ngspice``, and batch
+mode reads it, so the deck holds no ``codemodel`` line. The lab's ``test06.sp3`` loads its own
+``deltasigma.cm``, which is not needed here because the loop is built from standard code models.
+
+Run the comparison, the vcm study below and both plots with::
+
+    .venv/bin/ansatz-sizer xspice
+
+It runs 17 loops of 16384 samples, 4 at a time, and took 296 s of wall time (about 60 s a loop).
+Both loops use the requirement's full sample count, so no shorter count was needed. ``--samples``
+runs both at a smaller power of two with the tone moved onto the nearest bin, down to 8192 samples
+(16 bins in the band).
+
+Agreement with the numpy model
+------------------------------
+
+The run of ``ansatz-sizer xspice`` above printed these figures for the first op-amp at the reference
+point and at the committed least point (``designs/integrator_ota/least_opamp.toml`` [lab]) raised by
+1.25 in all three figures (140.25 V/V, 15.77 V/us and 17.74 MHz). The second op-amp is at the
+reference point in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - numpy model
+     - XSPICE loop
+     - Difference
+     - XSPICE run
+   * - Reference point, 1 V tone
+     - 97.45 dB
+     - 97.18 dB
+     - -0.27 dB
+     - 62.2 s
+   * - Least point x 1.25, 1 V tone
+     - 95.74 dB
+     - 99.44 dB
+     - +3.70 dB
+     - 63.8 s
+   * - Reference point, mean over 1.000, 1.005, 1.010 and 1.015 V
+     - 95.93 dB
+     - 95.71 dB
+     - -0.22 dB
+     -
+   * - Least point x 1.25, mean over the same amplitudes
+     - 95.33 dB
+     - 98.19 dB
+     - +2.86 dB
+     -
+
+The two loops make the same decisions for the first 124 samples at the least point and then part,
+which is expected of a one-bit loop, so each figure carries the bit-pattern scatter described under
+SQNDR. Stepped from the circuit's outputs at the end of each transfer with the circuit's own
+decisions, the numpy integrators agree with the circuit within 0.21 mV in x1 and 0.15 mV in x2 over
+511 samples, for steps up to 0.89 V.
+
+The single figure at the least point misses the 3 dB agreement by 0.7 dB, and the circuit gives the
+higher figure at three of the four amplitudes. One cause was found, and the rest is still open. In
+the circuit, the charge left on Cs1 at the end of the transfer is only the part of the output's
+error seen at the summing node, and the output keeps settling during the next phase 1 on the
+charge held in Ci. From the charges on Ci and Cs1, the held output keeps only
+k / ((1 + k) (1 + 1/G)) of the error left at the end of the transfer (about 0.23 for the first
+integrator), while the numpy model keeps all of it. This fraction was worked from the charges on
+the two capacitors and not run as a circuit case of its own. In the limit of infinite gain it is
+k / (1 + k), which follows from the summing node carrying 1 / (1 + k) of the output's error at the
+end of the transfer. A run of the numpy model with that recovery
+added to each step (a patched copy of ``Integrator.step`` in a scratch script, not committed) moved
+its mean at the least point from 95.33 dB to 96.07 dB, which explains about 0.7 dB of the 2.9 dB.
+The model in ``loop.py`` is unchanged, because the change would move the committed least figures.
+The rest of the difference has not been traced.
+
+Source resistance of vcm
+------------------------
+
+The capacitors take their reference from the loop's vcm node: Cs1 and Cs2 return to it in phase 1,
+Cs2 and the summer take it in phase 2, and both op-amps' non-inverting inputs sit on it. The study
+places a resistor R between an ideal 0 V vcm and that node, with no capacitor on the node, and
+runs the loop at the reference point for both op-amps. The input and the DAC levels stay ideal.
+
+Cs1 is the 1 pF of the vcm_load testbench. Every voltage in the loop, and with it the charge drawn
+from vcm, scales with the full scale, so at the same capacitors a given R leaves the same SQNDR in
+the 0.3 V sky130 loop (with the slew rates scaled by 0.15) as here. R therefore reads directly as the
+source resistance of the sky130 vcm. Note that Cs2 and the summer are this build's choices, because
+the sky130 loop has not sized them yet. The vcm_load testbench's 0.45 V kick on 1 pF is the largest
+charge that Cs1 draws from vcm in one sample, because |u - v| reaches 3 V in the lab's units, which
+is 0.45 V in the sky130 loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R
+     - SQNDR
+   * - 100 Ohm
+     - 96.48 dB
+   * - 300 Ohm
+     - 97.96 dB
+   * - 1 kOhm
+     - 96.32 dB
+   * - 3 kOhm
+     - 96.13 dB
+   * - 10 kOhm
+     - 97.48 dB
+   * - 15 kOhm
+     - 94.45 dB
+   * - 20 kOhm
+     - 80.99 dB
+   * - 30 kOhm
+     - 65.03 dB
+   * - 100 kOhm
+     - 31.13 dB
+
+The largest R of the sweep that keeps 92 dB is 15 kOhm (``ansatz-sizer xspice``, the run above). Up
+to 10 kOhm the figures lie within the bit-pattern scatter of the ideal-vcm loop (97.18 dB), and past
+15 kOhm SQNDR falls by about 15 dB for each further 5 kOhm. The block's vcm pin stands next to it as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Largest R that keeps 92 dB, XSPICE loop, reference point
+     - 15 kOhm (20 kOhm gives 81 dB)
+     - ``ansatz-sizer xspice``
+   * - Output resistance of the vcm pin at 10 kHz, typical, schematic (``rout_ohm``)
+     - 12.1 kOhm
+     - ``benches/vcm_pin.sp``
+   * - vcm_load error, typical, schematic
+     - 62.9 uV
+     - ``benches/vcm_load.sp``
+   * - vcm_load error after extraction
+     - 224.8 uV to 694.1 uV
+     - signoff run of commit e0dba6d
+   * - Project row vcm_settling
+     - 10 uV
+     - ``signoff/integrator_ota.toml``
+
+The pin's 12.1 kOhm lies below the 15 kOhm that this loop tolerates, but only by a factor of 1.24,
+and it is a figure at 10 kHz, while the loop loads vcm with a charge every 244 ns. A pure resistor
+draws its current only while the capacitors charge, so the study takes no account of a vcm output
+whose impedance rises above 10 kHz. The 10 uV row stands for this margin: the vcm_load error misses
+it at typical on the schematic and by more after extraction.
+
+Plots
+-----
+
+``ansatz-sizer xspice`` also writes two plots into ``build/model/``: ``psd_xspice.png``, the PSD of
+the numpy model and of the XSPICE loop at the reference point on one figure, and
+``sqndr_vcm_resistance.png``, SQNDR against R with the 92 dB target marked.
+
+XSPICE checks
+-------------
+
+``tests/test_xspice.py`` runs these against hand values. The agreement runs use the full 16384
+samples, eight loops 4 at a time, and the whole file took 123 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Hand value
+     - Tolerance
+   * - Open-loop gain of the macromodel built for 1000 V/V, 8 V/us, 20 MHz (``op``)
+     - 1000 V/V
+     - 1%
+   * - Unity-gain frequency of the same (``ac``)
+     - 20 MHz x sqrt(1 - 1/G^2)
+     - 1%
+   * - Slew rate of the same in unity feedback, rising and falling edges
+     - 8 V/us each
+     - 2%
+   * - Two settled steps of the first integrator with G = 100 and a 0.5 V DC input
+     - the charge-transfer equation, -0.444225 V and then 0.297466 V
+     - 0.02%
+   * - One settling step with G = 100 and 4 MHz (tau = 51.7 ns with beta)
+     - x_inf (1 - exp(-t / tau)) = -0.402280 V
+     - 0.5%
+   * - Steps of both integrators, least point x 1.25, 511 samples
+     - the numpy step from the circuit's own held state
+     - 0.5 mV
+   * - SQNDR at the reference point and the least point x 1.25, 1 V tone
+     - the numpy model
+     - 3 dB (the least point is a listed miss)
+   * - Mean SQNDR over four amplitudes at both points
+     - the numpy model
+     - 3 dB

@@ -20,9 +20,7 @@ def amplitude_sweep(study, amplifier, amplitudes_dbfs):
 
 def psd_plot(study, amplifier, title, path):
     spectrum = analyse(study.loop, modulate(study.loop, amplifier, study.reference))
-    power = spectrum.power[0]
-    step = spectrum.frequency[1]
-    dbfs = 10 * np.log10(np.maximum(power * step, 1e-30) / (study.loop.full_scale ** 2 / 2))
+    dbfs = dbfs_per_bin(spectrum, study.loop.full_scale)[0]
     left, right = spectrum.signal_bins[0]
     figure, axes = plt.subplots(figsize=(8, 4.5))
     axes.semilogx(spectrum.frequency[1:], dbfs[1:], color="black", linewidth=0.6, label="output")
@@ -36,10 +34,7 @@ def psd_plot(study, amplifier, title, path):
     axes.set_title(f"{title}: SQNDR {spectrum.sqndr_db[0]:.2f} dB ({spectrum.bits[0]:.2f} bits)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
-    return path
+    return save(figure, path)
 
 
 def write_plots(study, result, folder):
@@ -60,9 +55,45 @@ def write_plots(study, result, folder):
     axes.set_title(f"SQNDR against input amplitude, {study.loop.tone / 1e3:g} kHz tone")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
+    paths.append(save(figure, folder / "sqndr_amplitude.png"))
+    return paths
+
+
+def save(figure, path):
     figure.tight_layout()
-    path = folder / "sqndr_amplitude.png"
     figure.savefig(path, dpi=120)
     plt.close(figure)
-    paths.append(path)
-    return paths
+    return path
+
+
+def dbfs_per_bin(spectrum, full_scale):
+    step = spectrum.frequency[1]
+    return 10 * np.log10(np.maximum(spectrum.power * step, 1e-30) / (full_scale ** 2 / 2))
+
+
+def xspice_psd_plot(loop, model_bits, xspice_bits, title, path):
+    spectrum = analyse(loop, np.vstack([model_bits, xspice_bits]))
+    dbfs = dbfs_per_bin(spectrum, loop.full_scale)
+    figure, axes = plt.subplots(figsize=(8, 4.5))
+    for row, (label, color) in enumerate((("numpy model", "black"), ("XSPICE loop", "tab:orange"))):
+        axes.semilogx(spectrum.frequency[1:], dbfs[row][1:], color=color, linewidth=0.6,
+                      label=f"{label}, SQNDR {spectrum.sqndr_db[row]:.2f} dB")
+    axes.axvline(loop.band, color="tab:green", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Frequency [Hz]")
+    axes.set_ylabel("PSD [dBFS/bin]")
+    axes.set_title(f"{title}: numpy model and XSPICE loop, {loop.samples} samples")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower right")
+    return save(figure, path)
+
+
+def resistance_plot(resistances, sqndr_db, target_db, path):
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    axes.semilogx(resistances, sqndr_db, marker="o", markersize=4, color="tab:blue", label="XSPICE loop")
+    axes.axhline(target_db, color="grey", linestyle="--", linewidth=0.8, label=f"{target_db:g} dB")
+    axes.set_xlabel("vcm source resistance [Ohm]")
+    axes.set_ylabel("SQNDR [dB]")
+    axes.set_title("SQNDR against the source resistance of vcm, reference point")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left")
+    return save(figure, path)

@@ -241,15 +241,15 @@ def least_text(result, study, reference_db):
     return "\n".join(lines) + "\n"
 
 
-def read_least(path=LEAST):
-    """Least figures of the sky130 loop, for the sizer."""
+def read_least(path=LEAST, section="sky130", keys=("gain_db", "slew_vus", "gbw_mhz"), others=()):
+    """One table of the least figures, by default the sky130 loop's for the sizer."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"cannot read the least op-amp figures from {path}: {error}") from error
     try:
-        values = read_section(data, "sky130", ("gain_db", "slew_vus", "gbw_mhz"), path)
+        values = read_section(data, section, keys, path, others)
     except RequirementError as error:
         raise ModelError(str(error)) from error
     if not values["slew_vus"] > 0 or not values["gbw_mhz"] > 0:

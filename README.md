@@ -151,42 +151,45 @@ the edge, so it reads high.
 ## Figures
 
 The worst corner of each row after RC extraction comes from
-`signoff run signoff/integrator_ota.toml -j 8` on the sizing of this commit, before it was
-committed. The schematic figures come from `ansatz-sizer verify` on the same sizing, and the
-predictions from `designs/integrator_ota/prediction.md`.
+`signoff run signoff/integrator_ota.toml -j 8` on commit e0dba6d, whose sizing, netlist and layout
+this commit leaves as they were. The schematic figures of the binding and swing rows come from
+`ansatz-sizer verify` on the same sizing (`designs/integrator_ota/verification.md`), those of noise,
+PSRR and vcm settling from `signoff sim signoff/integrator_ota.toml BENCH --schematic` at the 21
+corners, and the predictions from `designs/integrator_ota/prediction.md`.
 
 | Row | Limit | Predicted worst | Worst, schematic | Worst, extracted |
 |---|---|---|---|---|
-| gain | 60 dB or more | 62.1 dB (fs, 125 C, 1.35 V) | 62.1 dB (fs, 125 C, 1.35 V) | 61.6 dB (fs, 125 C, 1.35 V) |
-| unity-gain bandwidth | 20 MHz or more | 22.4 MHz (ss, 125 C, 1.35 V) | 23.7 MHz (tt, 125 C, 1.65 V) | 23.3 MHz (ss, 125 C, 1.35 V) |
-| phase margin | 55 deg or more | 60.7 deg (ss, 125 C, 1.35 V) | 64.8 deg (ss, 125 C, 1.35 V) | 60.1 deg (ss, 125 C, 1.35 V) |
-| slew rate, rise | 8 V/us or more | 14.5 V/us (fs, 125 C, 1.65 V) | 17.0 V/us (sf, 125 C, 1.35 V) | 16.0 V/us (sf, 125 C, 1.35 V) |
-| slew rate, fall | 8 V/us or more | 14.5 V/us (fs, 125 C, 1.65 V) | 18.2 V/us (ss, 125 C, 1.35 V) | 18.2 V/us (ss, 125 C, 1.35 V) |
-| supply current | 150 uA or less | 132.6 uA (fs, 125 C, 1.65 V) | 132.3 uA (fs, 125 C, 1.65 V) | 137.9 uA (fs, 125 C, 1.65 V) |
-| input offset, 3 sigma about the mean | 8 mV or less | 15.2 mV (ff, -40 C, 1.65 V) | 16.0 mV (fs, -40 C, 1.65 V) | 12.9 mV (fs, -40 C, 1.65 V) |
-| input noise at 10 kHz (stretch) | 50 nV/rtHz or less | not predicted | not run | 287 nV/rtHz (fs, 125 C, 1.65 V) |
-| PSRR at 10 kHz (stretch) | 60 dB or more | not predicted | not run | 0.35 dB (sf, 125 C, 1.65 V) |
-| area (stretch) | 15000 um2 or less | not predicted | not applicable | 17120 um2 |
-| gain at vcm - 0.1 V (project) | 60 dB or more | 59.0 dB (fs, 125 C, 1.35 V) | 59.1 dB (fs, 125 C, 1.35 V) | 57.5 dB (fs, 125 C, 1.35 V) |
-| gain at vcm + 0.1 V (project) | 60 dB or more | 62.0 dB (fs, 125 C, 1.35 V) | 62.0 dB (fs, 125 C, 1.35 V) | 61.9 dB (fs, 125 C, 1.35 V) |
-| supply floor (project) | 117.1 uA or more | not predicted | 126.3 uA (fs, -40 C, 1.35 V) | 132.6 uA, the least over the corners |
-| vcm settling (project) | 10 uV or less | not predicted | not run | 170 mV (ss, 125 C, 1.35 V) |
+| gain | 60 dB or more | 60.9 dB (sf, -40 C, 1.35 V) | 61.0 dB (sf, -40 C, 1.35 V) | 60.3 dB (sf, -40 C, 1.35 V) |
+| unity-gain bandwidth | 20 MHz or more | 22.3 MHz (fs, 125 C, 1.35 V) | 23.5 MHz (fs, 125 C, 1.35 V) | 22.6 MHz (fs, 125 C, 1.35 V) |
+| phase margin | 55 deg or more | 60.8 deg (ss, 125 C, 1.65 V) | 64.3 deg (ss, 125 C, 1.65 V) | 60.7 deg (ss, 125 C, 1.65 V) |
+| slew rate, rise | 8 V/us or more | 22.9 V/us (ss, 125 C, 1.35 V) | 18.0 V/us (ss, 125 C, 1.35 V) | 16.8 V/us (ss, 125 C, 1.35 V) |
+| slew rate, fall | 8 V/us or more | 22.9 V/us (ss, 125 C, 1.35 V) | 19.9 V/us (ss, 125 C, 1.35 V) | 19.3 V/us (ss, 125 C, 1.35 V) |
+| supply current | 150 uA or less | 134.9 uA (fs, 125 C, 1.65 V) | 134.5 uA (fs, 125 C, 1.65 V) | 138.7 uA (fs, 125 C, 1.65 V) |
+| input offset, 3 sigma | 8 mV or less | 14.8 mV (fs, -40 C, 1.65 V) | 13.6 mV (fs, -40 C, 1.65 V) | 13.9 mV (fs, -40 C, 1.35 V) |
+| input noise at 10 kHz (stretch) | 50 nV/rtHz or less | not predicted | 601 nV/rtHz (ss, 125 C, 1.35 V) | 594 nV/rtHz (ss, 125 C, 1.35 V) |
+| PSRR at 10 kHz (stretch) | 60 dB or more | not predicted | 27.9 dB (fs, 125 C, 1.35 V) | 26.5 dB (fs, 125 C, 1.35 V) |
+| area (stretch) | 15000 um2 or less | not predicted | not applicable | 14187 um2 |
+| modulator SQNDR (stretch) | 92 dB or more | not predicted | not run | 97.3 dB (sf, -40 C, 1.35 V) |
+| gain at vcm - 0.1 V (project) | 60 dB or more | 54.0 dB (sf, -40 C, 1.35 V) | 54.7 dB (sf, -40 C, 1.35 V) | 51.4 dB (sf, -40 C, 1.35 V) |
+| gain at vcm + 0.1 V (project) | 60 dB or more | 63.3 dB (sf, -40 C, 1.35 V) | 63.3 dB (sf, -40 C, 1.35 V) | 63.0 dB (sf, -40 C, 1.35 V) |
+| supply floor (project) | 114.6 uA or more | not predicted | 126.0 uA, the least | 130.3 uA, the least (ss, 125 C, 1.35 V) |
+| vcm settling (project) | 10 uV or less | not predicted | 297 uV (ss, 125 C, 1.35 V) | 694 uV (tt, 125 C, 1.35 V) |
 
 The schematic offset column is the larger magnitude of the mean plus and minus 3 sigma of 30
-copies in one deck; sign-off judges its own 30 seeded samples against the maximum alone. Noise,
-PSRR and vcm settling are run by `ansatz-sizer verify` but are not rows it judges.
+copies in one deck; sign-off judges its own 30 seeded samples against the maximum alone.
 
-Offset is given up first because the grid holds no sizing that meets it together with the phase
-margin inside 135 uA, and the modulator takes the first integrator's offset as a DC term.
+Every binding row but input offset is met after extraction. Offset is given up first because the
+grid holds no sizing that meets it together with the phase margin inside 135 uA, and the modulator
+takes the first integrator's offset as a DC term.
 
-The table above belongs to the block before the R4 reference was built in. With R4, `ansatz-sizer
-verify -j 6` on the committed sizing met every binding row on the schematic at all 21 corners
-(least gain 61.0 dB, UGBW 23.5 MHz, PM 64.3 deg, slew 18.0 V/us and 19.9 V/us, supply 134.5 uA at
-most) and missed offset (13.6 mV) and gain at vcm - 0.1 V (54.7 dB at sf, -40 C, 1.35 V). The
-review of R4 (`doc/design_review.rst`) measured on the schematic a PSRR of 25.7 dB to 31.8 dB, input
-noise of 406 nV/rtHz to 665 nV/rtHz and a vcm_load error of 18.7 uV to 442.8 uV, so the psrr and
-input_noise stretch rows and the vcm_settling row still miss. The sign-off figures after extraction
-with R4 were not run before this commit.
+Two stretch rows still miss, input noise and PSRR. The modulator SQNDR row is met at every corner
+after extraction, 97.3 dB to 99.1 dB, from `signoff sim signoff/integrator_ota.toml modulator` on the
+extracted netlist of the same sizing (the sign-off run above was made before that bench existed). The reference R4 raised the PSRR from 0.35 dB to 26.5 dB after extraction, but its own noise
+(375 nV/rtHz to 594 nV/rtHz) is above the 287 nV/rtHz of the unbuffered diode it replaced. Nearly
+all of it is the pin's own noise, and the level's sink MLS and its diode M11 give over half of it.
+The project row vcm settling misses by a factor of 20 to 70 after extraction (224.8 uV to
+694.1 uV). `doc/design_review.rst`, section "Runs after the review of R4", gives what limits it,
+and the row stays pending with its three attempts.
 
 ## Set-up
 
@@ -199,7 +202,7 @@ Two commands cover the work:
 
     make          # runs the modulator study, sweeps the tables, sizes from the default requirement,
                   # builds netlist and layout
-    make test     # runs the tests, the short verification and the whole sign-off
+    make test     # runs the tests, the short verification, the whole sign-off and the modulator check
 
 `make` creates two virtual environments, `.venv` for the project and `.venv-hdl21` for the Hdl21
 netlister, and runs `ansatz-sizer run`. `make test` prints the pending list at the end whether or
@@ -210,6 +213,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | Step | Command | Writes |
 |---|---|---|
 | modulator study | `ansatz-sizer model` | `designs/integrator_ota/least_opamp.toml`, plots in `build/model/` |
+| XSPICE loop | `ansatz-sizer xspice` | `build/model/xspice_loop.sp`, the loop against the model and the vcm resistance study, plots in `build/model/` |
 | lookup tables | `ansatz-sizer lut` | `build/lut/PROCESS_TEMP.npz` |
 | sizing | `ansatz-sizer size` | `designs/integrator_ota/sizing.toml`, `prediction.md` |
 | verification | `ansatz-sizer verify` | `designs/integrator_ota/verification.md`, the floor row |
@@ -218,6 +222,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | layout | `ansatz-sizer layout` | `build/integrator_ota/layout.tcl`, `.mag`, `.gds`, `.lef` |
 | every step | `ansatz-sizer run` | least figures, tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
+| modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |
 
 `ansatz-sizer run --from-sizing` builds the netlist and layout from the sizing file as it is. After
 a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`, and
@@ -247,6 +252,7 @@ carries the wrong current.
 | psrr | unity feedback, AC on vdd | psrr_db |
 | swing | quasi-open loop with the inputs at vcm - 0.1 V and vcm + 0.1 V | gain_low_db, gain_high_db |
 | vcm_load | 1 pF sampling capacitor switched onto vcm at 4.096 MHz | vcm_error_uv |
+| modulator | command: the ac and slew testbenches, then the numpy model | sqndr_db |
 
 The ac, loop, slew and swing testbenches take the DC level of vcm through a 1 GOhm and 1 F
 low-pass, so they judge the amplifier alone. The noise and psrr testbenches drive the input straight
@@ -260,25 +266,46 @@ You can run one testbench on the schematic at every corner while you work:
 
     signoff sim signoff/integrator_ota.toml slew --schematic
 
+The modulator bench is a command, `.venv/bin/python -m ansatz_sizer.model.bench`
+(`ansatz_sizer/model/bench.py`). At each corner it reruns the ac and slew testbenches on the netlist
+that sign-off hands it, converts gain, unity-gain frequency and the worse of the two slew rates into
+the lab's loop (slew rate over 0.15), runs the numpy model with the second integrator at the
+reference point, and prints `sqndr_db`. A missing or failed measurement makes it exit non-zero
+without a figure. After sign-off, `ansatz-sizer check-modulator` reads `spec/values.csv` of the run
+and checks that the bench's SQNDR at typical lies within 0.5 dB of the model fed the figures that the
+ac and slew benches printed at typical in the same run. One run of the bench takes about 50 s of
+CPU.
+
+`benches/vcm_pin.sp` is the project's own testbench of the vcm pin alone, not a sign-off bench.
+It prints the pin's resistance, supply rejection and noise at 10 kHz (rout_ohm, pin_psrr_db,
+pin_noise_nvrthz).
+
 The hand checks of every kind of figure are in `tests/test_benches.py`. Each runs the testbench at
 typical through the project's runner and compares it with an operating point, a hand calculation or
-a second simulation.
+a second simulation. The pin's noise is checked against the noise of the level node, passed by the
+follower's gain, added to the noise of the buffer with its input on a noiseless source (481.7
+nV/rtHz against 482.3 nV/rtHz at typical). The pin's supply rejection against its hand model is a
+listed miss (an `xfail`), because the model reads about 6 dB high.
 
 ## Run times
 
-The sign-off time was measured on a machine with 8 cores, on the sizing of this commit before it
-was committed.
+The times were measured on a machine with 8 cores, on the sizing of commit e0dba6d, which this
+commit leaves as it was. The verification and sizer times are from the commit that built R4.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `signoff run signoff/integrator_ota.toml -j 8` | 16 min 14 s | 117.8 min |
+| `signoff run signoff/integrator_ota.toml -j 8` | 21 min 18 s | 139.3 min |
+| `pytest` alone (243 tests) | 2 min 29 s | 2.8 min |
+| `make run` from fresh tables | 3 min 38 s | 8.2 min |
 | `ansatz-sizer verify -j 8`, two rounds, the second stopping on an unchanged sizing | 8 min 50 s | 26.5 min |
 | `ansatz-sizer size` alone | 1 min 47 s | one core |
 
-The RC-extracted netlist now holds about 18,000 resistors, because every device is one long row,
-and the slew and offset testbenches take most of the CPU time. A run with `-j 2` was not measured
-for this sizing. From the CPU time it would take about an hour, so on a 2-core machine `.ci/run`
-would overrun its 60 minutes until the folded layout of the layout issue shortens the wiring.
+The sign-off testbench runs, timed from each run's deck to its log, took 163 CPU-minutes with all
+eight cores busy: 88 for the 630 offset samples, 39.5 for vcm_load, 14.3 for slew and 21 for the
+other six. The RC-extracted netlist holds 20,237 resistors, because every device is one long row,
+and each run also loads the kit's models (about 4.4 s). A run with `-j 2` was not measured for this
+sizing. From the CPU time it would take over an hour, so on a 2-core machine `.ci/run` would
+overrun its 60 minutes until the folded layout of the layout issue shortens the wiring.
 
 ## Sizing against an optimizer
 
