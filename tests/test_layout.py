@@ -111,7 +111,7 @@ def test_other_kit_is_refused(tmp_path, sizing):
     assert layout.main(["--sizing", str(path), "--out", str(out)]) != 0
     assert not out.exists()
     with pytest.raises(LayoutError, match="nokit"):
-        layout.Plan(dataclasses.replace(sizing, kit="nokit"))
+        layout.plan(dataclasses.replace(sizing, kit="nokit"))
 
 
 def test_size_off_the_grid_is_refused(tmp_path):
@@ -120,7 +120,7 @@ def test_size_off_the_grid_is_refused(tmp_path):
     assert text.count("l = 1.5\n") == 1
     path.write_text(text.replace("l = 1.5\n", "l = 1.505\n"))
     with pytest.raises(LayoutError, match="grid"):
-        layout.Plan(load(path))
+        layout.plan(load(path))
 
 
 # Magic runs
@@ -283,7 +283,7 @@ def test_clash_check_ignores_one_net_and_other_layers():
 
 
 def test_plan_of_the_case_has_no_clash_and_every_column_clears_the_others(sizing):
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     assert not clashes(plan.shapes)
     for index, (x, y0, y1, net) in enumerate(plan.columns):
         for other in plan.columns[index + 1:]:
@@ -293,7 +293,7 @@ def test_plan_of_the_case_has_no_clash_and_every_column_clears_the_others(sizing
 
 @pytest.mark.parametrize("blocker", [10.3, 9.7])
 def test_column_allocation_steps_aside_on_either_side(sizing, blocker):
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     plan.columns = [(blocker, 0.0, 5.0, "vout")]
     x = plan.allocate("x", 1.0, 4.0, (8.0, 12.0), 10.0)
     expected = blocker - layout.COLUMN_PITCH if blocker > 10.0 else blocker + layout.COLUMN_PITCH
@@ -303,7 +303,7 @@ def test_column_allocation_steps_aside_on_either_side(sizing, blocker):
 
 
 def test_pair_well_is_apart_from_the_supply_wells(sizing):
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     tail, pair, output = plan.rows["tail"][0], plan.rows["pair"][0], plan.rows["output"][0]
     assert {device.source for device in plan.rows["pair"]} == {"tail"}
     assert tail.bottom - pair.top - 2 * layout.WELL_OVER_RING >= layout.WELL_SPACING
@@ -312,7 +312,7 @@ def test_pair_well_is_apart_from_the_supply_wells(sizing):
 
 def test_reference_wells_on_different_nets_are_apart(sizing):
     print("checking the n-well gaps of the reference rows")
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     wells = set()
     for name in plan.reference_rows:
         row = plan.rows[name]
@@ -329,7 +329,7 @@ def test_reference_wells_on_different_nets_are_apart(sizing):
 
 
 def test_vcm_port_is_on_its_track_at_the_west_edge(sizing):
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     label = next(label for label in plan.labels if label[0] == "vcm")
     _, layer, x0, y0, x1, y1 = label
     assert x0 == 0.0
@@ -338,7 +338,7 @@ def test_vcm_port_is_on_its_track_at_the_west_edge(sizing):
 
 
 def test_every_reference_device_has_a_row(sizing):
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     placed = [device.name for row in plan.rows.values() for device in row]
     assert sorted(placed) == sorted(MOSFETS)
     assert "M9" not in placed and "M12" not in placed
@@ -347,24 +347,24 @@ def test_every_reference_device_has_a_row(sizing):
 def test_reordered_reference_rows_still_route(sizing, monkeypatch):
     print("routing the reference with its rows in another order")
     nfets, pfets = layout.REFERENCE_ROWS
-    monkeypatch.setattr(layout, "REFERENCE_ROWS", (
+    monkeypatch.setattr(layout.placement, "REFERENCE_ROWS", (
         (nfets[0], ("MLS", "MB6", "MRN", "MB3", "MB4", "MB7", "MLN")),
         (pfets[0], ("MB2", "MB1", "MLP", "MB9", "MB8", "MRP", "MB5", "MLA")),
     ))
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     assert not clashes(plan.shapes)
 
 
 def test_row_without_its_device_is_refused(sizing, monkeypatch):
     nfets, pfets = layout.REFERENCE_ROWS
-    monkeypatch.setattr(layout, "REFERENCE_ROWS", (nfets, (pfets[0], pfets[1][:-1])))
+    monkeypatch.setattr(layout.placement, "REFERENCE_ROWS", (nfets, (pfets[0], pfets[1][:-1])))
     with pytest.raises(LayoutError, match="without a row"):
-        layout.Plan(sizing)
+        layout.plan(sizing)
 
 
 def test_resistor_rings_carry_the_body_and_sources_are_wired_apart(sizing):
     print("checking the rings and sources of the bias filter resistor")
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     for name, body, source in (("MRN", "vss", "ibias"), ("MRP", "vdd", "ibias")):
         device = plan.devices[name]
         assert (device.body, device.source, device.source_tied) == (body, source, False)
@@ -387,7 +387,7 @@ def test_source_apart_from_the_body_needs_one_finger(sizing):
 
 def test_capacitors_sit_in_one_row_under_the_output_row(sizing):
     print("checking the capacitor row beside the second stage")
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     caps = [plan.capacitors[name] for name in layout.CAPACITOR_ROW]
     assert sorted(cap.name for cap in caps) == sorted(CAPACITORS)
     sink, output = plan.rows["sink"][-1], plan.rows["output"][0]
@@ -405,7 +405,7 @@ def test_capacitors_sit_in_one_row_under_the_output_row(sizing):
 
 def test_other_metal3_keeps_clear_of_each_mim_plate(sizing):
     print("checking metal3 clearance around the MIM plates")
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     for cap in plan.capacitors.values():
         for unit in range(cap.units):
             centre = cap.unit_x(unit)
@@ -416,7 +416,7 @@ def test_other_metal3_keeps_clear_of_each_mim_plate(sizing):
 
 
 def test_filtered_bias_reaches_every_gate_and_plate(sizing):
-    plan = layout.Plan(sizing)
+    plan = layout.plan(sizing)
     y = plan.tracks["ibf"]
     track = [shape for shape in plan.shapes if shape.layer == "m2" and shape.net == "ibf"
              and shape.y0 <= y <= shape.y1]
@@ -425,3 +425,18 @@ def test_filtered_bias_reaches_every_gate_and_plate(sizing):
     assert m10.gate == "ibf"
     assert west <= m10.x <= east
     assert west < cbf.left and any(column[3] == "ibf" and column[0] < cbf.left for column in plan.columns)
+
+
+# Placement and routing as two steps
+
+def test_placement_alone_places_and_routing_draws_over_it(sizing):
+    print("placing, then routing the layout test case")
+    placement = layout.Placement(sizing)
+    assert not hasattr(placement, "shapes")
+    assert all(device.x > 0 and device.y > 0 for device in placement.devices.values())
+    assert set(placement.tracks) >= {"vinn", "vinp", "mir", "x", "ibias", "cmn"}
+    before = {name: (device.x, device.y) for name, device in placement.devices.items()}
+    routed = layout.Routing(placement)
+    assert {name: (device.x, device.y) for name, device in routed.devices.items()} == before
+    assert routed.shapes and routed.vias and routed.columns
+    assert layout.script(sizing, routed) == layout.script(sizing)
