@@ -6,7 +6,7 @@ HDL21_VENV := .venv-hdl21
 JOBS ?= $(shell nproc)
 CONFIG := signoff/integrator_ota.toml
 
-.PHONY: all venv run test pytest verify-short signoff clean
+.PHONY: all venv run views test pytest verify-short signoff clean
 
 all: run
 
@@ -25,6 +25,12 @@ $(HDL21_VENV)/.installed: constraints/hdl21.txt
 # Sweep the tables, size from the default requirement and build every view
 run: venv
 	$(VENV)/bin/ansatz-sizer run
+
+# Rebuild the netlist and layout from the committed sizing with the package in this folder,
+# as the planted layout faults do in their copies, where the venv points at the original
+views:
+	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli netlist
+	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli layout
 
 pytest: run
 	$(VENV)/bin/pytest -v

@@ -66,7 +66,8 @@ Faults of the first review
      - high
      - The patch doubles Cc in the netlist and layout generators, and the fault build reruns only those
        two steps.
-     - Open: ``fault:doubled_miller_cap``.
+     - The ``[[fault]]`` entry ``doubled_miller_cap`` in ``signoff/integrator_ota.toml``, whose build
+       is ``make views`` in the copy. The README gives the figure it moved.
    * - 6
      - CI overruns 60 minutes on 2 cores.
      - high
@@ -616,3 +617,38 @@ twice the buffer's current on the schematic (some 8 uA that the supply budget ho
 sizer's own supply margin is spent), and the wiring capacitance of the present layout, which takes
 the extracted figure back to 106 uV to 212 uV even then. The best figure after extraction is R4's,
 224.8 uV to 694.1 uV, and on the schematic R3's 9.9 uV at 14 uA to 18 uA.
+
+The matched layout
+------------------
+
+A matched, folded and guarded layout was built for the layout issue and signed off once in the
+working tree (``studies/matched_layout/``, which keeps it as a patch with its runs). It is not the
+committed layout, because of the first finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - No.
+     - Finding
+     - Figures
+     - Run
+   * - 1
+     - The committed block meets the gain row at sf, -40 C, 1.35 V only with the help of an IR drop.
+     - On the one-row layout M8 sits at the far end of a 331 um vdd rail that carries M7's current,
+       so MLA, which mirrors it through the bias filter, runs hot and the level's shift node sits
+       17 mV above the schematic. On the matched layout the shift node follows the schematic to
+       1.4 mV, vcm falls from 210.4 mV to 194.7 mV, and the gain after extraction falls from
+       60.28 dB to 59.69 dB. The sizer centres vcm on schematic windows, so it does not see this.
+     - Operating points of both extracted netlists at that corner, and ``signoff run`` on the matched
+       layout (``studies/matched_layout/README.md``).
+   * - 2
+     - The compact layout does not cure the vcm settling of item 5 above.
+     - The matched layout gave 154 uV to 2066 uV (ss, 125 C, 1.35 V) in sign-off, against 224.4 uV
+       to 692.9 uV for the one-row layout.
+     - The same sign-off run.
+   * - 3
+     - A folded layout makes every extracted testbench slower.
+     - 28,900 resistors against 20,237, and 229 s against 137 s for the eight deck testbenches at
+       typical on one core. Folding M6 as well raised it to 36,300 resistors and doubled the ac run.
+     - ``signoff sim`` with ``-j 1`` on both extracted netlists, and ``signoff extract`` on variants.

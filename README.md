@@ -49,16 +49,17 @@ Open items are listed in `signoff/pending`.
 
 | Device | Role | Kind | L (um) | Fingers of 2 um (p) or 1 um (n) |
 |---|---|---|---|---|
-| M1, M2 | input pair | pfet_01v8_lvt | 0.75 | 48 each |
-| M3, M4 | mirror load | nfet_01v8_lvt | 0.5 | 8 each |
-| M5 | tail source | pfet_01v8_lvt | 2 | 31 |
-| M6 | second stage | nfet_01v8_lvt | 0.5 | 83 |
-| M7 | output source | pfet_01v8_lvt | 2 | 160 |
+| M1, M2 | input pair | pfet_01v8_lvt | 1 | 24 each |
+| M3, M4 | mirror load | nfet_01v8_lvt | 0.5 | 16 each |
+| M5 | tail source | pfet_01v8_lvt | 2 | 38 |
+| M6 | second stage | nfet_01v8_lvt | 0.35 | 129 |
+| M7 | output source | pfet_01v8_lvt | 2 | 144 |
 | M8 | bias diode, IBIAS 2.5 uA | pfet_01v8_lvt | 2 | 4 |
-| M9 | common-mode diode | pfet_01v8_lvt | 2 | 1 |
-| M10 | common-mode bias source | pfet_01v8_lvt | 2 | 4 |
-| M11, M12 | common-mode mirror | nfet_01v8_lvt | 1 | 2 each |
+| M10 | nfet bias source | pfet_01v8_lvt | 2 | 1 |
+| M11 | nfet bias diode | nfet_01v8_lvt | 1 | 1 |
 | CC | Miller capacitor | cap_mim_m3_1 | 20 by 20 | 1 unit |
+
+The reference's devices and capacitors are listed with their sizes in `sizing.toml`.
 
 ## Modulator study
 
@@ -148,6 +149,69 @@ netlist, within 15%, and the predicted gain, phase margin, supply current and sl
 2 dB, 4 deg, 5% and 35%. The slew prediction leaves out the charge that the tail node takes during
 the edge, so it reads high.
 
+## Layout
+
+`ansatz-sizer layout` writes one Magic Tcl script that draws every device with Magic's own sky130
+generators, paints the rails, wires and pin labels, and saves the flattened cell with its GDS and
+LEF. It runs in two steps. The placement (`ansatz_sizer/layout/placement.py`) stacks the device rows
+and the channels between them, puts the capacitors beside the second stage and the reference beside
+or under them, and assigns a track to every net. The routing (`ansatz_sizer/layout/routing.py`)
+then joins the terminals with metal2 tracks in the channels and metal3 columns across them, and
+refuses any two shapes of different nets closer than their layer's spacing before a script is
+written. The committed layout is one row a device group (tail, pair, mirror, output, sink), each
+device whole, with every device in its own generator ring on its body net.
+
+The matched layout that the plan asks for is built as a study in `studies/matched_layout/`: the
+pair in common-centroid units between dummies, the mirror interdigitated, M5 and M7 folded, closed
+guard rings on vdd and vss, and an aspect ratio of 1.63 in 12,167 um2. It is clean in DRC and LVS
+and its guard rings pass the check below, but after extraction its gain at sf, -40 C, 1.35 V is
+59.69 dB. The study's README shows that the committed layout meets that row only because an IR
+drop on its 331 um output rail lifts the reference's level by about 17 mV, and that the matched
+layout's sign-off takes about 1.7 times as long. It stays open in `signoff/pending` until the sizer
+centres vcm for the extracted level.
+
+`ansatz-sizer check-guard-ring` (`ansatz_sizer/guard_ring.py`) reads the GDS with the KLayout
+module, extracts the devices, finds the input pair from the vinp and vinn labels, and checks that
+every first-stage device lies inside a closed ring of the right tap (n-tap on vdd for the pfets,
+p-tap on vss for the mirror), with contacts on every side and no stretch of more than 5 um without
+one, and with closed local-interconnect and metal1 loops that reach the supply. It exits 2 when the
+file, the cell or a label is missing. `tests/test_guard_ring.py` runs it on small layouts that
+`tests/cases/guard_ring/draw_rings.py` draws at test time. On the committed layout it fails, because
+the generator rings of the pair sit on the tail and no ring closes in metal1, so `make test` does
+not run it on the block yet. On the matched layout of the study it passes.
+
+### Planted layout faults
+
+Each fault is a `[[fault]]` entry of `signoff/integrator_ota.toml` whose patch in `tests/faults/`
+is applied to a copy, which `make views` rebuilds from the committed sizing with the package in
+that copy. The figures come from `signoff run signoff/integrator_ota.toml --only faults -j 8` on
+this commit, which ran every entry once on its own.
+
+| Entry | Patch | Check | Clean block | With the fault |
+|---|---|---|---|---|
+| stage2_input_output_short | a via2 where the x column crosses M7's drain bar | spec:gain | 60.28 dB at sf, -40 C, 1.35 V | -57.14 dB at sf, -40 C, 1.65 V, every corner under -20.8 dB |
+| stage2_input_output_short_lvs | the same | lvs | match | x and vout one net, the MIM's plates counted short |
+| opened_tail | no via stack from the tail column to the pair's rail | lvs | match | the pair's sources and wells on a net of their own |
+| opened_tail_supply | the same | spec:supply_current_floor | 130.3 uA, the least | 11.31 uA at ss, -40 C, 1.35 V |
+| cut_spacing | a second via1 0.05 um from a strap via | drc | clean | KLayout via.2 (0.17 um via spacing) at 1 um, 25.9 um |
+| doubled_miller_cap | CC doubled in the netlist and layout generators | spec:unity_gain_bandwidth | 22.59 MHz at fs, 125 C, 1.35 V | 12.02 MHz at the same corner |
+
+The clean figures are those of the sign-off run in `.ci/run` on a clean clone of commit 7485a08. The
+doubled capacitor halves the unity-gain bandwidth, as gm1/(2 pi Cc) predicts, and the shorted
+second stage leaves the amplifier with less than unity gain.
+
+### Crossing corners
+
+The locked corners never set `cap`, so sign-off simulates the MIM capacitors at typical only.
+`studies/crossings/crossings.py` runs the shortest testbench (supply, the operating point alone) and
+the ac and loop testbenches at ss, ff, sf and fs, -40 C and 125 C, 1.35 V and 1.65 V, with the MIM
+at typical, high (+12.6%) and low (-11.8%), on the extracted netlist and on the schematic. Its run
+on commit 7485a08, whose layout this commit draws again exactly, found no crossing that misses a row
+(`studies/crossings/README.md`). The least margins after extraction were 0.48 MHz of unity-gain
+bandwidth at fs, 125 C, 1.35 V with the MIM high (20.48 MHz), 2.95 deg of phase margin at ss,
+125 C, 1.65 V with the MIM low (57.95 deg) and 0.28 dB of gain at sf, -40 C, 1.35 V. The slew,
+vcm_load and modulator testbenches, which the MIM corner also moves, were not run at the crossings.
+
 ## Figures
 
 The worst corner of each row after RC extraction comes from
@@ -177,6 +241,26 @@ corners, and the predictions from `designs/integrator_ota/prediction.md`.
 
 The schematic offset column is the larger magnitude of the mean plus and minus 3 sigma of 30
 copies in one deck; sign-off judges its own 30 seeded samples against the maximum alone.
+
+The shift of each binding row from the schematic to the extracted layout at the row's worst
+schematic corner is below, written by `python3 studies/layout_shift/shift.py --values
+build/signoff/integrator_ota/spec/values.csv` from `designs/integrator_ota/verification.md` and the
+values of the sign-off run in `.ci/run` on a clean clone of commit 7485a08, which draws the same
+layout as this commit. Offset is left out, because its two figures come from different
+sample sets.
+
+| Row | Worst corner, schematic | Schematic | Extracted there | Shift | Worst, extracted |
+|---|---|---|---|---|---|
+| gain | sf_cold_low | 60.98 dB | 60.28 dB | -0.70 dB | 60.28 dB (sf_cold_low) |
+| gain_at_step_low | sf_cold_low | 54.66 dB | 51.37 dB | -3.29 dB | 51.37 dB (sf_cold_low) |
+| gain_at_step_high | sf_cold_low | 63.26 dB | 62.98 dB | -0.28 dB | 62.98 dB (sf_cold_low) |
+| unity_gain_bandwidth | fs_hot_low | 23.51 MHz | 22.59 MHz | -0.92 MHz | 22.59 MHz (fs_hot_low) |
+| phase_margin | ss_hot_high | 64.32 deg | 60.72 deg | -3.60 deg | 60.72 deg (ss_hot_high) |
+| slew_rise | ss_hot_low | 18.04 V/us | 16.80 V/us | -1.24 V/us | 16.80 V/us (ss_hot_low) |
+| slew_fall | ss_hot_low | 19.94 V/us | 19.29 V/us | -0.65 V/us | 19.29 V/us (ss_hot_low) |
+| supply_current | fs_hot_high | 134.54 uA | 138.72 uA | +4.18 uA | 138.72 uA (fs_hot_high) |
+
+The area after extraction is 14,187 um2 against the 15,000 um2 stretch row.
 
 Every binding row but input offset is met after extraction. Offset is given up first because the
 grid holds no sizing that meets it together with the phase margin inside 135 uA, and the modulator
@@ -220,6 +304,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | prediction test | `ansatz-sizer check-prediction` | nothing; exits non-zero on a miss |
 | netlist | `ansatz-sizer netlist` | `build/integrator_ota/integrator_ota.spice`, `bias.spice`, `netlist_report.txt` |
 | layout | `ansatz-sizer layout` | `build/integrator_ota/layout.tcl`, `.mag`, `.gds`, `.lef` |
+| guard-ring check | `ansatz-sizer check-guard-ring` | nothing; exits non-zero when a first-stage device lacks its ring |
 | every step | `ansatz-sizer run` | least figures, tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
 | modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |
@@ -305,7 +390,8 @@ eight cores busy: 88 for the 630 offset samples, 39.5 for vcm_load, 14.3 for sle
 other six. The RC-extracted netlist holds 20,237 resistors, because every device is one long row,
 and each run also loads the kit's models (about 4.4 s). A run with `-j 2` was not measured for this
 sizing. From the CPU time it would take over an hour, so on a 2-core machine `.ci/run` would
-overrun its 60 minutes until the folded layout of the layout issue shortens the wiring.
+overrun its 60 minutes. Folding the layout does not shorten these runs: on the matched layout of
+`studies/matched_layout/` the sign-off testbenches took about 1.7 times as long.
 
 ## Sizing against an optimizer
 
