@@ -66,11 +66,11 @@ def test_figures_match_the_drawing(tmp_path, capsys):
     print("comparing the reported boxes with the drawn ones")
     status, lines, rings = check(tmp_path, capsys)
 
-    # Ring boxes by hand: the vdd ring hole (-3.0, -7.0) to (5.5, 5.4) plus its 0.41 um tap
+    # Ring boxes from the drawing: the vdd ring hole (-3.0, -7.0) to (5.5, 5.4) plus its 0.41 um tap
     assert str(rings["vdd"]) == "(-3.41,-7.41;5.91,5.81)"
     assert str(rings["vss"]) == "(-1.01,-13.11;3.51,-8.59)"
 
-    # vinp finger by hand: drain 0 to 0.5, gate 0.5 to 1.0, shared source 1.0 to 1.5, 2 um wide
+    # vinp finger from the drawing: drain 0 to 0.5, gate 0.5 to 1.0, shared source 1.0 to 1.5, 2 um wide
     assert line(lines, "device 1:") == ("device 1: pfet pair, gate on vinp, 1 finger, box (0,0;1.5,2) um: "
                                         "in ring 1 (n-tap on vdd)")
     assert "gate on vinn, 1 finger, box (1,0;2.5,2) um" in line(lines, "device 2:")

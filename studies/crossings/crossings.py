@@ -291,7 +291,7 @@ def capacitance():
             figure = f"{name.lower()}_ff"
             lines += [f"let {figure} = @c.xdut.{name.lower()}.c1[capacitance] * 1e15", f"print {figure}"]
             expected[(cap, figure)] = area * (float(width) + growth) * (float(length) + growth) * 1e15
-            say(f"MIM {cap}: {name} {width} x {length} um by hand {expected[(cap, figure)]:.2f} fF "
+            say(f"MIM {cap}: {name} {width} x {length} um from the formula {expected[(cap, figure)]:.2f} fF "
                 f"({area * 1e15:.3f} fF/um2, plate +{growth:.3f} um, {source})")
         lines += [".endc", ".end"]
         jobs.append(("\n".join(lines) + "\n", f"mim_{cap}", [f"{name.lower()}_ff" for name, _, _ in instances]))
@@ -304,7 +304,7 @@ def capacitance():
         for figure, value in result.figures.items():
             hand = expected[(cap, figure)]
             table.append((cap, figure.removesuffix("_ff"), f"{value:.3f}", f"{hand:.3f}"))
-            say(f"MIM {cap}: {figure} ngspice {value:.3f} fF, by hand {hand:.3f} fF")
+            say(f"MIM {cap}: {figure} ngspice {value:.3f} fF, from the formula {hand:.3f} fF")
             if not math.isclose(value, hand, rel_tol=1e-3):
                 wrong.append(f"{cap} {figure}: {value:.3f} fF against {hand:.3f} fF")
     write_table(WORK / "capacitance.csv", ["cap", "instance", "ngspice_ff", "hand_ff"], table)

@@ -33,7 +33,7 @@ combined library, which `ansatz_sizer/spice.py` and `signoff` load, has its own 
 
 The two libraries agree on the Miller capacitor:
 
-| MIM | Combined library, ngspice | ngspice library, by hand |
+| MIM | Combined library, ngspice | ngspice library, from its formula |
 |---|---|---|
 | typical | 812.0 fF | 813.2 fF |
 | high | 914.0 fF (+12.6 %) | 914.0 fF |
@@ -101,10 +101,9 @@ The figures below come from one run of
 
     python3 studies/crossings/crossings.py
 
-in a clone of commit 7485a08 of the main repository (`git -C /work/main log -1 --format=%h`), on
-2026-12-24. The run is on the layout that this commit builds. At the time, the layout was being
-changed in the main working tree (uncommitted), and those changes are not in this run, so rerun the
-study once they are committed.
+in a clean clone of commit 7485a08, on 2026-12-24. The run is on the layout that this commit
+builds. Commit 2bffd20 split the layout step and writes the same layout script byte for byte, so the
+run stands for it too. A change to the layout's geometry needs a new run of the study.
 
 Each cell holds the figure on the extracted netlist, then the figure on the schematic. The gain and
 the supply current do not move with the MIM corner.
