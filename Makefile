@@ -47,6 +47,7 @@ test: run
 	$(VENV)/bin/pytest -v || status=1; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; \
 	$(VENV)/bin/ansatz-sizer check-modulator || status=1; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \

@@ -11,7 +11,7 @@ from importlib.metadata import version
 import hdl21 as h
 from sky130_hdl21 import Sky130MimParams, Sky130MosParams, primitives
 
-from ansatz_sizer.netlist import diffusion
+from ansatz_sizer.netlist import finger_junctions, finger_name
 from ansatz_sizer.sizing import SizingError, load
 from ansatz_sizer.topology import CELL, INTERNAL_NETS, MIM, NFET, NFET_STANDARD, PFET, PORTS
 
@@ -40,14 +40,15 @@ def build(sizing):
     for name in INTERNAL_NETS:
         cell.add(h.Signal(name=name))
 
-    # Add transistors in micrometres, W being the total width
+    # Add transistors in micrometres, one instance a finger as the layout is extracted
     for device in sizing.mosfets:
-        junctions = diffusion(device.w_total, device.nf)
-        params = Sky130MosParams(w=device.w_total, l=device.l, nf=device.nf,
+        junctions = finger_junctions(device.w_total, device.nf)
+        params = Sky130MosParams(w=round(device.w_total / device.nf, 6), l=device.l, nf=1,
                                  ad=junctions["ad"], As=junctions["as"],
                                  pd=junctions["pd"], ps=junctions["ps"], nrd=0, nrs=0)
-        terminals = dict(zip(("d", "g", "s", "b"), (cell.get(net) for net in device.nodes)))
-        cell.add(kit_module(device.model)(params)(**terminals), name=device.name)
+        for index in range(1, device.nf + 1):
+            terminals = dict(zip(("d", "g", "s", "b"), (cell.get(net) for net in device.nodes)))
+            cell.add(kit_module(device.model)(params)(**terminals), name=finger_name(device.name, index))
 
     # Add MIM units, top plate first
     for cap in sizing.capacitors:

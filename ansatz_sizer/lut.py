@@ -21,9 +21,14 @@ LENGTHS = {
     "pfet": (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0),
 }
 
-# The kit's corner shift of vth0 carries a 1/W term on the total width, so each length is swept
-# at several finger counts, and a device in between is blended linearly in 1/nf.
+# The kit's corner shift of vth0 carries a 1/W term on the width that ngspice gives the model, which
+# for an nf form is the total width. Magic extracts every finger as a device of its own, so the
+# block is modelled finger by finger: every field comes from the single-finger sweep, except the
+# junction capacitances, which follow the sharing of diffusion strips and are blended linearly in
+# 1/nf between the swept counts. Table.device(..., nf_form=True) reads the nf form instead.
 FINGERS = (1, 4, 16)
+# Fields that depend on how many fingers share a diffusion strip
+JUNCTION = ("capbd", "capbs")
 
 VGS = (0.0, 1.65, 0.01)
 VDS = (0.05, 1.65, 0.05)
@@ -221,6 +226,7 @@ class Device:
     low: np.ndarray
     high: np.ndarray
     blend: np.ndarray
+    nf_form: bool = False
 
 
 class Table:
@@ -249,6 +255,8 @@ class Table:
         self.temp = float(content["temp"])
         self.vgs, self.vds, self.vsb = content["vgs"], content["vds"], content["vsb"]
         self.fingers = content["fingers"]
+        if len(self.fingers) < 2 or int(self.fingers[0]) != 1:
+            raise TableError(f"{path}: the first swept finger count must be 1, found {self.fingers.tolist()}")
         self.fields = tuple(str(field) for field in content["fields"])
         self.lengths = {kind: tuple(float(value) for value in content[f"lengths_{kind}"]) for kind in KINDS}
         self.mim_sides = content["mim_sides"]
@@ -303,7 +311,8 @@ class Table:
             raise TableError(f"{self.path}: no {kind} table for L = {bad}")
         return index
 
-    def device(self, kind, lengths, fingers):
+    def device(self, kind, lengths, fingers, nf_form=False):
+        """A device group of these lengths and finger counts, finger by finger unless nf_form."""
         if kind not in KINDS:
             raise TableError(f"unknown device kind {kind!r}")
         fingers = np.atleast_1d(np.asarray(fingers, dtype=float))
@@ -318,7 +327,7 @@ class Table:
         index = self.length_index(kind, lengths)
         size = np.broadcast_shapes(index.shape, fingers.shape)
         return Device(kind, np.broadcast_to(index, size), np.broadcast_to(low, size),
-                      np.broadcast_to(high, size), np.broadcast_to(blend, size))
+                      np.broadcast_to(high, size), np.broadcast_to(blend, size), nf_form)
 
     @staticmethod
     def _position(axis, values):
@@ -328,29 +337,36 @@ class Table:
         return index, place - index
 
     def _interpolate(self, array, device, field_indices, vsb, vds, vgs):
-        """Trilinear in vsb, vds and the last axis, blended between finger counts."""
+        """Trilinear in vsb, vds and the last axis; junction fields, and every field of an nf form,
+        blended between finger counts, the rest from the single-finger sweep."""
         si, sf = self._position(self.vsb, vsb)
         di, df = self._position(self.vds, vds)
         gi, gf = self._position(self.vgs if array.shape[-1] == len(self.vgs) else self.log_current, vgs)
         last = array.shape[-3:]
 
-        # Leave out corners of the cell that carry no weight
-        terms = []
-        for finger_index, finger_weight in ((device.low, 1 - device.blend), (device.high, device.blend)):
-            if not np.any(finger_weight):
-                continue
-            for s_step, s_weight in ((0, 1 - sf), (1, sf)):
-                if not np.any(s_weight):
+        def terms_of(fingers):
+            # Leave out corners of the cell that carry no weight
+            terms = []
+            for finger_index, finger_weight in fingers:
+                if not np.any(finger_weight):
                     continue
-                for d_step, d_weight in ((0, 1 - df), (1, df)):
-                    for g_step, g_weight in ((0, 1 - gf), (1, gf)):
-                        place = (np.minimum(si + s_step, last[0] - 1), np.minimum(di + d_step, last[1] - 1),
-                                 np.minimum(gi + g_step, last[2] - 1))
-                        terms.append((finger_index, place, finger_weight * s_weight * d_weight * g_weight))
+                for s_step, s_weight in ((0, 1 - sf), (1, sf)):
+                    if not np.any(s_weight):
+                        continue
+                    for d_step, d_weight in ((0, 1 - df), (1, df)):
+                        for g_step, g_weight in ((0, 1 - gf), (1, gf)):
+                            place = (np.minimum(si + s_step, last[0] - 1), np.minimum(di + d_step, last[1] - 1),
+                                     np.minimum(gi + g_step, last[2] - 1))
+                            terms.append((finger_index, place, finger_weight * s_weight * d_weight * g_weight))
+            return terms
+
+        blended = terms_of(((device.low, 1 - device.blend), (device.high, device.blend)))
+        single = blended if device.nf_form else terms_of(((np.zeros_like(device.low), 1.0),))
+        junction = {self.fields.index(field) for field in JUNCTION}
         out = []
         for field in field_indices:
             total = 0.0
-            for finger_index, place, weight in terms:
+            for finger_index, place, weight in (blended if field in junction else single):
                 if field is None:
                     values = array[(device.length_index, finger_index) + place]
                 else:

@@ -57,10 +57,24 @@ def diffusion(w_total, nf):
     }
 
 
+def finger_name(name, index):
+    """Instance name of finger index (from 1) of a device."""
+    return f"{name}_{index}"
+
+
+def finger_junctions(w_total, nf):
+    """Each finger's share of the device's diffusion areas and perimeters."""
+    return {key: round(value / nf, 6) for key, value in diffusion(w_total, nf).items()}
+
+
 def mosfet_line(name, nodes, model, l, w_total, nf):
-    junctions = diffusion(w_total, nf)
-    return (f"X{name} {' '.join(nodes)} {model} L={micrometres(l)} W={micrometres(w_total)} nf={nf} "
-            + " ".join(f"{key}={micrometres(value)}" for key, value in junctions.items()))
+    """One instance a finger, as Magic extracts the layout, each with its share of the diffusion.
+    The kit's corner models shift vth0 with 1/W of the width they are given, so one instance with
+    nf fingers would see the total width and simulate another device than the one drawn."""
+    junctions = " ".join(f"{key}={micrometres(value)}" for key, value in finger_junctions(w_total, nf).items())
+    finger = micrometres(w_total / nf)
+    return "\n".join(f"X{finger_name(name, index)} {' '.join(nodes)} {model} L={micrometres(l)} W={finger} nf=1 "
+                     + junctions for index in range(1, nf + 1))
 
 
 def capacitor_line(name, nodes, model, w, l):

@@ -1,13 +1,14 @@
 """Integrator OTA predictions from the gm/ID tables"""
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT
+from . import ROOT, pdk_file
 from .lut import FINGER_WIDTH, corner_key
 
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
@@ -58,6 +59,7 @@ class Requirement:
     wiring: dict
     relax: tuple
     source: Path
+    spend: tuple = ()
 
 
 def read_section(data, name, keys, path, others=()):
@@ -112,8 +114,41 @@ def load_requirement(path=REQUIREMENT):
              "slew_fall", "supply_current", "input_offset")
     if not isinstance(relax, list) or any(row not in known for row in relax) or len(set(relax)) != len(relax):
         raise RequirementError(f"{path}: [search] relax must list distinct rows of {', '.join(known)}")
+    spend = search.get("spend", []) if isinstance(search, dict) else None
+    if not isinstance(spend, list) or any(key not in margins for key in spend) or len(set(spend)) != len(spend):
+        raise RequirementError(f"{path}: [search] spend must list distinct margins of {', '.join(margins)}")
     return Requirement(block["cload_pf"] * 1e-12, margins, headroom["margin_v"], headroom["step_v"],
-                       {key[:-3]: value * 1e-15 for key, value in wiring.items()}, tuple(relax), path)
+                       {key[:-3]: value * 1e-15 for key, value in wiring.items()}, tuple(relax), path,
+                       tuple(spend))
+
+
+# The kit's MIM parameter files, and the corner terms of their capacitance per area and edge bias
+MIM_FILES = {corner: Path("sky130A", "libs.tech", "combined", "continuous", f"parameters_cap_{corner}.spice")
+             for corner in ("nom", "high", "low")}
+MIM_PARAMETER = re.compile(r"(?im)^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*"
+                           r"corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}")
+
+
+def mim_corners():
+    """(capacitance per area in F/um2, edge bias in um) of the MIM at its nom, high and low corners."""
+    found = {}
+    for corner, relative in MIM_FILES.items():
+        try:
+            text = pdk_file(relative).read_text()
+        except (FileNotFoundError, OSError) as error:
+            raise PredictionError(f"MIM corner file cannot be read: {error}") from error
+        values = {name: float(base) + float(term) for name, base, term in MIM_PARAMETER.findall(text)}
+        if set(values) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
+            raise PredictionError(f"{relative}: no sw_cap_mim_ca and sw_cap_mim_dw of the form {{A+corner_factor*B}}")
+        found[corner] = (values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6)
+    return found
+
+
+def mim_scale(side, corners, corner):
+    """Capacitance of a square MIM of this side at a corner over its capacitance at nom."""
+    area, bias = corners[corner]
+    nominal_area, nominal_bias = corners["nom"]
+    return area * (side + bias) ** 2 / (nominal_area * (side + nominal_bias) ** 2)
 
 
 class Circuit:
@@ -125,6 +160,7 @@ class Circuit:
             raise PredictionError(f"the reference level must be a finite (vcm, current) pair, not {level!r}")
         self.table, self.vdd, self.design, self.requirement = table, vdd, design, requirement
         self.level = level
+        self.mim = 1.0
         self.fields = fields
         self.devices = devices or {name: table.device(kind, design[length], design[count])
                                    for name, (kind, length, count) in DEVICES.items()}
@@ -199,8 +235,8 @@ class Circuit:
 
     def miller(self):
         design = self.design
-        return design["cc_units"] * self.table.mim(design["cc_side"]) + self.requirement.wiring["x_to_vout"] \
-            + self.op["M6"]["cgdo"]
+        return design["cc_units"] * self.table.mim(design["cc_side"]) * self.mim \
+            + self.requirement.wiring["x_to_vout"] + self.op["M6"]["cgdo"]
 
     def gain(self):
         op = self.op
@@ -316,7 +352,7 @@ class Circuit:
         transistor("M5", "tail", "ground", "ground", "ground")
         transistor("M6", "out", "x", "ground", "ground")
         transistor("M7", "out", "ground", "ground", "ground")
-        capacitor("x", "out", self.design["cc_units"] * self.table.mim(self.design["cc_side"])
+        capacitor("x", "out", self.design["cc_units"] * self.table.mim(self.design["cc_side"]) * self.mim
                   + wiring["x_to_vout"])
         capacitor("x", "ground", wiring["x"])
         capacitor("mir", "ground", wiring["mir"])
@@ -400,35 +436,48 @@ def common_window(windows):
     return max(lows), min(highs)
 
 
-def predict(tables, corners, design, requirement, levels, exact=True):
+def predict(tables, corners, design, requirement, levels, exact=True, mim=True):
     """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates), with the
-    reference's (vcm, current) at each corner."""
+    reference's (vcm, current) at each corner. With mim, the Miller capacitor takes its high corner for
+    the unity-gain frequency and the slew rates and its low corner for the phase margin, because no
+    locked corner sets the MIM and any of them can meet either; without, it stays at nom."""
     if len(levels) != len(corners):
         raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
+    spread = mim_corners() if mim else None
+    sides = np.asarray(design["cc_side"], dtype=float)
+    high = mim_scale(sides, spread, "high") if mim else 1.0
+    low = mim_scale(sides, spread, "low") if mim else 1.0
     names = ("gain_db", "gain_low_db", "gain_high_db", "ugbw_mhz", "pm_deg", "sr_rise_vus", "sr_fall_vus",
-             "idd_ua", "vos_mv", "sigma_mv", "systematic_mv", "headroom_v", "vcm_v")
+             "idd_ua", "vos_mv", "sigma_mv", "systematic_mv", "headroom_v", "headroom_low_v", "headroom_high_v",
+             "vcm_v")
     figures = {name: [] for name in names}
     circuits = []
     for corner, level in zip(corners, levels):
         table = tables[corner_key(corner.process, corner.temp)]
         circuit = Circuit(table, corner.vdd, design, requirement, level)
-        headroom = circuit.headroom()
-        for shift, name in ((-requirement.step, "gain_low_db"), (requirement.step, "gain_high_db")):
+        figures["headroom_v"].append(circuit.headroom())
+        for shift, name, room in ((-requirement.step, "gain_low_db", "headroom_low_v"),
+                                  (requirement.step, "gain_high_db", "headroom_high_v")):
             shifted = Circuit(table, corner.vdd, design, requirement, level, shift, ("gm", "gds", "vdsat"),
                               circuit.devices)
-            headroom = np.minimum(headroom, shifted.headroom())
+            figures[room].append(shifted.headroom())
             figures[name].append(20 * np.log10(shifted.gain()))
         systematic, sigma = circuit.offset()
+        circuit.mim = high
         miller = circuit.miller()
         caps = circuit.capacitances()
         slew = circuit.slew_current() / miller
         rise = np.minimum(slew, circuit.currents["M7"] / (caps["out"] + miller))
         if exact:
             unity, _ = crossing(FREQUENCIES, circuit.transfer("ac"))
+            circuit.mim = low
             _, angle = crossing(FREQUENCIES, circuit.transfer("loop"))
             margin = 180 + angle
         else:
-            unity, margin = circuit.analytic_loop()
+            unity, _ = circuit.analytic_loop()
+            circuit.mim = low
+            _, margin = circuit.analytic_loop()
+        circuit.mim = 1.0
         figures["gain_db"].append(20 * np.log10(circuit.gain()))
         figures["ugbw_mhz"].append(unity / 1e6)
         figures["pm_deg"].append(margin)
@@ -438,7 +487,6 @@ def predict(tables, corners, design, requirement, levels, exact=True):
         figures["vos_mv"].append((np.abs(systematic) + 3 * sigma) * 1e3)
         figures["sigma_mv"].append(sigma * 1e3)
         figures["systematic_mv"].append(systematic * 1e3)
-        figures["headroom_v"].append(headroom)
         figures["vcm_v"].append(circuit.nodes["vcm"])
         circuits.append(circuit)
     return {name: np.array(values) for name, values in figures.items()}, circuits

@@ -38,7 +38,7 @@ CAPACITORS = {
 # Level candidates, enumerated in this order: MLN length, then MLP fingers
 DIODE_LENGTHS = (4.0, 6.0, 8.0, 10.0, 12.0, 16.0)
 REPLICA_FINGERS = (7, 10, 14, 20)
-DEFAULT = (8.0, 14)
+DEFAULT = (12.0, 10)
 
 
 class ReferenceError(Exception):

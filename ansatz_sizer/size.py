@@ -1,10 +1,12 @@
 """Corner-aware gm/ID sizer"""
 
 import argparse
+import dataclasses
 import itertools
 import math
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +17,7 @@ from .model.loop import ModelError
 from .model.search import LEAST, read_least
 from . import reference
 from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, PredictionError, RequirementError,
-                         common_window, input_window, load_requirement, predict)
+                         common_window, input_window, load_requirement, mim_corners, mim_scale, predict)
 from .sizing import SizingError
 from .spice import LIMITS, TYPICAL, SpiceError, corners_from_limits
 from .topology import CELL, MOSFETS
@@ -66,6 +68,14 @@ SHORTLIST = 60
 
 class SizerError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Margins the search spent and rows it gave up to reach its choice, with the goals it judged by."""
+    spent: tuple
+    relaxed: tuple
+    goals: dict
 
 
 def spec_limits(path=LIMITS, config=CONFIG):
@@ -129,17 +139,49 @@ def worst(figures, row):
     return values.min(axis=0) if sense == "min" else values.max(axis=0)
 
 
-def shortfall(figures, goals, row_limits):
+def extremes(figures, goals):
+    """Worst value over the corners of each row, and the least headroom at vcm and at each step."""
+    found = {row: worst(figures, row) for row in goals}
+    for name in ("headroom_v", "headroom_low_v", "headroom_high_v"):
+        found[name] = figures[name].min(axis=0)
+    return found
+
+
+def misses_of(found, goals, row_limits):
     """Shortfall of each candidate against each goal, as a fraction of the row's margin, zero where met."""
     misses = {}
     for row, goal in goals.items():
-        value = worst(figures, row)
+        value = found[row]
         sense = ROWS[row][1]
         span = max(abs(goal - row_limits[row]), 1e-9)
         gap = goal - value if sense == "min" else value - goal
         misses[row] = np.where(np.isfinite(value), np.maximum(gap, 0) / span, 10.0)
-    misses["headroom"] = np.maximum(-figures["headroom_v"].min(axis=0), 0) / 0.05
+    misses["headroom"] = np.maximum(-found["headroom_v"], 0) / 0.05
+
+    # Saturation at vcm -/+ the step belongs to the step rows, and goes when they are given up
+    for row, name in (("gain_at_step_low", "headroom_low_v"), ("gain_at_step_high", "headroom_high_v")):
+        if row in misses:
+            misses[row] = np.maximum(misses[row], np.maximum(-found[name], 0) / 0.05)
     return misses
+
+
+def shortfall(figures, goals, row_limits):
+    """Shortfall of each candidate against each goal, as a fraction of the row's margin, zero where met."""
+    return misses_of(extremes(figures, goals), goals, row_limits)
+
+
+def spent(requirement, keys):
+    """The requirement with the margins named set to zero."""
+    return dataclasses.replace(requirement, margins={key: 0.0 if key in keys else value
+                                                     for key, value in requirement.margins.items()})
+
+
+def attempts(requirement):
+    """(rows given up, margins spent) in the order they are tried: every margin in the requirement's order
+    before the next row is given up, and the fewest margins spent for each set of rows."""
+    margins = [tuple(requirement.spend[:count]) for count in range(len(requirement.spend) + 1)]
+    return [(tuple(requirement.relax[:count]), keys) for count in range(len(requirement.relax) + 1)
+            for keys in margins]
 
 
 def worst_corners(figures, goals, row_limits, corners, count=2):
@@ -201,11 +243,12 @@ def tail_fingers(tables, corners, design, goal_mhz, requirement):
     keys = ("ibias", "ls", "nf8", "cc_side", "cc_units", "l1", "nf1")
     distinct, inverse = unique_rows(design, keys)
     chosen = np.full(distinct["ibias"].shape, np.nan)
+    high = mim_scale(distinct["cc_side"], mim_corners(), "high")
     for count in TAIL_FINGERS:
         enough = np.ones(distinct["ibias"].shape, dtype=bool)
         for corner in corners:
             table = tables[corner_key(corner.process, corner.temp)]
-            capacitance = distinct["cc_units"] * table.mim(distinct["cc_side"]) + requirement.wiring["x_to_vout"]
+            capacitance = distinct["cc_units"] * table.mim(distinct["cc_side"]) * high + requirement.wiring["x_to_vout"]
             pair = table.device("pfet", distinct["l1"], distinct["nf1"])
             source = table.device("pfet", distinct["ls"], distinct["nf8"])
             vsg8 = table.diode_voltage(source, distinct["ibias"] / distinct["nf8"])
@@ -246,15 +289,21 @@ def take(design, index):
     return {key: values[index] for key, values in design.items()}
 
 
-def screen(tables, corners, design, requirement, goals, row_limits, levels, chunk=20000):
-    """Analytic shortfall of every row for each candidate, in chunks, and the typical supply."""
-    misses, supply = {}, []
+def screen(tables, corners, design, requirement, goals, row_limits, levels, chunk=20000, keep=None):
+    """Analytic shortfall of every row for each candidate, in chunks, and the typical supply. The worst
+    values go into keep, when given, so that other goals can be judged later."""
+    misses, supply, found = {}, [], {}
     for start in range(0, len(design["ibias"]), chunk):
         part = take(design, slice(start, start + chunk))
         figures, _ = predict(tables, corners, part, requirement, levels, exact=False)
-        for row, miss in shortfall(figures, goals, row_limits).items():
+        values = extremes(figures, goals)
+        for key, value in values.items():
+            found.setdefault(key, []).append(value)
+        for row, miss in misses_of(values, goals, row_limits).items():
             misses.setdefault(row, []).append(miss)
         supply.append(figures["idd_ua"][0])
+    if keep is not None:
+        keep.append({key: np.concatenate(value) for key, value in found.items()})
     if not supply:
         return {row: np.zeros(0) for row in list(goals) + ["headroom"]}, np.zeros(0)
     return {row: np.concatenate(values) for row, values in misses.items()}, np.concatenate(supply)
@@ -267,6 +316,27 @@ def meets(misses, rows=None):
 
 def concatenate(parts):
     return {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
+
+
+def choose(found, supply, row_limits, requirement, confirm):
+    """First candidate, by the rows it gives up and then by supply, that the exact figures of confirm(index)
+    show to meet every row kept. Margins are spent in the requirement's order before a row is given up.
+    Returns (index, rank, figures, unmet rows, plan), or None when no attempt finds one."""
+    for relaxed, keys in attempts(requirement):
+        goals = targets(row_limits, spent(requirement, keys))
+        screened = misses_of(found, dict(goals, phase_margin=goals["phase_margin"] + SCREEN_SLACK["pm_deg"]),
+                             row_limits)
+        kept = [row for row in screened if row not in relaxed]
+        given_up = sum((screened[row] for row in relaxed), np.zeros_like(supply))
+        eligible = meets(screened, kept)
+        order = [index for index in np.lexsort((np.arange(len(supply)), supply, given_up)) if eligible[index]]
+        for rank, index in enumerate(order[:SHORTLIST]):
+            figures = confirm(int(index))
+            exact = shortfall(figures, goals, row_limits)
+            if all(exact[row][0] <= 0 for row in kept):
+                unmet = [row for row, miss in exact.items() if miss[0] > 0]
+                return int(index), rank, figures, unmet, Plan(tuple(keys), tuple(relaxed), goals)
+    return None
 
 
 def search(tables, corners, requirement, row_limits, levels, log=print):
@@ -300,13 +370,14 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
 
     # Raise the output current of each shape and second-stage length until it meets every row
     active = expand(design, SECOND_STAGE_LENGTHS, "l6")
-    seen, seen_misses, seen_supply = [], [], []
+    seen, seen_misses, seen_supply, seen_worst = [], [], [], []
     for count in OUTPUT_FINGERS:
         if not len(active["ibias"]):
             break
         active["nf7"] = np.full_like(active["ibias"], count)
         active["nf6"] = second_stage_fingers(tables, active)
-        misses, supply = screen(tables, corners, active, requirement, screen_goals, row_limits, levels)
+        misses, supply = screen(tables, corners, active, requirement, screen_goals, row_limits, levels,
+                                keep=seen_worst)
         seen.append(dict(active))
         seen_misses.append(misses)
         seen_supply.append(supply)
@@ -315,35 +386,31 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
     design = concatenate(seen)
     misses = concatenate(seen_misses)
     supply = np.concatenate(seen_supply)
+    found = concatenate(seen_worst)
     total = sum(misses.values())
     log(f"screen: {int(meets(misses, tuple(misses)).sum())} of {len(supply)} candidates meet every row "
         "at every corner; rows met: " + ", ".join(f"{row} {int((miss <= 0).sum())}" for row, miss in misses.items()))
 
-    # Confirm the cheapest candidates with the nodal loop and the exact slew, giving up rows in the
-    # requirement's order when none is left
-    relaxed = []
-    for step in range(len(requirement.relax) + 1):
-        if step:
-            relaxed.append(requirement.relax[step - 1])
-        kept = [row for row in misses if row not in relaxed]
-        given_up = sum((misses[row] for row in relaxed), np.zeros_like(supply))
-        eligible = meets(misses, kept)
-        order = [index for index in np.lexsort((np.arange(len(supply)), supply, given_up)) if eligible[index]]
-        for rank, index in enumerate(order[:SHORTLIST]):
-            candidate = take(design, np.array([index]))
-            figures, _ = predict(tables, corners, candidate, requirement, levels, exact=True)
-            exact = shortfall(figures, goals, row_limits)
-            if all(exact[row][0] <= 0 for row in kept):
-                unmet = [row for row, miss in exact.items() if miss[0] > 0]
-                if relaxed:
-                    log(f"no candidate meets every row; with {', '.join(relaxed)} given up, candidate {index} "
-                        f"misses {', '.join(unmet) or 'nothing'}")
-                else:
-                    log(f"chosen: candidate {index}, rank {rank + 1} by typical supply current")
-                return candidate, figures, unmet
+    # Confirm the cheapest candidates with the nodal loop and the exact slew
+    exact_figures = {}
+
+    def confirm(index):
+        if index not in exact_figures:
+            exact_figures[index] = predict(tables, corners, take(design, np.array([index])), requirement, levels,
+                                           exact=True)[0]
+        return exact_figures[index]
+
+    chosen = choose(found, supply, row_limits, requirement, confirm)
+    if chosen is not None:
+        index, rank, figures, unmet, plan = chosen
+        log(f"chosen: candidate {index}, rank {rank + 1} of the eligible; margins spent: "
+            f"{', '.join(plan.spent) or 'none'}; rows given up: {', '.join(plan.relaxed) or 'none'}; "
+            f"misses {', '.join(unmet) or 'nothing'}")
+        return take(design, np.array([index])), figures, unmet, plan
 
     # Fall back to the candidate that eats least into the margins, by the exact check of the best screened
     best = None
+    goals = targets(row_limits, requirement)
     for index in np.lexsort((np.arange(len(total)), supply, total))[:SHORTLIST]:
         candidate = take(design, np.array([index]))
         figures, _ = predict(tables, corners, candidate, requirement, levels, exact=True)
@@ -354,7 +421,7 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
     (_, _, index), candidate, figures, exact = best
     unmet = [row for row, miss in exact.items() if miss[0] > 0]
     log(f"no candidate meets every row; writing candidate {index} with unmet rows {', '.join(unmet)}")
-    return candidate, figures, unmet
+    return candidate, figures, unmet, Plan((), tuple(unmet), goals)
 
 
 def number(value):
@@ -431,7 +498,18 @@ def window_text(tables, corners, candidate, requirement, levels):
     return "\n".join(lines)
 
 
-def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=None, derived=None, window=None):
+def plan_text(plan, requirement):
+    """What the search spent and gave up, in a sentence or two."""
+    if plan is None:
+        return []
+    spent_text = ", ".join(f"{key} ({requirement.margins[key]:g} to 0)" for key in plan.spent)
+    lines = [f"Margins spent, in the requirement's order: {spent_text or 'none'}.",
+             f"Rows given up: {', '.join(plan.relaxed) or 'none'}."]
+    return lines + [""]
+
+
+def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=None, derived=None, window=None,
+                plan=None, requirement=None):
     spec = row_limits if spec is None else spec
     derived = {} if derived is None else derived
     lines = ["# Integrator OTA sizing prediction", "",
@@ -450,7 +528,8 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
     index = int(np.argmin(headroom))
     lines.append(f"| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | {headroom[index] * 1e3:.0f} mV | "
                  f"{corners[index].name} |")
-    lines += ["", f"Unmet rows: {', '.join(unmet) if unmet else 'none'}.", "",
+    lines += [""] + plan_text(plan, requirement)
+    lines += [f"Unmet rows: {', '.join(unmet) if unmet else 'none'}.", "",
               f"Corners with the least margin kept: {', '.join(worst_corners(figures, goals, row_limits, corners))}.",
               ""]
     lines += ["## Every corner", "", "| Corner | Gain dB | Gain low dB | Gain high dB | UGBW MHz | PM deg | SR rise | "
@@ -464,29 +543,38 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
     if window:
         lines += ["", "## Input common-mode window", "", window]
     if extreme:
-        lines += ["", "## Finger count at an extreme corner", "", extreme]
+        lines += ["", "## Fingers and the nf form at an extreme corner", "", extreme]
     return "\n".join(lines) + "\n"
 
 
 def finger_effect(tables, corners, candidate, requirement, levels):
-    """Drain currents at the corner of the largest spread, from single-finger tables and from the blended ones."""
+    """Drain currents at the corner of the largest spread, finger by finger and as an nf form."""
     index = next(index for index, corner in enumerate(corners)
                  if corner.process == "sf" and corner.temp < 0 and corner.vdd < 1.5)
     corner = corners[index]
     table = tables[corner_key(corner.process, corner.temp)]
-    blended = Circuit(table, corner.vdd, candidate, requirement, levels[index])
-    lines = [f"At {corner.name}, the drain current of each current source at the bias point of the blended "
-             "tables, read again from the single-finger table:", "",
-             "| Device | Fingers | Blended table uA | Single-finger table uA | Difference |", "|---|---|---|---|---|"]
+    circuit = Circuit(table, corner.vdd, candidate, requirement, levels[index])
+    lines = [f"At {corner.name}, the drain current of each current source at the bias point of the sizing, "
+             "modelled finger by finger as Magic extracts it, and read again as one instance of the total "
+             "width with nf fingers, which the kit's corner models shift by another vth0:", "",
+             "| Device | Fingers | Finger by finger uA | nf form uA | Difference |", "|---|---|---|---|---|"]
     for name in ("M5", "M7", "M10"):
         kind, length, count = DEVICES[name]
-        vgs, vds = blended.bias[name]
-        one = table.device(kind, candidate[length], np.ones_like(candidate[count]))
-        current_single = table.lookup(one, ("id",), vgs, vds)["id"] * candidate[count]
-        current_blended = blended.op[name]["id"]
-        lines.append(f"| {name} | {int(candidate[count][0])} | {current_blended[0] * 1e6:.3f} | "
-                     f"{current_single[0] * 1e6:.3f} | {100 * (current_single[0] / current_blended[0] - 1):+.1f}% |")
+        vgs, vds = circuit.bias[name]
+        whole = table.device(kind, candidate[length], candidate[count], nf_form=True)
+        current_whole = table.lookup(whole, ("id",), vgs, vds)["id"] * candidate[count]
+        current = circuit.op[name]["id"]
+        lines.append(f"| {name} | {int(candidate[count][0])} | {current[0] * 1e6:.3f} | "
+                     f"{current_whole[0] * 1e6:.3f} | {100 * (current_whole[0] / current[0] - 1):+.1f}% |")
     return "\n".join(lines)
+
+
+def best_round(rounds):
+    """The round, a tuple that starts (margin, round number), whose level keeps the most margin inside its
+    windows, the later round on a tie."""
+    if not rounds:
+        raise SizerError("no reference round was run")
+    return max(rounds, key=lambda kept: (kept[0], kept[1]))
 
 
 def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REPORT, log=print):
@@ -501,30 +589,36 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     simulated = reference.simulate(corners, bias, BIAS[0][0])
 
     # Size the amplifier with the default level, move the level to the middle of its windows, and size
-    # again, until the level stays or the rounds run out; the last round's sizing is kept either way
+    # again, until the level stays or the rounds run out. The round whose level keeps farthest inside
+    # its own sizing's windows is kept, the later one on a tie, because the windows move with the sizing
+    # and the level can swing between rounds.
     options = simulated.candidates
     pick = options.index(reference.DEFAULT)
+    rounds = []
     for round_number in range(1, REFERENCE_ROUNDS + 1):
         levels = list(zip(simulated.vcm[:, pick], simulated.idd[:, pick]))
         log(f"reference round {round_number}: level candidate {options[pick]}")
-        candidate, figures, unmet = search(tables, corners, requirement, row_limits, levels, log)
+        candidate, figures, unmet, plan = search(tables, corners, requirement, row_limits, levels, log)
         windows = windows_of(tables, corners, candidate, requirement, levels)
         margin = float(reference.margins(simulated.vcm[:, [pick]], windows)[0])
+        rounds.append((margin, round_number, pick, levels, candidate, figures, unmet, plan))
         best, most = reference.choose(simulated.vcm, windows)
         log(f"reference round {round_number}: {options[pick]} keeps {margin * 1e3:.1f} mV inside every window, "
             f"{options[best]} would keep {most * 1e3:.1f} mV")
         if best == pick or most <= margin:
             break
-        if round_number < REFERENCE_ROUNDS:
-            pick = best
-    goals = targets(row_limits, requirement)
+        pick = best
+    margin, round_number, pick, levels, candidate, figures, unmet, plan = best_round(rounds)
+    log(f"reference: keeping round {round_number}, whose level {options[pick]} keeps {margin * 1e3:.1f} mV "
+        "inside every window")
+    goals = plan.goals
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(sizing_text(candidate, requirement, unmet, reference.sizes(options[pick]),
                                      corners, levels))
     extreme = finger_effect(tables, corners, candidate, requirement, levels)
     window = window_text(tables, corners, candidate, requirement, levels)
     Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(),
-                                        modulator_limits(), window))
+                                        modulator_limits(), window, plan, requirement))
     log(f"wrote {out}")
     log(f"wrote {report}")
     return candidate, figures, unmet

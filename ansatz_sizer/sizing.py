@@ -47,6 +47,13 @@ class Sizing:
     levels: dict
     source: Path
 
+    def device(self, name):
+        """The transistor of this name."""
+        found = [device for device in self.mosfets if device.name == name]
+        if not found:
+            raise SizingError(f"{self.source}: no device {name}")
+        return found[0]
+
     def level(self, corner):
         """The reference's simulated (vcm in V, supply current in A) at a corner."""
         if corner not in self.levels:

@@ -228,16 +228,17 @@ def run(deck_text, name, figures=(), folder=None, seed=1):
 def run_many(jobs, parallel=None):
     jobs = list(jobs)
     for job in jobs:
-        if not isinstance(job, (tuple, list)) or len(job) != 3:
-            raise SpiceError(f"a job is (deck_text, name, figures), not {job!r:.80}")
+        if not isinstance(job, (tuple, list)) or len(job) not in (3, 4):
+            raise SpiceError(f"a job is (deck_text, name, figures) or (deck_text, name, figures, seed), "
+                             f"not {job!r:.80}")
     count = os.cpu_count() if parallel is None else parallel
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise SpiceError(f"parallel must be a positive whole number, not {count!r}")
 
     def attempt(job):
-        deck_text, name, figures = job
+        deck_text, name, figures, seed = (*job, 1) if len(job) == 3 else job
         try:
-            return run(deck_text, name, figures)
+            return run(deck_text, name, figures, seed=seed)
         except SpiceError as error:
             return error
 

@@ -25,6 +25,7 @@ PENDING = ROOT / "signoff" / "pending"
 REPORT = ROOT / "designs" / CELL / "verification.md"
 WORK = BUILD / "verify"
 SAMPLES = 30
+SAMPLES_PER_DECK = 6
 ROUNDS = 3
 TOLERANCE = 0.15
 # Bounds of the rows the prediction test also reports: dB, degrees and fractions. The slew
@@ -83,26 +84,33 @@ def bench_deck(path, corner, built, control=()):
     return "\n".join([title, header(corner).rstrip("\n"), f".include {Path(built) / f'{CELL}.spice'}", body])
 
 
-def mismatch_deck(corner, built, samples=SAMPLES):
+def mismatch_deck(corner, built, samples=SAMPLES, first=1):
     """Copies of the block in unity feedback at their own vcm, each with its own mismatch draw."""
-    lines = [f"* {CELL} offset, {samples} mismatch copies, {corner.name}", header(corner).rstrip("\n"),
+    lines = [f"* {CELL} offset, {samples} mismatch copies from {first}, {corner.name}", header(corner).rstrip("\n"),
              ".param MC_MM_SWITCH=1", f".include {Path(built) / f'{CELL}.spice'}",
              f".include {Path(built) / 'bias.spice'}", "vdd vdd 0 {vdd}"]
-    for index in range(1, samples + 1):
+    for index in range(first, first + samples):
         lines += [f"ib{index} ibias{index} 0 {{ibias}}",
                   f"xdut{index} vcm{index} vout{index} vout{index} vcm{index} ibias{index} vdd 0 {CELL}",
                   f"cl{index} vout{index} 0 {{cload}}",
                   f".nodeset v(vout{index})={{vdd - 0.8}} v(vcm{index})={{vdd - 0.8}}"]
     lines += [".control", "op"]
-    for index in range(1, samples + 1):
+    for index in range(first, first + samples):
         lines += [f"let vos{index}_mv = (v(vout{index}) - v(vcm{index})) * 1e3", f"print vos{index}_mv"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tail_control():
-    vector = f"@m.xdut.xm5.m{MOSFETS['M5'][0]}[id]"
-    return [f"let {TAIL_FIGURE} = abs({vector}) * 1e6", f"print {TAIL_FIGURE}"]
+def device_total(name, field, fingers):
+    """A field of a whole device in a bench, from its first finger times its finger count
+    (the netlist writes one instance a finger, all alike outside mismatch runs)."""
+    instance = netlist_step.finger_name(f"x{name}", 1).lower()
+    return f"{fingers} * abs(@m.xdut.{instance}.m{MOSFETS[name][0]}[{field}])"
+
+
+def tail_control(sizing):
+    tail = device_total("M5", "id", sizing.device("M5").nf)
+    return [f"let {TAIL_FIGURE} = {tail} * 1e6", f"print {TAIL_FIGURE}"]
 
 
 def statistics(values):
@@ -111,34 +119,49 @@ def statistics(values):
     return {"mean_mv": mean, "sigma_mv": sigma, "vos_mv": max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))}
 
 
+def mismatch_jobs(corner, built):
+    """The mismatch copies of one corner, split over decks of their own seeds. Every finger carries its
+    own draw, so one deck of every copy would need several GB."""
+    jobs = []
+    for part, first in enumerate(range(1, SAMPLES + 1, SAMPLES_PER_DECK)):
+        count = min(SAMPLES_PER_DECK, SAMPLES + 1 - first)
+        jobs.append((mismatch_deck(corner, built, count, first), f"verify_mismatch_{corner.name}_{part + 1}",
+                     [f"vos{index}_mv" for index in range(first, first + count)], part + 1))
+    return jobs
+
+
 def measure(sizing_path, corners, work=WORK, parallel=None, log=print):
     """Every deck bench at each corner and the mismatch copies, figures per corner."""
     built = Path(work) / "netlist"
     netlist_step.write(sizing_path, out_dir=built)
+    sizing = load(sizing_path)
     decks = benches()
     jobs, keys = [], []
     for corner in corners:
         for name, path in decks.items():
             if name == "offset":
                 continue
-            control = tail_control() if name == "supply" else ()
+            control = tail_control(sizing) if name == "supply" else ()
             jobs.append((bench_deck(path, corner, built, control), f"verify_{name}_{corner.name}", ()))
             keys.append((corner.name, name))
-        jobs.append((mismatch_deck(corner, built), f"verify_mismatch_{corner.name}",
-                     [f"vos{index}_mv" for index in range(1, SAMPLES + 1)]))
-        keys.append((corner.name, "offset"))
+        for job in mismatch_jobs(corner, built):
+            jobs.append(job)
+            keys.append((corner.name, "offset"))
     log(f"verifying on the schematic: {len(jobs)} ngspice runs")
     results = run_many(jobs, parallel)
 
     measured = {corner.name: {} for corner in corners}
+    offsets = {corner.name: {} for corner in corners}
     for (corner, name), result in zip(keys, results):
         if name == "offset":
-            samples = [result.figures[f"vos{index}_mv"] for index in range(1, SAMPLES + 1)]
-            figures = statistics(samples)
-            measured[corner].update({f"offset.{key}": value for key, value in figures.items()})
+            offsets[corner].update(result.figures)
         else:
             measured[corner].update({f"{name}.{key}": value for key, value in result.figures.items()})
     for corner, figures in measured.items():
+        samples = [offsets[corner].get(f"vos{index}_mv") for index in range(1, SAMPLES + 1)]
+        if any(sample is None for sample in samples):
+            raise VerifyError(f"{corner}: the mismatch decks printed {len(offsets[corner])} of {SAMPLES} samples")
+        figures.update({f"offset.{key}": value for key, value in statistics(samples).items()})
         for row, (bench, figure, _) in ROWS.items():
             if f"{bench}.{figure}" not in figures:
                 raise VerifyError(f"{corner}: bench {bench} printed no {figure}")
@@ -249,7 +272,7 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
     lines = ["# Integrator OTA schematic verification", "",
              f"Written by `{command}` at commit {commit()}. Every deck bench of "
              f"`signoff/{CELL}.toml` was run on the schematic netlist at each corner below, and the offset "
-             f"from {SAMPLES} mismatch copies of the block in one deck a corner.", ""]
+             f"from {SAMPLES} mismatch copies of the block, {SAMPLES_PER_DECK} a deck on seeds of their own.", ""]
     lines += ["## Rows", "", "| Row | Limit | Worst measured | Corner | Met |", "|---|---|---|---|---|"]
     for row, verdict in verdicts.items():
         bound = "at least" if verdict["sense"] == "min" else "at most"
@@ -355,7 +378,7 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
     sizing = load(sizing_path)
     design = sizer.design_from_sizing(sizing)
     figures, circuits = predict(tables, [TYPICAL], design, requirement, sizer.levels_of(sizing, [TYPICAL]),
-                                exact=True)
+                                exact=True, mim=False)
     circuit = circuits[0]
 
     built = Path(work) / "prediction"
@@ -363,9 +386,8 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
     decks = benches()
     control, names = [], []
     for name in DEVICES:
-        model = MOSFETS[name][0]
         for field in ("gm", "gds"):
-            control += [f"let {field}_{name.lower()} = abs(@m.xdut.x{name.lower()}.m{model}[{field}])",
+            control += [f"let {field}_{name.lower()} = {device_total(name, field, sizing.device(name).nf)}",
                         f"print {field}_{name.lower()}"]
             names.append(f"{field}_{name.lower()}")
     control += ["let vcm_v = v(vcm)", "print vcm_v"]

@@ -14,6 +14,8 @@ cl vout 0 {cload}
 vin vinp vcm dc 0 ac 1
 
 .control
+* ngspice has no noise analysis under KLU, which the sign-off configuration asks for
+option sparse
 * start the sweep on 10 kHz, so the first point is the figure
 noise v(vout) vin dec 10 10k 100k
 setplot noise1

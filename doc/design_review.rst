@@ -622,8 +622,9 @@ The matched layout
 ------------------
 
 A matched, folded and guarded layout was built for the layout issue and signed off once in the
-working tree (``studies/matched_layout/``, which keeps it as a patch with its runs). It is not the
-committed layout, because of the first finding below.
+working tree of commit 7485a08 (``studies/matched_layout/README.md`` keeps its runs). It missed the
+gain row for the reason of the first finding below, and was merged once the block had been resized
+on the finger model of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -634,21 +635,105 @@ committed layout, because of the first finding below.
      - Figures
      - Run
    * - 1
-     - The committed block meets the gain row at sf, -40 C, 1.35 V only with the help of an IR drop.
+     - The block of commit 7485a08 met the gain row at sf, -40 C, 1.35 V only with the help of an IR
+       drop and of a schematic that was not the drawn circuit.
      - On the one-row layout M8 sits at the far end of a 331 um vdd rail that carries M7's current,
        so MLA, which mirrors it through the bias filter, runs hot and the level's shift node sits
        17 mV above the schematic. On the matched layout the shift node follows the schematic to
        1.4 mV, vcm falls from 210.4 mV to 194.7 mV, and the gain after extraction falls from
-       60.28 dB to 59.69 dB. The sizer centres vcm on schematic windows, so it does not see this.
+       60.28 dB to 59.69 dB. Most of the 33 mV between schematic and matched layout is the nf form
+       of the next section, and the sizer now sizes on the drawn fingers.
      - Operating points of both extracted netlists at that corner, and ``signoff run`` on the matched
        layout (``studies/matched_layout/README.md``).
    * - 2
-     - The compact layout does not cure the vcm settling of item 5 above.
+     - The compact layout does not cure the vcm settling of item 5 above, and makes it worse.
      - The matched layout gave 154 uV to 2066 uV (ss, 125 C, 1.35 V) in sign-off, against 224.4 uV
-       to 692.9 uV for the one-row layout.
-     - The same sign-off run.
+       to 692.9 uV for the one-row layout. The resized block in it gives 421.9 uV to 2541.7 uV after
+       extraction, against 30.1 uV to 514.2 uV on its schematic.
+     - The same sign-off run, and the sign-off run of the resized block with ``signoff sim
+       signoff/integrator_ota.toml vcm_load --schematic``.
    * - 3
      - A folded layout makes every extracted testbench slower.
      - 28,900 resistors against 20,237, and 229 s against 137 s for the eight deck testbenches at
        typical on one core. Folding M6 as well raised it to 36,300 resistors and doubled the ac run.
+       The sign-off configuration now asks ngspice for KLU, which runs the extracted testbenches two
+       to four times faster (the README's section "Run times").
      - ``signoff sim`` with ``-j 1`` on both extracted netlists, and ``signoff extract`` on variants.
+
+
+Fingers against the nf form
+---------------------------
+
+Up to commit 410ec8d the schematic netlist wrote every transistor as one kit instance with its
+total width and ``nf`` fingers, and the sizer's tables blended sweeps of such instances. Magic
+extracts one instance a finger. The kit's corner models shift vth0 by a term in 1/W of the width an
+instance is given, so at every corner but typical the nf form and the drawn fingers are different
+devices, and the difference grows as the fingers get narrower. One nfet_01v8_lvt of 0.5 um fingers
+at L = 0.5 um, VGS = VDS = 0.6 V, at sf, -40 C, carried 2.11 uA a finger in the nf form of 20
+fingers and 2.78 uA as a single finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - No.
+     - Finding
+     - Figures
+     - Run
+   * - 1
+     - The reference's level at the corners came from the nf form, so the sizer centred vcm where
+       the drawn block does not put it.
+     - At sf, -40 C, 1.35 V the level of the committed candidate fell from 227.9 mV to 192.6 mV when
+       every finger was written as an instance, and at fs, 125 C, 1.35 V it rose from 748 mV to
+       781 mV. The spread of the level over the corners grew from 529 mV to 598 mV. At
+       typical it did not move.
+     - ``ansatz_sizer.reference.simulate`` at the 21 corners on both forms.
+   * - 2
+     - With the drawn fingers, no level keeps 50 mV of saturation margin at vcm - 0.1 V at every
+       corner, so the sizer stopped with no first-stage shape.
+     - The headroom test had folded vcm - 0.1 V and vcm + 0.1 V into one filter. Those two belong
+       to the project rows ``gain_at_step_low`` and ``gain_at_step_high``, so they are now judged
+       with them and go when those rows are given up, while headroom at vcm stays a filter.
+     - ``tests/test_size.py::test_headroom_at_a_step_belongs_to_its_row``.
+   * - 3
+     - The sizer gave up the gain row's margin while the supply margin could still be spent.
+     - On the finger model the cheapest candidate that met every row but offset missed the gain
+       goal (60.83 dB) by 0.16 dB with 129 uA of supply. The search now spends the margins in the
+       order of the requirement's ``[search] spend`` list, each to zero, before it gives up a row,
+       and gives up the project rows before offset. It then chose a sizing with only the supply
+       margin spent (62.97 dB at sf, -40 C, 1.35 V on the schematic). With the MIM corners of the
+       last section it spends the supply, offset and phase-margin margins and keeps those on gain,
+       bandwidth and slew (61.10 dB on the schematic, 61.07 dB after extraction).
+     - ``ansatz-sizer size``, and ``signoff sim signoff/integrator_ota.toml ac loop supply swing
+       offset slew --schematic`` at the 21 corners; ``tests/test_size.py`` (margins before rows,
+       both orders).
+   * - 4
+     - One deck of 30 mismatch copies needs about 4.7 GB once every finger draws its own mismatch.
+     - Eight such decks at once were ended by the kernel's out-of-memory killer in
+       ``ansatz-sizer verify``. The copies are now split over decks of six, each on a seed of its
+       own, at about 1 GB each.
+     - ``tests/test_verify.py::test_mismatch_sigma_against_the_prediction`` (30 distinct samples).
+   * - 5
+     - The reference rounds need not settle, and the last round was kept whatever its level.
+     - With the MIM corners of the next section, the level went from (12, 10) to (16, 20) to
+       (16, 14), keeping -15 mV, -10 mV and -30 mV inside its own sizing's windows. The sizer now
+       keeps the round with the most margin, the later one on a tie.
+     - ``tests/test_size.py::test_the_round_with_the_most_window_margin_is_kept`` (both orders).
+
+
+MIM crossings of the resized block
+----------------------------------
+
+The first sizing on the finger model met every binding row after extraction at the 21 locked
+corners (62.95 dB of gain, 22.06 MHz, 62.34 deg, 140.07 uA), but at fs, 125 C, 1.35 V with the
+MIM at its high corner the extracted block gave 19.97 MHz of unity-gain frequency, and at ss,
+125 C, 1.65 V with the MIM low 59.42 deg of phase margin. These came from the extracted ac and loop
+decks of that sign-off run with the kit's ``parameters_cap_high.spice`` or ``parameters_cap_low.spice``
+in place of the nominal file. The sizer now reads the MIM's corner terms from those files, predicts
+the unity-gain frequency and the slew rates with the Miller capacitor high and the phase margin with
+it low, and chooses the tail for the bandwidth with it high. The two crossings are corners of
+``signoff/integrator_ota.toml``. ``tests/test_size.py`` compares the predicted MIM ratios with the
+ngspice capacitances of the crossing study (914.0 fF and 715.9 fF against 812.0 fF for 20 um),
+checks that both corners lower the figure they are used for, and that a missing or garbled
+parameter file fails.
+

@@ -47,7 +47,8 @@ def printed(name, expression):
 
 
 def device_vector(name, field):
-    return f"@m.xdut.x{name.lower()}.m{MOSFETS[name][0]}[{field}]"
+    """A field of the device's first finger; the netlist writes one instance a finger."""
+    return f"@m.xdut.x{name.lower()}_1.m{MOSFETS[name][0]}[{field}]"
 
 
 # Write the netlist once for the module
@@ -74,9 +75,10 @@ def operating_point(built):
     control = printed("cc", " + ".join(f"@c.xdut.{unit.lower()}.c1[capacitance]" for unit in units))
     control += printed("vos_nominal_mv", "(v(vout) - v(vcm)) * 1e3")
     figures = ["idd_ua", "cc", "vos_nominal_mv"]
+    count = fingers(built)
     for name in MOSFETS:
         for field in ("id", "gm", "gds"):
-            control += printed(f"{field}_{name.lower()}", f"abs({device_vector(name, field)})")
+            control += printed(f"{field}_{name.lower()}", f"{count[name]} * abs({device_vector(name, field)})")
             figures.append(f"{field}_{name.lower()}")
     point = run(bench_deck(built, "supply", control=control), "benches_op", figures=figures).figures
     print(f"operating point: idd {point['idd_ua']:.2f} uA, Cc {point['cc'] * 1e12:.3f} pF")
@@ -168,10 +170,13 @@ def test_psrr_against_supply_sine(built):
 
 
 def test_offset_against_open_loop_balance(built, operating_point):
-    # Draw the same sample twice with one seed, the DUT being the only instance with mismatch
-    bench = run(bench_deck(built, "offset", control=printed("vcm_v", "v(vcm)"), extra=MISMATCH), "benches_offset",
+    # Draw the same sample twice with one seed, the DUT being the only instance with mismatch. Both
+    # solve to a reltol of 1e-6, because at the default of 1e-3 the bench's nodeset leaves the pin
+    # about 0.1 mV from the open-loop deck's, inside the operating point's own tolerance.
+    tight = MISMATCH + (".option reltol=1e-6",)
+    bench = run(bench_deck(built, "offset", control=printed("vcm_v", "v(vcm)"), extra=tight), "benches_offset",
                 figures=("vos_mv", "vcm_v"), seed=1).figures
-    second = run(case_deck(built, "offset_open_loop", extra=MISMATCH), "benches_offset_open",
+    second = run(case_deck(built, "offset_open_loop", extra=tight), "benches_offset_open",
                  figures=("vos_open_mv", "vcm_v"), seed=1).figures
     print(f"offset: bench {bench['vos_mv']:.4f} mV, open-loop balance {second['vos_open_mv']:.4f} mV, "
           f"without mismatch {operating_point['vos_nominal_mv']:.4f} mV")
@@ -226,9 +231,13 @@ def pin_bench(built):
 
 
 def fingers(built):
-    """Finger counts of the reference's devices in the netlist just written"""
+    """Finger counts of the devices in the netlist just written, one instance a finger"""
     text = (built / f"{CELL}.spice").read_text().replace("\n+", " ")
-    return {name.upper(): int(count) for name, count in re.findall(r"(?im)^x(m\w+)\s.*?\bnf=(\d+)", text)}
+    count = {}
+    for name, nf in re.findall(r"(?im)^x(m[a-z0-9]+)_\d+\s.*?\bnf=(\d+)", text):
+        assert nf == "1", f"{name} has an instance of {nf} fingers"
+        count[name.upper()] = count.get(name.upper(), 0) + 1
+    return count
 
 
 def test_pin_resistance_against_the_buffer(built, operating_point, pin_bench):
@@ -266,8 +275,8 @@ def fixed_level_netlist(built):
     found = header.findall(text)
     assert len(found) == 1, "expected exactly one .subckt line of the block"
     text = header.sub(lambda match: f".subckt {CELL}_fixed_level {match[1]} lvl", text)
-    gate = re.compile(r"(?im)^(xmb1\s+\S+\s+)level(\s)")
-    assert len(gate.findall(text)) == 1, "expected exactly one MB1 instance with its gate on level"
+    gate = re.compile(r"(?im)^(xmb1_\d+\s+\S+\s+)level(\s)")
+    assert len(gate.findall(text)) == fingers(built)["MB1"], "expected every finger of MB1 with its gate on level"
     text = gate.sub(r"\1lvl\2", text)
     path = built / f"{CELL}_fixed_level.spice"
     path.write_text(text)

@@ -53,16 +53,25 @@ def sizing_text(kit="sky130"):
 
 # Script contents
 
+def units_of(calls, name):
+    """Generator calls of a device drawn whole or in units named NAME_1, NAME_2 and on."""
+    cell = f"{CELL}_{name.lower()}"
+    return [call for key, call in calls.items() if key == cell or re.fullmatch(rf"{cell}_\d+", key)]
+
+
 def test_every_device_has_a_generator_call_with_its_sizes(sizing, text):
     print("reading the generator calls of the layout script")
     calls = draw_calls(text)
-    assert len(calls) == len(MOSFETS) + len(CAPACITORS)
+    plan = layout.plan(sizing)
+    assert len(calls) == len(plan.devices) + len(CAPACITORS)
     for device in sizing.mosfets:
-        model, parameters = calls[f"{CELL}_{device.name.lower()}"]
-        assert model == KIT_MODELS[device.model], device.name
-        assert float(parameters["w"]) == device.w, device.name
-        assert float(parameters["l"]) == device.l, device.name
-        assert int(parameters["nf"]) == device.nf, device.name
+        units = units_of(calls, device.name)
+        assert units, device.name
+        for model, parameters in units:
+            assert model == KIT_MODELS[device.model], device.name
+            assert float(parameters["w"]) == device.w, device.name
+            assert float(parameters["l"]) == device.l, device.name
+        assert sum(int(parameters["nf"]) for _, parameters in units) == device.nf, device.name
     for cap in sizing.capacitors:
         model, parameters = calls[f"{CELL}_{cap.name.lower()}"]
         assert model == KIT_MODELS[MIM]
@@ -76,7 +85,7 @@ def test_sizes_in_the_script_follow_the_sizing_file(tmp_path):
     assert text.count("nf = 68") == 1
     changed.write_text(text.replace("nf = 68", "nf = 67"))
     calls = draw_calls(layout.script(load(changed)))
-    assert calls[f"{CELL}_m7"][1]["nf"] == "67"
+    assert sum(int(parameters["nf"]) for _, parameters in units_of(calls, "M7")) == 67
 
 
 def test_every_port_is_labelled_on_metal_and_made_a_port(text):
@@ -304,10 +313,22 @@ def test_column_allocation_steps_aside_on_either_side(sizing, blocker):
 
 def test_pair_well_is_apart_from_the_supply_wells(sizing):
     plan = layout.plan(sizing)
-    tail, pair, output = plan.rows["tail"][0], plan.rows["pair"][0], plan.rows["output"][0]
-    assert {device.source for device in plan.rows["pair"]} == {"tail"}
+    tails = [name for name in plan.row_groups if plan.row_groups[name] == "tail"]
+    tail, pair, output = plan.rows[tails[-1]][0], plan.rows["pair_1"][0], plan.rows["output_1"][0]
+    pair_rows = [row for name, row in plan.rows.items() if plan.row_groups.get(name) == "pair"]
+    assert {device.source for row in pair_rows for device in row} == {"tail"}
     assert tail.bottom - pair.top - 2 * layout.WELL_OVER_RING >= layout.WELL_SPACING
-    assert pair.bottom - output.top > layout.WELL_SPACING
+    assert pair_rows[-1][0].bottom - output.top > layout.WELL_SPACING
+
+    # The n-tap ring's well keeps the well spacing from the pair's well on every side
+    ring = next(ring for ring in plan.rings if ring.kind == "n")
+    devices = [device for row in pair_rows for device in row]
+    well = (min(d.left for d in devices) - layout.WELL_OVER_RING, min(d.bottom for d in devices) - layout.WELL_OVER_RING,
+            max(d.right for d in devices) + layout.WELL_OVER_RING, max(d.top for d in devices) + layout.WELL_OVER_RING)
+    half = layout.N_RING_WELL / 2
+    assert well[0] - (ring.x0 + half) >= layout.WELL_SPACING - 1e-9
+    assert (ring.x1 - half) - well[2] >= layout.WELL_SPACING - 1e-9
+    assert well[1] - (ring.y0 + half) >= layout.WELL_SPACING - 1e-9
 
 
 def test_reference_wells_on_different_nets_are_apart(sizing):
@@ -337,10 +358,10 @@ def test_vcm_port_is_on_its_track_at_the_west_edge(sizing):
                and shape.y0 <= y0 and shape.y1 >= y1 for shape in plan.shapes)
 
 
-def test_every_reference_device_has_a_row(sizing):
+def test_every_device_has_a_row(sizing):
     plan = layout.plan(sizing)
-    placed = [device.name for row in plan.rows.values() for device in row]
-    assert sorted(placed) == sorted(MOSFETS)
+    placed = {device.group for row in plan.rows.values() for device in row if not device.dummy}
+    assert placed == set(MOSFETS)
     assert "M9" not in placed and "M12" not in placed
 
 
@@ -385,22 +406,38 @@ def test_source_apart_from_the_body_needs_one_finger(sizing):
         layout.Transistor(dataclasses.replace(mrn, nf=2))
 
 
-def test_capacitors_sit_in_one_row_under_the_output_row(sizing):
-    print("checking the capacitor row beside the second stage")
-    plan = layout.plan(sizing)
+@pytest.mark.parametrize("path", [SIZING, layout.DEFAULT_SIZING], ids=["case", "committed"])
+def test_capacitors_sit_beside_the_sink_rows_and_the_reference(path):
+    print("checking the two capacitor groups")
+    plan = layout.plan(load(path))
     caps = [plan.capacitors[name] for name in layout.CAPACITOR_ROW]
-    assert sorted(cap.name for cap in caps) == sorted(CAPACITORS)
-    sink, output = plan.rows["sink"][-1], plan.rows["output"][0]
+    pins = [plan.capacitors[name] for name in layout.REFERENCE_CAPACITORS]
+    assert sorted(cap.name for cap in caps + pins) == sorted(CAPACITORS)
+    sinks = [device for name, row in plan.rows.items() if plan.row_groups.get(name) == "sink" for device in row]
+    outputs = [name for name in plan.row_groups if plan.row_groups[name] == "output"]
+    output = plan.rows[outputs[-1]][0]
     for cap in caps:
         assert cap.top == pytest.approx(output.bottom - layout.CAPACITOR_UNDER_ROW, abs=1e-9), cap.name
-        assert cap.top > sink.top
-    assert sink.right < caps[0].left
-    for west, east in zip(caps, caps[1:]):
-        assert east.left - west.right >= layout.CAPACITOR_GAP - 1e-9, (west.name, east.name)
+        assert cap.top > max(device.top for device in sinks)
+    assert max(device.right for device in sinks) < caps[0].left
+    for group in (caps, pins):
+        for west, east in zip(group, group[1:]):
+            assert east.left - west.right >= layout.CAPACITOR_GAP - 1e-9, (west.name, east.name)
     reference = [device for name in plan.reference_rows for device in plan.rows[name]]
-    east_of = caps[-1].right < min(device.left for device in reference)
-    below = max(device.top for device in reference) < min(cap.bottom for cap in caps)
-    assert east_of or below
+    assert max(device.top for device in reference) < min(cap.bottom for cap in caps)
+    assert max(device.right for device in reference) < min(cap.left for cap in pins)
+    for cap in pins:
+        assert cap.top == pytest.approx(max(device.top for device in reference), abs=1e-9), cap.name
+
+
+@pytest.mark.parametrize("path", [SIZING, layout.DEFAULT_SIZING], ids=["case", "committed"])
+def test_other_metal4_keeps_off_each_mim_plate(path):
+    plan = layout.plan(load(path))
+    for cap in plan.capacitors.values():
+        plate = Rect("m4", cap.left, cap.bottom, cap.right, cap.top, cap.top_net)
+        for shape in plan.shapes:
+            if shape.layer == "m4" and shape.net != cap.top_net:
+                assert plate.gap(shape) >= layout.SPACING["m4"] - 1e-6, (cap.name, shape)
 
 
 def test_other_metal3_keeps_clear_of_each_mim_plate(sizing):
@@ -440,3 +477,133 @@ def test_placement_alone_places_and_routing_draws_over_it(sizing):
     assert {name: (device.x, device.y) for name, device in routed.devices.items()} == before
     assert routed.shapes and routed.vias and routed.columns
     assert layout.script(sizing, routed) == layout.script(sizing)
+
+
+# Matching, folding and rings
+
+def matched_rows(plan, group):
+    return [row for name, row in plan.rows.items() if plan.row_groups.get(name) == group]
+
+
+@pytest.mark.parametrize("path", [SIZING, layout.DEFAULT_SIZING], ids=["case", "committed"])
+def test_pair_units_share_one_centroid_between_tied_off_dummies(path):
+    print(f"checking the pair and mirror units of {path.name}")
+    plan = layout.plan(load(path))
+    for group, first, second in (("pair", "M1", "M2"), ("mirror", "M3", "M4")):
+        rows = matched_rows(plan, group)
+        for row in rows:
+            west, east = row[0], row[-1]
+            assert west.dummy and east.dummy, group
+            assert not any(device.dummy for device in row[1:-1]), group
+            for dummy in (west, east):
+                assert {dummy.drain, dummy.gate, dummy.source, dummy.body} == {row[1].body}
+        units = {name: plan.groups[name] for name in (first, second)}
+        assert len({device.nf for devices in units.values() for device in devices}) == 1, group
+        if group == "pair":
+            for axis in ("x", "y"):
+                centres = [sum(getattr(device, axis) for device in devices) / len(devices) for devices in units.values()]
+                assert centres[0] == pytest.approx(centres[1], abs=0.01), (group, axis)
+
+        # One row is ABBA repeated; in more rows each row alternates, starting AB and BA in turn
+        patterns = ["".join("A" if device.group == first else "B" for device in row[1:-1]) for row in rows]
+        if len(patterns) == 1:
+            assert patterns[0] == "ABBA" * (len(patterns[0]) // 4), patterns
+        else:
+            for index, pattern in enumerate(patterns):
+                assert pattern == ("AB" if index % 2 == 0 else "BA") * (len(pattern) // 2), patterns
+
+
+@pytest.mark.parametrize("fingers, unit", [(24, 4), (16, 4), (48, 4), (96, 4), (4, 2), (8, 4), (50, 5), (20, 5)])
+def test_unit_size_gives_an_even_count_near_four_fingers(fingers, unit):
+    assert layout.placement.unit_fingers("M1", fingers) == unit
+    assert (fingers // unit) % 2 == 0
+
+
+@pytest.mark.parametrize("fingers", [25, 1])
+def test_odd_finger_count_cannot_be_matched(fingers):
+    with pytest.raises(LayoutError, match="even count"):
+        layout.placement.unit_fingers("M1", fingers)
+
+
+def test_unequal_pair_is_refused(tmp_path):
+    path = tmp_path / "sizing.toml"
+    text = SIZING.read_text()
+    assert text.count("[device.M2]\nl = 1.0\nw = 2.0\nnf = 50") == 1
+    path.write_text(text.replace("[device.M2]\nl = 1.0\nw = 2.0\nnf = 50", "[device.M2]\nl = 1.0\nw = 2.0\nnf = 48"))
+    with pytest.raises(LayoutError, match="differ in size"):
+        layout.plan(load(path))
+
+
+@pytest.mark.parametrize("fingers, parts, expected", [(129, 2, [65, 64]), (144, 6, [24] * 6), (7, 3, [3, 2, 2])])
+def test_split_keeps_every_finger(fingers, parts, expected):
+    assert layout.placement.split(fingers, parts) == expected
+
+
+@pytest.mark.parametrize("path", [SIZING, layout.DEFAULT_SIZING], ids=["case", "committed"])
+def test_large_devices_fold_into_rows_and_the_cell_is_at_most_two_to_one(path):
+    plan = layout.plan(load(path))
+    sizing = load(path)
+    for mosfet in sizing.mosfets:
+        if mosfet.name not in layout.placement.FOLDED:
+            continue
+        units = plan.groups[mosfet.name]
+        assert sum(device.nf for device in units) == mosfet.nf
+        rows = {round(device.y, 3) for device in units}
+        assert len(rows) == len(units), mosfet.name
+        assert all(2 * device.half_width <= layout.FOLD_WIDTH or device.nf == 1 for device in units), mosfet.name
+    print(f"aspect ratio {plan.placement.aspect_ratio:.2f}")
+    assert plan.placement.aspect_ratio <= 2.0
+
+
+def test_rings_enclose_the_first_stage_on_their_supplies(sizing):
+    plan = layout.plan(sizing)
+    rings = {ring.kind: ring for ring in plan.rings}
+    assert (rings["n"].net, rings["p"].net) == ("vdd", "vss")
+    for kind, names in (("n", ("M1", "M2", "M5")), ("p", ("M3", "M4"))):
+        ring = rings[kind]
+        devices = [device for name in names for device in plan.groups[name]]
+        devices += [device for device in plan.devices.values() if device.dummy and device.pfet == (kind == "n")]
+        for device in devices:
+            assert ring.x0 < device.left and device.right < ring.x1, device.name
+            assert ring.y0 < device.bottom and device.top < ring.y1, device.name
+
+        # Every side carries tap, contact, local interconnect and metal1 on the ring's net
+        tap, contact = ("nsd", "nsc") if kind == "n" else ("psd", "psc")
+        for layer in (tap, contact):
+            pieces = [paint for paint in plan.ring_paint if paint[0] == layer
+                      and paint[1] <= ring.x1 and paint[3] >= ring.x0 and paint[2] <= ring.y1 and paint[4] >= ring.y0]
+            assert len(pieces) >= 4, (kind, layer)
+        for layer in ("li", "m1"):
+            sides = [shape for shape in plan.shapes if shape.layer == layer and shape.net == ring.net
+                     and (abs(shape.y0 + shape.y1 - 2 * ring.y0) < 1e-6 or abs(shape.y0 + shape.y1 - 2 * ring.y1) < 1e-6
+                          or abs(shape.x0 + shape.x1 - 2 * ring.x0) < 1e-6 or abs(shape.x0 + shape.x1 - 2 * ring.x1) < 1e-6)]
+            assert len(sides) >= 4, (kind, layer)
+
+
+INPUTS_APART = [
+    pytest.param(layout.DEFAULT_SIZING, id="committed"),
+    pytest.param(SIZING, id="case", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: with the pair in more than one row, the drain columns of an upper "
+                            "row pass the gate columns of the row below on metal3")),
+]
+
+
+@pytest.mark.parametrize("path", INPUTS_APART)
+def test_inputs_enter_west_and_the_output_leaves_east(path):
+    plan = layout.plan(load(path))
+    labels = {label[0]: label for label in plan.labels}
+    for net in ("vinp", "vinn"):
+        assert labels[net][2] == 0.0
+    assert labels["vout"][4] == pytest.approx(plan.east)
+
+    # No input shape runs beside an output or first-stage output shape on its layer
+    inputs = [shape for shape in plan.shapes if shape.net in ("vinp", "vinn")]
+    outputs = [shape for shape in plan.shapes if shape.net in ("vout", "x")]
+    for first in inputs:
+        for second in outputs:
+            if first.layer != second.layer:
+                continue
+            run = min(first.x1, second.x1) - max(first.x0, second.x0)
+            rise = min(first.y1, second.y1) - max(first.y0, second.y0)
+            close = first.gap(second) < 2.0
+            assert not (close and max(run, rise) > 2.0), (first, second)

@@ -21,7 +21,7 @@ DESIGN_SIZING = ROOT / "designs" / CELL / "sizing.toml"
 OUTPUTS = (f"{CELL}.spice", "bias.spice", "netlist_report.txt")
 PLAIN_NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?$")
 
-# Hand-worked junction geometry: 0.29 um strips, drain ceil(nf/2) strips, source the rest
+# Hand-worked junction geometry of whole devices: 0.29 um strips, drain ceil(nf/2) strips, source the rest
 HAND_JUNCTIONS = {
     "xm1": {"ad": 14.5, "as": 15.08, "pd": 114.5, "ps": 119.08},   # 2 um x 50: 25 and 26 strips
     "xm6": {"ad": 2.9, "as": 2.9, "pd": 25.8, "ps": 25.8},         # 1 um x 19: 10 and 10 strips
@@ -64,11 +64,25 @@ def device_set(text):
     return rows
 
 
+def finger_counts(path):
+    """{device instance stem: nf} from a sizing file, e.g. {"xm1": 50}."""
+    data = tomllib.loads(Path(path).read_text())
+    return {f"x{name.lower()}": entry["nf"] for name, entry in data["device"].items()}
+
+
+def fingers_of(devices, stem):
+    """{finger index: instance} of one device, xm1 -> xm1_1 .. xm1_nf."""
+    pattern = re.compile(rf"^{re.escape(stem)}_([0-9]+)$")
+    return {int(match.group(1)): devices[name] for name in devices if (match := pattern.match(name))}
+
+
 def expected_sizes(path):
+    """{instance: (W, L, nf)}, one instance a finger at the per-finger width."""
     data = tomllib.loads(Path(path).read_text())
     sizes = {}
     for name, entry in data["device"].items():
-        sizes[f"x{name.lower()}"] = (round(entry["w"] * entry["nf"], 6), entry["l"], entry["nf"])
+        for index in range(1, entry["nf"] + 1):
+            sizes[f"x{name.lower()}_{index}"] = (entry["w"], entry["l"], 1)
     for name, entry in data["capacitor"].items():
         for unit in range(1, entry["units"] + 1):
             sizes[f"x{name.lower()}{unit}"] = (entry["w"], entry["l"], None)
@@ -164,9 +178,46 @@ def test_sizes_are_plain_micrometres(tmp_path, path):
         assert float(params["l"]) == pytest.approx(length, rel=1e-9), name
         if fingers is not None:
             assert int(params["nf"]) == fingers, name
-    for name, junctions in HAND_JUNCTIONS.items():
-        for key, value in junctions.items():
-            assert float(devices[name][2][key]) == pytest.approx(value, rel=1e-9), (path, name, key)
+
+    # Compare each finger with its share of the hand totals, printed to 1e-6 um
+    counts = finger_counts(SIZING)
+    for stem, junctions in HAND_JUNCTIONS.items():
+        fingers = fingers_of(devices, stem)
+        assert len(fingers) == counts[stem], (path, stem)
+        for key, total in junctions.items():
+            values = [float(params[key]) for _, _, params in fingers.values()]
+            for value in values:
+                assert value == pytest.approx(total / counts[stem], abs=1e-6), (path, stem, key, value)
+            assert sum(values) == pytest.approx(total, abs=1e-6 * counts[stem]), (path, stem, key)
+            print(f"{path} {stem} {key}: {len(values)} fingers of {values[0]} sum to {sum(values):.6f}, hand {total}")
+
+
+@pytest.mark.parametrize("sizing", [SIZING, DESIGN_SIZING], ids=["case", "design"])
+@pytest.mark.parametrize("path", ["hdl21", "plain"])
+def test_one_instance_a_finger(tmp_path, path, sizing):
+    if path == "hdl21":
+        require_hdl21()
+    status, out = run(tmp_path, "--path", path, sizing=sizing)
+    assert status == 0
+    _, _, devices = instances((out / f"{CELL}.spice").read_text())
+    counts = finger_counts(sizing)
+    print(f"{path}: {len(devices)} instances, {sum(counts.values())} fingers of {len(counts)} transistors")
+
+    # Check finger indices 1 .. nf, all fingers alike
+    transistors = set()
+    for stem, count in counts.items():
+        fingers = fingers_of(devices, stem)
+        assert sorted(fingers) == list(range(1, count + 1)), (stem, count, sorted(fingers))
+        kinds = {(model, nodes, tuple(sorted(params.items()))) for model, nodes, params in fingers.values()}
+        assert len(kinds) == 1, (stem, kinds)
+        transistors |= {f"{stem}_{index}" for index in fingers}
+    assert all(name.startswith("xc") for name in set(devices) - transistors), sorted(set(devices) - transistors)
+
+    # Check multipliers, which Hdl21 writes as mult=1 m=1
+    for name, (_, _, params) in devices.items():
+        for key in ("m", "mult", "mf"):
+            if key in params:
+                assert float(params[key]) == 1.0, (name, key, params[key])
 
 
 def test_mim_units_repeated(tmp_path):
@@ -209,8 +260,9 @@ def fake_python(tmp_path):
 
 @pytest.mark.parametrize("fault, message", [
     ("unit", "xcc1: w=16u is not a plain number"),
-    ("swap", "xm4: nodes mir x vss vss, expected x mir vss vss"),
-    ("multiplier", "xm1: m=2, expected 1"),
+    ("swap", "xm4_20: nodes mir x vss vss, expected x mir vss vss"),
+    ("multiplier", "xm1_1: m=2, expected 1"),
+    ("folded", "instance xm1_1 missing"),
     ("garbage", "unexpected statement: 'Hdl21 wrote nothing usable'"),
     ("empty", "no complete .subckt"),
 ])
@@ -283,35 +335,50 @@ def test_checker_accepts_plain_against_itself():
     assert netlist.differences(plain_case(), plain_case()) == []
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (" W=100 ", " W=100.0000002 ", "xm1: w=100.0000002, expected 100"),
-    (" L=0.15 ", " L=0.150001 ", "xm6: l=0.150001, expected 0.15"),
-    (" W=100 ", " W=100u ", "xm1: w=100u is not a plain number"),
-    (" W=100 ", " W='100' ", "is not a plain number"),
-    ("XCC3 x vout", "XCC3 vout x", "xcc3: nodes vout x"),
-    (" ad=14.5 ", " ", "xm1: parameter ad missing"),
-    (" nf=50 ", " nf=50 sa=0.1 ", "xm1: sa=0.1, expected 0"),
-    (" nf=50 ", " nf=50 nrd=0 ", "xm1: unexpected parameter nrd=0"),
-    (" nf=50 ", " nf=50 delvto=0.1 ", "xm1: unexpected parameter delvto"),
-    ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "model sky130_fd_pr__nfet_01v8"),
-    ("vinp vinn vout", "vinn vinp vout", "ports vinn vinp vout"),
-    (f".subckt {CELL}", ".subckt other_ota", "subcircuit 'other_ota'"),
-    ("XCC3 x vout sky130_fd_pr__cap_mim_m3_1 W=16 L=12.5\n", "", "instance xcc3 missing"),
-    (f".ends {CELL}", f"XCC4 x vout sky130_fd_pr__cap_mim_m3_1 W=16 L=12.5\n.ends {CELL}",
+def spoil(text, instance, old, new):
+    """Replace old once, within the line of instance if one is named."""
+    if instance is None:
+        assert old in text
+        return text.replace(old, new, 1)
+    lines = text.splitlines(keepends=True)
+    place = next(index for index, line in enumerate(lines) if line.startswith(f"{instance} "))
+    assert old in lines[place], lines[place]
+    lines[place] = lines[place].replace(old, new, 1)
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("instance, old, new, message", [
+    ("XM1_50", " W=2 ", " W=2.0000000021 ", "xm1_50: w=2.0000000021, expected 2"),
+    ("XM6_19", " L=0.15 ", " L=0.150001 ", "xm6_19: l=0.150001, expected 0.15"),
+    ("XM1_1", " W=2 ", " W=2u ", "xm1_1: w=2u is not a plain number"),
+    ("XM1_1", " W=2 ", " W='2' ", "is not a plain number"),
+    ("XM1_1", " nf=1 ", " nf=50 ", "xm1_1: nf=50, expected 1"),
+    ("XM1_1", " nf=1 ", " nf=1 m=2 ", "xm1_1: m=2, expected 1"),
+    ("XM1_1", " ad=0.29 as=0.3016 ", " ad=0.3016 as=0.29 ", "xm1_1: ad=0.3016, expected 0.29"),
+    (None, "XCC3 x vout", "XCC3 vout x", "xcc3: nodes vout x"),
+    ("XM1_1", " ad=0.29 ", " ", "xm1_1: parameter ad missing"),
+    ("XM1_1", " nf=1 ", " nf=1 sa=0.1 ", "xm1_1: sa=0.1, expected 0"),
+    ("XM1_1", " nf=1 ", " nf=1 nrd=0 ", "xm1_1: unexpected parameter nrd=0"),
+    ("XM1_1", " nf=1 ", " nf=1 delvto=0.1 ", "xm1_1: unexpected parameter delvto"),
+    (None, "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "model sky130_fd_pr__nfet_01v8"),
+    (None, "vinp vinn vout", "vinn vinp vout", "ports vinn vinp vout"),
+    (None, f".subckt {CELL}", ".subckt other_ota", "subcircuit 'other_ota'"),
+    ("XM6_19", "XM6_19 ", "* XM6_19 ", "instance xm6_19 missing"),
+    (None, "XCC3 x vout sky130_fd_pr__cap_mim_m3_1 W=16 L=12.5\n", "", "instance xcc3 missing"),
+    ("XM6_19", "XM6_19 ", "XM6_20 ", "instance xm6_20 not in the sizing"),
+    (None, f".ends {CELL}", f"XCC4 x vout sky130_fd_pr__cap_mim_m3_1 W=16 L=12.5\n.ends {CELL}",
      "instance xcc4 not in the sizing"),
-    (f".ends {CELL}", "", "no complete .subckt"),
-    (f".ends {CELL}", f".param extra = 1\n.ends {CELL}", "unexpected statement"),
+    (None, f".ends {CELL}", "", "no complete .subckt"),
+    (None, f".ends {CELL}", f".param extra = 1\n.ends {CELL}", "unexpected statement"),
 ])
-def test_checker_finds_each_difference(old, new, message):
+def test_checker_finds_each_difference(instance, old, new, message):
     reference = plain_case()
-    assert old in reference
-    found = netlist.differences(reference, reference.replace(old, new, 1))
+    found = netlist.differences(reference, spoil(reference, instance, old, new))
     print(found)
     assert any(message in line for line in found), found
 
 
 def test_checker_tolerance_edge():
     reference = plain_case()
-    just_inside = reference.replace(" W=100 ", " W=100.00000009 ", 1)
+    just_inside = spoil(reference, "XM1_50", " W=2 ", " W=2.0000000019 ")
     assert netlist.differences(reference, just_inside) == []
-

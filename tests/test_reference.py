@@ -51,10 +51,10 @@ def test_each_copy_has_its_own_supply_and_the_bias_another():
     supplies = re.findall(r"(?m)^(v\w+) (\w+) 0 \{vdd\}$", text)
     print(f"supplies: {supplies}")
     assert supplies == [("vbias", "vddb"), ("vdd0", "vdd0"), ("vdd1", "vdd1")]
-    assert re.search(r"(?m)^XM8 ibias ibias vddb vddb ", text)
-    assert re.search(r"(?m)^XMLA_1 shift1 ibf1 vdd1 vdd1 ", text)
-    assert re.search(r"(?m)^XMRP_1 ibf1 0 ibias vdd1 ", text)
-    assert re.search(r"(?m)^XMLS_0 level0 cmn 0 0 ", text)
+    assert re.search(r"(?m)^XM8_1 ibias ibias vddb vddb ", text)
+    assert re.search(r"(?m)^XMLA_1_1 shift1 ibf1 vdd1 vdd1 ", text)
+    assert re.search(r"(?m)^XMRP_1_1 ibf1 0 ibias vdd1 ", text)
+    assert re.search(r"(?m)^XMLS_0_1 level0 cmn 0 0 ", text)
 
 
 def test_one_level_at_typical_against_a_second_run():

@@ -6,9 +6,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from ansatz_sizer import ROOT, lut, size, spice, verify
-from ansatz_sizer.prediction import (MISMATCH_VTH, SATURATED, Circuit, RequirementError, common_window,
-                                     input_window, load_requirement, predict)
+from ansatz_sizer import ROOT, lut, prediction, size, spice, verify
+from ansatz_sizer.prediction import (MISMATCH_VTH, SATURATED, Circuit, PredictionError, RequirementError,
+                                     common_window, input_window, load_requirement, predict)
 from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL, Corner
 
@@ -36,7 +36,7 @@ def figures_at(goals, **changes):
     """Figures of one candidate at two corners, every row exactly on its goal unless changed."""
     values = {name: goals[row] for row, (name, _) in size.ROWS.items()}
     values["sr_fall_vus"] = goals["slew_fall"]
-    values["headroom_v"] = 0.0
+    values["headroom_v"] = values["headroom_low_v"] = values["headroom_high_v"] = 0.0
     values.update(changes)
     return {name: np.array([[value], [value]], dtype=float) for name, value in values.items()}
 
@@ -54,6 +54,14 @@ def test_goals_follow_the_margins(goals):
 
 def test_candidate_on_every_goal_passes(goals):
     assert size.meets(size.shortfall(figures_at(goals), goals, LIMITS))[0]
+
+
+@pytest.mark.parametrize("row, name", [("gain_at_step_low", "headroom_low_v"), ("gain_at_step_high", "headroom_high_v")])
+def test_headroom_at_a_step_belongs_to_its_row(goals, row, name):
+    misses = size.shortfall(figures_at(goals, **{name: -1e-4}), goals, LIMITS)
+    print(f"{name} just below zero: shortfalls {({key: round(float(value[0]), 4) for key, value in misses.items()})}")
+    assert misses[row][0] > 0
+    assert all(misses[other][0] == 0 for other in misses if other != row)
 
 
 @pytest.mark.parametrize("row", list(size.ROWS) + ["headroom"])
@@ -202,3 +210,125 @@ def test_sizer_rewrites_the_committed_files():
 
 def test_prediction_at_typical(tmp_path):
     assert verify.check_prediction(work=tmp_path)
+
+
+# Margins before rows
+
+def two_candidates(goals, first, second):
+    """Figures of two candidates at two corners, each on every goal unless changed, and their worst values."""
+    columns = [figures_at(goals, **first), figures_at(goals, **second)]
+    figures = {name: np.concatenate([column[name] for column in columns], axis=1) for name in columns[0]}
+    found = size.extremes(figures, size.targets(LIMITS, load_requirement(REQUIREMENT)))
+    return figures, found
+
+
+def pick(requirement, goals, first, second):
+    figures, found = two_candidates(goals, first, second)
+    supply = figures["idd_ua"][0]
+    chosen = size.choose(found, supply, LIMITS, requirement,
+                         lambda index: {name: values[:, [index]] for name, values in figures.items()})
+    assert chosen is not None
+    index, _, _, unmet, plan = chosen
+    print(f"chose candidate {index}: margins spent {plan.spent}, rows given up {plan.relaxed}, unmet {unmet}")
+    return index, unmet, plan
+
+
+@pytest.mark.parametrize("order", ["no_margin_first", "no_margin_second"])
+def test_margins_are_spent_before_a_binding_row_is_given_up(requirement, goals, order):
+    # One candidate meets every binding row with no margin left, the other keeps every margin but
+    # misses the offset limit; the first must win, whichever comes first
+    no_margin = {"pm_deg": 56.5, "vos_mv": 7.9, "idd_ua": 149.0}
+    offset_miss = {"pm_deg": 62.0, "vos_mv": 9.0, "idd_ua": 120.0}
+    pair = (no_margin, offset_miss) if order == "no_margin_first" else (offset_miss, no_margin)
+    index, unmet, plan = pick(requirement, goals, *pair)
+    assert pair[index] is no_margin
+    assert plan.relaxed == ()
+    assert plan.spent == ("supply_current", "input_offset", "phase_margin_deg")
+    assert unmet == []
+
+
+@pytest.mark.parametrize("order", ["cheaper_first", "cheaper_second"])
+def test_the_fewest_margins_are_spent(requirement, goals, order):
+    # Both meet every binding row once the supply margin is spent; the one that needs the phase margin
+    # too must lose, even though it draws less current. The screen asks for a degree over the goal.
+    supply_only = {"idd_ua": 140.0, "pm_deg": 61.5}
+    phase_too = {"idd_ua": 130.0, "pm_deg": 57.0}
+    pair = (supply_only, phase_too) if order == "cheaper_second" else (phase_too, supply_only)
+    index, _, plan = pick(requirement, goals, *pair)
+    assert pair[index] is supply_only
+    assert plan.spent == ("supply_current",) and plan.relaxed == ()
+
+
+@pytest.mark.parametrize("order", ["step_miss_first", "step_miss_second"])
+def test_project_rows_go_before_offset(requirement, goals, order):
+    # Neither meets everything even with every margin spent; the one that misses only the project's
+    # step row must win over the one that misses the offset limit
+    step_miss = {"gain_low_db": 55.0, "pm_deg": 61.5}
+    offset_miss = {"vos_mv": 9.0, "pm_deg": 61.5}
+    pair = (step_miss, offset_miss) if order == "step_miss_first" else (offset_miss, step_miss)
+    index, unmet, plan = pick(requirement, goals, *pair)
+    assert pair[index] is step_miss
+    assert plan.relaxed == ("gain_at_step_low",)
+    assert "input_offset" not in unmet
+
+
+def test_spend_list_with_an_unknown_margin_is_refused(tmp_path):
+    text = REQUIREMENT.read_text()
+    assert 'spend = ["supply_current",' in text
+    path = tmp_path / "requirement.toml"
+    path.write_text(text.replace('spend = ["supply_current",', 'spend = ["supply",'))
+    with pytest.raises(RequirementError, match="spend must list distinct margins"):
+        load_requirement(path)
+
+
+# Reference rounds and MIM corners
+
+@pytest.mark.parametrize("margins", [(-0.015, -0.010, -0.030), (-0.030, -0.010, -0.015)])
+def test_the_round_with_the_most_window_margin_is_kept(margins):
+    rounds = [(margin, number, f"round {number}") for number, margin in enumerate(margins, 1)]
+    kept = size.best_round(rounds)
+    print(f"rounds {rounds} keep {kept}")
+    assert kept[0] == -0.010 and kept[1] == 2
+
+
+def test_the_later_round_wins_a_tie():
+    assert size.best_round([(0.0, 1, "first"), (0.0, 2, "second")])[2] == "second"
+    with pytest.raises(size.SizerError):
+        size.best_round([])
+
+
+def test_mim_corners_against_the_kit_simulation():
+    # The crossing study read the 20 um Miller unit from ngspice with the combined library:
+    # 812.0 fF at nom, 914.0 fF high and 715.9 fF low
+    corners = prediction.mim_corners()
+    high, low = prediction.mim_scale(20.0, corners, "high"), prediction.mim_scale(20.0, corners, "low")
+    print(f"20 um MIM: high {high:.5f}, low {low:.5f} of nom; ngspice {914.0 / 812.0:.5f}, {715.9 / 812.0:.5f}")
+    assert high == pytest.approx(914.0 / 812.0, rel=1e-3)
+    assert low == pytest.approx(715.9 / 812.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "* no MIM parameters here\n",
+                                  ".param sw_cap_mim_ca = 2e-15\n.param sw_cap_mim_dw = 1.5e-07\n"])
+def test_missing_or_garbled_mim_corner_file_fails(tmp_path, monkeypatch, text):
+    path = tmp_path / "parameters_cap_high.spice"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setitem(prediction.MIM_FILES, "high", path)
+    with pytest.raises(PredictionError, match="MIM corner file|no sw_cap_mim_ca"):
+        prediction.mim_corners()
+
+
+def test_mim_corners_lower_the_bandwidth_and_the_phase_margin(requirement):
+    # The high MIM must take the unity-gain frequency down and the low MIM the phase margin, so a
+    # swap of the two corners shows as a rise
+    tables = lut.load_tables([TYPICAL])
+    sizing = load(size.SIZING)
+    design = size.design_from_sizing(sizing)
+    levels = size.levels_of(sizing, [TYPICAL])
+    nominal, _ = predict(tables, [TYPICAL], design, requirement, levels, exact=True, mim=False)
+    spread, _ = predict(tables, [TYPICAL], design, requirement, levels, exact=True, mim=True)
+    print(f"typical: UGBW {nominal['ugbw_mhz'][0, 0]:.2f} to {spread['ugbw_mhz'][0, 0]:.2f} MHz, "
+          f"PM {nominal['pm_deg'][0, 0]:.2f} to {spread['pm_deg'][0, 0]:.2f} deg")
+    assert spread["ugbw_mhz"][0, 0] < 0.95 * nominal["ugbw_mhz"][0, 0]
+    assert spread["pm_deg"][0, 0] < nominal["pm_deg"][0, 0] - 1.0
+    assert spread["gain_db"][0, 0] == nominal["gain_db"][0, 0]

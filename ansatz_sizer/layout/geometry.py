@@ -54,6 +54,18 @@ CAPACITOR_UNDER_ROW = 0.2
 EDGE = 3.0
 STRAP_X = 1.0
 STRAP_WIDTH = 0.8
+# Guard rings painted by the script, sized on their centre lines. The n-tap ring sits in
+# its own well, which keeps the well spacing from the pair's well on the tail; its margin
+# covers that spacing, the ring's half well and the enclosed wells' overhang.
+RING_TAP = 0.41
+RING_LI = 0.33
+RING_METAL = 0.3
+RING_CONTACT_INSET = 0.5
+N_RING_WELL = 0.9
+N_RING_MARGIN = 2.1
+P_RING_MARGIN = 1.0
+P_RING_CLEARANCE = 0.5
+
 VIA_PADS = {
     "via1": (0.13, {"m1": 0.18, "m2": 0.18}),
     "via2": (0.14, {"m2": 0.19, "m3": 0.2}),
@@ -61,7 +73,6 @@ VIA_PADS = {
 }
 VIA_BETWEEN = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
 METALS = ("m1", "m2", "m3", "m4")
-
 
 class LayoutError(Exception):
     pass
@@ -126,13 +137,17 @@ def clashes(shapes, spacing=SPACING):
 
 
 class Transistor:
-    """A generated transistor with its guard ring centred on (x, y)."""
+    """A generated transistor with its guard ring centred on (x, y).
 
-    def __init__(self, mosfet):
+    A unit of a larger device keeps that device's name as its group; a dummy has no group."""
+
+    def __init__(self, mosfet, group=None, dummy=False):
         for size in (mosfet.l, mosfet.w):
             if not on_grid(size):
                 raise LayoutError(f"{mosfet.name}: size {size} um is not on the 10 nm grid")
         self.name = mosfet.name
+        self.group = group or mosfet.name
+        self.dummy = dummy
         self.model = mosfet.model
         self.drain, self.gate, self.source, self.body = mosfet.nodes
         self.source_tied = self.source == self.body
@@ -251,6 +266,11 @@ class Capacitor:
     @property
     def bottom(self):
         return self.y - self.l / 2 - MIM_SURROUND
+
+    @property
+    def top_tap_x(self):
+        """Column west of the plate where its top plate's metal4 drops to a track."""
+        return snap(self.left + MIM_SURROUND - MIM_METAL3_CLEARANCE - VIA_PADS["via3"][1]["m3"] - 0.06)
 
     def parameters(self):
         return f"w {number(self.w)} l {number(self.l)} nx {self.units} ny 1"

@@ -1,25 +1,29 @@
 """Layout routing"""
 
 from ..topology import PORTS
-from .geometry import (COLUMN_PITCH, COLUMN_WIDTH, METALS, MIM_METAL3_CLEARANCE, MIM_SURROUND, MIM_TOP_INSET,
-                       RAIL_WIDTH, SPACING, STRAP_WIDTH, STRAP_X, TRACK_WIDTH, VIA_BETWEEN, VIA_PADS,
-                       LayoutError, Rect, clashes, overlap, snap)
-from .placement import CAPACITOR_ROW, segments
+from .geometry import (COLUMN_PITCH, COLUMN_WIDTH, METALS, MIM_METAL3_CLEARANCE,
+                       MIM_SURROUND, MIM_TOP_INSET, RAIL_WIDTH, RING_CONTACT, RING_CONTACT_INSET, RING_LI,
+                       RING_METAL, N_RING_WELL, RING_TAP, SPACING, STRAP_WIDTH, STRAP_X, TRACK_WIDTH,
+                       VIA_BETWEEN, VIA_PADS, LayoutError, Rect, clashes, overlap, snap)
+from .placement import CAPACITOR_ROW, REFERENCE_CAPACITORS, segments
 
 SUPPLIES = ("vdd", "vss")
 WEST_EDGE_NETS = ("vcm",)
 
 
 class Routing:
-    """Rails, tracks, columns and labels over a placement, checked for shorts before any script is written."""
+    """Rails, tracks, columns, rings and labels over a placement, checked for shorts."""
 
     def __init__(self, placement):
         self.placement = placement
         self.devices = placement.devices
+        self.groups = placement.groups
+        self.rows = placement.rows
+        self.row_groups = placement.row_groups
+        self.reference_rows = placement.reference_rows
         self.capacitors = placement.capacitors
         self.capacitor = placement.capacitor
-        self.rows = placement.rows
-        self.reference_rows = placement.reference_rows
+        self.rings = placement.rings
         self.middle = placement.middle
         self.east = placement.east
         self.tracks = dict(placement.tracks)
@@ -28,6 +32,7 @@ class Routing:
         self.shapes = []
         self.vias = []
         self.mcons = []
+        self.ring_paint = []
         self.columns = []
         self.labels = []
         self.track_points = {}
@@ -69,6 +74,9 @@ class Routing:
 
     # Device terminals
     def hook_up(self, device):
+        if device.dummy:
+            self.tie_off(device)
+            return
         source_end = device.gate_y - device.w / 2 + 0.1
         terminals = [("drain", device.drain, device.drain_window)]
         if device.source_tied:
@@ -87,6 +95,15 @@ class Routing:
             self.rect("m2", start - 0.2, device.gate_y - 0.2, end + 0.2, device.gate_y + 0.2, net)
         start, end = device.gate_span
         self.rect("m1", start, device.gate_bar_y - 0.115, end, device.gate_bar_y + 0.115, device.gate)
+
+    def tie_off(self, device):
+        """Cover a dummy's contacts and gate bar with one metal1 plate down to its row's rail."""
+        contacts = device.contacts("all")
+        start, end = device.gate_span
+        x0, x1 = min(contacts[0] - 0.115, start), max(contacts[-1] + 0.115, end)
+        for x in contacts:
+            self.rect("li", x - 0.085, device.bottom, x + 0.085, device.gate_y - device.w / 2 + 0.1, device.body)
+        self.rect("m1", x0, device.bottom, x1, device.gate_bar_y + 0.115, device.body)
 
     def gate_access(self, device, x):
         start, end = device.gate_window
@@ -227,33 +244,43 @@ class Routing:
 
     # Nets
     def wire(self):
-        d = self.devices
-        for device in d.values():
+        for device in self.devices.values():
             self.hook_up(device)
         self.wire_supplies()
+        self.wire_rings()
         self.wire_first_stage()
         self.wire_bias()
         self.wire_output()
         self.wire_capacitors()
         self.wire_reference()
 
+    def group_rows(self, group):
+        return [self.rows[name] for name, owner in self.row_groups.items() if owner == group]
+
     def wire_supplies(self):
         west, east = STRAP_X, self.east - STRAP_X
-        rows = self.rows
-        rails = {"vdd": [self.rail(rows["tail"], "vdd", reach=east), self.rail(rows["output"], "vdd", reach=east)],
-                 "vss": [self.rail(rows["mirror"], "vss", reach=west), self.rail(rows["sink"], "vss", reach=west)]}
-        self.tail_rail = self.rail(rows["pair"], "tail")
+        reach = {"vdd": east, "vss": west}
+        rails = {"vdd": [], "vss": []}
+        self.tail_rails = []
+        for name, group in self.row_groups.items():
+            row = self.rows[name]
+            net = row[0].body
+            if any(device.body != net for device in row):
+                raise LayoutError(f"row {name} holds more than one body net")
+            if net in SUPPLIES:
+                rails[net].append(self.rail(row, net, reach=reach[net]))
+            else:
+                self.tail_rails.append(self.rail(row, net))
 
         # Run the reference's supply rails on to the straps, and keep its other rails local
         self.reference_rails = []
-        ends = {"vss": west, "vdd": east}
         for name in self.reference_rows:
             runs = segments(self.rows[name])
             for index, (net, devices) in enumerate(runs):
-                if net in ends and index != {"vss": 0, "vdd": len(runs) - 1}[net]:
+                if net in reach and index != {"vss": 0, "vdd": len(runs) - 1}[net]:
                     raise LayoutError(f"{name} row: the {net} segment must be at the "
                                       f"{'west' if net == 'vss' else 'east'} end")
-                y = self.rail(devices, net, reach=ends.get(net))
+                y = self.rail(devices, net, reach=reach.get(net))
                 if net in rails:
                     rails[net].append(y)
                 else:
@@ -269,35 +296,74 @@ class Routing:
             for y in rails[net]:
                 self.stack(x, y, net)
 
-    def wire_first_stage(self):
-        d = self.devices
-        m1, m2, m3, m4, m5, m6 = (d[name] for name in ("M1", "M2", "M3", "M4", "M5", "M6"))
+    def wire_rings(self):
+        """Paint each guard ring closed in tap, contact, local interconnect and metal1."""
+        for ring in self.rings:
+            tap, contact = ("nsd", "nsc") if ring.kind == "n" else ("psd", "psc")
+            sides = [(ring.x0, ring.y0, ring.x1, ring.y0), (ring.x0, ring.y1, ring.x1, ring.y1),
+                     (ring.x0, ring.y0, ring.x0, ring.y1), (ring.x1, ring.y0, ring.x1, ring.y1)]
+            for x0, y0, x1, y1 in sides:
+                horizontal = y0 == y1
+                if ring.kind == "n":
+                    self.ring_paint.append(("nwell",) + grown(x0, y0, x1, y1, N_RING_WELL / 2))
+                self.ring_paint.append((tap,) + grown(x0, y0, x1, y1, RING_TAP / 2))
+                inset = RING_CONTACT_INSET
+                cut = (x0 + inset, y0, x1 - inset, y1) if horizontal else (x0, y0 + inset, x1, y1 - inset)
+                self.ring_paint.append((contact,) + grown(*cut, RING_CONTACT / 2))
+                self.mcons.append(grown(*cut, RING_CONTACT / 2))
+                self.rect("li", *grown(x0, y0, x1, y1, RING_LI / 2), ring.net)
+                self.rect("m1", *grown(x0, y0, x1, y1, RING_METAL / 2), ring.net)
 
-        # Drop the tail current onto the pair's ring
-        pair = self.rows["pair"]
-        window = overlap(m5.drain_window, (pair[0].left + 1.0, pair[-1].right - 1.0))
-        x = self.run_column("tail", (m5.gate_y, self.tail_rail), window, self.middle)
-        self.drain_access(m5, x)
-        self.stack(x, self.tail_rail, "tail")
+            # Check that a rail of the ring's supply runs across it to the strap
+            if not any(net == ring.net and ring.y0 < y < ring.y1 and x0 < ring.x0 + 0.3 < x1 + 0.3
+                       or net == ring.net and ring.y0 < y < ring.y1 and x0 - 0.3 < ring.x1 - 0.3 < x1
+                       for net, y, x0, x1 in self.supply_rails):
+                raise LayoutError(f"the {ring.net} ring meets no {ring.net} rail")
+
+    def wire_first_stage(self):
+        groups = self.groups
+        tails, firsts, seconds = groups["M5"], groups["M1"], groups["M2"]
+        diodes, mirrors, sinks = groups["M3"], groups["M4"], groups["M6"]
+
+        # Drop the tail current onto each pair row's ring
+        pair = [device for row in self.group_rows("pair") for device in row]
+        window = overlap(*(device.drain_window for device in tails),
+                         (min(device.left for device in pair) + 1.0, max(device.right for device in pair) - 1.0))
+        ends = [device.gate_y for device in tails] + self.tail_rails
+        x = self.run_column("tail", ends, window, self.middle)
+        for device in tails:
+            self.drain_access(device, x)
+        for y in self.tail_rails:
+            self.stack(x, y, "tail")
+
+        # Take the bias down from the tail's gates before the other columns are placed
+        window = overlap(*(device.gate_window for device in tails))
+        ends = [device.gate_access_y for device in tails] + [self.tracks["ibias"]]
+        x = self.run_column("ibias", ends, window, window[0])
+        for device in tails:
+            self.gate_access(device, x)
+        self.via("via2", x, self.tracks["ibias"], "ibias")
+        self.bias_points = [x]
 
         # Bring the inputs in from the west edge
-        for device in (m1, m2):
-            self.track(device.gate, [self.gate_to_track(device, device.x)], west_edge=True)
-
-        # Take the bias down from M5's gate before the mirror columns are placed
-        self.bias_points = [self.gate_to_track(m5, m5.x - 2.0)]
+        for units in (firsts, seconds):
+            net = units[0].gate
+            self.track(net, [self.gate_to_track(device, device.x) for device in units], west_edge=True)
 
         # Join the mirror node
-        points = [self.drain_to_track(m1, m1.right - 2.0), self.diode_to_track(m3),
-                  self.gate_to_track(m4, m4.left + 1.5)]
+        points = [self.drain_to_track(device, device.x) for device in firsts]
+        points += [self.diode_to_track(device) for device in diodes]
+        points += [self.gate_to_track(device, device.gate_window[0]) for device in mirrors]
         self.track("mir", points)
 
         # Join the first-stage output to M4, M6 and the capacitor's top plate
-        points = [self.drain_to_track(m2, m2.left + 2.0), self.drain_to_track(m4, m4.x)]
+        points = [self.drain_to_track(device, device.x) for device in seconds]
+        points += [self.drain_to_track(device, device.drain_window[1]) for device in mirrors]
         y = self.tracks["x"]
-        x = self.allocate("x", y, m6.gate_access_y, m6.gate_window, m6.gate_window[1])
-        self.column(x, y, m6.gate_access_y, "x")
-        self.gate_access(m6, x)
+        window = overlap(*(device.gate_window for device in sinks))
+        x = self.run_column("x", [y] + [device.gate_access_y for device in sinks], window, window[1])
+        for device in sinks:
+            self.gate_access(device, x)
         self.via("via2", x, y, "x")
         self.wire_capacitor_top(x)
         points.append(x)
@@ -307,7 +373,7 @@ class Routing:
         cap = self.capacitor
         low, high = cap.top + 0.3, cap.top + 0.9
         level = (low + high) / 2
-        if not self.devices["M6"].gate_access_y < level < self.tracks["x"]:
+        if not self.groups["M6"][0].gate_access_y < level < self.tracks["x"]:
             raise LayoutError("the capacitor's top-plate strap misses the x column")
         plate_top = cap.y + cap.l / 2 - MIM_TOP_INSET
         for unit in range(cap.units):
@@ -318,14 +384,21 @@ class Routing:
 
     def wire_bias(self):
         d = self.devices
-        m7, m8, m10, m11 = (d[name] for name in ("M7", "M8", "M10", "M11"))
+        m8, m10, m11 = (d[name] for name in ("M8", "M10", "M11"))
+        sources = self.groups["M7"]
 
         # Place the diode columns first, since their windows are the narrowest
         self.bias_points.append(self.diode_to_track(m8))
         cmn = [self.diode_to_track(m11)]
 
-        # Join the bias gates of the output row
-        self.bias_points.append(self.gate_to_track(m7, m7.left + 2.5))
+        # Join the bias gates of the output rows
+        window = overlap(*(device.gate_window for device in sources))
+        y = self.tracks["ibias"]
+        x = self.run_column("ibias", [y] + [device.gate_access_y for device in sources], window, window[0] + 2.5)
+        for device in sources:
+            self.gate_access(device, x)
+        self.via("via2", x, y, "ibias")
+        self.bias_points.append(x)
         self.track("ibias", self.bias_points, west_edge=True)
 
         # Join the nfet bias diode, which the reference's level sink mirrors
@@ -333,29 +406,32 @@ class Routing:
         self.track("cmn", cmn)
 
     def wire_output(self):
-        d = self.devices
-        m6, m7 = d["M6"], d["M7"]
+        sources, sinks = self.groups["M7"], self.groups["M6"]
+        first = sources[0]
         cap = self.capacitor
 
-        # Carry M7's drain bar on to the east edge
-        output = (m7.drain_window[0], self.east - 2 * STRAP_X - STRAP_WIDTH)
-        self.rect("m2", m7.drain_window[1], m7.gate_y - 0.2, self.east, m7.gate_y + 0.2, "vout")
-        self.output_y = m7.gate_y
+        # Carry the first output unit's drain bar on to the east edge
+        output = (first.drain_window[0], self.east - 2 * STRAP_X - STRAP_WIDTH)
+        self.rect("m2", first.drain_window[1], first.gate_y - 0.2, self.east, first.gate_y + 0.2, "vout")
+        self.output_y = first.gate_y
 
-        # Drop the output onto M6 and onto each bottom plate
-        window = overlap(output, m6.drain_window)
-        x = self.run_column("vout", (m7.gate_y, m6.gate_y), window, m6.x)
-        self.via("via2", x, m7.gate_y, "vout")
-        self.drain_access(m6, x)
+        # Drop the output onto every unit of M7 and M6
+        window = overlap(output, *(device.drain_window for device in sources + sinks))
+        ends = [device.gate_y for device in sources + sinks]
+        x = self.run_column("vout", ends, window, sinks[0].x)
+        for device in sources + sinks:
+            self.drain_access(device, x)
+
+        # Drop the output onto each bottom plate
         for unit in range(cap.units):
             plate = cap.unit_x(unit) - cap.w / 2
             window = overlap(output, (plate + 0.5, plate + cap.w - 0.5))
-            x = self.run_column("vout", (m7.gate_y, cap.y + cap.l / 2 - 1.0), window, plate + 1.0)
-            self.via("via2", x, m7.gate_y, "vout")
+            x = self.run_column("vout", (first.gate_y, cap.y + cap.l / 2 - 1.0), window, plate + 1.0)
+            self.via("via2", x, first.gate_y, "vout")
 
     def wire_capacitors(self):
         """Tap the plates of the capacitors after CC onto reference tracks or supply rails."""
-        for name in CAPACITOR_ROW[1:]:
+        for name in CAPACITOR_ROW[1:] + REFERENCE_CAPACITORS:
             cap = self.capacitors[name]
             self.tap_top_plate(cap)
             self.tap_bottom_plate(cap)
@@ -371,7 +447,7 @@ class Routing:
         inset = MIM_SURROUND + MIM_TOP_INSET
         plate = (cap.left + inset, cap.bottom + inset, cap.right, cap.top - inset)
         level = min(max(y, plate[1] + half), plate[3] - half)
-        x = snap(cap.left + MIM_SURROUND - MIM_METAL3_CLEARANCE - VIA_PADS["via3"][1]["m3"] - 0.06)
+        x = cap.top_tap_x
         self.rect("m4", x - half, level - half, plate[0] + 1.0, level + half, net)
         self.rect("m4", x - half, min(level, y) - half, x + half, max(level, y) + half, net)
         self.stack(x, y, net, low="m2", high="m4")
@@ -382,9 +458,10 @@ class Routing:
     def tap_bottom_plate(self, cap):
         net = cap.bottom_net
         half = COLUMN_WIDTH / 2
-        window = (cap.left + 0.5, cap.right - 0.5)
+        plate = (cap.left + 0.5, cap.right - 0.5)
+        window = plate
         if net in SUPPLIES:
-            y, window = self.supply_rail(net, cap.y, window)
+            y, window = self.supply_rail(net, cap.y, (plate[0], snap(cap.right + SPACING["m3"])), extend=True)
         elif net in self.tracks:
             y = self.tracks[net]
         else:
@@ -394,6 +471,7 @@ class Routing:
         if y > cap.top:
             if net not in SUPPLIES:
                 raise LayoutError(f"{cap.name}: the {net} track runs above the capacitor")
+            window = overlap(window, plate)
             x = self.run_column(net, (cap.top - 1.0, y), window, (window[0] + window[1]) / 2)
             self.rail_stack(x, y, net)
             return
@@ -496,3 +574,10 @@ class Routing:
         missing = set(PORTS) - {label[0] for label in self.labels}
         if missing:
             raise LayoutError(f"ports without labels: {', '.join(sorted(missing))}")
+
+
+
+
+
+def grown(x0, y0, x1, y1, half):
+    return x0 - half, y0 - half, x1 + half, y1 + half

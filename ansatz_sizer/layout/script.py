@@ -77,6 +77,7 @@ def script(sizing, routed=None):
 
     # Rails, wires and vias
     lines += [f"    load {DRAFT} -silent", "    # paint rails and wires"]
+    lines += [f"    rect {layer} {box(x0, y0, x1, y1)}" for layer, x0, y0, x1, y1 in routed.ring_paint]
     lines += [f"    rect mcon {box(*mcon)}" for mcon in routed.mcons]
     lines += [f"    rect {shape.layer} {box(shape.x0, shape.y0, shape.x1, shape.y1)}"
               for shape in routed.shapes]
@@ -161,7 +162,8 @@ def mark_generated(lef_path, sizing_path):
 
 def build(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL):
     sizing = load(sizing_path)
-    paths = run_magic(script(sizing, plan(sizing)), out_dir)
+    routed = plan(sizing)
+    paths = run_magic(script(sizing, routed), out_dir)
     mark_generated(Path(out_dir) / f"{CELL}.lef", sizing_path)
     return paths
 

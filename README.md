@@ -50,14 +50,14 @@ Open items are listed in `signoff/pending`.
 | Device | Role | Kind | L (um) | Fingers of 2 um (p) or 1 um (n) |
 |---|---|---|---|---|
 | M1, M2 | input pair | pfet_01v8_lvt | 1 | 24 each |
-| M3, M4 | mirror load | nfet_01v8_lvt | 0.5 | 16 each |
-| M5 | tail source | pfet_01v8_lvt | 2 | 38 |
-| M6 | second stage | nfet_01v8_lvt | 0.35 | 129 |
-| M7 | output source | pfet_01v8_lvt | 2 | 144 |
+| M3, M4 | mirror load | nfet_01v8_lvt | 0.5 | 8 each |
+| M5 | tail source | pfet_01v8_lvt | 2 | 29 |
+| M6 | second stage | nfet_01v8_lvt | 0.5 | 89 |
+| M7 | output source | pfet_01v8_lvt | 2 | 160 |
 | M8 | bias diode, IBIAS 2.5 uA | pfet_01v8_lvt | 2 | 4 |
 | M10 | nfet bias source | pfet_01v8_lvt | 2 | 1 |
 | M11 | nfet bias diode | nfet_01v8_lvt | 1 | 1 |
-| CC | Miller capacitor | cap_mim_m3_1 | 20 by 20 | 1 unit |
+| CC | Miller capacitor | cap_mim_m3_1 | 18 by 18 | 1 unit |
 
 The reference's devices and capacitors are listed with their sizes in `sizing.toml`.
 
@@ -102,8 +102,12 @@ The sizer follows the gm/ID method on lookup tables of the kit's own models.
 use (11 of them, because the typical point is the only corner at 27 C). Each process loads the kit
 models once and sweeps VGS and VDS at three VSB values for every length of both devices, at 1, 4
 and 16 fingers with the ad, as, pd and ps of Magic's generators. The kit shifts vth0 by a term in
-1/W of the total width at every corner but tt, so a device in between is blended linearly in 1/nf.
-The tables keep ID, gm, gds, gmbs, every intrinsic charge derivative of gate, drain and source,
+1/W of the width an instance is given at every corner but tt, and Magic extracts one instance a
+finger, so the sizer models every device finger by finger: each field comes from the single-finger
+sweep, except the junction capacitances capbd and capbs, which follow the sharing of diffusion
+strips and are blended linearly in 1/nf between the swept counts. The netlist writes one kit
+instance a finger for the same reason (`doc/design_review.rst`, section "Fingers against the nf
+form"). The tables keep ID, gm, gds, gmbs, every intrinsic charge derivative of gate, drain and source,
 capbd, capbs, the overlap capacitances, vth and vdsat, and the capacitance of MIM units from 8 um to
 30 um on a side. They are written to `build/lut/`.
 
@@ -112,13 +116,19 @@ capbd, capbs, the overlap capacitances, vth and vdsat, and the capacitance of MI
 candidate of a fixed grid it solves the bias point at each corner and predicts every row: DC gain
 at vcm and at vcm plus and minus 0.1 V, unity-gain frequency and phase margin by nodal analysis
 with the full charge matrix of each transistor and the wiring allowance, both slew rates from the
-pair's large-signal current at the 0.2 V step, supply current, offset (the pair term
+pair's large-signal current at the 0.2 V step (the unity-gain frequency and the slew rates with the
+Miller capacitor at the kit's high MIM corner, the phase margin with it at the low corner), supply current, offset (the pair term
 sqrt(2) sw_mm_vth0 / sqrt(WL), the mirror term weighted by gm3/gm1, and the systematic offset) and
-the saturation margin VDS - VDSAT - 50 mV of every device at all three input levels. It keeps the
-candidate with the least typical supply current that meets every row at every corner with the
-requirement's margins (10%, 5 deg on phase margin, 10% below the supply maximum, 30% on offset).
-When none does, it gives up rows in the order of the requirement's `[search] relax` list and
-writes the best candidate with its unmet rows. The search took 1 min 47 s on one core. The
+the saturation margin VDS - VDSAT - 50 mV of every device at all three input levels. Saturation at
+vcm is required of every candidate, and saturation at vcm plus and minus 0.1 V is judged with the
+project rows `gain_at_step_high` and `gain_at_step_low`. The sizer keeps the candidate with the
+least typical supply current that meets every row at every corner with the requirement's margins
+(10%, 5 deg on phase margin, 10% below the supply maximum, 30% on offset). When none does, it
+spends the margins one by one, each to zero, in the order of the requirement's `[search] spend`
+list, and only when every margin is spent does it give up a row, in the order of `[search] relax`
+(the project's step rows first, then offset, then gain). For each set of rows given up it again
+spends as few margins as it can. The prediction report says which margins were spent and which
+rows were given up. The whole of `ansatz-sizer size` took 1 min 52 s on 8 cores (three reference rounds). The
 prediction report also lists, for each corner, the input common-mode window of the chosen sizing:
 the lowest and highest vcm at which every device keeps its saturation margin at that level and
 0.1 V either side, and the device that fails first beyond each end.
@@ -129,14 +139,16 @@ The sizer sizes the common-mode reference in a step of its own before the amplif
 and reads the pin's level and the reference's own supply current. The amplifier is then searched
 with that level as its input common mode and that current added to its supply. The level candidate
 farthest inside every corner's window takes the next round, and the rounds stop when the level
-stays (at most three). The bias row of the grid is held at 2.5 uA into four fingers at L = 2 um,
+stays (at most three). The windows move with each round's sizing, so the level can swing between
+rounds, and the round whose level keeps the most margin inside its own sizing's windows is kept. The bias row of the grid is held at 2.5 uA into four fingers at L = 2 um,
 because the reference's sources mirror M8. The chosen level and current at each corner are written
 into `sizing.toml` as `[level.CORNER]` tables, which the prediction code and `ansatz-sizer verify`
 read.
 
 `ansatz-sizer verify` sizes, runs every deck bench of the sign-off configuration on the schematic
-at all 21 corners, and measures the offset from 30 mismatch copies of the block in one deck a
-corner. A missed row raises its margin in the requirement file and the sizer runs again, for at
+at all 21 corners, and measures the offset from 30 mismatch copies of the block, six copies a deck
+on seeds of their own, because every finger draws its own mismatch and one deck of 30 copies needs
+about 4.7 GB. A missed row raises its margin in the requirement file and the sizer runs again, for at
 most three rounds, and the rounds stop early when the raised margins leave the sizing unchanged.
 It writes `designs/integrator_ota/verification.md` and the row `supply_current_floor` (the least
 supply current less half the least tail current) of `signoff/integrator_ota.toml`. CI runs
@@ -158,17 +170,30 @@ and the channels between them, puts the capacitors beside the second stage and t
 or under them, and assigns a track to every net. The routing (`ansatz_sizer/layout/routing.py`)
 then joins the terminals with metal2 tracks in the channels and metal3 columns across them, and
 refuses any two shapes of different nets closer than their layer's spacing before a script is
-written. The committed layout is one row a device group (tail, pair, mirror, output, sink), each
-device whole, with every device in its own generator ring on its body net.
+written.
 
-The matched layout that the plan asks for is built as a study in `studies/matched_layout/`: the
-pair in common-centroid units between dummies, the mirror interdigitated, M5 and M7 folded, closed
-guard rings on vdd and vss, and an aspect ratio of 1.63 in 12,167 um2. It is clean in DRC and LVS
-and its guard rings pass the check below, but after extraction its gain at sf, -40 C, 1.35 V is
-59.69 dB. The study's README shows that the committed layout meets that row only because an IR
-drop on its 331 um output rail lifts the reference's level by about 17 mV, and that the matched
-layout's sign-off takes about 1.7 times as long. It stays open in `signoff/pending` until the sizer
-centres vcm for the extracted level.
+| Rows, top to bottom | Devices | Arrangement |
+|---|---|---|
+| tail | M5 | one row of 29 fingers |
+| pair | M1, M2 | one row, ABBA three times in units of 4 fingers, a dummy of 2 fingers at each end |
+| mirror | M3, M4 | one row, ABBA in units of 4 fingers, a dummy of 2 fingers at each end |
+| output | M8, M10, M7 | five rows of 32 fingers of M7, with M8 and M10 west of the first |
+| sink | M11, M6 | one row, M6 whole (89 fingers), with CC and CBF east of it |
+| reference | MLS to MB9 | an nfet row and a pfet row, with CP and CFF east of them |
+
+A device wider than 85 um in one row is folded into units, one row a unit, lined up so that one
+metal3 column joins their gates and another their drains. M6 is left whole, because folding it as
+well made every extracted testbench about twice as slow. The pair's units share one centroid in
+both directions. Every dummy has gate, drain, source and body on its row's body net (the tail for
+the pair, vss for the mirror), so it conducts nothing and LVS drops it. An n-tap ring on vdd, in its
+own n-well 2.1 um from the pair's well, encloses the tail, the pair and its dummies, and a p-tap
+ring on vss encloses the mirror and its dummies. Both are painted closed in tap, contact, local
+interconnect, mcon and metal1. The inputs enter on the west edge above the pair and the output
+leaves on the east edge, so no input wire runs along vout or x. The cell is 155.4 um by 86.3 um,
+an aspect ratio of 1.80. A pair too wide for one row of 100 um takes an even count of rows, AB over
+BA, and then the drain columns of an upper row pass the gate columns of the row below (an `xfail`
+in `tests/test_layout.py`). `studies/matched_layout/README.md` records the first attempt at this
+layout and why its gain missed.
 
 `ansatz-sizer check-guard-ring` (`ansatz_sizer/guard_ring.py`) reads the GDS with the KLayout
 module, extracts the devices, finds the input pair from the vinp and vinn labels, and checks that
@@ -176,104 +201,119 @@ every first-stage device lies inside a closed ring of the right tap (n-tap on vd
 p-tap on vss for the mirror), with contacts on every side and no stretch of more than 5 um without
 one, and with closed local-interconnect and metal1 loops that reach the supply. It exits 2 when the
 file, the cell or a label is missing. `tests/test_guard_ring.py` runs it on small layouts that
-`tests/cases/guard_ring/draw_rings.py` draws at test time. On the committed layout it fails, because
-the generator rings of the pair sit on the tail and no ring closes in metal1, so `make test` does
-not run it on the block yet. On the matched layout of the study it passes.
+`tests/cases/guard_ring/draw_rings.py` draws at test time, and `make test` runs it on the block
+after sign-off.
 
 ### Planted layout faults
 
 Each fault is a `[[fault]]` entry of `signoff/integrator_ota.toml` whose patch in `tests/faults/`
 is applied to a copy, which `make views` rebuilds from the committed sizing with the package in
-that copy. The figures come from `signoff run signoff/integrator_ota.toml --only faults -j 8` on
-this commit, which ran every entry once on its own.
+that copy. The figures come from the sign-off run of the section "Figures", which ran every entry
+once on its own, at the 23 corners.
 
 | Entry | Patch | Check | Clean block | With the fault |
 |---|---|---|---|---|
-| stage2_input_output_short | a via2 where the x column crosses M7's drain bar | spec:gain | 60.28 dB at sf, -40 C, 1.35 V | -57.14 dB at sf, -40 C, 1.65 V, every corner under -20.8 dB |
+| stage2_input_output_short | a via2 where the x column crosses the first output unit's drain bar | spec:gain | 61.07 dB at sf, -40 C, 1.35 V | -56.90 dB at sf, -40 C, 1.65 V, every corner under -22.6 dB |
 | stage2_input_output_short_lvs | the same | lvs | match | x and vout one net, the MIM's plates counted short |
-| opened_tail | no via stack from the tail column to the pair's rail | lvs | match | the pair's sources and wells on a net of their own |
-| opened_tail_supply | the same | spec:supply_current_floor | 130.3 uA, the least | 11.31 uA at ss, -40 C, 1.35 V |
-| cut_spacing | a second via1 0.05 um from a strap via | drc | clean | KLayout via.2 (0.17 um via spacing) at 1 um, 25.9 um |
-| doubled_miller_cap | CC doubled in the netlist and layout generators | spec:unity_gain_bandwidth | 22.59 MHz at fs, 125 C, 1.35 V | 12.02 MHz at the same corner |
+| opened_tail | no via stacks from the tail column down to the pair's rails | lvs | match | the pair's sources and wells on a net of their own |
+| opened_tail_supply | the same | spec:supply_current_floor | 132.37 uA, the least | 11.25 uA at ss, -40 C, 1.35 V |
+| cut_spacing | a second via1 0.05 um from a strap via | drc | clean | KLayout via.2 (0.17 um via spacing) at 1 um, 65.2 um |
+| doubled_miller_cap | CC doubled in the netlist and layout generators | spec:unity_gain_bandwidth | 22.35 MHz at fs, 125 C, 1.35 V, MIM high | 11.80 MHz at the same corner |
 
-The clean figures are those of the sign-off run in `.ci/run` on a clean clone of commit 7485a08. The
-doubled capacitor halves the unity-gain bandwidth, as gm1/(2 pi Cc) predicts, and the shorted
+The doubled capacitor halves the unity-gain bandwidth, as gm1/(2 pi Cc) predicts, and the shorted
 second stage leaves the amplifier with less than unity gain.
 
 ### Crossing corners
 
-The locked corners never set `cap`, so sign-off simulates the MIM capacitors at typical only.
+The locked corners never set `cap`, so sign-off would simulate the MIM capacitors at typical only.
 `studies/crossings/crossings.py` runs the shortest testbench (supply, the operating point alone) and
 the ac and loop testbenches at ss, ff, sf and fs, -40 C and 125 C, 1.35 V and 1.65 V, with the MIM
 at typical, high (+12.6%) and low (-11.8%), on the extracted netlist and on the schematic. Its run
-on commit 7485a08, whose layout this commit draws again exactly, found no crossing that misses a row
-(`studies/crossings/README.md`). The least margins after extraction were 0.48 MHz of unity-gain
-bandwidth at fs, 125 C, 1.35 V with the MIM high (20.48 MHz), 2.95 deg of phase margin at ss,
-125 C, 1.65 V with the MIM low (57.95 deg) and 0.28 dB of gain at sf, -40 C, 1.35 V. The slew,
-vcm_load and modulator testbenches, which the MIM corner also moves, were not run at the crossings.
+on commit 7485a08 (the one-row layout and the earlier sizing) found no crossing that missed a row
+(`studies/crossings/README.md`), and the least margins were the unity-gain frequency at fs, 125 C,
+1.35 V with the MIM high and the phase margin at ss, 125 C, 1.65 V with the MIM low.
+
+On the block resized for the finger model, before the sizer knew of the MIM corners, the first of
+those crossings gave 19.97 MHz after extraction, below the row, from the extracted ac deck of the
+sign-off run at fs, 125 C, 1.35 V with the kit's high MIM parameter file in place of the nominal
+one. The sizer now predicts the unity-gain frequency and both slew rates with the Miller capacitor
+at its high corner and the phase margin with it at its low corner, at every corner, and
+`signoff/integrator_ota.toml` keeps both crossings as corners of its own (`fs_hot_low_cap_high` and
+`ss_hot_high_cap_low`), so every row is signed off there as well. The study itself was not run
+again on this block.
 
 ## Figures
 
-The worst corner of each row after RC extraction comes from
-`signoff run signoff/integrator_ota.toml -j 8` on commit e0dba6d, whose sizing, netlist and layout
-this commit leaves as they were. The schematic figures of the binding and swing rows come from
-`ansatz-sizer verify` on the same sizing (`designs/integrator_ota/verification.md`), those of noise,
-PSRR and vcm settling from `signoff sim signoff/integrator_ota.toml BENCH --schematic` at the 21
-corners, and the predictions from `designs/integrator_ota/prediction.md`.
+The worst corner of each row after RC extraction comes from `signoff run
+signoff/integrator_ota.toml -j 6` in the working tree of this commit on 2026-12-24, at the 21
+locked corners and the two MIM crossings. Input noise is not in that run, because ngspice has no
+noise analysis under KLU and the noise testbench did not yet switch back to the sparse solver. Its
+figure comes from `signoff sim signoff/integrator_ota.toml noise` on the same extraction after that
+fix. The schematic figures of the binding and step rows come from `ansatz-sizer verify`
+(`designs/integrator_ota/verification.md`, the 21 locked corners with the MIM at nom), those of
+noise, PSRR and vcm settling from `signoff sim signoff/integrator_ota.toml noise psrr vcm_load
+--schematic` at all 23 corners, and the predictions from `designs/integrator_ota/prediction.md`,
+which takes the MIM high for the bandwidth and slew and low for the phase margin.
 
 | Row | Limit | Predicted worst | Worst, schematic | Worst, extracted |
 |---|---|---|---|---|
-| gain | 60 dB or more | 60.9 dB (sf, -40 C, 1.35 V) | 61.0 dB (sf, -40 C, 1.35 V) | 60.3 dB (sf, -40 C, 1.35 V) |
-| unity-gain bandwidth | 20 MHz or more | 22.3 MHz (fs, 125 C, 1.35 V) | 23.5 MHz (fs, 125 C, 1.35 V) | 22.6 MHz (fs, 125 C, 1.35 V) |
-| phase margin | 55 deg or more | 60.8 deg (ss, 125 C, 1.65 V) | 64.3 deg (ss, 125 C, 1.65 V) | 60.7 deg (ss, 125 C, 1.65 V) |
-| slew rate, rise | 8 V/us or more | 22.9 V/us (ss, 125 C, 1.35 V) | 18.0 V/us (ss, 125 C, 1.35 V) | 16.8 V/us (ss, 125 C, 1.35 V) |
-| slew rate, fall | 8 V/us or more | 22.9 V/us (ss, 125 C, 1.35 V) | 19.9 V/us (ss, 125 C, 1.35 V) | 19.3 V/us (ss, 125 C, 1.35 V) |
-| supply current | 150 uA or less | 134.9 uA (fs, 125 C, 1.65 V) | 134.5 uA (fs, 125 C, 1.65 V) | 138.7 uA (fs, 125 C, 1.65 V) |
-| input offset, 3 sigma | 8 mV or less | 14.8 mV (fs, -40 C, 1.65 V) | 13.6 mV (fs, -40 C, 1.65 V) | 13.9 mV (fs, -40 C, 1.35 V) |
-| input noise at 10 kHz (stretch) | 50 nV/rtHz or less | not predicted | 601 nV/rtHz (ss, 125 C, 1.35 V) | 594 nV/rtHz (ss, 125 C, 1.35 V) |
-| PSRR at 10 kHz (stretch) | 60 dB or more | not predicted | 27.9 dB (fs, 125 C, 1.35 V) | 26.5 dB (fs, 125 C, 1.35 V) |
-| area (stretch) | 15000 um2 or less | not predicted | not applicable | 14187 um2 |
-| modulator SQNDR (stretch) | 92 dB or more | not predicted | not run | 97.3 dB (sf, -40 C, 1.35 V) |
-| gain at vcm - 0.1 V (project) | 60 dB or more | 54.0 dB (sf, -40 C, 1.35 V) | 54.7 dB (sf, -40 C, 1.35 V) | 51.4 dB (sf, -40 C, 1.35 V) |
-| gain at vcm + 0.1 V (project) | 60 dB or more | 63.3 dB (sf, -40 C, 1.35 V) | 63.3 dB (sf, -40 C, 1.35 V) | 63.0 dB (sf, -40 C, 1.35 V) |
-| supply floor (project) | 114.6 uA or more | not predicted | 126.0 uA, the least | 130.3 uA, the least (ss, 125 C, 1.35 V) |
-| vcm settling (project) | 10 uV or less | not predicted | 297 uV (ss, 125 C, 1.35 V) | 694 uV (tt, 125 C, 1.35 V) |
+| gain | 60 dB or more | 61.1 dB (sf, -40 C, 1.35 V) | 61.1 dB (sf, -40 C, 1.35 V) | 61.1 dB (sf, -40 C, 1.35 V) |
+| unity-gain bandwidth | 20 MHz or more | 22.4 MHz (fs, 125 C, 1.35 V, MIM high) | 26.5 MHz (fs, 125 C, 1.35 V) | 22.3 MHz (fs, 125 C, 1.35 V, MIM high) |
+| phase margin | 55 deg or more | 56.3 deg (ss, 125 C, 1.65 V, MIM low) | 63.8 deg (ss, 125 C, 1.65 V) | 58.5 deg (ss, 125 C, 1.65 V, MIM low) |
+| slew rate, rise | 8 V/us or more | 21.0 V/us (fs, 125 C, 1.35 V, MIM high) | 18.9 V/us (ss, 125 C, 1.35 V) | 16.5 V/us (fs, 125 C, 1.35 V, MIM high) |
+| slew rate, fall | 8 V/us or more | 21.0 V/us (fs, 125 C, 1.35 V, MIM high) | 21.0 V/us (ss, 125 C, 1.35 V) | 18.5 V/us (fs, 125 C, 1.35 V, MIM high) |
+| supply current | 150 uA or less | 141.7 uA (fs, 125 C, 1.65 V) | 141.6 uA (fs, 125 C, 1.65 V) | 141.9 uA (fs, 125 C, 1.65 V) |
+| input offset, 3 sigma | 8 mV or less | 17.3 mV (fs, -40 C, 1.35 V) | 15.0 mV (fs, -40 C, 1.65 V) | 19.3 mV (fs, -40 C, 1.35 V) |
+| input noise at 10 kHz (stretch) | 50 nV/rtHz or less | not predicted | 670 nV/rtHz (ss, 125 C, 1.65 V, MIM low) | 669 nV/rtHz (ss, 125 C, 1.65 V, MIM low) |
+| PSRR at 10 kHz (stretch) | 60 dB or more | not predicted | 25.1 dB (fs, 125 C, 1.35 V, MIM high) | 24.9 dB (fs, 125 C, 1.35 V, MIM high) |
+| area (stretch) | 15000 um2 or less | not predicted | not applicable | 12870 um2 |
+| modulator SQNDR (stretch) | 92 dB or more | not predicted | not run | 97.4 dB (sf, -40 C, 1.65 V) |
+| gain at vcm - 0.1 V (project) | 60 dB or more | 54.8 dB (sf, -40 C, 1.35 V) | 55.0 dB (sf, -40 C, 1.35 V) | 54.9 dB (sf, -40 C, 1.35 V) |
+| gain at vcm + 0.1 V (project) | 60 dB or more | 61.3 dB (fs, 125 C, 1.35 V) | 61.3 dB (fs, 125 C, 1.35 V) | 61.0 dB (fs, 125 C, 1.35 V, MIM high) |
+| supply floor (project) | 122.4 uA or more | not predicted | 131.9 uA, the least | 132.4 uA, the least (ss, -40 C, 1.35 V) |
+| vcm settling (project) | 10 uV or less | not predicted | 514 uV (ss, 125 C, 1.65 V, MIM low) | 2542 uV (ss, 125 C, 1.35 V) |
 
-The schematic offset column is the larger magnitude of the mean plus and minus 3 sigma of 30
-copies in one deck; sign-off judges its own 30 seeded samples against the maximum alone.
+The sign-off run judged the supply floor against the earlier 114.6 uA, because `ansatz-sizer
+verify` wrote the new floor of 122.4 uA while that run was going. The schematic offset column is
+the larger magnitude of the mean plus and minus 3 sigma of 30 copies; sign-off judges its own 30
+seeded samples against the maximum alone. The two sample sets differ, so their offsets differ by
+more than the layout does: with mismatch off, the extracted block's offset at fs, -40 C, 1.35 V is
+0.15 mV against 0.10 mV on the schematic.
 
 The shift of each binding row from the schematic to the extracted layout at the row's worst
 schematic corner is below, written by `python3 studies/layout_shift/shift.py --values
 build/signoff/integrator_ota/spec/values.csv` from `designs/integrator_ota/verification.md` and the
-values of the sign-off run in `.ci/run` on a clean clone of commit 7485a08, which draws the same
-layout as this commit. Offset is left out, because its two figures come from different
+values of the same sign-off run. Offset is left out, because its two figures come from different
 sample sets.
 
 | Row | Worst corner, schematic | Schematic | Extracted there | Shift | Worst, extracted |
 |---|---|---|---|---|---|
-| gain | sf_cold_low | 60.98 dB | 60.28 dB | -0.70 dB | 60.28 dB (sf_cold_low) |
-| gain_at_step_low | sf_cold_low | 54.66 dB | 51.37 dB | -3.29 dB | 51.37 dB (sf_cold_low) |
-| gain_at_step_high | sf_cold_low | 63.26 dB | 62.98 dB | -0.28 dB | 62.98 dB (sf_cold_low) |
-| unity_gain_bandwidth | fs_hot_low | 23.51 MHz | 22.59 MHz | -0.92 MHz | 22.59 MHz (fs_hot_low) |
-| phase_margin | ss_hot_high | 64.32 deg | 60.72 deg | -3.60 deg | 60.72 deg (ss_hot_high) |
-| slew_rise | ss_hot_low | 18.04 V/us | 16.80 V/us | -1.24 V/us | 16.80 V/us (ss_hot_low) |
-| slew_fall | ss_hot_low | 19.94 V/us | 19.29 V/us | -0.65 V/us | 19.29 V/us (ss_hot_low) |
-| supply_current | fs_hot_high | 134.54 uA | 138.72 uA | +4.18 uA | 138.72 uA (fs_hot_high) |
+| gain | sf_cold_low | 61.10 dB | 61.07 dB | -0.03 dB | 61.07 dB (sf_cold_low) |
+| gain_at_step_low | sf_cold_low | 54.96 dB | 54.92 dB | -0.04 dB | 54.92 dB (sf_cold_low) |
+| gain_at_step_high | fs_hot_low | 61.26 dB | 61.04 dB | -0.22 dB | 61.04 dB (fs_hot_low_cap_high) |
+| unity_gain_bandwidth | fs_hot_low | 26.47 MHz | 24.65 MHz | -1.82 MHz | 22.35 MHz (fs_hot_low_cap_high) |
+| phase_margin | ss_hot_high | 63.76 deg | 61.34 deg | -2.42 deg | 58.48 deg (ss_hot_high_cap_low) |
+| slew_rise | ss_hot_low | 18.86 V/us | 17.12 V/us | -1.74 V/us | 16.46 V/us (fs_hot_low_cap_high) |
+| slew_fall | ss_hot_low | 20.97 V/us | 19.82 V/us | -1.15 V/us | 18.46 V/us (fs_hot_low_cap_high) |
+| supply_current | fs_hot_high | 141.60 uA | 141.93 uA | +0.33 uA | 141.93 uA (fs_hot_high) |
 
-The area after extraction is 14,187 um2 against the 15,000 um2 stretch row.
+The gain moves by 0.03 dB from schematic to layout, against 0.70 dB before the netlist was written
+finger by finger, because most of that shift was the nf form and not the layout. The area after
+extraction is 12,870 um2 against the 15,000 um2 stretch row, and the cell's aspect ratio is 1.73.
 
-Every binding row but input offset is met after extraction. Offset is given up first because the
-grid holds no sizing that meets it together with the phase margin inside 135 uA, and the modulator
-takes the first integrator's offset as a DC term.
+Every binding row but input offset is met after extraction, at the 21 locked corners and at both MIM
+crossings. The sizer spent its supply, offset and phase-margin margins and kept those on gain,
+bandwidth and slew. Offset is given up after the project's step rows, because no candidate of the
+grid meets it with the other binding rows even with every margin spent, and the modulator takes the
+first integrator's offset as a DC term.
 
-Two stretch rows still miss, input noise and PSRR. The modulator SQNDR row is met at every corner
-after extraction, 97.3 dB to 99.1 dB, from `signoff sim signoff/integrator_ota.toml modulator` on the
-extracted netlist of the same sizing (the sign-off run above was made before that bench existed). The reference R4 raised the PSRR from 0.35 dB to 26.5 dB after extraction, but its own noise
-(375 nV/rtHz to 594 nV/rtHz) is above the 287 nV/rtHz of the unbuffered diode it replaced. Nearly
-all of it is the pin's own noise, and the level's sink MLS and its diode M11 give over half of it.
-The project row vcm settling misses by a factor of 20 to 70 after extraction (224.8 uV to
-694.1 uV). `doc/design_review.rst`, section "Runs after the review of R4", gives what limits it,
-and the row stays pending with its three attempts.
+Two stretch rows still miss, input noise and PSRR, and the modulator SQNDR row is met at every corner
+after extraction. The reference R4's own noise is above the 287 nV/rtHz of the unbuffered diode it
+replaced; nearly all of it is the pin's own noise, and the level's sink MLS and its diode M11 give
+over half of it. The project row vcm settling misses by a factor of 40 to 250 after extraction,
+and the matched layout makes it worse than the one-row layout did (224.8 uV to 694.1 uV).
+`doc/design_review.rst`, section "Runs after the review of R4", gives what limits it, and the row
+stays pending with its three attempts.
 
 ## Set-up
 
@@ -286,7 +326,8 @@ Two commands cover the work:
 
     make          # runs the modulator study, sweeps the tables, sizes from the default requirement,
                   # builds netlist and layout
-    make test     # runs the tests, the short verification, the whole sign-off and the modulator check
+    make test     # runs the tests, the short verification, the whole sign-off, the guard-ring check
+                  # and the modulator check
 
 `make` creates two virtual environments, `.venv` for the project and `.venv-hdl21` for the Hdl21
 netlister, and runs `ansatz-sizer run`. `make test` prints the pending list at the end whether or
@@ -374,24 +415,22 @@ listed miss (an `xfail`), because the model reads about 6 dB high.
 
 ## Run times
 
-The times were measured on a machine with 8 cores, on the sizing of commit e0dba6d, which this
-commit leaves as it was. The verification and sizer times are from the commit that built R4.
+The times were measured on a machine with 8 cores, on the sizing of this commit, on 2026-12-24. The
+sign-off and the verification ran at the same time, so each had fewer cores than its `-j` asks for.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `signoff run signoff/integrator_ota.toml -j 8` | 21 min 18 s | 139.3 min |
-| `pytest` alone (243 tests) | 2 min 29 s | 2.8 min |
-| `make run` from fresh tables | 3 min 38 s | 8.2 min |
-| `ansatz-sizer verify -j 8`, two rounds, the second stopping on an unchanged sizing | 8 min 50 s | 26.5 min |
-| `ansatz-sizer size` alone | 1 min 47 s | one core |
+| `signoff run signoff/integrator_ota.toml -j 6`, beside the verification | 24 min 39 s | 116.9 min |
+| `ansatz-sizer verify -j 3`, two rounds, beside the sign-off | 23 min 19 s | 61.7 min |
+| `ansatz-sizer size` alone | 1 min 52 s | 4.5 min |
 
-The sign-off testbench runs, timed from each run's deck to its log, took 163 CPU-minutes with all
-eight cores busy: 88 for the 630 offset samples, 39.5 for vcm_load, 14.3 for slew and 21 for the
-other six. The RC-extracted netlist holds 20,237 resistors, because every device is one long row,
-and each run also loads the kit's models (about 4.4 s). A run with `-j 2` was not measured for this
-sizing. From the CPU time it would take over an hour, so on a 2-core machine `.ci/run` would
-overrun its 60 minutes. Folding the layout does not shorten these runs: on the matched layout of
-`studies/matched_layout/` the sign-off testbenches took about 1.7 times as long.
+The sign-off testbench runs, timed from each run's deck to its log, took 103.5 CPU-minutes: 56.5
+for the 630 offset samples, 20.7 for vcm_load, 9.3 for slew and 17 for the other six. The
+RC-extracted netlist holds 29,037 resistors, three quarters of them on vss and vdd. The sign-off
+configuration asks ngspice for its KLU solver, which took the typical ac, slew and vcm_load runs of
+the extracted netlist from 30 s, 82 s and 160 s to 13 s, 34 s and 42 s. Before it, the testbench
+runs of the first sign-off of this layout took 218.6 CPU-minutes, and its spec check 1975 s of
+wall time with `-j 8`.
 
 ## Sizing against an optimizer
 

@@ -101,9 +101,11 @@ The figures below come from one run of
 
     python3 studies/crossings/crossings.py
 
-in a clean clone of commit 7485a08, on 2026-12-24. The run is on the layout that this commit
-builds. Commit 2bffd20 split the layout step and writes the same layout script byte for byte, so the
-run stands for it too. A change to the layout's geometry needs a new run of the study.
+in a clean clone of commit 7485a08, on 2026-12-24, on the one-row layout and the sizing of that
+commit. The block has since been resized on the finger model and laid out for matching, and the
+study was not run again on it. Its two crossings with the least margin are now corners of
+`signoff/integrator_ota.toml` (`fs_hot_low_cap_high` and `ss_hot_high_cap_low`), and the README's
+section "Crossing corners" gives what changed.
 
 Each cell holds the figure on the extracted netlist, then the figure on the schematic. The gain and
 the supply current do not move with the MIM corner.

@@ -1,10 +1,9 @@
 # Matched layout of integrator_ota
 
-`matched_layout.patch` turns the committed one-row layout into a matched, folded and guarded one.
-Apply it from the root of the repository with `patch -p1 < studies/matched_layout/matched_layout.patch`,
-then run `ansatz-sizer layout`. It changes only `ansatz_sizer/layout/` and `tests/test_layout.py`.
-It is kept as a study because, after extraction, the block it builds misses the gain row at
-sf, -40 C, 1.35 V, and its sign-off takes about 1.7 times as long (see below).
+The matched layout was first built as a patch on commit 7485a08 and signed off once in that working
+tree. Its sign-off missed the gain row at sf, -40 C, 1.35 V, so it was kept here as a study. It has
+since been merged into `ansatz_sizer/layout/`, and the cause of the miss is given at the end of this
+page. The runs below are those of the first attempt, on the sizing of that commit.
 
 ## What it builds
 
@@ -26,7 +25,7 @@ p-tap ring on vss encloses the mirror and its dummies. Both are painted closed i
 local interconnect, mcon and metal1. The inputs enter on the west edge above the pair and the
 output leaves on the east edge, so no input wire runs along vout or x. A pair too wide for one row
 of 100 um takes an even count of rows, AB over BA, and then the drain columns of an upper row pass
-the gate columns of the row below (an `xfail` in the patched `tests/test_layout.py`).
+the gate columns of the row below (an `xfail` in `tests/test_layout.py`).
 
 ## What was measured
 
@@ -58,7 +57,7 @@ The fault runs of that sign-off run that finished before it was stopped failed a
 `stage2_input_output_short_lvs` in LVS, and `opened_tail_supply` with a supply current of 11.3 uA
 against the 114.6 uA floor.
 
-## Why the gain row misses
+## Why the gain row missed
 
 The gain at sf, -40 C, 1.35 V is set by the headroom of M6, whose drain sits at vcm in the
 testbench, so it follows the reference's level. An operating point of the extracted netlists at
@@ -70,18 +69,30 @@ that corner (the ac testbench's deck with `.op` in place of the AC run) gave:
 | one-row layout (committed) | 210.4 mV | 814.6 mV | 513.6 mV |
 | matched layout | 194.7 mV | 797.8 mV | 520.0 mV |
 
-In the one-row layout M8 sits at the west end of a 331 um output row whose vdd rail carries the
-current of M7 to the east strap, so its source sits about 6 mV lower than in the matched layout
-(the ibias node, one diode drop below it, differs by 6.4 mV). MLA, which mirrors M8 through the bias
-filter but sits on a short rail, then runs with that much more source-gate voltage, and its larger
-current lifts the level's shift node 17 mV above the schematic. In the matched layout the rails are short, and
-the level's shift node follows the schematic to 1.4 mV. In both extractions the buffer also holds
-vcm only 8 mV to 9 mV above its level node, against 35 mV on the schematic. A likely cause, not
-checked by a run here, is that the buffer's pair MB1 and MB2 (2 and 8 fingers) is extracted finger
-by finger, so the PDK's vth shift with width no longer differs between them. So the committed block
-meets the gain row only with the help of that IR drop, and the matched layout shows the margin that
-the sizing really has. The sizer needs to centre vcm for the extracted level before this layout can
-be signed off.
+The first reading put the difference down to an IR drop on the one-row layout's 331 um output rail,
+which runs MLA hot and lifts the shift node by 17 mV. That is part of it, but most of the 33 mV
+between the schematic and the matched layout comes from the schematic itself. The netlist wrote
+every device as one instance with the total width and nf fingers, while Magic extracts one instance
+a finger. The kit's corner models shift vth0 by a term in 1/W of the width an instance is given, so
+at every corner but typical the two forms are different devices. The same schematic with every
+finger written as an instance of its own gave, at that corner:
+
+| Schematic netlist | vcm | Gain | Gain at vcm - 0.1 V |
+|---|---|---|---|
+| nf form | 227.9 mV | 60.98 dB | 54.66 dB |
+| one instance a finger | 192.6 mV | 59.72 dB | 49.10 dB |
+| matched layout, extracted | 194.7 mV | 59.69 dB | 49.01 dB |
+
+So the extracted matched layout follows a schematic written finger by finger to 2.1 mV and 0.03 dB.
+Splitting the reference's devices one at a time moved vcm by up to 18.5 mV (MB6 by -18.5 mV, MB1
+and MB7 by +7.2 mV each). Splitting the amplifier's own devices left vcm where it was, apart from
+the bias diode M8 (+2.8 mV). At typical the two forms
+agree to the printed digits. These runs used `signoff sim signoff/integrator_ota.toml ac loop swing
+supply --schematic` on netlists rewritten by a script outside the repository, on 2026-12-24.
+
+The netlist, the sizer's tables and the reference's candidates now model every device finger by
+finger (see `doc/design_review.rst`, section "Fingers against the nf form"), and the sizer sized the
+block again on that model before this layout was merged.
 
 ## Run time
 
