@@ -46,8 +46,8 @@ def build(sizing):
         params = Sky130MosParams(w=round(device.w_total / device.nf, 6), l=device.l, nf=1,
                                  ad=junctions["ad"], As=junctions["as"],
                                  pd=junctions["pd"], ps=junctions["ps"], nrd=0, nrs=0)
+        terminals = dict(zip(("d", "g", "s", "b"), (cell.get(net) for net in device.nodes)))
         for index in range(1, device.nf + 1):
-            terminals = dict(zip(("d", "g", "s", "b"), (cell.get(net) for net in device.nodes)))
             cell.add(kit_module(device.model)(params)(**terminals), name=finger_name(device.name, index))
 
     # Add MIM units, top plate first

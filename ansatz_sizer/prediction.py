@@ -1,5 +1,6 @@
 """Integrator OTA predictions from the gm/ID tables"""
 
+import functools
 import math
 import re
 import tomllib
@@ -134,14 +135,24 @@ def mim_corners():
     found = {}
     for corner, relative in MIM_FILES.items():
         try:
-            text = pdk_file(relative).read_text()
-        except (FileNotFoundError, OSError) as error:
+            path = pdk_file(relative)
+        except FileNotFoundError as error:
             raise PredictionError(f"MIM corner file cannot be read: {error}") from error
-        values = {name: float(base) + float(term) for name, base, term in MIM_PARAMETER.findall(text)}
-        if set(values) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
-            raise PredictionError(f"{relative}: no sw_cap_mim_ca and sw_cap_mim_dw of the form {{A+corner_factor*B}}")
-        found[corner] = (values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6)
+        found[corner] = mim_parameters(path, relative)
     return found
+
+
+@functools.lru_cache(maxsize=None)
+def mim_parameters(path, relative):
+    """The MIM's parameters in one of the kit's files, read once a run because every prediction needs them."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PredictionError(f"MIM corner file cannot be read: {error}") from error
+    values = {name: float(base) + float(term) for name, base, term in MIM_PARAMETER.findall(text)}
+    if set(values) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
+        raise PredictionError(f"{relative}: no sw_cap_mim_ca and sw_cap_mim_dw of the form {{A+corner_factor*B}}")
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
 def mim_scale(side, corners, corner):

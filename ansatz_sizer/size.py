@@ -61,6 +61,8 @@ MODULATOR_ROWS = {
     "slew_rise": "slew_vus",
     "slew_fall": "slew_vus",
 }
+# Least headroom at vcm and at vcm -/+ the step, in the prediction's figures
+HEADROOMS = ("headroom_v", "headroom_low_v", "headroom_high_v")
 # Extra margin the analytic screen asks for, taken back by the exact check
 SCREEN_SLACK = {"ugbw_mhz": 1.10, "pm_deg": 1.0}
 SHORTLIST = 60
@@ -139,10 +141,10 @@ def worst(figures, row):
     return values.min(axis=0) if sense == "min" else values.max(axis=0)
 
 
-def extremes(figures, goals):
+def extremes(figures, rows):
     """Worst value over the corners of each row, and the least headroom at vcm and at each step."""
-    found = {row: worst(figures, row) for row in goals}
-    for name in ("headroom_v", "headroom_low_v", "headroom_high_v"):
+    found = {row: worst(figures, row) for row in rows}
+    for name in HEADROOMS:
         found[name] = figures[name].min(axis=0)
     return found
 
@@ -289,24 +291,24 @@ def take(design, index):
     return {key: values[index] for key, values in design.items()}
 
 
-def screen(tables, corners, design, requirement, goals, row_limits, levels, chunk=20000, keep=None):
-    """Analytic shortfall of every row for each candidate, in chunks, and the typical supply. The worst
-    values go into keep, when given, so that other goals can be judged later."""
-    misses, supply, found = {}, [], {}
+def screen(tables, corners, design, requirement, levels, chunk=20000):
+    """Analytic worst value of every row and headroom for each candidate, in chunks, and the typical supply,
+    so that any set of goals can be judged from them."""
+    found, supply = {}, []
     for start in range(0, len(design["ibias"]), chunk):
         part = take(design, slice(start, start + chunk))
         figures, _ = predict(tables, corners, part, requirement, levels, exact=False)
-        values = extremes(figures, goals)
-        for key, value in values.items():
+        for key, value in extremes(figures, ROWS).items():
             found.setdefault(key, []).append(value)
-        for row, miss in misses_of(values, goals, row_limits).items():
-            misses.setdefault(row, []).append(miss)
         supply.append(figures["idd_ua"][0])
-    if keep is not None:
-        keep.append({key: np.concatenate(value) for key, value in found.items()})
     if not supply:
-        return {row: np.zeros(0) for row in list(goals) + ["headroom"]}, np.zeros(0)
-    return {row: np.concatenate(values) for row, values in misses.items()}, np.concatenate(supply)
+        return {key: np.zeros(0) for key in (*ROWS, *HEADROOMS)}, np.zeros(0)
+    return {key: np.concatenate(values) for key, values in found.items()}, np.concatenate(supply)
+
+
+def screen_targets(goals):
+    """Goals of the analytic screen, which asks for more phase margin than the exact check."""
+    return dict(goals, phase_margin=goals["phase_margin"] + SCREEN_SLACK["pm_deg"])
 
 
 def meets(misses, rows=None):
@@ -324,8 +326,7 @@ def choose(found, supply, row_limits, requirement, confirm):
     Returns (index, rank, figures, unmet rows, plan), or None when no attempt finds one."""
     for relaxed, keys in attempts(requirement):
         goals = targets(row_limits, spent(requirement, keys))
-        screened = misses_of(found, dict(goals, phase_margin=goals["phase_margin"] + SCREEN_SLACK["pm_deg"]),
-                             row_limits)
+        screened = misses_of(found, screen_targets(goals), row_limits)
         kept = [row for row in screened if row not in relaxed]
         given_up = sum((screened[row] for row in relaxed), np.zeros_like(supply))
         eligible = meets(screened, kept)
@@ -341,7 +342,7 @@ def choose(found, supply, row_limits, requirement, confirm):
 
 def search(tables, corners, requirement, row_limits, levels, log=print):
     goals = targets(row_limits, requirement)
-    screen_goals = dict(goals, phase_margin=goals["phase_margin"] + SCREEN_SLACK["pm_deg"])
+    screen_goals = screen_targets(goals)
     design = shapes()
     log(f"grid: {len(design['ibias'])} first-stage shapes")
 
@@ -361,7 +362,8 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
     trial = dict(design, l6=np.full_like(design["ibias"], SECOND_STAGE_LENGTHS[1]),
                  nf7=np.full_like(design["ibias"], NOMINAL_OUTPUT_FINGERS))
     trial["nf6"] = second_stage_fingers(tables, trial)
-    misses, _ = screen(tables, corners, trial, requirement, goals, row_limits, levels)
+    found, _ = screen(tables, corners, trial, requirement, levels)
+    misses = misses_of(found, goals, row_limits)
     rows = ["slew_fall", "headroom"] + (["input_offset"] if "input_offset" not in requirement.relax else [])
     design = take(design, meets(misses, rows))
     log(f"{', '.join(rows)} leave {len(design['ibias'])} shapes")
@@ -370,23 +372,23 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
 
     # Raise the output current of each shape and second-stage length until it meets every row
     active = expand(design, SECOND_STAGE_LENGTHS, "l6")
-    seen, seen_misses, seen_supply, seen_worst = [], [], [], []
+    seen, seen_found, seen_supply = [], [], []
     for count in OUTPUT_FINGERS:
         if not len(active["ibias"]):
             break
         active["nf7"] = np.full_like(active["ibias"], count)
         active["nf6"] = second_stage_fingers(tables, active)
-        misses, supply = screen(tables, corners, active, requirement, screen_goals, row_limits, levels,
-                                keep=seen_worst)
+        found, supply = screen(tables, corners, active, requirement, levels)
+        misses = misses_of(found, screen_goals, row_limits)
         seen.append(dict(active))
-        seen_misses.append(misses)
+        seen_found.append(found)
         seen_supply.append(supply)
         done = meets(misses, tuple(goals) + ("headroom",)) | (misses["supply_current"] > 0)
         active = take(active, ~done)
     design = concatenate(seen)
-    misses = concatenate(seen_misses)
+    found = concatenate(seen_found)
+    misses = misses_of(found, screen_goals, row_limits)
     supply = np.concatenate(seen_supply)
-    found = concatenate(seen_worst)
     total = sum(misses.values())
     log(f"screen: {int(meets(misses, tuple(misses)).sum())} of {len(supply)} candidates meet every row "
         "at every corner; rows met: " + ", ".join(f"{row} {int((miss <= 0).sum())}" for row, miss in misses.items()))
