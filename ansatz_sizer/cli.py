@@ -9,6 +9,7 @@ STEPS = {
     "lut": ("ansatz_sizer.lut", "sweep the gm/ID lookup tables, one ngspice run a corner"),
     "size": ("ansatz_sizer.size", "choose the sizing from the tables and write its prediction report"),
     "verify": ("ansatz_sizer.verify", "run every bench on the schematic at every corner, feed misses back"),
+    "offset-factor": ("ansatz_sizer.offset_factor", "measure the offset sigma on the schematic against the prediction, a process"),
     "check-prediction": ("ansatz_sizer.verify:check_main", "compare predicted gm, gds and GBW with ngspice at typical"),
     "check-modulator": ("ansatz_sizer.model.bench:check_main",
                         "compare sign-off's modulator SQNDR at typical with the model on its ac and slew figures"),

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, pdk_file
+from . import ROOT, offset_factor, pdk_file
 from .lut import FINGER_WIDTH, corner_key
 
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
@@ -447,13 +447,22 @@ def common_window(windows):
     return max(lows), min(highs)
 
 
-def predict(tables, corners, design, requirement, levels, exact=True, mim=True):
+def predict(tables, corners, design, requirement, levels, exact=True, mim=True, offset_factors=True):
     """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates), with the
     reference's (vcm, current) at each corner. With mim, the Miller capacitor takes its high corner for
     the unity-gain frequency and the slew rates and its low corner for the phase margin, because no
-    locked corner sets the MIM and any of them can meet either; without, it stays at nom."""
+    locked corner sets the MIM and any of them can meet either; without, it stays at nom. With
+    offset_factors True, the random offset takes the factor measured on the schematic for the corner's
+    process; a mapping of process to factor stands in for the committed file, and False leaves it out."""
     if len(levels) != len(corners):
         raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
+    try:
+        factors = offset_factor.factors_of() if offset_factors is True else dict(offset_factors or {})
+    except offset_factor.FactorError as error:
+        raise PredictionError(str(error)) from error
+    unknown = sorted({corner.process for corner in corners} - set(factors)) if offset_factors else []
+    if unknown:
+        raise PredictionError(f"no offset factor for process {', '.join(unknown)}")
     spread = mim_corners() if mim else None
     sides = np.asarray(design["cc_side"], dtype=float)
     high = mim_scale(sides, spread, "high") if mim else 1.0
@@ -474,6 +483,7 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True):
             figures[room].append(shifted.headroom())
             figures[name].append(20 * np.log10(shifted.gain()))
         systematic, sigma = circuit.offset()
+        sigma = sigma * factors.get(corner.process, 1.0)
         circuit.mim = high
         miller = circuit.miller()
         caps = circuit.capacitances()

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import itertools
 import math
+import shutil
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -11,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT
+from . import BUILD, ROOT
 from .lut import TABLES, TableError, corner_key, load_tables
 from .model.loop import ModelError
 from .model.search import LEAST, read_least
-from . import reference
+from . import offset_factor, reference
 from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, PredictionError, RequirementError,
                          common_window, input_window, load_requirement, mim_corners, mim_scale, predict)
 from .sizing import SizingError
@@ -511,7 +512,7 @@ def plan_text(plan, requirement):
 
 
 def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=None, derived=None, window=None,
-                plan=None, requirement=None):
+                plan=None, requirement=None, offsets=None):
     spec = row_limits if spec is None else spec
     derived = {} if derived is None else derived
     lines = ["# Integrator OTA sizing prediction", "",
@@ -546,6 +547,8 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
         lines += ["", "## Input common-mode window", "", window]
     if extreme:
         lines += ["", "## Fingers and the nf form at an extreme corner", "", extreme]
+    if offsets:
+        lines += ["", "## Offset sigma factors", "", offsets]
     return "\n".join(lines) + "\n"
 
 
@@ -614,13 +617,25 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     log(f"reference: keeping round {round_number}, whose level {options[pick]} keeps {margin * 1e3:.1f} mV "
         "inside every window")
     goals = plan.goals
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(sizing_text(candidate, requirement, unmet, reference.sizes(options[pick]),
-                                     corners, levels))
+    sizing = sizing_text(candidate, requirement, unmet, reference.sizes(options[pick]), corners, levels)
     extreme = finger_effect(tables, corners, candidate, requirement, levels)
     window = window_text(tables, corners, candidate, requirement, levels)
-    Path(report).write_text(report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(),
-                                        modulator_limits(), window, plan, requirement))
+    try:
+        offsets = offset_factor.table_text()
+    except offset_factor.FactorError as error:
+        raise SizerError(str(error)) from error
+    text = report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(), modulator_limits(),
+                       window, plan, requirement, offsets)
+
+    # Stage both files under build and move them once both texts are made
+    staging = BUILD / "size"
+    staging.mkdir(parents=True, exist_ok=True)
+    for path, content in ((out, sizing), (report, text)):
+        staged = staging / Path(path).name
+        staged.write_text(content)
+    for path, content in ((out, sizing), (report, text)):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.move(staging / Path(path).name, path)
     log(f"wrote {out}")
     log(f"wrote {report}")
     return candidate, figures, unmet

@@ -30,7 +30,7 @@ ROUNDS = 3
 TOLERANCE = 0.15
 # Bounds of the rows the prediction test also reports: dB, degrees and fractions. The slew
 # prediction leaves out the charge the tail node takes during the edge, so it reads high.
-OTHER_BOUNDS = {"gain_db": 2.0, "pm_deg": 4.0, "idd_ua": 0.05, "slew": 0.35, "vcm_v": 0.002}
+OTHER_BOUNDS = {"gain_db": 2.0, "pm_deg": 2.0, "idd_ua": 0.05, "slew": 0.35, "vcm_v": 0.002}
 BIAS_INCLUDE = f".include $ROOT/build/{CELL}/bias.spice"
 FLOOR_ROW = "supply_current_floor"
 FLOOR_BEGIN = "# Supply floor, written by ansatz-sizer verify from designs/integrator_ota/verification.md"
@@ -305,12 +305,12 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
     return "\n".join(lines) + "\n"
 
 
-def predicted_offset_sigma(sizing_path, requirement):
-    """Predicted offset sigma at typical, in mV."""
-    tables = load_tables([TYPICAL])
+def predicted_offset_sigma(sizing_path, requirement, corner=TYPICAL):
+    """Predicted offset sigma at one corner, in mV."""
+    tables = load_tables([corner])
     sizing = load(sizing_path)
     design = sizer.design_from_sizing(sizing)
-    figures, _ = predict(tables, [TYPICAL], design, requirement, sizer.levels_of(sizing, [TYPICAL]), exact=False)
+    figures, _ = predict(tables, [corner], design, requirement, sizer.levels_of(sizing, [corner]), exact=False)
     return float(figures["sigma_mv"][0, 0])
 
 
@@ -370,14 +370,14 @@ def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=No
     return verdicts, floor
 
 
-def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, work=WORK, log=print):
-    """Predicted gm, gds and GBW at typical against the operating point and AC run of the netlist."""
+def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, work=WORK, log=print, corner=TYPICAL):
+    """Predicted gm, gds and GBW at one corner against the operating point and AC run of the netlist."""
     requirement = load_requirement(requirement_path)
     requirement = dataclasses.replace(requirement, wiring={key: 0.0 for key in requirement.wiring})
-    tables = load_tables([TYPICAL])
+    tables = load_tables([corner])
     sizing = load(sizing_path)
     design = sizer.design_from_sizing(sizing)
-    figures, circuits = predict(tables, [TYPICAL], design, requirement, sizer.levels_of(sizing, [TYPICAL]),
+    figures, circuits = predict(tables, [corner], design, requirement, sizer.levels_of(sizing, [corner]),
                                 exact=True, mim=False)
     circuit = circuits[0]
 
@@ -391,10 +391,11 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
                         f"print {field}_{name.lower()}"]
             names.append(f"{field}_{name.lower()}")
     control += ["let vcm_v = v(vcm)", "print vcm_v"]
-    jobs = [(bench_deck(decks["supply"], TYPICAL, built, control), "prediction_op", names + ["idd_ua", "vcm_v"]),
-            (bench_deck(decks["ac"], TYPICAL, built), "prediction_ac", ["gain_db", "ugbw_mhz"]),
-            (bench_deck(decks["loop"], TYPICAL, built), "prediction_loop", ["pm_deg"]),
-            (bench_deck(decks["slew"], TYPICAL, built), "prediction_slew", ["sr_rise_vus", "sr_fall_vus"])]
+    jobs = [(bench_deck(decks["supply"], corner, built, control), f"prediction_op_{corner.name}",
+             names + ["idd_ua", "vcm_v"]),
+            (bench_deck(decks["ac"], corner, built), f"prediction_ac_{corner.name}", ["gain_db", "ugbw_mhz"]),
+            (bench_deck(decks["loop"], corner, built), f"prediction_loop_{corner.name}", ["pm_deg"]),
+            (bench_deck(decks["slew"], corner, built), f"prediction_slew_{corner.name}", ["sr_rise_vus", "sr_fall_vus"])]
     operating, ac, loop, slew = run_many(jobs)
 
     # Relative checks of the small-signal values, within the prediction test's tolerance
@@ -427,9 +428,9 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
         if not abs(error) <= bound:
             failures.append(f"{label} off by {shown.strip()}")
     if failures:
-        log(f"prediction test failed: {'; '.join(failures)}")
+        log(f"prediction test failed at {corner.name}: {'; '.join(failures)}")
         return False
-    log(f"prediction test passed: gm, gds and GBW within {100 * TOLERANCE:.0f}%, the other rows within their bounds")
+    log(f"prediction test passed at {corner.name}: gm, gds and GBW within {100 * TOLERANCE:.0f}%, the other rows within their bounds")
     return True
 
 

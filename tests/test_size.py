@@ -208,8 +208,19 @@ def test_sizer_rewrites_the_committed_files():
     assert result.returncode == 0, "the sizer wrote a sizing that differs from the committed one"
 
 
-def test_prediction_at_typical(tmp_path):
-    assert verify.check_prediction(work=tmp_path)
+def least_phase_margin_corner(requirement):
+    sizing = load(size.SIZING)
+    corners = spice.corners_from_limits()
+    figures, _ = predict(lut.load_tables(corners), corners, size.design_from_sizing(sizing), requirement,
+                         size.levels_of(sizing, corners), exact=True, mim=False)
+    return corners[int(np.argmin(figures["pm_deg"][:, 0]))]
+
+
+@pytest.mark.parametrize("where", ["typical", "least phase margin"])
+def test_prediction_against_the_schematic(tmp_path, requirement, where):
+    corner = TYPICAL if where == "typical" else least_phase_margin_corner(requirement)
+    print(f"prediction test at {corner.name}")
+    assert verify.check_prediction(work=tmp_path, corner=corner)
 
 
 # Margins before rows

@@ -6,7 +6,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from ansatz_sizer import ROOT, netlist, size, spice, verify
+from ansatz_sizer import ROOT, netlist, offset_factor, size, spice, verify
+from ansatz_sizer.sizing import load
 from ansatz_sizer.prediction import load_requirement
 from ansatz_sizer.spice import TYPICAL, Corner, run, run_many
 
@@ -130,21 +131,29 @@ def test_missing_bench_fails(tmp_path):
         verify.benches(path)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the sizing resized for the finger model the sizer "
-                   "predicts 5.55 mV of offset sigma at typical and the 30 copies give 4.37 mV, 27% apart against "
-                   "the 25% allowed; the offset prediction is open under issue 15")
-def test_mismatch_sigma_against_the_prediction(tmp_path):
+# The 120 copies here draw on seeds 1 to 20, apart from the factor's own 1001 to 1020. The sigma of
+# 120 copies scatters by about 6.5%, so 15% is over two of its sigmas.
+@pytest.mark.parametrize("corner_name", ["typical", "fs_cold_low"])
+def test_mismatch_sigma_against_the_prediction(tmp_path, corner_name):
+    corner = next(corner for corner in spice.corners_from_limits() if corner.name == corner_name)
     built = tmp_path / "netlist"
     netlist.write(size.SIZING, out_dir=built)
     figures = {}
-    for result in run_many(verify.mismatch_jobs(TYPICAL, built), parallel=2):
+    for result in run_many(offset_factor.jobs(corner, built, offset_factor.SAMPLES, first_seed=1), parallel=4):
         figures.update(result.figures)
-    samples = [figures[f"vos{index}_mv"] for index in range(1, verify.SAMPLES + 1)]
+    samples = [figures[f"vos{index}_mv"] for index in range(1, offset_factor.SAMPLES + 1)]
     measured = verify.statistics(samples)["sigma_mv"]
-    predicted = verify.predicted_offset_sigma(size.SIZING, load_requirement(REQUIREMENT))
-    print(f"offset sigma at typical: {verify.SAMPLES} copies {measured:.3f} mV, predicted {predicted:.3f} mV")
-    assert len(set(samples)) == verify.SAMPLES, "every copy must draw its own mismatch"
-    assert predicted == pytest.approx(measured, rel=0.25)
+    predicted = verify.predicted_offset_sigma(size.SIZING, load_requirement(REQUIREMENT), corner)
+    print(f"offset sigma at {corner_name}: {len(samples)} copies {measured:.3f} mV, predicted {predicted:.3f} mV")
+    assert len(set(samples)) == len(samples), "every copy must draw its own mismatch"
+    assert predicted == pytest.approx(measured, rel=0.15)
+
+
+def test_the_offset_factors_belong_to_the_committed_sizing():
+    _, recorded, _ = offset_factor.read()
+    committed = offset_factor.sizing_key(load(size.SIZING))
+    print(f"factors measured on {recorded}, committed sizing {committed}")
+    assert recorded == committed, "the sizing changed: run 'ansatz-sizer offset-factor' again"
 
 
 def test_raised_margins_touch_only_the_margins_table(tmp_path):
