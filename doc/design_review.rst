@@ -712,7 +712,8 @@ fingers and 2.78 uA as a single finger.
      - Eight such decks at once were ended by the kernel's out-of-memory killer in
        ``ansatz-sizer verify``. The copies are now split over decks of six, each on a seed of its
        own, at about 1 GB each.
-     - ``tests/test_verify.py::test_mismatch_sigma_against_the_prediction`` (30 distinct samples).
+     - ``tests/test_verify.py::test_mismatch_sigma_against_the_prediction`` (120 distinct samples
+       at typical and at fs, -40 C, 1.35 V).
    * - 5
      - The reference rounds need not settle, and the last round was kept whatever its level.
      - With the MIM corners of the next section, the level went from (12, 10) to (16, 20) to
@@ -737,3 +738,31 @@ ngspice capacitances of the crossing study (914.0 fF and 715.9 fF against 812.0 
 checks that both corners lower the figure they are used for, and that a missing or garbled
 parameter file fails.
 
+
+
+Offset and phase-margin predictions against the schematic
+---------------------------------------------------------
+
+The 30 mismatch copies of the verification gave 4.37 mV of offset sigma at typical, 27% under the
+prediction's 5.55 mV. A second draw of 120 copies on seeds of their own (``ansatz-sizer
+offset-factor -j 2`` on the sizing of 11830c6) gave 5.70 mV at typical and 5.54 to 5.89 mV at the
+cold, low-supply corner of each process, 2.4% to 3.0% over the prediction. The 30-copy figure was a
+low draw, since the sigma of 30 copies scatters by about 13%. The measured ratio of each process is
+kept in ``designs/integrator_ota/offset_factors.toml`` and the prediction multiplies its sigma by
+it, so the sizer's offset figure rose from 17.27 mV to 17.78 mV at fs, -40 C, 1.35 V. The
+prediction report lists the factors with the run. A test refuses the factors once the pair or the
+mirror of the committed sizing differs from the one they were measured on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bound
+     - Test
+   * - Offset sigma, 120 copies on seeds 1 to 20, at typical and at fs, -40 C, 1.35 V
+     - 15%, over twice the 6.5% scatter of 120 copies
+     - ``tests/test_verify.py::test_mismatch_sigma_against_the_prediction``
+   * - Phase margin, gm, gds, gain and supply at typical and at the corner of least predicted
+       phase margin, without wiring and with the MIM at nom
+     - 2 deg on the phase margin (4 deg before)
+     - ``tests/test_size.py::test_prediction_against_the_schematic``
