@@ -1,0 +1,22 @@
+* run at sf, 1.35 V, -40 C
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_sf.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/sf.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/sf/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.option seed=1 klu
+.temp -40
+.param vdd=1.35

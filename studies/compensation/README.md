@@ -19,7 +19,19 @@ with the MIM low, so the plain capacitor cannot meet both rows with margin on th
 ## Nulling device
 
 `proposal.md` is the nulling-device branch as it was given to its one reviewer, before anything was
-built. The review was started on the schematic of the committed sizing and had not reported when
-this study was last committed, so none of its findings are recorded yet, and the branch is not in
-the product. Its findings, the hand check of the zero frequency, and the comparison of both
-variants after extraction remain open under the offset and phase-margin issue.
+built. The review (`review/README.md`, its decks and netlists under `review/cases/`) ran on the
+schematic of 11830c6 with the branch added by hand, MZ at 56 fingers (Rz gm6 = 1.51 at typical).
+It found that the proposal fails as drawn:
+
+| Finding | Figure | Run |
+|---|---|---|
+| MZA runs out of headroom at the 1.35 V cold corners, so Rz stops tracking 1/gm6 | 8 of 21 corners below VDSAT + 50 mV, -107 mV and Rz gm6 = 10.05 at fs, -40 C, 1.35 V | `review/cases/`, operating points |
+| MZ is not in triode at four 1.35 V cold corners, and leaves triode during the slew step at 8 corners | VGS - VT of -80 mV at fs, -40 C, 1.35 V | slew probe decks |
+| The zero never returns to the right half plane | least Rz gm6 1.21 (ff, 125 C, 1.65 V, vout at vcm + 0.1 V) | AC fits |
+| Phase margin gained with the wiring allowance | 57.68 to 61.99 deg, UGBW 22.47 to 22.17 MHz | ac and loop benches at 21 corners |
+| The hand formula 1/(2 pi Cc (1/gm6 - Rz)) misses the AC zero by 23% to 591% | M6's 86 fF gate-drain capacitance enters Cc (Rz gm6 - 1) | compensation-branch AC run |
+| Start-up at every corner with a vdd ramp | passes, with the bench's ideal ibias | transient decks |
+
+The branch is not in the product. Its bias must be redrawn for headroom at 1.35 V and the zero's
+formula must take M6's gate-drain capacitance before it is built, and the comparison of both
+variants after extraction remains open under the offset and phase-margin issue.
