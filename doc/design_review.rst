@@ -766,3 +766,17 @@ mirror of the committed sizing differs from the one they were measured on.
        phase margin, without wiring and with the MIM at nom
      - 2 deg on the phase margin (4 deg before)
      - ``tests/test_size.py::test_prediction_against_the_schematic``
+
+
+The nulling device before it is built
+-------------------------------------
+
+The nulling-device proposal (``studies/compensation/proposal.md``) was read by one reviewer with
+no part in it, on the schematic of 11830c6 with the branch added by hand. Its findings, each with
+the decks that show it, are in ``studies/compensation/review/`` and summed up in
+``studies/compensation/README.md``. Two fail the proposal. First, the bias source MZA keeps less
+than VDSAT + 50 mV at 8 of 21 corners (-107 mV at fs, -40 C, 1.35 V), where MZ falls out of triode
+and its resistance stops following 1/gm6. Second, the zero read from an AC run of the compensation
+branch lies 23% to 591% beyond 1/(2 pi Cc (1/gm6 - Rz)), because M6's gate-drain capacitance of
+about 86 fF is left out of the formula. The branch gains 4.3 deg of phase margin with the wiring
+allowance and starts at every corner. Nothing of the branch is built, and no test covers it yet.
