@@ -772,7 +772,7 @@ The nulling device before it is built
 -------------------------------------
 
 The nulling-device proposal (``studies/compensation/proposal.md``) was read by one reviewer with
-no part in it, on the schematic of 11830c6 with the branch added by hand. Its findings, each with
+no part in it, on the schematic of 11830c6 with the branch written into the netlist outside the generator. Its findings, each with
 the decks that show it, are in ``studies/compensation/review/`` and summed up in
 ``studies/compensation/README.md``. Two fail the proposal. First, the bias source MZA keeps less
 than VDSAT + 50 mV at 8 of 21 corners (-107 mV at fs, -40 C, 1.35 V), where MZ falls out of triode

@@ -20,7 +20,7 @@ with the MIM low, so the plain capacitor cannot meet both rows with margin on th
 
 `proposal.md` is the nulling-device branch as it was given to its one reviewer, before anything was
 built. The review (`review/README.md`, its decks and netlists under `review/cases/`) ran on the
-schematic of 11830c6 with the branch added by hand, MZ at 56 fingers (Rz gm6 = 1.51 at typical).
+schematic of 11830c6 with the branch written into the netlist outside the generator, MZ at 56 fingers (Rz gm6 = 1.51 at typical).
 It found that the proposal fails as drawn:
 
 | Finding | Figure | Run |

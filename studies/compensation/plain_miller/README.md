@@ -1,6 +1,6 @@
 # Plain-Miller attempts
 
-These attempts size the plain Miller block (CC between x and vout, no nulling device) and check each sizing on the schematic with ngspice at the 21 locked corners. They show how much margin the block keeps on input offset, phase margin and supply together. Every run was made in this clone at commit 11830c6 with no change to a committed file. The sizing files, grids, requirement copies, predictions and tables are under `attempts/`, and the run folders under `/tmp/miller15/`.
+These attempts size the plain Miller block (CC between x and vout, no nulling device) and check each sizing on the schematic with ngspice at the 21 locked corners. They show how much margin the block keeps on input offset, phase margin and supply together. Every run was made in a separate clone at commit 11830c6 with no change to a committed file. The sizing files, grids, requirement copies, predictions and tables are under `attempts/`, and the run folders were kept outside the repository and are not committed.
 
 ## What binds
 
@@ -161,9 +161,9 @@ worst offset measured: 17.07 at fs_cold_low of typical, fs_cold_low
 Holding the offset margin gave nothing up first. The rows that go are the same, and offset goes further. The longer pair (L 1 um, 24 fingers) buys 1.5 dB of gain and costs 1.2 deg of predicted PM. PM still binds, at ss_hot_high. The predicted sigma reads 11% high at typical (5.60 against 5.04 mV).
 
 
-## Attempt 4, the probe's sizing by hand
+## Attempt 4, the probe's sizing
 
-The probe's sizing was written by hand in the committed format as `attempts/attempt4/sizing.toml`. It changes only M1 to M7 and CC and keeps the committed reference and its levels, because the reference does not depend on the amplifier. The sizer was not run. Its prediction code was run on the file, with the committed requirement, by `attempts/tools/predict_sizing.py` into `attempts/attempt4/predicted.json`.
+The probe's sizing was written outside the sizer in the committed format as `attempts/attempt4/sizing.toml`. It changes only M1 to M7 and CC and keeps the committed reference and its levels, because the reference does not depend on the amplifier. The sizer was not run. Its prediction code was run on the file, with the committed requirement, by `attempts/tools/predict_sizing.py` into `attempts/attempt4/predicted.json`.
 
 | Device | L (um) | W per finger (um) | Fingers |
 |---|---|---|---|
