@@ -15,6 +15,7 @@ STEPS = {
                         "compare sign-off's modulator SQNDR at typical with the model on its ac and slew figures"),
     "netlist": ("ansatz_sizer.netlist", "write the schematic netlist and bias parameters"),
     "layout": ("ansatz_sizer.layout", "write and run the Magic layout script"),
+    "wiring": ("ansatz_sizer.wiring", "measure the wiring capacitance of the amplifier's nodes in the extracted netlist"),
     "check-guard-ring": ("ansatz_sizer.guard_ring", "check the first stage's guard rings and their supplies in the GDS"),
     "run": ("ansatz_sizer.run", "every step from the committed sizing"),
 }

@@ -780,3 +780,46 @@ and its resistance stops following 1/gm6. Second, the zero read from an AC run o
 branch lies 23% to 591% beyond 1/(2 pi Cc (1/gm6 - Rz)), because M6's gate-drain capacitance of
 about 86 fF is left out of the formula. The branch gains 4.3 deg of phase margin with the wiring
 allowance and starts at every corner. Nothing of the branch is built, and no test covers it yet.
+
+
+The nulling fallback and the relaxed block
+------------------------------------------
+
+A later review of the plan found four more faults (10 to 13 of the plan's review). The first two
+concern the nulling device, and the output-side candidate that the plan kept was then worked in
+``studies/compensation/output_side/`` before anything was built. It fails the window at every
+length, so no nulling device is built and the block keeps the plain Miller capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - What was done
+     - Covered by
+   * - 10
+     - With its gate on vdd and its source on x, the nulling device is below threshold at fs,
+       -40 C, 1.35 V, and Rz gm6 spreads 30 to 1 against a window of 3.4 to 1.
+     - The device was moved on paper to the output side of the capacitor, where its source follows
+       vout. That fails as well. At fs, 125 C, 1.35 V vout is 0.84 V at vcm and 0.94 V at
+       vcm + 0.1 V, so VDD - vout is 0.23 V under the device's threshold with its gate on vdd, and
+       no gate voltage inside the rails brings it into strong inversion. Over the 21 corners, the
+       two MIM crossings and three output levels Rz gm6 spreads 1737 to 1 at L = 2 um and 4375 to 1
+       at L = 0.5 um, against a window of 3.19 to 1 with the MIM high.
+     - The window run of ``studies/compensation/output_side/README.md`` (``window_vdd.sp`` and
+       ``window.py`` on the committed schematic at 23 corners).
+   * - 11
+     - The device's own gate and junction capacitance costs about 3 deg of phase margin at the top
+       of the window.
+     - Not built. The window already fails before that capacitance is counted, and counting it
+       only narrows the window.
+     - The same run. No prediction test of a nulling device exists, because none is built.
+   * - 12
+     - The relaxed block could share the first block's vcm pin, which misses its settling row.
+     - Open. It belongs to the relaxed block, which is not built yet.
+     - ``next:relaxed_ota`` in ``signoff/pending``.
+   * - 13
+     - Single SQNDR points near the relaxed block's locked limits scatter by 2 to 4 dB.
+     - Open. It belongs to the model's second-integrator search, which is not built yet.
+     - ``next:relaxed_ota`` in ``signoff/pending``.

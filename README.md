@@ -155,6 +155,16 @@ supply current less half the least tail current) of `signoff/integrator_ota.toml
 `ansatz-sizer verify --short`, which covers typical and the two corners with the least predicted
 margin and fails on a missed row that is not pending.
 
+The wiring allowance of the requirement is the capacitance that extraction adds on x (to ground and
+to vout), mir, tail and vout. `ansatz-sizer wiring` sums it from the netlist of `signoff extract
+signoff/integrator_ota.toml` and prints it as a `[wiring]` table. On the matched layout it reads
+53.0 fF, 37.4 fF, 29.6 fF, 88.7 fF and 116.5 fF, against the requirement's 80, 35, 68, 345 and
+95 fF, which came from the first, wide layout. With the measured figures the prediction of the
+committed sizing lies within 0.3 deg and 1.1% of its extracted phase margin and unity-gain
+frequency, and the sizer would choose a sizing of about 4 uA less with 0.8 deg of predicted phase margin,
+so the requirement keeps the older, pessimistic figures (`studies/compensation/plain_miller/README.md`,
+attempt 5).
+
 `ansatz-sizer check-prediction` compares the predicted gm and gds of every transistor and the
 predicted unity-gain frequency at typical with the ngspice operating point and AC run of the
 netlist, within 15%, and the predicted gain, phase margin, supply current and slew rates within
@@ -305,7 +315,10 @@ Every binding row but input offset is met after extraction, at the 21 locked cor
 crossings. The sizer spent its supply, offset and phase-margin margins and kept those on gain,
 bandwidth and slew. Offset is given up after the project's step rows, because no candidate of the
 grid meets it with the other binding rows even with every margin spent, and the modulator takes the
-first integrator's offset as a DC term.
+first integrator's offset as a DC term. The compensation study (`studies/compensation/README.md`) finds no
+nulling device whose Rz gm6 stays in its window at every corner, and on a grid that buys offset with
+current and the mirror's length the best predicted phase margin is 54.6 deg at 8 mV of offset with
+the supply at 147 uA, so the plain Miller capacitor stays and offset stays given up.
 
 Two stretch rows still miss, input noise and PSRR, and the modulator SQNDR row is met at every corner
 after extraction. The reference R4's own noise is above the 287 nV/rtHz of the unbuffered diode it
@@ -346,6 +359,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | netlist | `ansatz-sizer netlist` | `build/integrator_ota/integrator_ota.spice`, `bias.spice`, `netlist_report.txt` |
 | layout | `ansatz-sizer layout` | `build/integrator_ota/layout.tcl`, `.mag`, `.gds`, `.lef` |
 | guard-ring check | `ansatz-sizer check-guard-ring` | nothing; exits non-zero when a first-stage device lacks its ring |
+| wiring | `ansatz-sizer wiring [NETLIST]` | nothing; prints the `[wiring]` table of the extracted netlist |
 | every step | `ansatz-sizer run` | least figures, tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
 | modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |

@@ -230,3 +230,105 @@ The sizer reads PM 4.3 to 4.5 deg low at nom, UGBW 6 to 7% low at nom, and offse
 ## Notes
 
 The device table of `README.md` (M1 and M2 at L 1 um, M5 29 fingers, M6 89 fingers) does not match the committed `sizing.toml` (L 0.75 um, 32 and 81 fingers), which these attempts used. The wall-clock times were taken on 3 cores while other users' ngspice runs shared the machine.
+
+
+## Attempt 5, the offset bought with current and the mirror's length
+
+After the nulling device was dropped (`../output_side/README.md`), the plan leaves the plain
+capacitor and asks for the offset to be bought with current and with the mirror's length, the
+mirror in strong inversion at a long channel and the pair in weak inversion, because the mirror's
+share of the input-referred offset scales with gm3/gm1. This attempt gives the screen that freedom
+and asks for the best predicted phase margin at each offset bound, with every margin spent. Its
+runs were made in this work tree at 56360ae, whose sizing and layout are those of 11830c6. The grid
+is `attempts/attempt5/grid.json`:
+
+| Group | Values |
+|---|---|
+| Miller | 16 to 28 um in 2 um steps with 1 unit, 20, 22 and 24 um with 2 units |
+| pair | L 0.5, 0.75, 1, 1.5 um with 24, 48, 64, 96 or 128 fingers of 2 um |
+| mirror | L 1, 1.5, 2, 3 um with 1, 2, 4, 8 or 16 fingers of 1 um |
+| M6 | L 0.35 or 0.5 um, at 0.75, 1, 1.5, 2 or 3 times the fingers that put its VGS at the mirror's |
+| tail and M7 | 2 to 60 tail fingers, M7 as committed with 176 fingers added |
+
+M6 is freed from the mirror's current density because a mirror in strong inversion would otherwise
+pull M6 into strong inversion too, and the prediction's systematic offset judges the mismatch of
+drain voltages that follows. The grid holds 432,000 candidates. `attempts/tools/frontier_m6.py`
+screens them all as `frontier.py` does, keeps those that meet gain, unity-gain frequency, slew,
+supply and headroom at their limits, and checks the five with the best screened phase margin under
+each offset bound with the exact prediction (MIM low for the phase margin). It ran twice, once with
+the committed wiring allowance and once with the wiring of the matched layout, which `ansatz-sizer
+wiring` measured on the netlist of `signoff extract signoff/integrator_ota.toml` at 56360ae
+(x 53.0 fF to ground and 37.4 fF to vout, mir 29.6 fF, tail 88.7 fF, vout 116.5 fF, against 80, 35,
+68, 345 and 95 fF in the requirement). The first run took 3 min 34 s on one core.
+
+    .venv/bin/python studies/compensation/plain_miller/attempts/tools/frontier_m6.py \
+        studies/compensation/plain_miller/attempts/attempt5/grid.json REQUIREMENT OUT.json
+
+With the measured wiring the prediction of the committed sizing reads 58.76 deg at ss, 125 C,
+1.65 V with the MIM low and 22.60 MHz at fs, 125 C, 1.35 V with the MIM high, against 58.48 deg and
+22.35 MHz after extraction in the sign-off run of the README (56.34 deg and 22.43 MHz with the
+committed allowance). The second run is therefore the better guess of what extraction would give.
+
+| Offset bound (mV) | Best PM, committed wiring (deg) | Best PM, measured wiring (deg) | Offset (mV) | Pair L/nf | Mirror L/nf | M5 nf | M6 L/nf | Cc | Worst IDD (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 17.5 | 58.40 | 61.41 | 16.03 | 0.75/24 | 1/4 | 28 | 0.5/82 | 18 x 1 | 149.7 |
+| 14 | 58.39 | 60.81 | 13.14 | 0.75/24 | 1/8 | 28 | 0.5/90 | 18 x 1 | 149.7 |
+| 12 | 57.10 | 59.22 | 11.62 | 1/24 | 1/16 | 38 | 0.35/132 | 20 x 1 | 145.5 |
+| 10 | 55.05 | 56.99 | 9.51 | 1/48 | 1/16 | 40 | 0.35/124 | 22 x 1 | 147.0 |
+| 9 | 53.35 | 55.79 | 8.88 | 1/48 | 1.5/8 | 40 | 0.35/66 | 22 x 1 | 146.9 |
+| 8 | 52.42 | 54.64 | 7.97 | 1/48 | 1.5/16 | 40 | 0.35/111 | 22 x 1 | 147.0 |
+| 7 | 49.57 | 51.53 | 6.89 | 0.75/96 | 1.5/16 | 43 | 0.5/97 | 24 x 1 | 149.1 |
+| 6.15 | 45.87 | 48.07 | 5.88 | 1/96 | 2/16 | 44 | 0.35/79 | 24 x 1 | 149.7 |
+| 5 | 39.78 | 42.15 | 4.89 | 1/128 | 3/16 | 42 | 0.35/54 | 24 x 1 | 148.4 |
+
+The candidate columns are those of the measured-wiring run. The committed-wiring run chose the same
+candidates from 12 mV down and other ones above it (`attempts/attempt5/frontier_committed_wiring.json`
+and `frontier_measured_wiring.json`). Its M7 has 160 fingers at every bound of 12 mV and below.
+
+### What binds
+
+The offset limit of 8 mV costs 0.4 deg under the 55 deg row even with the measured wiring, and the
+gate needs less than that. The sign-off offset is 3 sigma about the mean of 30 fixed seeds, which
+on the committed block read sigma 6% high and put the mean at 0.2 sigma, so a true sigma of about
+2.3 mV, about 7 mV predicted, is what passes it. There the best phase margin is 51.5 deg. Every
+candidate at 8 mV and below draws 147.0 uA to 149.7 uA at its worst corner, so no current is left
+to buy phase with.
+
+Split into its terms by `attempts/tools/poles.py` (the analytic form of `Circuit.analytic_loop`
+at ss, 125 C, 1.65 V with the MIM low and the measured wiring), the 7 mV candidate loses 19.4 deg
+to the output pole at 77 MHz, 6.6 deg to the right-half-plane zero at 235 MHz (Cc of 1.09 pF),
+8.7 deg net to the mirror's pole-zero doublet at 84 MHz and 3.3 deg to the pair's zero, at a
+crossing of 27.3 MHz, and keeps 52.0 deg. The committed sizing loses 22.2, 4.3, 3.0 and 2.1 deg at
+29.7 MHz and keeps 58.4 deg. The larger mirror, pair and capacitor that the offset needs cost about
+9 deg, and the lower crossing gives about 3 back.
+
+    .venv/bin/python studies/compensation/plain_miller/attempts/tools/poles.py \
+        studies/compensation/plain_miller/attempts/attempt5/requirement_measured_wiring.toml '{"ibias": 2.5e-06, ...}'
+
+The candidate is given as the `design` object of its row in `frontier_measured_wiring.json`.
+
+The strong-inversion mirror that the plan names does not help on this supply. In strong inversion
+the mirror's input-referred share is about sqrt(2) A_VT sqrt(2 k' I) / (L gm1), set by its length
+alone, and its overdrive grows with the square root of L/W. Its VGS then sits above VGS6 and eats
+the pair's headroom at the 1.35 V cold corners, where vcm + VSG1 - VGS3 must keep the pair
+saturated. The best candidate at every bound has a mirror of 4 to 16 fingers, in moderate
+inversion, and none of 1 or 2 fingers.
+
+### The sizer with the measured wiring
+
+`ansatz-sizer size` on the committed grid with the measured allowance (in a separate work tree,
+`attempts/attempt5/requirement_measured_wiring.toml` in place of the requirement) spends the same
+margins, gives up the same rows, and chooses a sizing of 137.9 uA at worst, with 55.82 deg
+predicted, 17.90 mV of offset and 50.32 dB of step gain at vcm - 0.1 V
+(`attempts/attempt5/sizing_measured_wiring.toml`, `prediction_measured_wiring.md`). The sizer's
+goal is the least current, so the truer allowance buys current rather than offset. The requirement
+keeps the committed allowance, whose pessimism holds about 2 deg of phase margin after extraction,
+and the committed sizing stays.
+
+### Result
+
+On the sizer's prediction, with every margin spent and with the wiring the layout actually has, the
+plain Miller capacitor cannot meet 8 mV of offset and 55 deg of phase margin together inside
+150 uA, and it falls 3.5 deg short at the offset the gate needs. Together with attempts 1 to 4,
+which bind the same way, the offset row stays given up, and `input_offset` stays in
+`signoff/pending` with the committed sizing's figures.
