@@ -1,6 +1,7 @@
 # Offset against phase margin over the screened grid, at the committed reference level
 import json
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +12,9 @@ from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import corners_from_limits
 
 sys.argv, grid_path, requirement_path, out = sys.argv[:1], *sys.argv[1:4]
-exec(open("/tmp/miller15/tools/grid_setup.py").read())
+exec(open(Path(__file__).with_name("grid_setup.py")).read())
+MULTIPLIERS = tuple(grid.get("M6_MULTIPLIERS", (1.0,)))
+BOUNDS = tuple(grid.get("BOUNDS", (17.5, 16, 14, 12, 10, 9, 8, 7, 6.15)))
 requirement = load_requirement(requirement_path)
 corners = corners_from_limits()
 tables = load_tables(corners)
@@ -29,8 +32,12 @@ parts, founds, supplies = [], [], []
 for count in size.OUTPUT_FINGERS:
     active["nf7"] = np.full_like(active["ibias"], count)
     active["nf6"] = size.second_stage_fingers(tables, active)
-    found, supply = size.screen(tables, corners, active, zero, levels)
-    parts.append(dict(active)), founds.append(found), supplies.append(supply)
+
+    # Let M6 run at other current densities than the mirror's, and leave the systematic offset to the prediction
+    trial = size.expand(active, MULTIPLIERS, "m6_scale")
+    trial["nf6"] = np.maximum(1, np.round(trial["nf6"] * trial.pop("m6_scale")))
+    found, supply = size.screen(tables, corners, trial, zero, levels)
+    parts.append(dict(trial)), founds.append(found), supplies.append(supply)
 design, found, supply = size.concatenate(parts), size.concatenate(founds), np.concatenate(supplies)
 print(f"{len(supply)} candidates screened", flush=True)
 
@@ -42,7 +49,7 @@ print(f"{int(ok.sum())} meet {', '.join(others)}", flush=True)
 
 # Best screened phase margin within each offset bound, then the exact figures of that candidate
 result = []
-for bound in (17.5, 16, 14, 12, 10, 9, 8, 7, 6.15):
+for bound in BOUNDS:
     pool = np.flatnonzero(ok & (found["input_offset"] <= bound))
     if not len(pool):
         result.append({"bound_mv": bound, "count": 0})

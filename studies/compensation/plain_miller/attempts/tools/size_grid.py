@@ -1,18 +1,13 @@
 # Run the sizer on a grid of its own
-import itertools
 import json
 import sys
 import time
+from pathlib import Path
 
 from ansatz_sizer import size
 
-grid = json.loads(open(sys.argv[1]).read())
-size.MILLER = tuple(tuple(entry) for entry in grid["MILLER"])
-size.PAIR = tuple(itertools.product(grid["PAIR_L"], grid["PAIR_FINGERS"]))
-size.MIRROR = tuple(itertools.product(grid["MIRROR_L"], grid["MIRROR_FINGERS"]))
-size.SECOND_STAGE_LENGTHS = tuple(grid["SECOND_STAGE_LENGTHS"])
-size.TAIL_FINGERS = tuple(range(grid["TAIL_FINGERS"][0], grid["TAIL_FINGERS"][1] + 1))
-size.OUTPUT_FINGERS = tuple(grid["OUTPUT_FINGERS"])
+grid_path = sys.argv[1]
+exec(open(Path(__file__).with_name("grid_setup.py")).read())
 if "REFERENCE_ROUNDS" in grid:
     size.REFERENCE_ROUNDS = grid["REFERENCE_ROUNDS"]
 

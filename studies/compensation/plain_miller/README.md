@@ -252,8 +252,8 @@ is `attempts/attempt5/grid.json`:
 
 M6 is freed from the mirror's current density because a mirror in strong inversion would otherwise
 pull M6 into strong inversion too, and the prediction's systematic offset judges the mismatch of
-drain voltages that follows. The grid holds 432,000 candidates. `attempts/tools/frontier_m6.py`
-screens them all as `frontier.py` does, keeps those that meet gain, unity-gain frequency, slew,
+drain voltages that follows. The grid holds 432,000 candidates. `attempts/tools/frontier.py`, which takes the M6 factors and
+the offset bounds from the grid file, screens them all as for the earlier frontier, keeps those that meet gain, unity-gain frequency, slew,
 supply and headroom at their limits, and checks the five with the best screened phase margin under
 each offset bound with the exact prediction (MIM low for the phase margin). It ran twice, once with
 the committed wiring allowance and once with the wiring of the matched layout, which `ansatz-sizer
@@ -261,7 +261,7 @@ wiring` measured on the netlist of `signoff extract signoff/integrator_ota.toml`
 (x 53.0 fF to ground and 37.4 fF to vout, mir 29.6 fF, tail 88.7 fF, vout 116.5 fF, against 80, 35,
 68, 345 and 95 fF in the requirement). The first run took 3 min 34 s on one core.
 
-    .venv/bin/python studies/compensation/plain_miller/attempts/tools/frontier_m6.py \
+    .venv/bin/python studies/compensation/plain_miller/attempts/tools/frontier.py \
         studies/compensation/plain_miller/attempts/attempt5/grid.json REQUIREMENT OUT.json
 
 With the measured wiring the prediction of the committed sizing reads 58.76 deg at ss, 125 C,
