@@ -5,6 +5,11 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 JOBS ?= $(shell nproc)
 CONFIG := signoff/integrator_ota.toml
+# hdl21 7.0.0 installs on Python 3.10 to 3.12 only, and a pyenv shim may exist without its version, so
+# each candidate is run before it is taken
+HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10; do \
+	$$candidate -c 'import sys; sys.exit(not (3, 10) <= sys.version_info[:2] <= (3, 12))' 2>/dev/null \
+	&& { echo $$candidate; break; }; done)
 
 .PHONY: all venv run views test pytest verify-short signoff clean
 
@@ -18,13 +23,15 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 $(HDL21_VENV)/.installed: constraints/hdl21.txt
-	$(PYTHON) -m venv $(HDL21_VENV)
+	@test -n "$(HDL21_PYTHON)" || { echo "make: hdl21 7.0.0 needs Python 3.10 to 3.12, and none of python3.12, python3.11 or python3.10 on the path runs"; exit 1; }
+	@echo "Hdl21 environment on $(HDL21_PYTHON)"
+	$(HDL21_PYTHON) -m venv $(HDL21_VENV)
 	$(HDL21_VENV)/bin/pip install --quiet -c constraints/hdl21.txt hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
 # Sweep the tables, size from the default requirement and build every view
 run: venv
-	$(VENV)/bin/ansatz-sizer run
+	$(VENV)/bin/ansatz-sizer run -j $(JOBS)
 
 # Rebuild the netlist and layout from the committed sizing with the package in this folder,
 # as the planted layout faults do in their copies, where the venv points at the original

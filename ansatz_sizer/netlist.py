@@ -94,8 +94,10 @@ def plain_spice(sizing):
 
 
 def bias_params(sizing):
+    if sizing.clock_mhz is None:
+        raise NetlistError(f"{sizing.source}: [block] has no clock_mhz, which the vcm_load bench needs; size it again")
     return f"* bias for the {CELL} benches\n.param ibias = {number(sizing.ibias_ua * 1e-6)}\n" \
-           f".param cload = {number(sizing.cload_pf * 1e-12)}\n"
+           f".param cload = {number(sizing.cload_pf * 1e-12)}\n.param tclock = {1e-6 / sizing.clock_mhz:.9g}\n"
 
 
 def read_subckt(text):
@@ -227,6 +229,7 @@ def generate(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL, path="auto", pyth
         (out_dir / name).unlink(missing_ok=True)
 
     sizing = load(sizing_path)
+    bias = bias_params(sizing)
     python = Path(python) if python else hdl21_python()
     report = [f"sizing: {relative(sizing.source)}"]
 
@@ -251,7 +254,7 @@ def generate(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL, path="auto", pyth
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{CELL}.spice"
     netlist.write_text(text)
-    (out_dir / "bias.spice").write_text(bias_params(sizing))
+    (out_dir / "bias.spice").write_text(bias)
     (out_dir / "netlist_report.txt").write_text("\n".join([f"path: {ran}"] + report) + "\n")
     return netlist, ran, fallback
 

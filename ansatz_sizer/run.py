@@ -1,24 +1,40 @@
 """Whole flow from the embedded default requirement"""
 
 import argparse
+import sys
 
 from . import layout, lut, netlist, size
 from .model import search as model
-from .prediction import REQUIREMENT
+from .prediction import REQUIREMENT, RequirementError
+from .requirement import check, outputs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer run")
     parser.add_argument("--requirement", default=str(REQUIREMENT))
-    parser.add_argument("--sizing", default=str(size.SIZING))
+    parser.add_argument("--sizing", default=None, help="sizing file (default: the requirement's output folder)")
     parser.add_argument("--from-sizing", action="store_true",
                         help="skip the modulator study, the tables and the sizer, and build from the sizing file as it is")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
     args = parser.parse_args(argv)
+    folder = outputs(args.requirement)
+    sizing = args.sizing or str(folder / size.SIZING.name)
+    least = str(folder / model.LEAST.name)
+    jobs = [] if args.jobs is None else ["-j", str(args.jobs)]
 
-    steps = [("netlist", netlist, ["--sizing", args.sizing]), ("layout", layout, ["--sizing", args.sizing])]
+    # Check the whole requirement before any step writes
     if not args.from_sizing:
-        steps = [("model", model, ["--requirement", args.requirement]), ("lut", lut, []),
-                 ("size", size, ["--requirement", args.requirement, "--out", args.sizing])] + steps
+        try:
+            check(args.requirement)
+        except RequirementError as error:
+            print(f"error: {error}", file=sys.stderr)
+            print("ansatz-sizer run: the requirement was refused, nothing was run or written")
+            return 2
+
+    steps = [("netlist", netlist, ["--sizing", sizing]), ("layout", layout, ["--sizing", sizing])]
+    if not args.from_sizing:
+        steps = [("model", model, ["--requirement", args.requirement, "--out", least]), ("lut", lut, jobs),
+                 ("size", size, ["--requirement", args.requirement, "--out", sizing, "--least", least] + jobs)] + steps
     for name, module, arguments in steps:
         print(f"== {name}", flush=True)
         status = module.main(arguments)

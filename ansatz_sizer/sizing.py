@@ -46,6 +46,7 @@ class Sizing:
     capacitors: tuple
     levels: dict
     source: Path
+    clock_mhz: float = None
 
     def device(self, name):
         """The transistor of this name."""
@@ -135,6 +136,8 @@ def load(path):
             raise SizingError(f"{where}: give exactly vcm_v and idd_ua")
         read[corner] = (_number(entry, "vcm_v", where), _number(entry, "idd_ua", where))
 
+    # Sizings written before the sizer recorded the clock carry none, which only the netlist step needs
+    clock = _number(block, "clock_mhz", f"{path}: [block]") if "clock_mhz" in block else None
     return Sizing(cell, kit, _number(block, "ibias_ua", f"{path}: [block]"),
                   _number(block, "cload_pf", f"{path}: [block]"),
-                  tuple(mosfets), tuple(caps), read, path)
+                  tuple(mosfets), tuple(caps), read, path, clock)

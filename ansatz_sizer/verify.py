@@ -15,7 +15,9 @@ from . import BUILD, ROOT
 from . import netlist as netlist_step
 from . import size as sizer
 from .lut import TableError, load_tables
+from .model.search import LEAST
 from .prediction import DEVICES, REQUIREMENT, RequirementError, load_requirement, predict
+from .requirement import check as check_requirement, is_default, outputs
 from .sizing import SizingError, load
 from .spice import TYPICAL, SpiceError, corners_from_limits, header, run_many
 from .topology import CELL, MOSFETS
@@ -268,8 +270,10 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, command):
+def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, command, source):
     lines = ["# Integrator OTA schematic verification", "",
+             f"Requirement `{source['requirement']}`, load {source['cload_pf']:g} pF, clock {source['clock_mhz']:g} MHz, "
+             f"sizing `{source['sizing']}`.", "",
              f"Written by `{command}` at commit {commit()}. Every deck bench of "
              f"`signoff/{CELL}.toml` was run on the schematic netlist at each corner below, and the offset "
              f"from {SAMPLES} mismatch copies of the block, {SAMPLES_PER_DECK} a deck on seeds of their own.", ""]
@@ -288,9 +292,11 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
                 "supply.idd_ua", f"supply.{TAIL_FIGURE}", "offset.mean_mv", "offset.sigma_mv", "offset.vos_mv")
         lines.append(f"| {corner.name} | " + " | ".join(f"{figures[key]:.2f}" for key in keys) + " |")
     floor_value, least_supply, least_tail = floor
+    where = f"It is the row `{FLOOR_ROW}` of `signoff/{CELL}.toml`." if source["committed"] else \
+        "It is not written into the sign-off configuration, which belongs to the default requirement."
     lines += ["", "## Supply floor", "",
               f"The least supply current is {least_supply:.2f} uA and the least tail current {least_tail:.2f} uA, "
-              f"so the floor is {floor_value:.1f} uA. It is the row `{FLOOR_ROW}` of `signoff/{CELL}.toml`.", ""]
+              f"so the floor is {floor_value:.1f} uA. {where}", ""]
     typical = measured[TYPICAL.name]
     ratio = predicted_sigma / typical["offset.sigma_mv"]
     lines += ["## Offset prediction", "",
@@ -314,36 +320,58 @@ def predicted_offset_sigma(sizing_path, requirement, corner=TYPICAL):
     return float(figures["sigma_mv"][0, 0])
 
 
-def short_corners(sizing_path, requirement, corners):
+def short_corners(sizing_path, requirement, corners, least=LEAST):
     """Typical and the two corners with the least predicted margin."""
     tables = load_tables(corners)
     sizing = load(sizing_path)
     design = sizer.design_from_sizing(sizing)
     figures, _ = predict(tables, corners, design, requirement, sizer.levels_of(sizing, corners), exact=True)
-    row_limits = sizer.limits()
+    row_limits = sizer.limits(least=least)
     names = sizer.worst_corners(figures, sizer.targets(row_limits, requirement), row_limits, corners)
     return [corners[0]] + [corner for corner in corners if corner.name in names]
 
 
+def matching_sizing(sizing_path, requirement, clock_mhz):
+    """Refuse a sizing whose load or clock differs from the requirement's."""
+    sizing = load(sizing_path)
+    if sizing.clock_mhz is None or abs(sizing.clock_mhz - clock_mhz) > 1e-9 * clock_mhz \
+            or abs(sizing.cload_pf - requirement.cload * 1e12) > 1e-9:
+        raise VerifyError(f"{sizing_path}: sized for {sizing.cload_pf:g} pF at {sizing.clock_mhz} MHz, but "
+                          f"{requirement.source} asks for {requirement.cload * 1e12:g} pF at {clock_mhz:g} MHz; "
+                          "size it from that requirement first")
+    return sizing
+
+
 def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=None, log=print):
+    """Size from the requirement and run every bench on the schematic. The default requirement's files are the
+    committed ones; any other requirement sizes and reports into its own folder under build/."""
     corners = corners_from_limits()
-    row_limits = sizer.limits()
+    requirement, study = check_requirement(requirement_path)
+    clock_mhz = study.loop.sample_rate / 1e6
+    committed = is_default(requirement_path)
+    folder = outputs(requirement_path)
+    sizing_path, prediction_path, least = folder / sizer.SIZING.name, folder / sizer.REPORT.name, folder / LEAST.name
+    row_limits = sizer.limits(least=least)
     history = []
     previous, unmet = None, ()
     for round_index in range(1, (1 if short else rounds) + 1):
         requirement = load_requirement(requirement_path)
-        if not short:
-            log(f"== round {round_index}: sizing")
-            _, _, unmet = sizer.size(requirement_path, log=log)
-            sizing_text = Path(sizer.SIZING).read_text()
+
+        # The committed sizing is the sizer's own output from the default requirement, which CI writes again
+        if not (short and committed):
+            log(f"== round {round_index}: sizing from {requirement_path}")
+            _, _, unmet = sizer.size(requirement_path, out=sizing_path, report=prediction_path, log=log,
+                                     least=least, parallel=parallel)
+            sizing_text = Path(sizing_path).read_text()
             if sizing_text == previous:
                 log(f"round {round_index}: the raised margins leave the sizing unchanged, so the rounds stop")
                 history.append((requirement.margins, ["sizing unchanged"]))
                 break
             previous = sizing_text
-        chosen = short_corners(sizer.SIZING, requirement, corners) if short else corners
+        matching_sizing(sizing_path, requirement, clock_mhz)
+        chosen = short_corners(sizing_path, requirement, corners, least) if short else corners
         log(f"== round {round_index}: {len(chosen)} corners: {', '.join(corner.name for corner in chosen)}")
-        measured = measure(sizer.SIZING, chosen, parallel=parallel, log=log)
+        measured = measure(sizing_path, chosen, parallel=parallel, log=log)
         verdicts = judge(measured, row_limits, chosen)
         missed = [row for row, verdict in verdicts.items() if not verdict["met"]]
         history.append((requirement.margins, missed))
@@ -355,17 +383,21 @@ def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=No
         write_margins(requirement_path, raised_margins(requirement.margins, verdicts, unmet))
 
     floor = supply_floor(measured)
-    sigma = predicted_offset_sigma(sizer.SIZING, requirement)
-    command = "ansatz-sizer verify --short" if short else "ansatz-sizer verify"
-    text = report_text(history, measured, verdicts, floor, sigma, chosen, command)
-    if short:
-        out = BUILD / CELL / "verification_short.md"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-    else:
-        REPORT.write_text(text)
+    sigma = predicted_offset_sigma(sizing_path, requirement)
+    command = "ansatz-sizer verify" + (" --short" if short else "") \
+        + ("" if committed else f" --requirement {sizer.shown(requirement_path)}")
+    source = {"requirement": sizer.shown(requirement_path), "cload_pf": requirement.cload * 1e12,
+              "clock_mhz": clock_mhz, "sizing": sizer.shown(sizing_path), "committed": committed}
+    text = report_text(history, measured, verdicts, floor, sigma, chosen, command, source)
+    out = (BUILD / CELL / "verification_short.md" if committed else folder / "verification_short.md") if short \
+        else REPORT if committed else folder / REPORT.name
+    staged = BUILD / "verify" / f"{out.name}.staged"
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    staged.write_text(text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    staged.replace(out)
+    if committed and not short:
         write_floor(floor[0])
-        out = REPORT
     log(f"wrote {out}")
     return verdicts, floor
 
@@ -439,7 +471,7 @@ def main(argv=None):
     parser.add_argument("--requirement", default=REQUIREMENT)
     parser.add_argument("--short", action="store_true",
                         help="typical and the two worst predicted corners, one round, no files in designs/")
-    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
     args = parser.parse_args(argv)
     try:
         verdicts, _ = verify(args.requirement, args.short, parallel=args.jobs)

@@ -1,8 +1,9 @@
-* integrator OTA vcm pin loaded by a switched 1 pF sampling capacitor
+* integrator OTA vcm pin loaded by a switched 1 pF sampling capacitor at the requirement's clock
 .include $ROOT/build/integrator_ota/bias.spice
 .param csample = 1p
 .param kick = 0.45
-.param period = 244.140625n
+.param period = {tclock}
+.csparam period = {period}
 vdd vdd 0 {vdd}
 
 * start the operating point near the loop's own solution, because gmin stepping from zero
@@ -32,10 +33,13 @@ cs top 0 {csample}
 .option reltol=1e-4 vntol=1e-8 chgtol=1e-18
 
 .control
-tran 0.5n 740n 0 0.5n
-meas tran vcm_quiet find v(vcm) at=100n
 * sample the end of the third phase 2, 3 periods less 3.5 ns
-meas tran vcm_sampled find v(vcm) at=728.92n
+let tsample = 3 * period - 3.5e-9
+let tstop = tsample + 11.08e-9
+let tquiet = 0.4 * period
+tran 0.5n $&tstop 0 0.5n
+meas tran vcm_quiet find v(vcm) at=$&tquiet
+meas tran vcm_sampled find v(vcm) at=$&tsample
 let vcm_error_uv = abs(vcm_sampled - vcm_quiet) * 1e6
 print vcm_error_uv
 .endc

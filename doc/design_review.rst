@@ -191,9 +191,9 @@ and a 30 um by 30 um MIM capacitor to vss filter it, and a pfet-input five-trans
 buffers the filter node onto the pin, which carries a 25 um by 25 um MIM capacitor. A reviewer with
 no part in the proposal ran it on the schematic at all 21 corners before anything was built. R1 was
 not built, so every fault below is still open under the pending rows ``vcm_settling`` (project),
-``psrr`` and ``input_noise`` (stretch). The decks are written by the scripts in
-``studies/vcm_reference/``, and ``studies/vcm_reference/review_r1.md`` holds the reviewer's
-report with every figure per corner.
+``psrr`` and ``input_noise`` (stretch). The decks were written by the R1 scripts, which are in git
+history at commit 8a4fd2a, path ``studies/vcm_reference/``, where ``review_r1.md`` holds the
+reviewer's report with every figure per corner.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ report with every figure per corner.
      - high
      - A buffer whose output can sink several times its quiescent current, with a fast mirror
        path. R2 below is the first try.
-     - ``studies/vcm_reference/benches.py``; open in ``vcm_settling``.
+     - ``studies/vcm_reference/benches.py`` at commit 8a4fd2a; open in ``vcm_settling``.
    * - 2
      - PSRR at 10 kHz collapses at 125 C: 1.3 dB at fs, 3.6 dB at ff, 14 dB at tt, 29 dB at ss and
        39 dB at sf. The pseudo-resistor falls from 7.3 GOhm at typical to 3.5 MOhm at fs, 125 C, so
@@ -221,7 +221,7 @@ report with every figure per corner.
      - No zero-VGS pseudo-resistor over 165 C. Either a level that does not follow vdd, so that no
        filter is needed (see the window below), or a pseudo-resistor whose gate bias tracks
        temperature.
-     - ``studies/vcm_reference/benches.py``; open in ``psrr``.
+     - ``studies/vcm_reference/benches.py`` at commit 8a4fd2a; open in ``psrr``.
    * - 3
      - Input noise at 10 kHz is 81 nV/rtHz to 327 nV/rtHz. The pin's own noise is 67 nV/rtHz to
        77 nV/rtHz of buffer noise at typical and cold, and up to 321 nV/rtHz where the pseudo-resistor
@@ -230,7 +230,8 @@ report with every figure per corner.
      - medium
      - Fix 2 first, then a buffer with larger input and mirror devices. The 50 nV/rtHz row also needs
        a quieter OTA, whatever the reference.
-     - ``studies/vcm_reference/benches.py`` and ``noise_split.py``; open in ``input_noise``.
+     - ``studies/vcm_reference/benches.py`` and ``noise_split.py`` at commit 8a4fd2a; open in
+       ``input_noise``.
    * - 4
      - Start-up through the pseudo-resistor takes 20.8 s at sf, -40 C, 1.35 V (20.1 s at ss and
        12.3 s at tt at the same temperature and supply) before vcm is within 1 mV, and 64 ms at
@@ -238,7 +239,7 @@ report with every figure per corner.
      - high
      - A start-up switch that shorts the filter node to the raw level for a few microseconds, or no
        pseudo-resistor.
-     - ``studies/vcm_reference/startup.py``.
+     - ``studies/vcm_reference/startup.py`` at commit 8a4fd2a.
    * - 5
      - The shared charge pumps the filter node through the buffer's input capacitance. It moves
        53 uV by the third share at typical, then drifts about -14 uV to -19 uV a period with no sign
@@ -247,9 +248,9 @@ report with every figure per corner.
      - Keep the buffer's input off a floating node, or refresh that node from the raw level.
      - Partly an artifact of the run's tolerances, which allow about 0.7 mV at vcm and let a
        floating node creep (run 3 below). With tight tolerances (``python3 kick_long.py typical
-       tight``) R1's filter node steps +95 uV by the third share and relaxes to +15.6 uV after
-       100 periods. The second review still found R3's node drifting with tight tolerances
-       (fault 8 there), so the fault stays open.
+       tight``, commit 8a4fd2a) R1's filter node steps +95 uV by the third share and relaxes to
+       +15.6 uV after 100 periods. The second review still found R3's node drifting with tight
+       tolerances (fault 8 there), so the fault stays open.
    * - 6
      - Supply current is 135.8 uA to 143.0 uA, over the sizer's 135 uA goal at every corner. The
        buffer's tail alone draws about 10 uA.
@@ -302,8 +303,8 @@ These runs followed, to choose the next proposal. None of it is built into the b
        gives 15 uV to 37 uV over the 21 corners, and 7 uV to 18 uV of that is the filter node's
        drift of fault 5, so the buffer alone comes close to the row. Its systematic offset is then
        +1.4 mV to +32 mV, which puts vcm 1 mV above the window's high end at sf, -40 C, 1.35 V.
-     - ``studies/vcm_reference/buffer_r2.py`` (the runs are listed in
-       ``studies/vcm_reference/README.md``).
+     - ``studies/vcm_reference/buffer_r2.py`` at commit 8a4fd2a (the runs are listed in
+       ``studies/vcm_reference/README.md`` there).
    * - 3
      - Can the vcm_load testbench resolve 10 uV?
      - Not as written. Its default tolerances (reltol 1e-3, about 0.7 mV at vcm, and chgtol 1e-14 C,
@@ -315,7 +316,7 @@ These runs followed, to choose the next proposal. None of it is built into the b
        On the extracted netlist of the present block one run at typical took 476 s with them and
        171 s without (``tolerance_cost.py``, wall time on a busy machine), so over 21 corners they
        would add about 100 CPU-minutes to sign-off. They are not in the testbench yet.
-     - ``studies/vcm_reference/buffer_r2.py`` with ``'tight': True``.
+     - ``studies/vcm_reference/buffer_r2.py`` at commit 8a4fd2a with ``'tight': True``.
    * - 4
      - R3: R2 with a 4-finger tail (about 2.5 uA), a 5-finger pair and mirrors of ratio 8 at
        L = 0.5 um, behind R1's filter.
@@ -328,7 +329,7 @@ These runs followed, to choose the next proposal. None of it is built into the b
        is lost. Faults 2 (the filter at 125 C) and 4 (start-up) of R1 stay, because R3 keeps its
        filter. A second reviewer read R3 (below).
      - ``python3 buffer_r2.py vcm_load all "[('r3', {'r3': True, 'tight': True})]"`` in
-       ``studies/vcm_reference/``.
+       ``studies/vcm_reference/`` at commit 8a4fd2a.
 
 Review of the reference proposal R3
 -----------------------------------
@@ -336,8 +337,8 @@ Review of the reference proposal R3
 R3 (run 4 above) was read by a second reviewer with no part in it, on the schematic at all 21
 corners. It meets ``vcm_load`` at the third share everywhere (1.5 uV to 9.9 uV with tight
 tolerances), and every device but M5 keeps its margin. It fails in eight other ways, so it was not
-built either. The report, with every figure per corner, is
-``studies/vcm_reference/review_r3/report.md``, and its scripts are beside it.
+built either. The report, with every figure per corner, is in git history at commit 8a4fd2a,
+path ``studies/vcm_reference/review_r3/report.md``, and its scripts are beside it.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +445,8 @@ being chosen, before the review below.
        10 um and a 20 um MIM capacitor to vdd. The drift fell to 10 uV or less. A pfet alone
        (gate on vss) left the filter open at sf, -40 C, 1.35 V, where the pin then missed by
        14 mV, so an nfet conducts beside it.
-     - ``studies/vcm_reference/r4/buffer.py vcm_load all`` with ``'filter': (10, 20)``.
+     - ``studies/vcm_reference/r4/buffer.py vcm_load all`` with ``'filter': (10, 20)``, at commit
+       8a4fd2a.
    * - 2
      - ``write_margins`` of ``ansatz-sizer verify`` failed on the first miss, because the
        modulator tables of the requirement hold a second ``gain =`` line.
@@ -457,15 +459,16 @@ being chosen, before the review below.
      - high
      - Uneven mirrors (sink 20, source 5) and CFF onto the sink's gate. The row still misses,
        see below.
-     - ``studies/vcm_reference/r4/buffer.py``.
+     - ``studies/vcm_reference/r4/buffer.py`` at commit 8a4fd2a.
 
 Review of R4
 ------------
 
 R4 was read by a third reviewer with no part in it, on the schematic of an intermediate sizing
 (level candidate MLN 16 um, MLP 7 fingers; the committed sizing took MLN 12 um, MLP 10 fingers in
-a third sizer round). Its report and scripts are in ``studies/vcm_reference/review_r4/``. Faults 1
-to 3 continue the numbering of the faults found while R4 was chosen, above.
+a third sizer round). Its scripts are in ``studies/vcm_reference/`` and their recorded output is in
+``studies/vcm_reference/recorded/``. Faults 1 to 3 continue the numbering of the faults found
+while R4 was chosen, above.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +491,7 @@ to 3 continue the numbering of the faults found while R4 was chosen, above.
      - Open. M10, M11 and MLS of 10 to 20 times the area, or a level that is not a difference of
        two currents, and a sizer goal of 3 sigma of vcm beyond the margin. The rounds now run until
        the level stays.
-     - ``review_r4/mismatch.py``, ``level_parts.py``; ``input_offset`` stays pending.
+     - ``mismatch.py``, ``level_parts.py``; ``input_offset`` stays pending.
    * - 5
      - ``vcm_load`` misses at every corner, 18.7 uV (sf, -40 C, 1.35 V) to 442.8 uV (ss, 125 C,
        1.65 V), with a steady shift after 20 periods. Each share lifts the pin about 277 mV, and
@@ -497,7 +500,7 @@ to 3 continue the numbering of the faults found while R4 was chosen, above.
      - high
      - Open, the third attempt. A buffer whose response stays linear over the 0.28 V jump needs
        more tail current than the budget leaves; a capacitor on the level node was not run.
-     - ``review_r4/vcm_load.py``; ``vcm_settling`` stays pending with the three attempts.
+     - ``vcm_load.py``; ``vcm_settling`` stays pending with the three attempts.
    * - 6
      - Input offset is 12.7 mV to 13.4 mV at 3 sigma at the three mismatch corners, against 8 mV.
      - high
@@ -508,13 +511,13 @@ to 3 continue the numbering of the faults found while R4 was chosen, above.
        because the level puts vcm at 0.24 V to 0.39 V there and M6 runs short of headroom.
      - medium
      - Open. A flatter level (fault 4) that sits higher at -40 C.
-     - ``review_r4/benches.py``; ``gain_at_step_low`` pending.
+     - ``benches.py``; ``gain_at_step_low`` pending.
    * - 8
      - PSRR at 10 kHz is 25.7 dB to 31.8 dB against 60 dB, set by the pin. The level ripples at
        -30 dB to -43 dB and ibf at -56 dB to -84 dB.
      - medium
      - Open (stretch). Reject the supply at MLA's drain and at MB9.
-     - ``review_r4/benches.py``; ``tests/test_benches.py::test_pin_supply_rejection_against_the_level``
+     - ``benches.py``; ``tests/test_benches.py::test_pin_supply_rejection_against_the_level``
        (a listed miss: its hand model reads 6 dB high).
    * - 9
      - Input noise at 10 kHz is 406 nV/rtHz to 665 nV/rtHz against 50 nV/rtHz, almost all of it
@@ -522,7 +525,7 @@ to 3 continue the numbering of the faults found while R4 was chosen, above.
      - medium
      - Open (stretch). Larger M10, M11 and MLS and a quieter level. Run 1 below splits the noise by
        device.
-     - ``review_r4/benches.py``; ``tests/test_benches.py::test_pin_noise_against_the_level_and_the_buffer``
+     - ``benches.py``; ``tests/test_benches.py::test_pin_noise_against_the_level_and_the_buffer``
        checks the pin's noise figure against the level node and the buffer measured apart.
 
 The reviewer found no fault in start-up (six corners, a 1 us supply ramp and ibf, level and pin
@@ -539,7 +542,7 @@ Runs after the review of R4
 ---------------------------
 
 These runs followed the review of R4, on the committed sizing. The scripts are in
-``studies/vcm_reference/r5/`` and take the netlist folder from ``R5_NET``, so the same script runs on
+``studies/vcm_reference/`` and take the netlist folder from ``VCM_NET``, so the same script runs on
 the schematic, on an extracted netlist and on a changed sizing. Nothing in the block was changed by
 them.
 
@@ -595,8 +598,9 @@ them.
        3 fingers gives 22.9 uV to 113.5 uV and draws 138.8 uA there. A tail of 4 fingers with half the mirror ratios, so the same pin
        current, gives 335 uV to 745 uV, because the mirror nodes then swing as far with less
        current behind the sink.
-     - ``python3 settling.py`` and ``benches.py supply`` with ``R5_NET`` on netlists written from
-       changed copies of the sizing (the commands are listed in ``studies/vcm_reference/README.md``).
+     - ``python3 settling.py`` and ``benches.py supply`` with ``VCM_NET`` on netlists written from
+       changed copies of the sizing by ``variants.py`` (the commands are listed in
+       ``studies/vcm_reference/README.md``).
    * - 5
      - Why is the extracted figure worse than the schematic's?
      - After extraction the committed block gives 472 uV, 662 uV and 694 uV at the three corners
@@ -608,8 +612,8 @@ them.
        its tail, the level nodes, the bias nodes or the amplifier's nodes) does not bring it down,
        so it is the wiring capacitance of the cell as a whole, in the present layout of one long
        row, that slows the recovery.
-     - ``python3 settling.py`` with ``R5_NET`` on the extracted netlist and on copies of it with the
-       wiring capacitors or resistors changed.
+     - ``python3 settling.py`` with ``VCM_NET`` on the extracted netlist and on copies of it with the
+       wiring capacitors or resistors changed by ``wiring.py``.
 
 So ``vcm_settling`` stays pending after three attempts (R1, R3 and R4). The analysis above shows
 what limits it: the recovery of the buffer's mirror nodes within the half period, which needs about

@@ -23,8 +23,15 @@ I1 and I2 are the integrator updates below, with k = ki1 and k = ki2. With ideal
 I(x, w) = x + k w, and both integrators delay by one sample, so the loop filter from v to y is
 ki1 z^-1 / (1 - z^-1) (kff + ki2 z^-1 / (1 - z^-1)). The noise transfer function has a double zero at DC.
 
-The input is a 2 kHz sine of 1 V, which is the lab's -6 dBFS (1 V against 2 V). The loop runs at
-4.096 MHz for 16384 samples from zero state, so the tone falls exactly on bin 8 of the 250 Hz bins.
+The input is a sine of 1 V, which is the lab's -6 dBFS (1 V against 2 V). The loop runs at 4.096 MHz
+for 16384 samples from zero state. The requirement asks for a 2 kHz tone, and the model places it on
+the nearest bin that makes the record hold a whole, odd number of cycles, ties going upward, so the
+default runs at 2.25 kHz (bin 9 of the 250 Hz bins). An odd count keeps the tone's cycles from lining
+up with the record's powers of two. At a clock where the requested tone falls between bins, the same
+rule moves it onto one (3.072 MHz gives bin 11 of 187.5 Hz, 2.0625 kHz). Without it the tone's power
+leaks over the band and counts as noise, and a pure sine scored 28 dB. A tone whose bin lies above
+the band, or at DC, is refused with a message that begins ``[modulator] tone_khz:``. The command prints
+the frequency it used.
 
 Integrator update
 -----------------
@@ -76,8 +83,20 @@ a noise figure of its own. SQNDR in bits is (SQNDR - 1.76) / 6.02.
 With only 20 to 30 noise bins, the figure moves by a few dB with the bit pattern. A run of the ideal
 loop at 21 amplitudes from 1.00 V to 1.02 V in steps of 0.1%, made with
 ``analyse(loop, modulate(loop, IDEAL, IDEAL, numpy.linspace(1.0, 1.02, 21)))``, gave SQNDR between
-92.1 dB and 100.2 dB. A single figure near the 92 dB target therefore says little about a
-neighbouring point, which is why the search below never bisects.
+92.1 dB and 100.2 dB at the former 2 kHz tone on bin 8, and between 92.01 dB and 102.08 dB at
+2.25 kHz (``studies/amplitude_set/amplitudes.py``).
+A single figure near the 92 dB target therefore says little about a neighbouring point, which is why
+the search below never bisects and judges every point on a set of amplitudes.
+
+Amplitude set
+-------------
+
+The requirement lists offsets in dB about the tone's amplitude (``amplitude_offsets_db``). The
+default holds seven, evenly over plus and minus 0.5 dB, from 0.9441 V to 1.059 V. The model runs the
+loop at each of them and takes the least SQNDR of the set as the point's figure, so a point passes only
+if every amplitude of the set passes. The window is 1 dB wide rather than 2 dB because the ideal loop
+itself falls to 92.95 dB at +1 dB (-5 dBFS), where the set would judge the loop and no longer the
+op-amp. Every amplitude of one batch runs in the same vectorised call of the model.
 
 Least op-amp figures
 --------------------
@@ -98,8 +117,8 @@ figure reported for the three together. The order of the one-at-a-time scans dec
 takes the margin that the common scale leaves. The default requirement scans GBW, then slew rate, then
 gain, because the OTA's supply current buys the first two and its lengths buy gain. A run of
 ``ansatz-sizer model`` on a copy of the default requirement with ``order = ["gain", "slew", "gbw"]``
-gave 28.2 V/V, 11.25 V/us and 22.49 MHz instead (94.51 dB), and that GBW floor would be stricter than
-the specification's 20 MHz. Read the figures as one point, not as three independent floors.
+gave 28.18 V/V, 11.25 V/us and 25.24 MHz instead (93.07 dB over the set), and that GBW floor would be
+stricter than the specification's 20 MHz. Read the figures as one point, not as three independent floors.
 
 The sky130 loop is single-ended around vcm with a full scale of 0.3 V, so slew rates are scaled by
 0.3 / 2 = 0.15. Gain and GBW carry over unchanged. The least figures go into
@@ -120,30 +139,46 @@ This run of ``ansatz-sizer model`` on the default requirement printed:
      - Least together, lab loop
      - Least together, sky130 loop
    * - gain
-     - 63.1 V/V
-     - 112.2 V/V (41.0 dB)
-     - 41.0 dB
+     - 70.79 V/V
+     - 31.62 V/V (30.0 dB)
+     - 30.0 dB
    * - slew rate
      - 7.962 V/us
      - 12.62 V/us
      - 1.893 V/us
    * - GBW
-     - 0.020 MHz
-     - 14.19 MHz
-     - 14.19 MHz
+     - 0.02832 MHz
+     - 15.92 MHz
+     - 15.92 MHz
    * - SQNDR of the three together
-     - 97.67 dB
-     - 94.08 dB (15.33 bits)
+     - 92.60 dB
+     - 93.63 dB (15.26 bits)
      - the same
 
-The reference point gives 97.45 dB (15.90 bits) with both op-amps at 10000, 20 V/us and 40 MHz. The
-ideal loop gives 98.14 dB.
+Every SQNDR here is the least over the amplitude set. The reference point gives 95.25 dB
+(15.53 bits) with both op-amps at 10000, 20 V/us and 40 MHz, and the ideal loop 95.32 dB. The run was
+``make run`` on a fresh checkout of this change (the model step prints the table above).
+
+Before the amplitude set, the search judged each point at 1 V on bin 8 and gave 112.2 V/V (41.0 dB),
+12.62 V/us and 14.19 MHz together at 94.08 dB, with the reference point at 97.45 dB. The set and the
+coherent tone moved the gain floor down by 11 dB, left the slew floor where it was and raised the GBW
+floor by 12%. Judged on the new set, the old least point gives 91.18 dB at 1.039 V, so it was not a
+floor, and the new point lies elsewhere on the grid rather than beyond it.
+
+The set makes the least figures floors over its seven amplitudes, not over every amplitude between
+them. ``studies/amplitude_set/amplitudes.py`` runs 21 amplitudes from 1.00 V to 1.02 V on the default
+requirement, and its output is kept in ``studies/amplitude_set/recorded.txt``. The new least point
+gave 91.87 dB to 97.04 dB there, with one of the 21 below 92 dB, and the old one 91.08 dB to 96.77 dB
+with five below. The figure also moves with rounding: the new least point with its figures rounded to
+the four digits of ``least_opamp.toml`` gave 92.92 dB over the set instead of 93.63 dB. The
+specification's limits lie well above every least figure (next section), so the sizing does not rest
+on this scatter.
 
 GBW alone matters little in this loop. With an unlimited slew rate, incomplete linear settling only
 scales the first integrator's coefficient, and a one-bit quantiser takes up a gain change, so GBW can
 fall to 20 kHz. Together with a finite slew rate it cannot, because slewing uses up most of the half
-period and the rest must settle. At 12.6 V/us and 14.2 MHz (tau = 14.6 ns) the 0.9 V step slews for
-57 ns, which leaves 65 ns, about 4.5 tau, to settle, and 14.2 MHz is the least GBW together.
+period and the rest must settle. At 12.6 V/us and 15.9 MHz (tau = 13.0 ns) the 0.9 V step slews for
+58 ns, which leaves 64 ns, about 4.9 tau, to settle, and 15.9 MHz is the least GBW together.
 
 Every least figure lies below the specification's limit (60 dB, 8 V/us and 20 MHz), so the
 specification sets every row of the sizing, and the sizing is the one written before the study.
@@ -294,6 +329,39 @@ reference point in both.
      - 98.19 dB
      - +2.86 dB
      -
+
+The table was made on the 2 kHz tone of bin 8 and the least point found before the amplitude set.
+The run of ``pytest -s tests/test_xspice.py -k agrees`` on the change that placed the tone on bin 9
+and brought in the set gave, for the new least point raised by 1.25 (39.53 V/V, 15.77 V/us and
+19.91 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - numpy model
+     - XSPICE loop
+     - Difference
+   * - Reference point, 1 V tone
+     - 95.25 dB
+     - 95.98 dB
+     - +0.73 dB
+   * - Least point x 1.25, 1 V tone
+     - 96.01 dB
+     - 93.21 dB
+     - -2.80 dB
+   * - Reference point, mean over 1.000, 1.005, 1.010 and 1.015 V
+     - 95.65 dB
+     - 95.99 dB
+     - +0.34 dB
+   * - Least point x 1.25, mean over the same amplitudes
+     - 95.56 dB
+     - 93.64 dB
+     - -1.92 dB
+
+The single figure now falls inside 3 dB by 0.2 dB, but the circuit gives the lower figure at all four
+amplitudes, where at the old point it gave the higher one at three of four. The difference is therefore
+not settled by the new point, and ``model:xspice_agreement`` stays open in ``signoff/pending``.
 
 The two loops make the same decisions for the first 124 samples at the least point and then part,
 which is expected of a one-bit loop, so each figure carries the bit-pattern scatter described under

@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from ansatz_sizer import netlist
-from ansatz_sizer.model import bench
+from ansatz_sizer.model import bench, search
 from ansatz_sizer.model.search import load_study
 from ansatz_sizer.spice import TYPICAL, header
 from ansatz_sizer.topology import CELL
@@ -32,6 +32,14 @@ def test_amplifier_takes_the_worse_edge_in_both_orders(study):
         amplifier = bench.amplifier(dict(FIGURES, sr_rise_vus=rise, sr_fall_vus=fall), study)
         print(f"rise {rise}, fall {fall}: lab slew {amplifier.slew / 1e6:.2f} V/us")
         assert amplifier.slew == pytest.approx(18.0e6 / 0.15)
+
+
+def test_bench_judges_the_least_over_the_amplitude_set(study, typical_sqndr):
+    measured = bench.amplifier(FIGURES, study)
+    figures = search.amplitude_figures(study, measured.gain, measured.slew, measured.gbw)[0]
+    print(f"typical figures at {study.loop.coherent_tone:g} Hz: {', '.join(f'{value:.2f}' for value in figures)} dB")
+    assert study.loop.coherent_tone == 2250.0 and len(figures) == len(study.amplitude_offsets_db) == 7
+    assert typical_sqndr == min(figures)
 
 
 def test_amplifier_units(study):

@@ -161,7 +161,9 @@ def agreement(study):
 
 
 SCATTER = ("a single SQNDR figure moves by a few dB with the bit pattern; the two loops part at sample 124 "
-           "and their steps agree within 0.3 mV (test_xspice_steps_follow_the_model)")
+           "and their steps agree within 0.3 mV (test_xspice_steps_follow_the_model); at the least point of the "
+           "amplitude set it passes by 0.2 dB with XSPICE the lower, and the old least point missed by 0.7 dB "
+           "with XSPICE the higher, so it stays listed until model:xspice_agreement closes")
 
 
 @pytest.mark.parametrize("point", ["reference", pytest.param("least", marks=pytest.mark.xfail(reason=SCATTER))])
@@ -178,7 +180,8 @@ def test_xspice_loop_agrees_with_the_model_on_the_mean(agreement, point):
 
 
 def test_xspice_steps_follow_the_model(study):
-    loop = xspice.replace(study.loop, samples=512)
+    # Run the first 512 samples of the study's loop, so the tone is the placed one
+    loop = study.loop
     least = xspice.raised(xspice.read_lab_least(), xspice.LEAST_RAISE)
     build = xspice.Build(least, REFERENCE, samples=512, trace=True)
     outcome, = xspice.simulate(loop, [build], ["xspice_trajectory"], parallel=1)
@@ -189,7 +192,7 @@ def test_xspice_steps_follow_the_model(study):
 
     # Step the model from each held state of the XSPICE loop, with its own decisions
     half_period = 0.5 / loop.sample_rate
-    first = Integrator(loop.ki1, least, half_period).step(x1[:-1], loop.input()[0][1:] - dac[1:])
+    first = Integrator(loop.ki1, least, half_period).step(x1[:-1], loop.input()[0][1:512] - dac[1:])
     second = Integrator(loop.ki2, REFERENCE, half_period).step(x2[:-1], x1[:-1])
     error1, error2 = np.abs(x1[1:] - first), np.abs(x2[1:] - second)
     print(f"largest step difference over 511 samples: {error1.max() * 1e3:.3f} mV in x1, "
@@ -209,6 +212,7 @@ def test_deck_holds_the_loop_coefficients(study):
     assert float(lines["csx1"][3]) / float(lines["csu"][3]) == pytest.approx(loop.kff)
     assert float(lines["cs1"][3]) == capacitors.sample1
     assert lines["rvcm"] == ["rvcm", "vcm", "0", "3000"]
+    assert lines["vin"][3:6] == ["sin(0", "1", "2250"] and loop.coherent_tone == 2250.0
     assert "vvcm" not in lines
     assert "out_low=-2 out_high=2" in text
 
@@ -293,10 +297,11 @@ def test_largest_passing_resistance_refuses_a_bad_sweep():
         xspice.largest_passing([], [], 92.0)
 
 
-def test_smaller_count_keeps_the_tone_on_a_bin(study):
+def test_smaller_count_keeps_the_tone_on_an_odd_bin(study):
     assert xspice.study_loop(study, 16384) is study.loop
     loop = xspice.study_loop(study, 8192)
-    assert loop.samples == 8192 and loop.tone * loop.samples / loop.sample_rate == 4
+    # 2 kHz is bin 4 of 500 Hz, which ties between 3 and 5 and goes to 5
+    assert loop.samples == 8192 and loop.tone_bin == 5 and loop.coherent_tone == 2500.0
 
 
 def test_count_with_too_few_band_bins_is_refused(study):

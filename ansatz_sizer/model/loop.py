@@ -43,18 +43,40 @@ class Loop:
         if not isinstance(self.samples, int) or isinstance(self.samples, bool) or self.samples < 64 \
                 or self.samples & (self.samples - 1):
             raise ModelError(f"the sample count must be a power of two of at least 64, not {self.samples!r}")
-        if not self.tone < self.band < self.sample_rate / 2:
-            raise ModelError(f"the tone ({self.tone:g} Hz) must lie below the band edge ({self.band:g} Hz), "
-                             "and the band below half the sample rate")
+        if not self.band < self.sample_rate / 2:
+            raise ModelError(f"the band edge ({self.band:g} Hz) must lie below half the sample rate")
+        step = self.sample_rate / self.samples
+        if not step < self.band:
+            raise ModelError(f"[modulator] tone_khz: the band edge ({self.band:g} Hz) leaves no odd bin of "
+                             f"{step:g} Hz below it, so no tone can be placed in the band")
+        if not self.coherent_tone < self.band:
+            raise ModelError(f"[modulator] tone_khz: the tone of {self.tone:g} Hz goes to bin {self.tone_bin}, "
+                             f"{self.coherent_tone:g} Hz, which is not below the band edge ({self.band:g} Hz)")
 
     @property
     def oversampling(self):
         return self.sample_rate / (2 * self.band)
 
+    @property
+    def tone_bin(self):
+        """Odd bin nearest the requested tone, ties upward, so the record holds a whole, odd number of cycles."""
+        return coherent_bin(self.tone, self.sample_rate, self.samples)
+
+    @property
+    def coherent_tone(self):
+        """Frequency of the tone as placed, in Hz."""
+        return self.tone_bin * self.sample_rate / self.samples
+
     def input(self, amplitude=None):
         amplitude = self.amplitude_v if amplitude is None else amplitude
         n = np.arange(self.samples)
-        return np.multiply.outer(np.atleast_1d(amplitude), np.sin(2 * np.pi * self.tone / self.sample_rate * n))
+        return np.multiply.outer(np.atleast_1d(amplitude), np.sin(2 * np.pi * self.tone_bin / self.samples * n))
+
+
+def coherent_bin(tone, sample_rate, samples):
+    # Allow a rounding error in the bin count, so that a tone exactly on an even bin ties upward
+    cycles = tone * samples / sample_rate
+    return 2 * math.floor(cycles / 2 + 1e-9) + 1
 
 
 def check_amplifier(amplifier):

@@ -33,10 +33,16 @@ class Study:
     order: tuple
     sky130_full_scale: float
     source: Path
+    amplitude_offsets_db: tuple
 
     @property
     def slew_scale(self):
         return self.sky130_full_scale / self.loop.full_scale
+
+    @property
+    def amplitudes(self):
+        """Input amplitudes a point is judged at, in volts."""
+        return self.loop.amplitude_v * 10 ** (np.array(self.amplitude_offsets_db) / 20)
 
 
 def whole_number(table, key, path, name):
@@ -46,13 +52,32 @@ def whole_number(table, key, path, name):
     return value
 
 
+def amplitude_offsets(table, path, amplitude, full_scale):
+    """Offsets of the amplitude set in dB, checked whole."""
+    value = table.get("amplitude_offsets_db")
+    name = f"{path}: [modulator] amplitude_offsets_db"
+    if not isinstance(value, list) or not value:
+        raise ModelError(f"{name} must be a non-empty list of offsets in dB, not {value!r}")
+    for item in value:
+        if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+            raise ModelError(f"{name} holds {item!r}, which is not a finite number")
+    repeated = sorted({item for item in value if value.count(item) > 1})
+    if repeated:
+        raise ModelError(f"{name} holds {', '.join(f'{item:g}' for item in repeated)} more than once")
+    largest = amplitude * 10 ** (max(value) / 20)
+    if not largest < full_scale:
+        raise ModelError(f"{name} takes the amplitude to {largest:.4g} V, which is not below the full scale "
+                         f"({full_scale:g} V)")
+    return tuple(float(item) for item in value)
+
+
 def load_study(path=REQUIREMENT):
     path = Path(path)
     try:
         data = read_requirement(path)
         modulator = read_section(data, "modulator", ("sample_rate_mhz", "tone_khz", "amplitude_v", "band_khz",
                                                      "full_scale_v", "ki1", "ki2", "kff", "sqndr_min_db"),
-                                 path, others=("samples", "time_constant"))
+                                 path, others=("samples", "time_constant", "amplitude_offsets_db"))
         # Slew rate in V/us and GBW in MHz
         reference = read_section(data, "modulator.reference", PARAMETERS, path)
         search = read_section(data, "modulator.search", (), path,
@@ -65,9 +90,15 @@ def load_study(path=REQUIREMENT):
     time_constant = table.get("time_constant")
     if time_constant not in ("feedback", "lab"):
         raise ModelError(f"{path}: [modulator] time_constant must be 'feedback' or 'lab', not {time_constant!r}")
-    loop = Loop(modulator["sample_rate_mhz"] * 1e6, samples, modulator["tone_khz"] * 1e3, modulator["amplitude_v"],
-                modulator["band_khz"] * 1e3, modulator["full_scale_v"], modulator["ki1"], modulator["ki2"],
-                modulator["kff"], time_constant == "feedback")
+    if not modulator["amplitude_v"] > 0:
+        raise ModelError(f"{path}: [modulator] amplitude_v must be positive")
+    try:
+        loop = Loop(modulator["sample_rate_mhz"] * 1e6, samples, modulator["tone_khz"] * 1e3,
+                    modulator["amplitude_v"], modulator["band_khz"] * 1e3, modulator["full_scale_v"],
+                    modulator["ki1"], modulator["ki2"], modulator["kff"], time_constant == "feedback")
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from error
+    offsets = amplitude_offsets(table, path, loop.amplitude_v, loop.full_scale)
     amplifier = Amplifier(reference["gain"], reference["slew"] * 1e6, reference["gbw"] * 1e6)
     check_amplifier(amplifier)
     if not sky130["full_scale_v"] > 0:
@@ -77,7 +108,8 @@ def load_study(path=REQUIREMENT):
     order = table["search"].get("order")
     if not isinstance(order, list) or sorted(order) != sorted(PARAMETERS):
         raise ModelError(f"{path}: [modulator.search] order must name each of {', '.join(PARAMETERS)} once")
-    return Study(loop, amplifier, modulator["sqndr_min_db"], *counts, tuple(order), sky130["full_scale_v"], path)
+    return Study(loop, amplifier, modulator["sqndr_min_db"], *counts, tuple(order), sky130["full_scale_v"], path,
+                 offsets)
 
 
 def grid(top, steps_per_decade, decades):
@@ -196,11 +228,29 @@ def alone(evaluate, reference, target_db, steps_per_decade, decades, log=print):
     return result
 
 
+def amplitude_figures(study, gain, slew, gbw):
+    """SQNDR of each op-amp point at each amplitude of the set, one row a point, from one run of the model.
+
+    The first integrator's op-amp is the one given, the second stays at the reference point.
+    """
+    gain, slew, gbw = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                            for value in (gain, slew, gbw)))
+    amplitudes = study.amplitudes
+    count = len(amplitudes)
+    first = Amplifier(*(np.repeat(value.ravel(), count) for value in (gain, slew, gbw)))
+    stream = modulate(study.loop, first, study.reference, np.tile(amplitudes, gain.size))
+    return analyse(study.loop, stream).sqndr_db.reshape(gain.size, count)
+
+
+def least_over_set(figures):
+    """Least SQNDR of each row over the amplitude set; a NaN anywhere in a row stays NaN."""
+    return np.min(np.asarray(figures, dtype=float), axis=-1)
+
+
 def evaluator(study):
-    """SQNDR of the loop with the first integrator's op-amp given, the second at the reference point."""
+    """Least SQNDR over the amplitude set, for each op-amp point of a batch."""
     def evaluate(gain, slew, gbw):
-        stream = modulate(study.loop, Amplifier(gain, slew, gbw), study.reference)
-        return analyse(study.loop, stream).sqndr_db
+        return least_over_set(amplitude_figures(study, gain, slew, gbw))
     return evaluate
 
 
@@ -224,11 +274,25 @@ def table_text(result, study, naive):
     return "\n".join(lines)
 
 
+def tone_text(loop):
+    return (f"tone {loop.coherent_tone / 1e3:g} kHz (bin {loop.tone_bin} of {loop.samples} samples at "
+            f"{loop.sample_rate / 1e6:g} MHz, {loop.tone / 1e3:g} kHz asked)")
+
+
+def amplitude_text(study):
+    offsets = ", ".join(f"{value:+g}" for value in study.amplitude_offsets_db)
+    volts = ", ".join(f"{value:.4g}" for value in study.amplitudes)
+    return f"amplitudes {volts} V ({study.loop.amplitude_v:g} V {offsets} dB)"
+
+
 def least_text(result, study, reference_db):
     source = study.source.resolve()
     source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     scaled = sky130(result.point, study)
     lines = [f"# Generated by {GENERATOR} (ansatz_sizer/model/search.py) from {source}. Do not edit.",
+             f"# Input {tone_text(study.loop)}, at the {amplitude_text(study)}.",
+             "# Every SQNDR here is the least over those amplitudes, as in every scan of the search and in the",
+             "# scans of each figure alone with the others ideal.",
              f"# SQNDR at the reference point {reference_db:.2f} dB, of the least figures together "
              f"{result.sqndr_db:.2f} dB, target {study.target_db:g} dB.",
              f"# {len(result.scans)} scans, {'converged' if result.converged else 'still changing at the last pass'}.",
@@ -257,26 +321,39 @@ def read_least(path=LEAST, section="sky130", keys=("gain_db", "slew_vus", "gbw_m
     return values
 
 
+def figures_text(figures):
+    return ", ".join(f"{value:.2f}" for value in figures) + f" dB, least {least_over_set(figures):.2f} dB"
+
+
 def study_main(study, out, plots, log=print):
     start = time.process_time()
-    reference = float(analyse(study.loop, modulate(study.loop, study.reference, study.reference)).sqndr_db[0])
+    log(f"{tone_text(study.loop)}, {amplitude_text(study)}")
+    reference = amplitude_figures(study, study.reference.gain, study.reference.slew, study.reference.gbw)[0]
     single = time.process_time() - start
     log(f"reference point, both integrators at {study.reference.gain:g}, {study.reference.slew / 1e6:g} V/us, "
-        f"{study.reference.gbw / 1e6:g} MHz: {reference:.2f} dB ({bits(reference):.2f} bits), "
-        f"one evaluation in {single:.2f} s of CPU")
+        f"{study.reference.gbw / 1e6:g} MHz: {figures_text(reference)} ({bits(least_over_set(reference)):.2f} "
+        f"bits), the set in one evaluation of {single:.2f} s of CPU")
+    reference = float(least_over_set(reference))
     result = search(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades,
                     study.passes, study.order, log)
     log("each parameter alone, the others ideal:")
     naive = alone(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades, log)
+    least = amplitude_figures(study, result.point["gain"], result.point["slew"], result.point["gbw"])[0]
+    log(f"least figures together: {figures_text(least)}")
     log("")
     log(table_text(result, study, naive))
     log("")
     rate = result.evaluations / result.seconds if result.seconds > 0 else math.inf
     log(f"search: {result.evaluations} model evaluations in {len(result.scans)} scans, {result.seconds:.1f} s of CPU, "
-        f"{rate:.1f} evaluations a second in batches of up to {study.steps_per_decade}; the scans with the others "
-        f"ideal made {naive.evaluations} more")
+        f"{rate:.1f} evaluations a second in batches of up to {study.steps_per_decade} points at "
+        f"{len(study.amplitudes)} amplitude{'s' if len(study.amplitudes) > 1 else ''} each; the scans with the "
+        f"others ideal made {naive.evaluations} more")
+    # Stage the file under build and move it into place whole
+    staged = BUILD / "model" / f"{Path(out).name}.staged"
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    staged.write_text(least_text(result, study, reference))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(least_text(result, study, reference))
+    staged.replace(out)
     log(f"wrote {out}")
     if plots:
         from .plots import write_plots
@@ -289,12 +366,20 @@ def study_main(study, out, plots, log=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer model")
     parser.add_argument("--requirement", default=REQUIREMENT)
-    parser.add_argument("--out", default=LEAST)
+    parser.add_argument("--out", default=None, help="least figures (default: the requirement's output folder)")
     parser.add_argument("--plots", default=PLOTS, help="folder for the PSD and amplitude plots")
     parser.add_argument("--no-plots", action="store_true")
     args = parser.parse_args(argv)
+    from ..requirement import check, outputs
+
+    # Check the whole requirement, the sizer's tables too, before anything runs
     try:
-        study_main(load_study(args.requirement), args.out, None if args.no_plots else args.plots)
+        _, study = check(args.requirement)
+    except RequirementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    try:
+        study_main(study, args.out or outputs(args.requirement) / LEAST.name, None if args.no_plots else args.plots)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

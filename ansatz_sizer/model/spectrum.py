@@ -55,11 +55,10 @@ def analyse(loop, bits):
     power *= 2 / (loop.sample_rate * np.sum(window ** 2))
     frequency = np.fft.rfftfreq(samples, 1 / loop.sample_rate)
     band_bin = int(np.searchsorted(frequency, loop.band))
-    tone_bin = int(np.searchsorted(frequency, loop.tone))
     spans = []
     sqndr = np.empty(power.shape[:-1])
     for index in np.ndindex(power.shape[:-1]):
-        left, right = signal_span(power[index], tone_bin, band_bin)
+        left, right = signal_span(power[index], loop.tone_bin, band_bin)
         signal = power[index][left:right + 1].sum()
         total = power[index][:band_bin + 1].sum()
         with np.errstate(divide="ignore"):

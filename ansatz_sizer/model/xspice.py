@@ -142,10 +142,10 @@ def deck_text(loop, build, capacitors=Capacitors(), switching=Switching(), note=
     stop = (samples + 0.25) * period
 
     # Shift the sine so the sample taken at the clock's rising edge, half a period in, is u[n]
-    phase = -360 * loop.tone * 0.5 * period
+    phase = -360 * loop.coherent_tone * 0.5 * period
     amplitude = loop.amplitude_v if build.amplitude is None else build.amplitude
     if build.dc_input is None:
-        source = f"vin in 0 sin(0 {number(amplitude)} {number(loop.tone)} 0 0 {number(phase)})"
+        source = f"vin in 0 sin(0 {number(amplitude)} {number(loop.coherent_tone)} 0 0 {number(phase)})"
     else:
         source = f"vin in 0 dc {number(build.dc_input)}"
     if build.resistance is None:
@@ -344,11 +344,8 @@ def sample_count(text):
 
 
 def study_loop(study, samples):
-    """The study's loop at a sample count, with the tone moved onto the nearest bin when the count is smaller."""
-    loop = study.loop
-    if samples != loop.samples:
-        step = loop.sample_rate / samples
-        loop = replace(loop, samples=samples, tone=max(1, round(loop.tone / step)) * step)
+    """The study's loop at a sample count. The loop places the requested tone on an odd bin of that count."""
+    loop = study.loop if samples == study.loop.samples else replace(study.loop, samples=samples)
 
     # Refuse a count that leaves too few noise bins, because the signal walk can then take the whole band
     band_bins = loop.band * loop.samples / loop.sample_rate
@@ -359,8 +356,6 @@ def study_loop(study, samples):
 
 def xspice_main(study, least, samples, jobs, folder, plots, log=print):
     loop = study_loop(study, samples)
-    if loop.tone * loop.samples / loop.sample_rate % 1:
-        raise ModelError(f"the tone ({loop.tone:g} Hz) is not on a bin of {loop.samples} samples")
     reference = study.reference
     points = {"reference": reference, "least": raised(least, LEAST_RAISE)}
     builds = [Build(points["reference"], reference), Build(points["least"], reference)]
@@ -379,7 +374,8 @@ def xspice_main(study, least, samples, jobs, folder, plots, log=print):
     partial.write_text(deck_text(loop, builds[0], note=note))
     partial.replace(deck)
     log(f"wrote {deck}")
-    log(f"{loop.samples} samples, tone {loop.tone:g} Hz, both loops at the same count")
+    log(f"{loop.samples} samples, tone {loop.coherent_tone:g} Hz on bin {loop.tone_bin} ({loop.tone:g} Hz asked), "
+        "both loops at the same count")
     outcomes = simulate(loop, builds, names, parallel=jobs, log=log)
 
     # Compare with the numpy model at the same points and count

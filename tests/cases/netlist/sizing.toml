@@ -6,6 +6,7 @@ cell = "integrator_ota"
 kit = "sky130"
 ibias_ua = 5.0
 cload_pf = 2.0
+clock_mhz = 4.096
 
 [device.M1]
 l = 1.0

@@ -1,19 +1,16 @@
 """Level sensitivity to its branch currents"""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-from common import *
+from common import OTA_INSTANCE, custom, finish, names, rounded, run_all, say
 
 # One percent of the 0.625 uA branch currents
 STEP = 6.25e-9
 
-
-def body():
-    return f"""vdd vdd 0 {{vdd}}
+BODY = f"""vdd vdd 0 {{vdd}}
 .nodeset v(vout)={{vdd - 0.8}} v(vcm)={{vdd - 0.8}}
 ib ibias 0 {{ibias}}
-xdut vcm vout vout vcm ibias vdd 0 integrator_ota
+{OTA_INSTANCE}
 cl vout 0 {{cload}}
 ishift xdut.shift 0 0
 ilevel xdut.level 0 0
@@ -32,12 +29,11 @@ print per_mls_percent_mv
 .end
 """
 
-
-def one(name):
-    return name, attempt(custom("level sensitivity of R4", name, body()), f"sensitivity_{name}", ("per_mls_percent_mv",))
-
-
+# Usage: python sensitivity.py CORNERS
 if __name__ == "__main__":
-    with ThreadPoolExecutor(1) as pool:
-        for name, f in pool.map(one, names(sys.argv[1])):
-            print(name, {k: round(v, 3) for k, v in f.items()} if isinstance(f, dict) else f, flush=True)
+    chosen = names(sys.argv[1])
+    jobs = [(custom("level sensitivity of R4", name, BODY), f"sensitivity_{name}", ("per_mln_percent_mv", "per_mls_percent_mv"))
+            for name in chosen]
+    for name, result in zip(chosen, run_all(jobs)):
+        say(f"{name} {result if isinstance(result, str) else rounded(result.figures)}")
+    finish()

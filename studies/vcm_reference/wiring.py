@@ -5,8 +5,9 @@ import shutil
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[3]
-OUT = ROOT / "build" / "studies" / "vcm_reference" / "r5" / "wiring"
+from common import ROOT, STUDY, say
+
+OUT = STUDY / "wiring"
 GROUPS = {
     "all": None,
     "pin": ("vcm",),
@@ -38,14 +39,19 @@ def changed(text, group):
     return "\n".join(lines) + "\n"
 
 
+# Usage: python wiring.py FOLDER GROUPS, FOLDER holding an extracted integrator_ota.spice and its bias.spice
 if __name__ == "__main__":
-    source = Path(sys.argv[1])
+    source = Path(sys.argv[1]).resolve()
+    groups = sys.argv[2].split(",")
+    unknown = [group for group in groups if group not in GROUPS and group != "shorted"]
+    if unknown:
+        raise SystemExit(f"no such group: {', '.join(unknown)} (the groups are {', '.join(GROUPS)} and shorted)")
     text = (source / "integrator_ota.spice").read_text()
-    if not re.search(r"(?m)^Cw\d+ ", text):
-        raise SystemExit(f"{source} holds no wiring capacitor, so it is not an extracted netlist")
-    for group in sys.argv[2].split(","):
+    if not re.search(r"(?m)^Cw\d+ ", text) or not (source / "bias.spice").is_file():
+        raise SystemExit(f"{source} holds no extracted netlist with wiring capacitors beside a bias.spice")
+    for group in groups:
         folder = OUT / f"{source.name}_{group}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "integrator_ota.spice").write_text(changed(text, group))
         shutil.copy(source / "bias.spice", folder / "bias.spice")
-        print(f"wrote {folder}", flush=True)
+        say(f"wrote {folder.relative_to(ROOT)}")

@@ -47,28 +47,21 @@ locked file. The sizing in `designs/integrator_ota/sizing.toml` is written by `a
 and committed as a generated file, with its prediction report `designs/integrator_ota/prediction.md`.
 Open items are listed in `signoff/pending`.
 
-| Device | Role | Kind | L (um) | Fingers of 2 um (p) or 1 um (n) |
-|---|---|---|---|---|
-| M1, M2 | input pair | pfet_01v8_lvt | 1 | 24 each |
-| M3, M4 | mirror load | nfet_01v8_lvt | 0.5 | 8 each |
-| M5 | tail source | pfet_01v8_lvt | 2 | 29 |
-| M6 | second stage | nfet_01v8_lvt | 0.5 | 89 |
-| M7 | output source | pfet_01v8_lvt | 2 | 160 |
-| M8 | bias diode, IBIAS 2.5 uA | pfet_01v8_lvt | 2 | 4 |
-| M10 | nfet bias source | pfet_01v8_lvt | 2 | 1 |
-| M11 | nfet bias diode | nfet_01v8_lvt | 1 | 1 |
-| CC | Miller capacitor | cap_mim_m3_1 | 18 by 18 | 1 unit |
-
-The reference's devices and capacitors are listed with their sizes in `sizing.toml`.
+The device sizes of the committed sizing are in the table "Devices" of
+`designs/integrator_ota/prediction.md`, which `ansatz-sizer size` writes with the sizing, so it never
+disagrees with `sizing.toml`. M8 is the bias diode on `ibias`, M10 and M11 the nfet bias branch of
+the reference. The reference's devices and capacitors are listed with their sizes in `sizing.toml`.
 
 ## Modulator study
 
 The OTA's least figures come from a numpy model of the modulator it serves, the reference loop of
 the lab manual (Integrated Heterogeneous Systems Design, Lab Manual, section 4.3): two integrators
 with ki1 = 0.3 and ki2 = 0.7, a feed-forward path kff = 2.0, a one-bit quantiser and DAC, and finite
-gain, slew rate and GBW in each op-amp. It runs at 4.096 MHz for 16384 samples with a 2 kHz tone at
--6 dBFS and reports SQNDR over the 8 kHz band after a Blackman window, as the lab's test scripts do.
-`doc/modulator.rst` derives the integrator update and describes the search.
+gain, slew rate and GBW in each op-amp. It runs at 4.096 MHz for 16384 samples and reports SQNDR
+over the 8 kHz band after a Blackman window, as the lab's test scripts do. The requested 2 kHz tone
+is placed on the nearest odd bin of the record (2.25 kHz, bin 9), and a point is judged on its least
+SQNDR over seven amplitudes from -0.5 dB to +0.5 dB about -6 dBFS (`amplitude_offsets_db` in the
+requirement). `doc/modulator.rst` derives the integrator update and describes the search.
 
 `ansatz-sizer model` scales the three figures of the first integrator's op-amp together downward on
 a fixed logarithmic grid from the reference point (10000, 20 V/us, 40 MHz), then scans each alone
@@ -79,20 +72,20 @@ the specification's limit and that figure. The plots of the study go into `build
 PSD at the reference point and at the least point with the band and signal bins marked, and SQNDR
 against input amplitude from -80 dBFS to +3 dBFS.
 
-This run of `ansatz-sizer model` on the default requirement printed:
+The model step of `make run` on the default requirement printed:
 
 | Figure | Each alone, the others ideal | Least together, lab loop | Least together, sky130 loop |
 |---|---|---|---|
-| gain | 63.1 V/V | 112.2 V/V (41.0 dB) | 41.0 dB |
+| gain | 70.79 V/V | 31.62 V/V (30.0 dB) | 30.0 dB |
 | slew rate | 7.962 V/us | 12.62 V/us | 1.893 V/us |
-| GBW | 0.020 MHz | 14.19 MHz | 14.19 MHz |
-| SQNDR of the three together | 97.67 dB | 94.08 dB (15.33 bits) | the same |
+| GBW | 0.02832 MHz | 15.92 MHz | 15.92 MHz |
+| SQNDR of the three together | 92.60 dB | 93.63 dB (15.26 bits) | the same |
 
-The reference point gives 97.45 dB (15.90 bits). Every least figure lies below the specification's
-limit, so the specification sets the sizing. The same run timed the model: one evaluation of the
-loop took 1.68 s of CPU, a batch of 20 points costs about the same as one, and the search made
-160 evaluations in 7 scans in 19.3 s of CPU (8.3 evaluations a second). The whole command, with the
-scans of each figure alone and the plots, took 47.0 s of CPU.
+The reference point gives 95.25 dB (15.53 bits) over the set. Every least figure lies below the
+specification's limit, so the specification sets the sizing. The same run made 180 evaluations of
+the set in 7 scans in 6.3 s of CPU, and the whole model step, with the scans of each figure alone and
+the plots, took 16.6 s of CPU. Before the amplitude set the least figures were 41.0 dB, 1.893 V/us
+and 14.19 MHz, and `doc/modulator.rst`, section "Results", says how far they moved and why.
 
 ## Sizing
 
@@ -184,11 +177,11 @@ written.
 
 | Rows, top to bottom | Devices | Arrangement |
 |---|---|---|
-| tail | M5 | one row of 29 fingers |
+| tail | M5 | one row of 32 fingers |
 | pair | M1, M2 | one row, ABBA three times in units of 4 fingers, a dummy of 2 fingers at each end |
 | mirror | M3, M4 | one row, ABBA in units of 4 fingers, a dummy of 2 fingers at each end |
 | output | M8, M10, M7 | five rows of 32 fingers of M7, with M8 and M10 west of the first |
-| sink | M11, M6 | one row, M6 whole (89 fingers), with CC and CBF east of it |
+| sink | M11, M6 | one row, M6 whole (81 fingers), with CC and CBF east of it |
 | reference | MLS to MB9 | an nfet row and a pfet row, with CP and CFF east of them |
 
 A device wider than 85 um in one row is folded into units, one row a unit, lined up so that one
@@ -199,8 +192,8 @@ the pair, vss for the mirror), so it conducts nothing and LVS drops it. An n-tap
 own n-well 2.1 um from the pair's well, encloses the tail, the pair and its dummies, and a p-tap
 ring on vss encloses the mirror and its dummies. Both are painted closed in tap, contact, local
 interconnect, mcon and metal1. The inputs enter on the west edge above the pair and the output
-leaves on the east edge, so no input wire runs along vout or x. The cell is 155.4 um by 86.3 um,
-an aspect ratio of 1.80. A pair too wide for one row of 100 um takes an even count of rows, AB over
+leaves on the east edge, so no input wire runs along vout or x. The cell is 149.1 um by 86.3 um (LEF),
+an aspect ratio of 1.73. A pair too wide for one row of 100 um takes an even count of rows, AB over
 BA, and then the drain columns of an upper row pass the gate columns of the row below (an `xfail`
 in `tests/test_layout.py`). `studies/matched_layout/README.md` records the first attempt at this
 layout and why its gain missed.
@@ -342,8 +335,11 @@ Two commands cover the work:
     make test     # runs the tests, the short verification, the whole sign-off, the guard-ring check
                   # and the modulator check
 
-`make` creates two virtual environments, `.venv` for the project and `.venv-hdl21` for the Hdl21
-netlister, and runs `ansatz-sizer run`. `make test` prints the pending list at the end whether or
+`make` creates two virtual environments, `.venv` for the project on `python3` and `.venv-hdl21` for
+the Hdl21 netlister, and runs `ansatz-sizer run`. hdl21 7.0.0 installs on Python 3.10 to 3.12 only,
+so `.venv-hdl21` is built on the first of `python3.12`, `python3.11` and `python3.10` that runs, and
+`make` stops with a message naming those versions when none does (`make HDL21_PYTHON=...` chooses
+one). `make test` prints the pending list at the end whether or
 not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 
 ## Flow

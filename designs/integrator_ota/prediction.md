@@ -1,13 +1,13 @@
 # Integrator OTA sizing prediction
 
-Written by `ansatz-sizer size` from the gm/ID tables. Each figure is the sizer's prediction at the corner named, before layout. The sizing goal is the stricter of the specification's limit and the modulator study's least figure (`designs/integrator_ota/least_opamp.toml`), with the margin.
+Written by `ansatz-sizer size` from the gm/ID tables and `requirements/first_integrator.toml` (load 2 pF, clock 4.096 MHz). Each figure is the sizer's prediction at the corner named, before layout. The sizing goal is the stricter of the specification's limit and the modulator study's least figure (`designs/integrator_ota/least_opamp.toml`), with the margin.
 
 | Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |
 |---|---|---|---|---|---|
-| gain | at least 60 | 41.00 | 60.83 | 61.09 | sf_cold_low |
-| gain_at_step_low | at least 60 | 41.00 | 60.83 | 54.78 | sf_cold_low |
-| gain_at_step_high | at least 60 | 41.00 | 60.83 | 61.26 | fs_hot_low |
-| unity_gain_bandwidth | at least 20 | 14.19 | 22.00 | 22.43 | fs_hot_low |
+| gain | at least 60 | 30.00 | 60.83 | 61.09 | sf_cold_low |
+| gain_at_step_low | at least 60 | 30.00 | 60.83 | 54.78 | sf_cold_low |
+| gain_at_step_high | at least 60 | 30.00 | 60.83 | 61.26 | fs_hot_low |
+| unity_gain_bandwidth | at least 20 | 15.92 | 22.00 | 22.43 | fs_hot_low |
 | phase_margin | at least 55 | - | 55.00 | 56.34 | ss_hot_high |
 | slew_rise | at least 8 | 1.89 | 8.80 | 20.99 | fs_hot_low |
 | slew_fall | at least 8 | 1.89 | 8.80 | 20.99 | fs_hot_low |
@@ -47,6 +47,24 @@ Corners with the least margin kept: fs_cold_low, fs_cold_high.
 | fs_cold_high | 64.52 | 62.18 | 65.63 | 29.23 | 59.69 | 23.82 | 23.82 | 136.30 | 17.75 | 5.90 | 251 | 0.608 |
 | fs_hot_low | 62.67 | 61.22 | 61.26 | 22.43 | 57.84 | 20.99 | 20.99 | 138.09 | 17.21 | 5.70 | 113 | 0.844 |
 | fs_hot_high | 64.89 | 62.62 | 65.79 | 23.12 | 57.46 | 21.83 | 21.83 | 141.65 | 17.26 | 5.70 | 249 | 0.856 |
+
+## Devices
+
+Finger by finger, as `sizing.toml` gives them.
+
+| Device | Kind | L um | Finger width um | Fingers |
+|---|---|---|---|---|
+| M1 | pfet_01v8_lvt | 0.75 | 2 | 24 |
+| M2 | pfet_01v8_lvt | 0.75 | 2 | 24 |
+| M3 | nfet_01v8_lvt | 0.5 | 1 | 8 |
+| M4 | nfet_01v8_lvt | 0.5 | 1 | 8 |
+| M5 | pfet_01v8_lvt | 2 | 2 | 32 |
+| M6 | nfet_01v8_lvt | 0.5 | 1 | 81 |
+| M7 | pfet_01v8_lvt | 2 | 2 | 160 |
+| M8 | pfet_01v8_lvt | 2 | 2 | 4 |
+| M10 | pfet_01v8_lvt | 2 | 2 | 1 |
+| M11 | nfet_01v8_lvt | 1 | 1 | 1 |
+| CC | cap_mim_m3_1 | 18 by 18 | - | 1 unit |
 
 ## Input common-mode window
 
