@@ -247,9 +247,9 @@ again on this block.
 
 ## Figures
 
-The worst corner of each row after RC extraction comes from `signoff run
-signoff/integrator_ota.toml -j 6` in the working tree of this commit on 2026-12-24, at the 21
-locked corners and the two MIM crossings. Input noise is not in that run, because ngspice has no
+The worst corner of each row after RC extraction comes from the sign-off run of `.ci/run` on a
+clean clone of commit 601dbb9 (`make test` with `JOBS=4`), at the 21 locked corners and the two MIM
+crossings. Input noise is not in that run, because ngspice has no
 noise analysis under KLU and the noise testbench did not yet switch back to the sparse solver. Its
 figure comes from `signoff sim signoff/integrator_ota.toml noise` on the same extraction after that
 fix. The schematic figures of the binding and step rows come from `ansatz-sizer verify`
@@ -270,14 +270,14 @@ which takes the MIM high for the bandwidth and slew and low for the phase margin
 | input noise at 10 kHz (stretch) | 50 nV/rtHz or less | not predicted | 670 nV/rtHz (ss, 125 C, 1.65 V, MIM low) | 669 nV/rtHz (ss, 125 C, 1.65 V, MIM low) |
 | PSRR at 10 kHz (stretch) | 60 dB or more | not predicted | 25.1 dB (fs, 125 C, 1.35 V, MIM high) | 24.9 dB (fs, 125 C, 1.35 V, MIM high) |
 | area (stretch) | 15000 um2 or less | not predicted | not applicable | 12870 um2 |
-| modulator SQNDR (stretch) | 92 dB or more | not predicted | not run | 97.4 dB (sf, -40 C, 1.65 V) |
+| modulator SQNDR (stretch) | 92 dB or more | not predicted | not run | 94.3 dB (ff, -40 C, 1.65 V) |
 | gain at vcm - 0.1 V (project) | 60 dB or more | 54.8 dB (sf, -40 C, 1.35 V) | 55.0 dB (sf, -40 C, 1.35 V) | 54.9 dB (sf, -40 C, 1.35 V) |
 | gain at vcm + 0.1 V (project) | 60 dB or more | 61.3 dB (fs, 125 C, 1.35 V) | 61.3 dB (fs, 125 C, 1.35 V) | 61.0 dB (fs, 125 C, 1.35 V, MIM high) |
 | supply floor (project) | 122.4 uA or more | not predicted | 131.9 uA, the least | 132.4 uA, the least (ss, -40 C, 1.35 V) |
 | vcm settling (project) | 10 uV or less | not predicted | 514 uV (ss, 125 C, 1.65 V, MIM low) | 2542 uV (ss, 125 C, 1.35 V) |
 
-The sign-off run judged the supply floor against the earlier 114.6 uA, because `ansatz-sizer
-verify` wrote the new floor of 122.4 uA while that run was going. The schematic offset column is
+The modulator SQNDR row is the least over the model's amplitude set since commit 601dbb9, so it
+reads lower than the single-amplitude 97.4 dB of the run before. The schematic offset column is
 the larger magnitude of the mean plus and minus 3 sigma of 30 copies; sign-off judges its own 30
 seeded samples against the maximum alone. The two sample sets differ, so their offsets differ by
 more than the layout does: with mismatch off, the extracted block's offset at fs, -40 C, 1.35 V is
@@ -349,7 +349,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | modulator study | `ansatz-sizer model` | `designs/integrator_ota/least_opamp.toml`, plots in `build/model/` |
 | XSPICE loop | `ansatz-sizer xspice` | `build/model/xspice_loop.sp`, the loop against the model and the vcm resistance study, plots in `build/model/` |
 | lookup tables | `ansatz-sizer lut` | `build/lut/PROCESS_TEMP.npz` |
-| sizing | `ansatz-sizer size` | `designs/integrator_ota/sizing.toml`, `prediction.md` |
+| sizing | `ansatz-sizer size [--least FILE]` | `designs/integrator_ota/sizing.toml`, `prediction.md` |
 | verification | `ansatz-sizer verify` | `designs/integrator_ota/verification.md`, the floor row |
 | prediction test | `ansatz-sizer check-prediction` | nothing; exits non-zero on a miss |
 | netlist | `ansatz-sizer netlist` | `build/integrator_ota/integrator_ota.spice`, `bias.spice`, `netlist_report.txt` |
@@ -365,6 +365,10 @@ a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansat
 commit the least figures, the sizing, its reports and the LEF. CI checks that the model and the
 sizer write the committed least figures, sizing and prediction report again.
 
+`run`, `size`, `lut` and `verify` take `-j N`, the number of ngspice runs they start at a time,
+each on one thread. The default is the machine's core count, so give two flows on one machine a
+share each. `make` passes `JOBS` (`make JOBS=4`).
+
 The LEF is a hand-over view, so a copy is committed as `designs/integrator_ota/integrator_ota.lef`.
 Sign-off fails when the LEF just built differs from it.
 
@@ -374,6 +378,49 @@ netlist is written as plain SPICE, and `netlist_report.txt` names the path that 
 Every project ngspice run goes through `ansatz_sizer/spice.py`, which writes the PDK's
 `.spiceinit` lines into each run folder. Without `set ngbehavior=hsa` a multi-finger device
 carries the wrong current.
+
+## Another requirement
+
+Every step takes `--requirement FILE`. The load, the clock, the band, the tone and the margins all
+come from that file: the model runs its loop, the sizer writes `cload_pf` and `clock_mhz` into the
+sizing, the netlist passes the clock to the `vcm_load` bench as `tclock`, and `verify` sizes from the
+file it is given and names it, with its load and clock, at the top of its report. The files of the
+default requirement are the committed ones in `designs/integrator_ota/`. Any other requirement writes
+into `build/requirements/NAME/`, where NAME is the file's stem:
+
+    .venv/bin/ansatz-sizer model --requirement my_chip.toml
+    .venv/bin/ansatz-sizer size --requirement my_chip.toml -j 4
+    .venv/bin/ansatz-sizer verify --requirement my_chip.toml -j 4
+
+Each step reads the whole requirement before it simulates or writes (kit, load, clock, band, tone,
+amplitude set, margins and grid), and a bad field stops it with a message that names the field. Each
+writes its outputs under `build/` first and moves them into place only after it has succeeded, so a
+run that fails leaves the committed files as they were. Note that `verify` raises the margins of a
+missed row in the requirement file itself, so run it on a copy you are willing to have changed.
+
+`tests/cases/requirements/second_clock.toml` is such a requirement: a 3.072 MHz clock, a 6 kHz
+band and a 1.5 pF load. The 2 kHz tone falls between bins there and runs at 2.0625 kHz (bin 11).
+`tests/test_second_requirement.py` runs it through `model` and `size` on the committed tables. Run
+once outside CI on a copy of that file at commit 601dbb9, `ansatz-sizer model` gave least figures
+of 37.0 dB, 1.194 V/us and 10.05 MHz (92.10 dB least over the set), all below the specification,
+and `ansatz-sizer verify --requirement build/second/second_clock.toml -j 4` took 17 min of wall
+time and gave these worst figures on the schematic at the 21 corners:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| gain | 60 dB or more | 61.76 dB | sf_cold_low |
+| gain at vcm - 0.1 V | 60 dB or more | 51.09 dB, missed | sf_cold_low |
+| gain at vcm + 0.1 V | 60 dB or more | 64.24 dB | fs_hot_low |
+| unity-gain bandwidth | 20 MHz or more | 26.51 MHz | fs_hot_low |
+| phase margin | 55 deg or more | 64.33 deg | ss_hot_high |
+| slew rate, rise and fall | 8 V/us or more | 21.21 V/us, 21.46 V/us | ss_hot_low |
+| supply current | 150 uA or less | 142.57 uA | fs_hot_high |
+| input offset, 3 sigma | 8 mV or less | 11.05 mV, missed | fs_cold_low |
+
+The two misses are the same rows that the default requirement's sizing misses (`signoff/pending`),
+for the same reasons. The second round found the sizing unchanged, because both rows were given up
+by the sizer and no margin is left to raise. The `vcm_load` bench is not part of `verify`, so it was
+not run at 3.072 MHz.
 
 ## Testbenches
 
@@ -387,7 +434,7 @@ carries the wrong current.
 | noise | input-referred noise at 10 kHz | vn_nvrthz |
 | psrr | unity feedback, AC on vdd | psrr_db |
 | swing | quasi-open loop with the inputs at vcm - 0.1 V and vcm + 0.1 V | gain_low_db, gain_high_db |
-| vcm_load | 1 pF sampling capacitor switched onto vcm at 4.096 MHz | vcm_error_uv |
+| vcm_load | 1 pF sampling capacitor switched onto vcm at the sizing's clock (4.096 MHz by default) | vcm_error_uv |
 | modulator | command: the ac and slew testbenches, then the numpy model | sqndr_db |
 
 The ac, loop, slew and swing testbenches take the DC level of vcm through a 1 GOhm and 1 F
