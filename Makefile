@@ -33,11 +33,12 @@ $(HDL21_VENV)/.installed: constraints/hdl21.txt
 run: venv
 	$(VENV)/bin/ansatz-sizer run -j $(JOBS)
 
-# Rebuild the netlist and layout from the committed sizing with the package in this folder,
+# Rebuild the netlist, layout and symbol from the committed sizing with the package in this folder,
 # as the planted layout faults do in their copies, where the venv points at the original
 views:
 	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli netlist
 	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli layout
+	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli symbol
 
 pytest: run
 	$(VENV)/bin/pytest -v
@@ -54,6 +55,7 @@ test: run
 	$(VENV)/bin/pytest -v || status=1; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; \
 	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; \
 	$(VENV)/bin/ansatz-sizer check-modulator || status=1; \
 	echo "Open items in signoff/pending:"; \

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import layout, lut, netlist, size
+from . import layout, lut, netlist, size, symbol
 from .model import search as model
 from .prediction import REQUIREMENT, RequirementError
 from .requirement import check, outputs
@@ -31,7 +31,8 @@ def main(argv=None):
             print("ansatz-sizer run: the requirement was refused, nothing was run or written")
             return 2
 
-    steps = [("netlist", netlist, ["--sizing", sizing]), ("layout", layout, ["--sizing", sizing])]
+    steps = [("netlist", netlist, ["--sizing", sizing]), ("symbol", symbol, []),
+             ("layout", layout, ["--sizing", sizing])]
     if not args.from_sizing:
         steps = [("model", model, ["--requirement", args.requirement, "--out", least]), ("lut", lut, jobs),
                  ("size", size, ["--requirement", args.requirement, "--out", sizing, "--least", least] + jobs)] + steps

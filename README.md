@@ -323,7 +323,7 @@ stays pending with its three attempts.
 
 ## Set-up
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout and the sign-off
+You need the sky130A PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, xschem and the sign-off
 command `signoff`. The project's sign-off is `signoff run signoff/integrator_ota.toml`, and only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
 is listed in `signoff/pending`.
@@ -353,24 +353,28 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | verification | `ansatz-sizer verify` | `designs/integrator_ota/verification.md`, the floor row |
 | prediction test | `ansatz-sizer check-prediction` | nothing; exits non-zero on a miss |
 | netlist | `ansatz-sizer netlist` | `build/integrator_ota/integrator_ota.spice`, `bias.spice`, `netlist_report.txt` |
+| symbol | `ansatz-sizer symbol [--out FILE]` | `build/integrator_ota/integrator_ota.sym` |
 | layout | `ansatz-sizer layout` | `build/integrator_ota/layout.tcl`, `.mag`, `.gds`, `.lef` |
 | guard-ring check | `ansatz-sizer check-guard-ring` | nothing; exits non-zero when a first-stage device lacks its ring |
 | wiring | `ansatz-sizer wiring [NETLIST]` | nothing; prints the `[wiring]` table of the extracted netlist |
 | every step | `ansatz-sizer run` | least figures, tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
 | modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |
+| model cards | `ansatz-sizer model-cards [--report FILE]` | `build/behavioural/integrator_ota.osdi`, `build/behavioural/cards/CORNER.lib` |
+| model check | `ansatz-sizer check-model [--report FILE]` | the cards, `build/behavioural/check.md`; exits non-zero on a miss |
 
-`ansatz-sizer run --from-sizing` builds the netlist and layout from the sizing file as it is. After
-a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`, and
-commit the least figures, the sizing, its reports and the LEF. CI checks that the model and the
+`ansatz-sizer run --from-sizing` builds the netlist, symbol and layout from the sizing file as it is.
+After a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`,
+and commit the least figures, the sizing, its reports and the LEF. CI checks that the model and the
 sizer write the committed least figures, sizing and prediction report again.
 
 `run`, `size`, `lut` and `verify` take `-j N`, the number of ngspice runs they start at a time,
 each on one thread. The default is the machine's core count, so give two flows on one machine a
 share each. `make` passes `JOBS` (`make JOBS=4`).
 
-The LEF is a hand-over view, so a copy is committed as `designs/integrator_ota/integrator_ota.lef`.
-Sign-off fails when the LEF just built differs from it.
+The LEF and the xschem symbol are hand-over views, so copies are committed as
+`designs/integrator_ota/integrator_ota.lef` and `integrator_ota.sym`. Sign-off fails when either
+view just built differs from its copy.
 
 The netlist is written by Hdl21 with sky130-hdl21 in `.venv-hdl21`. Where that step fails, the same
 netlist is written as plain SPICE, and `netlist_report.txt` names the path that ran.
@@ -378,6 +382,167 @@ netlist is written as plain SPICE, and `netlist_report.txt` names the path that 
 Every project ngspice run goes through `ansatz_sizer/spice.py`, which writes the PDK's
 `.spiceinit` lines into each run folder. Without `set ngbehavior=hsa` a multi-finger device
 carries the wrong current.
+
+## Hand-over views
+
+### Symbol
+
+`designs/integrator_ota/integrator_ota.sym` is the block's xschem symbol. `ansatz-sizer symbol`
+writes it from the port list in `ansatz_sizer/topology.py`, and the file says so in its header, so
+change the generator and not the file. The pins are stored in the subcircuit's port order, and the
+symbol is of type `primitive` with `format="@name @pinlist @symname"` and `template="name=x1"`.
+xschem therefore writes one instance line, such as `x1 vinp vinn vout vcm ibias vdd vss integrator_ota`,
+and no empty `.subckt` of its own that would hide the block's netlist.
+
+| Pin | Direction | Side |
+|---|---|---|
+| vinp, vinn | in | west |
+| ibias | in | west, below the inputs |
+| vout, vcm | out | east |
+| vdd | inout | north |
+| vss | inout | south |
+
+To place the block in your own xschem testbench:
+
+1. Add the symbol's folder to the library path in your `xschemrc`:
+   `append XSCHEM_LIBRARY_PATH :/path/to/ansatz-sizer/designs/integrator_ota`.
+2. Place `integrator_ota.sym`. The instance name must begin with `x`.
+3. Put the kit models and the block's netlists into the netlist with a code block
+   (`code_shown.sym`), for example
+   `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`,
+   `.include /path/to/ansatz-sizer/build/integrator_ota/integrator_ota.spice` and
+   `.include /path/to/ansatz-sizer/build/integrator_ota/bias.spice`. Both netlists are written by
+   `make` or `ansatz-sizer netlist`. `bias.spice` sets `ibias`, `cload` and `tclock`.
+4. Draw IBIAS out of the `ibias` pin to ground with a current source of `{ibias}` (2.5 uA), the
+   value of `bias.spice`, because the pin is the drain of the M8 diode. Connect vss to ground and
+   vdd to a source of 1.35 V to 1.65 V, and drive vinp from the `vcm` pin.
+5. Run ngspice in a folder that holds the kit's `.spiceinit` (`set ngbehavior=hsa`), as every run of
+   the project does.
+
+`tests/cases/symbol/unity_ugf.sch` is such a testbench. It holds the supply, the bias source, a 2 pF
+load and the loop bench's Middlebrook injection at the output, with the same control block. Its
+`xschemrc` adds xschem's own devices and the folder named by `INTEGRATOR_OTA_SYMBOLS` to the library
+path. The schematic names no file, because the check puts the corner's `.lib`, `.temp` and
+`.param vdd` lines and both includes in front of xschem's netlist. `ansatz_sizer.symbol.check`
+netlists it with `xschem -n -s -q -x -r --no_x` and an empty `HOME`, checks that the instance line
+lists the ports in order, runs it at typical beside the loop bench and requires the unity-gain
+frequency of the loop gain within 2% and the phase margin within 2 deg of the loop bench's. The phase is compared
+because a copy of the symbol with vinp and vinn exchanged keeps the crossing and turns the phase by
+180 deg. In the run of `tests/test_symbol.py` on the sizing of commit 7948fc6 both gave 30.85 MHz
+and 65.73 deg. The copies with vinp and vinn, or vout and vcm, exchanged fail, the first on its
+instance line and phase margin, the second on its instance line and a loop that never crosses unity.
+
+### Verilog-A model
+
+`designs/integrator_ota/integrator_ota.va` is a behavioural model of the block, the module
+`integrator_ota_va` with the block's seven pins in the same order. The differential input, plus
+the offset, passes a first-order all-pass and then a transconductance that is limited to the slew
+current of each direction. The all-pass is a pole and a right-half-plane zero at the same frequency,
+so it adds phase and no magnitude, much as the zero of the plain Miller capacitor does. The current
+drives the dominant-pole node, which is clamped to the output range, and an output stage of 1 Ohm
+follows that node, sourcing from vdd and sinking into vss. The `vcm` pin is a level behind a
+resistance, `ibias` is a resistive load to vdd, and the quiescent current flows from vdd to vss.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| `gain_db` | DC gain | gain |
+| `pole1` | dominant pole in Hz, placed so that the gain crosses unity at the measured frequency | unity_gain_bandwidth |
+| `pole2` | pole and zero of the all-pass in Hz, placed for the measured phase margin | phase_margin |
+| `slew_rise`, `slew_fall` | slew rates in V/s | slew_rise, slew_fall |
+| `vos` | input offset in V | input_offset: the mean of the 30 samples, or the 3-sigma end of greater magnitude on the offset row's own card |
+| `idd` | supply current less the bias current, in A | supply_current |
+| `cin` | capacitance of each input to vss | `benches/model_pins.sp`: vinp at 1 MHz in the open-loop ac testbench |
+| `vcm_level`, `rcm` | level and resistance of the vcm pin | `benches/model_pins.sp`: operating point and 10 kHz |
+| `vbias`, `rbias` | the ibias pin as vdd less `vbias` behind `rbias` | `benches/model_pins.sp`: the pin at IBIAS and at 1.1 IBIAS |
+| `headroom_low`, `headroom_high` | output range, from vss and from vdd, in V | `benches/model_range.sp`: an inverting stage of gain -1, where its input error has moved 1 mV from its value at vcm |
+
+`ansatz-sizer model-cards` compiles the model with OpenVAF into `build/behavioural/integrator_ota.osdi`,
+which is never committed, and writes a card `build/behavioural/cards/CORNER.lib` for typical and for
+the worst corner of each row above. It reads the sign-off report
+`build/signoff/integrator_ota/report.json` (`--report FILE` for another one), the values table
+`spec/values.csv` beside it and the extracted netlist that the report's pex check names, and it runs
+`benches/model_pins.sp` and `benches/model_range.sp` on that netlist at each card's corner. It stops
+before it simulates when the values table's worst figures are not the report's, or when
+`build/integrator_ota/bias.spice` is not the one sign-off ran with. A card holds a `.model` named after
+the sign-off run, `integrator_ota_DIGEST_CORNER`, where DIGEST is the first 8 hex digits of the
+report's SHA-256, and a subcircuit `integrator_ota` with the block's ports around it. The card's
+header names the report, its verdict and the time it was written, and lists the figures.
+
+To use the model in your own ngspice testbench, load the compiled model, include a card, and place
+the subcircuit as you would place the block:
+
+    .control
+    pre_osdi /path/to/ansatz-sizer/build/behavioural/integrator_ota.osdi
+    .endc
+    .include /path/to/ansatz-sizer/build/behavioural/cards/typical.lib
+    vdd vdd 0 1.5
+    ib ibias 0 2.5u
+    xota vinp vinn vout vcm ibias vdd 0 integrator_ota
+
+The `pre_` prefix makes ngspice load the model before it reads the circuit, and the line can stand in
+the testbench's own `.control` section. No kit model and no `.spiceinit` is needed. Run at the
+supply that the card's header gives, because the figures were measured there. Every card defines
+the same subcircuit, so to use two corners in one testbench, place the models directly with OSDI
+device lines, whose names must begin with `n` (`nota1 vinp vinn vout vcm ibias vdd 0
+integrator_ota_47f9191c_typical`). The bias source is optional for the model, but the block needs it,
+and the model's supply current includes it.
+
+The model does not carry:
+
+- noise: it has no noise sources,
+- PSRR: neither the output nor `vcm` follows vdd, except that the top of the output range moves with it,
+- the settling of the common-mode reference (the vcm_settling row): `vcm` is a fixed level behind a
+  resistance, so the pin recovers from a shared charge through that resistance alone,
+- the fall of the gain towards the ends of the output range (the rows gain_at_step_low and
+  gain_at_step_high), the input common-mode range, temperature, and the dependence of every figure on
+  the bias current.
+
+`ansatz-sizer check-model` writes the cards as `model-cards` does, then runs the project's own ac, loop,
+slew, supply and offset testbenches, with their text unchanged and the typical card in place of the
+block's netlist, and compares each figure with the extracted block's figure at typical in the same
+sign-off run. It also requires the model's own unity-gain frequency within 1% of its `gain_db` times
+`pole1`. It runs one switched-capacitor integration step, `benches/sc_step.sp` (0.6 V sampled on
+1 pF, moved into 3.33 pF, at the sizing's clock), on the model and on the extracted netlist at
+typical, and reports the output at the end of each half period without judging it. It writes
+`build/behavioural/check.md`, exits with 1 on a figure out of its tolerance and with 2 when it cannot
+run. `make test` runs it after sign-off.
+
+| Figure | Tolerance |
+|---|---|
+| gain | 1 dB |
+| unity-gain frequency | 10% |
+| phase margin | 5 deg |
+| slew rate, rise and fall | 10% each |
+| supply current | 2% |
+| offset, against the model's own `vos` | 0.1 mV |
+
+Run against the sign-off report of a clean clone at commit 601dbb9 (run signoff-47f9191c, verdict
+OPEN, with the model and code of this change and `-j 2`, in 3 min 10 s of wall time), the check
+printed:
+
+| Figure | Block, extracted | Model | Difference |
+|---|---|---|---|
+| gain | 64.40 dB | 64.40 dB | 0.000 dB |
+| unity-gain frequency | 28.75 MHz | 28.75 MHz | +0.01% |
+| phase margin | 63.25 deg | 63.22 deg | -0.03 deg |
+| slew rate, rise | 18.71 V/us | 18.68 V/us | -0.12% |
+| slew rate, fall | 22.09 V/us | 21.99 V/us | -0.46% |
+| supply current | 135.07 uA | 135.07 uA | 0.00% |
+| offset, against `vos` = 1.106 mV | | 1.105 mV | -0.001 mV |
+
+| SC step at typical | Block, extracted | Model |
+|---|---|---|
+| output at the end of phase 1 | 0.55521 V | 0.55621 V |
+| output at the end of phase 2 | 0.73518 V | 0.73639 V |
+| step | 179.97 mV | 180.18 mV |
+
+The outputs differ by about 1 mV before the step, because the typical card carries the mean offset of
+sign-off's 30 mismatch samples (1.106 mV) and the extracted netlist runs without mismatch. The cards
+of that run were chosen for typical, sf_cold_low (gain), fs_hot_low_cap_high (unity-gain frequency
+and both slew rates), ss_hot_high_cap_low (phase margin), fs_hot_high (supply current) and
+fs_cold_low (offset, 19.27 mV). `tests/test_behavioural.py` checks the judging just inside and just
+past every tolerance, the choice of each worst corner, the inputs that must fail, and the hand checks
+on the model itself, on an excerpt of the same run in `tests/fixtures/signoff_run/`.
 
 ## Another requirement
 
