@@ -11,7 +11,7 @@ HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10; do \
 	$$candidate -c 'import sys; sys.exit(not (3, 10) <= sys.version_info[:2] <= (3, 12))' 2>/dev/null \
 	&& { echo $$candidate; break; }; done)
 
-.PHONY: all venv run views test pytest verify-short signoff clean
+.PHONY: all venv run views test pytest verify-short signoff datasheet clean
 
 all: run
 
@@ -49,12 +49,21 @@ verify-short: run
 signoff: run
 	signoff run $(CONFIG) -j $(JOBS)
 
-# Run every check, then print the open items whether or not one failed
+# Write the datasheet from the last sign-off run
+datasheet: venv
+	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS)
+
+# Run every check, then print the open items whether or not one failed. The datasheet is written
+# again from this run's report and must equal the committed one.
 test: run
 	@status=0; \
 	$(VENV)/bin/pytest -v || status=1; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	rm -f build/datasheet/datasheet.md; \
+	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md || status=1; \
+	diff -u designs/integrator_ota/datasheet.md build/datasheet/datasheet.md \
+		|| { echo "designs/integrator_ota/datasheet.md differs from the one this run writes"; status=1; }; \
 	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; \
 	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; \
 	$(VENV)/bin/ansatz-sizer check-modulator || status=1; \

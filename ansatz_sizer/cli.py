@@ -20,6 +20,7 @@ STEPS = {
     "netlist": ("ansatz_sizer.netlist", "write the schematic netlist and bias parameters"),
     "layout": ("ansatz_sizer.layout", "write and run the Magic layout script"),
     "symbol": ("ansatz_sizer.symbol", "write the xschem symbol from the block's port list"),
+    "datasheet": ("ansatz_sizer.datasheet", "write the block's datasheet and its plots from the sign-off run"),
     "wiring": ("ansatz_sizer.wiring", "measure the wiring capacitance of the amplifier's nodes in the extracted netlist"),
     "check-guard-ring": ("ansatz_sizer.guard_ring", "check the first stage's guard rings and their supplies in the GDS"),
     "run": ("ansatz_sizer.run", "every step from the committed sizing"),

@@ -5,6 +5,10 @@ for the first integrator of a second-order switched-capacitor delta-sigma modula
 
 ## The design
 
+The block's figures, pins, operating conditions and open items are in its datasheet,
+[`designs/integrator_ota/datasheet.md`](designs/integrator_ota/datasheet.md), which is written from
+the last sign-off run.
+
 The integrator OTA is a two-stage Miller amplifier on the sky130 PDK. A pfet_01v8_lvt input pair
 (M1, M2) with its n-well on the tail node and a pfet_01v8_lvt tail source (M5) drives an
 nfet_01v8_lvt mirror load (M3, M4). An nfet_01v8_lvt common-source stage (M6) with a
@@ -332,8 +336,8 @@ Two commands cover the work:
 
     make          # runs the modulator study, sweeps the tables, sizes from the default requirement,
                   # builds netlist and layout
-    make test     # runs the tests, the short verification, the whole sign-off, the guard-ring check
-                  # and the modulator check
+    make test     # runs the tests, the short verification, the whole sign-off, the datasheet against
+                  # the committed one, the model, guard-ring and modulator checks
 
 `make` creates two virtual environments, `.venv` for the project on `python3` and `.venv-hdl21` for
 the Hdl21 netlister, and runs `ansatz-sizer run`. hdl21 7.0.0 installs on Python 3.10 to 3.12 only,
@@ -362,6 +366,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |
 | model cards | `ansatz-sizer model-cards [--report FILE]` | `build/behavioural/integrator_ota.osdi`, `build/behavioural/cards/CORNER.lib` |
 | model check | `ansatz-sizer check-model [--report FILE]` | the cards, `build/behavioural/check.md`; exits non-zero on a miss |
+| datasheet | `ansatz-sizer datasheet [--report FILE] [--out FILE]` | `designs/integrator_ota/datasheet.md`, plots in `build/datasheet/` |
 
 `ansatz-sizer run --from-sizing` builds the netlist, symbol and layout from the sizing file as it is.
 After a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`,
@@ -543,6 +548,34 @@ and both slew rates), ss_hot_high_cap_low (phase margin), fs_hot_high (supply cu
 fs_cold_low (offset, 19.27 mV). `tests/test_behavioural.py` checks the judging just inside and just
 past every tolerance, the choice of each worst corner, the inputs that must fail, and the hand checks
 on the model itself, on an excerpt of the same run in `tests/fixtures/signoff_run/`.
+
+### Datasheet
+
+`designs/integrator_ota/datasheet.md` is written by `ansatz-sizer datasheet` from the sign-off run in
+`build/signoff/integrator_ota/` (`report.json`, `spec/values.csv` and `spec/table.md`), the sizing,
+the prediction and verification reports, the modulator study's least figures, the LEF and
+`signoff/pending`. Run `make datasheet` after `signoff run signoff/integrator_ota.toml` and commit
+the file. Its first lines name the commit that last changed the block's sources
+(`designs/integrator_ota/` except the datasheet, `benches/`, the two sign-off files, the topology,
+the netlister and the layout generator) and a digest of the figures as printed. Commit the
+datasheet after the change it describes, because a datasheet written before that commit names the
+commit before it.
+
+The command refuses a run whose inputs differ from the checkout's files, a values table with a
+missing, unknown or garbled line, and a table or report that disagrees with the values table. Every
+figure is printed to five significant digits, as sign-off's table prints it, so the same run gives
+the same bytes on another machine. `make test` writes the datasheet again into `build/datasheet/`
+from its own sign-off run and fails when it differs from the committed file.
+
+The command also runs the testbenches on the run's extracted netlist and draws four plots into
+`build/datasheet/`: open-loop gain and phase at typical and at the worst phase-margin corner, the
+unity-feedback step at typical and at the worst slew corner, the offset of the 30 mismatch samples at
+the worst offset corner (seeds 1 to 30, as sign-off draws them), and input-referred noise from 10 Hz
+to 100 MHz at typical. Each plot names the netlist, the commit and the run. The command fails when the
+unity-gain frequency read from the Bode data differs from the table's typical value by more than 2%,
+when a slew rate of the step runs or the noise at 10 kHz differs from the table by more than 1%, or
+when the samples' 3-sigma ends differ from the table's by more than 0.01 mV. `--no-plots` writes the
+text alone.
 
 ## Another requirement
 
