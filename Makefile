@@ -11,7 +11,7 @@ HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10; do \
 	$$candidate -c 'import sys; sys.exit(not (3, 10) <= sys.version_info[:2] <= (3, 12))' 2>/dev/null \
 	&& { echo $$candidate; break; }; done)
 
-.PHONY: all venv run views test pytest verify-short signoff datasheet clean
+.PHONY: all venv model run views test pytest verify-short signoff datasheet clean
 
 all: run
 
@@ -29,9 +29,20 @@ $(HDL21_VENV)/.installed: constraints/hdl21.txt
 	$(HDL21_VENV)/bin/pip install --quiet -c constraints/hdl21.txt hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
-# Sweep the tables, size from the default requirement and build every view
+# Search the least op-amp figures of both integrators, the first's from the default requirement, and record
+# the second integrator's figures at its locked limits for doc/modulator.rst
+model: venv
+	$(VENV)/bin/ansatz-sizer model -j $(JOBS)
+	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS)
+	mkdir -p build/model
+	$(VENV)/bin/python studies/second_integrator/figures.py > build/model/second_integrator_figures.txt
+	mv build/model/second_integrator_figures.txt studies/second_integrator/recorded.txt
+
+# Sweep the tables, size from the default requirement and build every view, then search the second
+# integrator's least figures, which nothing sizes from yet
 run: venv
 	$(VENV)/bin/ansatz-sizer run -j $(JOBS)
+	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS)
 
 # Rebuild the netlist, layout and symbol from the committed sizing with the package in this folder,
 # as the planted layout faults do in their copies, where the venv points at the original

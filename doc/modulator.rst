@@ -226,6 +226,248 @@ Checks
      - 92 dB or more
      -
 
+Second integrator
+-----------------
+
+The OTA of the second integrator (cell ``relaxed_ota``) is specified from the same model. Its
+requirement, ``requirements/second_integrator.toml``, sets ``integrator = "second"`` in
+``[modulator.search]`` and holds the first integrator's op-amp in ``[modulator.first]`` at the
+minimums of that block's specification (60 dB, 8 V/us and 20 MHz). The held figures are given in the
+sky130 loop's units, as ``least_opamp.toml`` writes them, so the held slew rate is 53.33 V/us in the
+lab's loop. The loop, the tone, the amplitude set and the 92 dB target are those of the first
+integrator's requirement. The 1 pF load in ``[block]`` is the tile's budget for the quantiser input
+and the feed-forward capacitors, and the model does not use it.
+
+The search starts at the locked limits of the cell (``signoff/relaxed_ota.limits.toml``: 50 dB,
+4 V/us and 10 MHz, which is 316.2 V/V, 26.67 V/us and 10 MHz in the lab's loop) and runs as
+described under "Least op-amp figures". The reference point is written to the last digit, so the
+first point of the search is exactly the limits' own. A run on a copy of the requirement with the
+lab's reference point (10000, 20 V/us, 40 MHz) ended at 66.0 dB, 0.5986 V/us and 5.036 MHz
+(92.77 dB), with the gain above its limit, and that is why the requirement starts from the limits.
+
+Running the search
+~~~~~~~~~~~~~~~~~~
+
+Run the search with::
+
+    ansatz-sizer model --integrator second -j 2
+
+The least figures are staged under ``build/model/``, the plots go into ``build/model/relaxed_ota/``,
+and the file is then moved to ``designs/relaxed_ota/least_opamp.toml`` (generated, committed). With
+``-j 2`` or more, the reference point, the scans of each figure alone and the figures at the locked
+limits are made in a worker process while the search runs. This takes the step from 13.9 s to 10.2 s,
+and the written file is the same byte for byte. More than two jobs gain nothing. No sizer reads the
+file yet.
+
+The step refuses, before it simulates or writes, a requirement that searches another integrator than
+the one asked for, names a third integrator, holds figures of the searched op-amp, or has a held
+figure that is missing, not a number, negative or zero. A run that fails after it has started, in
+the search or in the plots, leaves the committed file as it was.
+
+``make model`` runs both searches and then ``studies/second_integrator/figures.py``, which writes
+``studies/second_integrator/recorded.txt`` (generated, committed) with every figure of "Locked
+limits" and "Against the issue's figures" below. ``make run`` runs the search after the first integrator's flow. After a change to the
+loop, run ``make model`` and replace the figures of this section from the search's output and from
+``recorded.txt``. ``tests/test_second_integrator.py`` fails until ``recorded.txt`` is what the model
+gives.
+
+Results
+~~~~~~~
+
+These figures come from ``ansatz-sizer model --integrator second -j 2``, run on 2026-12-25 on commit
+f0bd3ba with this change not yet committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Each alone, the others ideal
+     - Least together, lab loop
+     - Least together, sky130 loop
+   * - gain
+     - 70.79 V/V
+     - 125.9 V/V (42.0 dB)
+     - 42.0 dB
+   * - slew rate
+     - 4.226 V/us
+     - 5.321 V/us
+     - 0.7981 V/us
+   * - GBW
+     - 3.162 MHz
+     - 3.548 MHz
+     - 3.548 MHz
+   * - SQNDR of the three together
+     - 90.40 dB
+     - 92.14 dB (15.01 bits)
+     - the same
+   * - SQNDR at the locked limits (50 dB, 4 V/us, 10 MHz)
+     -
+     - 93.98 dB
+     - the same
+
+"The others ideal" means the other two figures of the second op-amp, with the first op-amp held. The
+search made 260 evaluations of the set in 13 scans and converged. Every least figure lies below its
+limit and the limits together keep 92 dB, so the locked limits will set the sizing of the cell. The
+least figures are one point, as for the first integrator, and they move with the point the search
+starts from.
+
+Locked limits
+~~~~~~~~~~~~~
+
+The run of ``studies/second_integrator/figures.py`` of the same date (``recorded.txt``) judged the
+locked slew rate and GBW with the gain moved by up to 2 dB in steps of 0.1 dB. Steps that fine are
+needed because SQNDR scatters by 2 dB to 4 dB between neighbouring points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Least SQNDR, the requirement's seven amplitudes
+     - Least SQNDR, the five amplitudes of the independent loop
+   * - 48 dB
+     - 93.19 dB
+     - 93.16 dB
+   * - 49 dB
+     - 93.06 dB
+     - 96.36 dB
+   * - 49.1 dB, the least of the 41 points on the seven
+     - 92.30 dB
+     - 95.36 dB
+   * - 49.5 dB, the least of the 41 points on the five
+     - 93.55 dB
+     - 92.11 dB
+   * - 50 dB (the limit)
+     - 93.98 dB
+     - 93.77 dB
+   * - 51 dB
+     - 93.61 dB
+     - 95.02 dB
+   * - 52 dB
+     - 94.41 dB
+     - 92.47 dB
+
+The least over gains within 2 dB of the limit is 92.30 dB on the requirement's set, which
+``tests/test_second_integrator.py`` requires to be 92 dB or more, and 92.11 dB on the five amplitudes
+of the independent loop (see below). From 46 dB to 60 dB in 1 dB steps the same run gave 92.25 dB to
+94.85 dB on the requirement's set, the least at 56 dB. Note that the margin above the target is only 0.3 dB at the worst gain, which is within the
+scatter of the loop, so a block with more gain than its limit is not judged better by this model.
+
+Against the issue's figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked limits were set with an independent numpy loop that judged each point on the least SQNDR
+over five amplitudes within 1 dB of -6 dBFS. The five are not listed with its figures, and
+``figures.py`` takes -1 dB to +1 dB in steps of 0.5 dB. The issue also quotes a review run of the
+project's model, whose amplitude set is not recorded. The run of ``figures.py`` above printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Issue
+     - Model, the five amplitudes
+     - Model, the requirement's seven
+   * - 50 dB, 4 V/us, 10 MHz (locked limits)
+     - 93.7 dB, independent loop
+     - 93.77 dB
+     - 93.98 dB
+   * - 45 dB, 2 V/us, 10 MHz
+     - 90.9 dB, independent loop
+     - 90.94 dB
+     - 93.08 dB
+   * - 50 dB, 4 V/us, 10 MHz (locked limits)
+     - 93.2 dB, review run
+     - 93.77 dB
+     - 93.98 dB
+   * - 45 dB, 2 V/us, 10 MHz
+     - 93.6 dB, review run
+     - 90.94 dB
+     - 93.08 dB
+   * - Least from 46 dB to 60 dB, 4 V/us, 10 MHz
+     - 91.9 dB, independent loop
+     - 91.91 dB (47 dB)
+     - 92.25 dB (56 dB)
+   * - Greatest from 46 dB to 60 dB, 4 V/us, 10 MHz
+     - 96.3 dB, independent loop
+     - 96.36 dB (49 dB)
+     - 94.85 dB (57 dB)
+   * - Gain alone, the others ideal, last point before a miss
+     - about 48 dB, independent loop
+     - 48 dB
+     - 37 dB
+   * - Slew rate alone, the others ideal
+     - about 0.7 V/us, independent loop
+     - 0.634 V/us
+     - 0.634 V/us
+   * - GBW alone, the others ideal
+     - about 4.5 MHz, independent loop
+     - 5.012 MHz
+     - 3.162 MHz
+
+On the five amplitudes the model lies within 0.07 dB of every SQNDR of the independent loop. The
+agreement shows that the two loops compute the same charge transfer, so this comparison checks the code, the tone
+placement and the SQNDR, and not the charge-transfer model itself. The XSPICE loop below is the check
+of that. The issue does not say how its floors for the second op-amp alone were taken. Here each
+figure is scanned down alone with the other two ideal (gain in 1 dB steps, slew rate and GBW on the
+search's grid of 20 points a decade), and the last point before the first miss is given. On the five
+amplitudes the gain and slew floors agree with the issue within one step of the scan. The GBW floor
+is one step above the issue's, because 4.467 MHz gives 91.87 dB, 0.13 dB short of the target.
+
+Three differences are larger than 1 dB. None is counted as a miss, for these reasons.
+
+* At 45 dB, 2 V/us and 10 MHz the requirement's seven amplitudes give 93.08 dB, 2.2 dB above the
+  independent loop. The least of the five falls at -1 dB (90.94 dB), outside the requirement's window
+  of plus and minus 0.5 dB, so the amplitude set explains the difference. The five amplitudes still
+  give 92.11 dB or more over gains within 2 dB of the limit at the other limits, so the locked limits
+  keep 92 dB on both sets.
+* The review run's 93.6 dB at the same point lies 2.7 dB from the model on the five amplitudes and
+  0.52 dB from the model on the requirement's set, which is the set the project's model runs by
+  default. The review run's set is not recorded, so this reading was not confirmed further. At the
+  locked limits the review run lies 0.78 dB from the requirement's set and 0.57 dB from the five.
+* The gain and GBW floors on the requirement's set (37 dB and 3.162 MHz) lie far below the issue's.
+  The seven amplitudes leave out -1 dB and +1 dB, where the scatter pulls the least down, so a floor
+  taken at the first miss of a scan falls further. On the five amplitudes both agree with the issue as
+  described above.
+
+Second integrator checks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_second_integrator.py`` holds these cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - Least over the requirement's set at 48 dB to 52 dB in 0.1 dB steps, 4 V/us and 10 MHz
+     - 92 dB or more
+   * - The model on the five amplitudes at both points of the independent loop and over 46 dB to 60 dB
+     - the independent loop's figure within 1 dB
+   * - ``studies/second_integrator/figures.py`` run again
+     - ``recorded.txt`` unchanged
+   * - Held figures of the first op-amp in the lab's units
+     - 1000 V/V, 53.33 V/us and 20 MHz
+   * - A batch of two unequal second op-amps, in both orders
+     - the loop run once for each, with the op-amp in the second integrator and not in the first
+   * - The search on stand-in loops with unequal floors, the worst amplitude first or last, in both
+       scan orders
+     - each floor on the grid
+   * - The search with one job and with two, on a shortened record
+     - the same file
+   * - The lower slew edge of the locked limits, rise or fall
+     - the lower of the two, in either order
+   * - The committed least point
+     - 92 dB or more, and the figure in the file
+   * - Each of the 11 bad requirements in ``tests/cases/requirements/second_*.toml`` (every such file
+       but ``second_clock.toml``, which belongs to the first integrator)
+     - refused with a message that names the field, and nothing written
+   * - The wrong integrator asked for, or ``-j 0``, with the default output
+     - refused, and no committed file changed
+   * - A search whose every point misses, and plots that cannot be written
+     - the run fails, and no committed file changed
+   * - Every row of ``signoff/relaxed_ota.limits.toml`` and every item of the block
+     - a ``relaxed_ota:`` row with a reason in ``signoff/pending``
+
 XSPICE loop
 -----------
 

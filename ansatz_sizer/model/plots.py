@@ -15,11 +15,11 @@ AMPLITUDES_DBFS = (-80, -60, -40, -20, -15, -10, -6, -3, -2, -1.5, -1, -0.5, 0, 
 
 def amplitude_sweep(study, amplifier, amplitudes_dbfs):
     amplitudes = study.loop.full_scale * 10 ** (np.asarray(amplitudes_dbfs, dtype=float) / 20)
-    return analyse(study.loop, modulate(study.loop, amplifier, study.reference, amplitudes)).sqndr_db
+    return analyse(study.loop, modulate(study.loop, *study.pair(amplifier), amplitudes)).sqndr_db
 
 
 def psd_plot(study, amplifier, title, path):
-    spectrum = analyse(study.loop, modulate(study.loop, amplifier, study.reference))
+    spectrum = analyse(study.loop, modulate(study.loop, *study.pair(amplifier)))
     dbfs = dbfs_per_bin(spectrum, study.loop.full_scale)[0]
     left, right = spectrum.signal_bins[0]
     figure, axes = plt.subplots(figsize=(8, 4.5))
@@ -41,8 +41,8 @@ def psd_plot(study, amplifier, title, path):
 def write_plots(study, result, folder):
     folder.mkdir(parents=True, exist_ok=True)
     least = Amplifier(result.point["gain"], result.point["slew"], result.point["gbw"])
-    paths = [psd_plot(study, study.reference, "Reference point", folder / "psd_reference.png"),
-             psd_plot(study, least, "Least op-amp figures", folder / "psd_least.png")]
+    paths = [psd_plot(study, study.reference, f"Reference {study.integrator} op-amp", folder / "psd_reference.png"),
+             psd_plot(study, least, f"Least {study.integrator} op-amp", folder / "psd_least.png")]
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for amplifier, label in ((IDEAL, "ideal op-amp"), (study.reference, "reference point"), (least, "least figures")):
@@ -55,7 +55,8 @@ def write_plots(study, result, folder):
     axes.set_ylim(0, 110)
     axes.set_xlabel("Input amplitude [dBFS]")
     axes.set_ylabel("SQNDR [dB]")
-    axes.set_title(f"SQNDR against input amplitude, {study.loop.coherent_tone / 1e3:g} kHz tone")
+    axes.set_title(f"SQNDR against input amplitude, {study.loop.coherent_tone / 1e3:g} kHz tone\n"
+                   f"{study.integrator.capitalize()} integrator's op-amp varied, the other held")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
     paths.append(save(figure, folder / "sqndr_amplitude.png"))

@@ -5,6 +5,7 @@ import math
 import sys
 import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,6 +22,16 @@ PLOTS = BUILD / "model"
 GENERATOR = "ansatz-sizer model"
 PARAMETERS = ("gain", "slew", "gbw")
 
+# Integrators of the loop, with the cell that serves each and its own requirement
+INTEGRATORS = ("first", "second")
+CELLS = {"first": CELL, "second": "relaxed_ota"}
+REQUIREMENTS = {"first": REQUIREMENT, "second": ROOT / "requirements" / "second_integrator.toml"}
+# Held figures are given as the sky130 loop's, as least_opamp.toml writes them
+HELD = ("gain_db", "slew_vus", "gbw_mhz")
+TABLES = ("reference", "search", "sky130") + INTEGRATORS
+# Rows of a locked specification that bound the op-amp figures of the model
+LIMIT_ROWS = ("gain", "slew_rise", "slew_fall", "unity_gain_bandwidth")
+
 
 @dataclass(frozen=True)
 class Study:
@@ -34,10 +45,21 @@ class Study:
     sky130_full_scale: float
     source: Path
     amplitude_offsets_db: tuple
+    integrator: str
+    held: Amplifier
+    held_table: str | None
 
     @property
     def slew_scale(self):
         return self.sky130_full_scale / self.loop.full_scale
+
+    @property
+    def cell(self):
+        return CELLS[self.integrator]
+
+    def pair(self, amplifier):
+        """First and second op-amp of the loop with the searched one at amplifier."""
+        return (amplifier, self.held) if self.integrator == "first" else (self.held, amplifier)
 
     @property
     def amplitudes(self):
@@ -71,6 +93,41 @@ def amplitude_offsets(table, path, amplitude, full_scale):
     return tuple(float(item) for item in value)
 
 
+def searched_integrator(table, path):
+    value = table.get("integrator", "first")
+    if value not in INTEGRATORS:
+        raise ModelError(f"{path}: [modulator.search] integrator must be one of {', '.join(map(repr, INTEGRATORS))}, "
+                         f"not {value!r}")
+    return value
+
+
+def held_amplifier(data, integrator, reference, slew_scale, path):
+    """Op-amp of the integrator that is not searched, and the table it was read from. The second integrator's
+    op-amp stays at the reference point unless the requirement names its figures."""
+    modulator = data["modulator"]
+    if integrator in modulator:
+        raise ModelError(f"{path}: [modulator.{integrator}] holds figures of the integrator that is searched; name "
+                         f"only the other one's")
+    other = next(name for name in INTEGRATORS if name != integrator)
+    if other == "second" and other not in modulator:
+        return reference, None
+    name = f"modulator.{other}"
+    try:
+        figures = read_section(data, name, HELD, path)
+    except RequirementError as error:
+        raise ModelError(str(error)) from error
+    for key in HELD:
+        if not figures[key] > 0:
+            raise ModelError(f"{path}: [{name}] {key} must be positive, not {figures[key]!r}")
+    return lab_amplifier(figures, slew_scale), name
+
+
+def lab_amplifier(figures, slew_scale):
+    """Op-amp in the lab's loop from gain in dB, slew rate in the sky130 loop's V/us and GBW in MHz."""
+    return Amplifier(10 ** (figures["gain_db"] / 20), figures["slew_vus"] / slew_scale * 1e6,
+                     figures["gbw_mhz"] * 1e6)
+
+
 def load_study(path=REQUIREMENT):
     path = Path(path)
     try:
@@ -81,11 +138,17 @@ def load_study(path=REQUIREMENT):
         # Slew rate in V/us and GBW in MHz
         reference = read_section(data, "modulator.reference", PARAMETERS, path)
         search = read_section(data, "modulator.search", (), path,
-                              others=("steps_per_decade", "decades", "passes", "order"))
+                              others=("steps_per_decade", "decades", "passes", "order", "integrator"))
         sky130 = read_section(data, "modulator.sky130", ("full_scale_v",), path)
     except RequirementError as error:
         raise ModelError(str(error)) from error
     table = data["modulator"]
+    unknown = sorted(key for key, value in table.items() if isinstance(value, dict) and key not in TABLES)
+    if unknown:
+        raise ModelError(f"{path}: unknown table{'s' if len(unknown) > 1 else ''} "
+                         f"{', '.join(f'[modulator.{key}]' for key in unknown)}; the loop has a first and a "
+                         f"second integrator")
+    integrator = searched_integrator(table["search"], path)
     samples = whole_number(table, "samples", path, "modulator")
     time_constant = table.get("time_constant")
     if time_constant not in ("feedback", "lab"):
@@ -108,8 +171,9 @@ def load_study(path=REQUIREMENT):
     order = table["search"].get("order")
     if not isinstance(order, list) or sorted(order) != sorted(PARAMETERS):
         raise ModelError(f"{path}: [modulator.search] order must name each of {', '.join(PARAMETERS)} once")
+    held, held_table = held_amplifier(data, integrator, amplifier, sky130["full_scale_v"] / loop.full_scale, path)
     return Study(loop, amplifier, modulator["sqndr_min_db"], *counts, tuple(order), sky130["full_scale_v"], path,
-                 offsets)
+                 offsets, integrator, held, held_table)
 
 
 def grid(top, steps_per_decade, decades):
@@ -231,15 +295,24 @@ def alone(evaluate, reference, target_db, steps_per_decade, decades, log=print):
 def amplitude_figures(study, gain, slew, gbw):
     """SQNDR of each op-amp point at each amplitude of the set, one row a point, from one run of the model.
 
-    The first integrator's op-amp is the one given, the second stays at the reference point.
+    The searched integrator's op-amp is the one given, the other stays at its held figures.
     """
     gain, slew, gbw = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
                                             for value in (gain, slew, gbw)))
     amplitudes = study.amplitudes
     count = len(amplitudes)
-    first = Amplifier(*(np.repeat(value.ravel(), count) for value in (gain, slew, gbw)))
-    stream = modulate(study.loop, first, study.reference, np.tile(amplitudes, gain.size))
+    searched = Amplifier(*(np.repeat(value.ravel(), count) for value in (gain, slew, gbw)))
+    stream = modulate(study.loop, *study.pair(searched), np.tile(amplitudes, gain.size))
     return analyse(study.loop, stream).sqndr_db.reshape(gain.size, count)
+
+
+def sky130_figures(study, gain_db, slew_vus, gbw_mhz):
+    """SQNDR of each op-amp point at each amplitude of the set, one row a point, with the searched op-amp given
+    in the sky130 loop's units as least_opamp.toml and the locked limits give them."""
+    gain_db, slew_vus, gbw_mhz = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                                       for value in (gain_db, slew_vus, gbw_mhz)))
+    amplifier = lab_amplifier({"gain_db": gain_db, "slew_vus": slew_vus, "gbw_mhz": gbw_mhz}, study.slew_scale)
+    return amplitude_figures(study, amplifier.gain, amplifier.slew, amplifier.gbw)
 
 
 def least_over_set(figures):
@@ -257,6 +330,29 @@ def evaluator(study):
 def sky130(point, study):
     return {"gain_db": 20 * math.log10(point["gain"]), "slew_vus": point["slew"] * study.slew_scale / 1e6,
             "gbw_mhz": point["gbw"] / 1e6}
+
+
+def locked_limits(cell, folder=ROOT / "signoff"):
+    """Least gain, slew rate and GBW of a cell's locked specification, in the sky130 loop's units. The slew
+    rate is the lower of the two edges' limits."""
+    path = Path(folder) / f"{cell}.limits.toml"
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec")
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read the locked limits from {path}: {error}") from error
+    found = {}
+    for row in rows if isinstance(rows, list) else []:
+        name = row.get("name") if isinstance(row, dict) else None
+        if name in LIMIT_ROWS:
+            value = row.get("min")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ModelError(f"{path}: row {name} has no positive min, but {value!r}")
+            found[name] = float(value)
+    missing = [name for name in LIMIT_ROWS if name not in found]
+    if missing:
+        raise ModelError(f"{path}: no row {', '.join(missing)}")
+    return {"gain_db": found["gain"], "slew_vus": min(found["slew_rise"], found["slew_fall"]),
+            "gbw_mhz": found["unity_gain_bandwidth"]}
 
 
 def table_text(result, study, naive):
@@ -290,19 +386,30 @@ def least_text(result, study, reference_db):
     source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     scaled = sky130(result.point, study)
     lines = [f"# Generated by {GENERATOR} (ansatz_sizer/model/search.py) from {source}. Do not edit.",
-             f"# Input {tone_text(study.loop)}, at the {amplitude_text(study)}.",
-             "# Every SQNDR here is the least over those amplitudes, as in every scan of the search and in the",
-             "# scans of each figure alone with the others ideal.",
-             f"# SQNDR at the reference point {reference_db:.2f} dB, of the least figures together "
-             f"{result.sqndr_db:.2f} dB, target {study.target_db:g} dB.",
-             f"# {len(result.scans)} scans, {'converged' if result.converged else 'still changing at the last pass'}.",
-             "", "# First integrator's op-amp in the lab's loop", "[lab]",
+             f"# Input {tone_text(study.loop)}, at the {amplitude_text(study)}."]
+    if study.held_table:
+        text = held_text(study)
+        lines.append(f"# {text[0].upper()}{text[1:]}.")
+    lines += ["# Every SQNDR here is the least over those amplitudes, as in every scan of the search and in the",
+              "# scans of each figure alone with the others ideal.",
+              f"# SQNDR at the reference point {reference_db:.2f} dB, of the least figures together "
+              f"{result.sqndr_db:.2f} dB, target {study.target_db:g} dB.",
+              f"# {len(result.scans)} scans, {'converged' if result.converged else 'still changing at the last pass'}.",
+              "", f"# {study.integrator.capitalize()} integrator's op-amp in the lab's loop", "[lab]",
              f"gain = {result.point['gain']!r}", f"slew_vus = {result.point['slew'] / 1e6!r}",
              f"gbw_mhz = {result.point['gbw'] / 1e6!r}", f"sqndr_db = {result.sqndr_db:.4f}", "",
              "# The same, scaled to the sky130 loop", "[sky130]",
              f"gain_db = {scaled['gain_db']:.4f}", f"slew_vus = {scaled['slew_vus']:.4f}",
              f"gbw_mhz = {scaled['gbw_mhz']:.4f}"]
     return "\n".join(lines) + "\n"
+
+
+def held_text(study):
+    other = next(name for name in INTEGRATORS if name != study.integrator)
+    scaled = sky130({name: getattr(study.held, name) for name in PARAMETERS}, study)
+    return (f"{other} integrator's op-amp held at {scaled['gain_db']:.4g} dB, {scaled['slew_vus']:.4g} V/us "
+            f"and {scaled['gbw_mhz']:.4g} MHz in the sky130 loop ([{study.held_table}]), {study.held.gain:.4g} V/V, "
+            f"{study.held.slew / 1e6:.4g} V/us and {study.held.gbw / 1e6:.4g} MHz in the lab's loop")
 
 
 def read_least(path=LEAST, section="sky130", keys=("gain_db", "slew_vus", "gbw_mhz"), others=()):
@@ -325,21 +432,48 @@ def figures_text(figures):
     return ", ".join(f"{value:.2f}" for value in figures) + f" dB, least {least_over_set(figures):.2f} dB"
 
 
-def study_main(study, out, plots, log=print):
+def side_figures(study, limits):
+    """Figures that do not depend on the search: the reference point, each figure alone with the others ideal
+    and the locked limits. The log is kept and returned, so that it prints in the same order from a worker."""
+    lines = []
     start = time.process_time()
-    log(f"{tone_text(study.loop)}, {amplitude_text(study)}")
     reference = amplitude_figures(study, study.reference.gain, study.reference.slew, study.reference.gbw)[0]
     single = time.process_time() - start
-    log(f"reference point, both integrators at {study.reference.gain:g}, {study.reference.slew / 1e6:g} V/us, "
-        f"{study.reference.gbw / 1e6:g} MHz: {figures_text(reference)} ({bits(least_over_set(reference)):.2f} "
-        f"bits), the set in one evaluation of {single:.2f} s of CPU")
-    reference = float(least_over_set(reference))
-    result = search(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades,
-                    study.passes, study.order, log)
-    log("each parameter alone, the others ideal:")
-    naive = alone(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades, log)
+    lines.append(f"reference point, the {study.integrator} integrator's op-amp at {study.reference.gain:g}, "
+                 f"{study.reference.slew / 1e6:g} V/us, {study.reference.gbw / 1e6:g} MHz: {figures_text(reference)} "
+                 f"({bits(least_over_set(reference)):.2f} bits), the set in one evaluation of {single:.2f} s of CPU")
+    lines.append("each parameter alone, the others ideal:")
+    naive = alone(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades,
+                  lines.append)
+    locked = lab_amplifier(limits, study.slew_scale)
+    at_limits = amplitude_figures(study, locked.gain, locked.slew, locked.gbw)[0]
+    return float(least_over_set(reference)), naive, at_limits, lines
+
+
+def study_main(study, out, plots, log=print, jobs=1):
+    """Search the least figures and write them to out. With two jobs or more the figures that do not depend on
+    the search are made in a worker meanwhile; the figures and the log are the same either way."""
+    start, wall = time.process_time(), time.perf_counter()
+    limits = locked_limits(study.cell)
+    log(f"{tone_text(study.loop)}, {amplitude_text(study)}")
+    log(f"searching the {study.integrator} integrator's op-amp"
+        + (f"; {held_text(study)}" if study.held_table else ", the other at the reference point"))
+    if jobs > 1:
+        with ProcessPoolExecutor(1) as pool:
+            side = pool.submit(side_figures, study, limits)
+            result = search(evaluator(study), study.reference, study.target_db, study.steps_per_decade,
+                            study.decades, study.passes, study.order, log)
+            reference, naive, at_limits, lines = side.result()
+    else:
+        result = search(evaluator(study), study.reference, study.target_db, study.steps_per_decade, study.decades,
+                        study.passes, study.order, log)
+        reference, naive, at_limits, lines = side_figures(study, limits)
+    for line in lines:
+        log(line)
     least = amplitude_figures(study, result.point["gain"], result.point["slew"], result.point["gbw"])[0]
     log(f"least figures together: {figures_text(least)}")
+    log(f"at the locked limits of {study.cell} ({limits['gain_db']:g} dB, {limits['slew_vus']:g} V/us, "
+        f"{limits['gbw_mhz']:g} MHz in the sky130 loop): {figures_text(at_limits)}")
     log("")
     log(table_text(result, study, naive))
     log("")
@@ -348,38 +482,55 @@ def study_main(study, out, plots, log=print):
         f"{rate:.1f} evaluations a second in batches of up to {study.steps_per_decade} points at "
         f"{len(study.amplitudes)} amplitude{'s' if len(study.amplitudes) > 1 else ''} each; the scans with the "
         f"others ideal made {naive.evaluations} more")
-    # Stage the file under build and move it into place whole
-    staged = BUILD / "model" / f"{Path(out).name}.staged"
+    # Stage the file under build, draw the plots, and only then move the file into place whole
+    staged = BUILD / "model" / f"{study.cell}_{Path(out).name}.staged"
     staged.parent.mkdir(parents=True, exist_ok=True)
     staged.write_text(least_text(result, study, reference))
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    staged.replace(out)
-    log(f"wrote {out}")
     if plots:
         from .plots import write_plots
         for path in write_plots(study, result, Path(plots)):
             log(f"wrote {path}")
-    log(f"model step: {time.process_time() - start:.1f} s of CPU")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    staged.replace(out)
+    log(f"wrote {out}")
+    # Count wall time with a worker, because this process's CPU time leaves the worker's out
+    log(f"model step: {time.process_time() - start:.1f} s of CPU" if jobs < 2
+        else f"model step: {time.perf_counter() - wall:.1f} s, with a worker for the figures outside the search")
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer model")
-    parser.add_argument("--requirement", default=REQUIREMENT)
+    parser.add_argument("--integrator", choices=INTEGRATORS, default=None,
+                        help="integrator whose op-amp is searched (default: the one the requirement names)")
+    parser.add_argument("--requirement", default=None,
+                        help="requirement file (default: requirements/first_integrator.toml, or "
+                             "requirements/second_integrator.toml with --integrator second)")
     parser.add_argument("--out", default=None, help="least figures (default: the requirement's output folder)")
-    parser.add_argument("--plots", default=PLOTS, help="folder for the PSD and amplitude plots")
+    parser.add_argument("--plots", default=None,
+                        help="folder for the PSD and amplitude plots (default: build/model/, and build/model/CELL/ "
+                             "for the second integrator)")
     parser.add_argument("--no-plots", action="store_true")
+    parser.add_argument("-j", "--jobs", type=int, default=1,
+                        help="processes (default: 1); with 2 or more the figures outside the search are made in a "
+                             "worker meanwhile, and no figure changes")
     args = parser.parse_args(argv)
-    from ..requirement import check, outputs
+    if args.jobs < 1:
+        print(f"error: -j must be 1 or more, not {args.jobs}", file=sys.stderr)
+        return 2
+    from ..requirement import check_model, outputs
+    requirement = args.requirement or REQUIREMENTS[args.integrator or "first"]
 
-    # Check the whole requirement, the sizer's tables too, before anything runs
+    # Check the whole requirement before anything runs, and the sizer's tables too where a sizer reads it
     try:
-        _, study = check(args.requirement)
+        study = check_model(requirement, args.integrator)
     except RequirementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    plots = args.plots or (PLOTS if study.integrator == "first" else PLOTS / study.cell)
     try:
-        study_main(study, args.out or outputs(args.requirement) / LEAST.name, None if args.no_plots else args.plots)
+        study_main(study, args.out or outputs(requirement) / LEAST.name, None if args.no_plots else plots,
+                   jobs=args.jobs)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

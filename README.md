@@ -91,6 +91,29 @@ the set in 7 scans in 6.3 s of CPU, and the whole model step, with the scans of 
 the plots, took 16.6 s of CPU. Before the amplitude set the least figures were 41.0 dB, 1.893 V/us
 and 14.19 MHz, and `doc/modulator.rst`, section "Results", says how far they moved and why.
 
+### Second integrator
+
+The same search serves the second integrator's op-amp, the relaxed OTA (`relaxed_ota`). Its
+requirement, `requirements/second_integrator.toml`, holds the first integrator's op-amp at the
+minimums of its specification (60 dB, 8 V/us and 20 MHz in `[modulator.first]`) and starts the
+search at the relaxed OTA's locked limits. Run it from the top of the repository with:
+
+    .venv/bin/ansatz-sizer model --integrator second -j 2
+
+`--integrator second` reads `requirements/second_integrator.toml` unless `--requirement` names
+another file, and the step refuses a requirement that searches the other integrator. The least
+figures go into `designs/relaxed_ota/least_opamp.toml` and the plots into `build/model/relaxed_ota/`.
+With `-j 2` the figures outside the search are made in a worker meanwhile, which takes the step from
+about 14 s to 10 s, and no figure changes. No sizer reads the file yet.
+
+`make model` runs both integrators' searches and then `studies/second_integrator/figures.py`, which
+writes the figures at the locked limits and against the issue's independent loop into
+`studies/second_integrator/recorded.txt`. Run it after every change to the loop. The 2026-12-25 run
+on commit f0bd3ba with uncommitted changes gave 42.0 dB, 0.7981 V/us and 3.548 MHz as the least
+point (92.14 dB), 93.98 dB at the locked limits, and at least 92.30 dB over gains within 2 dB of the
+limit. `doc/modulator.rst`, section "Second integrator", gives every figure and compares them with
+the independent loop.
+
 ## Sizing
 
 The sizer follows the gm/ID method on lookup tables of the kit's own models.
@@ -339,6 +362,9 @@ Two commands cover the work:
     make test     # runs the tests, the short verification, the whole sign-off, the datasheet against
                   # the committed one, the model, guard-ring and modulator checks
 
+`make model` runs only the modulator studies of both integrators and records the second
+integrator's figures (section "Second integrator" above).
+
 `make` creates two virtual environments, `.venv` for the project on `python3` and `.venv-hdl21` for
 the Hdl21 netlister, and runs `ansatz-sizer run`. hdl21 7.0.0 installs on Python 3.10 to 3.12 only,
 so `.venv-hdl21` is built on the first of `python3.12`, `python3.11` and `python3.10` that runs, and
@@ -351,6 +377,8 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | Step | Command | Writes |
 |---|---|---|
 | modulator study | `ansatz-sizer model` | `designs/integrator_ota/least_opamp.toml`, plots in `build/model/` |
+| second integrator's study | `ansatz-sizer model --integrator second [-j 2]` | `designs/relaxed_ota/least_opamp.toml`, plots in `build/model/relaxed_ota/` |
+| second integrator's figures | `make model` (after both searches) | `studies/second_integrator/recorded.txt` |
 | XSPICE loop | `ansatz-sizer xspice` | `build/model/xspice_loop.sp`, the loop against the model and the vcm resistance study, plots in `build/model/` |
 | lookup tables | `ansatz-sizer lut` | `build/lut/PROCESS_TEMP.npz` |
 | sizing | `ansatz-sizer size [--least FILE]` | `designs/integrator_ota/sizing.toml`, `prediction.md` |
@@ -374,7 +402,7 @@ and commit the least figures, the sizing, its reports and the LEF. CI checks tha
 sizer write the committed least figures, sizing and prediction report again.
 
 `run`, `size`, `lut` and `verify` take `-j N`, the number of ngspice runs they start at a time,
-each on one thread. The default is the machine's core count, so give two flows on one machine a
+each on one thread. `model` takes `-j N` too, but never runs more than two processes. The default is the machine's core count, so give two flows on one machine a
 share each. `make` passes `JOBS` (`make JOBS=4`).
 
 The LEF and the xschem symbol are hand-over views, so copies are committed as
