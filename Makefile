@@ -52,7 +52,7 @@ views:
 	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli symbol
 
 pytest: run
-	$(VENV)/bin/pytest -v
+	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10
 
 verify-short: run
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS)
@@ -68,7 +68,7 @@ datasheet: venv
 # again from this run's report and must equal the committed one.
 test: run
 	@status=0; \
-	$(VENV)/bin/pytest -v || status=1; \
+	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10 || status=1; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	rm -f build/datasheet/datasheet.md; \

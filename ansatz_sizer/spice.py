@@ -13,6 +13,10 @@ from ansatz_sizer import BUILD, ROOT, pdk_file
 
 LIMITS = ROOT / "signoff" / "integrator_ota.limits.toml"
 RUNS = BUILD / "spice"
+
+# Most ngspice runs at once in this process, whatever a caller asks for. Test workers share the
+# cores, so each sets its own share here.
+CONCURRENCY = None
 KIT_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 # The kit's own init lines. Without hsa an nf=20 device does not carry 20 fingers' current.
@@ -234,6 +238,10 @@ def run_many(jobs, parallel=None):
     count = os.cpu_count() if parallel is None else parallel
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise SpiceError(f"parallel must be a positive whole number, not {count!r}")
+    if CONCURRENCY is not None:
+        if isinstance(CONCURRENCY, bool) or not isinstance(CONCURRENCY, int) or CONCURRENCY < 1:
+            raise SpiceError(f"the concurrency limit must be a positive whole number, not {CONCURRENCY!r}")
+        count = min(count, CONCURRENCY)
 
     def attempt(job):
         deck_text, name, figures, seed = (*job, 1) if len(job) == 3 else job

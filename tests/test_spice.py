@@ -5,6 +5,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -285,11 +287,12 @@ def test_run_folders(runs_folder, tmp_path):
 
 def test_default_folder_is_under_build(monkeypatch):
     monkeypatch.undo()
-    assert spice.RUNS == BUILD / "spice"
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    assert spice.RUNS == (BUILD / "spice" if worker is None else BUILD / "spice" / worker)
     result = run("* default folder\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n",
                  "runner_default", ("v(a)",))
     print(f"default run folder {result.folder}")
-    assert result.folder.parent == BUILD / "spice"
+    assert result.folder.parent == spice.RUNS
     assert re.fullmatch(r"runner_default-\d+", result.folder.name)
 
 
@@ -333,3 +336,37 @@ def test_bad_limits_fail(tmp_path, text):
         corners_from_limits(path)
     with pytest.raises(SpiceError):
         corners_from_limits(tmp_path / "missing.toml")
+
+
+def test_concurrency_caps_every_caller(monkeypatch):
+    def count_at_once(parallel, cap):
+        lock = threading.Lock()
+        running = [0, 0]
+
+        def fake_run(deck_text, name, figures, seed=1):
+            with lock:
+                running[0] += 1
+                running[1] = max(running)
+            time.sleep(0.02)
+            with lock:
+                running[0] -= 1
+            return name
+
+        monkeypatch.setattr(spice, "run", fake_run)
+        monkeypatch.setattr(spice, "CONCURRENCY", cap)
+        names = run_many([("", f"cap{index}", ()) for index in range(8)], parallel=parallel)
+        assert names == [f"cap{index}" for index in range(8)]
+        return running[1]
+
+    # Cap below the request, request below the cap, and no cap
+    assert count_at_once(4, 2) <= 2
+    assert count_at_once(1, 3) == 1
+    assert count_at_once(3, None) >= 2
+    print("concurrency: the cap and the request each bound the runs at once")
+
+
+@pytest.mark.parametrize("cap", [0, -1, 1.5, True, "2"])
+def test_garbled_concurrency_fails(monkeypatch, cap):
+    monkeypatch.setattr(spice, "CONCURRENCY", cap)
+    with pytest.raises(SpiceError, match="concurrency limit"):
+        run_many([("* x\n.end\n", "garbled_cap", ())], parallel=1)
