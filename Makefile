@@ -65,16 +65,15 @@ datasheet: venv
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS)
 
 # Run every check, then print the open items whether or not one failed. The datasheet is written
-# again from this run's report and must equal the committed one.
+# again from this run's report and must agree with the committed one.
 test: run
 	@status=0; \
 	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10 || status=1; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	rm -f build/datasheet/datasheet.md; \
-	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md || status=1; \
-	diff -u designs/integrator_ota/datasheet.md build/datasheet/datasheet.md \
-		|| { echo "designs/integrator_ota/datasheet.md differs from the one this run writes"; status=1; }; \
+	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \
+		--against designs/integrator_ota/datasheet.md || status=1; \
 	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; \
 	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; \
 	$(VENV)/bin/ansatz-sizer check-modulator || status=1; \

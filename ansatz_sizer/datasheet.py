@@ -1022,16 +1022,73 @@ def plot(sheet, data, folder, log=print):
 
 # Command
 
+# Two sign-off runs of the same sources differ in their last digits, because Magic names and orders the
+# extracted network's nodes differently from run to run. A committed datasheet stands for a run when
+# every figure agrees within these and every word is the same.
+AGREE_RELATIVE = 0.01
+AGREE_ABSOLUTE = 0.05
+NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+(?:\.\d+)?|\.\d+)(?:[eE][-+]?\d+)?(?!\w|\.\d)")
+DIGEST = re.compile(r"Run figures [0-9a-f]{8} ")
+
+
+def tokens(text):
+    """Words and numbers of a datasheet, the run's digest left out."""
+    text = DIGEST.sub("Run figures ", text)
+    words, numbers, start = [], [], 0
+    for found in NUMBER.finditer(text):
+        words.append(text[start:found.start()])
+        numbers.append(found.group())
+        start = found.end()
+    words.append(text[start:])
+    return words, numbers
+
+
+def disagreements(committed, written):
+    """Where two datasheets differ beyond the scatter of two runs, as lines to print."""
+    committed_words, committed_numbers = tokens(committed)
+    written_words, written_numbers = tokens(written)
+    if committed_words != written_words:
+        old, new = committed.splitlines(), written.splitlines()
+        changed = [f"line {index + 1}: {a!r} against {b!r}" for index, (a, b) in enumerate(zip(old, new))
+                   if tokens(a)[0] != tokens(b)[0]]
+        if len(old) != len(new):
+            changed.append(f"{len(old)} lines against {len(new)}")
+        return changed or ["the words differ"]
+    found = []
+    for index, (old, new) in enumerate(zip(committed_numbers, written_numbers)):
+        a, b = float(old), float(new)
+        if abs(a - b) > max(AGREE_RELATIVE * max(abs(a), abs(b)), AGREE_ABSOLUTE):
+            found.append(f"figure {index + 1}: {old} against {new}")
+    return found
+
+
+def check_against(committed, written):
+    """Compare a committed datasheet with one just written, and print the verdict."""
+    for path in (committed, written):
+        if not Path(path).is_file():
+            raise DatasheetError(f"{path}: datasheet not found")
+    found = disagreements(Path(committed).read_text(), Path(written).read_text())
+    if found:
+        print(f"{shown(Path(committed))} does not stand for this run:\n  " + "\n  ".join(found))
+        return False
+    print(f"{shown(Path(committed))} agrees with this run within {AGREE_RELATIVE:.0%} or {AGREE_ABSOLUTE:g} "
+          f"of each figure")
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer datasheet")
     parser.add_argument("--report", default=REPORT, help="sign-off report.json")
     parser.add_argument("--out", default=DATASHEET, help="where the datasheet goes")
     parser.add_argument("--no-plots", action="store_true", help="write the text alone, with no ngspice runs")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
+    parser.add_argument("--against", help="a committed datasheet that must agree with the one written")
     args = parser.parse_args(argv)
     out = Path(args.out)
     staged = OUT / "staged"
     try:
+        if args.against is not None and not Path(args.against).is_file():
+            raise DatasheetError(f"{args.against}: datasheet not found")
         sheet = read_inputs(args.report)
         written = text(sheet)
         shutil.rmtree(staged, ignore_errors=True)
@@ -1056,4 +1113,12 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     (staged / out.name).replace(out)
     print(f"wrote {shown(out)} from {shown(sheet.run.report)} ({sheet.run_name}, verdict {sheet.run.verdict})")
+    if args.against is not None:
+        try:
+            if not check_against(args.against, out):
+                return 1
+        except DatasheetError as error:
+            print(f"error: {error}", file=sys.stderr)
+            print("datasheet failed: the committed datasheet could not be compared")
+            return 2
     return 0

@@ -1,6 +1,7 @@
 """Datasheet tests"""
 
 import math
+import re
 import shutil
 from dataclasses import replace
 
@@ -253,3 +254,73 @@ def test_read_columns_refuses_a_garbled_file(tmp_path):
         datasheet.read_columns(path, ("frequency",))
     with pytest.raises(DatasheetError, match="wrote no"):
         datasheet.read_columns(tmp_path / "absent.txt", ("frequency",))
+
+
+# Committed datasheet against a later run
+
+COMMITTED = ROOT / "designs" / "integrator_ota" / "datasheet.md"
+
+
+def test_a_second_run_of_the_same_sources_agrees():
+    committed = COMMITTED.read_text()
+    second = (FIXTURE / "second_run_datasheet.md").read_text()
+    assert committed != second
+    assert datasheet.disagreements(committed, second) == []
+    assert datasheet.disagreements(second, committed) == []
+    print("the CI run's datasheet agrees with the committed one within the run-to-run scatter")
+
+
+@pytest.mark.parametrize("old, new, agrees", [
+    ("| 100 |", "| 100.99 |", True),
+    ("| 100 |", "| 101.02 |", False),
+    ("| 1.00 |", "| 1.049 |", True),
+    ("| 1.00 |", "| 1.051 |", False),
+    ("| -16.925 |", "| -16.75 |", False),
+    ("| 0.000 |", "| -0.04 |", True),
+])
+def test_figures_just_inside_and_past_the_scatter(old, new, agrees):
+    for first, second in ((old, new), (new, old)):
+        found = datasheet.disagreements(f"a {first} b\n", f"a {second} b\n")
+        assert (found == []) == agrees, (first, second, found)
+
+
+def test_the_run_digest_is_left_out():
+    text = COMMITTED.read_text()
+    digest = re.search(r"Run figures ([0-9a-f]{8}) ", text).group(1)
+    assert datasheet.disagreements(text, text.replace(digest, "0123abcd")) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| met |", "| **missed** |"),
+    ("of commit f0bd3ba,", "of commit f1bd3ba,"),
+    ("| sf_cold_low |", "| ss_cold_low |"),
+    ("| M10 |", "| M11 |"),
+    ("at least 60 dB", "at least 60 dB."),
+])
+def test_a_changed_word_fails(old, new):
+    text = COMMITTED.read_text()
+    assert old in text
+    assert datasheet.disagreements(text, text.replace(old, new, 1))
+    assert datasheet.disagreements(text.replace(old, new, 1), text)
+
+
+def test_a_missing_or_extra_line_fails():
+    text = COMMITTED.read_text()
+    assert datasheet.disagreements(text, text + "| extra |\n")
+    assert datasheet.disagreements(text, "\n".join(text.splitlines()[:-1]))
+
+
+def test_a_missing_datasheet_cannot_be_compared(tmp_path):
+    present = tmp_path / "present.md"
+    present.write_text(COMMITTED.read_text())
+    with pytest.raises(DatasheetError, match="datasheet not found"):
+        datasheet.check_against(tmp_path / "missing.md", present)
+    with pytest.raises(DatasheetError, match="datasheet not found"):
+        datasheet.check_against(present, tmp_path / "missing.md")
+    assert datasheet.check_against(present, present)
+
+
+def test_against_a_missing_datasheet_refuses_before_running(tmp_path, capsys):
+    assert datasheet.main(["--against", str(tmp_path / "missing.md"), "--out", str(tmp_path / "out.md"),
+                           "--no-plots"]) == 2
+    assert not (tmp_path / "out.md").exists()
