@@ -11,16 +11,19 @@ a two-level quantiser and a two-level DAC at plus and minus the full scale. It i
 Loop
 ----
 
-Sample n of the loop is computed in this order. The quantiser decides on its input, and both
-integrators then take their charge in the following half period::
+Each integrator works in two phases of half a clock period. In the sampling phase (phase 1) the
+sampling capacitors take their inputs, and the quantiser decides at its end. In the transfer phase
+(phase 2) both integrators take their charge. Sample n of the loop is computed in this order::
 
     y[n]    = u[n] + x2[n] + kff x1[n]
     v[n]    = +FS if y[n] > 0, else -FS
     x1[n+1] = I1(x1[n], u[n] - v[n])
     x2[n+1] = I2(x2[n], x1[n])
 
-I1 and I2 are the integrator updates below, with k = ki1 and k = ki2. With ideal op-amps,
-I(x, w) = x + k w, and both integrators delay by one sample, so the loop filter from v to y is
+x1[n] and x2[n] are the integrator outputs at the end of the sampling phase of sample n, which is what
+the quantiser, the summer and the second integrator's sampling capacitor see. I1 and I2 are the
+updates below over one transfer and the sampling phase after it, with k = ki1 and k = ki2. With ideal
+op-amps, I(x, w) = x + k w, and both integrators delay by one sample, so the loop filter from v to y is
 ki1 z^-1 / (1 - z^-1) (kff + ki2 z^-1 / (1 - z^-1)). The noise transfer function has a double zero at DC.
 
 The input is a sine of 1 V, which is the lab's -6 dBFS (1 V against 2 V). The loop runs at 4.096 MHz
@@ -44,30 +47,46 @@ output that the transfer tends to::
 
     x_inf = (x (1 + 1/G) + k w) / (1 + (1 + k)/G)
 
-so finite gain leaks a fraction of about k/G of the held output every sample and scales the input
-by about 1 - (1 + k)/G.
+Here x is the output that the charge on Ci holds once the op-amp has settled in the sampling phase.
+Finite gain leaks a fraction of about k/G of it every sample and scales the input by about
+1 - (1 + k)/G.
 
 The transfer lasts half a clock period, t = 1 / (2 fs). The op-amp is in feedback with the factor
-beta = Ci / (Ci + Cs) = 1 / (1 + k), so it settles with the time constant::
+beta = Ci / (Ci + Cs) = 1 / (1 + k). A single-pole op-amp of gain G and unity-gain frequency GBW then
+settles with the time constant::
 
-    tau = 1 / (2 pi GBW beta)
+    tau = 1 / (2 pi GBW (beta + 1/G))
 
-The lab's code model (``zinteg2sc`` in section 4.3) uses tau = 1 / (2 pi GBW). That form is kept as the
-option ``time_constant = "lab"`` of the requirement file, for comparison with the lab's figures. The
-circuit and the XSPICE build contain beta physically, so ``"feedback"`` is the default.
+The 1/G term is the op-amp's own output conductance and shortens tau by about 1% at 42 dB.
 
-Let d = x_inf - x. A linear transfer starts with the slope |d| / tau. If that is no more than the slew
-rate SR, the output settles exponentially and the error left at the end of the half period is
-|d| exp(-t / tau). Otherwise the output slews at SR until the remaining error equals SR tau, which
-takes::
+Let d be the distance from the output at the start of the phase to the output it tends to. A linear
+step starts with the slope ``|d|`` / tau. If that is no more than the slew rate SR, the output settles
+exponentially and the error left at the end of the half period is ``|d|`` exp(-t / tau). Otherwise the
+output slews at SR until the remaining error equals SR tau, which takes::
 
     ts = |d| / SR - tau
 
 and then settles for the rest of the half period, leaving SR tau exp(-(t - ts) / tau). When ts is longer
-than t, the output moves by SR t and no further. The output at the end of the transfer is
-x + sign(d) (|d| - error). The three cases meet where they join, so the update is continuous in d.
+than t, the output moves by SR t and no further. The three cases meet where they join, so the update
+is continuous in d.
 
-The first integrator's largest step is ki1 (|u| + FS) = 0.3 x 3 V = 0.9 V. At SR t = 0.9 V, about
+The transfer ends with the output short of x_inf by some error e. When the phase 2 switches open,
+the summing node carries only beta of that error, so the charge left on Ci is that of the output::
+
+    x_held = x_inf - k / ((1 + k) (1 + 1/G)) e
+
+In the sampling phase Ci alone is in the feedback path (beta = 1), and the output settles on towards
+x_held with tau = 1 / (2 pi GBW (1 + 1/G)), slewing first where the step asks for it, by the same three
+cases. The first integrator keeps 0.3 / 1.3 = 23% of the transfer's error, and the sampling phase
+recovers the rest before the quantiser decides. x1[n+1] above is the output at the end of this
+sampling phase, and the next transfer starts from it and aims at the output given by x_held.
+
+The lab's code model (``zinteg2sc`` in section 4.3) has one phase with tau = 1 / (2 pi GBW) and keeps
+the whole error. That form is kept as the option ``time_constant = "lab"`` of the requirement file, for
+comparison with the lab's figures. The circuit and the XSPICE build contain beta and the sampling phase
+physically, so ``"feedback"`` is the default.
+
+The first integrator's largest step is ki1 (``|u|`` + FS) = 0.3 x 3 V = 0.9 V. At SR t = 0.9 V, about
 7.4 V/us, it no longer finishes in the half period, and SQNDR falls off a cliff below that.
 
 SQNDR
@@ -129,7 +148,10 @@ the three gain rows, the slew floor to both edges and the GBW floor to the unity
 Results
 -------
 
-This run of ``ansatz-sizer model`` on the default requirement printed:
+This run of ``ansatz-sizer model`` on the default requirement printed (2026-12-25, worktree at
+f0bd3ba with the two-phase integrator of this change, run as
+``ansatz-sizer model --out build/least_check.toml --no-plots``, whose output is identical to the
+committed ``least_opamp.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -140,24 +162,29 @@ This run of ``ansatz-sizer model`` on the default requirement printed:
      - Least together, sky130 loop
    * - gain
      - 70.79 V/V
-     - 31.62 V/V (30.0 dB)
-     - 30.0 dB
+     - 125.9 V/V (42.0 dB)
+     - 42.0 dB
    * - slew rate
      - 7.962 V/us
-     - 12.62 V/us
-     - 1.893 V/us
+     - 10.02 V/us
+     - 1.504 V/us
    * - GBW
-     - 0.02832 MHz
-     - 15.92 MHz
-     - 15.92 MHz
+     - 0.7981 MHz
+     - 12.65 MHz
+     - 12.65 MHz
    * - SQNDR of the three together
-     - 92.60 dB
-     - 93.63 dB (15.26 bits)
+     - 93.73 dB
+     - 92.23 dB (15.03 bits)
      - the same
 
-Every SQNDR here is the least over the amplitude set. The reference point gives 95.25 dB
-(15.53 bits) with both op-amps at 10000, 20 V/us and 40 MHz, and the ideal loop 95.32 dB. The run was
-``make run`` on a fresh checkout of this change (the model step prints the table above).
+Every SQNDR here is the least over the amplitude set. The reference point gives 95.43 dB
+(15.56 bits) with both op-amps at 10000, 20 V/us and 40 MHz, and the ideal loop 95.32 dB.
+
+The one-phase model that came before the sampling phase gave 31.62 V/V (30.0 dB), 12.62 V/us and
+15.92 MHz together at 93.63 dB, with the reference point at 95.25 dB. The sampling phase moved the
+gain floor up by 12 dB and lowered the slew and GBW floors by about 20%. With the whole transfer
+error kept, a slow op-amp lost charge that the circuit recovers in the next phase, so speed was
+overvalued against gain.
 
 Before the amplitude set, the search judged each point at 1 V on bin 8 and gave 112.2 V/V (41.0 dB),
 12.62 V/us and 14.19 MHz together at 94.08 dB, with the reference point at 97.45 dB. The set and the
@@ -167,18 +194,20 @@ floor, and the new point lies elsewhere on the grid rather than beyond it.
 
 The set makes the least figures floors over its seven amplitudes, not over every amplitude between
 them. ``studies/amplitude_set/amplitudes.py`` runs 21 amplitudes from 1.00 V to 1.02 V on the default
-requirement, and its output is kept in ``studies/amplitude_set/recorded.txt``. The new least point
-gave 91.87 dB to 97.04 dB there, with one of the 21 below 92 dB, and the old one 91.08 dB to 96.77 dB
-with five below. The figure also moves with rounding: the new least point with its figures rounded to
-the four digits of ``least_opamp.toml`` gave 92.92 dB over the set instead of 93.63 dB. The
-specification's limits lie well above every least figure (next section), so the sizing does not rest
-on this scatter.
+requirement, and its output is kept in ``studies/amplitude_set/recorded.txt``. That record was made
+with the one-phase model and its least point (31.62 V/V, 12.62 V/us, 15.92 MHz), which gave 91.87 dB
+to 97.04 dB there, with one of the 21 below 92 dB. It has not been run again for the present least
+point. The figure also moves with rounding: that least point with its figures rounded to the four
+digits of ``least_opamp.toml`` gave 92.92 dB over the set instead of 93.63 dB. The specification's
+limits lie well above every least figure (next section), so the sizing does not rest on this scatter.
 
-GBW alone matters little in this loop. With an unlimited slew rate, incomplete linear settling only
-scales the first integrator's coefficient, and a one-bit quantiser takes up a gain change, so GBW can
-fall to 20 kHz. Together with a finite slew rate it cannot, because slewing uses up most of the half
-period and the rest must settle. At 12.6 V/us and 15.9 MHz (tau = 13.0 ns) the 0.9 V step slews for
-58 ns, which leaves 64 ns, about 4.9 tau, to settle, and 15.9 MHz is the least GBW together.
+GBW alone matters little in this loop. With an unlimited slew rate, incomplete linear settling
+mostly scales the first integrator's coefficient, and a one-bit quantiser takes up a gain change, so
+GBW alone can fall to 0.80 MHz. Together with a finite slew rate it cannot, because slewing uses up
+most of the half period and the rest must settle. At 10.02 V/us and 12.65 MHz (tau = 16.2 ns) the
+0.9 V step slews for 73.6 ns, which leaves 48.5 ns, about 3.0 tau, to settle. The transfer then ends
+8.1 mV short, Ci keeps 1.9 mV of that, and the sampling phase recovers most of it before the
+quantiser decides.
 
 Every least figure lies below the specification's limit (60 dB, 8 V/us and 20 MHz), so the
 specification sets every row of the sizing, and the sizing is the one written before the study.
@@ -219,6 +248,24 @@ Checks
    * - One settling step at 1 MHz
      - 0.04457 V with beta, 0.05355 V in the lab's form
      - exact
+   * - One settling step with G = 10 at 1 MHz
+     - tau = 1 / (2 pi GBW (beta + 1/G))
+     - exact
+   * - Transfer and sampling phase at 1 MHz, 0.1 V step
+     - Ci holds 0.08721 V, the sampling phase ends at 0.06740 V
+     - exact
+   * - Share of the transfer error that Ci keeps with G = 10
+     - k / ((1 + k) (1 + 1/G))
+     - exact
+   * - Sampling phase at 5 V/us and 10 MHz after a transfer that slews throughout
+     - Ci holds 0.8332 V, the output slews for 28.65 ns and ends 0.225 mV short, both signs
+     - exact
+   * - Sampling phase at 2 V/us
+     - slews another 0.2441 V, both signs
+     - exact
+   * - Transfer that starts from an output short of its held charge
+     - aims at the held charge's x_inf
+     - exact
    * - Reference point
      - more than 15 bits
      -
@@ -242,8 +289,10 @@ The search starts at the locked limits of the cell (``signoff/relaxed_ota.limits
 4 V/us and 10 MHz, which is 316.2 V/V, 26.67 V/us and 10 MHz in the lab's loop) and runs as
 described under "Least op-amp figures". The reference point is written to the last digit, so the
 first point of the search is exactly the limits' own. A run on a copy of the requirement with the
-lab's reference point (10000, 20 V/us, 40 MHz) ended at 66.0 dB, 0.5986 V/us and 5.036 MHz
-(92.77 dB), with the gain above its limit, and that is why the requirement starts from the limits.
+lab's reference point (10000, 20 V/us, 40 MHz) ended at 61.0 dB, 0.3366 V/us and 4.488 MHz
+(92.06 dB), with the gain above its limit, and that is why the requirement starts from the limits
+(``ansatz-sizer model --integrator second --no-plots -j 2`` on a copy in ``build/check/``,
+2026-12-25, with the two-phase integrator).
 
 Running the search
 ~~~~~~~~~~~~~~~~~~
@@ -255,7 +304,7 @@ Run the search with::
 The least figures are staged under ``build/model/``, the plots go into ``build/model/relaxed_ota/``,
 and the file is then moved to ``designs/relaxed_ota/least_opamp.toml`` (generated, committed). With
 ``-j 2`` or more, the reference point, the scans of each figure alone and the figures at the locked
-limits are made in a worker process while the search runs. This takes the step from 13.9 s to 10.2 s,
+limits are made in a worker process while the search runs. This took the step from 13.9 s to 10.2 s in the run that added it,
 and the written file is the same byte for byte. More than two jobs gain nothing. No sizer reads the
 file yet.
 
@@ -274,8 +323,9 @@ gives.
 Results
 ~~~~~~~
 
-These figures come from ``ansatz-sizer model --integrator second -j 2``, run on 2026-12-25 on commit
-f0bd3ba with this change not yet committed:
+These figures come from ``ansatz-sizer model --integrator second -j 4`` (``make model``), run on
+2026-12-25 on commit bd88413 with the two-phase integrator of the XSPICE agreement not yet
+committed:
 
 .. list-table::
    :header-rows: 1
@@ -285,38 +335,39 @@ f0bd3ba with this change not yet committed:
      - Least together, lab loop
      - Least together, sky130 loop
    * - gain
-     - 70.79 V/V
-     - 125.9 V/V (42.0 dB)
-     - 42.0 dB
+     - 89.13 V/V
+     - 112.2 V/V (41.0 dB)
+     - 41.0 dB
    * - slew rate
-     - 4.226 V/us
-     - 5.321 V/us
-     - 0.7981 V/us
+     - 3.357 V/us
+     - 2.667 V/us
+     - 0.4 V/us
    * - GBW
-     - 3.162 MHz
-     - 3.548 MHz
-     - 3.548 MHz
+     - 2.818 MHz
+     - 1.413 MHz
+     - 1.413 MHz
    * - SQNDR of the three together
-     - 90.40 dB
-     - 92.14 dB (15.01 bits)
+     - 92.43 dB
+     - 93.51 dB (15.24 bits)
      - the same
    * - SQNDR at the locked limits (50 dB, 4 V/us, 10 MHz)
      -
-     - 93.98 dB
+     - 93.74 dB
      - the same
 
 "The others ideal" means the other two figures of the second op-amp, with the first op-amp held. The
-search made 260 evaluations of the set in 13 scans and converged. Every least figure lies below its
+search made 140 evaluations of the set in 7 scans and converged. Every least figure lies below its
 limit and the limits together keep 92 dB, so the locked limits will set the sizing of the cell. The
 least figures are one point, as for the first integrator, and they move with the point the search
-starts from.
+starts from. The slew rate together lies below the slew rate alone because each scan stops at its
+first miss, and the loop's scatter lets a point further down pass where a nearer one failed.
 
 Locked limits
 ~~~~~~~~~~~~~
 
-The run of ``studies/second_integrator/figures.py`` of the same date (``recorded.txt``) judged the
-locked slew rate and GBW with the gain moved by up to 2 dB in steps of 0.1 dB. Steps that fine are
-needed because SQNDR scatters by 2 dB to 4 dB between neighbouring points.
+The run of ``studies/second_integrator/figures.py`` in the same ``make model`` (``recorded.txt``)
+judged the locked slew rate and GBW with the gain moved by up to 2 dB in steps of 0.1 dB. Steps that
+fine are needed because SQNDR scatters by 2 dB to 4 dB between neighbouring points.
 
 .. list-table::
    :header-rows: 1
@@ -325,32 +376,31 @@ needed because SQNDR scatters by 2 dB to 4 dB between neighbouring points.
      - Least SQNDR, the requirement's seven amplitudes
      - Least SQNDR, the five amplitudes of the independent loop
    * - 48 dB
-     - 93.19 dB
-     - 93.16 dB
-   * - 49 dB
-     - 93.06 dB
-     - 96.36 dB
-   * - 49.1 dB, the least of the 41 points on the seven
-     - 92.30 dB
-     - 95.36 dB
-   * - 49.5 dB, the least of the 41 points on the five
-     - 93.55 dB
-     - 92.11 dB
+     - 94.26 dB
+     - 94.26 dB
+   * - 49 dB, the least of the 41 points on the five
+     - 95.15 dB
+     - 91.14 dB
    * - 50 dB (the limit)
-     - 93.98 dB
-     - 93.77 dB
+     - 93.74 dB
+     - 93.74 dB
    * - 51 dB
-     - 93.61 dB
-     - 95.02 dB
+     - 94.31 dB
+     - 94.39 dB
+   * - 51.7 dB, the least of the 41 points on the seven
+     - 92.02 dB
+     - 93.75 dB
    * - 52 dB
-     - 94.41 dB
-     - 92.47 dB
+     - 93.11 dB
+     - 93.83 dB
 
-The least over gains within 2 dB of the limit is 92.30 dB on the requirement's set, which
-``tests/test_second_integrator.py`` requires to be 92 dB or more, and 92.11 dB on the five amplitudes
-of the independent loop (see below). From 46 dB to 60 dB in 1 dB steps the same run gave 92.25 dB to
-94.85 dB on the requirement's set, the least at 56 dB. Note that the margin above the target is only 0.3 dB at the worst gain, which is within the
-scatter of the loop, so a block with more gain than its limit is not judged better by this model.
+The least over gains within 2 dB of the limit is 92.02 dB on the requirement's set, which
+``tests/test_second_integrator.py`` requires to be 92 dB or more. On the five amplitudes of the
+independent loop it is 91.14 dB at 49 dB, and five of the 41 gains give less than 92 dB there, each
+at its -1 dB or +1 dB amplitude, outside the requirement's window. From 46 dB to 60 dB in 1 dB steps
+the same run gave 92.53 dB to 95.58 dB on the requirement's set. Note that the margin above the
+target is only 0.02 dB at the worst gain, which is within the scatter of the loop, so a block with
+more gain than its limit is not judged better by this model.
 
 Against the issue's figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -369,65 +419,64 @@ project's model, whose amplitude set is not recorded. The run of ``figures.py`` 
      - Model, the requirement's seven
    * - 50 dB, 4 V/us, 10 MHz (locked limits)
      - 93.7 dB, independent loop
-     - 93.77 dB
-     - 93.98 dB
+     - 93.74 dB
+     - 93.74 dB
    * - 45 dB, 2 V/us, 10 MHz
      - 90.9 dB, independent loop
-     - 90.94 dB
-     - 93.08 dB
+     - 92.08 dB
+     - 94.83 dB
    * - 50 dB, 4 V/us, 10 MHz (locked limits)
      - 93.2 dB, review run
-     - 93.77 dB
-     - 93.98 dB
+     - 93.74 dB
+     - 93.74 dB
    * - 45 dB, 2 V/us, 10 MHz
      - 93.6 dB, review run
-     - 90.94 dB
-     - 93.08 dB
+     - 92.08 dB
+     - 94.83 dB
    * - Least from 46 dB to 60 dB, 4 V/us, 10 MHz
      - 91.9 dB, independent loop
-     - 91.91 dB (47 dB)
-     - 92.25 dB (56 dB)
+     - 91.14 dB (49 dB)
+     - 92.53 dB (46 dB)
    * - Greatest from 46 dB to 60 dB, 4 V/us, 10 MHz
      - 96.3 dB, independent loop
-     - 96.36 dB (49 dB)
-     - 94.85 dB (57 dB)
+     - 94.75 dB (60 dB)
+     - 95.58 dB (54 dB)
    * - Gain alone, the others ideal, last point before a miss
      - about 48 dB, independent loop
-     - 48 dB
-     - 37 dB
+     - 46 dB
+     - 39 dB
    * - Slew rate alone, the others ideal
      - about 0.7 V/us, independent loop
-     - 0.634 V/us
-     - 0.634 V/us
+     - none, the first point gives 91.11 dB
+     - 0.5036 V/us
    * - GBW alone, the others ideal
      - about 4.5 MHz, independent loop
-     - 5.012 MHz
-     - 3.162 MHz
+     - none, the first point gives 90.84 dB
+     - 2.818 MHz
 
-On the five amplitudes the model lies within 0.07 dB of every SQNDR of the independent loop. The
-agreement shows that the two loops compute the same charge transfer, so this comparison checks the code, the tone
-placement and the SQNDR, and not the charge-transfer model itself. The XSPICE loop below is the check
-of that. The issue does not say how its floors for the second op-amp alone were taken. Here each
-figure is scanned down alone with the other two ideal (gain in 1 dB steps, slew rate and GBW on the
-search's grid of 20 points a decade), and the last point before the first miss is given. On the five
-amplitudes the gain and slew floors agree with the issue within one step of the scan. The GBW floor
-is one step above the issue's, because 4.467 MHz gives 91.87 dB, 0.13 dB short of the target.
+At the locked limits the model lies within 0.04 dB of the independent loop. The one-phase model that
+came before the sampling phase lay within 0.07 dB of every figure of the independent loop on the five
+amplitudes (``recorded.txt`` at 0afdb40), so the independent loop computes the one-phase charge
+transfer, in which the whole transfer error stays on Ci. The present model recovers the part of that
+error which the sampling phase settles out, as the XSPICE loop does cycle by cycle (see "Agreement"
+below), and the figures away from the limits move by more than 1 dB.
 
-Three differences are larger than 1 dB. None is counted as a miss, for these reasons.
+These differences are larger than 1 dB:
 
-* At 45 dB, 2 V/us and 10 MHz the requirement's seven amplitudes give 93.08 dB, 2.2 dB above the
-  independent loop. The least of the five falls at -1 dB (90.94 dB), outside the requirement's window
-  of plus and minus 0.5 dB, so the amplitude set explains the difference. The five amplitudes still
-  give 92.11 dB or more over gains within 2 dB of the limit at the other limits, so the locked limits
-  keep 92 dB on both sets.
-* The review run's 93.6 dB at the same point lies 2.7 dB from the model on the five amplitudes and
-  0.52 dB from the model on the requirement's set, which is the set the project's model runs by
-  default. The review run's set is not recorded, so this reading was not confirmed further. At the
-  locked limits the review run lies 0.78 dB from the requirement's set and 0.57 dB from the five.
-* The gain and GBW floors on the requirement's set (37 dB and 3.162 MHz) lie far below the issue's.
-  The seven amplitudes leave out -1 dB and +1 dB, where the scatter pulls the least down, so a floor
-  taken at the first miss of a scan falls further. On the five amplitudes both agree with the issue as
-  described above.
+* At 45 dB, 2 V/us and 10 MHz the five amplitudes give 92.08 dB, 1.18 dB above the independent loop,
+  because the sampling phase recovers part of the slow op-amp's transfer error. This is a listed miss
+  of ``tests/test_second_integrator.py`` (xfail). The requirement's seven give 94.83 dB, and the
+  least of the five falls at -1 dB, outside the requirement's window of plus and minus 0.5 dB.
+* The greatest SQNDR over 46 dB to 60 dB on the five amplitudes is 94.75 dB against the independent
+  loop's 96.3 dB, 1.55 dB lower, and the least is 91.14 dB against 91.9 dB. The scatter from point to
+  point is 2 dB to 4 dB in both loops, and the two loops no longer compute the same transfer, so the
+  extremes fall at other gains. This is also a listed miss (xfail).
+* The review run's 93.6 dB at 45 dB lies 1.52 dB from the model on the five amplitudes and 1.23 dB
+  from the requirement's set. The review run's set and model version are not recorded, so the
+  difference is not explained further.
+* The floors of each figure alone on the five amplitudes cannot be compared. The five include the
+  -1 dB amplitude, which misses 92 dB at the slew and GBW scans' first point with the other figures
+  ideal, so these scans find no floor. On the requirement's set the floors lie below the issue's.
 
 Second integrator checks
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -442,7 +491,7 @@ Second integrator checks
    * - Least over the requirement's set at 48 dB to 52 dB in 0.1 dB steps, 4 V/us and 10 MHz
      - 92 dB or more
    * - The model on the five amplitudes at both points of the independent loop and over 46 dB to 60 dB
-     - the independent loop's figure within 1 dB
+     - the independent loop's figure within 1 dB (listed misses at 45 dB and over the gain span)
    * - ``studies/second_integrator/figures.py`` run again
      - ``recorded.txt`` unchanged
    * - Held figures of the first op-amp in the lab's units
@@ -503,22 +552,30 @@ levels are plus and minus 2 V.
    * - DAC
      - ``dac_bridge`` at plus and minus the full scale, 1 ns edges
    * - Op-amps
-     - the macromodel below, the first at the figures under study, the second at the reference
-       point (10000, 20 V/us, 40 MHz)
+     - two instances of the macromodel below, ``opamp1`` and ``opamp2``, each built from its own gain,
+       slew rate and GBW
 
-The op-amp macromodel is a transconductor gm = 2 pi GBW Cc, limited to plus and minus SR Cc, into an
-output resistance G / gm and a compensation capacitor Cc = 1 pF at its internal node, followed by a
-unity buffer. This is the first-order model of a two-stage Miller op-amp, and its figures do not
-depend on the switched load. The feedback factor 1 / (1 + k) of the transfer phase is in the circuit,
-which is why the numpy model's ``time_constant = "feedback"`` is the one to compare.
+The op-amp macromodel is a transconductor gm = 2 pi GBW Cc into a compensation capacitor
+Cc = 1 pF at its internal node, followed by a unity buffer. The output conductance gm / G is taken
+from the transconductor's current before that current is limited to plus and minus SR Cc, so the
+slew rate is the same at every output level. This is the first-order model of a two-stage Miller
+op-amp, and its figures do not depend on the switched load. The feedback factor 1 / (1 + k) of the
+transfer phase is in the circuit, which is why the numpy model's ``time_constant = "feedback"`` is
+the one to compare.
 
-The sine is shifted so that the sample taken at the end of phase 1 of clock n is u[n], the quantiser
+The sine is shifted so that the input that Cs1 holds when its phase 1 switches open is u[n]. Those
+switches open one gate delay after the clock's rising edge, and while closed Cs1 lags the input by
+the two 100 Ohm switches into 1 pF, so the sample is taken 0.3 ns after the edge. The quantiser
 decides on u[n] + x2[n] + kff x1[n], and both integrators take their charge in phase 2. This is the
-order of the numpy model. The deck interpolates its output to one point a clock period
-(``.option interp``), half a period after each decision, and ``read_bits`` refuses a file whose points
-are off the clock or whose DAC output is not at plus or minus the full scale. The bitstream then
-goes through ``spectrum.analyse`` exactly as the model's does. The deck uses gear integration,
-because trapezoidal steps collapsed (timestep too small) with 30 kOhm or more on vcm.
+order of the numpy model. Each op-amp's feedback changes only where the phase 2 switches turn, two
+gate delays (1 ns) after each clock edge, so the deck interpolates its output to those instants
+(``.option interp``). A comparison run writes the DAC output, x1 and x2 every half period, which
+gives each integrator's output at the end of its sampling phase and of its transfer, and the
+sample of the DAC that follows each decision. ``read_phases`` and ``read_bits`` refuse a file that
+cannot be parsed, whose points are off those instants or short of the record, or whose DAC output is
+not at plus or minus the full scale. The bitstream then goes through ``spectrum.analyse`` exactly as
+the model's does. The deck uses gear integration, because trapezoidal steps collapsed (timestep too
+small) with 30 kOhm or more on vcm.
 
 The installed ngspice-45 loads the XSPICE code models itself. Its ``spinit``
 (``/usr/local/share/ngspice/scripts/spinit``) holds ``codemodel`` lines for ``analog.cm``,
@@ -528,103 +585,148 @@ mode reads it, so the deck holds no ``codemodel`` line. The lab's ``test06.sp3``
 
 Run the comparison, the vcm study below and both plots with::
 
-    .venv/bin/ansatz-sizer xspice
+    .venv/bin/ansatz-sizer xspice -j 2
 
-It runs 17 loops of 16384 samples, 4 at a time, and took 296 s of wall time (about 60 s a loop).
-Both loops use the requirement's full sample count, so no shorter count was needed. ``--samples``
-runs both at a smaller power of two with the tone moved onto the nearest bin, down to 8192 samples
-(16 bins in the band).
+It runs 30 loops of 16384 samples (21 for the comparison and 9 for the vcm study), 2 at a time, and
+took 812 s of wall time (about 54 s a loop). Both loops use the requirement's full sample count.
+``--samples`` runs both at a smaller power of two with the tone moved onto the nearest bin, down to
+8192 samples (16 bins in the band). ``--first-limits`` and ``--second-limits`` name the locked limits
+files of the third point below.
 
 Agreement with the numpy model
 ------------------------------
 
-The run of ``ansatz-sizer xspice`` above printed these figures for the first op-amp at the reference
-point and at the committed least point (``designs/integrator_ota/least_opamp.toml`` [lab]) raised by
-1.25 in all three figures (140.25 V/V, 15.77 V/us and 17.74 MHz). The second op-amp is at the
-reference point in both.
+Both loops run on the same input, the coherent 2.25 kHz tone at each of the seven amplitudes of the
+model's set, for 16384 samples. Each point is judged as the search judges it, on the least SQNDR over
+the set, and the two loops agree at a point when their least figures lie within 3 dB. The comparison
+runs three points:
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - numpy model
-     - XSPICE loop
-     - Difference
-     - XSPICE run
-   * - Reference point, 1 V tone
-     - 97.45 dB
-     - 97.18 dB
-     - -0.27 dB
-     - 62.2 s
-   * - Least point x 1.25, 1 V tone
-     - 95.74 dB
-     - 99.44 dB
-     - +3.70 dB
-     - 63.8 s
-   * - Reference point, mean over 1.000, 1.005, 1.010 and 1.015 V
-     - 95.93 dB
-     - 95.71 dB
-     - -0.22 dB
-     -
-   * - Least point x 1.25, mean over the same amplitudes
-     - 95.33 dB
-     - 98.19 dB
-     - +2.86 dB
-     -
+     - First op-amp
+     - Second op-amp
+   * - Reference
+     - 10000 V/V, 20 V/us, 40 MHz
+     - the same
+   * - Least x 1.25
+     - ``least_opamp.toml`` [lab] raised by 1.25 in all three figures: 157.4 V/V, 12.53 V/us,
+       15.81 MHz
+     - the reference
+   * - Second integrator's limits
+     - the minimums of ``signoff/integrator_ota.limits.toml``: 60 dB, 8 V/us, 20 MHz
+     - the minimums of ``signoff/relaxed_ota.limits.toml``: 50 dB, 4 V/us, 10 MHz
 
-The table was made on the 2 kHz tone of bin 8 and the least point found before the amplitude set.
-The run of ``pytest -s tests/test_xspice.py -k agrees`` on the change that placed the tone on bin 9
-and brought in the set gave, for the new least point raised by 1.25 (39.53 V/V, 15.77 V/us and
-19.91 MHz):
+The limits files give slew rates in the sky130 loop's volts, and the comparison divides them by the
+scale of ``[modulator.sky130]`` (0.3 V / 2 V), so the lab loop runs the first op-amp at 53.33 V/us and
+the second at 26.67 V/us. Where a file's rising and falling limits differ, the slower edge is taken.
+
+This run of ``ansatz-sizer xspice -j 2`` (2026-12-25, worktree at f0bd3ba with this change) printed:
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - numpy model
-     - XSPICE loop
+     - numpy model, least over the set
+     - XSPICE loop, least over the set
      - Difference
-   * - Reference point, 1 V tone
-     - 95.25 dB
-     - 95.98 dB
-     - +0.73 dB
-   * - Least point x 1.25, 1 V tone
-     - 96.01 dB
-     - 93.21 dB
-     - -2.80 dB
-   * - Reference point, mean over 1.000, 1.005, 1.010 and 1.015 V
-     - 95.65 dB
-     - 95.99 dB
-     - +0.34 dB
-   * - Least point x 1.25, mean over the same amplitudes
-     - 95.56 dB
-     - 93.64 dB
-     - -1.92 dB
+   * - Reference
+     - 95.43 dB
+     - 95.63 dB
+     - +0.20 dB
+   * - Least x 1.25
+     - 95.60 dB
+     - 94.40 dB
+     - -1.20 dB
+   * - Second integrator's limits
+     - 93.74 dB
+     - 93.74 dB
+     - 0.00 dB
 
-The single figure now falls inside 3 dB by 0.2 dB, but the circuit gives the lower figure at all four
-amplitudes, where at the old point it gave the higher one at three of four. The difference is therefore
-not settled by the new point, and ``model:xspice_agreement`` stays open in ``signoff/pending``.
+The three points agree within 3 dB, so ``model:xspice_agreement`` is met and has left
+``signoff/pending``. The run of ``pytest -s tests/test_xspice.py`` on the same worktree and date gave
+the same figures.
 
-The two loops make the same decisions for the first 124 samples at the least point and then part,
-which is expected of a one-bit loop, so each figure carries the bit-pattern scatter described under
-SQNDR. Stepped from the circuit's outputs at the end of each transfer with the circuit's own
-decisions, the numpy integrators agree with the circuit within 0.21 mV in x1 and 0.15 mV in x2 over
-511 samples, for steps up to 0.89 V.
+Both sides were changed to reach this. The model's charge transfer was brought to what the circuit
+does, and the deck was corrected where it measured something other than the loop:
 
-The single figure at the least point misses the 3 dB agreement by 0.7 dB, and the circuit gives the
-higher figure at three of the four amplitudes. One cause was found, and the rest is still open. In
-the circuit, the charge left on Cs1 at the end of the transfer is only the part of the output's
-error seen at the summing node, and the output keeps settling during the next phase 1 on the
-charge held in Ci. From the charges on Ci and Cs1, the held output keeps only
-k / ((1 + k) (1 + 1/G)) of the error left at the end of the transfer (about 0.23 for the first
-integrator), while the numpy model keeps all of it. This fraction was worked from the charges on
-the two capacitors and not run as a circuit case of its own. In the limit of infinite gain it is
-k / (1 + k), which follows from the summing node carrying 1 / (1 + k) of the output's error at the
-end of the transfer. A run of the numpy model with that recovery
-added to each step (a patched copy of ``Integrator.step`` in a scratch script, not committed) moved
-its mean at the least point from 95.33 dB to 96.07 dB, which explains about 0.7 dB of the 2.9 dB.
-The model in ``loop.py`` is unchanged, because the change would move the committed least figures.
-The rest of the difference has not been traced.
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Change
+   * - Model
+     - The output settles on in the sampling phase (beta = 1) towards the charge that Ci holds, which
+       keeps k / ((1 + k) (1 + 1/G)) of the transfer's error (section "Integrator update"). Both phases
+       slew first where the step asks for it.
+   * - Model
+     - The time constant holds the op-amp's own 1/G, tau = 1 / (2 pi GBW (beta + 1/G)).
+   * - Deck
+     - The macromodel's output conductance was a resistor outside the current limit, so at low gain
+       its current added to or took from the slew current with the output level (4.2 V/us at 30 V/V,
+       20 MHz and 1 V). It now lies inside the limit.
+   * - Deck
+     - The outputs are read two gate delays after each clock edge, where the phase 2 switches turn,
+       instead of at the edge, and the sine is shifted by the 0.3 ns at which Cs1 takes its sample.
+
+Cycle by cycle, the two loops make the same decisions until the first sample where the streams
+part, and before it they see the same input and the same DAC. Their outputs may then differ only by
+what each cycle leaves, summed, and x2 sums x1's difference. The table gives, over the seven
+amplitudes, the first parting and the largest difference (XSPICE less numpy, either sign) before it
+at the end of each phase, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Streams part at sample
+     - x1, end of sampling
+     - x1, end of transfer
+     - x2, end of sampling
+     - x2, end of transfer
+   * - Reference
+     - 3161 to 13858
+     - 0.0007 mV
+     - 0.0007 mV
+     - 0.915 mV
+     - 0.915 mV
+   * - Least x 1.25
+     - 87 to 452
+     - 0.421 mV
+     - 0.434 mV
+     - 53.70 mV
+     - 53.99 mV
+   * - Second integrator's limits
+     - 601 to 11862, never at four of the seven amplitudes
+     - 0.0017 mV
+     - 0.0020 mV
+     - 0.378 mV
+     - 0.397 mV
+
+The one-cycle check of ``tests/test_xspice.py`` runs 512 samples of the circuit and steps the model
+through one transfer and one sampling phase from each of the circuit's sampled outputs, with the
+circuit's own decisions. At the least point x 1.25 the model lands within 21.7 uV of the circuit's x1,
+where the output moves by up to 937.5 uV in the sampling phase, and at the second integrator's limits
+within 68.4 uV of x2, against 3580 uV.
+
+The SQNDR figures alone do not single out the model's change. The one-phase model without the 1/G
+term, run in a scratch script against the XSPICE bitstreams of the same run, gives differences of
++0.38 dB, -1.80 dB and -0.24 dB at the three points, also inside 3 dB. Cycle by cycle it parts from the
+circuit after 66 to 122 samples at the least point x 1.25, with x1 up to 4.63 mV apart, and after 72
+to 747 samples at the second integrator's limits, with x2 up to 18.0 mV apart. The two-phase model
+stays about ten times closer in x1 at the least point x 1.25 and 45 times closer in x2 at the
+second integrator's limits.
+
+The disagreement that kept the row open was recorded at an earlier least point raised by 1.25
+(39.53 V/V, 15.77 V/us and 19.91 MHz), found by the one-phase model, where that model gave 96.01 dB
+and the former deck 93.21 dB at 1 V. A run of the present deck at that point over the set
+(a scratch script, not committed, that calls ``agreement_runs``, ``simulate`` and
+``judge_agreement`` of ``xspice.py`` with the runs 2 at a time, 2026-12-25) gave 91.23 dB, and the
+two-phase model 91.32 dB, 0.09 dB apart, with x1 within 0.006 mV before the streams part (after 522 to 9704 samples).
+The one-phase model gives 92.26 dB there, 1.03 dB above the circuit, and parts after 93 to 274
+samples with x1 up to 1.31 mV apart. Note that both the circuit and the two-phase model put that
+point below 92 dB, which agrees with the search now stopping at 42 dB of gain instead of 30 dB.
 
 Source resistance of vcm
 ------------------------
@@ -639,7 +741,7 @@ from vcm, scales with the full scale, so at the same capacitors a given R leaves
 the 0.3 V sky130 loop (with the slew rates scaled by 0.15) as here. R therefore reads directly as the
 source resistance of the sky130 vcm. Note that Cs2 and the summer are this build's choices, because
 the sky130 loop has not sized them yet. The vcm_load testbench's 0.45 V kick on 1 pF is the largest
-charge that Cs1 draws from vcm in one sample, because |u - v| reaches 3 V in the lab's units, which
+charge that Cs1 draws from vcm in one sample, because ``|u - v|`` reaches 3 V in the lab's units, which
 is 0.45 V in the sky130 loop.
 
 .. list-table::
@@ -648,26 +750,27 @@ is 0.45 V in the sky130 loop.
    * - R
      - SQNDR
    * - 100 Ohm
-     - 96.48 dB
+     - 95.35 dB
    * - 300 Ohm
-     - 97.96 dB
+     - 96.46 dB
    * - 1 kOhm
-     - 96.32 dB
+     - 96.42 dB
    * - 3 kOhm
-     - 96.13 dB
+     - 96.73 dB
    * - 10 kOhm
-     - 97.48 dB
+     - 95.39 dB
    * - 15 kOhm
-     - 94.45 dB
+     - 94.84 dB
    * - 20 kOhm
-     - 80.99 dB
+     - 80.38 dB
    * - 30 kOhm
-     - 65.03 dB
+     - 65.17 dB
    * - 100 kOhm
-     - 31.13 dB
+     - 30.96 dB
 
-The largest R of the sweep that keeps 92 dB is 15 kOhm (``ansatz-sizer xspice``, the run above). Up
-to 10 kOhm the figures lie within the bit-pattern scatter of the ideal-vcm loop (97.18 dB), and past
+The sweep runs at the 1 V tone alone. The largest R of the sweep that keeps 92 dB is 15 kOhm
+(``ansatz-sizer xspice -j 2``, the run above, and the same before this change's deck corrections). Up
+to 15 kOhm the figures lie within the bit-pattern scatter of the ideal-vcm loop (95.63 dB), and past
 15 kOhm SQNDR falls by about 15 dB for each further 5 kOhm. The block's vcm pin stands next to it as
 follows.
 
@@ -678,7 +781,7 @@ follows.
      - Value
      - Source
    * - Largest R that keeps 92 dB, XSPICE loop, reference point
-     - 15 kOhm (20 kOhm gives 81 dB)
+     - 15 kOhm (20 kOhm gives 80 dB)
      - ``ansatz-sizer xspice``
    * - Output resistance of the vcm pin at 10 kHz, typical, schematic (``rout_ohm``)
      - 12.1 kOhm
@@ -710,7 +813,8 @@ XSPICE checks
 -------------
 
 ``tests/test_xspice.py`` runs these against hand values. The agreement runs use the full 16384
-samples, eight loops 4 at a time, and the whole file took 123 s.
+samples, 21 loops 2 at a time, and together with ``tests/test_model.py`` the file took 552 s
+(``pytest -s tests/test_model.py tests/test_xspice.py``, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -727,18 +831,45 @@ samples, eight loops 4 at a time, and the whole file took 123 s.
    * - Slew rate of the same in unity feedback, rising and falling edges
      - 8 V/us each
      - 2%
+   * - Slew rate of a 30 V/V macromodel between 0.7 V and 1.3 V
+     - 8 V/us each
+     - 2%
    * - Two settled steps of the first integrator with G = 100 and a 0.5 V DC input
      - the charge-transfer equation, -0.444225 V and then 0.297466 V
      - 0.02%
-   * - One settling step with G = 100 and 4 MHz (tau = 51.7 ns with beta)
-     - x_inf (1 - exp(-t / tau)) = -0.402280 V
+   * - One settling step with G = 100 and 4 MHz (tau = 51.1 ns with beta and 1/G)
+     - x_inf (1 - exp(-t / tau)) = -0.403547 V
      - 0.5%
-   * - Steps of both integrators, least point x 1.25, 511 samples
-     - the numpy step from the circuit's own held state
-     - 0.5 mV
-   * - SQNDR at the reference point and the least point x 1.25, 1 V tone
-     - the numpy model
-     - 3 dB (the least point is a listed miss)
-   * - Mean SQNDR over four amplitudes at both points
+   * - Phase controls written every 10 ps over four periods
+     - phase 1 ends 0.5 ns after the rising edge and starts 1.5 ns after the falling edge, phase 2
+       turns 1.0 ns after every edge
+     - 20 ps
+   * - One cycle of both integrators from the circuit's sampled outputs, 512 samples, at the least
+       point x 1.25 and at the second integrator's limits
+     - the numpy cycle
+     - 5% of the move in the sampling phase, or 2 uV
+   * - Least SQNDR over the set at the three points
      - the numpy model
      - 3 dB
+   * - Streams before they part, at the three points and every amplitude
+     - the same decisions for at least 50 samples, x1 within 1 mV (the model without its sampling
+       phase leaves 1.5 mV to 4.4 mV at the least point x 1.25)
+     -
+   * - Cycle comparison of four hand-made samples
+     - parts at sample 2, differences taken before it
+     - exact
+   * - Greatest difference and first parting, unequal values in both orders
+     - the greater in size, the earlier parting
+     - exact
+   * - Least figures 3.00 dB and 3.01 dB apart, either loop the lower, either order
+     - agree, disagree
+     - exact
+   * - Slew limits of 4 and 6 V/us in both orders
+     - the slower edge
+     - exact
+   * - Limits of the locked files
+     - 60 dB, 53.33 V/us, 20 MHz and 50 dB, 26.67 V/us, 10 MHz
+     - 0.01%
+
+A missing, short, garbled or non-finite trajectory, phase file, bit file, limits file or run is
+refused with an error in every case of these tests, and never compared.

@@ -10,7 +10,7 @@ import pytest
 
 from ansatz_sizer import ROOT, size
 from ansatz_sizer.model import search
-from ansatz_sizer.model.loop import IDEAL, Amplifier, Integrator, Loop, ModelError, modulate
+from ansatz_sizer.model.loop import IDEAL, Amplifier, Integrator, Loop, ModelError, modulate, trajectory
 from ansatz_sizer.model.spectrum import analyse
 
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
@@ -196,6 +196,102 @@ def test_one_settling_step():
     assert feedback == pytest.approx(0.1 * (1 - math.exp(-HALF_PERIOD * 2 * math.pi * 1e6 / 1.3)), rel=1e-12)
     assert lab == pytest.approx(0.1 * (1 - math.exp(-HALF_PERIOD * 2 * math.pi * 1e6)), rel=1e-12)
     assert feedback == pytest.approx(0.04457, abs=1e-5) and lab == pytest.approx(0.05355, abs=1e-5)
+
+
+def test_settling_with_finite_gain_is_faster_by_one_over_g():
+    # A single-pole op-amp in feedback settles with tau = 1 / (2 pi GBW (beta + 1/G))
+    integrator = Integrator(0.3, Amplifier(10.0, math.inf, 1e6), HALF_PERIOD)
+    got = integrator.step(np.array(0.0), np.array(1 / 3))
+    final = 0.1 / (1 + 1.3 / 10)
+    tau = 1 / (2 * math.pi * 1e6 * (1 / 1.3 + 0.1))
+    print(f"G = 10, 1 MHz: {float(got):.6f} V, hand {final * (1 - math.exp(-HALF_PERIOD / tau)):.6f} V")
+    assert got == pytest.approx(final * (1 - math.exp(-HALF_PERIOD / tau)), rel=1e-12)
+    assert abs(got - final * (1 - math.exp(-HALF_PERIOD * 2 * math.pi * 1e6 / 1.3))) > 1e-3 * final
+
+
+def test_sampling_phase_settles_on_towards_the_charge_held():
+    # 1 MHz leaves 0.1 exp(-t / tau) of the 0.1 V transfer; Ci keeps k / (1 + k) of that error, and the
+    # output then settles towards it with beta = 1
+    integrator = Integrator(0.3, Amplifier(math.inf, math.inf, 1e6), HALF_PERIOD)
+    held, transferred, sampled = integrator.cycle(np.array(0.0), np.array(0.0), np.array(1 / 3))
+    error = 0.1 * math.exp(-HALF_PERIOD * 2 * math.pi * 1e6 / 1.3)
+    hand_held = 0.1 - 0.3 / 1.3 * error
+    hand_sampled = hand_held - (hand_held - (0.1 - error)) * math.exp(-HALF_PERIOD * 2 * math.pi * 1e6)
+    print(f"transfer ends at {float(transferred):.6f} V, Ci holds {float(held):.6f} V, sampling phase ends at "
+          f"{float(sampled):.6f} V, hand {hand_sampled:.6f} V")
+    assert transferred == pytest.approx(0.1 - error, rel=1e-12)
+    assert held == pytest.approx(hand_held, rel=1e-12)
+    assert sampled == pytest.approx(hand_sampled, rel=1e-12)
+    assert float(held) == pytest.approx(0.08721, abs=1e-5) and hand_sampled == pytest.approx(0.06740, abs=1e-5)
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_sampling_phase_slews_then_settles(sign):
+    # 5 V/us slews the whole transfer, 0.6104 V of 0.9 V. Ci holds 0.9 - 0.3 / 1.3 x 0.2896 = 0.8332 V, and
+    # the 0.2228 V left slews for 0.2228 V / 5 V/us - tau = 28.65 ns with tau = 1 / (2 pi 10 MHz), then settles
+    integrator = Integrator(0.3, Amplifier(math.inf, 5e6, 10e6), HALF_PERIOD)
+    held, transferred, sampled = integrator.cycle(np.array(0.0), np.array(0.0), np.array(3.0 * sign))
+    travel = 5e6 * HALF_PERIOD
+    hand_held = 0.9 - 0.3 / 1.3 * (0.9 - travel)
+    tau = 1 / (2 * math.pi * 10e6)
+    slewing = (hand_held - travel) / 5e6 - tau
+    hand_sampled = hand_held - 5e6 * tau * math.exp(-(HALF_PERIOD - slewing) / tau)
+    print(f"transfer slews to {float(transferred):.6f} V, Ci holds {float(held):.6f} V, sampling phase ends at "
+          f"{float(sampled):.6f} V, hand {sign * hand_sampled:.6f} V")
+    assert transferred == pytest.approx(sign * travel, rel=1e-12)
+    assert held == pytest.approx(sign * hand_held, rel=1e-12)
+    assert sampled == pytest.approx(sign * hand_sampled, rel=1e-12)
+    assert slewing == pytest.approx(28.65e-9, abs=0.01e-9)
+    assert hand_held - hand_sampled == pytest.approx(0.225e-3, abs=0.001e-3)
+
+
+def test_finite_gain_lowers_the_share_that_ci_keeps():
+    # With G = 10 the held state keeps k / ((1 + k)(1 + 1/G)) of the transfer's error
+    integrator = Integrator(0.3, Amplifier(10.0, math.inf, 1e6), HALF_PERIOD)
+    held, transferred, _ = integrator.cycle(np.array(0.0), np.array(0.0), np.array(1 / 3))
+    final = 0.1 / (1 + 1.3 / 10)
+    assert held == pytest.approx(final - 0.3 / (1.3 * 1.1) * (final - transferred), rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_sampling_phase_slews_too(sign):
+    # 2 V/us moves 0.2441 V in the transfer, Ci holds 0.9 - 0.3 / 1.3 x 0.6559 = 0.7486 V, and the
+    # sampling phase slews another 0.2441 V towards it
+    integrator = Integrator(0.3, Amplifier(math.inf, 2e6, 100e6), HALF_PERIOD)
+    held, transferred, sampled = integrator.cycle(np.array(0.0), np.array(0.0), np.array(3.0 * sign))
+    travel = 2e6 * HALF_PERIOD
+    print(f"slewing cycle: {float(transferred):.6f} V, held {float(held):.6f} V, {float(sampled):.6f} V")
+    assert held == pytest.approx(sign * (0.9 - 0.3 / 1.3 * (0.9 - travel)), rel=1e-12)
+    assert transferred == pytest.approx(sign * travel, rel=1e-12)
+    assert sampled == pytest.approx(sign * 2 * travel, rel=1e-12)
+
+
+def test_transfer_starts_from_the_output_and_aims_at_the_charge():
+    # An output 0.05 V short of its held 0.5 V: the transfer's target comes from the charge alone
+    integrator = Integrator(0.3, Amplifier(math.inf, math.inf, 1e6), HALF_PERIOD)
+    _, transferred, _ = integrator.cycle(np.array(0.5), np.array(0.45), np.array(0.0))
+    decay = math.exp(-HALF_PERIOD * 2 * math.pi * 1e6 / 1.3)
+    assert transferred == pytest.approx(0.5 - 0.05 * decay, rel=1e-12)
+    assert integrator.step(np.array(0.5), np.array(0.0), np.array(0.45)) == pytest.approx(transferred, rel=1e-15)
+
+
+def test_lab_form_has_no_sampling_phase():
+    integrator = Integrator(0.3, Amplifier(100.0, 2e6, 1e6), HALF_PERIOD, feedback_factor=False)
+    held, transferred, sampled = integrator.cycle(np.array(0.0), np.array(0.0), np.array(3.0))
+    assert held == transferred == sampled == integrator.step(np.array(0.0), np.array(3.0))
+    assert integrator.tau == pytest.approx(1 / (2 * math.pi * 1e6), rel=1e-12)
+
+
+def test_trajectory_holds_the_loop_of_modulate(study):
+    loop = Loop(samples=1024, band=64e3)
+    first = Amplifier(100.0, 10e6, 10e6)
+    path = trajectory(loop, first, REFERENCE)
+    assert path.bits == pytest.approx(modulate(loop, first, REFERENCE))
+    # The quantiser decides on the sampled outputs, and each sampling phase starts where the transfer ended
+    _, quantiser = modulate(loop, first, REFERENCE, trace=True)
+    assert quantiser[0] == pytest.approx(loop.input()[0] + path.x2_sampled[0] + loop.kff * path.x1_sampled[0],
+                                         abs=1e-12)
+    assert path.x1_sampled[0][0] == 0.0 and np.all(path.x1_sampled[0][1:] != path.x1_transferred[0][:-1])
 
 
 # Acceptance and the search

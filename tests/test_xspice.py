@@ -7,13 +7,18 @@ import pytest
 
 from ansatz_sizer import ROOT
 from ansatz_sizer.model import search, xspice
-from ansatz_sizer.model.loop import Amplifier, Integrator, ModelError, modulate
-from ansatz_sizer.model.spectrum import analyse
+from ansatz_sizer.model.loop import Amplifier, Integrator, ModelError, Trajectory, trajectory
 from ansatz_sizer.spice import run_many
 
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
 REFERENCE = Amplifier(1e4, 20e6, 40e6)
-JOBS = 4
+JOBS = 2
+
+# Least first decision at which the two loops part, and the largest x1 difference before it. Both
+# loops part after 87 to 452 samples at the least point x 1.25, with x1 within 0.42 mV. The model
+# without its sampling phase leaves 1.5 mV to 4.4 mV in x1 there.
+PARTED_AFTER = 50
+X1_BEFORE_PARTING = 1e-3
 
 
 @pytest.fixture(scope="module")
@@ -45,10 +50,24 @@ def macromodel_decks(macromodel):
             (slew, "xspice_slew", ("rise_vus", "fall_vus"))]
 
 
+def level_slew_deck(macromodel):
+    # Slew between 0.48 V and 1.45 V, where a current of the output resistance would move the slope
+    return opamp_deck("macromodel slew rate away from zero", macromodel, [
+        "vp inp 0 pulse(0.5 1.5 20n 1p 1p 200n 400n)", "xopamp inp out out 0 opamp",
+        ".control", "tran 0.1n 420n 0 0.1n",
+        "meas tran rise_s trig v(out) val=0.7 rise=1 targ v(out) val=1.3 rise=1",
+        "meas tran fall_s trig v(out) val=1.3 fall=1 targ v(out) val=0.7 fall=1",
+        "let level_rise_vus = 0.6 / rise_s / 1e6", "let level_fall_vus = 0.6 / fall_s / 1e6",
+        "print level_rise_vus level_fall_vus", ".endc"])
+
+
 @pytest.fixture(scope="module")
 def macromodel_figures():
     amplifier = Amplifier(1e3, 8e6, 20e6)
-    results = run_many(macromodel_decks(xspice.Macromodel.of(amplifier)), parallel=3)
+    low_gain = xspice.Macromodel.of(Amplifier(30.0, 8e6, 20e6))
+    jobs = macromodel_decks(xspice.Macromodel.of(amplifier))
+    jobs.append((level_slew_deck(low_gain), "xspice_level_slew", ("level_rise_vus", "level_fall_vus")))
+    results = run_many(jobs, parallel=2)
     figures = {}
     for result in results:
         figures.update(result.figures)
@@ -74,6 +93,15 @@ def test_macromodel_slew_rate_on_both_edges(macromodel_figures):
     amplifier, figures = macromodel_figures
     assert figures['rise_vus'] == pytest.approx(amplifier.slew / 1e6, rel=0.02)
     assert figures['fall_vus'] == pytest.approx(amplifier.slew / 1e6, rel=0.02)
+
+
+def test_macromodel_slew_rate_does_not_depend_on_the_output_level(macromodel_figures):
+    # At 30 V/V a current of 1 V / ro would move the slope by 2 pi 20 MHz / 30 x 1 V = 4.2 V/us
+    _, figures = macromodel_figures
+    print(f"30 V/V, 8 V/us at 0.7 V to 1.3 V: {figures['level_rise_vus']:.4g} V/us rising, "
+          f"{figures['level_fall_vus']:.4g} V/us falling")
+    assert figures['level_rise_vus'] == pytest.approx(8.0, rel=0.02)
+    assert figures['level_fall_vus'] == pytest.approx(8.0, rel=0.02)
 
 
 def test_macromodel_refuses_an_ideal_figure():
@@ -125,7 +153,7 @@ def test_settling_step_follows_the_time_constant_with_beta(study, steps):
     loop = study.loop
     build, x1, _ = steps["settling"]
     target = charge_transfer(0.0, 0.5 - loop.full_scale, loop.ki1, build.first.gain)
-    tau = 1 / (2 * math.pi * build.first.gbw / (1 + loop.ki1))
+    tau = 1 / (2 * math.pi * build.first.gbw * (1 / (1 + loop.ki1) + 1 / build.first.gain))
     hand = target * (1 - math.exp(-0.5 / loop.sample_rate / tau))
     model = float(Integrator(loop.ki1, build.first, 0.5 / loop.sample_rate).step(np.array(0.0),
                                                                                   np.array(0.5 - loop.full_scale)))
@@ -140,64 +168,275 @@ def test_settling_step_follows_the_time_constant_with_beta(study, steps):
 # Agreement with the numpy model
 
 @pytest.fixture(scope="module")
-def agreement(study):
+def points(study):
+    limits = [xspice.read_limit_amplifier(path, study.slew_scale) for path in (xspice.LIMITS, xspice.SECOND_LIMITS)]
+    return xspice.agreement_points(study, xspice.read_lab_least(), *limits)
+
+
+@pytest.fixture(scope="module")
+def agreement(study, points):
     loop = study.loop
-    least = xspice.raised(xspice.read_lab_least(), xspice.LEAST_RAISE)
-    points = {"reference": REFERENCE, "least": least}
-    runs = [(name, amplitude) for name in points for amplitude in xspice.AMPLITUDES]
+    runs, builds, names = xspice.agreement_runs(points, study.amplitudes)
     print(f"running {len(runs)} XSPICE loops at {loop.samples} samples, the full count of the requirement")
-    outcomes = xspice.simulate(loop, [xspice.Build(points[name], REFERENCE, amplitude=amplitude)
-                                      for name, amplitude in runs],
-                               [f"xspice_agree_{name}_{amplitude * 1e3:.0f}mv" for name, amplitude in runs],
+    outcomes = xspice.simulate(loop, builds, [name.replace("xspice_", "xspice_agree_") for name in names],
                                parallel=JOBS)
-    figures = {}
-    for (name, amplitude), outcome in zip(runs, outcomes):
-        model = float(analyse(loop, modulate(loop, points[name], REFERENCE, amplitude)).sqndr_db[0])
-        measured = float(analyse(loop, outcome.bits).sqndr_db[0])
-        print(f"{name} at {amplitude:g} V: numpy {model:.2f} dB, XSPICE {measured:.2f} dB, "
-              f"XSPICE run {outcome.seconds:.1f} s")
-        figures[name, amplitude] = (model, measured)
-    return figures
+    return xspice.judge_agreement(loop, points, study.amplitudes, runs, outcomes)
 
 
-SCATTER = ("a single SQNDR figure moves by a few dB with the bit pattern; the two loops part at sample 124 "
-           "and their steps agree within 0.3 mV (test_xspice_steps_follow_the_model); at the least point of the "
-           "amplitude set it passes by 0.2 dB with XSPICE the lower, and the old least point missed by 0.7 dB "
-           "with XSPICE the higher, so it stays listed until model:xspice_agreement closes")
+@pytest.mark.parametrize("point", ["reference", "least", "limits"])
+def test_xspice_loop_agrees_with_the_model_over_the_set(agreement, point):
+    found = agreement[point]
+    print(f"{point}: least over the set numpy {found.model_db.min():.2f} dB, XSPICE {found.xspice_db.min():.2f} dB")
+    assert found.agrees
 
 
-@pytest.mark.parametrize("point", ["reference", pytest.param("least", marks=pytest.mark.xfail(reason=SCATTER))])
-def test_xspice_loop_agrees_with_the_model(agreement, study, point):
-    model, measured = agreement[point, study.loop.amplitude_v]
-    assert measured == pytest.approx(model, abs=3.0)
+@pytest.mark.parametrize("model, circuit, agrees", [([95.0, 96.0], [92.0, 99.0], True), ([96.0, 95.0], [99.0, 92.0], True),
+                                                     ([95.0, 96.0], [91.99, 99.0], False),
+                                                     ([99.0, 92.0], [96.0, 95.0], True),
+                                                     ([99.0, 91.99], [96.0, 95.0], False)])
+def test_agreement_takes_the_least_of_each_loop(model, circuit, agrees):
+    # 3 dB between the least figures passes, 3.01 dB fails, whichever loop is the lower and in either order
+    found = xspice.Agreement(REFERENCE, REFERENCE, np.array([1.0, 1.01]), np.array(model), np.array(circuit), [],
+                             None, None)
+    assert abs(found.difference_db) == pytest.approx(3.0 if agrees else 3.01)
+    assert found.agrees == agrees
 
 
-@pytest.mark.parametrize("point", ["reference", "least"])
-def test_xspice_loop_agrees_with_the_model_on_the_mean(agreement, point):
-    model, measured = np.array([agreement[point, amplitude] for amplitude in xspice.AMPLITUDES]).T
-    print(f"{point}: mean numpy {model.mean():.2f} dB, mean XSPICE {measured.mean():.2f} dB")
-    assert measured.mean() == pytest.approx(model.mean(), abs=3.0)
+@pytest.mark.parametrize("point", ["reference", "least", "limits"])
+def test_loops_stay_together_until_the_streams_part(agreement, point):
+    # Before the first differing decision both loops see the same input and the same DAC, so their
+    # outputs may differ only by what each cycle leaves, summed
+    for amplitude, comparison in zip(agreement[point].amplitudes, agreement[point].comparisons):
+        print(f"{point} at {amplitude:.4g} V: {xspice.comparison_text(comparison)}")
+        assert comparison.parted is None or comparison.parted >= PARTED_AFTER
+        assert abs(comparison.largest["x1_sampled"][0]) < X1_BEFORE_PARTING
 
 
-def test_xspice_steps_follow_the_model(study):
+@pytest.mark.parametrize("point", ["least", "limits"])
+def test_xspice_cycles_follow_the_model(study, points, point):
     # Run the first 512 samples of the study's loop, so the tone is the placed one
     loop = study.loop
-    least = xspice.raised(xspice.read_lab_least(), xspice.LEAST_RAISE)
-    build = xspice.Build(least, REFERENCE, samples=512, trace=True)
-    outcome, = xspice.simulate(loop, [build], ["xspice_trajectory"], parallel=1)
-    times, values = xspice.read_columns(outcome.folder / xspice.TRACE, 6)
-    period = 1 / loop.sample_rate
-    index = np.searchsorted(times, (np.arange(1, 513) - 1e-3) * period)
-    dac, x1, x2 = values[index, 0], values[index, 1], values[index, 2]
+    first, second = points[point]
+    outcome, = xspice.simulate(loop, [xspice.Build(first, second, samples=512, phases=True)],
+                               [f"xspice_cycles_{point}"], parallel=1)
+    circuit = outcome.phases
+    drive = loop.input()[0][:512] - circuit.bits
 
-    # Step the model from each held state of the XSPICE loop, with its own decisions
+    # Step the model through one cycle from each sampled output of the circuit, with its own decisions
     half_period = 0.5 / loop.sample_rate
-    first = Integrator(loop.ki1, least, half_period).step(x1[:-1], loop.input()[0][1:512] - dac[1:])
-    second = Integrator(loop.ki2, REFERENCE, half_period).step(x2[:-1], x1[:-1])
-    error1, error2 = np.abs(x1[1:] - first), np.abs(x2[1:] - second)
-    print(f"largest step difference over 511 samples: {error1.max() * 1e3:.3f} mV in x1, "
-          f"{error2.max() * 1e3:.3f} mV in x2, of steps up to {np.abs(np.diff(x1)).max():.3f} V")
-    assert error1.max() < 0.5e-3 and error2.max() < 0.5e-3
+    _, ended1, next1 = Integrator(loop.ki1, first, half_period).cycle(circuit.x1_sampled, circuit.x1_sampled, drive)
+    _, ended2, next2 = Integrator(loop.ki2, second, half_period).cycle(circuit.x2_sampled, circuit.x2_sampled,
+                                                                       circuit.x1_sampled)
+    found = {}
+    for name, ended, following in (("x1", ended1, next1), ("x2", ended2, next2)):
+        transferred, sampled = getattr(circuit, f"{name}_transferred"), getattr(circuit, f"{name}_sampled")
+        error = max(np.abs(transferred - ended).max(), np.abs(sampled[1:] - following[:-1]).max())
+        # Without the sampling phase the next sampled output would be where the transfer ended
+        recovered = np.abs(sampled[1:] - transferred[:-1]).max()
+        found[name] = error, recovered
+        print(f"{point} {name}: largest one-cycle difference {error * 1e6:.2f} uV, against {recovered * 1e6:.1f} uV "
+              f"that the output settles on in the sampling phase")
+        assert error < max(2e-6, 0.05 * recovered)
+
+    # The integrator at its least figures must show the sampling phase for the check to mean anything
+    assert found["x1" if point == "least" else "x2"][1] > 300e-6
+
+
+def test_phase_two_turns_at_the_read_instant(study):
+    # Four periods written every 10 ps show where the phase controls start to move after each of the
+    # seven edges. Phase 1 ends one gate delay after the clock's rising edge and starts again only once
+    # phase 2 has ended, three gate delays after the falling edge. Phase 2 moves two gate delays after
+    # every edge, where the outputs are read.
+    loop = study.loop
+    switching = xspice.Switching()
+    build = xspice.Build(study.reference, study.reference, dc_input=0.5, samples=3, trace=True)
+    lines = xspice.deck_text(loop, build, switching=switching).splitlines()
+    lines = [f"tran 10p {4 / loop.sample_rate:.6e} 0 10p uic" if line.startswith("tran ") else line for line in lines]
+    result, = run_many([("\n".join(lines) + "\n", "xspice_phase_edges_fine", ("xspice_samples",))], parallel=1)
+    times, values = xspice.read_columns(result.folder / xspice.TRACE, 6)
+    half_period = 0.5 / loop.sample_rate
+    gate = switching.gate_delay
+    expected = {"phase 1": ([1, 0] * 4)[:7], "phase 2": ([0, 1] * 4)[:7]}
+    delays = {"phase 1": [gate, 3 * gate] * 4, "phase 2": [xspice.phase_end_delay(switching)] * 8}
+    for column, name in ((4, "phase 1"), (5, "phase 2")):
+        levels = values[:, column]
+        moving = np.abs(levels - np.round(levels)) > 1e-3
+        starts = np.flatnonzero(moving[1:] & ~moving[:-1]) + 1
+        late = times[starts] - np.round(times[starts] / half_period) * half_period
+        print(f"{name} starts to move {', '.join(f'{value * 1e9:.2f}' for value in late)} ns after the edges")
+        assert len(late) == 7
+        assert list(np.round(times[starts] / half_period)) == list(range(1, 8))
+        assert list(np.round(levels[starts - 1])) == expected[name]
+        assert late == pytest.approx(delays[name][:7], abs=20e-12)
+
+
+# Cycle-by-cycle comparison
+
+def path(bits, x1_sampled, x1_transferred=None, x2_sampled=None, x2_transferred=None):
+    values = [np.asarray(x1_sampled, dtype=float)]
+    values += [values[0] if item is None else np.asarray(item, dtype=float)
+               for item in (x1_transferred, x2_sampled, x2_transferred)]
+    return Trajectory(np.asarray(bits, dtype=float), *values)
+
+
+def test_comparison_by_hand():
+    model = path([2, -2, 2, 2], [0.0, 0.1, 0.2, 0.3], x2_sampled=[0.0, 0.5, 0.5, 0.5],
+                 x2_transferred=[0.1, 0.6, 0.6, 0.6])
+    circuit = path([2, -2, -2, 2], [0.0, 0.1001, 0.2004, 0.3], x2_sampled=[0.0, 0.4998, 0.5, 0.9],
+                   x2_transferred=[0.1, 0.6, 0.7, 0.6])
+    comparison = xspice.compare_cycles(model, circuit)
+    print(xspice.comparison_text(comparison))
+    assert comparison.samples == 4 and comparison.parted == 2
+    # Sample 2 differs by 0.4 mV, but it lies at the parting and is left out
+    assert comparison.largest["x1_sampled"] == pytest.approx((1e-4, 1))
+    assert comparison.largest["x2_sampled"] == pytest.approx((-2e-4, 1))
+    assert comparison.largest["x2_transferred"] == pytest.approx((0.0, 0))
+
+
+@pytest.mark.parametrize("differences, largest", [([1e-3, -2e-3, 0.0], (-2e-3, 1)), ([-2e-3, 1e-3, 0.0], (-2e-3, 0)),
+                                                  ([3e-3, -3e-3 + 1e-9, 0.0], (3e-3, 0)),
+                                                  ([-3e-3 + 1e-9, 3e-3, 0.0], (3e-3, 1))])
+def test_comparison_takes_the_greatest_difference_in_either_order(differences, largest):
+    model = path([2, -2, 2], [0.1, 0.2, 0.3])
+    circuit = path([2, -2, 2], np.array([0.1, 0.2, 0.3]) + differences)
+    comparison = xspice.compare_cycles(model, circuit)
+    assert comparison.parted is None
+    assert comparison.largest["x1_sampled"] == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("first, second, parted", [([2, 2, -2, 2, -2], [2, 2, 2, 2, 2], 2),
+                                                   ([2, 2, 2, 2, 2], [2, 2, -2, 2, -2], 2),
+                                                   ([2, -2, 2, 2, -2], [2, 2, 2, -2, -2], 1),
+                                                   ([-2, 2, 2, 2, 2], [2, 2, 2, 2, 2], 0)])
+def test_comparison_takes_the_first_parting(first, second, parted):
+    zeros = np.zeros(5)
+    for model, circuit in ((first, second), (second, first)):
+        comparison = xspice.compare_cycles(path(model, zeros), path(circuit, zeros))
+        assert comparison.parted == parted
+    if parted == 0:
+        assert all(value is None for value in comparison.largest.values())
+
+
+@pytest.mark.parametrize("case", ["short", "no_phases", "other_amplitude", "garbled", "whole"])
+def test_agreement_refuses_a_missing_or_garbled_run(study, case):
+    # The model's own trajectory stands in for the circuit, so only the planted fault can fail
+    loop = xspice.study_loop(study, 8192)
+    points = {"reference": (REFERENCE, REFERENCE)}
+    runs = [("reference", 1.0)]
+    own = trajectory(loop, REFERENCE, REFERENCE, np.array([1.0]))
+    circuit = Trajectory(*(getattr(own, field)[0] for field in ("bits",) + xspice.OUTPUTS))
+    outcome = xspice.Outcome(None, circuit.bits, 0.0, None, circuit)
+    if case == "short":
+        outcomes = []
+    elif case == "no_phases":
+        outcomes = [xspice.Outcome(None, circuit.bits, 0.0, None)]
+    elif case == "other_amplitude":
+        runs, outcomes = [("reference", 1.01)], [outcome]
+    elif case == "garbled":
+        x1 = circuit.x1_sampled.copy()
+        x1[100] = math.nan
+        outcomes = [xspice.Outcome(None, circuit.bits, 0.0, None, Trajectory(circuit.bits, x1, circuit.x1_transferred, circuit.x2_sampled,
+                                                                       circuit.x2_transferred))]
+    else:
+        outcomes = [outcome]
+    if case == "whole":
+        found = xspice.judge_agreement(loop, points, (1.0,), runs, outcomes)
+        print(xspice.comparison_text(found["reference"].comparisons[0]))
+        assert found["reference"].difference_db == 0.0 and found["reference"].comparisons[0].parted is None
+        return
+    with pytest.raises(ModelError):
+        xspice.judge_agreement(loop, points, (1.0,), runs, outcomes)
+
+
+@pytest.mark.parametrize("case", ["length", "nan", "empty", "rows", "missing", "text"])
+def test_comparison_refuses_bad_trajectories(case):
+    model = path([2, -2, 2], [0.1, 0.2, 0.3])
+    circuit = {"length": path([2, -2], [0.1, 0.2]), "nan": path([2, -2, 2], [0.1, math.nan, 0.3]),
+               "empty": path([], []), "rows": path([[2, -2, 2], [2, 2, 2]], [[0.1, 0.2, 0.3], [0.1, 0.2, 0.3]]),
+               "missing": None, "text": Trajectory("2 -2 2", *["0.1 0.2 0.3"] * 4)}[case]
+    for pair in ((model, circuit), (circuit, model)):
+        with pytest.raises(ModelError):
+            xspice.compare_cycles(*pair)
+
+
+def write_phases(target, loop, samples, shift=0.0, level=2.0, garble=None):
+    period = 1 / loop.sample_rate
+    lines = []
+    for m in range(2 * samples + 1):
+        n = (m - 1) // 2
+        dac = level if n % 3 else -level
+        lines.append(f" {m * period / 2 + shift:.10e}  {dac:.8e}  {m * period / 2 + shift:.10e}  {0.001 * m:.8e}  "
+                     f"{m * period / 2 + shift:.10e}  {-0.002 * m:.8e}")
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e", "x", 2)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def test_phases_are_read_at_the_end_of_each_phase(study, tmp_path):
+    loop = study.loop
+    circuit = xspice.read_phases(write_phases(tmp_path / "phases.txt", loop, 4), loop, 4)
+    # Point m lies at m half periods, so sample n is sampled at point 2n + 1 and transferred at 2n + 2
+    assert list(circuit.bits) == [-2, 2, 2, -2]
+    assert circuit.x1_sampled == pytest.approx([0.001, 0.003, 0.005, 0.007])
+    assert circuit.x1_transferred == pytest.approx([0.002, 0.004, 0.006, 0.008])
+    assert circuit.x2_sampled == pytest.approx([-0.002, -0.006, -0.010, -0.014])
+    assert circuit.x2_transferred == pytest.approx([-0.004, -0.008, -0.012, -0.016])
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short", "off_grid", "off_level", "columns"])
+def test_bad_phase_files_fail(study, tmp_path, case):
+    loop = study.loop
+    target = tmp_path / "phases.txt"
+    if case == "garbled":
+        write_phases(target, loop, 4, garble=3)
+    elif case == "short":
+        write_phases(target, loop, 3)
+    elif case == "off_grid":
+        write_phases(target, loop, 4, shift=0.1 / loop.sample_rate)
+    elif case == "off_level":
+        write_phases(target, loop, 4, level=1.9)
+    elif case == "columns":
+        write_bits(target, np.arange(9) * 0.5 / loop.sample_rate, [2.0] * 9)
+    with pytest.raises(ModelError):
+        xspice.read_phases(target, loop, 4)
+
+
+# Limits of the third point
+
+def test_limit_amplifiers_of_the_locked_files(study):
+    first = xspice.read_limit_amplifier(xspice.LIMITS, study.slew_scale)
+    second = xspice.read_limit_amplifier(xspice.SECOND_LIMITS, study.slew_scale)
+    print(f"first op-amp at its limits {first}, second {second}")
+    # 60 dB, 8 V/us / 0.15 and 20 MHz; 50 dB, 4 V/us / 0.15 and 10 MHz
+    assert (first.gain, first.slew, first.gbw) == pytest.approx((1000.0, 53.333e6, 20e6), rel=1e-4)
+    assert (second.gain, second.slew, second.gbw) == pytest.approx((316.23, 26.667e6, 10e6), rel=1e-4)
+
+
+def limit_rows(rise, fall):
+    return "".join(f'[[spec]]\nname = "{name}"\nmin = {value}\nunit = "{unit}"\n\n' for name, value, unit in
+                   (("gain", 50, "dB"), ("slew_rise", rise, "V/us"), ("slew_fall", fall, "V/us"),
+                    ("unity_gain_bandwidth", 10, "MHz")))
+
+
+@pytest.mark.parametrize("rise, fall", [(4, 6), (6, 4)])
+def test_limit_amplifier_takes_the_slower_edge(tmp_path, rise, fall):
+    target = tmp_path / "limits.toml"
+    target.write_text(limit_rows(rise, fall))
+    assert xspice.read_limit_amplifier(target, 0.15).slew == pytest.approx(4e6 / 0.15)
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]\n", limit_rows(4, 4).replace('"V/us"', '"V/ns"', 1),
+                                  limit_rows(4, 4).replace("min = 10", "max = 10"),
+                                  limit_rows(4, 4) + '[[spec]]\nname = "gain"\nmin = 40\nunit = "dB"\n',
+                                  limit_rows(4, "nan")])
+def test_bad_limit_files_fail(tmp_path, text):
+    target = tmp_path / "limits.toml"
+    target.write_text(text)
+    with pytest.raises(ModelError):
+        xspice.read_limit_amplifier(target, 0.15)
+    with pytest.raises(ModelError, match="cannot read"):
+        xspice.read_limit_amplifier(tmp_path / "missing.toml", 0.15)
 
 
 # Deck and output checks
@@ -213,6 +452,9 @@ def test_deck_holds_the_loop_coefficients(study):
     assert float(lines["cs1"][3]) == capacitors.sample1
     assert lines["rvcm"] == ["rvcm", "vcm", "0", "3000"]
     assert lines["vin"][3:6] == ["sin(0", "1", "2250"] and loop.coherent_tone == 2250.0
+    # Cs1 holds the input 0.5 ns - 2 x 100 Ohm x 1 pF = 0.3 ns after the edge
+    assert xspice.sampling_delay(capacitors, xspice.Switching()) == pytest.approx(0.3e-9)
+    assert float(lines["vin"][8].rstrip(")")) == pytest.approx(-360 * 2250 * (0.5 / loop.sample_rate + 0.3e-9))
     assert "vvcm" not in lines
     assert "out_low=-2 out_high=2" in text
 

@@ -86,12 +86,42 @@ def check_amplifier(amplifier):
             raise ModelError(f"the op-amp {name} must be positive, not {getattr(amplifier, name)!r}")
 
 
+class Phase:
+    """Output of a single-pole op-amp over one phase: slewing at SR while the linear slope would exceed it,
+    then settling with the time constant tau."""
+
+    def __init__(self, slew, tau, length):
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            self.decay = np.exp(-length / tau)
+            # Step below which the output never slews, and step above which it slews the whole phase
+            self.linear = np.where(np.isinf(slew), np.inf, slew * tau)
+            self.full = np.where(np.isinf(slew), np.inf, slew * (length + tau))
+            self.travel = np.where(np.isinf(slew), np.inf, slew * length)
+            # Error after slewing is linear decay exp(size / linear - 1); with no time constant it is zero
+            self.inverse = np.where((self.linear > 0) & np.isfinite(self.linear), 1 / self.linear, 1.0)
+            self.scale = np.where(self.linear > 0, self.linear * self.decay / np.e, 0.0)
+
+    def move(self, start, target):
+        """Output at the end of the phase, from start towards target."""
+        change = target - start
+        size = np.abs(change)
+        with np.errstate(over="ignore", invalid="ignore"):
+            # Error left after slewing for ts = size / SR - tau and settling for the rest of the phase
+            slewed = self.scale * np.exp(np.minimum(size * self.inverse, 700.0))
+            error = np.where(size <= self.linear, size * self.decay, slewed)
+        moved = np.where(size >= self.full, self.travel, size - error)
+        return start + np.copysign(moved, change)
+
+
 class Integrator:
     """One switched-capacitor integrator, vectorised over a batch of op-amps.
 
-    Charge transfer with finite gain G moves the output towards
-    (x (1 + 1/G) + k w) / (1 + (1 + k)/G). In half a period the op-amp slews at SR while the
-    linear slope would exceed it, then settles with tau = 1 / (2 pi GBW beta), beta = 1 / (1 + k).
+    The state is the charge on Ci, given as the output it holds once settled. Charge transfer with finite
+    gain G moves the output towards (x (1 + 1/G) + k w) / (1 + (1 + k)/G), with tau = 1 / (2 pi GBW beta)
+    and beta = 1 / (1 + k). In the next sampling phase Ci alone is in the feedback path (beta = 1), and the
+    output settles on towards the charge Ci holds, which keeps k / ((1 + k)(1 + 1/G)) of the transfer's error.
+    With feedback_factor False the update is the lab code model's: tau = 1 / (2 pi GBW) in the transfer and
+    no sampling phase.
     """
 
     def __init__(self, k, amplifier, half_period, feedback_factor=True):
@@ -99,35 +129,47 @@ class Integrator:
         gain = np.asarray(amplifier.gain, dtype=float)
         slew = np.asarray(amplifier.slew, dtype=float)
         gbw = np.asarray(amplifier.gbw, dtype=float)
-        beta = 1 / (1 + k) if feedback_factor else 1.0
         denominator = 1 + (1 + k) / gain
         self.hold = (1 + 1 / gain) / denominator
         self.weight = k / denominator
-        self.tau = 1 / (2 * np.pi * gbw * beta)
-        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-            self.decay = np.exp(-half_period / self.tau)
-            # Step below which the output never slews, and step above which it slews the whole half period
-            self.linear = np.where(np.isinf(slew), np.inf, slew * self.tau)
-            self.full = np.where(np.isinf(slew), np.inf, slew * (half_period + self.tau))
-            self.travel = np.where(np.isinf(slew), np.inf, slew * half_period)
-            self.safe_linear = np.where((self.linear > 0) & np.isfinite(self.linear), self.linear, 1.0)
+        self.sampling = None
+        if feedback_factor:
+            self.tau = 1 / (2 * np.pi * gbw * (1 / (1 + k) + 1 / gain))
+            self.kept = k / ((1 + k) * (1 + 1 / gain))
+            self.sampling = Phase(slew, 1 / (2 * np.pi * gbw * (1 + 1 / gain)), half_period)
+        else:
+            self.tau = 1 / (2 * np.pi * gbw)
+        self.transfer = Phase(slew, self.tau, half_period)
 
-    def step(self, state, drive):
-        """Output at the end of the charge transfer, from the held output and the sampled input."""
-        final = self.hold * state + self.weight * drive
-        change = final - state
-        size = np.abs(change)
-        with np.errstate(over="ignore", invalid="ignore"):
-            # Error left after slewing for ts = size / SR - tau and settling for the rest of the half period
-            slewed = self.linear * self.decay * np.exp(np.minimum(size / self.safe_linear - 1, 700.0))
-        error = np.where(size <= self.linear, size * self.decay, np.where(self.linear > 0, slewed, 0.0))
-        moved = np.where(size >= self.full, self.travel, size - error)
-        return state + np.sign(change) * moved
+    def step(self, state, drive, output=None):
+        """Output at the end of the charge transfer, from the held state, the sampled input and the output
+        the transfer starts from (the held state when not given)."""
+        start = state if output is None else output
+        return self.transfer.move(start, self.hold * state + self.weight * drive)
+
+    def cycle(self, state, output, drive):
+        """Held state, output at the end of the transfer and output at the end of the next sampling phase."""
+        target = self.hold * state + self.weight * drive
+        transferred = self.transfer.move(output, target)
+        if self.sampling is None:
+            return transferred, transferred, transferred
+        held = target - self.kept * (target - transferred)
+        return held, transferred, self.sampling.move(transferred, held)
 
 
-def modulate(loop, first, second=IDEAL, amplitude=None, trace=False):
-    """Bitstreams of the loop, one row per op-amp of the batch (or per amplitude), and the quantiser input
-    if trace is set."""
+@dataclass
+class Trajectory:
+    """Bits and integrator outputs of the loop, one row per op-amp of the batch. sampled[n] is the output
+    at the end of the sampling phase in which v[n] is decided, transferred[n] the output at the end of
+    the charge transfer that follows it."""
+    bits: np.ndarray
+    x1_sampled: np.ndarray
+    x1_transferred: np.ndarray
+    x2_sampled: np.ndarray
+    x2_transferred: np.ndarray
+
+
+def run_loop(loop, first, second, amplitude, record):
     signal = loop.input(amplitude)
     half_period = 0.5 / loop.sample_rate
     integrator1 = Integrator(loop.ki1, first, half_period, loop.feedback_factor)
@@ -135,16 +177,39 @@ def modulate(loop, first, second=IDEAL, amplitude=None, trace=False):
     shape = np.broadcast_shapes(np.shape(integrator1.hold), np.shape(integrator2.hold), signal.shape[:1])
     x1 = np.zeros(shape)
     x2 = np.zeros(shape)
+    out1 = np.zeros(shape)
+    out2 = np.zeros(shape)
     bits = np.empty(shape + (loop.samples,))
-    quantiser = np.empty(shape + (loop.samples,)) if trace else None
+    kept = {name: np.empty(shape + (loop.samples,)) for name in record}
     columns = np.ascontiguousarray(np.broadcast_to(signal, shape + (loop.samples,)).reshape(-1, loop.samples).T)
     level = loop.full_scale
     for n in range(loop.samples):
         u = columns[n].reshape(shape)
-        y = u + x2 + loop.kff * x1
+        y = u + out2 + loop.kff * out1
         v = np.where(y > 0, level, -level)
-        x1, x2 = integrator1.step(x1, u - v), integrator2.step(x2, x1)
+        if record:
+            for name, value in (("quantiser", y), ("x1_sampled", out1), ("x2_sampled", out2)):
+                if name in kept:
+                    kept[name][..., n] = value
+        (x1, ended1, next1), (x2, ended2, next2) = integrator1.cycle(x1, out1, u - v), integrator2.cycle(x2, out2, out1)
+        out1, out2 = next1, next2
         bits[..., n] = v
-        if trace:
-            quantiser[..., n] = y
-    return (bits, quantiser) if trace else bits
+        if record:
+            for name, value in (("x1_transferred", ended1), ("x2_transferred", ended2)):
+                if name in kept:
+                    kept[name][..., n] = value
+    return bits, kept
+
+
+def modulate(loop, first, second=IDEAL, amplitude=None, trace=False):
+    """Bitstreams of the loop, one row per op-amp of the batch (or per amplitude), and the quantiser input
+    if trace is set."""
+    bits, kept = run_loop(loop, first, second, amplitude, ("quantiser",) if trace else ())
+    return (bits, kept["quantiser"]) if trace else bits
+
+
+def trajectory(loop, first, second=IDEAL, amplitude=None):
+    """Bits and both integrators' outputs at the end of each phase."""
+    names = ("x1_sampled", "x1_transferred", "x2_sampled", "x2_transferred")
+    bits, kept = run_loop(loop, first, second, amplitude, names)
+    return Trajectory(bits, *(kept[name] for name in names))

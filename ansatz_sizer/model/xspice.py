@@ -4,15 +4,16 @@ import argparse
 import math
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD
+from .. import BUILD, ROOT
 from ..prediction import REQUIREMENT
-from ..spice import SpiceError, run_many, spice_number
-from .loop import Amplifier, ModelError, check_amplifier, modulate
+from ..spice import LIMITS, SpiceError, run_many, spice_number
+from .loop import Amplifier, ModelError, Trajectory, check_amplifier, trajectory
 from .search import LEAST, load_study, read_least
 from .spectrum import analyse, bits
 
@@ -20,13 +21,16 @@ FOLDER = BUILD / "model"
 GENERATOR = "ansatz-sizer xspice"
 BITS = "bits.txt"
 TRACE = "trace.txt"
+PHASES = "phases.txt"
+
+# Locked limits of the second integrator's OTA
+SECOND_LIMITS = ROOT / "signoff" / "relaxed_ota.limits.toml"
 
 # Source resistances of the vcm study, in ohms
 RESISTANCES = (100.0, 300.0, 1e3, 3e3, 10e3, 15e3, 20e3, 30e3, 100e3)
 
-# Tone amplitudes of the averaged comparison, in volts. A single SQNDR figure moves by a few dB with the
-# bit pattern, so the two loops are also compared on the mean over these.
-AMPLITUDES = (1.0, 1.005, 1.01, 1.015)
+# Largest difference of the least SQNDR over the amplitude set at which the two loops agree
+AGREEMENT_DB = 3.0
 
 # Bins below the band edge that a shorter run must keep
 MINIMUM_BAND_BINS = 16
@@ -67,7 +71,8 @@ COMPENSATION = 1e-12
 
 @dataclass(frozen=True)
 class Macromodel:
-    """Single-pole op-amp: a transconductor limited to imax, ro and cc at its internal node, a unity buffer out."""
+    """Single-pole op-amp: a transconductor with the output conductance 1 / ro, whose net current into cc
+    at the internal node is limited to imax, and a unity buffer out."""
     gm: float
     imax: float
     ro: float
@@ -88,8 +93,7 @@ def macromodel_text(name, macromodel):
     return "\n".join([
         f".subckt {name} inp inn out quiet",
         f"bgm quiet internal i = max(-{number(macromodel.imax)}, min({number(macromodel.imax)}, "
-        f"{number(macromodel.gm)} * (v(inp) - v(inn))))",
-        f"ro internal quiet {number(macromodel.ro)}",
+        f"{number(macromodel.gm)} * (v(inp) - v(inn)) - v(internal, quiet) / {number(macromodel.ro)}))",
         f"cc internal quiet {number(macromodel.cc)}",
         "ebuffer out quiet internal quiet 1",
         f".ends {name}"])
@@ -105,6 +109,7 @@ class Build:
     amplitude: float = None
     samples: int = None
     trace: bool = False
+    phases: bool = False
 
 
 def check_build(loop, build, capacitors, switching):
@@ -131,6 +136,19 @@ def check_build(loop, build, capacitors, switching):
     return samples
 
 
+def sampling_delay(capacitors, switching):
+    """Time after the clock's rising edge whose input Cs1 holds. Its switches open one gate delay after the
+    edge, and while closed Cs1 lags the input by the time constant of the two switches in series."""
+    return switching.gate_delay - 2 * switching.on_ohm * capacitors.sample1
+
+
+def phase_end_delay(switching):
+    """Time after each clock edge at which the phase 2 switches start to turn on or off. Phase 2 follows the
+    edge through two gates, and each op-amp's feedback changes only there, so these instants end its
+    sampling and transfer phases."""
+    return 2 * switching.gate_delay
+
+
 def deck_text(loop, build, capacitors=Capacitors(), switching=Switching(), note=""):
     """Plain ngspice deck of the switched-capacitor loop."""
     samples = check_build(loop, build, capacitors, switching)
@@ -138,11 +156,12 @@ def deck_text(loop, build, capacitors=Capacitors(), switching=Switching(), note=
     period = 1 / loop.sample_rate
     fs = loop.full_scale
 
-    # Stop a quarter period after the last sample time, so every sample is written
-    stop = (samples + 0.25) * period
+    # Write the output where each phase's switches open, and stop a quarter period after the last one
+    start = phase_end_delay(switching)
+    stop = (samples + 0.25) * period + start
 
-    # Shift the sine so the sample taken at the clock's rising edge, half a period in, is u[n]
-    phase = -360 * loop.coherent_tone * 0.5 * period
+    # Shift the sine so the sample Cs1 holds from the clock's rising edge, half a period in, is u[n]
+    phase = -360 * loop.coherent_tone * (0.5 * period + sampling_delay(capacitors, switching))
     amplitude = loop.amplitude_v if build.amplitude is None else build.amplitude
     if build.dc_input is None:
         source = f"vin in 0 sin(0 {number(amplitude)} {number(loop.coherent_tone)} 0 0 {number(phase)})"
@@ -154,8 +173,13 @@ def deck_text(loop, build, capacitors=Capacitors(), switching=Switching(), note=
         reference = f"rvcm vcm 0 {number(build.resistance)}"
 
     first, second = Macromodel.of(build.first), Macromodel.of(build.second)
-    saved = "v(dac) v(x1) v(x2) v(vcm) v(p1) v(p2)" if build.trace else "v(dac)"
-    write = f"wrdata {TRACE} {saved}" if build.trace else f"wrdata {BITS} v(dac)"
+    if build.trace:
+        write = f"wrdata {TRACE} v(dac) v(x1) v(x2) v(vcm) v(p1) v(p2)"
+    elif build.phases:
+        write = f"wrdata {PHASES} v(dac) v(x1) v(x2)"
+    else:
+        write = f"wrdata {BITS} v(dac)"
+    step = period / 2 if build.phases else period
     lines = [
         "* second-order delta-sigma loop, XSPICE build of the lab's reference loop",
         f"* Generated by {GENERATOR} (ansatz_sizer/model/xspice.py). Do not edit.",
@@ -237,12 +261,14 @@ def deck_text(loop, build, capacitors=Capacitors(), switching=Switching(), note=
         f" t_fall={number(switching.dac_edge)})",
         "adac [bit] [dac] dac",
         "",
-        "* interpolate the output to one point a clock period, at which the DAC output is steady",
+        "* interpolate the output to the ends of both phases, or of phase 2 alone, where the phase 2 switches",
+        "* start to turn two gate delays after each clock edge; the DAC is read at the end of phase 2 alone,",
+        "* where it is steady",
         "* use gear integration, because trapezoidal steps collapse with 30 kOhm or more on vcm",
         ".option interp method=gear",
         "",
         ".control",
-        f"tran {number(period)} {number(stop)} 0 {number(switching.max_step)} uic",
+        f"tran {number(step)} {number(stop)} {number(start)} {number(switching.max_step)} uic",
         write,
         f"echo xspice_samples = {samples}",
         ".endc",
@@ -262,21 +288,100 @@ def read_columns(path, count):
     return table[:, 0], table[:, 1::2]
 
 
-def read_bits(path, loop, samples):
-    """Bitstream at plus and minus the full scale, from the DAC output once a clock period."""
-    times, values = read_columns(path, 1)
+def sample_points(path, times, loop, wanted):
+    """Rows of the time points at the wanted times, which must lie on the file's grid."""
     period = 1 / loop.sample_rate
-    wanted = (np.arange(samples) + 1) * period
     index = np.searchsorted(times, wanted - 1e-3 * period)
     if index.size and index[-1] >= len(times):
         raise ModelError(f"{path}: the run stops at {times[-1]:.6g} s, before the last sample at {wanted[-1]:.6g} s")
     if not np.allclose(times[index], wanted, rtol=0, atol=1e-3 * period):
         raise ModelError(f"{path}: the time points are not on the clock period; is .option interp in the deck?")
-    dac = values[index, 0]
+    return index
+
+
+def decisions(path, dac, loop):
     level = loop.full_scale
     if np.any(np.abs(np.abs(dac) - level) > 1e-3 * level):
         raise ModelError(f"{path}: the DAC output is not at plus or minus {level:g} V at every sample time")
     return np.where(dac > 0, level, -level)
+
+
+def read_bits(path, loop, samples, delay=0.0, vectors=1):
+    """Bitstream at plus and minus the full scale, from the DAC output (the first vector) at the end of each
+    clock period, delay after the clock's edge."""
+    times, values = read_columns(path, vectors)
+    index = sample_points(path, times, loop, (np.arange(samples) + 1) / loop.sample_rate + delay)
+    return decisions(path, values[index, 0], loop)
+
+
+def read_phases(path, loop, samples, delay=0.0):
+    """Bits and both integrators' outputs at the end of each phase, delay after the clock's edges, from the
+    DAC output, x1 and x2 written every half period."""
+    times, values = read_columns(path, 3)
+    period = 1 / loop.sample_rate
+    sampled = sample_points(path, times, loop, (np.arange(samples) + 0.5) * period + delay)
+    transferred = sample_points(path, times, loop, (np.arange(samples) + 1) * period + delay)
+    bits = decisions(path, values[transferred, 0], loop)
+    return Trajectory(bits, values[sampled, 1], values[transferred, 1], values[sampled, 2], values[transferred, 2])
+
+
+OUTPUTS = ("x1_sampled", "x1_transferred", "x2_sampled", "x2_transferred")
+
+
+@dataclass
+class Comparison:
+    """Cycle-by-cycle comparison of two loops on the same input. parted is the first sample whose decisions
+    differ (None when none do), and largest maps each output to its greatest difference, circuit less model,
+    and the sample it is at, over the samples before parted (None when there are none)."""
+    samples: int
+    parted: int
+    largest: dict
+
+
+def compare_cycles(model, circuit):
+    """Compare a model trajectory with a circuit trajectory, each of one row."""
+    for side, label in ((model, "model"), (circuit, "circuit")):
+        if not isinstance(side, Trajectory):
+            raise ModelError(f"the {label} trajectory is missing, or is not a trajectory: {side!r:.60}")
+    arrays = {}
+    for name in ("bits",) + OUTPUTS:
+        try:
+            pair = [np.squeeze(np.asarray(getattr(side, name), dtype=float)) for side in (model, circuit)]
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"a trajectory's {name} is not a row of numbers: {error}") from error
+        if any(values.ndim != 1 for values in pair):
+            raise ModelError(f"a trajectory's {name} must hold one row of samples, not {pair[0].shape} and "
+                             f"{pair[1].shape}")
+        if pair[0].shape != pair[1].shape or pair[0].size == 0:
+            raise ModelError(f"the two trajectories' {name} hold {pair[0].size} and {pair[1].size} samples")
+        if not all(np.all(np.isfinite(values)) for values in pair):
+            raise ModelError(f"a trajectory's {name} holds a value that is not finite")
+        arrays[name] = pair
+    samples = arrays["bits"][0].size
+    if any(arrays[name][0].size != samples for name in OUTPUTS):
+        raise ModelError("the outputs and the bits of a trajectory differ in length")
+    model_bits, circuit_bits = arrays["bits"]
+    differing = np.flatnonzero(np.sign(model_bits) != np.sign(circuit_bits))
+    parted = int(differing[0]) if differing.size else None
+    end = samples if parted is None else parted
+    largest = {}
+    for name in OUTPUTS:
+        difference = arrays[name][1][:end] - arrays[name][0][:end]
+        if end == 0:
+            largest[name] = None
+            continue
+        sample = int(np.argmax(np.abs(difference)))
+        largest[name] = (float(difference[sample]), sample)
+    return Comparison(samples, parted, largest)
+
+
+def comparison_text(comparison):
+    parted = ("never part" if comparison.parted is None else f"part at sample {comparison.parted}")
+    found = [f"{name} {value * 1e3:+.4f} mV at {sample}" for name, pair in comparison.largest.items()
+             if pair is not None for value, sample in [pair]]
+    span = "over the record" if comparison.parted is None else "before it"
+    return (f"the streams {parted} of {comparison.samples}"
+            + (f"; largest differences {span}: {', '.join(found)}" if found else ""))
 
 
 @dataclass
@@ -285,6 +390,7 @@ class Outcome:
     bits: np.ndarray
     seconds: float
     folder: Path
+    phases: Trajectory = None
 
 
 def simulate(loop, builds, names, parallel=4, capacitors=Capacitors(), switching=Switching(), log=print):
@@ -300,10 +406,17 @@ def simulate(loop, builds, names, parallel=4, capacitors=Capacitors(), switching
     outcomes = []
     for build, result in zip(builds, results):
         samples = loop.samples if build.samples is None else build.samples
-        bits = None if build.trace else read_bits(result.folder / BITS, loop, samples)
+        phases = None
+        if build.trace:
+            bits = None
+        elif build.phases:
+            phases = read_phases(result.folder / PHASES, loop, samples, phase_end_delay(switching))
+            bits = phases.bits
+        else:
+            bits = read_bits(result.folder / BITS, loop, samples, phase_end_delay(switching))
         # Wall time of the run, from the deck written to the log closed
         seconds = result.log.stat().st_mtime - result.deck.stat().st_mtime
-        outcomes.append(Outcome(build, bits, seconds, result.folder))
+        outcomes.append(Outcome(build, bits, seconds, result.folder, phases))
     log(f"XSPICE loops done in {time.monotonic() - started:.1f} s of wall time")
     return outcomes
 
@@ -314,6 +427,37 @@ def read_lab_least(path=LEAST):
     if not values["gain"] > 0:
         raise ModelError(f"{path}: [lab] gain must be positive")
     return Amplifier(values["gain"], values["slew_vus"] * 1e6, values["gbw_mhz"] * 1e6)
+
+
+# Rows of a limits file that set an op-amp of the loop, with their units
+LIMIT_ROWS = {"gain": "dB", "slew_rise": "V/us", "slew_fall": "V/us", "unity_gain_bandwidth": "MHz"}
+
+
+def read_limit_amplifier(path, slew_scale):
+    """Op-amp at the minimums of a locked limits file, in the lab's loop. The slower edge's limit sets the
+    slew rate, which the loop scales by the sky130 full scale against its own."""
+    path = Path(path)
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read the limits from {path}: {error}") from error
+    found = {}
+    for row in rows if isinstance(rows, list) else []:
+        name = row.get("name") if isinstance(row, dict) else None
+        if name not in LIMIT_ROWS:
+            continue
+        value = row.get("min")
+        if name in found or isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or row.get("unit") != LIMIT_ROWS[name]:
+            raise ModelError(f"{path}: row {name} must appear once with a finite min in {LIMIT_ROWS[name]}")
+        found[name] = float(value)
+    missing = [name for name in LIMIT_ROWS if name not in found]
+    if missing:
+        raise ModelError(f"{path}: no row {', '.join(missing)}")
+    if not (slew_scale > 0 and min(found["slew_rise"], found["slew_fall"]) > 0 and found["unity_gain_bandwidth"] > 0):
+        raise ModelError(f"{path}: the slew and bandwidth limits and the slew scale must be positive")
+    return Amplifier(10 ** (found["gain"] / 20), min(found["slew_rise"], found["slew_fall"]) * 1e6 / slew_scale,
+                     found["unity_gain_bandwidth"] * 1e6)
 
 
 def raised(amplifier, factor):
@@ -354,16 +498,91 @@ def study_loop(study, samples):
     return loop
 
 
-def xspice_main(study, least, samples, jobs, folder, plots, log=print):
+def agreement_points(study, least, first_limits, second_limits):
+    """First and second op-amp of each point at which the two loops are compared."""
+    return {"reference": (study.reference, study.reference),
+            "least": (raised(least, LEAST_RAISE), study.reference),
+            "limits": (first_limits, second_limits)}
+
+
+def agreement_runs(points, amplitudes):
+    """Point and amplitude of each XSPICE run of the comparison, its build and its run name."""
+    runs = [(name, float(amplitude)) for name in points for amplitude in amplitudes]
+    builds = [Build(*points[name], amplitude=amplitude, phases=True) for name, amplitude in runs]
+    names = [f"xspice_{name}_{amplitude * 1e3:.0f}mv" for name, amplitude in runs]
+    return runs, builds, names
+
+
+@dataclass
+class Agreement:
+    """Both loops at one point over the amplitude set."""
+    first: Amplifier
+    second: Amplifier
+    amplitudes: np.ndarray
+    model_db: np.ndarray
+    xspice_db: np.ndarray
+    comparisons: list
+    model_bits: np.ndarray
+    xspice_bits: np.ndarray
+
+    @property
+    def difference_db(self):
+        """Least SQNDR over the set, XSPICE less numpy."""
+        return float(self.xspice_db.min() - self.model_db.min())
+
+    @property
+    def agrees(self):
+        return abs(self.difference_db) <= AGREEMENT_DB
+
+
+def amplifier_text(amplifier):
+    return f"{amplifier.gain:.5g} V/V, {amplifier.slew / 1e6:.4g} V/us, {amplifier.gbw / 1e6:.4g} MHz"
+
+
+def judge_agreement(loop, points, amplitudes, runs, outcomes, log=print):
+    """SQNDR of both loops and their cycle-by-cycle comparison at every point and amplitude."""
+    # Refuse a missing run or one without its phase outputs before any SQNDR is taken
+    if len(runs) != len(outcomes):
+        raise ModelError(f"{len(outcomes)} XSPICE outcomes for {len(runs)} runs of the comparison")
+    found = dict(zip(runs, outcomes))
+    agreements = {}
+    for name, (first, second) in points.items():
+        circuit = []
+        for amplitude in amplitudes:
+            outcome = found.get((name, float(amplitude)))
+            if outcome is None or not isinstance(getattr(outcome, "phases", None), Trajectory):
+                raise ModelError(f"{name} at {float(amplitude):.4g} V: no XSPICE run with the phase outputs")
+            circuit.append(outcome)
+        model = trajectory(loop, first, second, np.asarray(amplitudes, dtype=float))
+        model_db = analyse(loop, model.bits).sqndr_db
+        xspice_db = np.array([float(analyse(loop, outcome.bits).sqndr_db[0]) for outcome in circuit])
+        if not np.all(np.isfinite(xspice_db)) or not np.all(np.isfinite(model_db)):
+            raise ModelError(f"{name}: a loop gave an SQNDR that is not finite")
+        comparisons = []
+        log(f"{name}: first op-amp {amplifier_text(first)}, second {amplifier_text(second)}")
+        for row, (amplitude, outcome) in enumerate(zip(amplitudes, circuit)):
+            comparison = compare_cycles(Trajectory(*(getattr(model, field)[row] for field in ("bits",) + OUTPUTS)),
+                                        outcome.phases)
+            comparisons.append(comparison)
+            log(f"  {amplitude:.4g} V: numpy {model_db[row]:.2f} dB, XSPICE {xspice_db[row]:.2f} dB, "
+                f"run {outcome.seconds:.1f} s; {comparison_text(comparison)}")
+        agreement = Agreement(first, second, np.asarray(amplitudes, dtype=float), model_db, xspice_db, comparisons,
+                              model.bits, np.array([outcome.bits for outcome in circuit]))
+        verdict = "agree" if agreement.agrees else "do not agree"
+        log(f"{name}: least over the set numpy {model_db.min():.2f} dB, XSPICE {xspice_db.min():.2f} dB "
+            f"({bits(xspice_db.min()):.2f} bits), difference {agreement.difference_db:+.2f} dB, so the loops "
+            f"{verdict} within {AGREEMENT_DB:g} dB")
+        agreements[name] = agreement
+    return agreements
+
+
+def xspice_main(study, least, limits, samples, jobs, folder, plots, log=print):
     loop = study_loop(study, samples)
     reference = study.reference
-    points = {"reference": reference, "least": raised(least, LEAST_RAISE)}
-    builds = [Build(points["reference"], reference), Build(points["least"], reference)]
+    points = agreement_points(study, least, *limits)
+    runs, builds, names = agreement_runs(points, study.amplitudes)
     builds += [Build(reference, reference, resistance=value) for value in RESISTANCES]
-    names = ["xspice_reference", "xspice_least"] + [f"xspice_vcm_{value:.0f}" for value in RESISTANCES]
-    averaged = [(name, amplitude) for name in points for amplitude in AMPLITUDES if amplitude != loop.amplitude_v]
-    builds += [Build(points[name], reference, amplitude=amplitude) for name, amplitude in averaged]
-    names += [f"xspice_{name}_{amplitude * 1e3:.0f}mv" for name, amplitude in averaged]
+    names += [f"xspice_vcm_{value:.0f}" for value in RESISTANCES]
 
     # Write the reference deck for a designer to open, then run every build
     folder = Path(folder)
@@ -371,36 +590,16 @@ def xspice_main(study, least, samples, jobs, folder, plots, log=print):
     note = "Run it with 'ngspice -b xspice_loop.sp'; the DAC output once a clock period goes to bits.txt."
     deck = folder / "xspice_loop.sp"
     partial = deck.with_suffix(".sp.part")
-    partial.write_text(deck_text(loop, builds[0], note=note))
+    partial.write_text(deck_text(loop, Build(reference, reference), note=note))
     partial.replace(deck)
     log(f"wrote {deck}")
     log(f"{loop.samples} samples, tone {loop.coherent_tone:g} Hz on bin {loop.tone_bin} ({loop.tone:g} Hz asked), "
-        "both loops at the same count")
+        f"both loops at the same count, amplitudes {', '.join(f'{value:.4g}' for value in study.amplitudes)} V")
     outcomes = simulate(loop, builds, names, parallel=jobs, log=log)
 
-    # Compare with the numpy model at the same points and count
-    figures = {}
-    for (name, amplifier), outcome in zip(points.items(), outcomes):
-        stream = modulate(loop, amplifier, reference)[0]
-        model = float(analyse(loop, stream).sqndr_db[0])
-        xspice = float(analyse(loop, outcome.bits).sqndr_db[0])
-        figures[name] = (stream, outcome.bits, model, xspice)
-        log(f"{name:9s} first op-amp {amplifier.gain:.5g} V/V, {amplifier.slew / 1e6:.4g} V/us, "
-            f"{amplifier.gbw / 1e6:.4g} MHz: numpy {model:.2f} dB, XSPICE {xspice:.2f} dB "
-            f"({bits(xspice):.2f} bits), difference {xspice - model:+.2f} dB, run {outcome.seconds:.1f} s")
-    swept = outcomes[2:2 + len(RESISTANCES)]
-    if not all(math.isfinite(figures[name][3]) for name in points):
-        raise ModelError("an XSPICE loop gave an SQNDR that is not finite")
-    extra = dict(zip(averaged, outcomes[2 + len(RESISTANCES):]))
-    for name, amplifier in points.items():
-        model = analyse(loop, modulate(loop, amplifier, reference, np.array(AMPLITUDES))).sqndr_db
-        measured = np.array([figures[name][3] if amplitude == loop.amplitude_v else
-                             float(analyse(loop, extra[(name, amplitude)].bits).sqndr_db[0])
-                             for amplitude in AMPLITUDES])
-        log(f"{name:9s} at {', '.join(f'{value:g}' for value in AMPLITUDES)} V: numpy "
-            f"{', '.join(f'{value:.2f}' for value in model)} dB, mean {model.mean():.2f} dB; XSPICE "
-            f"{', '.join(f'{value:.2f}' for value in measured)} dB, mean {measured.mean():.2f} dB, "
-            f"difference of the means {measured.mean() - model.mean():+.2f} dB")
+    # Compare with the numpy model at the same points, amplitudes and count
+    agreements = judge_agreement(loop, points, study.amplitudes, runs, outcomes[:len(runs)], log)
+    swept = outcomes[len(runs):]
     sweep = np.array([float(analyse(loop, outcome.bits).sqndr_db[0]) for outcome in swept])
     for value, figure, outcome in zip(RESISTANCES, sweep, swept):
         log(f"vcm source {value:8.0f} Ohm: XSPICE {figure:.2f} dB, run {outcome.seconds:.1f} s")
@@ -410,17 +609,21 @@ def xspice_main(study, least, samples, jobs, folder, plots, log=print):
 
     if plots:
         from .plots import resistance_plot, xspice_psd_plot
-        stream, xspice_bits, model, xspice = figures["reference"]
-        for path in (xspice_psd_plot(loop, stream, xspice_bits, "Reference point", folder / "psd_xspice.png"),
+        shown = agreements["reference"]
+        row = int(np.argmin(np.abs(shown.amplitudes - loop.amplitude_v)))
+        for path in (xspice_psd_plot(loop, shown.model_bits[row], shown.xspice_bits[row],
+                                     f"Reference point, {shown.amplitudes[row]:.4g} V", folder / "psd_xspice.png"),
                      resistance_plot(RESISTANCES, sweep, study.target_db, folder / "sqndr_vcm_resistance.png")):
             log(f"wrote {path}")
-    return figures, sweep, largest
+    return agreements, sweep, largest
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer xspice")
     parser.add_argument("--requirement", default=REQUIREMENT)
     parser.add_argument("--least", default=LEAST)
+    parser.add_argument("--first-limits", default=LIMITS, help="locked limits of the first integrator's OTA")
+    parser.add_argument("--second-limits", default=SECOND_LIMITS, help="locked limits of the second integrator's OTA")
     parser.add_argument("--samples", type=sample_count, default=None,
                         help="sample count of both loops, a power of two (the requirement's by default)")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once")
@@ -432,8 +635,10 @@ def main(argv=None):
     try:
         study = load_study(args.requirement)
         least = read_lab_least(args.least)
+        limits = tuple(read_limit_amplifier(path, study.slew_scale)
+                       for path in (args.first_limits, args.second_limits))
         samples = study.loop.samples if args.samples is None else args.samples
-        xspice_main(study, least, samples, args.jobs, args.folder, not args.no_plots)
+        xspice_main(study, least, limits, samples, args.jobs, args.folder, not args.no_plots)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -76,20 +76,22 @@ the specification's limit and that figure. The plots of the study go into `build
 PSD at the reference point and at the least point with the band and signal bins marked, and SQNDR
 against input amplitude from -80 dBFS to +3 dBFS.
 
-The model step of `make run` on the default requirement printed:
+The model step on the default requirement printed (`ansatz-sizer model --out build/least_check.toml
+--no-plots` on 2026-12-25, whose output is identical to the committed file):
 
 | Figure | Each alone, the others ideal | Least together, lab loop | Least together, sky130 loop |
 |---|---|---|---|
-| gain | 70.79 V/V | 31.62 V/V (30.0 dB) | 30.0 dB |
-| slew rate | 7.962 V/us | 12.62 V/us | 1.893 V/us |
-| GBW | 0.02832 MHz | 15.92 MHz | 15.92 MHz |
-| SQNDR of the three together | 92.60 dB | 93.63 dB (15.26 bits) | the same |
+| gain | 70.79 V/V | 125.9 V/V (42.0 dB) | 42.0 dB |
+| slew rate | 7.962 V/us | 10.02 V/us | 1.504 V/us |
+| GBW | 0.7981 MHz | 12.65 MHz | 12.65 MHz |
+| SQNDR of the three together | 93.73 dB | 92.23 dB (15.03 bits) | the same |
 
-The reference point gives 95.25 dB (15.53 bits) over the set. Every least figure lies below the
-specification's limit, so the specification sets the sizing. The same run made 180 evaluations of
-the set in 7 scans in 6.3 s of CPU, and the whole model step, with the scans of each figure alone and
-the plots, took 16.6 s of CPU. Before the amplitude set the least figures were 41.0 dB, 1.893 V/us
-and 14.19 MHz, and `doc/modulator.rst`, section "Results", says how far they moved and why.
+The reference point gives 95.43 dB (15.56 bits) over the set. Every least figure lies below the
+specification's limit, so the specification sets the sizing. The same run made 160 evaluations of
+the set in 7 scans in 9.5 s of CPU, and the whole model step, with the scans of each figure alone and
+without the plots, took 17.9 s of CPU. The model settles each integrator in both phases, and before
+it did so the least figures were 30.0 dB, 1.893 V/us and 15.92 MHz. `doc/modulator.rst`, sections
+"Results" and "Agreement with the numpy model", says how far they moved and why.
 
 ### Second integrator
 
@@ -109,9 +111,9 @@ about 14 s to 10 s, and no figure changes. No sizer reads the file yet.
 `make model` runs both integrators' searches and then `studies/second_integrator/figures.py`, which
 writes the figures at the locked limits and against the issue's independent loop into
 `studies/second_integrator/recorded.txt`. Run it after every change to the loop. The 2026-12-25 run
-on commit f0bd3ba with uncommitted changes gave 42.0 dB, 0.7981 V/us and 3.548 MHz as the least
-point (92.14 dB), 93.98 dB at the locked limits, and at least 92.30 dB over gains within 2 dB of the
-limit. `doc/modulator.rst`, section "Second integrator", gives every figure and compares them with
+(`make model JOBS=4` on commit bd88413 with the two-phase integrator uncommitted) gave 41.0 dB,
+0.4 V/us and 1.413 MHz as the least point (93.51 dB), 93.74 dB at the locked limits, and at least
+92.02 dB over gains within 2 dB of the limit. `doc/modulator.rst`, section "Second integrator", gives every figure and compares them with
 the independent loop.
 
 ## Sizing
@@ -591,9 +593,13 @@ commit before it.
 
 The command refuses a run whose inputs differ from the checkout's files, a values table with a
 missing, unknown or garbled line, and a table or report that disagrees with the values table. Every
-figure is printed to five significant digits, as sign-off's table prints it, so the same run gives
-the same bytes on another machine. `make test` writes the datasheet again into `build/datasheet/`
-from its own sign-off run and fails when it differs from the committed file.
+figure is printed to five significant digits, as sign-off's table prints it. `make test` writes the
+datasheet again into `build/datasheet/` from its own sign-off run and compares it with the committed
+file (`--against`). Every word must be the same and every figure must agree within 1% or 0.05 in
+its printed unit, whichever is larger. Two sign-off runs of the same sources do not give the same
+bytes, because Magic names the extracted nodes differently from run to run. The CI run of 72fdafe
+and the run the committed file came from differ by up to 0.085 mV in the offset's 3-sigma ends and
+by 0.002 MHz in the worst unity-gain frequency.
 
 The command also runs the testbenches on the run's extracted netlist and draws four plots into
 `build/datasheet/`: open-loop gain and phase at typical and at the worst phase-margin corner, the

@@ -4,13 +4,13 @@ Written by `ansatz-sizer size` from the gm/ID tables and `requirements/first_int
 
 | Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |
 |---|---|---|---|---|---|
-| gain | at least 60 | 30.00 | 60.83 | 61.09 | sf_cold_low |
-| gain_at_step_low | at least 60 | 30.00 | 60.83 | 54.78 | sf_cold_low |
-| gain_at_step_high | at least 60 | 30.00 | 60.83 | 61.26 | fs_hot_low |
-| unity_gain_bandwidth | at least 20 | 15.92 | 22.00 | 22.43 | fs_hot_low |
+| gain | at least 60 | 42.00 | 60.83 | 61.09 | sf_cold_low |
+| gain_at_step_low | at least 60 | 42.00 | 60.83 | 54.78 | sf_cold_low |
+| gain_at_step_high | at least 60 | 42.00 | 60.83 | 61.26 | fs_hot_low |
+| unity_gain_bandwidth | at least 20 | 12.65 | 22.00 | 22.43 | fs_hot_low |
 | phase_margin | at least 55 | - | 55.00 | 56.34 | ss_hot_high |
-| slew_rise | at least 8 | 1.89 | 8.80 | 20.99 | fs_hot_low |
-| slew_fall | at least 8 | 1.89 | 8.80 | 20.99 | fs_hot_low |
+| slew_rise | at least 8 | 1.50 | 8.80 | 20.99 | fs_hot_low |
+| slew_fall | at least 8 | 1.50 | 8.80 | 20.99 | fs_hot_low |
 | supply_current | at most 150 | - | 150.00 | 141.65 | fs_hot_high |
 | input_offset | at most 8 | - | 8.00 | 17.78 | fs_cold_low |
 | headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 87 mV | ss_hot_low |
