@@ -3,9 +3,7 @@
 import os
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
-KIT = "sky130"
+from .requirement import BUILD, KIT, ROOT
 
 
 def pdk_file(relative):

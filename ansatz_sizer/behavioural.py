@@ -14,8 +14,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BUILD, ROOT
+from .requirement import default_cell
 from .spice import SpiceError, corners_from_limits, header, run_many, spice_number
-from .topology import CELL, PORTS
+from .topology import PORTS
+
+# The block of the default requirement, whose sign-off run the model is carded from
+CELL = default_cell()
 
 SOURCE = ROOT / "designs" / CELL / f"{CELL}.va"
 MODULE = f"{CELL}_va"

@@ -14,12 +14,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, ROOT
-from .behavioural import BIAS, BIAS_INCLUDE, BIAS_INPUT, MODULE, read_bias
+from .behavioural import BIAS, BIAS_INCLUDE, BIAS_INPUT, CELL, MODULE, read_bias
 from .sizing import SizingError
 from .sizing import load as load_sizing
 from .spice import SpiceError, kit_library, run_many, spice_number
 from .symbol import PINS
-from .topology import CELL, PORTS, ROLES
+from .topology import PORTS, ROLES
 
 DESIGN = ROOT / "designs" / CELL
 DATASHEET = DESIGN / "datasheet.md"

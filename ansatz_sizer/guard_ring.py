@@ -8,9 +8,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import BUILD
-from .topology import CELL
+from .requirement import REQUIREMENT, RequirementError, default_cell, read_cell
 
-DEFAULT_GDS = BUILD / CELL / f"{CELL}.gds"
+DEFAULT_GDS = BUILD / default_cell() / f"{default_cell()}.gds"
 MAX_CONTACT_GAP_UM = 5.0
 GROWTH_STEP_UM = 0.05
 PAIR_LABELS = ("vinp", "vinn")
@@ -369,12 +369,14 @@ def check(path, cell_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer check-guard-ring")
-    parser.add_argument("--gds", default=str(DEFAULT_GDS), help="layout to check")
-    parser.add_argument("--cell", default=CELL, help="top cell")
+    parser.add_argument("--requirement", default=REQUIREMENT, help="requirement whose [block] cell is checked")
+    parser.add_argument("--gds", default=None, help="layout to check (default: build/CELL/CELL.gds)")
+    parser.add_argument("--cell", default=None, help="top cell (default: the requirement's)")
     options = parser.parse_args(argv)
     try:
-        problems = check(options.gds, options.cell)
-    except GuardRingError as error:
+        cell = options.cell or read_cell(options.requirement)
+        problems = check(options.gds or BUILD / cell / f"{cell}.gds", cell)
+    except (GuardRingError, RequirementError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("guard rings: FAIL (the check could not run)")
         return 2

@@ -13,7 +13,7 @@ from sky130_hdl21 import Sky130MimParams, Sky130MosParams, primitives
 
 from ansatz_sizer.netlist import finger_junctions, finger_name
 from ansatz_sizer.sizing import SizingError, load
-from ansatz_sizer.topology import CELL, INTERNAL_NETS, MIM, NFET, NFET_STANDARD, PFET, PORTS
+from ansatz_sizer.topology import INTERNAL_NETS, MIM, NFET, NFET_STANDARD, PFET, PORTS
 
 KIT_MODULES = {
     NFET: primitives.NMOS_1p8V_LOW,
@@ -34,7 +34,7 @@ def kit_module(model):
 
 
 def build(sizing):
-    cell = h.Module(name=CELL)
+    cell = h.Module(name=sizing.cell)
     for name in PORTS:
         cell.add(h.Port(name=name))
     for name in INTERNAL_NETS:
@@ -74,7 +74,7 @@ def spice(sizing):
 
     # Replace the anonymous-package header with the usual title comment
     body = text[text.index(".SUBCKT"):]
-    header = (f"* {CELL}, written by ansatz-sizer (hdl21 path) from {sizing.source.name}\n"
+    header = (f"* {sizing.cell}, written by ansatz-sizer (hdl21 path) from {sizing.source.name}\n"
               f"* hdl21 {version('hdl21')}, sky130-hdl21 {version('sky130-hdl21')}, "
               f"vlsirtools {version('vlsirtools')}\n")
     return header + body

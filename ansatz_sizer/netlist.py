@@ -8,13 +8,15 @@ import sys
 from pathlib import Path
 
 from . import BUILD, ROOT
+from .requirement import default_cell
 from .sizing import SizingError, load
-from .topology import CELL, PORTS
+from .topology import PORTS
 
-DEFAULT_SIZING = ROOT / "designs" / CELL / "sizing.toml"
+DEFAULT_SIZING = ROOT / "designs" / default_cell() / "sizing.toml"
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 PATHS = ("auto", "hdl21", "plain")
-OUTPUTS = (f"{CELL}.spice", "bias.spice", "netlist_report.txt")
+# Outputs beside the netlist, which is named after the sizing's cell
+OUTPUTS = ("bias.spice", "netlist_report.txt")
 
 # Every source/drain strip of Magic's sky130 MOS generator is 0.29 um long (a 0.17 um
 # contact, 0.06 um to the gate, 0.06 um to the next gate or the diffusion edge), for
@@ -82,21 +84,21 @@ def capacitor_line(name, nodes, model, w, l):
 
 
 def plain_spice(sizing):
-    lines = [f"* {CELL}, written by ansatz-sizer (plain path) from {sizing.source.name}",
-             f".subckt {CELL} {' '.join(PORTS)}"]
+    lines = [f"* {sizing.cell}, written by ansatz-sizer (plain path) from {sizing.source.name}",
+             f".subckt {sizing.cell} {' '.join(PORTS)}"]
     for device in sizing.mosfets:
         lines.append(mosfet_line(device.name, device.nodes, device.model, device.l, device.w_total, device.nf))
     for cap in sizing.capacitors:
         for unit in range(1, cap.units + 1):
             lines.append(capacitor_line(f"{cap.name}{unit}", cap.nodes, cap.model, cap.w, cap.l))
-    lines.append(f".ends {CELL}")
+    lines.append(f".ends {sizing.cell}")
     return "\n".join(lines) + "\n"
 
 
 def bias_params(sizing):
     if sizing.clock_mhz is None:
         raise NetlistError(f"{sizing.source}: [block] has no clock_mhz, which the vcm_load bench needs; size it again")
-    return f"* bias for the {CELL} benches\n.param ibias = {number(sizing.ibias_ua * 1e-6)}\n" \
+    return f"* bias for the {sizing.cell} benches\n.param ibias = {number(sizing.ibias_ua * 1e-6)}\n" \
            f".param cload = {number(sizing.cload_pf * 1e-12)}\n.param tclock = {1e-6 / sizing.clock_mhz:.9g}\n"
 
 
@@ -218,17 +220,31 @@ def relative(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def generate(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL, path="auto", python=None):
-    """Write the netlist, bias parameters and report; return the netlist, the path that ran, any fallback."""
+def clear(folder):
+    """Remove what this step wrote into a folder. The netlist is named after its cell, which a sizing that
+    cannot be read does not give, so it is known by its title line."""
+    folder = Path(folder)
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+    for path in folder.glob("*.spice"):
+        with path.open(errors="replace") as stream:
+            title = stream.readline()
+        if title.startswith(f"* {path.stem}, written by ansatz-sizer "):
+            path.unlink()
+
+
+def generate(sizing_path=DEFAULT_SIZING, out_dir=None, path="auto", python=None):
+    """Write the netlist, bias parameters and report, by default into build/CELL; return the netlist, the
+    path that ran, any fallback."""
     if path not in PATHS:
         raise NetlistError(f"unknown netlist path {path!r}; use one of {', '.join(PATHS)}")
-    out_dir = Path(out_dir)
 
     # Drop outputs of an earlier run so that a failed run leaves none behind
-    for name in OUTPUTS:
-        (out_dir / name).unlink(missing_ok=True)
-
+    if out_dir:
+        clear(out_dir)
     sizing = load(sizing_path)
+    out_dir = Path(out_dir or BUILD / sizing.cell)
+    clear(out_dir)
     bias = bias_params(sizing)
     python = Path(python) if python else hdl21_python()
     report = [f"sizing: {relative(sizing.source)}"]
@@ -252,21 +268,21 @@ def generate(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL, path="auto", pyth
         report.append(f"fallback: {fallback}")
 
     out_dir.mkdir(parents=True, exist_ok=True)
-    netlist = out_dir / f"{CELL}.spice"
+    netlist = out_dir / f"{sizing.cell}.spice"
     netlist.write_text(text)
     (out_dir / "bias.spice").write_text(bias)
     (out_dir / "netlist_report.txt").write_text("\n".join([f"path: {ran}"] + report) + "\n")
     return netlist, ran, fallback
 
 
-def write(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL, path="auto", python=None):
+def write(sizing_path=DEFAULT_SIZING, out_dir=None, path="auto", python=None):
     return generate(sizing_path, out_dir, path, python)[0]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer netlist")
     parser.add_argument("--sizing", default=DEFAULT_SIZING)
-    parser.add_argument("--out", default=BUILD / CELL)
+    parser.add_argument("--out", default=None, help="output folder (default: build/CELL, CELL from the sizing)")
     parser.add_argument("--path", choices=PATHS, default="auto",
                         help="hdl21 fails when Hdl21 cannot run, auto falls back to plain")
     parser.add_argument("--hdl21-python", default=None,
@@ -276,7 +292,7 @@ def main(argv=None):
         netlist, ran, fallback = generate(args.sizing, args.out, args.path, args.hdl21_python)
     except (SizingError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"error: nothing written to {args.out}", file=sys.stderr)
+        print(f"error: nothing written to {args.out or 'build/'}", file=sys.stderr)
         return 2
     print(f"netlist path: {ran}")
     if fallback:

@@ -1,21 +1,22 @@
 """Offset sigma factors per process"""
 
 import argparse
-import functools
-import math
 import sys
-import tomllib
 from pathlib import Path
 
-from . import BUILD, ROOT
+from . import BUILD
 from . import netlist as netlist_step
+from . import size as sizer
+from .lut import TableError, load_tables
+from .prediction import PredictionError, predict
+from .requirement import (FACTOR_GENERATOR as GENERATOR, REQUIREMENT, FactorError, RequirementError, factors_of,
+                          factors_path, load_requirement, outputs, read_factors as read)
 from .sizing import SizingError, load
 from .spice import SpiceError, corners_from_limits, run_many
-from .topology import CELL
+from .verify import SAMPLES_PER_DECK, mismatch_deck, statistics
 
-FACTORS = ROOT / "designs" / CELL / "offset_factors.toml"
+FACTORS = factors_path()
 WORK = BUILD / "offset_factor"
-GENERATOR = "ansatz-sizer offset-factor"
 
 # One corner a process, the coldest and lowest supply where the prediction's sigma is greatest,
 # and typical for tt
@@ -28,75 +29,18 @@ FIRST_SEED = 1001
 AREA_DEVICES = ("M1", "M3")
 
 
-class FactorError(Exception):
-    pass
-
-
 def sizing_key(sizing):
     """(L, W per finger, fingers) of the devices that set the offset."""
     by_name = {device.name: device for device in sizing.mosfets}
     return {name: [by_name[name].l, by_name[name].w, by_name[name].nf] for name in AREA_DEVICES}
 
 
-def read(path=FACTORS):
-    """Factor of each process, with the sizing it was measured on."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise FactorError(f"{path}: no offset factors; run '{GENERATOR}'") from error
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FactorError(f"{path}: not a readable TOML file: {error}") from error
-    processes = data.get("process")
-    sizing = data.get("sizing")
-    if not isinstance(processes, dict) or not isinstance(sizing, dict):
-        raise FactorError(f"{path}: needs [sizing] and a [process.NAME] table a process")
-    missing = sorted(set(PROCESS_CORNERS) - set(processes))
-    if missing:
-        raise FactorError(f"{path}: no factor for process {', '.join(missing)}")
-    factors = {}
-    for name, entry in processes.items():
-        if not isinstance(entry, dict) or not isinstance(entry.get("corner"), str):
-            raise FactorError(f"{path}: process {name}: needs the corner it was measured at")
-        for key in ("samples", "measured_sigma_mv", "predicted_sigma_mv", "factor"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0:
-                raise FactorError(f"{path}: process {name}: {key} must be a positive number, not {value!r}")
-        if not 0.25 <= entry["factor"] <= 4.0:
-            raise FactorError(f"{path}: process {name}: a factor of {entry['factor']} is outside 0.25 to 4")
-        factors[name] = float(entry["factor"])
-    return factors, sizing, processes
-
-
-@functools.lru_cache(maxsize=4)
-def factors_of(path=FACTORS):
-    return read(path)[0]
-
-
-def table_text(path=FACTORS):
-    """The factors as a report table, with the run that measured them."""
-    _, sizing, processes = read(path)
-    lines = [f"The random offset is the threshold mismatch of the pair and the mirror, multiplied by a factor "
-             f"measured on the schematic by `{GENERATOR}` (`{Path(path).relative_to(ROOT) if Path(path).is_relative_to(ROOT) else path}`), "
-             f"each process at one corner, on the sizing with "
-             + ", ".join(f"{name} L {values[0]:g} um, {values[2]:g} fingers" for name, values in sizing.items())
-             + ":", "", "| Process | Corner | Copies | Measured sigma mV | Predicted sigma mV | Factor |",
-             "|---|---|---|---|---|---|"]
-    for name in PROCESS_CORNERS:
-        entry = processes[name]
-        lines.append(f"| {name} | {entry['corner']} | {entry['samples']} | {entry['measured_sigma_mv']:.3f} | "
-                     f"{entry['predicted_sigma_mv']:.3f} | {entry['factor']:.3f} |")
-    return "\n".join(lines)
-
-
-def jobs(corner, built, samples=SAMPLES, first_seed=FIRST_SEED):
+def jobs(corner, built, samples=SAMPLES, first_seed=FIRST_SEED, cell=None):
     """Mismatch decks of one corner, six copies a deck, each on its own seed."""
-    from .verify import SAMPLES_PER_DECK, mismatch_deck
     listed = []
     for part, first in enumerate(range(1, samples + 1, SAMPLES_PER_DECK)):
         count = min(SAMPLES_PER_DECK, samples + 1 - first)
-        listed.append((mismatch_deck(corner, built, count, first), f"offset_factor_{corner.name}_{part + 1}",
+        listed.append((mismatch_deck(corner, built, count, first, cell), f"offset_factor_{corner.name}_{part + 1}",
                        [f"vos{index}_mv" for index in range(first, first + count)], first_seed + part))
     return listed
 
@@ -114,15 +58,13 @@ def text(rows, sizing_path, sizing, samples):
     return "\n".join(lines) + "\n"
 
 
-def measure(sizing_path, out=FACTORS, parallel=None, samples=SAMPLES, log=print):
-    from . import size as sizer
-    from .lut import load_tables
-    from .prediction import load_requirement, predict
-    from .verify import statistics
-
+def measure(sizing_path, out=None, parallel=None, samples=SAMPLES, log=print, requirement_path=REQUIREMENT):
     # Check every input before the first run
     sizing = load(sizing_path)
-    requirement = load_requirement()
+    requirement = load_requirement(requirement_path)
+    if sizing.cell != requirement.cell:
+        raise FactorError(f"{sizing_path} sizes {sizing.cell}, but {requirement_path} names {requirement.cell}")
+    out = out or factors_path(sizing.cell)
     by_name = {corner.name: corner for corner in corners_from_limits()}
     missing = [name for name in PROCESS_CORNERS.values() if name not in by_name]
     if missing:
@@ -140,7 +82,7 @@ def measure(sizing_path, out=FACTORS, parallel=None, samples=SAMPLES, log=print)
     for (process, name), corner, predicted in zip(PROCESS_CORNERS.items(), corners, figures["sigma_mv"][:, 0]):
         log(f"{process}: {samples} copies at {name}")
         found = {}
-        for result in run_many(jobs(corner, built, samples), parallel=parallel):
+        for result in run_many(jobs(corner, built, samples, cell=sizing.cell), parallel=parallel):
             found.update(result.figures)
         values = [found[f"vos{index}_mv"] for index in range(1, samples + 1)]
         measured = statistics(values)["sigma_mv"]
@@ -159,19 +101,18 @@ def measure(sizing_path, out=FACTORS, parallel=None, samples=SAMPLES, log=print)
 
 
 def main(argv=None):
-    from .lut import TableError
-    from .prediction import PredictionError, RequirementError
-    from .size import SizerError
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--sizing", default=netlist_step.DEFAULT_SIZING)
-    parser.add_argument("--out", default=FACTORS)
+    parser.add_argument("--requirement", default=REQUIREMENT)
+    parser.add_argument("--sizing", default=None, help="sizing file (default: the requirement's output folder)")
+    parser.add_argument("--out", default=None, help="factors file (default: designs/CELL/offset_factors.toml)")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     args = parser.parse_args(argv)
     try:
-        measure(args.sizing, args.out, args.jobs)
+        sizing = args.sizing or outputs(args.requirement) / "sizing.toml"
+        measure(sizing, args.out, args.jobs, requirement_path=args.requirement)
     except (FactorError, SizingError, SpiceError, TableError, PredictionError, RequirementError,
-            netlist_step.NetlistError, SizerError) as error:
+            netlist_step.NetlistError, sizer.SizerError) as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"error: {args.out} left as it was", file=sys.stderr)
+        print(f"error: {args.out or 'the offset factors'} left as it was", file=sys.stderr)
         return 2
     return 0

@@ -3,16 +3,13 @@
 import functools
 import math
 import re
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, offset_factor, pdk_file
+from . import pdk_file
 from .lut import FINGER_WIDTH, corner_key
-
-REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
+from .requirement import FactorError, factors_of, factors_path
 
 # Kind, length and finger-count keys of each transistor
 DEVICES = {
@@ -43,84 +40,8 @@ SLEW_STEP = 0.2
 FREQUENCIES = np.logspace(5, 10, 201)
 
 
-class RequirementError(Exception):
-    pass
-
-
 class PredictionError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Requirement:
-    cload: float
-    margins: dict
-    headroom: float
-    step: float
-    wiring: dict
-    relax: tuple
-    source: Path
-    spend: tuple = ()
-
-
-def read_section(data, name, keys, path, others=()):
-    table = data
-    for part in name.split("."):
-        table = table.get(part) if isinstance(table, dict) else None
-    if not isinstance(table, dict):
-        raise RequirementError(f"{path}: missing [{name}] table")
-    values = {}
-    for key in keys:
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise RequirementError(f"{path}: [{name}] {key} is missing or not a number: {value!r}")
-        if value < 0:
-            raise RequirementError(f"{path}: [{name}] {key} must not be negative: {value!r}")
-        values[key] = float(value)
-    unknown = sorted(key for key in set(table) - set(keys) - set(others) - {"cell", "kit"}
-                     if not isinstance(table[key], dict))
-    if unknown:
-        raise RequirementError(f"{path}: [{name}] has unknown keys {', '.join(unknown)}")
-    return values
-
-
-def read_requirement(path):
-    """Tables of a requirement file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RequirementError(f"{path}: requirement file not found")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RequirementError(f"{path}: not a readable TOML file: {error}") from error
-
-
-def load_requirement(path=REQUIREMENT):
-    path = Path(path)
-    data = read_requirement(path)
-    block = read_section(data, "block", ("cload_pf",), path)
-    if data["block"].get("kit") != "sky130":
-        raise RequirementError(f"{path}: kit {data['block'].get('kit')!r} is not supported; only 'sky130' is")
-    margins = read_section(data, "margins", ("gain", "unity_gain_bandwidth", "phase_margin_deg", "slew",
-                                          "supply_current", "input_offset"), path)
-    if margins["supply_current"] >= 1:
-        raise RequirementError(f"{path}: a supply margin of {margins['supply_current']} leaves no current")
-    headroom = read_section(data, "headroom", ("margin_v", "step_v"), path)
-    wiring = read_section(data, "wiring", ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff"), path)
-    if block["cload_pf"] <= 0:
-        raise RequirementError(f"{path}: cload_pf must be positive")
-    search = data.get("search", {})
-    relax = search.get("relax", []) if isinstance(search, dict) else None
-    known = ("gain", "gain_at_step_low", "gain_at_step_high", "unity_gain_bandwidth", "phase_margin", "slew_rise",
-             "slew_fall", "supply_current", "input_offset")
-    if not isinstance(relax, list) or any(row not in known for row in relax) or len(set(relax)) != len(relax):
-        raise RequirementError(f"{path}: [search] relax must list distinct rows of {', '.join(known)}")
-    spend = search.get("spend", []) if isinstance(search, dict) else None
-    if not isinstance(spend, list) or any(key not in margins for key in spend) or len(set(spend)) != len(spend):
-        raise RequirementError(f"{path}: [search] spend must list distinct margins of {', '.join(margins)}")
-    return Requirement(block["cload_pf"] * 1e-12, margins, headroom["margin_v"], headroom["step_v"],
-                       {key[:-3]: value * 1e-15 for key, value in wiring.items()}, tuple(relax), path,
-                       tuple(spend))
 
 
 # The kit's MIM parameter files, and the corner terms of their capacitance per area and edge bias
@@ -457,8 +378,8 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True, 
     if len(levels) != len(corners):
         raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
     try:
-        factors = offset_factor.factors_of() if offset_factors is True else dict(offset_factors or {})
-    except offset_factor.FactorError as error:
+        factors = factors_of(factors_path(requirement.cell)) if offset_factors is True else dict(offset_factors or {})
+    except FactorError as error:
         raise PredictionError(str(error)) from error
     unknown = sorted({corner.process for corner in corners} - set(factors)) if offset_factors else []
     if unknown:

@@ -5,8 +5,7 @@ import sys
 
 from . import layout, lut, netlist, size, symbol
 from .model import search as model
-from .prediction import REQUIREMENT, RequirementError
-from .requirement import check, outputs
+from .requirement import REQUIREMENT, RequirementError, outputs, read_cell
 
 
 def main(argv=None):
@@ -17,21 +16,23 @@ def main(argv=None):
                         help="skip the modulator study, the tables and the sizer, and build from the sizing file as it is")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
     args = parser.parse_args(argv)
-    folder = outputs(args.requirement)
-    sizing = args.sizing or str(folder / size.SIZING.name)
-    least = str(folder / model.LEAST.name)
     jobs = [] if args.jobs is None else ["-j", str(args.jobs)]
 
     # Check the whole requirement before any step writes
-    if not args.from_sizing:
-        try:
-            check(args.requirement)
-        except RequirementError as error:
-            print(f"error: {error}", file=sys.stderr)
-            print("ansatz-sizer run: the requirement was refused, nothing was run or written")
-            return 2
+    try:
+        if args.from_sizing:
+            cell = read_cell(args.requirement)
+        else:
+            cell = size.check_requirement(args.requirement)[0].cell
+        folder = outputs(args.requirement, cell)
+    except RequirementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        print("ansatz-sizer run: the requirement was refused, nothing was run or written")
+        return 2
+    sizing = args.sizing or str(folder / size.SIZING.name)
+    least = str(folder / model.LEAST.name)
 
-    steps = [("netlist", netlist, ["--sizing", sizing]), ("symbol", symbol, []),
+    steps = [("netlist", netlist, ["--sizing", sizing]), ("symbol", symbol, ["--requirement", args.requirement]),
              ("layout", layout, ["--sizing", sizing])]
     if not args.from_sizing:
         steps = [("model", model, ["--requirement", args.requirement, "--out", least]), ("lut", lut, jobs),

@@ -13,35 +13,22 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, ROOT
+from . import BUILD, ROOT, reference
 from .lut import TABLES, TableError, corner_key, load_tables
 from .model.loop import ModelError
-from .model.search import LEAST, read_least
-from . import offset_factor, reference
-from .requirement import check as check_requirement, outputs
-from .prediction import (DEVICES, MISMATCH_VTH, REQUIREMENT, Circuit, PredictionError, RequirementError,
-                         common_window, input_window, mim_corners, mim_scale, predict)
+from .model.search import LEAST, load_study, read_least
+from .prediction import (DEVICES, MISMATCH_VTH, Circuit, PredictionError, common_window, input_window, mim_corners,
+                         mim_scale, predict)
+from .requirement import (REQUIREMENT, FactorError, RequirementError, default_cell, factor_table, factors_path,
+                          load_requirement, outputs)
 from .sizing import SizingError
-from .spice import LIMITS, TYPICAL, SpiceError, corners_from_limits
-from .topology import CELL, MOSFETS
+from .spice import TYPICAL, SpiceError, corners_from_limits
+from .topology import MOSFETS
 
-SIZING = ROOT / "designs" / CELL / "sizing.toml"
-CONFIG = ROOT / "signoff" / f"{CELL}.toml"
-REPORT = ROOT / "designs" / CELL / "prediction.md"
+SIZING = ROOT / "designs" / default_cell() / "sizing.toml"
+REPORT = SIZING.with_name("prediction.md")
 GENERATOR = "ansatz-sizer size"
-
-# Candidate grid, enumerated in this order. The bias is held at the point the earlier, wider grid
-# chose, because the reference's pfet sources and nfet sink mirror M8 and M11.
-BIAS = ((2.5e-6, 2.0, 0.625e-6),)
 REFERENCE_ROUNDS = 3
-MILLER = ((14.0, 1), (16.0, 1), (18.0, 1), (20.0, 1), (17.0, 2), (20.0, 2))
-PAIR = tuple(itertools.product((0.75, 1.0, 1.5, 2.0), (24, 48, 96)))
-MIRROR = tuple(itertools.product((0.5, 1.0, 1.5), (4, 8, 16)))
-SECOND_STAGE_LENGTHS = (0.35, 0.5, 1.0)
-TAIL_FINGERS = tuple(range(2, 41))
-OUTPUT_FINGERS = (8, 12, 16, 24, 32, 40, 48, 56, 64, 80, 96, 112, 128, 144, 160, 192, 224)
-NOMINAL_OUTPUT_FINGERS = 40
-MIRROR_LENGTH_REFERENCE = 1.0
 
 # Rows the sizer predicts, with the sense of each limit
 ROWS = {
@@ -83,8 +70,31 @@ class Plan:
     goals: dict
 
 
-def spec_limits(path=LIMITS, config=CONFIG):
+def signoff_files(cell=None):
+    """A cell's locked limits and its sign-off configuration, which holds the project's own rows."""
+    folder = ROOT / "signoff"
+    cell = cell or default_cell()
+    return folder / f"{cell}.limits.toml", folder / f"{cell}.toml"
+
+
+def check_requirement(path):
+    """Read the whole requirement and its modulator study before anything is simulated or written. Returns the
+    sizer's requirement and the study."""
+    requirement = load_requirement(path)
+    try:
+        study = load_study(path)
+    except ModelError as error:
+        raise RequirementError(str(error)) from error
+    if study.integrator != "first":
+        raise RequirementError(f"{path}: [modulator.search] integrator is {study.integrator!r}, but the sizer "
+                               f"builds the first integrator's OTA only")
+    return requirement, study
+
+
+def spec_limits(path=None, config=None, cell=None):
     """Limits of the rows the sizer predicts, the locked ones and the project's own."""
+    locked, own = signoff_files(cell)
+    path, config = path or locked, config or own
     rows = []
     for source in (Path(path), Path(config)):
         try:
@@ -114,9 +124,9 @@ def modulator_limits(least=LEAST):
     return {row: figures[name] for row, name in MODULATOR_ROWS.items()}
 
 
-def limits(path=LIMITS, config=CONFIG, least=LEAST):
+def limits(path=None, config=None, least=LEAST, cell=None):
     """The stricter, row by row, of the specification's limit and the modulator's least figure."""
-    found = spec_limits(path, config)
+    found = spec_limits(path, config, cell)
     derived = modulator_limits(least)
     return {row: max(value, derived[row]) if row in derived else value for row, value in found.items()}
 
@@ -204,18 +214,21 @@ def worst_corners(figures, goals, row_limits, corners, count=2):
     return [corners[index].name for _, index in sorted(slack)[:count]]
 
 
-def shapes():
-    """The fixed grid of first-stage shapes, before the currents and the second stage are chosen."""
+def shapes(grid):
+    """The requirement's grid of first-stage shapes, before the currents and the second stage are chosen."""
     keys = ("ibias", "ls", "unit", "cc_side", "cc_units", "l1", "nf1", "l3", "nf3")
+    bias = ((grid.ibias, grid.source_length, grid.bias_finger),)
+    pair = itertools.product(grid.pair_lengths, grid.pair_fingers)
+    mirror = tuple(itertools.product(grid.mirror_lengths, grid.mirror_fingers))
     rows = [(ibias, ls, unit, side, units, l1, nf1, l3, nf3)
             for (ibias, ls, unit), (side, units), (l1, nf1), (l3, nf3)
-            in itertools.product(BIAS, MILLER, PAIR, MIRROR)]
+            in itertools.product(bias, grid.miller, tuple(pair), mirror)]
     columns = np.array(rows, dtype=float)
     design = {key: columns[:, index] for index, key in enumerate(keys)}
     design["nf8"] = np.round(design.pop("unit") ** -1 * design["ibias"])
     # Take one finger of bias current for the nfet bias node, which feeds only the reference's level sink
     design["nf10"] = np.ones_like(design["ibias"])
-    design["l11"] = np.full_like(design["ibias"], MIRROR_LENGTH_REFERENCE)
+    design["l11"] = np.full_like(design["ibias"], grid.reference_sink_length)
     design["nf11"] = np.ones_like(design["ibias"])
     return design
 
@@ -249,7 +262,7 @@ def tail_fingers(tables, corners, design, goal_mhz, requirement):
     distinct, inverse = unique_rows(design, keys)
     chosen = np.full(distinct["ibias"].shape, np.nan)
     high = mim_scale(distinct["cc_side"], mim_corners(), "high")
-    for count in TAIL_FINGERS:
+    for count in requirement.grid.tail_fingers:
         enough = np.ones(distinct["ibias"].shape, dtype=bool)
         for corner in corners:
             table = tables[corner_key(corner.process, corner.temp)]
@@ -346,7 +359,8 @@ def choose(found, supply, row_limits, requirement, confirm):
 def search(tables, corners, requirement, row_limits, levels, log=print):
     goals = targets(row_limits, requirement)
     screen_goals = screen_targets(goals)
-    design = shapes()
+    grid = requirement.grid
+    design = shapes(grid)
     log(f"grid: {len(design['ibias'])} first-stage shapes")
 
     # Drop pairs too small for the offset goal on their own, unless offset may be given up
@@ -362,8 +376,8 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
     log(f"bandwidth goal reached by {len(design['ibias'])} shapes")
 
     # Judge the first stage with a nominal second stage
-    trial = dict(design, l6=np.full_like(design["ibias"], SECOND_STAGE_LENGTHS[1]),
-                 nf7=np.full_like(design["ibias"], NOMINAL_OUTPUT_FINGERS))
+    trial = dict(design, l6=np.full_like(design["ibias"], grid.nominal_second_stage_length),
+                 nf7=np.full_like(design["ibias"], grid.nominal_output_fingers))
     trial["nf6"] = second_stage_fingers(tables, trial)
     found, _ = screen(tables, corners, trial, requirement, levels)
     misses = misses_of(found, goals, row_limits)
@@ -374,9 +388,9 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
         raise SizerError(f"no first-stage shape meets {', '.join(rows)}; widen the grid")
 
     # Raise the output current of each shape and second-stage length until it meets every row
-    active = expand(design, SECOND_STAGE_LENGTHS, "l6")
+    active = expand(design, grid.second_stage_lengths, "l6")
     seen, seen_found, seen_supply = [], [], []
-    for count in OUTPUT_FINGERS:
+    for count in grid.output_fingers:
         if not len(active["ibias"]):
             break
         active["nf7"] = np.full_like(active["ibias"], count)
@@ -446,7 +460,7 @@ def sizing_text(candidate, requirement, unmet, reference_sizes, corners, levels,
              "# and the gm/ID tables. Lengths and widths in um, widths per finger. Do not edit.", ""]
     if unmet:
         lines += [f"# Unmet predicted rows: {', '.join(unmet)}", ""]
-    lines += ["[block]", f'cell = "{CELL}"', 'kit = "sky130"', f"ibias_ua = {number(values['ibias'] * 1e6)}",
+    lines += ["[block]", f'cell = "{requirement.cell}"', 'kit = "sky130"', f"ibias_ua = {number(values['ibias'] * 1e6)}",
               f"cload_pf = {number(requirement.cload * 1e12)}", f"clock_mhz = {number(clock_mhz)}", ""]
     for name, (kind, length, count) in DEVICES.items():
         width = 2.0 if kind == "pfet" else 1.0
@@ -610,14 +624,14 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
          parallel=None):
     requirement, study = check_requirement(requirement_path)
     clock_mhz = study.loop.sample_rate / 1e6
-    row_limits = limits(least=least)
-    corners = corners_from_limits()
+    row_limits = limits(least=least, cell=requirement.cell)
+    corners = corners_from_limits(signoff_files(requirement.cell)[0])
     tables = load_tables(corners, tables_dir)
 
     # Simulate every level candidate of the reference once
-    bias = bias_devices(shapes())
+    bias = bias_devices(shapes(requirement.grid))
     log(f"reference: {len(reference.candidates())} level candidates at {len(corners)} corners")
-    simulated = reference.simulate(corners, bias, BIAS[0][0], parallel)
+    simulated = reference.simulate(corners, bias, requirement.grid.ibias, parallel)
 
     # Size the amplifier with the default level, move the level to the middle of its windows, and size
     # again, until the level stays or the rounds run out. The round whose level keeps farthest inside
@@ -647,12 +661,13 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     extreme = finger_effect(tables, corners, candidate, requirement, levels)
     window = window_text(tables, corners, candidate, requirement, levels)
     try:
-        offsets = offset_factor.table_text()
-    except offset_factor.FactorError as error:
+        offsets = factor_table(factors_path(requirement.cell))
+    except FactorError as error:
         raise SizerError(str(error)) from error
     source = {"requirement": shown(requirement_path), "cload_pf": requirement.cload * 1e12, "clock_mhz": clock_mhz}
-    text = report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(), modulator_limits(least),
-                       window, plan, requirement, offsets, source, device_text(candidate), least)
+    text = report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(cell=requirement.cell),
+                       modulator_limits(least), window, plan, requirement, offsets, source, device_text(candidate),
+                       least)
 
     # Stage both files under build and move them once both texts are made
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -678,8 +693,8 @@ def main(argv=None):
                         help="least op-amp figures of the modulator study (default: the requirement's output folder)")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
     args = parser.parse_args(argv)
-    folder = outputs(args.requirement)
     try:
+        folder = outputs(args.requirement)
         size(args.requirement, args.tables, args.out or folder / SIZING.name, args.report or folder / REPORT.name,
              least=args.least or folder / LEAST.name, parallel=args.jobs)
     except (RequirementError, SizerError, TableError, SpiceError, SizingError, PredictionError,

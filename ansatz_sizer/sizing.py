@@ -4,8 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import KIT
-from .topology import CAPACITORS, CELL, MOSFETS
+from .requirement import CELL_NAME, KIT
+from .topology import CAPACITORS, MOSFETS
 
 
 class SizingError(Exception):
@@ -92,8 +92,8 @@ def load(path):
     if kit != KIT:
         raise SizingError(f"{path}: kit {kit!r} is not supported; only {KIT!r} is")
     cell = block.get("cell")
-    if cell != CELL:
-        raise SizingError(f"{path}: cell {cell!r} is not {CELL!r}")
+    if not isinstance(cell, str) or not CELL_NAME.match(cell):
+        raise SizingError(f"{path}: [block] cell {cell!r} is not a plain identifier")
 
     devices = data.get("device", {})
     capacitors = data.get("capacitor", {})

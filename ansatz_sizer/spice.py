@@ -10,8 +10,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ansatz_sizer import BUILD, ROOT, pdk_file
+from ansatz_sizer.requirement import default_cell
 
-LIMITS = ROOT / "signoff" / "integrator_ota.limits.toml"
+LIMITS = ROOT / "signoff" / f"{default_cell()}.limits.toml"
 RUNS = BUILD / "spice"
 
 # Most ngspice runs at once in this process, whatever a caller asks for. Test workers share the

@@ -10,12 +10,13 @@ import sys
 from pathlib import Path
 
 from . import BUILD, ROOT
+from .requirement import REQUIREMENT, RequirementError, default_cell, read_cell
 from .spice import TYPICAL, SpiceError, fresh_folder, header, run_many
-from .topology import CELL, PORTS
+from .topology import PORTS
 from .verify import bench_deck
 
-OUT = BUILD / CELL / f"{CELL}.sym"
-COMMITTED = ROOT / "designs" / CELL / f"{CELL}.sym"
+OUT = BUILD / default_cell() / f"{default_cell()}.sym"
+COMMITTED = ROOT / "designs" / default_cell() / f"{default_cell()}.sym"
 FILE_VERSION = "xschem version=3.4.7 file_version=1.2"
 LOOP_BENCH = ROOT / "benches" / "loop.sp"
 LIBRARY_VARIABLE = "INTEGRATOR_OTA_SYMBOLS"
@@ -78,8 +79,9 @@ def pin_lines(name, direction, x, y):
     return line, pin, label
 
 
-def text():
-    """The symbol file, its pins in the subcircuit's port order."""
+def text(cell=None):
+    """The symbol file of a cell, its pins in the subcircuit's port order."""
+    cell = cell or default_cell()
     missing = [port for port in PORTS if port not in PINS]
     extra = [name for name in PINS if name not in PORTS]
     if missing or extra:
@@ -89,7 +91,7 @@ def text():
         raise SymbolError("two pins share a place")
 
     lines = [f"v {{{FILE_VERSION}",
-             f"* {CELL} symbol, written by ansatz-sizer symbol from PORTS in ansatz_sizer/topology.py.",
+             f"* {cell} symbol, written by ansatz-sizer symbol from PORTS in ansatz_sizer/topology.py.",
              "* Generated file: change the generator (ansatz_sizer/symbol.py), not this file.",
              "}",
              "G {}",
@@ -108,10 +110,10 @@ def text():
     return "\n".join(lines) + "\n"
 
 
-def write(out=OUT):
+def write(out=OUT, cell=None):
     """Write the symbol under build/ and move it into place."""
     out = Path(out)
-    body = text()
+    body = text(cell)
     staging = BUILD / "symbol"
     staging.mkdir(parents=True, exist_ok=True)
     staged = staging / f"{out.name}.{os.getpid()}"
@@ -145,11 +147,11 @@ def symbol_pins(path):
     return pins
 
 
-def netlist_schematic(symbol, testbench, rcfile, folder, log=print):
+def netlist_schematic(symbol, testbench, rcfile, folder, log=print, cell=None):
     """Netlist the testbench with xschem in batch mode, the symbol's folder on the library path."""
     symbols = Path(folder) / "symbols"
     symbols.mkdir(parents=True)
-    shutil.copyfile(symbol, symbols / f"{CELL}.sym")
+    shutil.copyfile(symbol, symbols / f"{cell or default_cell()}.sym")
     home = Path(folder) / "home"
     home.mkdir()
     name = f"{Path(testbench).stem}.spice"
@@ -187,38 +189,42 @@ def instance_nets(netlist, instance=INSTANCE):
     return tokens[1:-1], tokens[-1]
 
 
-def check_instance(netlist, log=print):
+def check_instance(netlist, log=print, cell=None):
     """The testbench names every net after the pin it meets, so the X line must list PORTS in order."""
+    expected = cell or default_cell()
     nets, cell = instance_nets(netlist)
     line = " ".join([INSTANCE, *nets, cell])
     log(f"instance line: {line}")
     problems = []
-    if cell != CELL:
-        problems.append(f"instance of '{cell}', not {CELL}")
+    if cell != expected:
+        problems.append(f"instance of '{cell}', not {expected}")
     if tuple(nets) != PORTS:
         problems.append(f"nets {' '.join(nets)} against the ports {' '.join(PORTS)}")
     return problems
 
 
-def testbench_deck(netlist, built, corner=TYPICAL):
+def testbench_deck(netlist, built, corner=TYPICAL, cell=None):
+    cell = cell or default_cell()
     body = Path(netlist).read_text()
-    title = f"* {CELL} symbol testbench {Path(netlist).stem}, {corner.name}"
-    return "\n".join([title, header(corner).rstrip("\n"), f".include {Path(built) / f'{CELL}.spice'}",
+    title = f"* {cell} symbol testbench {Path(netlist).stem}, {corner.name}"
+    return "\n".join([title, header(corner).rstrip("\n"), f".include {Path(built) / f'{cell}.spice'}",
                       f".include {Path(built) / 'bias.spice'}", body])
 
 
-def loop_deck(built, corner=TYPICAL):
-    return bench_deck(LOOP_BENCH, corner, built, CROSSING)
+def loop_deck(built, corner=TYPICAL, cell=None):
+    return bench_deck(LOOP_BENCH, corner, built, CROSSING, cell)
 
 
-def check(symbol, testbench, rcfile, built=BUILD / CELL, corner=TYPICAL, log=print):
+def check(symbol, testbench, rcfile, built=None, corner=TYPICAL, log=print, cell=None):
     """Netlist the testbench with the symbol; its loop crossing and phase margin must match the loop bench's.
 
     Returns whether it passed, the problems and the figures (testbench, loop bench) by name. A check
     that cannot run raises SymbolError.
     """
+    cell = cell or default_cell()
+    built = built or BUILD / cell
     for path, what in ((symbol, "symbol"), (testbench, "testbench"), (rcfile, "xschemrc"),
-                       (Path(built) / f"{CELL}.spice", "block netlist"), (Path(built) / "bias.spice", "bias file")):
+                       (Path(built) / f"{cell}.spice", "block netlist"), (Path(built) / "bias.spice", "bias file")):
         if not Path(path).is_file():
             raise SymbolError(f"{what} {path} does not exist")
     if shutil.which("xschem") is None:
@@ -238,13 +244,13 @@ def check(symbol, testbench, rcfile, built=BUILD / CELL, corner=TYPICAL, log=pri
         folder = fresh_folder(f"symbol_{corner.name}")
     except SpiceError as error:
         raise SymbolError(str(error)) from error
-    netlist = netlist_schematic(symbol, testbench, rcfile, folder, log)
-    problems += check_instance(netlist, log)
+    netlist = netlist_schematic(symbol, testbench, rcfile, folder, log, cell)
+    problems += check_instance(netlist, log, cell)
 
     # Run the testbench and the loop bench side by side
     figures = ["ugf_mhz", "pm_deg"]
-    jobs = [(testbench_deck(netlist, built, corner), f"symbol_testbench_{corner.name}", figures),
-            (loop_deck(built, corner), f"symbol_loop_{corner.name}", figures)]
+    jobs = [(testbench_deck(netlist, built, corner, cell), f"symbol_testbench_{corner.name}", figures),
+            (loop_deck(built, corner, cell), f"symbol_loop_{corner.name}", figures)]
     try:
         testbench_run, loop_run = run_many(jobs, parallel=2)
     except SpiceError as error:
@@ -281,13 +287,15 @@ def compare(measured, corner_name=TYPICAL.name, log=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer symbol")
-    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--requirement", default=REQUIREMENT, help="requirement whose [block] cell is drawn")
+    parser.add_argument("--out", default=None, help="symbol file (default: build/CELL/CELL.sym)")
     args = parser.parse_args(argv)
     try:
-        out = write(args.out)
-    except (SymbolError, OSError) as error:
+        cell = read_cell(args.requirement)
+        out = write(args.out or BUILD / cell / f"{cell}.sym", cell)
+    except (SymbolError, RequirementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"error: nothing written to {args.out}", file=sys.stderr)
+        print(f"error: nothing written to {args.out or 'build/'}", file=sys.stderr)
         return 2
     print(f"wrote {out}")
     return 0

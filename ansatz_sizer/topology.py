@@ -1,6 +1,5 @@
 """Integrator OTA topology"""
 
-CELL = "integrator_ota"
 PORTS = ("vinp", "vinn", "vout", "vcm", "ibias", "vdd", "vss")
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"

@@ -16,15 +16,15 @@ from . import netlist as netlist_step
 from . import size as sizer
 from .lut import TableError, load_tables
 from .model.search import LEAST
-from .prediction import DEVICES, REQUIREMENT, RequirementError, load_requirement, predict
-from .requirement import check as check_requirement, is_default, outputs
+from .prediction import DEVICES, predict
+from .requirement import REQUIREMENT, RequirementError, default_cell, is_committed, load_requirement, outputs
 from .sizing import SizingError, load
 from .spice import TYPICAL, SpiceError, corners_from_limits, header, run_many
-from .topology import CELL, MOSFETS
+from .topology import MOSFETS
 
-CONFIG = ROOT / "signoff" / f"{CELL}.toml"
+CONFIG = sizer.signoff_files()[1]
 PENDING = ROOT / "signoff" / "pending"
-REPORT = ROOT / "designs" / CELL / "verification.md"
+REPORT = sizer.SIZING.with_name("verification.md")
 WORK = BUILD / "verify"
 SAMPLES = 30
 SAMPLES_PER_DECK = 6
@@ -33,9 +33,7 @@ TOLERANCE = 0.15
 # Bounds of the rows the prediction test also reports: dB, degrees and fractions. The slew
 # prediction leaves out the charge the tail node takes during the edge, so it reads high.
 OTHER_BOUNDS = {"gain_db": 2.0, "pm_deg": 2.0, "idd_ua": 0.05, "slew": 0.35, "vcm_v": 0.002}
-BIAS_INCLUDE = f".include $ROOT/build/{CELL}/bias.spice"
 FLOOR_ROW = "supply_current_floor"
-FLOOR_BEGIN = "# Supply floor, written by ansatz-sizer verify from designs/integrator_ota/verification.md"
 FLOOR_END = "# End of supply floor"
 
 # Bench figures of each binding row, with the sense of its limit
@@ -57,6 +55,15 @@ class VerifyError(Exception):
     pass
 
 
+def bias_include(cell=None):
+    """The line of a bench that includes the cell's bias parameters."""
+    return f".include $ROOT/build/{cell or default_cell()}/bias.spice"
+
+
+def floor_begin(cell=None):
+    return f"# Supply floor, written by ansatz-sizer verify from designs/{cell or default_cell()}/verification.md"
+
+
 def benches(config=CONFIG):
     """Deck benches of the sign-off configuration, name to deck path."""
     try:
@@ -73,27 +80,30 @@ def benches(config=CONFIG):
     return found
 
 
-def bench_deck(path, corner, built, control=()):
-    """A bench deck at one corner on a freshly written netlist."""
+def bench_deck(path, corner, built, control=(), cell=None):
+    """A bench deck at one corner on a freshly written netlist of the cell."""
+    cell = cell or default_cell()
     title, body = Path(path).read_text().split("\n", 1)
-    if body.count(BIAS_INCLUDE) != 1:
-        raise VerifyError(f"{path}: expected one '{BIAS_INCLUDE}'")
-    body = body.replace(BIAS_INCLUDE, f".include {Path(built) / 'bias.spice'}")
+    include = bias_include(cell)
+    if body.count(include) != 1:
+        raise VerifyError(f"{path}: expected one '{include}'")
+    body = body.replace(include, f".include {Path(built) / 'bias.spice'}")
     if control:
         if body.count(".endc") != 1:
             raise VerifyError(f"{path}: expected one .endc")
         body = body.replace(".endc", "\n".join(control) + "\n.endc")
-    return "\n".join([title, header(corner).rstrip("\n"), f".include {Path(built) / f'{CELL}.spice'}", body])
+    return "\n".join([title, header(corner).rstrip("\n"), f".include {Path(built) / f'{cell}.spice'}", body])
 
 
-def mismatch_deck(corner, built, samples=SAMPLES, first=1):
+def mismatch_deck(corner, built, samples=SAMPLES, first=1, cell=None):
     """Copies of the block in unity feedback at their own vcm, each with its own mismatch draw."""
-    lines = [f"* {CELL} offset, {samples} mismatch copies from {first}, {corner.name}", header(corner).rstrip("\n"),
-             ".param MC_MM_SWITCH=1", f".include {Path(built) / f'{CELL}.spice'}",
+    cell = cell or default_cell()
+    lines = [f"* {cell} offset, {samples} mismatch copies from {first}, {corner.name}", header(corner).rstrip("\n"),
+             ".param MC_MM_SWITCH=1", f".include {Path(built) / f'{cell}.spice'}",
              f".include {Path(built) / 'bias.spice'}", "vdd vdd 0 {vdd}"]
     for index in range(first, first + samples):
         lines += [f"ib{index} ibias{index} 0 {{ibias}}",
-                  f"xdut{index} vcm{index} vout{index} vout{index} vcm{index} ibias{index} vdd 0 {CELL}",
+                  f"xdut{index} vcm{index} vout{index} vout{index} vcm{index} ibias{index} vdd 0 {cell}",
                   f"cl{index} vout{index} 0 {{cload}}",
                   f".nodeset v(vout{index})={{vdd - 0.8}} v(vcm{index})={{vdd - 0.8}}"]
     lines += [".control", "op"]
@@ -121,13 +131,13 @@ def statistics(values):
     return {"mean_mv": mean, "sigma_mv": sigma, "vos_mv": max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))}
 
 
-def mismatch_jobs(corner, built):
+def mismatch_jobs(corner, built, cell=None):
     """The mismatch copies of one corner, split over decks of their own seeds. Every finger carries its
     own draw, so one deck of every copy would need several GB."""
     jobs = []
     for part, first in enumerate(range(1, SAMPLES + 1, SAMPLES_PER_DECK)):
         count = min(SAMPLES_PER_DECK, SAMPLES + 1 - first)
-        jobs.append((mismatch_deck(corner, built, count, first), f"verify_mismatch_{corner.name}_{part + 1}",
+        jobs.append((mismatch_deck(corner, built, count, first, cell), f"verify_mismatch_{corner.name}_{part + 1}",
                      [f"vos{index}_mv" for index in range(first, first + count)], part + 1))
     return jobs
 
@@ -137,16 +147,16 @@ def measure(sizing_path, corners, work=WORK, parallel=None, log=print):
     built = Path(work) / "netlist"
     netlist_step.write(sizing_path, out_dir=built)
     sizing = load(sizing_path)
-    decks = benches()
+    decks = benches(sizer.signoff_files(sizing.cell)[1])
     jobs, keys = [], []
     for corner in corners:
         for name, path in decks.items():
             if name == "offset":
                 continue
             control = tail_control(sizing) if name == "supply" else ()
-            jobs.append((bench_deck(path, corner, built, control), f"verify_{name}_{corner.name}", ()))
+            jobs.append((bench_deck(path, corner, built, control, sizing.cell), f"verify_{name}_{corner.name}", ()))
             keys.append((corner.name, name))
-        for job in mismatch_jobs(corner, built):
+        for job in mismatch_jobs(corner, built, sizing.cell):
             jobs.append(job)
             keys.append((corner.name, "offset"))
     log(f"verifying on the schematic: {len(jobs)} ngspice runs")
@@ -231,14 +241,15 @@ def write_margins(path, margins):
     Path(path).write_text(text[:found.start(1)] + table + text[found.end(1):])
 
 
-def write_floor(floor, config=CONFIG):
+def write_floor(floor, config=CONFIG, cell=None):
     """Put the supply floor row into the sign-off configuration, replacing an older one."""
     text = Path(config).read_text()
-    block = "\n".join([FLOOR_BEGIN, "[[spec]]", f'name = "{FLOOR_ROW}"', 'figure = "supply.idd_ua"',
+    begin = floor_begin(cell)
+    block = "\n".join([begin, "[[spec]]", f'name = "{FLOOR_ROW}"', 'figure = "supply.idd_ua"',
                        f"min = {floor:.1f}", 'unit = "uA"',
                        'about = "least clean supply current over the corners less half the least tail current"',
                        FLOOR_END])
-    pattern = re.compile(re.escape(FLOOR_BEGIN) + r".*?" + re.escape(FLOOR_END), re.S)
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(FLOOR_END), re.S)
     if pattern.search(text):
         text = pattern.sub(lambda _: block, text)
     else:
@@ -249,10 +260,10 @@ def write_floor(floor, config=CONFIG):
     Path(config).write_text(text)
 
 
-def pending_rows(path=PENDING):
+def pending_rows(path=PENDING, cell=None):
     rows = set()
     for line in Path(path).read_text().splitlines():
-        found = re.match(rf"^{CELL}:spec:(\S+)\s", line + " ")
+        found = re.match(rf"^{cell or default_cell()}:spec:(\S+)\s", line + " ")
         if found:
             rows.add(found[1])
     return rows
@@ -275,7 +286,7 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
              f"Requirement `{source['requirement']}`, load {source['cload_pf']:g} pF, clock {source['clock_mhz']:g} MHz, "
              f"sizing `{source['sizing']}`.", "",
              f"Written by `{command}` at commit {commit()}. Every deck bench of "
-             f"`signoff/{CELL}.toml` was run on the schematic netlist at each corner below, and the offset "
+             f"`signoff/{source['cell']}.toml` was run on the schematic netlist at each corner below, and the offset "
              f"from {SAMPLES} mismatch copies of the block, {SAMPLES_PER_DECK} a deck on seeds of their own.", ""]
     lines += ["## Rows", "", "| Row | Limit | Worst measured | Corner | Met |", "|---|---|---|---|---|"]
     for row, verdict in verdicts.items():
@@ -292,7 +303,7 @@ def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, com
                 "supply.idd_ua", f"supply.{TAIL_FIGURE}", "offset.mean_mv", "offset.sigma_mv", "offset.vos_mv")
         lines.append(f"| {corner.name} | " + " | ".join(f"{figures[key]:.2f}" for key in keys) + " |")
     floor_value, least_supply, least_tail = floor
-    where = f"It is the row `{FLOOR_ROW}` of `signoff/{CELL}.toml`." if source["committed"] else \
+    where = f"It is the row `{FLOOR_ROW}` of `signoff/{source['cell']}.toml`." if source["committed"] else \
         "It is not written into the sign-off configuration, which belongs to the default requirement."
     lines += ["", "## Supply floor", "",
               f"The least supply current is {least_supply:.2f} uA and the least tail current {least_tail:.2f} uA, "
@@ -326,7 +337,7 @@ def short_corners(sizing_path, requirement, corners, least=LEAST):
     sizing = load(sizing_path)
     design = sizer.design_from_sizing(sizing)
     figures, _ = predict(tables, corners, design, requirement, sizer.levels_of(sizing, corners), exact=True)
-    row_limits = sizer.limits(least=least)
+    row_limits = sizer.limits(least=least, cell=requirement.cell)
     names = sizer.worst_corners(figures, sizer.targets(row_limits, requirement), row_limits, corners)
     return [corners[0]] + [corner for corner in corners if corner.name in names]
 
@@ -345,13 +356,15 @@ def matching_sizing(sizing_path, requirement, clock_mhz):
 def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=None, log=print):
     """Size from the requirement and run every bench on the schematic. The default requirement's files are the
     committed ones; any other requirement sizes and reports into its own folder under build/."""
-    corners = corners_from_limits()
-    requirement, study = check_requirement(requirement_path)
+    requirement, study = sizer.check_requirement(requirement_path)
+    cell = requirement.cell
+    limits_path, config = sizer.signoff_files(cell)
+    corners = corners_from_limits(limits_path)
     clock_mhz = study.loop.sample_rate / 1e6
-    committed = is_default(requirement_path)
-    folder = outputs(requirement_path)
+    committed = is_committed(requirement_path)
+    folder = outputs(requirement_path, cell)
     sizing_path, prediction_path, least = folder / sizer.SIZING.name, folder / sizer.REPORT.name, folder / LEAST.name
-    row_limits = sizer.limits(least=least)
+    row_limits = sizer.limits(least=least, cell=cell)
     history = []
     previous, unmet = None, ()
     for round_index in range(1, (1 if short else rounds) + 1):
@@ -387,17 +400,17 @@ def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=No
     command = "ansatz-sizer verify" + (" --short" if short else "") \
         + ("" if committed else f" --requirement {sizer.shown(requirement_path)}")
     source = {"requirement": sizer.shown(requirement_path), "cload_pf": requirement.cload * 1e12,
-              "clock_mhz": clock_mhz, "sizing": sizer.shown(sizing_path), "committed": committed}
+              "clock_mhz": clock_mhz, "sizing": sizer.shown(sizing_path), "committed": committed, "cell": cell}
     text = report_text(history, measured, verdicts, floor, sigma, chosen, command, source)
-    out = (BUILD / CELL / "verification_short.md" if committed else folder / "verification_short.md") if short \
-        else REPORT if committed else folder / REPORT.name
+    out = (BUILD / cell / "verification_short.md" if committed else folder / "verification_short.md") if short \
+        else folder / REPORT.name
     staged = BUILD / "verify" / f"{out.name}.staged"
     staged.parent.mkdir(parents=True, exist_ok=True)
     staged.write_text(text)
     out.parent.mkdir(parents=True, exist_ok=True)
     staged.replace(out)
     if committed and not short:
-        write_floor(floor[0])
+        write_floor(floor[0], config, cell)
     log(f"wrote {out}")
     return verdicts, floor
 
@@ -415,7 +428,8 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
 
     built = Path(work) / "prediction"
     netlist_step.write(sizing_path, out_dir=built)
-    decks = benches()
+    decks = benches(sizer.signoff_files(sizing.cell)[1])
+    cell = sizing.cell
     control, names = [], []
     for name in DEVICES:
         for field in ("gm", "gds"):
@@ -423,11 +437,13 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
                         f"print {field}_{name.lower()}"]
             names.append(f"{field}_{name.lower()}")
     control += ["let vcm_v = v(vcm)", "print vcm_v"]
-    jobs = [(bench_deck(decks["supply"], corner, built, control), f"prediction_op_{corner.name}",
+    jobs = [(bench_deck(decks["supply"], corner, built, control, cell), f"prediction_op_{corner.name}",
              names + ["idd_ua", "vcm_v"]),
-            (bench_deck(decks["ac"], corner, built), f"prediction_ac_{corner.name}", ["gain_db", "ugbw_mhz"]),
-            (bench_deck(decks["loop"], corner, built), f"prediction_loop_{corner.name}", ["pm_deg"]),
-            (bench_deck(decks["slew"], corner, built), f"prediction_slew_{corner.name}", ["sr_rise_vus", "sr_fall_vus"])]
+            (bench_deck(decks["ac"], corner, built, cell=cell), f"prediction_ac_{corner.name}",
+             ["gain_db", "ugbw_mhz"]),
+            (bench_deck(decks["loop"], corner, built, cell=cell), f"prediction_loop_{corner.name}", ["pm_deg"]),
+            (bench_deck(decks["slew"], corner, built, cell=cell), f"prediction_slew_{corner.name}",
+             ["sr_rise_vus", "sr_fall_vus"])]
     operating, ac, loop, slew = run_many(jobs)
 
     # Relative checks of the small-signal values, within the prediction test's tolerance
@@ -479,7 +495,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     if args.short:
-        allowed = pending_rows()
+        allowed = pending_rows(cell=load_requirement(args.requirement).cell)
         failed = [row for row, verdict in verdicts.items() if not verdict["met"] and row not in allowed]
         if failed:
             print(f"error: rows missed on the schematic and not pending: {', '.join(failed)}", file=sys.stderr)

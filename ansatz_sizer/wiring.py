@@ -6,9 +6,9 @@ from collections import Counter
 from pathlib import Path
 
 from . import BUILD
-from .topology import CELL
+from .requirement import default_cell
 
-EXTRACTED = BUILD / "extracted" / f"{CELL}.spice"
+EXTRACTED = BUILD / "extracted" / f"{default_cell()}.spice"
 
 # Allowance keys of the requirement, each as (node, node it is counted against or None for all others)
 ALLOWANCE = {

@@ -7,9 +7,11 @@ from pathlib import Path
 import pytest
 
 from ansatz_sizer import netlist
+from ansatz_sizer.requirement import default_cell
 from ansatz_sizer.spice import TYPICAL, SpiceError, header, run
-from ansatz_sizer.topology import CELL, MOSFETS
+from ansatz_sizer.topology import MOSFETS
 
+CELL = default_cell()
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"

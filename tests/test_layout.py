@@ -9,9 +9,11 @@ import pytest
 
 from ansatz_sizer import ROOT, layout
 from ansatz_sizer.layout import LayoutError, Rect, clashes
+from ansatz_sizer.requirement import default_cell
 from ansatz_sizer.sizing import load
-from ansatz_sizer.topology import CAPACITORS, CELL, MIM, MOSFETS, NFET, NFET_STANDARD, PFET, PORTS
+from ansatz_sizer.topology import CAPACITORS, MIM, MOSFETS, NFET, NFET_STANDARD, PFET, PORTS
 
+CELL = default_cell()
 CASES = Path(__file__).parent / "cases" / "layout"
 SIZING = CASES / "sizing.toml"
 DRAW_CALL = re.compile(r"^\s*(sky130::sky130_fd_pr__(\w+))_draw \[dict merge \[\1_defaults\] \{([^}]*)\}\]$")

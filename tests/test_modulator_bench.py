@@ -8,9 +8,10 @@ import pytest
 from ansatz_sizer import netlist
 from ansatz_sizer.model import bench, search
 from ansatz_sizer.model.search import load_study
+from ansatz_sizer.requirement import default_cell
 from ansatz_sizer.spice import TYPICAL, header
-from ansatz_sizer.topology import CELL
 
+CELL = default_cell()
 CASES = bench.ROOT / "tests" / "cases" / "modulator"
 FIGURES = {"gain_db": 63.9137, "ugbw_mhz": 26.8102, "sr_rise_vus": 18.4363, "sr_fall_vus": 21.4878}
 

@@ -12,9 +12,11 @@ from pathlib import Path
 import pytest
 
 from ansatz_sizer import ROOT, netlist
+from ansatz_sizer.requirement import default_cell
 from ansatz_sizer.sizing import load
-from ansatz_sizer.topology import CELL, PORTS
+from ansatz_sizer.topology import PORTS
 
+CELL = default_cell()
 CASES = Path(__file__).parent / "cases" / "netlist"
 SIZING = CASES / "sizing.toml"
 DESIGN_SIZING = ROOT / "designs" / CELL / "sizing.toml"

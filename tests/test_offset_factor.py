@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from ansatz_sizer import ROOT, lut, offset_factor, size
-from ansatz_sizer.prediction import PredictionError, load_requirement, predict
+from ansatz_sizer.prediction import PredictionError, predict
+from ansatz_sizer.requirement import load_requirement
 from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL
 

@@ -8,11 +8,13 @@ import numpy as np
 import pytest
 
 from ansatz_sizer import reference, size
+from ansatz_sizer.requirement import load_requirement
 from ansatz_sizer.sizing import SizingError, load
 from ansatz_sizer.spice import TYPICAL, Corner, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
+GRID = load_requirement().grid
 
 
 def test_margin_just_inside_and_just_past_an_edge():
@@ -46,7 +48,7 @@ def test_levels_and_windows_of_different_corner_counts_are_refused():
 
 
 def test_each_copy_has_its_own_supply_and_the_bias_another():
-    bias = size.bias_devices(size.shapes())
+    bias = size.bias_devices(size.shapes(GRID))
     text = reference.deck(TYPICAL, reference.candidates()[:2], bias, 2.5e-6)
     supplies = re.findall(r"(?m)^(v\w+) (\w+) 0 \{vdd\}$", text)
     print(f"supplies: {supplies}")
@@ -59,7 +61,7 @@ def test_each_copy_has_its_own_supply_and_the_bias_another():
 
 def test_one_level_at_typical_against_a_second_run():
     # The candidates share one deck; a deck of the default alone must give the same level and current
-    bias = size.bias_devices(size.shapes())
+    bias = size.bias_devices(size.shapes(GRID))
     both = reference.simulate([TYPICAL], bias, 2.5e-6, parallel=1)
     index = reference.candidates().index(reference.DEFAULT)
     alone_deck = reference.deck(TYPICAL, [reference.DEFAULT], bias, 2.5e-6)
@@ -74,7 +76,7 @@ def test_one_level_at_typical_against_a_second_run():
 def test_reference_current_against_its_mirrors():
     # Hand figure: MLA and MB5 from the bias, and MB2's share of the tail into MB8 and, at MB9's ratio,
     # into the pin branch, within the mirrors' own error
-    bias = size.bias_devices(size.shapes())
+    bias = size.bias_devices(size.shapes(GRID))
     levels = reference.simulate([TYPICAL], bias, 2.5e-6, parallel=1)
     sizes = reference.sizes(reference.DEFAULT)
     unit = 2.5 / bias["M8"][4]
@@ -89,7 +91,7 @@ def test_reference_current_against_its_mirrors():
 def test_a_failed_run_stops_the_step(monkeypatch):
     bad = Corner("typical", "nokit", 1.5, 27)
     with pytest.raises(SpiceError):
-        reference.simulate([bad], size.bias_devices(size.shapes()), 2.5e-6, parallel=1)
+        reference.simulate([bad], size.bias_devices(size.shapes(GRID)), 2.5e-6, parallel=1)
 
 
 @pytest.mark.parametrize("change", ["drop", "garble", "extra", "negative"])

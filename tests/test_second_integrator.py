@@ -423,10 +423,13 @@ def test_the_asked_integrator_must_be_the_requirements(tmp_path, capsys, integra
 
 
 def test_the_sizing_flow_refuses_the_second_requirement(capsys):
+    # The requirement loads whole, but the flow sizes the first integrator's OTA only
+    before = tree(*COMMITTED)
     assert run.main(["--requirement", str(SECOND)]) == 2
     said = capsys.readouterr().err
     print(said)
-    assert "[block] cell 'relaxed_ota' is not 'integrator_ota'" in said
+    assert "[modulator.search] integrator is 'second', but the sizer builds the first integrator's OTA only" in said
+    assert tree(*COMMITTED) == before
 
 
 # Open items

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from ansatz_sizer import ROOT, lut, prediction, size, spice, verify
-from ansatz_sizer.prediction import (MISMATCH_VTH, SATURATED, Circuit, PredictionError, RequirementError,
-                                     common_window, input_window, load_requirement, predict)
+from ansatz_sizer.prediction import (MISMATCH_VTH, SATURATED, Circuit, PredictionError, common_window, input_window,
+                                     predict)
+from ansatz_sizer.requirement import RequirementError, load_requirement
 from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL, Corner
 

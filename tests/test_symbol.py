@@ -7,9 +7,11 @@ from pathlib import Path
 import pytest
 
 from ansatz_sizer import netlist, symbol
+from ansatz_sizer.requirement import default_cell
 from ansatz_sizer.symbol import SymbolError
-from ansatz_sizer.topology import CELL, PORTS
+from ansatz_sizer.topology import PORTS
 
+CELL = default_cell()
 CASES = Path(__file__).parent / "cases" / "symbol"
 TESTBENCH = CASES / "unity_ugf.sch"
 RCFILE = CASES / "xschemrc"

@@ -8,7 +8,7 @@ import pytest
 
 from ansatz_sizer import ROOT, netlist, offset_factor, size, spice, verify
 from ansatz_sizer.sizing import load
-from ansatz_sizer.prediction import load_requirement
+from ansatz_sizer.requirement import load_requirement
 from ansatz_sizer.spice import TYPICAL, Corner, run, run_many
 
 REPORT = ROOT / "designs" / "integrator_ota" / "verification.md"

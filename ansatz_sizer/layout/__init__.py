@@ -5,5 +5,5 @@ from .geometry import LayoutError, Rect, Transistor, Capacitor, clashes, snap  #
 from .placement import (CAPACITOR_ROW, REFERENCE_CAPACITORS, FOLD_WIDTH, GROUPS, MATCHED_WIDTH, REFERENCE_CHANNELS, REFERENCE_ROWS,  # noqa: F401
                         RINGS, Placement, Ring, segments)
 from .routing import Routing  # noqa: F401
-from .script import (DEFAULT_SIZING, FINISHED, OUTPUTS, build, magic_command, main, plan,  # noqa: F401
+from .script import (DEFAULT_SIZING, FINISHED, build, magic_command, main, outputs, plan,  # noqa: F401
                      run_magic, script)

@@ -7,17 +7,16 @@ import sys
 from pathlib import Path
 
 from .. import BUILD, ROOT, pdk_file
+from ..requirement import default_cell
 from ..sizing import SizingError, load
-from ..topology import CELL, MIM, PORTS
+from ..topology import MIM, PORTS
 from .geometry import GENERATORS, LayoutError, coordinate
 from .placement import Placement
 from .routing import Routing
 
-DEFAULT_SIZING = ROOT / "designs" / CELL / "sizing.toml"
+DEFAULT_SIZING = ROOT / "designs" / default_cell() / "sizing.toml"
 SCRIPT = "layout.tcl"
 LOG = "layout.log"
-OUTPUTS = (f"{CELL}.mag", f"{CELL}.gds", f"{CELL}.lef")
-DRAFT = f"{CELL}_draft"
 FINISHED = "layout script finished"
 MAGICRC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 
@@ -49,34 +48,40 @@ proc end_device {name x y} {
 """
 
 
+def outputs(cell):
+    """The views Magic writes of a cell."""
+    return (f"{cell}.mag", f"{cell}.gds", f"{cell}.lef")
+
+
 def box(x0, y0, x1, y1):
     return " ".join(coordinate(value) for value in (x0, y0, x1, y1))
 
 
 def script(sizing, routed=None):
     routed = routed or plan(sizing)
-    lines = [f"# {CELL} layout, written by ansatz-sizer from {sizing.source.name}", "",
-             "snap internal", PROCEDURES % DRAFT, "proc build {} {"]
+    cell_name, draft = sizing.cell, f"{sizing.cell}_draft"
+    lines = [f"# {cell_name} layout, written by ansatz-sizer from {sizing.source.name}", "",
+             "snap internal", PROCEDURES % draft, "proc build {} {"]
 
     # Devices from the kit's generators, one cell each
     for row, devices in routed.rows.items():
         for device in devices:
             generator = GENERATORS[device.model]
-            cell = f"{CELL}_{device.name.lower()}"
+            cell = f"{cell_name}_{device.name.lower()}"
             lines += [f"    # {device.name}, {row} row",
                       f"    begin_device {cell}",
                       f"    {generator}_draw [dict merge [{generator}_defaults] {{{device.parameters()}}}]",
                       f"    end_device {cell} {coordinate(device.x)} {coordinate(device.y)}", ""]
     generator = GENERATORS[MIM]
     for cap in routed.capacitors.values():
-        cell = f"{CELL}_{cap.name.lower()}"
+        cell = f"{cell_name}_{cap.name.lower()}"
         lines += [f"    # {cap.name}, {cap.units} MIM units beside the second stage",
                   f"    begin_device {cell}",
                   f"    {generator}_draw [dict merge [{generator}_defaults] {{{cap.parameters()}}}]",
                   f"    end_device {cell} {coordinate(cap.x)} {coordinate(cap.y)}", ""]
 
     # Rails, wires and vias
-    lines += [f"    load {DRAFT} -silent", "    # paint rails and wires"]
+    lines += [f"    load {draft} -silent", "    # paint rails and wires"]
     lines += [f"    rect {layer} {box(x0, y0, x1, y1)}" for layer, x0, y0, x1, y1 in routed.ring_paint]
     lines += [f"    rect mcon {box(*mcon)}" for mcon in routed.mcons]
     lines += [f"    rect {shape.layer} {box(shape.x0, shape.y0, shape.x1, shape.y1)}"
@@ -86,9 +91,9 @@ def script(sizing, routed=None):
     lines.append("")
 
     # Flatten, label the ports and write the views
-    lines += [f"    # flatten into {CELL} and label the ports",
-              f"    flatten {CELL}",
-              f"    load {CELL} -silent"]
+    lines += [f"    # flatten into {cell_name} and label the ports",
+              f"    flatten {cell_name}",
+              f"    load {cell_name} -silent"]
     labels = {label[0]: label for label in routed.labels}
     for index, port in enumerate(PORTS, start=1):
         _, layer, x0, y0, x1, y1 = labels[port]
@@ -100,9 +105,9 @@ def script(sizing, routed=None):
         if port in PORT_USE:
             lines.append(f"    port use {PORT_USE[port]}")
     lines += ["    select clear",
-              f"    save {CELL}",
-              f"    gds write {CELL}",
-              f"    lef write {CELL} -hide",
+              f"    save {cell_name}",
+              f"    gds write {cell_name}",
+              f"    lef write {cell_name} -hide",
               "}", "",
               "if {[catch build message]} {",
               "    puts stderr \"layout script error: $message\"",
@@ -124,13 +129,14 @@ def magic_command(script_name):
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), script_name]
 
 
-def run_magic(text, out_dir):
+def run_magic(text, out_dir, cell=None):
     out_dir = Path(out_dir)
+    views = outputs(cell or default_cell())
     command = magic_command(SCRIPT)
 
     # Remove old views so that a view Magic did not write cannot pass for a new one
     out_dir.mkdir(parents=True, exist_ok=True)
-    for name in OUTPUTS:
+    for name in views:
         (out_dir / name).unlink(missing_ok=True)
     script_path = out_dir / SCRIPT
     script_path.write_text(text)
@@ -145,11 +151,11 @@ def run_magic(text, out_dir):
         raise LayoutError(f"Magic exited with {result.returncode}: {last} (log {log_path})")
     if FINISHED not in result.stdout:
         raise LayoutError(f"Magic stopped before the end of {SCRIPT} (log {log_path})")
-    missing = [name for name in OUTPUTS
+    missing = [name for name in views
                if not (out_dir / name).is_file() or (out_dir / name).stat().st_size == 0]
     if missing:
         raise LayoutError(f"Magic wrote no {', '.join(missing)} (log {log_path})")
-    return [out_dir / name for name in OUTPUTS]
+    return [out_dir / name for name in views]
 
 
 def mark_generated(lef_path, sizing_path):
@@ -160,18 +166,20 @@ def mark_generated(lef_path, sizing_path):
     lef_path.write_text(f"# Generated by ansatz-sizer layout (Magic lef write) from {source}\n{text}")
 
 
-def build(sizing_path=DEFAULT_SIZING, out_dir=BUILD / CELL):
+def build(sizing_path=DEFAULT_SIZING, out_dir=None):
+    """Lay out the sizing's cell, by default into build/CELL."""
     sizing = load(sizing_path)
+    out_dir = Path(out_dir or BUILD / sizing.cell)
     routed = plan(sizing)
-    paths = run_magic(script(sizing, routed), out_dir)
-    mark_generated(Path(out_dir) / f"{CELL}.lef", sizing_path)
+    paths = run_magic(script(sizing, routed), out_dir, sizing.cell)
+    mark_generated(out_dir / f"{sizing.cell}.lef", sizing_path)
     return paths
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer layout")
     parser.add_argument("--sizing", default=DEFAULT_SIZING)
-    parser.add_argument("--out", default=BUILD / CELL)
+    parser.add_argument("--out", default=None, help="output folder (default: build/CELL, CELL from the sizing)")
     args = parser.parse_args(argv)
     try:
         paths = build(args.sizing, args.out)

@@ -12,23 +12,17 @@ from pathlib import Path
 import numpy as np
 
 from .. import BUILD, ROOT
-from ..prediction import REQUIREMENT, RequirementError, read_requirement, read_section
-from ..topology import CELL
+from ..requirement import (HELD, INTEGRATORS, PARAMETERS, REQUIREMENT, SECOND, RequirementError, default_cell,
+                           load_requirement, outputs, read_section)
 from .loop import Amplifier, Loop, ModelError, check_amplifier, modulate
 from .spectrum import analyse, bits
 
-LEAST = ROOT / "designs" / CELL / "least_opamp.toml"
+LEAST = ROOT / "designs" / default_cell() / "least_opamp.toml"
 PLOTS = BUILD / "model"
 GENERATOR = "ansatz-sizer model"
-PARAMETERS = ("gain", "slew", "gbw")
 
-# Integrators of the loop, with the cell that serves each and its own requirement
-INTEGRATORS = ("first", "second")
-CELLS = {"first": CELL, "second": "relaxed_ota"}
-REQUIREMENTS = {"first": REQUIREMENT, "second": ROOT / "requirements" / "second_integrator.toml"}
-# Held figures are given as the sky130 loop's, as least_opamp.toml writes them
-HELD = ("gain_db", "slew_vus", "gbw_mhz")
-TABLES = ("reference", "search", "sky130") + INTEGRATORS
+# Default requirement of each integrator
+REQUIREMENTS = {"first": REQUIREMENT, "second": SECOND}
 # Rows of a locked specification that bound the op-amp figures of the model
 LIMIT_ROWS = ("gain", "slew_rise", "slew_fall", "unity_gain_bandwidth")
 
@@ -48,14 +42,11 @@ class Study:
     integrator: str
     held: Amplifier
     held_table: str | None
+    cell: str
 
     @property
     def slew_scale(self):
         return self.sky130_full_scale / self.loop.full_scale
-
-    @property
-    def cell(self):
-        return CELLS[self.integrator]
 
     def pair(self, amplifier):
         """First and second op-amp of the loop with the searched one at amplifier."""
@@ -67,113 +58,48 @@ class Study:
         return self.loop.amplitude_v * 10 ** (np.array(self.amplitude_offsets_db) / 20)
 
 
-def whole_number(table, key, path, name):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ModelError(f"{path}: [{name}] {key} must be a whole number of at least 1, not {value!r}")
-    return value
-
-
-def amplitude_offsets(table, path, amplitude, full_scale):
-    """Offsets of the amplitude set in dB, checked whole."""
-    value = table.get("amplitude_offsets_db")
-    name = f"{path}: [modulator] amplitude_offsets_db"
-    if not isinstance(value, list) or not value:
-        raise ModelError(f"{name} must be a non-empty list of offsets in dB, not {value!r}")
-    for item in value:
-        if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
-            raise ModelError(f"{name} holds {item!r}, which is not a finite number")
-    repeated = sorted({item for item in value if value.count(item) > 1})
-    if repeated:
-        raise ModelError(f"{name} holds {', '.join(f'{item:g}' for item in repeated)} more than once")
-    largest = amplitude * 10 ** (max(value) / 20)
-    if not largest < full_scale:
-        raise ModelError(f"{name} takes the amplitude to {largest:.4g} V, which is not below the full scale "
-                         f"({full_scale:g} V)")
-    return tuple(float(item) for item in value)
-
-
-def searched_integrator(table, path):
-    value = table.get("integrator", "first")
-    if value not in INTEGRATORS:
-        raise ModelError(f"{path}: [modulator.search] integrator must be one of {', '.join(map(repr, INTEGRATORS))}, "
-                         f"not {value!r}")
-    return value
-
-
-def held_amplifier(data, integrator, reference, slew_scale, path):
-    """Op-amp of the integrator that is not searched, and the table it was read from. The second integrator's
-    op-amp stays at the reference point unless the requirement names its figures."""
-    modulator = data["modulator"]
-    if integrator in modulator:
-        raise ModelError(f"{path}: [modulator.{integrator}] holds figures of the integrator that is searched; name "
-                         f"only the other one's")
-    other = next(name for name in INTEGRATORS if name != integrator)
-    if other == "second" and other not in modulator:
-        return reference, None
-    name = f"modulator.{other}"
-    try:
-        figures = read_section(data, name, HELD, path)
-    except RequirementError as error:
-        raise ModelError(str(error)) from error
-    for key in HELD:
-        if not figures[key] > 0:
-            raise ModelError(f"{path}: [{name}] {key} must be positive, not {figures[key]!r}")
-    return lab_amplifier(figures, slew_scale), name
-
-
 def lab_amplifier(figures, slew_scale):
     """Op-amp in the lab's loop from gain in dB, slew rate in the sky130 loop's V/us and GBW in MHz."""
     return Amplifier(10 ** (figures["gain_db"] / 20), figures["slew_vus"] / slew_scale * 1e6,
                      figures["gbw_mhz"] * 1e6)
 
 
-def load_study(path=REQUIREMENT):
-    path = Path(path)
+def study_of(requirement):
+    """The modulator study of a requirement that load_requirement has read and checked."""
+    path, modulator = requirement.source, requirement.modulator
     try:
-        data = read_requirement(path)
-        modulator = read_section(data, "modulator", ("sample_rate_mhz", "tone_khz", "amplitude_v", "band_khz",
-                                                     "full_scale_v", "ki1", "ki2", "kff", "sqndr_min_db"),
-                                 path, others=("samples", "time_constant", "amplitude_offsets_db"))
-        # Slew rate in V/us and GBW in MHz
-        reference = read_section(data, "modulator.reference", PARAMETERS, path)
-        search = read_section(data, "modulator.search", (), path,
-                              others=("steps_per_decade", "decades", "passes", "order", "integrator"))
-        sky130 = read_section(data, "modulator.sky130", ("full_scale_v",), path)
-    except RequirementError as error:
-        raise ModelError(str(error)) from error
-    table = data["modulator"]
-    unknown = sorted(key for key, value in table.items() if isinstance(value, dict) and key not in TABLES)
-    if unknown:
-        raise ModelError(f"{path}: unknown table{'s' if len(unknown) > 1 else ''} "
-                         f"{', '.join(f'[modulator.{key}]' for key in unknown)}; the loop has a first and a "
-                         f"second integrator")
-    integrator = searched_integrator(table["search"], path)
-    samples = whole_number(table, "samples", path, "modulator")
-    time_constant = table.get("time_constant")
-    if time_constant not in ("feedback", "lab"):
-        raise ModelError(f"{path}: [modulator] time_constant must be 'feedback' or 'lab', not {time_constant!r}")
-    if not modulator["amplitude_v"] > 0:
-        raise ModelError(f"{path}: [modulator] amplitude_v must be positive")
-    try:
-        loop = Loop(modulator["sample_rate_mhz"] * 1e6, samples, modulator["tone_khz"] * 1e3,
-                    modulator["amplitude_v"], modulator["band_khz"] * 1e3, modulator["full_scale_v"],
-                    modulator["ki1"], modulator["ki2"], modulator["kff"], time_constant == "feedback")
+        loop = Loop(modulator.sample_rate_mhz * 1e6, modulator.samples, modulator.tone_khz * 1e3,
+                    modulator.amplitude_v, modulator.band_khz * 1e3, modulator.full_scale_v, modulator.ki1,
+                    modulator.ki2, modulator.kff, modulator.time_constant == "feedback")
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from error
-    offsets = amplitude_offsets(table, path, loop.amplitude_v, loop.full_scale)
+    reference = modulator.reference
     amplifier = Amplifier(reference["gain"], reference["slew"] * 1e6, reference["gbw"] * 1e6)
     check_amplifier(amplifier)
-    if not sky130["full_scale_v"] > 0:
-        raise ModelError(f"{path}: [modulator.sky130] full_scale_v must be positive")
-    counts = [whole_number(table["search"], key, path, "modulator.search")
-              for key in ("steps_per_decade", "decades", "passes")]
-    order = table["search"].get("order")
-    if not isinstance(order, list) or sorted(order) != sorted(PARAMETERS):
-        raise ModelError(f"{path}: [modulator.search] order must name each of {', '.join(PARAMETERS)} once")
-    held, held_table = held_amplifier(data, integrator, amplifier, sky130["full_scale_v"] / loop.full_scale, path)
-    return Study(loop, amplifier, modulator["sqndr_min_db"], *counts, tuple(order), sky130["full_scale_v"], path,
-                 offsets, integrator, held, held_table)
+    slew_scale = modulator.sky130_full_scale_v / loop.full_scale
+    held = amplifier if modulator.held is None else lab_amplifier(modulator.held, slew_scale)
+    return Study(loop, amplifier, modulator.sqndr_min_db, modulator.steps_per_decade, modulator.decades,
+                 modulator.passes, modulator.order, modulator.sky130_full_scale_v, path,
+                 modulator.amplitude_offsets_db, modulator.integrator, held, modulator.held_table, requirement.cell)
+
+
+def load_study(path=REQUIREMENT):
+    """Read and check the whole requirement, and build the loop of its modulator study."""
+    try:
+        requirement = load_requirement(path)
+    except RequirementError as error:
+        raise ModelError(str(error)) from error
+    return study_of(requirement)
+
+
+def check_model(path, integrator=None):
+    """The modulator study of a requirement, checked whole before anything runs. integrator, when given, must
+    be the one the requirement searches."""
+    study = load_study(path)
+    if integrator is not None and study.integrator != integrator:
+        raise ModelError(f"{path}: [modulator.search] integrator is {study.integrator!r}, but the "
+                         f"{integrator} integrator was asked for")
+    return study
 
 
 def grid(top, steps_per_decade, decades):
@@ -518,19 +444,18 @@ def main(argv=None):
     if args.jobs < 1:
         print(f"error: -j must be 1 or more, not {args.jobs}", file=sys.stderr)
         return 2
-    from ..requirement import check_model, outputs
     requirement = args.requirement or REQUIREMENTS[args.integrator or "first"]
 
-    # Check the whole requirement before anything runs, and the sizer's tables too where a sizer reads it
+    # Check the whole requirement before anything runs
     try:
         study = check_model(requirement, args.integrator)
-    except RequirementError as error:
+        out = args.out or outputs(requirement, study.cell) / LEAST.name
+    except (ModelError, RequirementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     plots = args.plots or (PLOTS if study.integrator == "first" else PLOTS / study.cell)
     try:
-        study_main(study, args.out or outputs(requirement) / LEAST.name, None if args.no_plots else plots,
-                   jobs=args.jobs)
+        study_main(study, out, None if args.no_plots else plots, jobs=args.jobs)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import BUILD, ROOT
-from ..prediction import REQUIREMENT
+from ..requirement import REQUIREMENT
 from ..spice import LIMITS, SpiceError, run_many, spice_number
 from .loop import Amplifier, ModelError, Trajectory, check_amplifier, trajectory
 from .search import LEAST, load_study, read_least

@@ -30,6 +30,27 @@ mir_ff = 68.0
 tail_ff = 345.0
 vout_ff = 95.0
 
+# Sizing grid, enumerated in a fixed order. The bias is held at the point an earlier, wider grid
+# chose, because the reference's pfet sources and nfet sink mirror M8 and M11. Lengths in um, each
+# at least the kit's least for its device (0.35 um for pfet_01v8_lvt, 0.15 um for nfet_01v8_lvt),
+# and the Miller units as [side_um, units]. Every tail finger count from the least to the most is tried.
+[grid]
+ibias_ua = 2.5
+bias_finger_ua = 0.625
+source_length_um = 2.0
+miller = [[14.0, 1], [16.0, 1], [18.0, 1], [20.0, 1], [17.0, 2], [20.0, 2]]
+pair_lengths_um = [0.75, 1.0, 1.5, 2.0]
+pair_fingers = [24, 48, 96]
+mirror_lengths_um = [0.5, 1.0, 1.5]
+mirror_fingers = [4, 8, 16]
+second_stage_lengths_um = [0.35, 0.5, 1.0]
+nominal_second_stage_length_um = 0.5
+least_tail_fingers = 2
+most_tail_fingers = 40
+output_fingers = [8, 12, 16, 24, 32, 40, 48, 56, 64, 80, 96, 112, 128, 144, 160, 192, 224]
+nominal_output_fingers = 40
+reference_sink_length_um = 1.0
+
 # When no candidate meets every row, the margins above are spent in the order of spend, each to
 # zero, and only then are rows given up in the order of relax, the project's own rows first. The
 # modulator takes the first integrator's offset as a DC term, so offset is the first row of the

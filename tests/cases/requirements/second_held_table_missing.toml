@@ -1,11 +1,66 @@
 # Second integrator's requirement without the first's figures, a test case
 
-# The load is the tile's budget for the quantiser input and the feed-forward capacitors. No sizer
-# builds this cell yet, so only the modulator study reads this file.
+# The load is the tile's budget for the quantiser input and the feed-forward capacitors. The
+# modulator study reads this file whole, and the sizer refuses it until the flow sizes this cell.
 [block]
 cell = "relaxed_ota"
 kit = "sky130"
 cload_pf = 1.0
+
+# Sizing margins on the locked limits of signoff/relaxed_ota.limits.toml, the first integrator's as
+# they stand in requirements/first_integrator.toml, since no verification of this cell has raised
+# them yet. Units as there.
+[margins]
+gain = 0.1
+unity_gain_bandwidth = 0.1
+phase_margin_deg = 5
+slew = 0.1
+supply_current = 0.1
+input_offset = 0.3
+
+# Saturation margin over VDSAT and the half step of the slew bench, as for the first integrator
+[headroom]
+margin_v = 0.05
+step_v = 0.1
+
+# The first integrator's extracted wiring, kept as the allowance until this cell has a layout of
+# its own. The block is smaller, so its wires are shorter and these values err high.
+[wiring]
+x_ff = 80.0
+x_to_vout_ff = 35.0
+mir_ff = 68.0
+tail_ff = 345.0
+vout_ff = 95.0
+
+# Sizing grid for 10 MHz and 4 V/us into 1 pF within 50 uA, from a hand estimate. A Miller
+# capacitor of 0.2 to 0.5 pF needs a pair gm of about 30 uS, so the tail takes 1.25 to 10 uA
+# (2 to 16 fingers of 0.625 uA). The second pole above 20 MHz with 1.2 pF on the output needs
+# gm6 of about 170 uS, so the output source takes 5 to 40 uA. Offset of 15 mV at 3 sigma with
+# its 30% margin leaves a pair sigma of about 3.8 mV, about 16 um2 of pair area. The bias row is
+# the first integrator's, because the common-mode reference mirrors M8 and M11 and the choice of
+# reference is still open.
+[grid]
+ibias_ua = 2.5
+bias_finger_ua = 0.625
+source_length_um = 2.0
+miller = [[10.0, 1], [12.0, 1], [14.0, 1], [16.0, 1]]
+pair_lengths_um = [0.75, 1.0, 1.5]
+pair_fingers = [8, 12, 24, 48]
+mirror_lengths_um = [0.5, 1.0, 1.5]
+mirror_fingers = [2, 4, 8]
+second_stage_lengths_um = [0.35, 0.5, 1.0]
+nominal_second_stage_length_um = 0.5
+least_tail_fingers = 2
+most_tail_fingers = 16
+output_fingers = [8, 12, 16, 24, 32, 40, 48, 56, 64]
+nominal_output_fingers = 16
+reference_sink_length_um = 1.0
+
+# Margins are spent and rows given up in the first integrator's order. The second integrator's
+# offset reaches the input divided by the first's gain, so offset goes before gain here too.
+[search]
+spend = ["supply_current", "input_offset", "phase_margin_deg", "gain", "unity_gain_bandwidth", "slew"]
+relax = ["gain_at_step_low", "gain_at_step_high", "input_offset", "gain"]
 
 # Reference loop of the lab manual, section 4.3, in its own units, as for the first integrator.
 # The tone of 1 V against the 2 V full scale is the lab's -6 dBFS, placed on bin 9 (2.25 kHz).

@@ -135,7 +135,7 @@ capbd, capbs, the overlap capacitances, vth and vdsat, and the capacitance of MI
 
 `ansatz-sizer size` reads the tables, the locked limits, the project rows of
 `signoff/integrator_ota.toml` and the requirement `requirements/first_integrator.toml`. For every
-candidate of a fixed grid it solves the bias point at each corner and predicts every row: DC gain
+candidate of the requirement's fixed grid (its `[grid]` table) it solves the bias point at each corner and predicts every row: DC gain
 at vcm and at vcm plus and minus 0.1 V, unity-gain frequency and phase margin by nodal analysis
 with the full charge matrix of each transistor and the wiring allowance, both slew rates from the
 pair's large-signal current at the 0.2 V step (the unity-gain frequency and the slew rates with the
@@ -629,6 +629,20 @@ amplitude set, margins and grid), and a bad field stops it with a message that n
 writes its outputs under `build/` first and moves them into place only after it has succeeded, so a
 run that fails leaves the committed files as they were. Note that `verify` raises the margins of a
 missed row in the requirement file itself, so run it on a copy you are willing to have changed.
+
+The sizer's candidate grid is part of the requirement. Its `[grid]` table gives the bias row, the
+Miller units as `[side_um, units]` pairs, and the lengths and finger counts of each device group.
+Every length must be at least the kit's least for its device, 0.35 um for pfet_01v8_lvt and 0.15 um
+for nfet_01v8_lvt (the smallest `lmin` of the model bins), and every key must be present. The cell
+of `[block]` names the design folder `designs/CELL/`, the build folder `build/CELL/`, the
+subcircuit, the layout cell and the LEF, so it must be a plain identifier (letters, digits and
+underscores, not starting with a digit). It must also be the cell that serves the integrator the
+requirement searches, `integrator_ota` for the first and `relaxed_ota` for the second. A requirement
+kept in `requirements/` writes into `designs/CELL/`. The steps that are given no requirement
+(`symbol`, `check-guard-ring`, `datasheet`, `model-cards`, `check-model`) take the cell of the
+default requirement, and `symbol` and `check-guard-ring` also take `--requirement`.
+`requirements/second_integrator.toml` carries every table, and `ansatz-sizer size` refuses it for
+now, because the flow sizes the first integrator's OTA only.
 
 `tests/cases/requirements/second_clock.toml` is such a requirement: a 3.072 MHz clock, a 6 kHz
 band and a 1.5 pF load. The 2 kHz tone falls between bins there and runs at 2.0625 kHz (bin 11).
