@@ -41,8 +41,10 @@ model: venv
 # Sweep the tables, size from the default requirement and build every view, then search the second
 # integrator's least figures, which nothing sizes from yet
 run: venv
-	$(VENV)/bin/ansatz-sizer run -j $(JOBS)
-	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS)
+	@started=$$(date +%s); \
+	$(VENV)/bin/ansatz-sizer run -j $(JOBS) && \
+	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS) && \
+	echo "== stage run took $$(( $$(date +%s) - started )) s"
 
 # Rebuild the netlist, layout and symbol from the committed sizing with the package in this folder,
 # as the planted layout faults do in their copies, where the venv points at the original
@@ -67,16 +69,17 @@ datasheet: venv
 # Run every check, then print the open items whether or not one failed. The datasheet is written
 # again from this run's report and must agree with the committed one.
 test: run
-	@status=0; \
-	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10 || status=1; \
-	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	@status=0; started=$$(date +%s); \
+	stage() { echo "== stage $$1 took $$(( $$(date +%s) - started )) s"; started=$$(date +%s); }; \
+	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10 || status=1; stage pytest; \
+	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; stage verify-short; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; stage signoff; \
 	rm -f build/datasheet/datasheet.md; \
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \
-		--against designs/integrator_ota/datasheet.md || status=1; \
-	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; \
-	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; \
-	$(VENV)/bin/ansatz-sizer check-modulator || status=1; \
+		--against designs/integrator_ota/datasheet.md || status=1; stage datasheet; \
+	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; stage check-model; \
+	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; stage check-guard-ring; \
+	$(VENV)/bin/ansatz-sizer check-modulator || status=1; stage check-modulator; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status
