@@ -825,5 +825,10 @@ length, so no nulling device is built and the block keeps the plain Miller capac
      - ``next:relaxed_ota`` in ``signoff/pending``.
    * - 13
      - Single SQNDR points near the relaxed block's locked limits scatter by 2 to 4 dB.
-     - Open. It belongs to the model's second-integrator search, which is not built yet.
-     - ``next:relaxed_ota`` in ``signoff/pending``.
+     - The second integrator's search (``ansatz-sizer model --integrator second``) judges every point
+       on the least SQNDR over the requirement's seven amplitudes, and the locked limits are judged
+       over gains within 2 dB of 50 dB in 0.1 dB steps at 4 V/us and 10 MHz. The least is 92.02 dB at
+       51.7 dB, and 93.74 dB at the limits themselves (``make model`` of 2026-12-25 on 89c08ba's
+       model, ``studies/second_integrator/recorded.txt``).
+     - ``tests/test_second_integrator.py``, ``test_locked_limits_keep_92_db_over_gains_within_2_db``
+       and the comparison with the independent loop in ``doc/modulator.rst``, Second integrator.
