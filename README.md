@@ -190,7 +190,7 @@ attempt 5).
 `ansatz-sizer check-prediction` compares the predicted gm and gds of every transistor and the
 predicted unity-gain frequency at typical with the ngspice operating point and AC run of the
 netlist, within 15%, and the predicted gain, phase margin, supply current and slew rates within
-2 dB, 4 deg, 5% and 35%. The slew prediction leaves out the charge that the tail node takes during
+2 dB, 2 deg, 5% and 35%. The slew prediction leaves out the charge that the tail node takes during
 the edge, so it reads high.
 
 ## Layout
