@@ -262,12 +262,12 @@ COMMITTED = ROOT / "designs" / "integrator_ota" / "datasheet.md"
 
 
 def test_a_second_run_of_the_same_sources_agrees():
-    committed = COMMITTED.read_text()
+    first = (FIXTURE / "first_run_datasheet.md").read_text()
     second = (FIXTURE / "second_run_datasheet.md").read_text()
-    assert committed != second
-    assert datasheet.disagreements(committed, second) == []
-    assert datasheet.disagreements(second, committed) == []
-    print("the CI run's datasheet agrees with the committed one within the run-to-run scatter")
+    assert first != second
+    assert datasheet.disagreements(first, second) == []
+    assert datasheet.disagreements(second, first) == []
+    print("the CI run's datasheet of 72fdafe agrees with the one committed at 72fdafe within the run-to-run scatter")
 
 
 @pytest.mark.parametrize("old, new, agrees", [
@@ -292,13 +292,14 @@ def test_the_run_digest_is_left_out():
 
 @pytest.mark.parametrize("old, new", [
     ("| met |", "| **missed** |"),
-    ("of commit f0bd3ba,", "of commit f1bd3ba,"),
+    ("of commit COMMIT,", "of commit 0000000,"),
     ("| sf_cold_low |", "| ss_cold_low |"),
     ("| M10 |", "| M11 |"),
     ("at least 60 dB", "at least 60 dB."),
 ])
 def test_a_changed_word_fails(old, new):
     text = COMMITTED.read_text()
+    old = old.replace("COMMIT", re.search(r"of commit ([0-9a-f]{7,}),", text).group(1))
     assert old in text
     assert datasheet.disagreements(text, text.replace(old, new, 1))
     assert datasheet.disagreements(text.replace(old, new, 1), text)
