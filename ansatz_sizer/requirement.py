@@ -27,6 +27,8 @@ WIRING = ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff")
 # Rows the search may give up, the sizer's rows
 ROWS = ("gain", "gain_at_step_low", "gain_at_step_high", "unity_gain_bandwidth", "phase_margin", "slew_rise",
         "slew_fall", "supply_current", "input_offset")
+# The project's own rows, which a requirement sets in [rows] while its cell has no sign-off configuration
+OWN_ROWS = ("gain_at_step_low", "gain_at_step_high")
 
 # Sizing grid: the bias row, the Miller units, and the lengths and finger counts of each group
 GRID_NUMBERS = ("ibias_ua", "bias_finger_ua", "source_length_um", "nominal_second_stage_length_um",
@@ -112,6 +114,7 @@ class Requirement:
     grid: Grid
     modulator: Modulator
     source: Path
+    rows: dict
 
 
 def read_section(data, name, keys, path, others=()):
@@ -370,6 +373,7 @@ def load_requirement(path=REQUIREMENT):
     wiring = read_section(data, "wiring", WIRING, path)
     relax, spend = read_order(data, path, margins)
     grid = read_grid(data, path)
+    rows = read_section(data, "rows", OWN_ROWS, path) if "rows" in data else {}
 
     # Modulator, and the cell that serves the integrator it searches
     modulator = read_modulator(data, path)
@@ -379,7 +383,7 @@ def load_requirement(path=REQUIREMENT):
                                f"{modulator.integrator} integrator")
     return Requirement(cell, kit, block["cload_pf"] * 1e-12, margins, headroom["margin_v"], headroom["step_v"],
                        {key[:-3]: value * 1e-15 for key, value in wiring.items()}, relax, spend, grid, modulator,
-                       path)
+                       path, rows)
 
 
 def is_committed(path):

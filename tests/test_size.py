@@ -14,6 +14,7 @@ from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL, Corner
 
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
+SECOND = ROOT / "requirements" / "second_integrator.toml"
 LIMITS = {"gain": 60.0, "gain_at_step_low": 60.0, "gain_at_step_high": 60.0, "unity_gain_bandwidth": 20.0, "phase_margin": 55.0, "slew_rise": 8.0, "slew_fall": 8.0,
           "supply_current": 150.0, "input_offset": 8.0}
 
@@ -222,6 +223,12 @@ def test_prediction_against_the_schematic(tmp_path, requirement, where):
     corner = TYPICAL if where == "typical" else least_phase_margin_corner(requirement)
     print(f"prediction test at {corner.name}")
     assert verify.check_prediction(work=tmp_path, corner=corner)
+
+
+def test_prediction_of_the_second_cell_against_the_schematic(tmp_path):
+    sizing = ROOT / "designs" / "relaxed_ota" / "sizing.toml"
+    print(f"prediction test of {sizing.relative_to(ROOT)} at {TYPICAL.name}")
+    assert verify.check_prediction(sizing, SECOND, work=tmp_path, corner=TYPICAL)
 
 
 # Margins before rows

@@ -8,7 +8,7 @@ import pytest
 
 from ansatz_sizer import ROOT, netlist, offset_factor, size, spice, verify
 from ansatz_sizer.sizing import load
-from ansatz_sizer.requirement import load_requirement
+from ansatz_sizer.requirement import default_cell, load_requirement
 from ansatz_sizer.spice import TYPICAL, Corner, run, run_many
 
 REPORT = ROOT / "designs" / "integrator_ota" / "verification.md"
@@ -129,6 +129,24 @@ def test_missing_bench_fails(tmp_path):
     path.write_text('[[bench]]\nname = "ac"\ndeck = "benches/ac.sp"\n')
     with pytest.raises(verify.VerifyError, match="no deck bench named swing"):
         verify.benches(path)
+
+
+def test_a_deck_of_another_cell_is_pointed_at_this_one(tmp_path):
+    first, second = default_cell(), "relaxed_ota"
+    deck = verify.bench_deck(ROOT / "benches" / "supply.sp", TYPICAL, tmp_path, cell=second, written_for=first)
+    instance = [line for line in deck.splitlines() if line.startswith("xdut ")]
+    print(f"{first} deck on {second}: {instance}")
+    assert instance == [f"xdut vcm vout vout vcm ibias vdd 0 {second}"]
+    assert f".include {tmp_path / f'{second}.spice'}" in deck and f".include {tmp_path / 'bias.spice'}" in deck
+    assert f"build/{first}/" not in deck
+
+
+def test_a_deck_without_the_other_cells_instance_fails(tmp_path):
+    text = (ROOT / "benches" / "supply.sp").read_text()
+    deck = tmp_path / "supply.sp"
+    deck.write_text(re.sub(r"(?m)^xdut .*$", "* no instance", text))
+    with pytest.raises(verify.VerifyError, match="expected one xdut instance"):
+        verify.bench_deck(deck, TYPICAL, tmp_path, cell="relaxed_ota", written_for=default_cell())
 
 
 # The 120 copies here draw on seeds 1 to 20, apart from the factor's own 1001 to 1020. The sigma of
