@@ -27,8 +27,6 @@ WIRING = ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff")
 # Rows the search may give up, the sizer's rows
 ROWS = ("gain", "gain_at_step_low", "gain_at_step_high", "unity_gain_bandwidth", "phase_margin", "slew_rise",
         "slew_fall", "supply_current", "input_offset")
-# The project's own rows, which a requirement sets in [rows] while its cell has no sign-off configuration
-OWN_ROWS = ("gain_at_step_low", "gain_at_step_high")
 
 # Sizing grid: the bias row, the Miller units, and the lengths and finger counts of each group
 GRID_NUMBERS = ("ibias_ua", "bias_finger_ua", "source_length_um", "nominal_second_stage_length_um",
@@ -49,6 +47,8 @@ INTEGRATOR_CELLS = {"first": "integrator_ota", "second": "relaxed_ota"}
 PARAMETERS = ("gain", "slew", "gbw")
 HELD = ("gain_db", "slew_vus", "gbw_mhz")
 MODULATOR_TABLES = ("reference", "search", "sky130") + INTEGRATORS
+# Tables of a requirement
+SECTIONS = ("block", "margins", "headroom", "wiring", "grid", "search", "modulator")
 
 
 class RequirementError(Exception):
@@ -114,7 +114,6 @@ class Requirement:
     grid: Grid
     modulator: Modulator
     source: Path
-    rows: dict
 
 
 def read_section(data, name, keys, path, others=()):
@@ -355,6 +354,10 @@ def load_requirement(path=REQUIREMENT):
     writes anything."""
     path = Path(path)
     data = read_requirement(path)
+    unknown = sorted(set(data) - set(SECTIONS))
+    if unknown:
+        raise RequirementError(f"{path}: unknown tables or keys {', '.join(unknown)}; a requirement holds "
+                               f"[{'], ['.join(SECTIONS)}]")
 
     # Block
     cell = cell_of(data, path)
@@ -373,7 +376,6 @@ def load_requirement(path=REQUIREMENT):
     wiring = read_section(data, "wiring", WIRING, path)
     relax, spend = read_order(data, path, margins)
     grid = read_grid(data, path)
-    rows = read_section(data, "rows", OWN_ROWS, path) if "rows" in data else {}
 
     # Modulator, and the cell that serves the integrator it searches
     modulator = read_modulator(data, path)
@@ -383,7 +385,7 @@ def load_requirement(path=REQUIREMENT):
                                f"{modulator.integrator} integrator")
     return Requirement(cell, kit, block["cload_pf"] * 1e-12, margins, headroom["margin_v"], headroom["step_v"],
                        {key[:-3]: value * 1e-15 for key, value in wiring.items()}, relax, spend, grid, modulator,
-                       path, rows)
+                       path)
 
 
 def is_committed(path):

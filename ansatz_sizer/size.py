@@ -78,19 +78,16 @@ def signoff_files(cell=None):
 
 
 def check_requirement(path):
-    """Read the whole requirement, its modulator study, the cell's limits and its offset factors before anything
-    is simulated or written. Returns the sizer's requirement and the study."""
+    """Read the whole requirement, its modulator study, the cell's limits, its sign-off configuration and its
+    offset factors before anything is simulated or written. Returns the sizer's requirement and the study."""
     requirement = load_requirement(path)
     try:
         study = load_study(path)
     except ModelError as error:
         raise RequirementError(str(error)) from error
-    locked, config = signoff_files(requirement.cell)
-    if not locked.is_file():
-        raise RequirementError(f"{path}: cell {requirement.cell!r} has no locked limits ({shown(locked)})")
-    if requirement.rows and config.is_file():
-        raise RequirementError(f"{path}: [rows] sets project rows of {requirement.cell}, which {shown(config)} "
-                               "sets already; keep them in one place")
+    for kind, found in zip(("locked limits", "sign-off configuration"), signoff_files(requirement.cell)):
+        if not found.is_file():
+            raise RequirementError(f"{path}: cell {requirement.cell!r} has no {kind} ({shown(found)})")
     try:
         read_factors(factors_path(requirement.cell))
     except FactorError as error:
@@ -98,20 +95,12 @@ def check_requirement(path):
     return requirement, study
 
 
-def spec_limits(path=None, config=None, cell=None, own=None):
-    """Limits of the rows the sizer predicts, the locked ones and the project's own. The project's rows come
-    from the cell's sign-off configuration, or from own (a requirement's [rows]) while the cell has none."""
-    locked, configured = signoff_files(cell)
-    path, config = path or locked, config or configured
-    sources = [Path(path)]
-    if own:
-        if Path(config).is_file():
-            raise SizerError(f"{config} and the requirement's [rows] both set project rows; keep them in one place")
-        rows = [{"name": name, "min": value} for name, value in own.items()]
-    else:
-        sources.append(Path(config))
-        rows = []
-    for source in sources:
+def spec_limits(path=None, config=None, cell=None):
+    """Limits of the rows the sizer predicts, the locked ones and the project's own."""
+    locked, own = signoff_files(cell)
+    path, config = path or locked, config or own
+    rows = []
+    for source in (Path(path), Path(config)):
         try:
             rows += tomllib.loads(source.read_text()).get("spec", [])
         except (OSError, tomllib.TOMLDecodeError) as error:
@@ -139,9 +128,9 @@ def modulator_limits(least=LEAST):
     return {row: figures[name] for row, name in MODULATOR_ROWS.items()}
 
 
-def limits(path=None, config=None, least=LEAST, cell=None, own=None):
+def limits(path=None, config=None, least=LEAST, cell=None):
     """The stricter, row by row, of the specification's limit and the modulator's least figure."""
-    found = spec_limits(path, config, cell, own)
+    found = spec_limits(path, config, cell)
     derived = modulator_limits(least)
     return {row: max(value, derived[row]) if row in derived else value for row, value in found.items()}
 
@@ -639,7 +628,7 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
          parallel=None):
     requirement, study = check_requirement(requirement_path)
     clock_mhz = study.loop.sample_rate / 1e6
-    row_limits = limits(least=least, cell=requirement.cell, own=requirement.rows)
+    row_limits = limits(least=least, cell=requirement.cell)
     corners = corners_from_limits(signoff_files(requirement.cell)[0])
     tables = load_tables(corners, tables_dir)
 
@@ -680,7 +669,7 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     except FactorError as error:
         raise SizerError(str(error)) from error
     source = {"requirement": shown(requirement_path), "cload_pf": requirement.cload * 1e12, "clock_mhz": clock_mhz}
-    text = report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(cell=requirement.cell, own=requirement.rows),
+    text = report_text(figures, goals, row_limits, corners, unmet, extreme, spec_limits(cell=requirement.cell),
                        modulator_limits(least), window, plan, requirement, offsets, source, device_text(candidate),
                        least)
 

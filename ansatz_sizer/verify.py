@@ -80,20 +80,14 @@ def benches(config=CONFIG):
     return found
 
 
-def bench_deck(path, corner, built, control=(), cell=None, written_for=None):
-    """A bench deck at one corner on a freshly written netlist of the cell. A deck written for another cell
-    with the same ports (written_for) has its bias include and its instance pointed at this cell."""
+def bench_deck(path, corner, built, control=(), cell=None):
+    """A bench deck at one corner on a freshly written netlist of the cell."""
     cell = cell or default_cell()
-    written_for = written_for or cell
     title, body = Path(path).read_text().split("\n", 1)
-    include = bias_include(written_for)
+    include = bias_include(cell)
     if body.count(include) != 1:
         raise VerifyError(f"{path}: expected one '{include}'")
     body = body.replace(include, f".include {Path(built) / 'bias.spice'}")
-    if written_for != cell:
-        body, count = re.subn(rf"(?m)^(xdut\b.*\s){re.escape(written_for)}$", rf"\g<1>{cell}", body)
-        if count != 1:
-            raise VerifyError(f"{path}: expected one xdut instance of {written_for}")
     if control:
         if body.count(".endc") != 1:
             raise VerifyError(f"{path}: expected one .endc")
@@ -365,9 +359,6 @@ def verify(requirement_path=REQUIREMENT, short=False, rounds=ROUNDS, parallel=No
     requirement, study = sizer.check_requirement(requirement_path)
     cell = requirement.cell
     limits_path, config = sizer.signoff_files(cell)
-    if not config.is_file():
-        raise VerifyError(f"{requirement_path}: {cell} has no sign-off configuration ({sizer.shown(config)}), "
-                          "which names the benches to run")
     corners = corners_from_limits(limits_path)
     clock_mhz = study.loop.sample_rate / 1e6
     committed = is_committed(requirement_path)
@@ -438,14 +429,7 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
     built = Path(work) / "prediction"
     netlist_step.write(sizing_path, out_dir=built)
     cell = sizing.cell
-    config = sizer.signoff_files(cell)[1]
-    written_for = cell
-    if not config.is_file():
-        # Borrow the default cell's decks, which share the ports, while this cell has no sign-off configuration
-        written_for = default_cell()
-        config = sizer.signoff_files(written_for)[1]
-        log(f"{cell} has no sign-off configuration, so the benches of {sizer.shown(config)} run on it")
-    decks = benches(config)
+    decks = benches(sizer.signoff_files(cell)[1])
     control, names = [], []
     for name in DEVICES:
         for field in ("gm", "gds"):
@@ -453,14 +437,13 @@ def check_prediction(sizing_path=sizer.SIZING, requirement_path=REQUIREMENT, wor
                         f"print {field}_{name.lower()}"]
             names.append(f"{field}_{name.lower()}")
     control += ["let vcm_v = v(vcm)", "print vcm_v"]
-    jobs = [(bench_deck(decks["supply"], corner, built, control, cell, written_for), f"prediction_op_{corner.name}",
+    jobs = [(bench_deck(decks["supply"], corner, built, control, cell), f"prediction_op_{corner.name}",
              names + ["idd_ua", "vcm_v"]),
-            (bench_deck(decks["ac"], corner, built, cell=cell, written_for=written_for), f"prediction_ac_{corner.name}",
+            (bench_deck(decks["ac"], corner, built, cell=cell), f"prediction_ac_{corner.name}",
              ["gain_db", "ugbw_mhz"]),
-            (bench_deck(decks["loop"], corner, built, cell=cell, written_for=written_for),
-             f"prediction_loop_{corner.name}", ["pm_deg"]),
-            (bench_deck(decks["slew"], corner, built, cell=cell, written_for=written_for),
-             f"prediction_slew_{corner.name}", ["sr_rise_vus", "sr_fall_vus"])]
+            (bench_deck(decks["loop"], corner, built, cell=cell), f"prediction_loop_{corner.name}", ["pm_deg"]),
+            (bench_deck(decks["slew"], corner, built, cell=cell), f"prediction_slew_{corner.name}",
+             ["sr_rise_vus", "sr_fall_vus"])]
     operating, ac, loop, slew = run_many(jobs)
 
     # Relative checks of the small-signal values, within the prediction test's tolerance

@@ -76,52 +76,36 @@ def test_both_requirement_files_load():
     assert outputs(SECOND) == ROOT / "designs" / "relaxed_ota"
 
 
-# Project rows of a cell that has no sign-off configuration yet
+# Project rows, which live in the cell's sign-off configuration
 
-def test_the_second_requirement_sets_its_own_step_rows():
-    first, second = load_requirement(DEFAULT), load_requirement(SECOND)
-    limits = size.spec_limits(cell=second.cell, own=second.rows)
-    print(f"{second.cell}: rows {second.rows}, limits {limits}")
-    assert first.rows == {}
-    assert second.rows == {"gain_at_step_low": 50.0, "gain_at_step_high": 50.0}
+def test_the_second_cell_takes_its_rows_from_its_signoff_configuration():
+    second = load_requirement(SECOND)
+    limits = size.spec_limits(cell=second.cell)
+    print(f"{second.cell}: limits {limits}")
     assert (limits["gain"], limits["gain_at_step_low"], limits["gain_at_step_high"]) == (50.0, 50.0, 50.0)
     assert size.check_requirement(SECOND)[0].cell == "relaxed_ota"
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("gain_at_step_high = 50\n", "", r"\[rows\] gain_at_step_high is missing"),
-    ("gain_at_step_low = 50\n", 'gain_at_step_low = "fifty"\n', r"\[rows\] gain_at_step_low is missing or not a"),
-    ("gain_at_step_low = 50\n", "gain_at_step_low = 50\ngain_at_step_middle = 50\n",
-     r"\[rows\] has unknown keys gain_at_step_middle"),
-])
-def test_a_bad_rows_table_names_the_field(tmp_path, old, new, message):
+def test_a_rows_table_in_the_requirement_is_refused(tmp_path):
     text = SECOND.read_text()
-    assert text.count(old) == 1
+    assert text.count("[search]\n") == 1
     path = tmp_path / "second.toml"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(RequirementError, match=message) as caught:
+    path.write_text(text.replace("[search]\n", "[rows]\ngain_at_step_low = 50\ngain_at_step_high = 50\n\n[search]\n"))
+    with pytest.raises(RequirementError, match="unknown tables or keys rows") as caught:
         load_requirement(path)
     print(caught.value)
 
 
-def test_rows_beside_a_signoff_configuration_are_refused(tmp_path):
-    text = DEFAULT.read_text()
-    assert text.count("[search]\n") == 1
-    path = tmp_path / "first.toml"
-    path.write_text(text.replace("[search]\n", "[rows]\ngain_at_step_low = 60\ngain_at_step_high = 60\n\n[search]\n"))
-    with pytest.raises(RequirementError, match="keep them in one place") as caught:
-        size.check_requirement(path)
-    print(caught.value)
-    with pytest.raises(size.SizerError, match="keep them in one place"):
-        size.spec_limits(cell=load_requirement(DEFAULT).cell, own=load_requirement(path).rows)
-
-
-def test_verify_refuses_a_cell_without_its_signoff_configuration(capsys):
+@pytest.mark.parametrize("missing", ["limits", "configuration"])
+def test_a_cell_without_its_signoff_files_is_refused(tmp_path, monkeypatch, missing):
+    locked, config = size.signoff_files("relaxed_ota")
+    gone = tmp_path / "nokit.toml"
+    chosen = (gone, config) if missing == "limits" else (locked, gone)
+    monkeypatch.setattr(size, "signoff_files", lambda cell=None: chosen)
     before = committed_state()
-    assert verify.main(["--requirement", str(SECOND), "--short"]) == 2
-    said = capsys.readouterr().err
-    print(said)
-    assert "relaxed_ota has no sign-off configuration (signoff/relaxed_ota.toml)" in said
+    with pytest.raises(RequirementError, match=f"has no (locked limits|sign-off configuration) \\({gone}\\)") as caught:
+        size.check_requirement(SECOND)
+    print(caught.value)
     assert committed_state() == before
 
 

@@ -8,7 +8,7 @@ import pytest
 
 from ansatz_sizer import ROOT, netlist, offset_factor, size, spice, verify
 from ansatz_sizer.sizing import load
-from ansatz_sizer.requirement import default_cell, load_requirement
+from ansatz_sizer.requirement import factors_path, load_requirement
 from ansatz_sizer.spice import TYPICAL, Corner, run, run_many
 
 REPORT = ROOT / "designs" / "integrator_ota" / "verification.md"
@@ -131,22 +131,32 @@ def test_missing_bench_fails(tmp_path):
         verify.benches(path)
 
 
-def test_a_deck_of_another_cell_is_pointed_at_this_one(tmp_path):
-    first, second = default_cell(), "relaxed_ota"
-    deck = verify.bench_deck(ROOT / "benches" / "supply.sp", TYPICAL, tmp_path, cell=second, written_for=first)
-    instance = [line for line in deck.splitlines() if line.startswith("xdut ")]
-    print(f"{first} deck on {second}: {instance}")
-    assert instance == [f"xdut vcm vout vout vcm ibias vdd 0 {second}"]
-    assert f".include {tmp_path / f'{second}.spice'}" in deck and f".include {tmp_path / 'bias.spice'}" in deck
-    assert f"build/{first}/" not in deck
+# Benches of the second cell, the first cell's decks with the cell's name
+
+def relaxed_decks():
+    return sorted((ROOT / "benches" / "relaxed_ota").glob("*.sp"))
 
 
-def test_a_deck_without_the_other_cells_instance_fails(tmp_path):
-    text = (ROOT / "benches" / "supply.sp").read_text()
-    deck = tmp_path / "supply.sp"
-    deck.write_text(re.sub(r"(?m)^xdut .*$", "* no instance", text))
-    with pytest.raises(verify.VerifyError, match="expected one xdut instance"):
-        verify.bench_deck(deck, TYPICAL, tmp_path, cell="relaxed_ota", written_for=default_cell())
+@pytest.mark.parametrize("name", ["ac", "loop", "slew", "supply", "offset", "noise", "psrr", "swing"])
+def test_the_second_cells_deck_is_the_first_cells(name):
+    first = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    second = (ROOT / "benches" / "relaxed_ota" / f"{name}.sp").read_text().splitlines()
+    print(f"{name}: {second[0]}")
+    assert second[0] == first[0].replace("* integrator OTA", "* relaxed OTA", 1) != first[0]
+    assert second[1:] == [line.replace("integrator_ota", "relaxed_ota") for line in first[1:]]
+
+
+def test_the_second_cells_benches_are_its_own():
+    benches = verify.benches(size.signoff_files("relaxed_ota")[1])
+    print(sorted(benches))
+    assert set(benches.values()) == set(relaxed_decks())
+    deck = verify.bench_deck(benches["supply"], TYPICAL, ROOT / "build" / "nokit", cell="relaxed_ota")
+    assert "xdut vcm vout vout vcm ibias vdd 0 relaxed_ota" in deck and "integrator_ota" not in deck
+
+
+def test_a_deck_of_the_other_cell_fails(tmp_path):
+    with pytest.raises(verify.VerifyError, match="expected one '.include \\$ROOT/build/relaxed_ota/bias.spice'"):
+        verify.bench_deck(ROOT / "benches" / "supply.sp", TYPICAL, tmp_path, cell="relaxed_ota")
 
 
 # The 120 copies here draw on seeds 1 to 20, apart from the factor's own 1001 to 1020. The sigma of
@@ -167,9 +177,10 @@ def test_mismatch_sigma_against_the_prediction(tmp_path, corner_name):
     assert predicted == pytest.approx(measured, rel=0.15)
 
 
-def test_the_offset_factors_belong_to_the_committed_sizing():
-    _, recorded, _ = offset_factor.read()
-    committed = offset_factor.sizing_key(load(size.SIZING))
+@pytest.mark.parametrize("cell", ["integrator_ota", "relaxed_ota"])
+def test_the_offset_factors_belong_to_the_committed_sizing(cell):
+    _, recorded, _ = offset_factor.read(factors_path(cell))
+    committed = offset_factor.sizing_key(load(ROOT / "designs" / cell / "sizing.toml"))
     print(f"factors measured on {recorded}, committed sizing {committed}")
     assert recorded == committed, "the sizing changed: run 'ansatz-sizer offset-factor' again"
 

@@ -74,7 +74,12 @@ def vcm_load(corner, folder, cell, first_share=True, second_share=True):
     replace = []
     if not first_share:
         replace.append((r"(?m)^(vkick|s1|s2|cs) .*\n", ""))
-    text = bench_deck(ROOT / "benches" / "vcm_load.sp", CORNERS[corner], folder, cell=cell, written_for=FIRST)
+    text = bench_deck(ROOT / "benches" / "vcm_load.sp", CORNERS[corner], folder, cell=FIRST)
+    if cell != FIRST:
+        # Put the first block's bench on the other cell, which has the same ports
+        text, count = re.subn(rf"(?m)^(xdut .*|\.include .*/){FIRST}(\.spice)?$", rf"\g<1>{cell}\g<2>", text)
+        if count != 2:
+            raise SystemExit(f"benches/vcm_load.sp: expected the cell's include and instance, found {count} lines")
     for pattern, new in replace:
         text, count = re.subn(pattern, new, text)
         if count != 4:
