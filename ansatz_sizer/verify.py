@@ -505,10 +505,12 @@ def main(argv=None):
 
 def check_main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer check-prediction")
-    parser.add_argument("--sizing", default=sizer.SIZING)
+    parser.add_argument("--requirement", default=REQUIREMENT)
+    parser.add_argument("--sizing", default=None, help="sizing file (default: the requirement's output folder)")
     args = parser.parse_args(argv)
     try:
-        return 0 if check_prediction(args.sizing) else 1
+        sizing = args.sizing or outputs(args.requirement) / sizer.SIZING.name
+        return 0 if check_prediction(sizing, args.requirement) else 1
     except (VerifyError, SpiceError, TableError, RequirementError, SizingError, sizer.SizerError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("prediction test failed: it could not run")
