@@ -73,9 +73,14 @@ the own reference at 15 of them. It passes at the five cold 1.65 V corners and a
 integrator's charge added, the first block's own error at ss_hot_low grows from 353.9 uV to
 2064.7 uV, 5.8 times, so sharing the pin also costs the first integrator.
 
-The own reference's error is nearly the same at the end of both phases. Each edge pushes the pin the
-same way, so the pin moves to a new average under the mean current (0.0914 pC on each of 8.2 million
-edges a second, about 0.75 uA), and the error is mostly that shift, not a transient left over.
+The own reference's error is nearly the same at the end of both phases, but it does not build up
+from edge to edge. With one share alone (`tests/test_second_benches.py`), the phase that takes it ends
+36.5 uV off at typical and the other phase 0.2 uV off, and after 20 periods instead of 3 the error at
+ss_hot_low is 121.3 uV instead of 122.6 uV. Each share kicks the pin by tens of millivolts, since the
+pin holds well under a picofarad, and the figure is the tail of that phase's own kick. The pin's
+resistance at low frequency is 11.7 kOhm at typical, so the mean current of the shares (about 0.75 uA)
+would move the pin by about 9 mV if it stayed put, and the pin recovers far faster than that. The
+error is therefore a large-signal tail of each edge, not a shift under the mean current.
 
 The input window is the range of input common mode over which M1, M2, M5, M6 and M7 each keep VDS -
 VDSAT of 50 mV or more at that level and 0.1 V either side. `window.py` finds it from a DC sweep of
@@ -96,6 +101,49 @@ corner. The sizer predicts that sizing to miss the offset row (16.55 mV at fs_co
 15 mV) after spending the supply, offset and phase-margin margins, so the current the reference takes
 is current that the offset and phase-margin rows compete for.
 
+## Tolerance of the loop and the settling row
+
+The second integrator samples x1 against its own vcm, so a vcm error at its sampling instants enters
+the loop at the second integrator's input and reaches the modulator's input divided by the first
+integrator's in-band gain. `tolerance.py` runs the project's numpy loop with the first op-amp at its
+specification minimums and the second at the relaxed limits, and takes an error off the sampled x1 at
+every sample. The error is proportional to the sampled x1 - vcm and scaled so that it equals the level
+of the sweep at the largest step (130.5 mV), which is the step the bench charges Cs2 to. Four forms
+are run, because the sign and the linearity of the pin's response are not known beforehand: linear in
+either sense, and rectified (the pin moves the same way whatever the sign of the charge) in either
+sense.
+
+Single SQNDR figures of this loop scatter by 1 to 2 dB with any small change (design review, finding
+13). Without any error, the least over the seven amplitudes is 93.74 dB from the loop's zero start and
+92.68 to 93.75 dB from seven other starting states of x1 within 1 mV. A level is therefore judged on
+the power mean of the SQNDR over the seven amplitudes and eight starting states (56 runs), which is
+94.85 dB without error. The tolerance is the least level from which on the power mean stays 1 dB or
+more below that, at 93.85 dB:
+
+| Form | Tolerance at the largest step | Power mean at 0.98 mV | Power mean at 3.06 mV |
+|---|---|---|---|
+| linear, same sense as x1 | 22.6 mV | 94.84 dB | 94.91 dB |
+| linear, opposite sense | none up to 30 mV | 94.84 dB | 95.61 dB |
+| rectified, positive | 3.06 mV | 95.74 dB | 93.64 dB |
+| rectified, negative | 3.06 mV | 95.15 dB | 93.13 dB |
+
+A linear error only changes the second integrator's gain a little, which the loop hardly notices. The
+rectified error adds in-band content and sets the tolerance at 3.06 mV. Small rectified errors raise
+the power mean by up to 1.3 dB rather than lower it, which is the same chaotic scatter.
+
+The `vcm_settling` row of `signoff/relaxed_ota.toml` takes a tenth of that tolerance, 300 uV. At a
+tenth of the level, the error's in-band power is a hundredth of its power at the tolerance, where it
+costs 1 dB, so the row costs the loop about 0.01 dB. The factor also covers the two things that this
+model leaves out. Ci2 is not sized yet, and the charge and the kick scale with Cs2. The tolerance
+itself is only known to about a factor of 2, because the power mean starts to fall at about 1.3 mV.
+The factor was fixed before any figure of the sized block was measured.
+
+The row's bench is `benches/relaxed_ota/vcm_load_second.sp`. It loads the relaxed OTA's own vcm with
+two 0.7 pF capacitors, each charged 130.5 mV above the quiet level in one phase and shared with the
+pin in the next, one for each clock edge, at the requirement's clock. It prints the error at the end
+of each phase of the third period and `vcm_error_uv`, the larger of the two.
+`benches/vcm_load.sp` and the first block's rows are unchanged.
+
 ## Runs
 
 Run every command from this folder with the project's Python (`../../.venv/bin/python3`, with
@@ -115,3 +163,4 @@ working tree of this study, on 2026-12-25 with 2 ngspice runs at a time.
 | `recorded/window_shared.txt` | `python3 window.py shared all --net ../../build/bootstrap/netlist` |
 | `recorded/window_own.txt` | `python3 window.py own all --net ../../build/bootstrap/netlist` |
 | `recorded/predicted.txt` | `python3 predicted.py --sizing provisional/sizing.toml` |
+| `recorded/tolerance.txt` | `python3 tolerance.py --per-decade 8 --least-uv 100 --most-uv 30000` |
