@@ -5,6 +5,7 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 JOBS ?= $(shell nproc)
 CONFIG := signoff/integrator_ota.toml
+SECOND := requirements/second_integrator.toml
 # hdl21 7.0.0 installs on Python 3.10 to 3.12 only, and a pyenv shim may exist without its version, so
 # each candidate is run before it is taken
 HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10; do \
@@ -39,11 +40,12 @@ model: venv
 	mv build/model/second_integrator_figures.txt studies/second_integrator/recorded.txt
 
 # Sweep the tables, size from the default requirement and build every view, then search the second
-# integrator's least figures, which nothing sizes from yet
+# integrator's least figures and size the relaxed OTA on the same tables
 run: venv
 	@started=$$(date +%s); \
 	$(VENV)/bin/ansatz-sizer run -j $(JOBS) && \
 	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS) && \
+	$(VENV)/bin/ansatz-sizer size --requirement $(SECOND) -j $(JOBS) && \
 	echo "== stage run took $$(( $$(date +%s) - started )) s"
 
 # Rebuild the netlist, layout and symbol from the committed sizing with the package in this folder,
@@ -58,6 +60,7 @@ pytest: run
 
 verify-short: run
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS)
+	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS)
 
 signoff: run
 	signoff run $(CONFIG) -j $(JOBS)
@@ -73,6 +76,7 @@ test: run
 	stage() { echo "== stage $$1 took $$(( $$(date +%s) - started )) s"; started=$$(date +%s); }; \
 	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10 || status=1; stage pytest; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; stage verify-short; \
+	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS) || status=1; stage verify-short-second; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; stage signoff; \
 	rm -f build/datasheet/datasheet.md; \
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \

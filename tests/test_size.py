@@ -202,10 +202,11 @@ def test_limits_without_a_row_fail(tmp_path):
         size.limits(path, path)
 
 
-def test_sizer_rewrites_the_committed_files():
-    # make run has sized from the committed requirement; the files must be as committed
-    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", "designs/integrator_ota/sizing.toml",
-                             "designs/integrator_ota/prediction.md"], cwd=ROOT, capture_output=True, text=True)
+@pytest.mark.parametrize("cell", ["integrator_ota", "relaxed_ota"])
+def test_sizer_rewrites_the_committed_files(cell):
+    # make run has sized from both committed requirements; the files must be as committed
+    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", f"designs/{cell}/sizing.toml",
+                             f"designs/{cell}/prediction.md"], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:] or "sizing and prediction report as committed")
     assert result.returncode == 0, "the sizer wrote a sizing that differs from the committed one"
 

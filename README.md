@@ -641,8 +641,9 @@ requirement searches, `integrator_ota` for the first and `relaxed_ota` for the s
 kept in `requirements/` writes into `designs/CELL/`. The steps that are given no requirement
 (`symbol`, `check-guard-ring`, `datasheet`, `model-cards`, `check-model`) take the cell of the
 default requirement, and `symbol` and `check-guard-ring` also take `--requirement`.
-`requirements/second_integrator.toml` carries every table, and `ansatz-sizer size` refuses it for
-now, because the flow sizes the first integrator's OTA only.
+`requirements/second_integrator.toml` sizes the relaxed OTA (section "Relaxed OTA" below). A
+requirement's cell must have its locked limits and its sign-off configuration in `signoff/`, because
+the project's own rows and the benches are read from there.
 
 `tests/cases/requirements/second_clock.toml` is such a requirement: a 3.072 MHz clock, a 6 kHz
 band and a 1.5 pF load. The 2 kHz tone falls between bins there and runs at 2.0625 kHz (bin 11).

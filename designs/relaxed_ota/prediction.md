@@ -4,49 +4,49 @@ Written by `ansatz-sizer size` from the gm/ID tables and `requirements/second_in
 
 | Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |
 |---|---|---|---|---|---|
-| gain | at least 50 | 41.00 | 50.83 | 57.65 | sf_cold_low |
-| gain_at_step_low | at least 50 | 41.00 | 50.83 | 52.66 | sf_cold_low |
-| gain_at_step_high | at least 50 | 41.00 | 50.83 | 59.43 | fs_hot_low |
-| unity_gain_bandwidth | at least 10 | 1.41 | 11.00 | 11.03 | ss_hot_low |
-| phase_margin | at least 55 | - | 55.00 | 56.49 | ss_hot_high |
-| slew_rise | at least 4 | 0.40 | 4.40 | 9.15 | fs_hot_low |
-| slew_fall | at least 4 | 0.40 | 4.40 | 9.15 | fs_hot_low |
-| supply_current | at most 50 | - | 50.00 | 48.23 | fs_hot_high |
-| input_offset | at most 15 | - | 15.00 | 15.50 | fs_cold_low |
-| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 128 mV | ss_hot_low |
+| gain | at least 50 | 41.00 | 50.83 | 57.55 | sf_cold_low |
+| gain_at_step_low | at least 50 | 41.00 | 50.83 | 52.40 | sf_cold_low |
+| gain_at_step_high | at least 50 | 41.00 | 50.83 | 59.45 | fs_hot_low |
+| unity_gain_bandwidth | at least 10 | 1.41 | 11.00 | 11.08 | ss_hot_low |
+| phase_margin | at least 55 | - | 55.00 | 56.33 | ss_hot_high |
+| slew_rise | at least 4 | 0.40 | 4.40 | 8.28 | fs_hot_low |
+| slew_fall | at least 4 | 0.40 | 4.40 | 8.28 | fs_hot_low |
+| supply_current | at most 50 | - | 50.00 | 48.90 | fs_hot_high |
+| input_offset | at most 15 | - | 15.00 | 14.25 | fs_cold_low |
+| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 141 mV | sf_cold_low |
 
 Margins spent, in the requirement's order: supply_current (0.1 to 0), input_offset (0.3 to 0), phase_margin_deg (5 to 0).
-Rows given up: gain_at_step_low, gain_at_step_high, input_offset.
+Rows given up: none.
 
-Unmet rows: input_offset.
+Unmet rows: none.
 
-Corners with the least margin kept: fs_cold_low, fs_cold_high.
+Corners with the least margin kept: ss_hot_low, tt_hot_low.
 
 ## Every corner
 
 | Corner | Gain dB | Gain low dB | Gain high dB | UGBW MHz | PM deg | SR rise | SR fall | IDD uA | Offset mV | Sigma mV | Headroom mV | vcm V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 60.98 | 59.35 | 61.88 | 12.82 | 59.37 | 10.92 | 10.92 | 45.40 | 14.30 | 4.72 | 312 | 0.536 |
-| tt_cold_low | 59.75 | 57.59 | 60.85 | 14.23 | 60.42 | 10.90 | 10.90 | 44.32 | 14.81 | 4.73 | 197 | 0.409 |
-| tt_cold_high | 59.99 | 57.92 | 61.10 | 14.64 | 60.22 | 11.25 | 11.25 | 45.86 | 14.75 | 4.72 | 289 | 0.418 |
-| tt_hot_low | 61.22 | 60.14 | 61.49 | 11.07 | 57.07 | 10.38 | 10.38 | 45.32 | 14.45 | 4.63 | 157 | 0.696 |
-| tt_hot_high | 61.78 | 60.56 | 62.45 | 11.35 | 56.85 | 10.68 | 10.68 | 46.59 | 14.48 | 4.63 | 304 | 0.706 |
-| ss_cold_low | 59.58 | 56.99 | 60.87 | 14.21 | 60.11 | 10.79 | 10.79 | 43.88 | 15.19 | 4.70 | 173 | 0.349 |
-| ss_cold_high | 59.85 | 57.40 | 61.13 | 14.65 | 59.88 | 11.17 | 11.17 | 45.48 | 15.12 | 4.70 | 261 | 0.359 |
-| ss_hot_low | 61.63 | 60.45 | 62.09 | 11.03 | 56.78 | 10.26 | 10.26 | 44.73 | 13.97 | 4.62 | 128 | 0.643 |
-| ss_hot_high | 62.08 | 60.83 | 62.81 | 11.34 | 56.49 | 10.59 | 10.59 | 46.04 | 14.02 | 4.62 | 339 | 0.653 |
-| ff_cold_low | 59.78 | 57.87 | 60.77 | 14.21 | 60.81 | 11.00 | 11.00 | 44.75 | 14.47 | 4.77 | 219 | 0.469 |
-| ff_cold_high | 60.01 | 58.16 | 61.02 | 14.57 | 60.66 | 11.32 | 11.32 | 46.24 | 14.43 | 4.77 | 289 | 0.478 |
-| ff_hot_low | 60.62 | 59.56 | 60.69 | 11.16 | 57.42 | 10.58 | 10.58 | 46.24 | 14.99 | 4.66 | 194 | 0.740 |
-| ff_hot_high | 61.34 | 60.09 | 62.01 | 11.41 | 57.26 | 10.83 | 10.83 | 47.50 | 15.02 | 4.66 | 270 | 0.749 |
-| sf_cold_low | 57.65 | 52.66 | 59.54 | 14.33 | 60.51 | 10.84 | 10.84 | 44.09 | 14.34 | 4.72 | 142 | 0.239 |
-| sf_cold_high | 57.99 | 53.65 | 59.78 | 14.75 | 60.32 | 11.18 | 11.18 | 45.69 | 14.29 | 4.71 | 151 | 0.248 |
-| sf_hot_low | 60.70 | 59.37 | 61.42 | 11.19 | 56.82 | 10.34 | 10.34 | 44.93 | 14.83 | 4.63 | 193 | 0.530 |
-| sf_hot_high | 61.00 | 59.67 | 61.82 | 11.46 | 56.63 | 10.61 | 10.61 | 46.16 | 14.87 | 4.63 | 260 | 0.539 |
-| fs_cold_low | 60.57 | 58.46 | 61.52 | 13.89 | 60.86 | 10.93 | 10.93 | 44.56 | 15.50 | 4.79 | 157 | 0.584 |
-| fs_cold_high | 60.88 | 58.86 | 61.90 | 14.30 | 60.62 | 11.30 | 11.30 | 46.07 | 15.44 | 4.79 | 259 | 0.593 |
-| fs_hot_low | 60.35 | 59.26 | 59.43 | 11.08 | 57.64 | 9.15 | 9.15 | 46.83 | 14.17 | 4.68 | 145 | 0.836 |
-| fs_hot_high | 61.84 | 60.21 | 62.55 | 11.38 | 57.38 | 9.49 | 9.49 | 48.23 | 14.20 | 4.68 | 284 | 0.847 |
+| typical | 60.96 | 59.20 | 61.91 | 12.90 | 59.20 | 10.69 | 10.69 | 46.03 | 13.04 | 4.30 | 300 | 0.536 |
+| tt_cold_low | 59.66 | 57.35 | 60.83 | 14.25 | 60.44 | 10.65 | 10.65 | 44.94 | 13.61 | 4.32 | 208 | 0.409 |
+| tt_cold_high | 59.92 | 57.73 | 61.08 | 14.65 | 60.25 | 10.98 | 10.98 | 46.49 | 13.55 | 4.31 | 278 | 0.418 |
+| tt_hot_low | 61.20 | 60.01 | 61.52 | 11.13 | 56.87 | 10.19 | 10.19 | 45.96 | 13.19 | 4.22 | 172 | 0.696 |
+| tt_hot_high | 61.77 | 60.47 | 62.49 | 11.41 | 56.64 | 10.46 | 10.46 | 47.24 | 13.22 | 4.22 | 307 | 0.706 |
+| ss_cold_low | 59.48 | 56.72 | 60.83 | 14.20 | 60.18 | 10.54 | 10.54 | 44.50 | 14.01 | 4.29 | 184 | 0.349 |
+| ss_cold_high | 59.75 | 57.15 | 61.09 | 14.64 | 59.94 | 10.90 | 10.90 | 46.11 | 13.92 | 4.29 | 260 | 0.359 |
+| ss_hot_low | 61.61 | 60.31 | 62.12 | 11.08 | 56.62 | 10.06 | 10.06 | 45.37 | 12.71 | 4.20 | 142 | 0.643 |
+| ss_hot_high | 62.08 | 60.73 | 62.84 | 11.39 | 56.33 | 10.37 | 10.37 | 46.68 | 12.76 | 4.20 | 341 | 0.653 |
+| ff_cold_low | 59.71 | 57.66 | 60.76 | 14.25 | 60.79 | 10.74 | 10.74 | 45.37 | 13.26 | 4.36 | 231 | 0.469 |
+| ff_cold_high | 59.96 | 58.01 | 61.02 | 14.62 | 60.63 | 11.05 | 11.05 | 46.88 | 13.22 | 4.36 | 279 | 0.478 |
+| ff_hot_low | 60.62 | 59.44 | 60.73 | 11.24 | 57.17 | 10.27 | 10.27 | 46.89 | 13.73 | 4.25 | 209 | 0.740 |
+| ff_hot_high | 61.34 | 59.97 | 62.06 | 11.48 | 57.01 | 10.54 | 10.54 | 48.16 | 13.74 | 4.25 | 273 | 0.749 |
+| sf_cold_low | 57.55 | 52.40 | 59.50 | 14.31 | 60.59 | 10.58 | 10.58 | 44.70 | 13.13 | 4.31 | 141 | 0.239 |
+| sf_cold_high | 57.90 | 53.41 | 59.75 | 14.73 | 60.40 | 10.91 | 10.91 | 46.31 | 13.08 | 4.31 | 150 | 0.248 |
+| sf_hot_low | 60.70 | 59.29 | 61.46 | 11.23 | 56.69 | 10.13 | 10.13 | 45.56 | 13.61 | 4.22 | 207 | 0.530 |
+| sf_hot_high | 61.00 | 59.59 | 61.85 | 11.49 | 56.51 | 10.38 | 10.38 | 46.80 | 13.62 | 4.21 | 263 | 0.539 |
+| fs_cold_low | 60.52 | 58.27 | 61.52 | 13.98 | 60.77 | 10.69 | 10.69 | 45.18 | 14.25 | 4.37 | 168 | 0.584 |
+| fs_cold_high | 60.83 | 58.66 | 61.90 | 14.37 | 60.53 | 11.03 | 11.03 | 46.71 | 14.20 | 4.37 | 249 | 0.593 |
+| fs_hot_low | 60.30 | 59.02 | 59.45 | 11.19 | 57.32 | 8.28 | 8.28 | 47.50 | 12.88 | 4.26 | 161 | 0.836 |
+| fs_hot_high | 61.81 | 60.00 | 62.59 | 11.48 | 57.06 | 8.58 | 8.58 | 48.90 | 12.91 | 4.26 | 272 | 0.847 |
 
 ## Devices
 
@@ -54,17 +54,17 @@ Finger by finger, as `sizing.toml` gives them.
 
 | Device | Kind | L um | Finger width um | Fingers |
 |---|---|---|---|---|
-| M1 | pfet_01v8_lvt | 0.75 | 2 | 12 |
-| M2 | pfet_01v8_lvt | 0.75 | 2 | 12 |
+| M1 | pfet_01v8_lvt | 0.75 | 2 | 16 |
+| M2 | pfet_01v8_lvt | 0.75 | 2 | 16 |
 | M3 | nfet_01v8_lvt | 1 | 1 | 8 |
 | M4 | nfet_01v8_lvt | 1 | 1 | 8 |
-| M5 | pfet_01v8_lvt | 2 | 2 | 12 |
-| M6 | nfet_01v8_lvt | 0.35 | 1 | 55 |
+| M5 | pfet_01v8_lvt | 2 | 2 | 13 |
+| M6 | nfet_01v8_lvt | 0.35 | 1 | 50 |
 | M7 | pfet_01v8_lvt | 2 | 2 | 40 |
 | M8 | pfet_01v8_lvt | 2 | 2 | 4 |
 | M10 | pfet_01v8_lvt | 2 | 2 | 1 |
 | M11 | nfet_01v8_lvt | 1 | 1 | 1 |
-| CC | cap_mim_m3_1 | 16 by 16 | - | 1 unit |
+| CC | cap_mim_m3_1 | 17 by 17 | - | 1 unit |
 
 ## Input common-mode window
 
@@ -72,29 +72,29 @@ The input common mode at which every device that must be saturated keeps VDS - V
 
 | Corner | vcm V | Lowest V | Fails below | Highest V | Fails above |
 |---|---|---|---|---|---|
-| typical | 0.536 | 0.326 | M2 | 0.771 | M5 |
-| tt_cold_low | 0.409 | 0.229 | M2 | 0.514 | M5 |
-| tt_cold_high | 0.418 | 0.228 | M2 | 0.823 | M5 |
-| tt_hot_low | 0.696 | 0.461 | M1 | 0.761 | M5 |
-| tt_hot_high | 0.706 | 0.461 | M1 | 1.066 | M5 |
-| ss_cold_low | 0.349 | 0.199 | M6 | 0.429 | M5 |
-| ss_cold_high | 0.359 | 0.204 | M6 | 0.739 | M5 |
-| ss_hot_low | 0.643 | 0.393 | M2 | 0.678 | M5 |
-| ss_hot_high | 0.653 | 0.393 | M2 | 0.983 | M5 |
-| ff_cold_low | 0.469 | 0.289 | M2 | 0.599 | M5 |
-| ff_cold_high | 0.478 | 0.288 | M2 | 0.908 | M5 |
-| ff_hot_low | 0.740 | 0.530 | M1 | 0.840 | M5 |
-| ff_hot_high | 0.749 | 0.529 | M1 | 1.149 | M5 |
-| sf_cold_low | 0.239 | 0.199 | M6 | 0.384 | M5 |
-| sf_cold_high | 0.248 | 0.203 | M6 | 0.693 | M5 |
-| sf_hot_low | 0.530 | 0.270 | M1 | 0.630 | M5 |
-| sf_hot_high | 0.539 | 0.269 | M1 | 0.939 | M5 |
-| fs_cold_low | 0.584 | 0.434 | M2 | 0.649 | M5 |
-| fs_cold_high | 0.593 | 0.433 | M2 | 0.953 | M5 |
-| fs_hot_low | 0.836 | 0.661 | M2 | 0.886 | M5 |
-| fs_hot_high | 0.847 | 0.657 | M2 | 1.192 | M5 |
+| typical | 0.536 | 0.336 | M2 | 0.786 | M5 |
+| tt_cold_low | 0.409 | 0.239 | M2 | 0.524 | M5 |
+| tt_cold_high | 0.418 | 0.238 | M2 | 0.833 | M5 |
+| tt_hot_low | 0.696 | 0.471 | M1 | 0.776 | M5 |
+| tt_hot_high | 0.706 | 0.471 | M1 | 1.081 | M5 |
+| ss_cold_low | 0.349 | 0.204 | M6 | 0.439 | M5 |
+| ss_cold_high | 0.359 | 0.204 | M6 | 0.749 | M5 |
+| ss_hot_low | 0.643 | 0.408 | M2 | 0.693 | M5 |
+| ss_hot_high | 0.653 | 0.408 | M2 | 0.998 | M5 |
+| ff_cold_low | 0.469 | 0.299 | M2 | 0.609 | M5 |
+| ff_cold_high | 0.478 | 0.298 | M2 | 0.918 | M5 |
+| ff_hot_low | 0.740 | 0.540 | M1 | 0.855 | M5 |
+| ff_hot_high | 0.749 | 0.539 | M1 | 1.164 | M5 |
+| sf_cold_low | 0.239 | 0.204 | M6 | 0.394 | M5 |
+| sf_cold_high | 0.248 | 0.203 | M6 | 0.703 | M5 |
+| sf_hot_low | 0.530 | 0.280 | M1 | 0.645 | M5 |
+| sf_hot_high | 0.539 | 0.284 | M1 | 0.954 | M5 |
+| fs_cold_low | 0.584 | 0.444 | M2 | 0.659 | M5 |
+| fs_cold_high | 0.593 | 0.443 | M2 | 0.968 | M5 |
+| fs_hot_low | 0.836 | 0.671 | M2 | 0.901 | M5 |
+| fs_hot_high | 0.847 | 0.672 | M2 | 1.212 | M5 |
 
-One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.661 V, the least high end 0.384 V).
+One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.672 V, the least high end 0.394 V).
 
 ## Fingers and the nf form at an extreme corner
 
@@ -102,7 +102,7 @@ At sf_cold_low, the drain current of each current source at the bias point of th
 
 | Device | Fingers | Finger by finger uA | nf form uA | Difference |
 |---|---|---|---|---|
-| M5 | 12 | 7.178 | 7.595 | +5.8% |
+| M5 | 13 | 7.788 | 8.244 | +5.8% |
 | M7 | 40 | 25.589 | 27.077 | +5.8% |
 | M10 | 1 | 0.624 | 0.624 | +0.0% |
 
