@@ -1,7 +1,7 @@
 # Second integrator's requirement with 0 dB of gain for the first, a test case
 
 # The load is the tile's budget for the quantiser input and the feed-forward capacitors. The
-# modulator study reads this file whole, and the sizer refuses it until the flow sizes this cell.
+# modulator study and the sizer read this file whole.
 [block]
 cell = "relaxed_ota"
 kit = "sky130"
@@ -36,16 +36,17 @@ vout_ff = 95.0
 # capacitor of 0.2 to 0.5 pF needs a pair gm of about 30 uS, so the tail takes 1.25 to 10 uA
 # (2 to 16 fingers of 0.625 uA). The second pole above 20 MHz with 1.2 pF on the output needs
 # gm6 of about 170 uS, so the output source takes 5 to 40 uA. Offset of 15 mV at 3 sigma with
-# its 30% margin leaves a pair sigma of about 3.8 mV, about 16 um2 of pair area. The bias row is
-# the first integrator's, because the common-mode reference mirrors M8 and M11 and the choice of
-# reference is still open.
+# its 30% margin leaves a pair sigma of about 3.8 mV, about 16 um2 of pair area. The pairs of 16
+# and 20 fingers and the Miller units of 17 and 18 um were added after this grid, with every margin
+# spent, left the offset 0.5 mV over its limit at fs_cold_low. The bias row is the first
+# integrator's, because the block's own common-mode reference mirrors M8 and M11 as the first's does.
 [grid]
 ibias_ua = 2.5
 bias_finger_ua = 0.625
 source_length_um = 2.0
-miller = [[10.0, 1], [12.0, 1], [14.0, 1], [16.0, 1]]
+miller = [[10.0, 1], [12.0, 1], [14.0, 1], [16.0, 1], [17.0, 1], [18.0, 1]]
 pair_lengths_um = [0.75, 1.0, 1.5]
-pair_fingers = [8, 12, 24, 48]
+pair_fingers = [8, 12, 16, 20, 24, 48]
 mirror_lengths_um = [0.5, 1.0, 1.5]
 mirror_fingers = [2, 4, 8]
 second_stage_lengths_um = [0.35, 0.5, 1.0]
