@@ -44,6 +44,8 @@ GRID_LENGTHS = {"source_length_um": "pfet", "pair_lengths_um": "pfet", "mirror_l
 INTEGRATORS = ("first", "second")
 # The cell that serves each integrator of the tile
 INTEGRATOR_CELLS = {"first": "integrator_ota", "second": "relaxed_ota"}
+# Titles of the cells' reports
+CELL_TITLES = {"integrator_ota": "Integrator OTA", "relaxed_ota": "Relaxed OTA"}
 PARAMETERS = ("gain", "slew", "gbw")
 HELD = ("gain_db", "slew_vus", "gbw_mhz")
 MODULATOR_TABLES = ("reference", "search", "sky130") + INTEGRATORS

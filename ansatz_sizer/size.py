@@ -19,7 +19,7 @@ from .model.loop import ModelError
 from .model.search import LEAST, load_study, read_least
 from .prediction import (DEVICES, MISMATCH_VTH, Circuit, PredictionError, common_window, input_window, mim_corners,
                          mim_scale, predict)
-from .requirement import (REQUIREMENT, FactorError, RequirementError, default_cell, factor_table, factors_path,
+from .requirement import (CELL_TITLES, REQUIREMENT, FactorError, RequirementError, default_cell, factor_table, factors_path,
                           load_requirement, outputs, read_factors)
 from .sizing import SizingError
 from .spice import TYPICAL, SpiceError, corners_from_limits
@@ -552,7 +552,8 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
                 plan=None, requirement=None, offsets=None, source=None, devices=None, least=LEAST):
     spec = row_limits if spec is None else spec
     derived = {} if derived is None else derived
-    lines = ["# Integrator OTA sizing prediction", "",
+    cell = requirement.cell if requirement else default_cell()
+    lines = [f"# {CELL_TITLES[cell]} sizing prediction", "",
              f"Written by `{GENERATOR}` from the gm/ID tables"
              + (f" and `{source['requirement']}` (load {source['cload_pf']:g} pF, clock {source['clock_mhz']:g} MHz)"
                 if source else "")

@@ -17,7 +17,7 @@ from . import size as sizer
 from .lut import TableError, load_tables
 from .model.search import LEAST
 from .prediction import DEVICES, predict
-from .requirement import REQUIREMENT, RequirementError, default_cell, is_committed, load_requirement, outputs
+from .requirement import CELL_TITLES, REQUIREMENT, RequirementError, default_cell, is_committed, load_requirement, outputs
 from .sizing import SizingError, load
 from .spice import TYPICAL, SpiceError, corners_from_limits, header, run_many
 from .topology import MOSFETS
@@ -250,13 +250,14 @@ def write_floor(floor, config=CONFIG, cell=None):
                        'about = "least clean supply current over the corners less half the least tail current"',
                        FLOOR_END])
     pattern = re.compile(re.escape(begin) + r".*?" + re.escape(FLOOR_END), re.S)
+    marker = "# Hand-over views"
     if pattern.search(text):
         text = pattern.sub(lambda _: block, text)
-    else:
-        marker = "# Hand-over views"
-        if marker not in text:
-            raise VerifyError(f"{config}: no '{marker}' line to put the floor row before")
+    elif marker in text:
         text = text.replace(marker, block + "\n\n" + marker)
+    else:
+        # Append the row to a configuration that has no hand-over views yet
+        text = text.rstrip("\n") + "\n\n" + block + "\n"
     Path(config).write_text(text)
 
 
@@ -282,7 +283,7 @@ def commit():
 
 
 def report_text(rounds, measured, verdicts, floor, predicted_sigma, corners, command, source):
-    lines = ["# Integrator OTA schematic verification", "",
+    lines = [f"# {CELL_TITLES[source['cell']]} schematic verification", "",
              f"Requirement `{source['requirement']}`, load {source['cload_pf']:g} pF, clock {source['clock_mhz']:g} MHz, "
              f"sizing `{source['sizing']}`.", "",
              f"Written by `{command}` at commit {commit()}. Every deck bench of "

@@ -11,8 +11,6 @@ from ansatz_sizer.sizing import load
 from ansatz_sizer.requirement import factors_path, load_requirement
 from ansatz_sizer.spice import TYPICAL, Corner, run, run_many
 
-REPORT = ROOT / "designs" / "integrator_ota" / "verification.md"
-CONFIG = ROOT / "signoff" / "integrator_ota.toml"
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
 
 
@@ -33,21 +31,40 @@ def report_table(text):
     return rows
 
 
-def test_floor_row_follows_from_the_committed_report():
-    text = REPORT.read_text()
+@pytest.mark.parametrize("cell", ["integrator_ota", "relaxed_ota"])
+def test_floor_row_follows_from_the_committed_report(cell):
+    text = (ROOT / "designs" / cell / "verification.md").read_text()
     rows = report_table(text)
     assert len(rows) == 21, "the committed report must hold all 21 corners"
     least_supply = min(float(row["IDD uA"]) for row in rows)
     least_tail = min(float(row["Tail uA"]) for row in rows)
     expected = least_supply - least_tail / 2
     stated = float(re.search(r"so the floor is ([0-9.]+) uA", text)[1])
-    specs = tomllib.loads(CONFIG.read_text())["spec"]
+    specs = tomllib.loads(size.signoff_files(cell)[1].read_text())["spec"]
     floor = [row for row in specs if row["name"] == verify.FLOOR_ROW]
     print(f"least supply {least_supply} uA, least tail {least_tail} uA, floor {expected:.2f} uA, "
           f"report {stated}, configuration {floor}")
     assert len(floor) == 1 and floor[0]["figure"] == "supply.idd_ua"
     assert stated == pytest.approx(expected, abs=0.06)
     assert floor[0]["min"] == pytest.approx(stated, abs=1e-9)
+
+
+def test_floor_row_goes_before_the_views_or_at_the_end_and_replaces_an_older_one(tmp_path):
+    views = "# Hand-over views\n[[rebuilt]]\ncommitted = \"a\"\nbuilt = \"b\"\n"
+    for start in ("[[spec]]\nname = \"gain\"\n\n" + views, "[[spec]]\nname = \"gain\"\n"):
+        config = tmp_path / "cell.toml"
+        config.write_text(start)
+        verify.write_floor(40.62, config, "relaxed_ota")
+        verify.write_floor(41.0, config, "relaxed_ota")
+        text = config.read_text()
+        print(text)
+        rows = tomllib.loads(text)["spec"]
+        assert [row.get("min") for row in rows if row["name"] == verify.FLOOR_ROW] == [41.0]
+        assert text.count(verify.floor_begin("relaxed_ota")) == 1
+        if views in start:
+            assert text.index(verify.FLOOR_END) < text.index("# Hand-over views")
+        else:
+            assert text.rstrip().endswith(verify.FLOOR_END)
 
 
 def test_supply_floor_picks_the_least_in_both_orders():
