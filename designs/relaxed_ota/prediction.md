@@ -1,4 +1,4 @@
-# Integrator OTA sizing prediction
+# Relaxed OTA sizing prediction
 
 Written by `ansatz-sizer size` from the gm/ID tables and `requirements/second_integrator.toml` (load 1 pF, clock 4.096 MHz). Each figure is the sizer's prediction at the corner named, before layout. The sizing goal is the stricter of the specification's limit and the modulator study's least figure (`designs/relaxed_ota/least_opamp.toml`), with the margin.
 
