@@ -276,3 +276,25 @@ def test_a_sizing_whose_cell_is_not_an_identifier_is_refused(tmp_path):
     sizing.write_text(text.replace('cell = "integrator_ota"', 'cell = "integrator_ota/x"'))
     with pytest.raises(SizingError, match=r"\[block\] cell 'integrator_ota/x' is not a plain identifier"):
         load(sizing)
+
+
+# Layout of a cell whose sign-off configuration names none yet
+
+def test_run_lays_out_only_a_cell_whose_configuration_names_a_layout():
+    print({cell: run.layout_named(cell) for cell in ("integrator_ota", "relaxed_ota")})
+    assert run.layout_named("integrator_ota") is True
+    assert run.layout_named("relaxed_ota") is False
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[library]\nlayout = = 1\n", "cannot read"),
+    ('include = "x"\n', "cannot read \\[library\\]"),
+    ("[library]\nlayout = 3\n", "layout must be a path"),
+])
+def test_a_garbled_library_table_stops_the_run(tmp_path, monkeypatch, text, message):
+    config = tmp_path / "nokit.toml"
+    config.write_text(text)
+    monkeypatch.setattr(size, "signoff_files", lambda cell=None: (tmp_path / "nokit.limits.toml", config))
+    with pytest.raises(RequirementError, match=message) as caught:
+        run.layout_named("relaxed_ota")
+    print(caught.value)
