@@ -106,7 +106,8 @@ search at the relaxed OTA's locked limits. Run it from the top of the repository
 another file, and the step refuses a requirement that searches the other integrator. The least
 figures go into `designs/relaxed_ota/least_opamp.toml` and the plots into `build/model/relaxed_ota/`.
 With `-j 2` the figures outside the search are made in a worker meanwhile, which takes the step from
-about 14 s to 10 s, and no figure changes. No sizer reads the file yet.
+about 14 s to 10 s, and no figure changes. The sizer of the relaxed OTA reads the file (section
+"Relaxed OTA").
 
 `make model` runs both integrators' searches and then `studies/second_integrator/figures.py`, which
 writes the figures at the locked limits and against the issue's independent loop into
@@ -669,6 +670,112 @@ for the same reasons. The second round found the sizing unchanged, because both 
 by the sizer and no margin is left to raise. The `vcm_load` bench is not part of `verify`, so it was
 not run at 3.072 MHz.
 
+## Relaxed OTA
+
+The second integrator's op-amp, `relaxed_ota`, is the same two-stage Miller amplifier as the first
+block, with the same ports, devices and 21 corners. It is sized by the same flow from
+`requirements/second_integrator.toml` to the locked limits of `signoff/relaxed_ota.limits.toml`
+(50 dB, 10 MHz and 4 V/us into 1 pF, 55 deg, 50 uA and 15 mV at 3 sigma). Its own rows and benches
+are in `signoff/relaxed_ota.toml`, and its testbenches in `benches/relaxed_ota/`. These are the first
+block's decks with the cell's name, which `tests/test_verify.py` checks line by line, plus the
+settling bench of this block. The configuration has no layout yet, so sign-off holds every row to the
+schematic until the next issue adds the layout, DRC, LVS, extraction and the hand-over views.
+
+### Common mode
+
+The block carries its own common-mode reference on its `vcm` pin, a smaller copy of the first
+block's, and does not take the first integrator's pin. The choice was made on three grounds, which
+`studies/relaxed_vcm/README.md` sets out with its runs. The own reference's settling figure below is
+on the final sizing, and the other figures are on the study's provisional sizing, which has the same
+reference.
+
+| Ground | First block's pin, shared | Own reference |
+|---|---|---|
+| vcm error under the sampling charge, schematic, 21 corners | 308 to 2065 uV, with both integrators' charge | 4.7 to 124 uV, with the second integrator's charge |
+| first block's own error at ss_hot_low | 354 uV alone, 2065 uV shared (5.8 times) | unchanged |
+| level inside this block's input window at every corner | yes, 14.5 mV least margin | yes, 32.7 mV least margin |
+| supply current | none | 8.2 to 10.3 uA of the 50 uA |
+
+The first block's reference already misses its own settling row after extraction with one
+integrator's charge, so sharing it would add the second integrator's charge to a pin that cannot take
+the first's. The current of the own reference is paid for inside the 50 uA, and the sized block still
+meets every row.
+
+The row `vcm_settling` of `signoff/relaxed_ota.toml` holds the own reference under the second
+integrator's charge (`benches/relaxed_ota/vcm_load_second.sp`): two 0.7 pF capacitors charged
+130.5 mV off vcm, one shared on each clock edge at the requirement's clock, and the larger error at
+the end of either phase of the third period. Its limit of 300 uV is a tenth of the 3.06 mV at which
+the numpy loop's SQNDR falls 1 dB (`studies/relaxed_vcm/tolerance.py`), and the study's README gives
+the reasons for the factor. The first block's `benches/vcm_load.sp` and its row are unchanged.
+
+### Running the flow
+
+Size the block, with the modulator study, the tables and the views, from the top of the repository:
+
+    .venv/bin/ansatz-sizer run --requirement requirements/second_integrator.toml -j 3
+
+This writes `designs/relaxed_ota/least_opamp.toml`, `sizing.toml` and `prediction.md`, and the
+netlist and symbol under `build/relaxed_ota/`. The layout step is left out while
+`signoff/relaxed_ota.toml` names no layout. `make run` sizes the block again on the tables
+of the first block's run, and `tests/test_size.py` checks that the committed sizing is the sizer's
+own. Then verify it on the schematic and check the prediction:
+
+    .venv/bin/ansatz-sizer verify --requirement requirements/second_integrator.toml -j 3
+    .venv/bin/ansatz-sizer check-prediction --requirement requirements/second_integrator.toml
+
+`verify` writes `designs/relaxed_ota/verification.md` and the supply floor row of
+`signoff/relaxed_ota.toml`. `make test` runs its short form on typical and the two corners with the
+least predicted margin. Measure the offset factors again whenever the pair or the mirror changes,
+because `tests/test_verify.py` refuses factors of another sizing:
+
+    .venv/bin/ansatz-sizer offset-factor --requirement requirements/second_integrator.toml -j 3
+
+The sizer spent the supply, offset and phase-margin margins and gave up no row. The grid of the
+requirement first held pairs of 8, 12, 24 and 48 fingers and Miller units up to 16 um, on which the
+best sizing missed offset by 0.5 mV (15.50 mV predicted at fs_cold_low) with every margin spent. A
+grid with mirrors of up to 24 fingers and 3 um gave the same sizing. Pairs of 16 and 20 fingers and
+Miller units of 17 and 18 um were then added, and the block was sized with a 16-finger pair and a
+17 um unit.
+
+### Verified figures
+
+The offset factors were measured on the final sizing (0.981 to 0.991,
+`designs/relaxed_ota/offset_factors.toml`). They do not carry over from the first block (1.027), nor from this block's provisional 12-finger
+pair (0.932 to 0.943). At typical the predicted gm and gds of every device and the GBW agree with
+the ngspice operating point within 0.4% (`ansatz-sizer check-prediction --requirement
+requirements/second_integrator.toml`, commit 68ff8e4 with the same sizing, 2026-12-25).
+
+A 300-copy draw on seeds of its own (`studies/relaxed_offset/draw.py`, recorded in
+`studies/relaxed_offset/recorded.txt`, commit 30e4f47 with the final sizing, 2026-12-25) gives an
+offset sigma of 4.260 mV at typical and 4.341 mV at fs_cold_low, against 4.531 mV and 4.610 mV
+predicted. The prediction reads 6% high, which is within one standard error of the difference
+between this draw (4.1% for 300 copies) and the 120 copies that the factors came from (6.5%).
+
+The full verification ran once outside CI, `ansatz-sizer verify --requirement
+requirements/second_integrator.toml -j 3` at commit dcb368d on 2026-12-25
+(`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each. The first round
+met every row, so no margin was raised. The settling row comes
+from `signoff sim signoff/relaxed_ota.toml vcm_load_second --schematic -j 2` at commit f074be8
+(`studies/relaxed_vcm/recorded/settling_second.txt`).
+
+| Row | Limit | Predicted worst | Worst on the schematic | Corner |
+|---|---|---|---|---|
+| gain | 50 dB or more | 57.55 dB | 57.55 dB | sf_cold_low |
+| gain at vcm - 0.1 V | 50 dB or more | 52.40 dB | 52.72 dB | sf_cold_low |
+| gain at vcm + 0.1 V | 50 dB or more | 59.45 dB | 59.44 dB | fs_hot_low |
+| unity-gain bandwidth | 10 MHz or more | 11.08 MHz | 13.38 MHz | ss_hot_low |
+| phase margin | 55 deg or more | 56.33 deg | 64.92 deg | ss_hot_high |
+| slew rate, rise | 4 V/us or more | 8.28 V/us | 9.48 V/us | sf_hot_low |
+| slew rate, fall | 4 V/us or more | 8.28 V/us | 9.84 V/us | ss_hot_low |
+| supply current | 50 uA or less | 48.90 uA | 48.89 uA | fs_hot_high |
+| input offset, 3 sigma | 15 mV or less | 14.96 mV | 14.51 mV | ff_hot_high |
+| vcm settling | 300 uV or less | not predicted | 124 uV | ss_hot_low |
+
+The predicted bandwidth and phase margin lie below the schematic's, because the prediction takes the
+MIM corners and the first block's wiring allowance, which the schematic runs leave out. The worst
+offset corner differs, because the sigma of 30 copies scatters by about 13%. Every row is met on the
+schematic, so `signoff/pending` lists the rows only because no layout exists yet. The supply floor row of `signoff/relaxed_ota.toml` is 40.6 uA.
+
 ## Testbenches
 
 | Bench | Deck | Figures |
@@ -682,6 +789,7 @@ not run at 3.072 MHz.
 | psrr | unity feedback, AC on vdd | psrr_db |
 | swing | quasi-open loop with the inputs at vcm - 0.1 V and vcm + 0.1 V | gain_low_db, gain_high_db |
 | vcm_load | 1 pF sampling capacitor switched onto vcm at the sizing's clock (4.096 MHz by default) | vcm_error_uv |
+| vcm_load_second | relaxed OTA only: two 0.7 pF capacitors, one shared with vcm on each clock edge | error_phase1_uv, error_phase2_uv, vcm_error_uv |
 | modulator | command: the ac and slew testbenches, then the numpy model | sqndr_db |
 
 The ac, loop, slew and swing testbenches take the DC level of vcm through a 1 GOhm and 1 F
