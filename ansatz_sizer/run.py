@@ -19,7 +19,8 @@ def layout_named(cell):
         raise RequirementError(f"{size.shown(config)}: cannot read [library]: {error!r}") from error
     layout = library.get("layout")
     if not isinstance(layout, str):
-        raise RequirementError(f"{size.shown(config)}: [library] layout must be a path or \"\", not {layout!r}")
+        raise RequirementError(f"{size.shown(config)}: [library] layout must be a path or an empty string, "
+                               f"not {layout!r}")
     return bool(layout)
 
 

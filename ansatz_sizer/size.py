@@ -19,8 +19,8 @@ from .model.loop import ModelError
 from .model.search import LEAST, load_study, read_least
 from .prediction import (DEVICES, MISMATCH_VTH, Circuit, PredictionError, common_window, input_window, mim_corners,
                          mim_scale, predict)
-from .requirement import (CELL_TITLES, REQUIREMENT, FactorError, RequirementError, default_cell, factor_table, factors_path,
-                          load_requirement, outputs, read_factors)
+from .requirement import (CELL_TITLES, REQUIREMENT, FactorError, RequirementError, default_cell, factor_table,
+                          factors_path, load_requirement, outputs, read_factors)
 from .sizing import SizingError
 from .spice import TYPICAL, SpiceError, corners_from_limits
 from .topology import MOSFETS

@@ -17,7 +17,8 @@ from . import size as sizer
 from .lut import TableError, load_tables
 from .model.search import LEAST
 from .prediction import DEVICES, predict
-from .requirement import CELL_TITLES, REQUIREMENT, RequirementError, default_cell, is_committed, load_requirement, outputs
+from .requirement import (CELL_TITLES, REQUIREMENT, RequirementError, default_cell, is_committed, load_requirement,
+                          outputs)
 from .sizing import SizingError, load
 from .spice import TYPICAL, SpiceError, corners_from_limits, header, run_many
 from .topology import MOSFETS
