@@ -142,7 +142,9 @@ The row's bench is `benches/relaxed_ota/vcm_load_second.sp`. It loads the relaxe
 two 0.7 pF capacitors, each charged 130.5 mV above the quiet level in one phase and shared with the
 pin in the next, one for each clock edge, at the requirement's clock. It prints the error at the end
 of each phase of the third period and `vcm_error_uv`, the larger of the two.
-`benches/vcm_load.sp` and the first block's rows are unchanged.
+`benches/vcm_load.sp` and the first block's rows are unchanged. On the sized block
+(`designs/relaxed_ota/sizing.toml`) the row reads 4.7 uV at sf_cold_high to 124 uV at ss_hot_low on
+the schematic, as recorded in `recorded/settling_second.txt`.
 
 ## Runs
 
@@ -164,3 +166,4 @@ working tree of this study, on 2026-12-25 with 2 ngspice runs at a time.
 | `recorded/window_own.txt` | `python3 window.py own all --net ../../build/bootstrap/netlist` |
 | `recorded/predicted.txt` | `python3 predicted.py --sizing provisional/sizing.toml` |
 | `recorded/tolerance.txt` | `python3 tolerance.py --per-decade 8 --least-uv 100 --most-uv 30000` |
+| `recorded/settling_second.txt` | `signoff sim signoff/relaxed_ota.toml vcm_load_second --schematic -j 2`, from the top of the repository after `ansatz-sizer netlist --sizing designs/relaxed_ota/sizing.toml` |
