@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ansatz_sizer import BUILD, ROOT, run
+from ansatz_sizer import BUILD, ROOT, run, size
 from ansatz_sizer.model import plots, search
 from ansatz_sizer.model.loop import Amplifier, ModelError, modulate
 from ansatz_sizer.model.spectrum import analyse
@@ -24,9 +24,9 @@ PENDING = ROOT / "signoff" / "pending"
 LIMITS = ROOT / "signoff" / "relaxed_ota.limits.toml"
 FIGURES = ROOT / "studies" / "second_integrator" / "figures.py"
 RECORDED = ROOT / "studies" / "second_integrator" / "recorded.txt"
-# Items of a block besides its rows, each pending until built
-PENDING_ITEMS = ("topology", "sizing", "verification", "layout", "drc", "lvs", "extraction", "faults",
-                 "view:xschem_symbol", "view:lef", "view:verilog_a", "view:datasheet", "signoff")
+# Items of the block besides its rows that stay open until its layout is built
+PENDING_ITEMS = ("layout", "DRC", "LVS", "extraction", "planted faults", "symbol", "LEF", "Verilog-A model",
+                 "datasheet", "sign-off")
 # Folders of committed files that a run of the model could write
 COMMITTED = ("designs", "requirements", "signoff", "studies/second_integrator")
 
@@ -422,13 +422,16 @@ def test_the_asked_integrator_must_be_the_requirements(tmp_path, capsys, integra
     assert status == 2 and "[modulator.search] integrator" in said and not out.exists()
 
 
-def test_the_sizing_flow_refuses_the_second_requirement(capsys):
-    # The requirement loads whole, but the flow sizes the first integrator's OTA only
+def test_the_sizing_flow_refuses_stale_offset_factors_of_the_second_cell(tmp_path, monkeypatch, capsys):
+    # The flow sizes this cell, but only with offset factors it can read
+    factors = tmp_path / "offset_factors.toml"
+    factors.write_text("[sizing]\nM1 = [0.75, 2, 16]\n")
+    monkeypatch.setattr(size, "factors_path", lambda cell=None: factors)
     before = tree(*COMMITTED)
     assert run.main(["--requirement", str(SECOND)]) == 2
     said = capsys.readouterr().err
     print(said)
-    assert "[modulator.search] integrator is 'second', but the sizer builds the first integrator's OTA only" in said
+    assert "needs [sizing] and a [process.NAME] table a process" in said
     assert tree(*COMMITTED) == before
 
 
@@ -449,9 +452,12 @@ def test_every_row_of_the_relaxed_limits_is_pending():
     assert reasons.get("next:relaxed_ota", "").strip()
 
 
-def test_every_item_of_the_relaxed_block_is_pending():
+def test_the_items_signoff_has_no_check_for_are_named_in_the_next_row():
+    # Until the configuration names a layout, drc, lvs, pex, lef and faults are not applicable, and signoff
+    # refuses a pending row under which nothing fails, so these items are named in next:relaxed_ota
     reasons = pending_reasons()
+    print(f"next:relaxed_ota: {reasons.get('next:relaxed_ota')}")
     for item in PENDING_ITEMS:
-        key = f"relaxed_ota:{item}"
-        print(f"{key}: {reasons.get(key, 'MISSING')[:100]}")
-        assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
+        assert item in reasons.get("next:relaxed_ota", ""), f"next:relaxed_ota does not name the {item}"
+    keys = [key for key in reasons if key.startswith("relaxed_ota:")]
+    assert keys and all(key.startswith("relaxed_ota:spec:") for key in keys)
