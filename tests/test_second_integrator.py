@@ -441,14 +441,20 @@ def pending_reasons():
     return dict((line.split(None, 1) + [""])[:2] for line in PENDING.read_text().splitlines() if line.strip())
 
 
-def test_every_row_of_the_relaxed_limits_is_pending():
-    rows = [row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"]]
+def test_every_binding_row_of_the_relaxed_block_is_pending_and_no_stretch_row():
+    # Without a layout every binding row fails sign-off; a stretch row gates nothing, and signoff refuses a
+    # pending row under which nothing fails
+    locked = tomllib.loads(LIMITS.read_text())["spec"]
+    own = tomllib.loads((ROOT / "signoff" / "relaxed_ota.toml").read_text())["spec"]
     reasons = pending_reasons()
-    print(f"rows {rows}; relaxed_ota keys {sorted(key for key in reasons if key.startswith('relaxed_ota:'))}")
-    assert len(rows) == 10
-    for row in rows:
-        key = f"relaxed_ota:spec:{row}"
-        assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
+    print(f"relaxed_ota keys {sorted(key for key in reasons if key.startswith('relaxed_ota:'))}")
+    assert len(locked) == 10 and len(own) == 4
+    for row in locked + own:
+        key = f"relaxed_ota:spec:{row['name']}"
+        if row.get("stretch"):
+            assert key not in reasons, f"{key} is a stretch row"
+        else:
+            assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
     assert reasons.get("next:relaxed_ota", "").strip()
 
 

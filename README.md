@@ -758,23 +758,33 @@ met every row, so no margin was raised. The settling row comes
 from `signoff sim signoff/relaxed_ota.toml vcm_load_second --schematic -j 2` at commit f074be8
 (`studies/relaxed_vcm/recorded/settling_second.txt`).
 
-| Row | Limit | Predicted worst | Worst on the schematic | Corner |
+| Row | Limit | Predicted worst | verify, 21 corners | signoff, 23 corners |
 |---|---|---|---|---|
-| gain | 50 dB or more | 57.55 dB | 57.55 dB | sf_cold_low |
-| gain at vcm - 0.1 V | 50 dB or more | 52.40 dB | 52.72 dB | sf_cold_low |
-| gain at vcm + 0.1 V | 50 dB or more | 59.45 dB | 59.44 dB | fs_hot_low |
-| unity-gain bandwidth | 10 MHz or more | 11.08 MHz | 13.38 MHz | ss_hot_low |
-| phase margin | 55 deg or more | 56.33 deg | 64.92 deg | ss_hot_high |
-| slew rate, rise | 4 V/us or more | 8.28 V/us | 9.48 V/us | sf_hot_low |
-| slew rate, fall | 4 V/us or more | 8.28 V/us | 9.84 V/us | ss_hot_low |
-| supply current | 50 uA or less | 48.90 uA | 48.89 uA | fs_hot_high |
-| input offset, 3 sigma | 15 mV or less | 14.96 mV | 14.51 mV | ff_hot_high |
-| vcm settling | 300 uV or less | not predicted | 124 uV | ss_hot_low |
+| gain | 50 dB or more | 57.55 dB (sf_cold_low) | 57.55 dB (sf_cold_low) | 57.55 dB (sf_cold_low) |
+| gain at vcm - 0.1 V | 50 dB or more | 52.40 dB (sf_cold_low) | 52.72 dB (sf_cold_low) | 52.73 dB (sf_cold_low) |
+| gain at vcm + 0.1 V | 50 dB or more | 59.45 dB (fs_hot_low) | 59.44 dB (fs_hot_low) | 59.44 dB (fs_hot_low_cap_high) |
+| unity-gain bandwidth | 10 MHz or more | 11.08 MHz (ss_hot_low) | 13.38 MHz (ss_hot_low) | 12.09 MHz (fs_hot_low_cap_high) |
+| phase margin | 55 deg or more | 56.33 deg (ss_hot_high) | 64.92 deg (ss_hot_high) | 62.60 deg (ss_hot_high_cap_low) |
+| slew rate, rise | 4 V/us or more | 8.28 V/us (fs_hot_low) | 9.48 V/us (sf_hot_low) | 9.02 V/us (fs_hot_low_cap_high) |
+| slew rate, fall | 4 V/us or more | 8.28 V/us (fs_hot_low) | 9.84 V/us (ss_hot_low) | 9.22 V/us (fs_hot_low_cap_high) |
+| supply current | 50 uA or less | 48.90 uA (fs_hot_high) | 48.89 uA (fs_hot_high) | 48.89 uA (fs_hot_high) |
+| input offset, 3 sigma | 15 mV or less | 14.96 mV (fs_cold_low) | 14.51 mV (ff_hot_high) | 12.34 mV (fs_cold_low) |
+| vcm settling | 300 uV or less | not predicted | not run | 124 uV (ss_hot_low) |
+| supply floor | 40.6 uA or more | - | 44.49 uA (ss_cold_low) | 44.49 uA (ss_cold_low) |
+| input noise at 10 kHz (stretch) | 100 nV/rtHz or less | not predicted | not run | 670.6 nV/rtHz, missed (ss_hot_high_cap_low) |
+| PSRR at 10 kHz (stretch) | 40 dB or more | not predicted | not run | 25.2 dB, missed (fs_hot_low_cap_high) |
+
+The signoff column comes from `signoff run signoff/relaxed_ota.toml --only spec -j 5` at commit
+18ead53 on 2026-12-25, which holds every row to the schematic while the configuration names no layout
+(the 21 locked corners, the two MIM crossings, and its own 30 offset seeds). It reports every binding
+and project row met on the schematic and open only for the missing layout. The stretch rows of noise
+and PSRR miss, as the first block's do. Their benches drive the input from the block's own vcm pin,
+so the reference's noise and supply ripple count in them.
 
 The predicted bandwidth and phase margin lie below the schematic's, because the prediction takes the
 MIM corners and the first block's wiring allowance, which the schematic runs leave out. The worst
 offset corner differs, because the sigma of 30 copies scatters by about 13%. Every row is met on the
-schematic, so `signoff/pending` lists the rows only because no layout exists yet. The supply floor row of `signoff/relaxed_ota.toml` is 40.6 uA.
+schematic, so `signoff/pending` lists the rows only because no layout exists yet.
 
 ## Testbenches
 
