@@ -69,7 +69,7 @@ Every figure is on the schematic. No extracted netlist was run.
 
 Against the 10 uV of the first block's `vcm_settling` row, the shared pin fails at all 21 corners and
 the own reference at 15 of them. It passes at the five cold 1.65 V corners and at sf_cold_low, as listed in
-`recorded/own_all.txt`. The relaxed cell has no settling row of its own yet. With the second
+`recorded/own_all.txt`. The relaxed cell's own row, derived below, is 300 uV. With the second
 integrator's charge added, the first block's own error at ss_hot_low grows from 353.9 uV to
 2064.7 uV, 5.8 times, so sharing the pin also costs the first integrator.
 
