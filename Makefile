@@ -6,6 +6,7 @@ HDL21_VENV := .venv-hdl21
 JOBS ?= $(shell nproc)
 CONFIG := signoff/integrator_ota.toml
 SECOND := requirements/second_integrator.toml
+SECOND_CONFIG := signoff/relaxed_ota.toml
 # hdl21 7.0.0 installs on Python 3.10 to 3.12 only, and a pyenv shim may exist without its version, so
 # each candidate is run before it is taken
 HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10; do \
@@ -64,6 +65,7 @@ verify-short: run
 
 signoff: run
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(SECOND_CONFIG) -j $(JOBS)
 
 # Write the datasheet from the last sign-off run
 datasheet: venv
@@ -78,6 +80,7 @@ test: run
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; stage verify-short; \
 	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS) || status=1; stage verify-short-second; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; stage signoff; \
+	signoff run $(SECOND_CONFIG) -j $(JOBS) || status=1; stage signoff-second; \
 	rm -f build/datasheet/datasheet.md; \
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \
 		--against designs/integrator_ota/datasheet.md || status=1; stage datasheet; \

@@ -354,8 +354,9 @@ stays pending with its three attempts.
 ## Set-up
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, xschem and the sign-off
-command `signoff`. The project's sign-off is `signoff run signoff/integrator_ota.toml`, and only
-a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
+command `signoff`. The project's sign-off is `signoff run signoff/integrator_ota.toml`, and that of
+the relaxed OTA `signoff run signoff/relaxed_ota.toml`. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that fails
 is listed in `signoff/pending`.
 
 Two commands cover the work:
@@ -394,6 +395,7 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | wiring | `ansatz-sizer wiring [NETLIST]` | nothing; prints the `[wiring]` table of the extracted netlist |
 | every step | `ansatz-sizer run` | least figures, tables, sizing and every view above |
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
+| relaxed OTA's sign-off | `signoff run signoff/relaxed_ota.toml` | `build/signoff/relaxed_ota/report.json` |
 | modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |
 | model cards | `ansatz-sizer model-cards [--report FILE]` | `build/behavioural/integrator_ota.osdi`, `build/behavioural/cards/CORNER.lib` |
 | model check | `ansatz-sizer check-model [--report FILE]` | the cards, `build/behavioural/check.md`; exits non-zero on a miss |
@@ -725,7 +727,8 @@ own. Then verify it on the schematic and check the prediction:
 
 `verify` writes `designs/relaxed_ota/verification.md` and the supply floor row of
 `signoff/relaxed_ota.toml`. `make test` runs its short form on typical and the two corners with the
-least predicted margin. Measure the offset factors again whenever the pair or the mirror changes,
+least predicted margin (64 s with `-j 5`), and `signoff run signoff/relaxed_ota.toml`, which ends
+SIGNOFF OPEN while the block has no layout (2 min 23 s with `-j 5` on 2026-12-25). Measure the offset factors again whenever the pair or the mirror changes,
 because `tests/test_verify.py` refuses factors of another sizing:
 
     .venv/bin/ansatz-sizer offset-factor --requirement requirements/second_integrator.toml -j 3
