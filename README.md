@@ -757,7 +757,8 @@ between this draw (4.1% for 300 copies) and the 120 copies that the factors came
 The full verification ran once outside CI, `ansatz-sizer verify --requirement
 requirements/second_integrator.toml -j 3` at commit dcb368d on 2026-12-25
 (`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each. The first round
-met every row, so no margin was raised. The settling row comes
+met every row, so no margin was raised. The run took 18 min 36 s of wall time, beside the 300-copy
+draws on two more ngspice runs and a CI run on the same 8 cores. The settling row comes
 from `signoff sim signoff/relaxed_ota.toml vcm_load_second --schematic -j 2` at commit f074be8
 (`studies/relaxed_vcm/recorded/settling_second.txt`).
 
