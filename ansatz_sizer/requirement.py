@@ -44,9 +44,13 @@ GRID_LENGTHS = {"source_length_um": "pfet", "pair_lengths_um": "pfet", "mirror_l
 INTEGRATORS = ("first", "second")
 # The cell that serves each integrator of the tile
 INTEGRATOR_CELLS = {"first": "integrator_ota", "second": "relaxed_ota"}
+# Titles of the cells' reports
+CELL_TITLES = {"integrator_ota": "Integrator OTA", "relaxed_ota": "Relaxed OTA"}
 PARAMETERS = ("gain", "slew", "gbw")
 HELD = ("gain_db", "slew_vus", "gbw_mhz")
 MODULATOR_TABLES = ("reference", "search", "sky130") + INTEGRATORS
+# Tables of a requirement
+SECTIONS = ("block", "margins", "headroom", "wiring", "grid", "search", "modulator")
 
 
 class RequirementError(Exception):
@@ -352,6 +356,10 @@ def load_requirement(path=REQUIREMENT):
     writes anything."""
     path = Path(path)
     data = read_requirement(path)
+    unknown = sorted(set(data) - set(SECTIONS))
+    if unknown:
+        raise RequirementError(f"{path}: unknown tables or keys {', '.join(unknown)}; a requirement holds "
+                               f"[{'], ['.join(SECTIONS)}]")
 
     # Block
     cell = cell_of(data, path)

@@ -19,8 +19,8 @@ from .model.loop import ModelError
 from .model.search import LEAST, load_study, read_least
 from .prediction import (DEVICES, MISMATCH_VTH, Circuit, PredictionError, common_window, input_window, mim_corners,
                          mim_scale, predict)
-from .requirement import (REQUIREMENT, FactorError, RequirementError, default_cell, factor_table, factors_path,
-                          load_requirement, outputs)
+from .requirement import (CELL_TITLES, REQUIREMENT, FactorError, RequirementError, default_cell, factor_table,
+                          factors_path, load_requirement, outputs, read_factors)
 from .sizing import SizingError
 from .spice import TYPICAL, SpiceError, corners_from_limits
 from .topology import MOSFETS
@@ -78,16 +78,20 @@ def signoff_files(cell=None):
 
 
 def check_requirement(path):
-    """Read the whole requirement and its modulator study before anything is simulated or written. Returns the
-    sizer's requirement and the study."""
+    """Read the whole requirement, its modulator study, the cell's limits, its sign-off configuration and its
+    offset factors before anything is simulated or written. Returns the sizer's requirement and the study."""
     requirement = load_requirement(path)
     try:
         study = load_study(path)
     except ModelError as error:
         raise RequirementError(str(error)) from error
-    if study.integrator != "first":
-        raise RequirementError(f"{path}: [modulator.search] integrator is {study.integrator!r}, but the sizer "
-                               f"builds the first integrator's OTA only")
+    for kind, found in zip(("locked limits", "sign-off configuration"), signoff_files(requirement.cell)):
+        if not found.is_file():
+            raise RequirementError(f"{path}: cell {requirement.cell!r} has no {kind} ({shown(found)})")
+    try:
+        read_factors(factors_path(requirement.cell))
+    except FactorError as error:
+        raise RequirementError(str(error)) from error
     return requirement, study
 
 
@@ -548,7 +552,8 @@ def report_text(figures, goals, row_limits, corners, unmet, extreme=None, spec=N
                 plan=None, requirement=None, offsets=None, source=None, devices=None, least=LEAST):
     spec = row_limits if spec is None else spec
     derived = {} if derived is None else derived
-    lines = ["# Integrator OTA sizing prediction", "",
+    cell = requirement.cell if requirement else default_cell()
+    lines = [f"# {CELL_TITLES[cell]} sizing prediction", "",
              f"Written by `{GENERATOR}` from the gm/ID tables"
              + (f" and `{source['requirement']}` (load {source['cload_pf']:g} pF, clock {source['clock_mhz']:g} MHz)"
                 if source else "")

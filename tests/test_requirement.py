@@ -76,6 +76,39 @@ def test_both_requirement_files_load():
     assert outputs(SECOND) == ROOT / "designs" / "relaxed_ota"
 
 
+# Project rows, which live in the cell's sign-off configuration
+
+def test_the_second_cell_takes_its_rows_from_its_signoff_configuration():
+    second = load_requirement(SECOND)
+    limits = size.spec_limits(cell=second.cell)
+    print(f"{second.cell}: limits {limits}")
+    assert (limits["gain"], limits["gain_at_step_low"], limits["gain_at_step_high"]) == (50.0, 50.0, 50.0)
+    assert size.check_requirement(SECOND)[0].cell == "relaxed_ota"
+
+
+def test_a_rows_table_in_the_requirement_is_refused(tmp_path):
+    text = SECOND.read_text()
+    assert text.count("[search]\n") == 1
+    path = tmp_path / "second.toml"
+    path.write_text(text.replace("[search]\n", "[rows]\ngain_at_step_low = 50\ngain_at_step_high = 50\n\n[search]\n"))
+    with pytest.raises(RequirementError, match="unknown tables or keys rows") as caught:
+        load_requirement(path)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("missing", ["limits", "configuration"])
+def test_a_cell_without_its_signoff_files_is_refused(tmp_path, monkeypatch, missing):
+    locked, config = size.signoff_files("relaxed_ota")
+    gone = tmp_path / "nokit.toml"
+    chosen = (gone, config) if missing == "limits" else (locked, gone)
+    monkeypatch.setattr(size, "signoff_files", lambda cell=None: chosen)
+    before = committed_state()
+    with pytest.raises(RequirementError, match=f"has no (locked limits|sign-off configuration) \\({gone}\\)") as caught:
+        size.check_requirement(SECOND)
+    print(caught.value)
+    assert committed_state() == before
+
+
 def test_the_first_grid_is_the_one_the_committed_sizing_came_from():
     # The grid of size.py before it moved into the requirement, enumerated in the same order
     grid = load_requirement(DEFAULT).grid
@@ -243,3 +276,25 @@ def test_a_sizing_whose_cell_is_not_an_identifier_is_refused(tmp_path):
     sizing.write_text(text.replace('cell = "integrator_ota"', 'cell = "integrator_ota/x"'))
     with pytest.raises(SizingError, match=r"\[block\] cell 'integrator_ota/x' is not a plain identifier"):
         load(sizing)
+
+
+# Layout of a cell whose sign-off configuration names none yet
+
+def test_run_lays_out_only_a_cell_whose_configuration_names_a_layout():
+    print({cell: run.layout_named(cell) for cell in ("integrator_ota", "relaxed_ota")})
+    assert run.layout_named("integrator_ota") is True
+    assert run.layout_named("relaxed_ota") is False
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[library]\nlayout = = 1\n", "cannot read"),
+    ('include = "x"\n', "cannot read \\[library\\]"),
+    ("[library]\nlayout = 3\n", "layout must be a path"),
+])
+def test_a_garbled_library_table_stops_the_run(tmp_path, monkeypatch, text, message):
+    config = tmp_path / "nokit.toml"
+    config.write_text(text)
+    monkeypatch.setattr(size, "signoff_files", lambda cell=None: (tmp_path / "nokit.limits.toml", config))
+    with pytest.raises(RequirementError, match=message) as caught:
+        run.layout_named("relaxed_ota")
+    print(caught.value)

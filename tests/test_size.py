@@ -14,6 +14,7 @@ from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL, Corner
 
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
+SECOND = ROOT / "requirements" / "second_integrator.toml"
 LIMITS = {"gain": 60.0, "gain_at_step_low": 60.0, "gain_at_step_high": 60.0, "unity_gain_bandwidth": 20.0, "phase_margin": 55.0, "slew_rise": 8.0, "slew_fall": 8.0,
           "supply_current": 150.0, "input_offset": 8.0}
 
@@ -201,10 +202,11 @@ def test_limits_without_a_row_fail(tmp_path):
         size.limits(path, path)
 
 
-def test_sizer_rewrites_the_committed_files():
-    # make run has sized from the committed requirement; the files must be as committed
-    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", "designs/integrator_ota/sizing.toml",
-                             "designs/integrator_ota/prediction.md"], cwd=ROOT, capture_output=True, text=True)
+@pytest.mark.parametrize("cell", ["integrator_ota", "relaxed_ota"])
+def test_sizer_rewrites_the_committed_files(cell):
+    # make run has sized from both committed requirements; the files must be as committed
+    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", f"designs/{cell}/sizing.toml",
+                             f"designs/{cell}/prediction.md"], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:] or "sizing and prediction report as committed")
     assert result.returncode == 0, "the sizer wrote a sizing that differs from the committed one"
 
@@ -222,6 +224,12 @@ def test_prediction_against_the_schematic(tmp_path, requirement, where):
     corner = TYPICAL if where == "typical" else least_phase_margin_corner(requirement)
     print(f"prediction test at {corner.name}")
     assert verify.check_prediction(work=tmp_path, corner=corner)
+
+
+def test_prediction_of_the_second_cell_against_the_schematic(tmp_path):
+    sizing = ROOT / "designs" / "relaxed_ota" / "sizing.toml"
+    print(f"prediction test of {sizing.relative_to(ROOT)} at {TYPICAL.name}")
+    assert verify.check_prediction(sizing, SECOND, work=tmp_path, corner=TYPICAL)
 
 
 # Margins before rows

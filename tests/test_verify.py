@@ -8,11 +8,9 @@ import pytest
 
 from ansatz_sizer import ROOT, netlist, offset_factor, size, spice, verify
 from ansatz_sizer.sizing import load
-from ansatz_sizer.requirement import load_requirement
+from ansatz_sizer.requirement import factors_path, load_requirement
 from ansatz_sizer.spice import TYPICAL, Corner, run, run_many
 
-REPORT = ROOT / "designs" / "integrator_ota" / "verification.md"
-CONFIG = ROOT / "signoff" / "integrator_ota.toml"
 REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
 
 
@@ -33,21 +31,40 @@ def report_table(text):
     return rows
 
 
-def test_floor_row_follows_from_the_committed_report():
-    text = REPORT.read_text()
+@pytest.mark.parametrize("cell", ["integrator_ota", "relaxed_ota"])
+def test_floor_row_follows_from_the_committed_report(cell):
+    text = (ROOT / "designs" / cell / "verification.md").read_text()
     rows = report_table(text)
     assert len(rows) == 21, "the committed report must hold all 21 corners"
     least_supply = min(float(row["IDD uA"]) for row in rows)
     least_tail = min(float(row["Tail uA"]) for row in rows)
     expected = least_supply - least_tail / 2
     stated = float(re.search(r"so the floor is ([0-9.]+) uA", text)[1])
-    specs = tomllib.loads(CONFIG.read_text())["spec"]
+    specs = tomllib.loads(size.signoff_files(cell)[1].read_text())["spec"]
     floor = [row for row in specs if row["name"] == verify.FLOOR_ROW]
     print(f"least supply {least_supply} uA, least tail {least_tail} uA, floor {expected:.2f} uA, "
           f"report {stated}, configuration {floor}")
     assert len(floor) == 1 and floor[0]["figure"] == "supply.idd_ua"
     assert stated == pytest.approx(expected, abs=0.06)
     assert floor[0]["min"] == pytest.approx(stated, abs=1e-9)
+
+
+def test_floor_row_goes_before_the_views_or_at_the_end_and_replaces_an_older_one(tmp_path):
+    views = "# Hand-over views\n[[rebuilt]]\ncommitted = \"a\"\nbuilt = \"b\"\n"
+    for start in ("[[spec]]\nname = \"gain\"\n\n" + views, "[[spec]]\nname = \"gain\"\n"):
+        config = tmp_path / "cell.toml"
+        config.write_text(start)
+        verify.write_floor(40.62, config, "relaxed_ota")
+        verify.write_floor(41.0, config, "relaxed_ota")
+        text = config.read_text()
+        print(text)
+        rows = tomllib.loads(text)["spec"]
+        assert [row.get("min") for row in rows if row["name"] == verify.FLOOR_ROW] == [41.0]
+        assert text.count(verify.floor_begin("relaxed_ota")) == 1
+        if views in start:
+            assert text.index(verify.FLOOR_END) < text.index("# Hand-over views")
+        else:
+            assert text.rstrip().endswith(verify.FLOOR_END)
 
 
 def test_supply_floor_picks_the_least_in_both_orders():
@@ -131,6 +148,34 @@ def test_missing_bench_fails(tmp_path):
         verify.benches(path)
 
 
+# Benches of the second cell, the first cell's decks with the cell's name
+
+def relaxed_decks():
+    return sorted((ROOT / "benches" / "relaxed_ota").glob("*.sp"))
+
+
+@pytest.mark.parametrize("name", ["ac", "loop", "slew", "supply", "offset", "noise", "psrr", "swing"])
+def test_the_second_cells_deck_is_the_first_cells(name):
+    first = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    second = (ROOT / "benches" / "relaxed_ota" / f"{name}.sp").read_text().splitlines()
+    print(f"{name}: {second[0]}")
+    assert second[0] == first[0].replace("* integrator OTA", "* relaxed OTA", 1) != first[0]
+    assert second[1:] == [line.replace("integrator_ota", "relaxed_ota") for line in first[1:]]
+
+
+def test_the_second_cells_benches_are_its_own():
+    benches = verify.benches(size.signoff_files("relaxed_ota")[1])
+    print(sorted(benches))
+    assert set(benches.values()) == set(relaxed_decks())
+    deck = verify.bench_deck(benches["supply"], TYPICAL, ROOT / "build" / "nokit", cell="relaxed_ota")
+    assert "xdut vcm vout vout vcm ibias vdd 0 relaxed_ota" in deck and "integrator_ota" not in deck
+
+
+def test_a_deck_of_the_other_cell_fails(tmp_path):
+    with pytest.raises(verify.VerifyError, match="expected one '.include \\$ROOT/build/relaxed_ota/bias.spice'"):
+        verify.bench_deck(ROOT / "benches" / "supply.sp", TYPICAL, tmp_path, cell="relaxed_ota")
+
+
 # The 120 copies here draw on seeds 1 to 20, apart from the factor's own 1001 to 1020. The sigma of
 # 120 copies scatters by about 6.5%, so 15% is over two of its sigmas.
 @pytest.mark.parametrize("corner_name", ["typical", "fs_cold_low"])
@@ -149,9 +194,10 @@ def test_mismatch_sigma_against_the_prediction(tmp_path, corner_name):
     assert predicted == pytest.approx(measured, rel=0.15)
 
 
-def test_the_offset_factors_belong_to_the_committed_sizing():
-    _, recorded, _ = offset_factor.read()
-    committed = offset_factor.sizing_key(load(size.SIZING))
+@pytest.mark.parametrize("cell", ["integrator_ota", "relaxed_ota"])
+def test_the_offset_factors_belong_to_the_committed_sizing(cell):
+    _, recorded, _ = offset_factor.read(factors_path(cell))
+    committed = offset_factor.sizing_key(load(ROOT / "designs" / cell / "sizing.toml"))
     print(f"factors measured on {recorded}, committed sizing {committed}")
     assert recorded == committed, "the sizing changed: run 'ansatz-sizer offset-factor' again"
 
