@@ -8,9 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import BUILD
-from .requirement import REQUIREMENT, RequirementError, default_cell, read_cell
+from .requirement import REQUIREMENT, RequirementError, read_cell
 
-DEFAULT_GDS = BUILD / default_cell() / f"{default_cell()}.gds"
 MAX_CONTACT_GAP_UM = 5.0
 GROWTH_STEP_UM = 0.05
 PAIR_LABELS = ("vinp", "vinn")

@@ -138,7 +138,7 @@ def test_size_off_the_grid_is_refused(tmp_path):
 
 def test_magic_builds_the_three_views(tmp_path, sizing):
     print("running Magic on the layout test case")
-    paths = layout.run_magic(layout.script(sizing), tmp_path)
+    paths = layout.run_magic(layout.script(sizing), tmp_path, CELL)
     assert [path.name for path in paths] == [f"{CELL}.mag", f"{CELL}.gds", f"{CELL}.lef"]
     mag = (tmp_path / f"{CELL}.mag").read_text()
     assert "\nuse " not in mag, "the saved cell must be flat"
@@ -161,13 +161,13 @@ def test_magic_error_in_the_script_fails(tmp_path, sizing):
     broken = text.replace(f"    flatten {CELL}\n",
                           "    # deliberate test bug: an unknown command\n    flatten_nowhere\n")
     with pytest.raises(LayoutError, match="exited with"):
-        layout.run_magic(broken, tmp_path)
+        layout.run_magic(broken, tmp_path, CELL)
     assert not (tmp_path / f"{CELL}.gds").exists()
 
 
 def test_script_that_stops_early_fails(tmp_path):
     with pytest.raises(LayoutError, match="stopped before the end"):
-        layout.run_magic("# deliberate test bug: no build and no quit\nno_such_command\n", tmp_path)
+        layout.run_magic("# deliberate test bug: no build and no quit\nno_such_command\n", tmp_path, CELL)
 
 
 def test_missing_view_fails(tmp_path, sizing):
@@ -175,29 +175,29 @@ def test_missing_view_fails(tmp_path, sizing):
     assert text.count(f"    lef write {CELL} -hide\n") == 1
     broken = text.replace(f"    lef write {CELL} -hide\n", "    # deliberate test bug: no LEF\n")
     with pytest.raises(LayoutError, match=f"wrote no {CELL}.lef"):
-        layout.run_magic(broken, tmp_path)
+        layout.run_magic(broken, tmp_path, CELL)
 
 
 def test_stale_views_are_removed_before_the_run(tmp_path, sizing):
     (tmp_path / f"{CELL}.lef").write_text("stale\n")
     text = layout.script(sizing).replace(f"    lef write {CELL} -hide\n", "    # deliberate test bug: no LEF\n")
     with pytest.raises(LayoutError, match="wrote no"):
-        layout.run_magic(text, tmp_path)
+        layout.run_magic(text, tmp_path, CELL)
 
 
 def test_missing_magic_fails(tmp_path, monkeypatch, sizing):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LayoutError, match="magic is not on PATH"):
-        layout.run_magic(layout.script(sizing), tmp_path / "out")
+        layout.run_magic(layout.script(sizing), tmp_path / "out", CELL)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch, sizing):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(LayoutError, match="PDK_ROOT"):
-        layout.run_magic(layout.script(sizing), tmp_path / "out")
+        layout.run_magic(layout.script(sizing), tmp_path / "out", CELL)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LayoutError, match="not found"):
-        layout.run_magic(layout.script(sizing), tmp_path / "out")
+        layout.run_magic(layout.script(sizing), tmp_path / "out", CELL)
 
 
 # The plan's model of the generators, against what Magic draws

@@ -129,9 +129,9 @@ def magic_command(script_name):
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), script_name]
 
 
-def run_magic(text, out_dir, cell=None):
+def run_magic(text, out_dir, cell):
     out_dir = Path(out_dir)
-    views = outputs(cell or default_cell())
+    views = outputs(cell)
     command = magic_command(SCRIPT)
 
     # Remove old views so that a view Magic did not write cannot pass for a new one
