@@ -1,5 +1,6 @@
 """Layout of both blocks"""
 
+import importlib
 import re
 from pathlib import Path
 
@@ -7,7 +8,10 @@ import pytest
 
 from ansatz_sizer import ROOT, guard_ring, layout
 from ansatz_sizer.sizing import load
+from ansatz_sizer.layout import LayoutError, clashes
 from ansatz_sizer.topology import MIM, PORTS
+
+SCRIPT = importlib.import_module("ansatz_sizer.layout.script")
 
 CASES = Path(__file__).parent / "cases" / "layout"
 FIRST = ROOT / "designs" / "integrator_ota" / "sizing.toml"
@@ -126,3 +130,80 @@ def test_magic_draws_the_cell_and_its_guard_rings_pass(tmp_path, capsys, path, c
     assert report.splitlines()[-1] == "guard rings: pass"
     for role in ("pfet pair", "pfet tail side", "nfet load"):
         assert re.search(rf"^device \d+: {role}, .*: in ring \d+ ", report, re.MULTILINE), role
+
+
+# Placement variants
+
+def relaxed_variant(tmp_path, **changes):
+    """The relaxed copy with some sizes of its devices or capacitors changed, as NAME={key: value}."""
+    text = (CASES / "relaxed_ota_provisional.toml").read_text()
+    for name, sizes in changes.items():
+        kind = "capacitor" if name.startswith("C") else "device"
+        for key, value in sizes.items():
+            text, count = re.subn(rf"(\[{kind}\.{name}\]\n(?:\w+ = \S+\n)*?{key} = )\S+", rf"\g<1>{value}", text)
+            assert count == 1, (name, key)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return load(path)
+
+
+def test_first_variant_is_the_standing_floorplan():
+    assert layout.VARIANTS[0] == layout.Variant(0, "east", 0.0)
+    assert len(set(layout.VARIANTS)) == len(layout.VARIANTS)
+    for path in (FIRST, RELAXED, CASES / "sizing.toml"):
+        assert layout.plan(load(path)).placement.variant == layout.VARIANTS[0], path.name
+
+
+def test_a_later_variant_routes_where_the_first_clashes(tmp_path):
+    print("planning the relaxed copy with a 12 um Miller capacitor")
+    sizing = relaxed_variant(tmp_path, CC={"w": 12, "l": 12})
+    with pytest.raises(LayoutError, match="no room"):
+        layout.Routing(layout.Placement(sizing))
+    routed = layout.plan(sizing)
+    print(f"variant {routed.placement.variant}, aspect ratio {routed.placement.aspect_ratio:.2f}")
+    assert routed.placement.variant != layout.VARIANTS[0]
+    assert not clashes(routed.shapes)
+    assert routed.placement.aspect_ratio <= 2.0
+
+
+def test_a_later_variant_is_taken_when_the_first_is_too_long(tmp_path):
+    print("planning the relaxed copy with 90 second-stage fingers at 0.5 um")
+    sizing = relaxed_variant(tmp_path, M6={"l": 0.5, "nf": 90})
+    first = layout.Routing(layout.Placement(sizing))
+    assert first.placement.aspect_ratio > 2.0
+    routed = layout.plan(sizing)
+    print(f"aspect ratio {first.placement.aspect_ratio:.2f} first, {routed.placement.aspect_ratio:.2f} taken")
+    assert routed.placement.aspect_ratio <= 2.0
+    assert not clashes(routed.shapes)
+
+
+def test_aspect_limit_is_inclusive(tmp_path, monkeypatch):
+    sizing = relaxed_variant(tmp_path, M6={"l": 0.5, "nf": 90})
+    ratio = layout.Routing(layout.Placement(sizing)).placement.aspect_ratio
+    monkeypatch.setattr(SCRIPT, "MOST_ASPECT_RATIO", ratio)
+    assert layout.plan(sizing).placement.variant == layout.VARIANTS[0]
+    monkeypatch.setattr(SCRIPT, "MOST_ASPECT_RATIO", ratio - 1e-6)
+    assert layout.plan(sizing).placement.variant != layout.VARIANTS[0]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_least_aspect_ratio_is_taken_when_none_is_short_enough(monkeypatch, order):
+    sizing = load(RELAXED)
+    variants = layout.VARIANTS[:8]
+    ratios = {}
+    for variant in variants:
+        try:
+            ratios[variant] = layout.Routing(layout.Placement(sizing, variant)).placement.aspect_ratio
+        except LayoutError:
+            continue
+    assert len(set(ratios.values())) > 1
+    monkeypatch.setattr(SCRIPT, "VARIANTS", variants if order == "forward" else variants[::-1])
+    monkeypatch.setattr(SCRIPT, "MOST_ASPECT_RATIO", 1.0)
+    routed = layout.plan(sizing)
+    assert routed.placement.aspect_ratio == pytest.approx(min(ratios.values()))
+
+
+def test_no_routing_variant_fails(tmp_path):
+    sizing = relaxed_variant(tmp_path, M6={"nf": 8})
+    with pytest.raises(LayoutError, match="no placement variant routes; the first stopped with: no room"):
+        layout.plan(sizing)

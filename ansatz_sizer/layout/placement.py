@@ -4,12 +4,20 @@ import math
 from collections import namedtuple
 
 from .. import KIT
-from .geometry import (CAPACITOR_GAP, CAPACITOR_UNDER_ROW, EDGE, MIM_METAL3_CLEARANCE, MIM_SURROUND,
+from .geometry import (CAPACITOR_GAP, CAPACITOR_UNDER_ROW, COLUMN_PITCH, EDGE, MIM_METAL3_CLEARANCE, MIM_SURROUND,
                        N_RING_MARGIN, N_RING_WELL, P_RING_CLEARANCE, P_RING_MARGIN, REFERENCE_CLEARANCE,
                        RING_TAP, SEGMENT_GAP, SPACING, STRAP_WIDTH, STRAP_X, TRACK_MARGIN, TRACK_PITCH,
                        WELL_OVER_RING, WELL_SPACING, Capacitor, LayoutError, Rect, Transistor, snap)
 
 Unit = namedtuple("Unit", "name model nodes l w nf")
+
+# Ways to place a block, tried in this order until one routes at an aspect ratio of 2 or less.
+# The first is the floorplan as it stands. The others fold the second stage further, put the pin's
+# capacitors in the nearest gap between the metal4 drops instead of east of every capacitor, and
+# move the reference rows east by whole column pitches, which moves their columns off a drop.
+Variant = namedtuple("Variant", "sink_folds pin_capacitors reference_shift")
+VARIANTS = tuple(Variant(folds, pins, shift * COLUMN_PITCH)
+                 for folds in (0, 1, 2) for pins in ("east", "between") for shift in (0, 1, 2, 3, 4, 6, 8))
 
 # Groups of rows from top to bottom, and the tracks of the channel below each group.
 # The matched pair and mirror are laid out in unit devices with a dummy at each end of a row.
@@ -124,7 +132,8 @@ def row_width(row):
 class Placement:
     """Where every unit, dummy, ring, capacitor and track sits, in um."""
 
-    def __init__(self, sizing):
+    def __init__(self, sizing, variant=VARIANTS[0]):
+        self.variant = variant
         if sizing.kit != KIT:
             raise LayoutError(f"kit {sizing.kit!r} is not supported; only {KIT!r} is")
         mosfets = {mosfet.name: Unit(mosfet.name, mosfet.model, mosfet.nodes, mosfet.l, mosfet.w, mosfet.nf)
@@ -237,6 +246,8 @@ class Placement:
         parts = 1
         if large.name in FOLDED:
             parts = max(1, math.ceil(device_width(large, large.nf) / FOLD_WIDTH))
+            if group == "sink":
+                parts += self.variant.sink_folds
             parts = min(parts, large.nf)
         fingers = split(large.nf, parts)
         units = [large._replace(name=large.name if parts == 1 else f"{large.name}_{index}", nf=count)
@@ -317,7 +328,11 @@ class Placement:
         # top plate above would cross them
         reach = MIM_METAL3_CLEARANCE + REFERENCE_CLEARANCE
         drops = [self.capacitors[name].top_tap_x for name in CAPACITOR_ROW[1:]]
-        if any(left - reach < x < left + width + reach for x in drops):
+        if self.variant.pin_capacitors == "between":
+            starts = [left] + sorted(x + reach for x in drops if x + reach > left)
+            left = next(start for start in starts
+                        if not any(start - reach < x < start + width + reach for x in drops))
+        elif any(left - reach < x < left + width + reach for x in drops):
             left = max(self.capacitors[name].right for name in CAPACITOR_ROW) + CAPACITOR_GAP
         self.place_capacitors(REFERENCE_CAPACITORS, left, top)
         caps = list(self.capacitors.values())
@@ -376,10 +391,10 @@ class Placement:
         # Choose the free ground east of the capacitors, level with the sink row, then below them
         last = self.capacitors[CAPACITOR_ROW[-1]]
         if last.right + REFERENCE_CLEARANCE + widest <= block_east:
-            west = snap(last.right + REFERENCE_CLEARANCE)
+            west = snap(last.right + REFERENCE_CLEARANCE + self.variant.reference_shift)
             top = sink.top
         else:
-            west = EDGE
+            west = snap(EDGE + self.variant.reference_shift)
             top = min(sink.bottom, min(self.capacitors[name].bottom for name in CAPACITOR_ROW))
 
         # Stack the rows downward, each under the channel for its tracks

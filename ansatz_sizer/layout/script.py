@@ -11,7 +11,7 @@ from ..requirement import default_cell
 from ..sizing import SizingError, load
 from ..topology import MIM, PORTS
 from .geometry import GENERATORS, LayoutError, coordinate
-from .placement import Placement
+from .placement import VARIANTS, Placement
 from .routing import Routing
 
 DEFAULT_SIZING = ROOT / "designs" / default_cell() / "sizing.toml"
@@ -23,11 +23,26 @@ MAGICRC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 PORT_CLASS = {"vinp": "input", "vinn": "input", "vout": "output", "vcm": "output",
               "ibias": "inout", "vdd": "inout", "vss": "inout"}
 PORT_USE = {"vdd": "power", "vss": "ground"}
+MOST_ASPECT_RATIO = 2.0
 
 
 def plan(sizing):
-    """Place every device, then route the block over that placement."""
-    return Routing(Placement(sizing))
+    """Place every device and route the block over that placement, in the first variant that routes
+    at an aspect ratio of 2 or less, or else in the routed variant nearest that."""
+    routed, failures = [], []
+    for variant in VARIANTS:
+        try:
+            result = Routing(Placement(sizing, variant))
+        except LayoutError as error:
+            if not routed and not failures:
+                failures.append(error)
+            continue
+        if result.placement.aspect_ratio <= MOST_ASPECT_RATIO:
+            return result
+        routed.append(result)
+    if routed:
+        return min(routed, key=lambda result: result.placement.aspect_ratio)
+    raise LayoutError(f"no placement variant routes; the first stopped with: {failures[0]}")
 
 
 PROCEDURES = """\
@@ -171,6 +186,10 @@ def build(sizing_path=DEFAULT_SIZING, out_dir=None):
     sizing = load(sizing_path)
     out_dir = Path(out_dir or BUILD / sizing.cell)
     routed = plan(sizing)
+    variant = routed.placement.variant
+    print(f"placement variant {VARIANTS.index(variant) + 1} of {len(VARIANTS)}: second stage folded "
+          f"{variant.sink_folds} more time(s), pin capacitors {variant.pin_capacitors}, reference moved "
+          f"{variant.reference_shift:g} um east; aspect ratio {routed.placement.aspect_ratio:.2f}")
     paths = run_magic(script(sizing, routed), out_dir, sizing.cell)
     mark_generated(out_dir / f"{sizing.cell}.lef", sizing_path)
     return paths
