@@ -148,7 +148,7 @@ def relaxed_variant(tmp_path, **changes):
 
 
 def test_first_variant_is_the_standing_floorplan():
-    assert layout.VARIANTS[0] == layout.Variant(0, "east", 0.0)
+    assert layout.VARIANTS[0] == layout.Variant("apart", "own", 0, "east", 0.0)
     assert len(set(layout.VARIANTS)) == len(layout.VARIANTS)
     for path in (FIRST, RELAXED, CASES / "sizing.toml"):
         assert layout.plan(load(path)).placement.variant == layout.VARIANTS[0], path.name
@@ -207,3 +207,28 @@ def test_no_routing_variant_fails(tmp_path):
     sizing = relaxed_variant(tmp_path, M6={"nf": 8})
     with pytest.raises(LayoutError, match="no placement variant routes; the first stopped with: no room"):
         layout.plan(sizing)
+
+
+@pytest.mark.parametrize("changes, flag, value", [
+    ({"M3": {"nf": 2, "l": 0.5}, "M4": {"nf": 2, "l": 0.5}}, "mirror_gates", "joined"),
+    ({"M5": {"nf": 4}, "M1": {"nf": 8, "l": 1.0}, "M2": {"nf": 8, "l": 1.0},
+      "M3": {"nf": 2, "l": 1.5}, "M4": {"nf": 2, "l": 1.5}}, "tail_gate", "extended"),
+], ids=["one-finger mirror", "short tail"])
+def test_joined_gate_bars_route_small_first_stages(tmp_path, changes, flag, value):
+    sizing = relaxed_variant(tmp_path, **changes)
+    with pytest.raises(LayoutError, match="no room"):
+        layout.Routing(layout.Placement(sizing))
+    routed = layout.plan(sizing)
+    print(f"variant {routed.placement.variant}")
+    assert getattr(routed.placement.variant, flag) == value
+    assert not clashes(routed.shapes)
+
+    # One metal1 bar on the gate net runs over every unit of the joined group
+    names = ("M3", "M4") if flag == "mirror_gates" else ("M5",)
+    units = [unit for name in names for unit in routed.groups[name]]
+    bars = [shape for shape in routed.shapes if shape.layer == "m1" and shape.net == units[0].gate
+            and shape.y0 < units[0].gate_bar_y < shape.y1]
+    assert any(all(bar.x0 <= unit.x <= bar.x1 for unit in units) for bar in bars)
+    if flag == "tail_gate":
+        pair = [unit for name in ("M1", "M2") for unit in routed.groups[name]]
+        assert any(bar.x0 < min(unit.left for unit in pair) for bar in bars)

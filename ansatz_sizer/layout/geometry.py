@@ -157,6 +157,7 @@ class Transistor:
                               "so that its source and drain bars do not overlap")
         self.pfet = mosfet.model == PFET
         self.x = self.y = 0.0
+        self.joined_gate = None
 
         # Reproduce the generator's frame: ring size, gate centre and finger pitch
         self.poly_contact = GATE_TO_POLY_CONTACT[mosfet.model]
@@ -207,6 +208,8 @@ class Transistor:
 
     @property
     def gate_span(self):
+        if self.joined_gate:
+            return self.joined_gate
         half = (self.l - GATE_PAD_TRIM) / 2
         return self.finger_x(0) - half, self.finger_x(self.nf - 1) + half
 

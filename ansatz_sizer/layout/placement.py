@@ -12,12 +12,17 @@ from .geometry import (CAPACITOR_GAP, CAPACITOR_UNDER_ROW, COLUMN_PITCH, EDGE, M
 Unit = namedtuple("Unit", "name model nodes l w nf")
 
 # Ways to place a block, tried in this order until one routes at an aspect ratio of 2 or less.
-# The first is the floorplan as it stands. The others fold the second stage further, put the pin's
-# capacitors in the nearest gap between the metal4 drops instead of east of every capacitor, and
-# move the reference rows east by whole column pitches, which moves their columns off a drop.
-Variant = namedtuple("Variant", "sink_folds pin_capacitors reference_shift")
-VARIANTS = tuple(Variant(folds, pins, shift * COLUMN_PITCH)
-                 for folds in (0, 1, 2) for pins in ("east", "between") for shift in (0, 1, 2, 3, 4, 6, 8))
+# The first is the floorplan as it stands. The others join the gate bars of the mirror's units in
+# metal1, carry the tail's gate bar west to the end of the pair's rows, fold the second stage
+# further, put the pin's capacitors in the nearest gap between the metal4 drops instead of east of
+# every capacitor, and move the reference rows east by whole column pitches, which moves their
+# columns off a drop. A mirror unit of one short finger needs the joined bar, because its gate and
+# drain columns cannot keep the column pitch inside the unit, and a short tail needs the longer bar,
+# because the bias column that drops from its gate would otherwise cross the mirror's columns.
+Variant = namedtuple("Variant", "mirror_gates tail_gate sink_folds pin_capacitors reference_shift")
+VARIANTS = tuple(Variant(gates, tail, folds, pins, shift * COLUMN_PITCH)
+                 for gates in ("apart", "joined") for tail in ("own", "extended") for folds in (0, 1, 2)
+                 for pins in ("east", "between") for shift in (0, 1, 2, 3, 4, 6, 8))
 
 # Groups of rows from top to bottom, and the tracks of the channel below each group.
 # The matched pair and mirror are laid out in unit devices with a dummy at each end of a row.
@@ -356,6 +361,23 @@ class Placement:
         self.east = snap(max(EDGE + widest, max(cap.right for cap in caps), reference_east,
                              max(ring.x1 + ring.reach for ring in self.rings))
                          + WELL_OVER_RING + 2 * STRAP_X + STRAP_WIDTH)
+
+        # Join the gate bars of each mirror row's units, which share one gate net
+        if self.variant.mirror_gates == "joined":
+            for row in self.group_rows("mirror"):
+                units = [device for device in row if not device.dummy]
+                if len({device.gate for device in units}) != 1:
+                    raise LayoutError("the mirror's units do not share one gate net")
+                span = (units[0].gate_span[0], units[-1].gate_span[1])
+                for device in units:
+                    device.joined_gate = span
+
+        # Carry the tail's gate bar west to the end of the pair's rows
+        if self.variant.tail_gate == "extended":
+            west = min(device.left for row in self.group_rows("pair") for device in row) + 0.5
+            for device in self.groups["M5"]:
+                start, end = device.gate_span
+                device.joined_gate = (min(west, start), end)
 
     def place_capacitors(self, names, left, top):
         """Put capacitors west to east from left, their tops on top."""
