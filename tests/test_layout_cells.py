@@ -148,7 +148,7 @@ def relaxed_variant(tmp_path, **changes):
 
 
 def test_first_variant_is_the_standing_floorplan():
-    assert layout.VARIANTS[0] == layout.Variant("apart", "own", 0, "east", 0.0)
+    assert layout.VARIANTS[0] == layout.Variant("apart", "own", 0, "east", 0.0, 0.0)
     assert len(set(layout.VARIANTS)) == len(layout.VARIANTS)
     for path in (FIRST, RELAXED, CASES / "sizing.toml"):
         assert layout.plan(load(path)).placement.variant == layout.VARIANTS[0], path.name
@@ -175,6 +175,24 @@ def test_a_later_variant_is_taken_when_the_first_is_too_long(tmp_path):
     print(f"aspect ratio {first.placement.aspect_ratio:.2f} first, {routed.placement.aspect_ratio:.2f} taken")
     assert routed.placement.aspect_ratio <= 2.0
     assert not clashes(routed.shapes)
+
+
+def test_a_lower_reference_routes_under_a_short_second_stage(tmp_path):
+    print("planning the relaxed copy with 25 second-stage fingers and 24 output fingers")
+    sizing = relaxed_variant(tmp_path, M6={"nf": 25}, M7={"nf": 24})
+    with pytest.raises(LayoutError, match="no room for a bdb column"):
+        layout.Routing(layout.Placement(sizing))
+    routed = layout.plan(sizing)
+    print(f"variant {routed.placement.variant}")
+    assert routed.placement.variant.reference_drop > 0
+    assert not clashes(routed.shapes)
+
+    # Every capacitor's metal3 keep-out clears the reference's columns
+    for x, y0, y1, net in routed.columns:
+        for keepout in routed.keepouts:
+            if keepout.net != net and keepout.y0 < y1 and keepout.y1 > y0:
+                reach = layout.COLUMN_WIDTH / 2 + layout.SPACING["m3"]
+                assert x <= keepout.x0 - reach + 1e-9 or x >= keepout.x1 + reach - 1e-9, (net, x, y0, y1)
 
 
 def test_aspect_limit_is_inclusive(tmp_path, monkeypatch):

@@ -15,14 +15,16 @@ Unit = namedtuple("Unit", "name model nodes l w nf")
 # The first is the floorplan as it stands. The others join the gate bars of the mirror's units in
 # metal1, carry the tail's gate bar west to the end of the pair's rows, fold the second stage
 # further, put the pin's capacitors in the nearest gap between the metal4 drops instead of east of
-# every capacitor, and move the reference rows east by whole column pitches, which moves their
-# columns off a drop. A mirror unit of one short finger needs the joined bar, because its gate and
-# drain columns cannot keep the column pitch inside the unit, and a short tail needs the longer bar,
-# because the bias column that drops from its gate would otherwise cross the mirror's columns.
-Variant = namedtuple("Variant", "mirror_gates tail_gate sink_folds pin_capacitors reference_shift")
-VARIANTS = tuple(Variant(gates, tail, folds, pins, shift * COLUMN_PITCH)
+# every capacitor, lower the reference under the capacitors, and move the reference rows east by
+# whole column pitches, which moves their columns off a drop. A mirror unit of one short finger
+# needs the joined bar, because its gate and drain columns cannot keep the column pitch inside the
+# unit, and a short tail needs the longer bar, because the bias column that drops from its gate
+# would otherwise cross the mirror's columns. The lower reference keeps the columns that rise to
+# its first channel out of the metal3 clearance of a capacitor above them.
+Variant = namedtuple("Variant", "mirror_gates tail_gate sink_folds pin_capacitors reference_drop reference_shift")
+VARIANTS = tuple(Variant(gates, tail, folds, pins, drop, shift * COLUMN_PITCH)
                  for gates in ("apart", "joined") for tail in ("own", "extended") for folds in (0, 1, 2)
-                 for pins in ("east", "between") for shift in (0, 1, 2, 3, 4, 6, 8))
+                 for pins in ("east", "between") for drop in (0.0, 1.0) for shift in (0, 1, 2, 3, 4, 6, 8))
 
 # Groups of rows from top to bottom, and the tracks of the channel below each group.
 # The matched pair and mirror are laid out in unit devices with a dummy at each end of a row.
@@ -418,6 +420,7 @@ class Placement:
         else:
             west = snap(EDGE + self.variant.reference_shift)
             top = min(sink.bottom, min(self.capacitors[name].bottom for name in CAPACITOR_ROW))
+            top -= self.variant.reference_drop
 
         # Stack the rows downward, each under the channel for its tracks
         above = None

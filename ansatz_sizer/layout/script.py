@@ -190,7 +190,7 @@ def build(sizing_path=DEFAULT_SIZING, out_dir=None):
     print(f"placement variant {VARIANTS.index(variant) + 1} of {len(VARIANTS)}: mirror gates {variant.mirror_gates}, "
           f"tail gate {variant.tail_gate}, second stage folded "
           f"{variant.sink_folds} more time(s), pin capacitors {variant.pin_capacitors}, reference moved "
-          f"{variant.reference_shift:g} um east; aspect ratio {routed.placement.aspect_ratio:.2f}")
+          f"{variant.reference_drop:g} um down and {variant.reference_shift:g} um east; aspect ratio {routed.placement.aspect_ratio:.2f}")
     paths = run_magic(script(sizing, routed), out_dir, sizing.cell)
     mark_generated(out_dir / f"{sizing.cell}.lef", sizing_path)
     return paths
