@@ -148,7 +148,7 @@ def relaxed_variant(tmp_path, **changes):
 
 
 def test_first_variant_is_the_standing_floorplan():
-    assert layout.VARIANTS[0] == layout.Variant("apart", "own", 0, "east", 0.0, 0.0)
+    assert layout.VARIANTS[0] == layout.Variant(layout.placement.ONE_ROW_WIDTH, "apart", "own", 0, "east", 0.0, 0.0)
     assert len(set(layout.VARIANTS)) == len(layout.VARIANTS)
     for path in (FIRST, RELAXED, CASES / "sizing.toml"):
         assert layout.plan(load(path)).placement.variant == layout.VARIANTS[0], path.name
@@ -250,3 +250,43 @@ def test_joined_gate_bars_route_small_first_stages(tmp_path, changes, flag, valu
     if flag == "tail_gate":
         pair = [unit for name in ("M1", "M2") for unit in routed.groups[name]]
         assert any(bar.x0 < min(unit.left for unit in pair) for bar in bars)
+
+
+def input_runs_beside_outputs(routed):
+    """Input shapes that run more than 2 um within 2 um of an x or vout shape on one layer."""
+    inputs = [shape for shape in routed.shapes if shape.net in ("vinp", "vinn")]
+    outputs = [shape for shape in routed.shapes if shape.net in ("vout", "x")]
+    found = []
+    for first in inputs:
+        for second in outputs:
+            run = min(first.x1, second.x1) - max(first.x0, second.x0)
+            rise = min(first.y1, second.y1) - max(first.y0, second.y0)
+            if first.layer == second.layer and first.gap(second) < 2.0 and max(run, rise) > 2.0:
+                found.append((first, second))
+    return found
+
+
+@pytest.mark.parametrize("path, cell", SIZINGS)
+def test_inputs_enter_west_apart_from_the_outputs(path, cell):
+    routed = layout.plan(load(path))
+    labels = {label[0]: label for label in routed.labels}
+    assert labels["vinp"][2] == labels["vinn"][2] == 0.0
+    assert labels["vout"][4] == pytest.approx(routed.east)
+    assert not input_runs_beside_outputs(routed)
+
+
+def test_a_pair_up_to_the_one_row_width_stays_in_one_row(tmp_path):
+    print("planning the relaxed copy with a pair of 24 fingers at 1.5 um")
+    sizing = relaxed_variant(tmp_path, M1={"nf": 24, "l": 1.5}, M2={"nf": 24, "l": 1.5})
+    narrow = next(variant for variant in layout.VARIANTS if variant.one_row_width == layout.MATCHED_WIDTH)
+    two_rows = layout.Routing(layout.Placement(sizing, narrow))
+    assert sum(group == "pair" for group in two_rows.row_groups.values()) == 2
+    assert input_runs_beside_outputs(two_rows)
+
+    routed = layout.plan(sizing)
+    pair = [row for name, row in routed.rows.items() if routed.row_groups.get(name) == "pair"]
+    width = pair[0][-1].right - pair[0][0].left
+    print(f"one pair row of {width:.1f} um, aspect ratio {routed.placement.aspect_ratio:.2f}")
+    assert len(pair) == 1 and layout.MATCHED_WIDTH < width <= layout.placement.ONE_ROW_WIDTH
+    assert not input_runs_beside_outputs(routed)
+    assert routed.placement.aspect_ratio <= 2.0

@@ -10,10 +10,14 @@ from .geometry import (CAPACITOR_GAP, CAPACITOR_UNDER_ROW, COLUMN_PITCH, EDGE, M
                        WELL_OVER_RING, WELL_SPACING, Capacitor, LayoutError, Rect, Transistor, snap)
 
 Unit = namedtuple("Unit", "name model nodes l w nf")
+MATCHED_WIDTH = 100.0
+ONE_ROW_WIDTH = 150.0
 
 # Ways to place a block, tried in this order until one routes at an aspect ratio of 2 or less.
-# The first is the floorplan as it stands. The others join the gate bars of the mirror's units in
-# metal1, carry the tail's gate bar west to the end of the pair's rows, fold the second stage
+# The first keeps a matched pair in one row up to ONE_ROW_WIDTH, and the others only up to
+# MATCHED_WIDTH, since the drains of a second row pass the gates of the first. Each of the two
+# then tries the floorplan as it stands first. The others join the gate bars of the mirror's units
+# in metal1, carry the tail's gate bar west to the end of the pair's rows, fold the second stage
 # further, put the pin's capacitors in the nearest gap between the metal4 drops instead of east of
 # every capacitor, lower the reference under the capacitors, and move the reference rows east by
 # whole column pitches, which moves their columns off a drop. A mirror unit of one short finger
@@ -21,10 +25,12 @@ Unit = namedtuple("Unit", "name model nodes l w nf")
 # unit, and a short tail needs the longer bar, because the bias column that drops from its gate
 # would otherwise cross the mirror's columns. The lower reference keeps the columns that rise to
 # its first channel out of the metal3 clearance of a capacitor above them.
-Variant = namedtuple("Variant", "mirror_gates tail_gate sink_folds pin_capacitors reference_drop reference_shift")
-VARIANTS = tuple(Variant(gates, tail, folds, pins, drop, shift * COLUMN_PITCH)
-                 for gates in ("apart", "joined") for tail in ("own", "extended") for folds in (0, 1, 2)
-                 for pins in ("east", "between") for drop in (0.0, 1.0) for shift in (0, 1, 2, 3, 4, 6, 8))
+Variant = namedtuple("Variant", "one_row_width mirror_gates tail_gate sink_folds pin_capacitors reference_drop "
+                                "reference_shift")
+VARIANTS = tuple(Variant(width, gates, tail, folds, pins, drop, shift * COLUMN_PITCH)
+                 for width in (ONE_ROW_WIDTH, MATCHED_WIDTH) for gates in ("apart", "joined")
+                 for tail in ("own", "extended") for folds in (0, 1, 2) for pins in ("east", "between")
+                 for drop in (0.0, 1.0) for shift in (0, 1, 2, 3, 4, 6, 8))
 
 # Groups of rows from top to bottom, and the tracks of the channel below each group.
 # The matched pair and mirror are laid out in unit devices with a dummy at each end of a row.
@@ -41,7 +47,6 @@ MATCHED = ("pair", "mirror")
 CENTRED = ("tail", "pair", "mirror")
 FOLDED = ("M5", "M7", "M6")
 FOLD_WIDTH = 85.0
-MATCHED_WIDTH = 100.0
 UNIT_FINGERS = 4
 DUMMY_FINGERS = 2
 
@@ -223,6 +228,8 @@ class Placement:
                    if rows == 1 or (rows % 2 == 0 and (2 * count) % rows == 0 and (2 * count // rows) % 2 == 0)]
         fitting = [rows for rows in options if (2 * count // rows) * unit_width + 2 * dummy_width <= MATCHED_WIDTH]
         rows = fitting[0] if fitting else options[-1]
+        if 2 * count * unit_width + 2 * dummy_width <= self.variant.one_row_width:
+            rows = 1
         if rows == 1:
             patterns = ["ABBA" * (count // 2)]
         else:

@@ -187,7 +187,8 @@ def build(sizing_path=DEFAULT_SIZING, out_dir=None):
     out_dir = Path(out_dir or BUILD / sizing.cell)
     routed = plan(sizing)
     variant = routed.placement.variant
-    print(f"placement variant {VARIANTS.index(variant) + 1} of {len(VARIANTS)}: mirror gates {variant.mirror_gates}, "
+    print(f"placement variant {VARIANTS.index(variant) + 1} of {len(VARIANTS)}: one matched row up to "
+          f"{variant.one_row_width:g} um, mirror gates {variant.mirror_gates}, "
           f"tail gate {variant.tail_gate}, second stage folded "
           f"{variant.sink_folds} more time(s), pin capacitors {variant.pin_capacitors}, reference moved "
           f"{variant.reference_drop:g} um down and {variant.reference_shift:g} um east; aspect ratio {routed.placement.aspect_ratio:.2f}")
