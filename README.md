@@ -197,7 +197,9 @@ the edge, so it reads high.
 
 `ansatz-sizer layout` writes one Magic Tcl script that draws every device with Magic's own sky130
 generators, paints the rails, wires and pin labels, and saves the flattened cell with its GDS and
-LEF. It runs in two steps. The placement (`ansatz_sizer/layout/placement.py`) stacks the device rows
+LEF. The cell is the one that the sizing file names, so `ansatz-sizer layout --sizing
+designs/relaxed_ota/sizing.toml` draws `relaxed_ota` into `build/relaxed_ota/` with the same code.
+It runs in two steps. The placement (`ansatz_sizer/layout/placement.py`) stacks the device rows
 and the channels between them, puts the capacitors beside the second stage and the reference beside
 or under them, and assigns a track to every net. The routing (`ansatz_sizer/layout/routing.py`)
 then joins the terminals with metal2 tracks in the channels and metal3 columns across them, and
@@ -222,10 +224,52 @@ own n-well 2.1 um from the pair's well, encloses the tail, the pair and its dumm
 ring on vss encloses the mirror and its dummies. Both are painted closed in tap, contact, local
 interconnect, mcon and metal1. The inputs enter on the west edge above the pair and the output
 leaves on the east edge, so no input wire runs along vout or x. The cell is 149.1 um by 86.3 um (LEF),
-an aspect ratio of 1.73. A pair too wide for one row of 100 um takes an even count of rows, AB over
-BA, and then the drain columns of an upper row pass the gate columns of the row below (an `xfail`
-in `tests/test_layout.py`). `studies/matched_layout/README.md` records the first attempt at this
-layout and why its gain missed.
+an aspect ratio of 1.73. A pair up to 150 um long stays in one row. A longer one takes the fewest
+even count of rows, AB over BA, that fit 100 um, and then the drain columns of an upper row pass the
+gate columns of the row below (an `xfail` in `tests/test_layout.py`). `studies/matched_layout/README.md`
+records the first attempt at this layout and why its gain missed.
+
+### Placement variants
+
+Sizes that the floorplan above was not drawn for can leave a column without room, or make the cell
+longer than twice its width. The layout step therefore tries a fixed list of placement variants
+(`VARIANTS` in `ansatz_sizer/layout/placement.py`) in order and keeps the first that routes with an
+aspect ratio of 2 or less. If none does, it keeps the routed variant with the least aspect ratio, and
+if none routes it stops with the first variant's error. The step prints the variant it took. The
+first variant is the floorplan described above, which both committed sizings take, so their scripts
+are the same as before the list existed. The list holds every combination of the changes below,
+ordered so that a change lower in the table is tried before one above it.
+
+| Change | Needed for |
+|---|---|
+| the pair in rows of at most 100 um instead of one row of up to 150 um | a one-row pair that does not route or makes the cell too long |
+| the gate bars of the mirror's units joined in metal1 | a mirror of one-finger units, where the gate and drain columns of a unit cannot keep the column pitch |
+| the tail's gate bar carried west to the end of the pair's rows | a short tail, whose bias column would otherwise cross the mirror's columns |
+| M6 folded once or twice more | a wide second stage that makes the cell too long |
+| CP and CFF in the nearest gap between the metal4 drops of the capacitors above | the same, when CP and CFF would otherwise go east of every capacitor |
+| the reference lowered by 1 um under the capacitors | a short second stage, where the columns into the reference's first channel reach a capacitor's metal3 clearance |
+| the reference moved east by 1 to 8 column pitches | a reference column under the metal4 drop of a capacitor's top plate |
+
+`tests/test_layout_cells.py` builds both blocks' scripts from their sizings and checks the cell name,
+every device at its size, the matched rows, the guard rings (in the plan and with
+`ansatz-sizer check-guard-ring` on Magic's GDS), the inputs and the aspect ratio. Until
+`designs/relaxed_ota/sizing.toml` is committed it uses `tests/cases/layout/relaxed_ota_provisional.toml`,
+a copy of the provisional sizing in `studies/relaxed_vcm/provisional/`.
+
+The provisional relaxed sizing gives the cell below (commit de980d0, 25 December 2026). The checks
+were run with `signoff run --only drc,lvs,pex,lef` on a draft configuration of the cell with
+`signoff/relaxed_ota.limits.toml`, from a scratch folder whose `signoff/pending` has no
+`relaxed_ota` rows, because the rows there name no check of a configuration.
+
+| Figure | Value | Run |
+|---|---|---|
+| size (LEF) | 101.655 um by 71.010 um, aspect ratio 1.43 | `ansatz-sizer layout --sizing studies/relaxed_vcm/provisional/sizing.toml` |
+| area | 7218.5 um2 | signoff lvs |
+| guard rings | pass | `ansatz-sizer check-guard-ring --cell relaxed_ota --gds build/relaxed_ota/relaxed_ota.gds` |
+| DRC, Magic and KLayout | no violation | signoff drc |
+| LVS | 224 devices and 7 ports match | signoff lvs |
+| wiring | 581 fF and 15445 resistors | signoff pex |
+| wiring allowance, fF | x 32.7, x to vout 27.7, mir 25.7, tail 48.7, vout 46.4 | `ansatz-sizer wiring` on the netlist of `signoff extract` |
 
 `ansatz-sizer check-guard-ring` (`ansatz_sizer/guard_ring.py`) reads the GDS with the KLayout
 module, extracts the devices, finds the input pair from the vinp and vinn labels, and checks that
