@@ -290,3 +290,10 @@ def test_a_pair_up_to_the_one_row_width_stays_in_one_row(tmp_path):
     assert len(pair) == 1 and layout.MATCHED_WIDTH < width <= layout.placement.ONE_ROW_WIDTH
     assert not input_runs_beside_outputs(routed)
     assert routed.placement.aspect_ratio <= 2.0
+
+
+def test_a_sizing_the_floorplan_refuses_stops_before_the_search(tmp_path):
+    sizing = relaxed_variant(tmp_path, M1={"nf": 13}, M2={"nf": 13})
+    with pytest.raises(LayoutError, match="even count") as caught:
+        layout.plan(sizing)
+    assert "no placement variant" not in str(caught.value)

@@ -29,20 +29,21 @@ MOST_ASPECT_RATIO = 2.0
 def plan(sizing):
     """Place every device and route the block over that placement, in the first variant that routes
     at an aspect ratio of 2 or less, or else in the routed variant nearest that."""
-    routed, failures = [], []
+    # Place the first variant outside the search, so that a sizing the floorplan refuses stops here
+    placement = Placement(sizing, VARIANTS[0])
+    routed, first_error = [], None
     for variant in VARIANTS:
         try:
-            result = Routing(Placement(sizing, variant))
+            result = Routing(placement if variant == VARIANTS[0] else Placement(sizing, variant))
         except LayoutError as error:
-            if not routed and not failures:
-                failures.append(error)
+            first_error = first_error or error
             continue
         if result.placement.aspect_ratio <= MOST_ASPECT_RATIO:
             return result
         routed.append(result)
     if routed:
         return min(routed, key=lambda result: result.placement.aspect_ratio)
-    raise LayoutError(f"no placement variant routes; the first stopped with: {failures[0]}")
+    raise LayoutError(f"no placement variant routes; the first stopped with: {first_error}")
 
 
 PROCEDURES = """\
