@@ -250,6 +250,9 @@ ordered so that a change lower in the table is tried before one above it.
 | the reference lowered by 1 um under the capacitors | a short second stage, where the columns into the reference's first channel reach a capacitor's metal3 clearance |
 | the reference moved east by 1 to 8 column pitches | a reference column under the metal4 drop of a capacitor's top plate |
 
+`studies/layout_variants/README.md` records which variant each of 400 sizings drawn from the relaxed
+block's grid takes, and the guard-ring, DRC and LVS checks of one sizing of each kind.
+
 `tests/test_layout_cells.py` builds both blocks' scripts from their sizings and checks the cell name,
 every device at its size, the matched rows, the guard rings (in the plan and with
 `ansatz-sizer check-guard-ring` on Magic's GDS), the inputs and the aspect ratio. Until
