@@ -20,6 +20,7 @@ CELL = default_cell()
 CASES = Path(__file__).parent / "cases" / "netlist"
 SIZING = CASES / "sizing.toml"
 DESIGN_SIZING = ROOT / "designs" / CELL / "sizing.toml"
+RELAXED_SIZING = Path(__file__).parent / "cases" / "layout" / "relaxed_ota_provisional.toml"
 OUTPUTS = (f"{CELL}.spice", "bias.spice", "netlist_report.txt")
 PLAIN_NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?$")
 
@@ -117,7 +118,7 @@ def no_override(monkeypatch):
 
 # Both paths
 
-@pytest.mark.parametrize("sizing", [SIZING, DESIGN_SIZING], ids=["case", "design"])
+@pytest.mark.parametrize("sizing", [SIZING, DESIGN_SIZING, RELAXED_SIZING], ids=["case", "design", "relaxed"])
 def test_paths_agree(tmp_path, sizing, capsys):
     require_hdl21()
     status, hdl21_out = run(tmp_path / "hdl21", "--path", "hdl21", sizing=sizing)
@@ -128,13 +129,14 @@ def test_paths_agree(tmp_path, sizing, capsys):
     assert status == 0
     assert report(plain_out).startswith("path: plain\n")
 
-    hdl21_text = (hdl21_out / f"{CELL}.spice").read_text()
-    plain_text = (plain_out / f"{CELL}.spice").read_text()
-    print(f"comparing {len(device_set(plain_text))} instances of both paths")
+    name = load(sizing).cell
+    hdl21_text = (hdl21_out / f"{name}.spice").read_text()
+    plain_text = (plain_out / f"{name}.spice").read_text()
+    print(f"comparing {len(device_set(plain_text))} instances of {name} on both paths")
     assert device_set(hdl21_text) == device_set(plain_text)
     for text in (hdl21_text, plain_text):
         cell, ports, devices = instances(text)
-        assert (cell, ports) == (CELL, PORTS)
+        assert (cell, ports) == (name, PORTS)
         nets = {node for _, nodes, _ in devices.values() for node in nodes}
         assert nets == set(PORTS) | {"tail", "mir", "x", "cmn", "ibf", "shift", "level", "btail", "bda", "bdb", "bpd"}
     assert (hdl21_out / "bias.spice").read_text() == (plain_out / "bias.spice").read_text()
