@@ -236,8 +236,8 @@ longer than twice its width. The layout step therefore tries a fixed list of pla
 (`VARIANTS` in `ansatz_sizer/layout/placement.py`) in order and keeps the first that routes with an
 aspect ratio of 2 or less. If none does, it keeps the routed variant with the least aspect ratio, and
 if none routes it stops with the first variant's error. The step prints the variant it took. The
-first variant is the floorplan described above, which both committed sizings take, so their scripts
-are the same as before the list existed. The list holds every combination of the changes below,
+first variant is the floorplan described above. The committed sizing of integrator_ota takes it, and
+its script, GDS and LEF are the same as before the list existed. The list holds every combination of the changes below,
 ordered so that a change lower in the table is tried before one above it.
 
 | Change | Needed for |
