@@ -4,12 +4,33 @@ import math
 from collections import namedtuple
 
 from .. import KIT
-from .geometry import (CAPACITOR_GAP, CAPACITOR_UNDER_ROW, EDGE, MIM_METAL3_CLEARANCE, MIM_SURROUND,
+from .geometry import (CAPACITOR_GAP, CAPACITOR_UNDER_ROW, COLUMN_PITCH, EDGE, MIM_METAL3_CLEARANCE, MIM_SURROUND,
                        N_RING_MARGIN, N_RING_WELL, P_RING_CLEARANCE, P_RING_MARGIN, REFERENCE_CLEARANCE,
                        RING_TAP, SEGMENT_GAP, SPACING, STRAP_WIDTH, STRAP_X, TRACK_MARGIN, TRACK_PITCH,
                        WELL_OVER_RING, WELL_SPACING, Capacitor, LayoutError, Rect, Transistor, snap)
 
 Unit = namedtuple("Unit", "name model nodes l w nf")
+MATCHED_WIDTH = 100.0
+ONE_ROW_WIDTH = 150.0
+
+# Ways to place a block, tried in this order until one routes at an aspect ratio of 2 or less.
+# The first keeps a matched pair in one row up to ONE_ROW_WIDTH, and the others only up to
+# MATCHED_WIDTH, since the drains of a second row pass the gates of the first. Each of the two
+# then tries the floorplan as it stands first. The others join the gate bars of the mirror's units
+# in metal1, carry the tail's gate bar west to the end of the pair's rows, fold the second stage
+# further, put the pin's capacitors in the nearest gap between the metal4 drops instead of east of
+# every capacitor, lower the reference under the capacitors, and move the reference rows east by
+# whole column pitches, which moves their columns off a drop. A mirror unit of one short finger
+# needs the joined bar, because its gate and drain columns cannot keep the column pitch inside the
+# unit, and a short tail needs the longer bar, because the bias column that drops from its gate
+# would otherwise cross the mirror's columns. The lower reference keeps the columns that rise to
+# its first channel out of the metal3 clearance of a capacitor above them.
+Variant = namedtuple("Variant", "one_row_width mirror_gates tail_gate sink_folds pin_capacitors reference_drop "
+                                "reference_shift")
+VARIANTS = tuple(Variant(width, gates, tail, folds, pins, drop, shift * COLUMN_PITCH)
+                 for width in (ONE_ROW_WIDTH, MATCHED_WIDTH) for gates in ("apart", "joined")
+                 for tail in ("own", "extended") for folds in (0, 1, 2) for pins in ("east", "between")
+                 for drop in (0.0, 1.0) for shift in (0, 1, 2, 3, 4, 6, 8))
 
 # Groups of rows from top to bottom, and the tracks of the channel below each group.
 # The matched pair and mirror are laid out in unit devices with a dummy at each end of a row.
@@ -26,7 +47,6 @@ MATCHED = ("pair", "mirror")
 CENTRED = ("tail", "pair", "mirror")
 FOLDED = ("M5", "M7", "M6")
 FOLD_WIDTH = 85.0
-MATCHED_WIDTH = 100.0
 UNIT_FINGERS = 4
 DUMMY_FINGERS = 2
 
@@ -124,7 +144,8 @@ def row_width(row):
 class Placement:
     """Where every unit, dummy, ring, capacitor and track sits, in um."""
 
-    def __init__(self, sizing):
+    def __init__(self, sizing, variant=VARIANTS[0]):
+        self.variant = variant
         if sizing.kit != KIT:
             raise LayoutError(f"kit {sizing.kit!r} is not supported; only {KIT!r} is")
         mosfets = {mosfet.name: Unit(mosfet.name, mosfet.model, mosfet.nodes, mosfet.l, mosfet.w, mosfet.nf)
@@ -207,6 +228,8 @@ class Placement:
                    if rows == 1 or (rows % 2 == 0 and (2 * count) % rows == 0 and (2 * count // rows) % 2 == 0)]
         fitting = [rows for rows in options if (2 * count // rows) * unit_width + 2 * dummy_width <= MATCHED_WIDTH]
         rows = fitting[0] if fitting else options[-1]
+        if 2 * count * unit_width + 2 * dummy_width <= self.variant.one_row_width:
+            rows = 1
         if rows == 1:
             patterns = ["ABBA" * (count // 2)]
         else:
@@ -237,6 +260,8 @@ class Placement:
         parts = 1
         if large.name in FOLDED:
             parts = max(1, math.ceil(device_width(large, large.nf) / FOLD_WIDTH))
+            if group == "sink":
+                parts += self.variant.sink_folds
             parts = min(parts, large.nf)
         fingers = split(large.nf, parts)
         units = [large._replace(name=large.name if parts == 1 else f"{large.name}_{index}", nf=count)
@@ -317,7 +342,11 @@ class Placement:
         # top plate above would cross them
         reach = MIM_METAL3_CLEARANCE + REFERENCE_CLEARANCE
         drops = [self.capacitors[name].top_tap_x for name in CAPACITOR_ROW[1:]]
-        if any(left - reach < x < left + width + reach for x in drops):
+        if self.variant.pin_capacitors == "between":
+            starts = [left] + sorted(x + reach for x in drops if x + reach > left)
+            left = next(start for start in starts
+                        if not any(start - reach < x < start + width + reach for x in drops))
+        elif any(left - reach < x < left + width + reach for x in drops):
             left = max(self.capacitors[name].right for name in CAPACITOR_ROW) + CAPACITOR_GAP
         self.place_capacitors(REFERENCE_CAPACITORS, left, top)
         caps = list(self.capacitors.values())
@@ -341,6 +370,23 @@ class Placement:
         self.east = snap(max(EDGE + widest, max(cap.right for cap in caps), reference_east,
                              max(ring.x1 + ring.reach for ring in self.rings))
                          + WELL_OVER_RING + 2 * STRAP_X + STRAP_WIDTH)
+
+        # Join the gate bars of each mirror row's units, which share one gate net
+        if self.variant.mirror_gates == "joined":
+            for row in self.group_rows("mirror"):
+                units = [device for device in row if not device.dummy]
+                if len({device.gate for device in units}) != 1:
+                    raise LayoutError("the mirror's units do not share one gate net")
+                span = (units[0].gate_span[0], units[-1].gate_span[1])
+                for device in units:
+                    device.joined_gate = span
+
+        # Carry the tail's gate bar west to the end of the pair's rows
+        if self.variant.tail_gate == "extended":
+            west = min(device.left for row in self.group_rows("pair") for device in row) + 0.5
+            for device in self.groups["M5"]:
+                start, end = device.gate_span
+                device.joined_gate = (min(west, start), end)
 
     def place_capacitors(self, names, left, top):
         """Put capacitors west to east from left, their tops on top."""
@@ -376,11 +422,12 @@ class Placement:
         # Choose the free ground east of the capacitors, level with the sink row, then below them
         last = self.capacitors[CAPACITOR_ROW[-1]]
         if last.right + REFERENCE_CLEARANCE + widest <= block_east:
-            west = snap(last.right + REFERENCE_CLEARANCE)
+            west = snap(last.right + REFERENCE_CLEARANCE + self.variant.reference_shift)
             top = sink.top
         else:
-            west = EDGE
+            west = snap(EDGE + self.variant.reference_shift)
             top = min(sink.bottom, min(self.capacitors[name].bottom for name in CAPACITOR_ROW))
+            top -= self.variant.reference_drop
 
         # Stack the rows downward, each under the channel for its tracks
         above = None
