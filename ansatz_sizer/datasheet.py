@@ -36,7 +36,8 @@ BENCHES = ROOT / "benches"
 OUT = BUILD / "datasheet"
 
 # Sources of the block, whose last commit names the datasheet's commit
-SOURCES = (f"designs/{CELL}", f":(exclude)designs/{CELL}/datasheet.md", "benches", f"signoff/{CELL}.toml",
+SOURCES = (f"designs/{CELL}", f":(exclude)designs/{CELL}/datasheet.md", "benches", ":(exclude)benches/relaxed_ota",
+           f"signoff/{CELL}.toml",
            f"signoff/{CELL}.limits.toml", "ansatz_sizer/topology.py", "ansatz_sizer/netlist.py",
            "ansatz_sizer/layout")
 

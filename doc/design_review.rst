@@ -821,8 +821,8 @@ length, so no nulling device is built and the block keeps the plain Miller capac
      - The same run. No prediction test of a nulling device exists, because none is built.
    * - 12
      - The relaxed block could share the first block's vcm pin, which misses its settling row.
-     - Open. It belongs to the relaxed block, which is not built yet.
-     - ``next:relaxed_ota`` in ``signoff/pending``.
+     - The relaxed block carries its own reference (see "The relaxed block" below).
+     - The runs named there.
    * - 13
      - Single SQNDR points near the relaxed block's locked limits scatter by 2 to 4 dB.
      - The second integrator's search (``ansatz-sizer model --integrator second``) judges every point
@@ -832,3 +832,132 @@ length, so no nulling device is built and the block keeps the plain Miller capac
        model, ``studies/second_integrator/recorded.txt``).
      - ``tests/test_second_integrator.py``, ``test_locked_limits_keep_92_db_over_gains_within_2_db``
        and the comparison with the independent loop in ``doc/modulator.rst``, Second integrator.
+
+
+The relaxed block
+-----------------
+
+The relaxed second-integrator OTA (``relaxed_ota``) is the first block's two-stage Miller amplifier
+with its own vcm reference, sized from ``requirements/second_integrator.toml``. Findings 10 to 13 of
+the plan's review apply to it as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - What was done
+     - Covered by
+   * - 10
+     - The nulling device with its gate on vdd is below threshold at fs, -40 C, 1.35 V.
+     - The relaxed block takes the compensation that the first block's study kept, the plain Miller
+       capacitor on cap_mim_m3_1, so it has no nulling device and no Rz gm6 window to work.
+     - ``designs/relaxed_ota/sizing.toml`` (no nulling device), and the phase margin of the plain
+       capacitor in ``tests/test_size.py::test_prediction_of_the_second_cell_against_the_schematic``
+       and the verification at 21 corners (64.92 deg at ss_hot_high, ``designs/relaxed_ota/verification.md``).
+   * - 11
+     - The nulling device's own capacitance costs about 3 deg at the top of its window.
+     - Not built, as in finding 10.
+     - The same.
+   * - 12
+     - The relaxed block could share the first block's vcm pin, which misses its settling row.
+     - The block carries its own reference. With both integrators' charge on the first block's pin the
+       error at the end of phase 2 is 308.4 uV to 2064.7 uV on the schematic, and the first block's own
+       error at ss_hot_low grows from 353.9 uV to 2064.7 uV. The own reference gives 4.7 uV to 124 uV
+       at 21 corners against the row ``vcm_settling`` of ``signoff/relaxed_ota.toml`` (300 uV, a tenth
+       of the 3.06 mV at which the loop loses 1 dB). Both levels lie inside the block's input window at
+       every corner. The reference costs 8 uA to 10 uA of the 50 uA.
+     - ``studies/relaxed_vcm/`` (``settling.py``, ``window.py``, ``tolerance.py`` and their recorded
+       outputs), ``tests/test_second_benches.py``, and ``relaxed_ota:spec:vcm_settling`` in
+       ``signoff/pending`` until the row is run after extraction.
+   * - 13
+     - Single SQNDR points near the locked limits scatter by 2 to 4 dB.
+     - As for the first block's table above.
+     - ``tests/test_second_integrator.py::test_locked_limits_keep_92_db_over_gains_within_2_db``.
+
+
+Review of the relaxed block's common mode
+-----------------------------------------
+
+The choice of an own reference was read by one reviewer with no part in it, against the
+requirements and the plan, on the schematic of the sizing at 5f1a459 (the committed sizing). Its
+decks and recorded outputs are in ``studies/relaxed_vcm/review/``, run from the top of the
+repository after ``ansatz-sizer netlist --sizing designs/relaxed_ota/sizing.toml --out
+build/relaxed_ota``, and the paths below are relative to ``studies/relaxed_vcm/``. No extracted
+netlist was run. Findings 1 to 3 fail the block as it stands and
+stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - #
+     - Finding
+     - What was done
+     - Covered by
+   * - 1
+     - The loop needs the second integrator's output to move up to 176.3 mV from vcm, but at
+       sf, -40 C, 1.35 V the gain is 39.0 dB at vout - vcm = -0.179 V (42.1 dB at 1.65 V), and
+       50 dB is kept only above vcm - 0.120 V. The own vcm sits at 0.239 V there. Every other
+       corner keeps 55.7 dB or more at plus and minus 0.18 V.
+     - Open. The project's gain rows at the slew step (plus and minus 0.1 V) pass, so no row sees it.
+     - ``review/swing.py all`` (``swing_all.txt``) and ``review/x2_range.py``;
+       ``next:relaxed_ota:output_swing`` in ``signoff/pending``.
+   * - 2
+     - The reference's level spreads under mismatch by 33.3 mV sigma at sf, -40 C, 1.35 V (60
+       copies, 0.121 V to 0.304 V), 30.8 mV of it from the level generator. 9 of 60 copies fall
+       below the input window, and at the lowest copy M6 keeps -34.2 mV against 50 mV at
+       vcm - 0.1 V. The offset bench measures vout - vcm, so verification never sees it.
+     - Open. The first block's reference has the same structure.
+     - ``review/vcm_mismatch.py`` (``vcm_mismatch_60.txt``, ``vcm_mismatch_split.txt``,
+       ``vcm_mismatch_hot.txt``), ``review/headroom_lowcopy.py sf_cold_low`` and
+       ``review/headroom_highcopy.py ss_hot_low``; ``next:relaxed_ota:vcm_mismatch`` in
+       ``signoff/pending``.
+   * - 3
+     - The settling row's bench leaves out the block's own input pair, which hangs on its pin. In a
+       second integrator with its inputs on its own vcm the error at the end of phase 2 is
+       -322.1 uV at ss_cold_low and -301.2 uV at typical, over the 300 uV row (the row's bench gives
+       14.4 uV and 36.6 uV there), and -45.1 uV with the inputs on an ideal copy of vcm.
+     - Open. The row's bench is unchanged, and the miss is listed.
+     - ``review/integrator.py all pin,ref`` (``integrator_all.txt``);
+       ``relaxed_ota:spec:vcm_settling`` in ``signoff/pending`` names it.
+   * - 4
+     - The reference makes the stretch rows fail: 529.6 nV/rtHz and 30.6 dB of PSRR at typical
+       against 100 nV/rtHz and 40 dB, and 61.7 nV/rtHz and 81.1 dB with an ideal vcm.
+     - Open, as for the first block, whose stretch rows miss for the same reason.
+     - ``review/stretch.py typical,ss_hot_low`` and ``review/stretch_split.py typical``.
+   * - 5
+     - The level shifter's diode MLP keeps -49.1 mV against 50 mV at fs, 125 C, 1.35 V (-5.8 mV at
+       ff, 125 C, 1.35 V, and both hot 1.65 V corners fail too). The sizer's headroom check covers
+       the amplifier's devices only.
+     - Open.
+     - ``review/headroom.py all`` (``headroom_all.txt``) and ``review/mlp_point.py``;
+       ``next:relaxed_ota:reference_headroom`` in ``signoff/pending``.
+   * - 6
+     - The row's bench takes its step (130.5 mV) from the locked limits. With the sized block's own
+       typical figures the largest step is 132.3 mV, 1.4% more.
+     - Open, a small effect against the row's tenfold margin.
+     - ``review/x2_range.py``.
+   * - 7
+     - Headroom at 1.35 V with the inputs at vcm and vcm plus and minus 0.1 V: every amplifier
+       device keeps 90.7 mV or more (M6 at sf, -40 C, 1.35 V).
+     - No fault.
+     - ``review/headroom.py all``.
+   * - 8
+     - The row's own bench passes at 21 corners (124.0 uV at ss_hot_low), and its limit follows from
+       the tolerance study. The measured error follows the sign of x1, so the rectified form behind
+       the limit is the conservative case.
+     - No fault.
+     - ``review/settling.py all`` (``settling_all.txt``).
+   * - 9
+     - Start-up with vdd ramped from 0 to 1.35 V in 1 us at ss, ff, sf, fs and tt, -40 C and 125 C,
+       from four initial states: vcm reaches its level and vout stays within 1.2 mV of it. vcm takes
+       up to 7.1 us to come within 5 mV (ss_hot_low).
+     - No fault.
+     - ``review/startup.py`` (``startup_all.txt``).
+   * - 10
+     - Supply current with every branch: 48.89 uA at DC and 48.77 uA averaged while switching as the
+       integrator, at fs, 125 C, 1.65 V.
+     - No fault.
+     - ``review/headroom.py all`` and ``review/supply_switching.py``.

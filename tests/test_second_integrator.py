@@ -25,8 +25,8 @@ LIMITS = ROOT / "signoff" / "relaxed_ota.limits.toml"
 FIGURES = ROOT / "studies" / "second_integrator" / "figures.py"
 RECORDED = ROOT / "studies" / "second_integrator" / "recorded.txt"
 # Items of the block besides its rows that stay open until its layout is built
-PENDING_ITEMS = ("layout", "DRC", "LVS", "extraction", "planted faults", "symbol", "LEF", "Verilog-A model",
-                 "datasheet", "sign-off")
+PENDING_ITEMS = ("layout", "drc", "lvs", "extraction", "faults", "view:xschem_symbol", "view:lef",
+                 "view:verilog_a", "view:datasheet", "signoff")
 # Folders of committed files that a run of the model could write
 COMMITTED = ("designs", "requirements", "signoff", "studies/second_integrator")
 
@@ -455,15 +455,16 @@ def test_every_binding_row_of_the_relaxed_block_is_pending_and_no_stretch_row():
             assert key not in reasons, f"{key} is a stretch row"
         else:
             assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
-    assert reasons.get("next:relaxed_ota", "").strip()
+    assert all(reasons.get(f"next:relaxed_ota:{item}", "").strip() for item in PENDING_ITEMS)
 
 
-def test_the_items_signoff_has_no_check_for_are_named_in_the_next_row():
+def test_the_items_signoff_has_no_check_for_have_rows_under_next():
     # Until the configuration names a layout, drc, lvs, pex, lef and faults are not applicable, and signoff
-    # refuses a pending row under which nothing fails, so these items are named in next:relaxed_ota
+    # refuses a pending row of the cell under which nothing fails, so these items stand under next:relaxed_ota
     reasons = pending_reasons()
-    print(f"next:relaxed_ota: {reasons.get('next:relaxed_ota')}")
     for item in PENDING_ITEMS:
-        assert item in reasons.get("next:relaxed_ota", ""), f"next:relaxed_ota does not name the {item}"
+        key = f"next:relaxed_ota:{item}"
+        print(f"{key}: {reasons.get(key)}")
+        assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
     keys = [key for key in reasons if key.startswith("relaxed_ota:")]
     assert keys and all(key.startswith("relaxed_ota:spec:") for key in keys)

@@ -757,6 +757,17 @@ the end of either phase of the third period. Its limit of 300 uV is a tenth of t
 the numpy loop's SQNDR falls 1 dB (`studies/relaxed_vcm/tolerance.py`), and the study's README gives
 the reasons for the factor. The first block's `benches/vcm_load.sp` and its row are unchanged.
 
+One reviewer with no part in the choice read it against the requirements and the plan, on the
+schematic of the committed sizing (`studies/relaxed_vcm/review/`, `doc/design_review.rst`, section
+"Review of the relaxed block's common mode"). Start-up, headroom at the 1.35 V corners, the supply
+current and the row's own bench passed. Three findings stand open in `signoff/pending`. At
+sf_cold_low the gain is 39.0 dB at vcm - 0.179 V, inside the 176.3 mV output range that the loop
+needs (`next:relaxed_ota:output_swing`). The reference's level spreads by 33.3 mV sigma under
+mismatch there, and 9 of 60 copies leave the input window (`next:relaxed_ota:vcm_mismatch`). With
+the block's own input pair on its pin, as in the second integrator, the settling error reaches
+322.1 uV at ss_cold_low against the 300 uV row, which the row's bench leaves out
+(`relaxed_ota:spec:vcm_settling`).
+
 ### Running the flow
 
 Size the block, with the modulator study, the tables and the views, from the top of the repository:
@@ -835,7 +846,8 @@ so the reference's noise and supply ripple count in them.
 The predicted bandwidth and phase margin lie below the schematic's, because the prediction takes the
 MIM corners and the first block's wiring allowance, which the schematic runs leave out. The worst
 offset corner differs, because the sigma of 30 copies scatters by about 13%. Every row is met on the
-schematic, so `signoff/pending` lists the rows only because no layout exists yet.
+schematic, so `signoff/pending` lists the binding rows because no layout exists yet, and the
+review's findings above as rows of their own.
 
 ## Testbenches
 
