@@ -911,8 +911,8 @@ stay open.
        vcm - 0.1 V. The offset bench measures vout - vcm, so verification never sees it.
      - Open. The first block's reference has the same structure.
      - ``review/vcm_mismatch.py`` (``vcm_mismatch_60.txt``, ``vcm_mismatch_split.txt``,
-       ``vcm_mismatch_hot.txt``), ``review/headroom_lowcopy.py sf_cold_low`` and
-       ``review/headroom_highcopy.py ss_hot_low``; ``next:relaxed_ota:vcm_mismatch`` in
+       ``vcm_mismatch_hot.txt``), ``review/headroom.py sf_cold_low -0.118`` and
+       ``review/headroom.py ss_hot_low 0.074``; ``next:relaxed_ota:vcm_mismatch`` in
        ``signoff/pending``.
    * - 3
      - The settling row's bench leaves out the block's own input pair, which hangs on its pin. In a

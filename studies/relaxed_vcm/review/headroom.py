@@ -1,4 +1,5 @@
 # Headroom of every device at vcm and vcm +/- 0.1 V
+# An optional second argument moves the centre, in volts from vcm, to reach a mismatch copy's level
 import sys
 from common import pick, deck, run_all
 
@@ -6,7 +7,8 @@ P, N, NR = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "sky130
 DEVICES = {"M1": P, "M2": P, "M3": N, "M4": N, "M5": P, "M6": N, "M7": P, "M8": P, "M10": P, "M11": N,
            "MLA": P, "MLN": NR, "MLP": P, "MLS": N, "MB1": P, "MB2": P, "MB3": N, "MB4": N, "MB5": P,
            "MB6": N, "MB7": N, "MB8": P, "MB9": P}
-SHIFTS = {"lo": -0.1, "mid": 0.0, "hi": 0.1}
+CENTRE = float(sys.argv[2]) if len(sys.argv) > 2 else 0.0
+SHIFTS = {"lo": round(CENTRE - 0.1, 3), "mid": CENTRE, "hi": round(CENTRE + 0.1, 3)}
 
 
 def body():
@@ -27,7 +29,7 @@ def body():
 
 def main():
     corners = pick(sys.argv[1] if len(sys.argv) > 1 else "all")
-    jobs = [(deck(corner, body(), "headroom of every device"), f"headroom_{corner.name}") for corner in corners]
+    jobs = [(deck(corner, body(), "headroom of every device"), f"headroom_{CENTRE:+.3f}_{corner.name}") for corner in corners]
     results = run_all(jobs)
     print("corner vcm_mid | least VDS-VDSAT per shift (mV, device) | devices under 50 mV")
     for corner, (values, log) in zip(corners, results):

@@ -13,12 +13,15 @@ Write the netlist first, then run a script from the top of the repository:
 A corner list is `all` or comma-separated corner names of `signoff/relaxed_ota.limits.toml`. Runs go to
 `build/studies/relaxed_vcm/review/`. Each `*.txt` file holds what the script of the same stem printed
 in the review run, and `other_results.txt` holds the figures that other scripts printed to the
-console, each under its command (written there as `review/NAME.py`, from the review's checkout).
+console, each under its command (written there as `review/NAME.py`, from the review's checkout). The
+review ran `headroom_lowcopy.py` and `headroom_highcopy.py`, copies of `headroom.py` with the centre
+moved, which `headroom.py` now takes as its second argument; the figures named in
+`doc/design_review.rst` were run again with it (see the end of `other_results.txt`).
 
 | Script | Checks |
 |---|---|
 | `headroom.py` | VDS - VDSAT of every device with the inputs at vcm and vcm plus and minus 0.1 V |
-| `headroom_lowcopy.py`, `headroom_highcopy.py` | the same at the lowest and highest vcm of the mismatch draw |
+| `headroom.py CORNERS CENTRE` | the same about a level CENTRE volts from vcm, such as the lowest (-0.118) and highest (+0.074) copies of the mismatch draw |
 | `mlp_point.py` | operating point of the reference's diode MLP |
 | `swing.py` | open-loop gain against output level with both inputs at vcm |
 | `x2_range.py` | the largest integrator outputs in the project's model |
