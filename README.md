@@ -256,9 +256,12 @@ block's grid takes, and the guard-ring, DRC and LVS checks of one sizing of each
 
 `tests/test_layout_cells.py` builds both blocks' scripts from their sizings and checks the cell name,
 every device at its size, the matched rows, the guard rings (in the plan and with
-`ansatz-sizer check-guard-ring` on Magic's GDS), the inputs and the aspect ratio. Until
-`designs/relaxed_ota/sizing.toml` is committed it uses `tests/cases/layout/relaxed_ota_provisional.toml`,
-a copy of the provisional sizing in `studies/relaxed_vcm/provisional/`.
+`ansatz-sizer check-guard-ring` on Magic's GDS), the inputs and the aspect ratio. It takes the
+committed `designs/relaxed_ota/sizing.toml`, and its variant tests start from
+`tests/cases/layout/relaxed_ota_provisional.toml`, a copy of the provisional sizing in
+`studies/relaxed_vcm/provisional/`. The committed relaxed sizing takes placement variant 2 at an
+aspect ratio of 1.44 (`ansatz-sizer layout --sizing designs/relaxed_ota/sizing.toml --out
+build/relaxed_ota` on commit c7b8fe0, 2026-12-25). DRC and LVS have not been run on it yet.
 
 The provisional relaxed sizing gives the cell below (commit de980d0, 25 December 2026). The checks
 were run with `signoff run --only drc,lvs,pex,lef` on a draft configuration of the cell with
