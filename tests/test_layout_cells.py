@@ -150,7 +150,7 @@ def relaxed_variant(tmp_path, **changes):
 def test_first_variant_is_the_standing_floorplan():
     assert layout.VARIANTS[0] == layout.Variant(layout.placement.ONE_ROW_WIDTH, "apart", "own", 0, "east", 0.0, 0.0)
     assert len(set(layout.VARIANTS)) == len(layout.VARIANTS)
-    for path in (FIRST, RELAXED, CASES / "sizing.toml"):
+    for path in (FIRST, CASES / "relaxed_ota_provisional.toml", CASES / "sizing.toml"):
         assert layout.plan(load(path)).placement.variant == layout.VARIANTS[0], path.name
 
 

@@ -200,7 +200,10 @@ def numbered_deck(index, steps):
                       ".endc", ".end"]) + "\n"
 
 
-def test_run_many_keeps_order(runs_folder):
+def test_run_many_keeps_order(runs_folder, monkeypatch):
+    # Let this worker run two at once even where its share of the cores is one, because the order can
+    # only be seen when the long run starts first and ends last
+    monkeypatch.setattr(spice, "CONCURRENCY", None)
     jobs = [(numbered_deck(0, 400000), "many_long", ("index",)),
             (numbered_deck(1, 100), "many_short", ("index",)),
             (numbered_deck(2, 100), "many_short", ("index",))]
