@@ -4,6 +4,8 @@ PYTHON ?= python3
 VENV := .venv
 HDL21_VENV := .venv-hdl21
 JOBS ?= $(shell nproc)
+# Test workers take two cores each, so that a module's shared simulations run two at a time
+TEST_WORKERS ?= $(shell expr $(JOBS) / 2 \| 1)
 CONFIG := signoff/integrator_ota.toml
 SECOND := requirements/second_integrator.toml
 SECOND_CONFIG := signoff/relaxed_ota.toml
@@ -47,6 +49,7 @@ run: venv
 	$(VENV)/bin/ansatz-sizer run -j $(JOBS) && \
 	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS) && \
 	$(VENV)/bin/ansatz-sizer size --requirement $(SECOND) -j $(JOBS) && \
+	$(VENV)/bin/ansatz-sizer netlist --sizing designs/relaxed_ota/sizing.toml && \
 	echo "== stage run took $$(( $$(date +%s) - started )) s"
 
 # Rebuild the netlist, layout and symbol from the committed sizing with the package in this folder,
@@ -57,7 +60,7 @@ views:
 	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli symbol
 
 pytest: run
-	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10
+	$(VENV)/bin/pytest -v -n $(TEST_WORKERS) --dist loadgroup --durations=10
 
 verify-short: run
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS)
@@ -76,7 +79,7 @@ datasheet: venv
 test: run
 	@status=0; started=$$(date +%s); \
 	stage() { echo "== stage $$1 took $$(( $$(date +%s) - started )) s"; started=$$(date +%s); }; \
-	$(VENV)/bin/pytest -v -n $(JOBS) --durations=10 || status=1; stage pytest; \
+	$(VENV)/bin/pytest -v -n $(TEST_WORKERS) --dist loadgroup --durations=10 || status=1; stage pytest; \
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; stage verify-short; \
 	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS) || status=1; stage verify-short-second; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; stage signoff; \

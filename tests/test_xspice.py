@@ -14,6 +14,9 @@ REQUIREMENT = ROOT / "requirements" / "first_integrator.toml"
 REFERENCE = Amplifier(1e4, 20e6, 40e6)
 JOBS = 2
 
+# Keep the module on one test worker, so that its loops are simulated once
+pytestmark = pytest.mark.xdist_group("xspice")
+
 # Least first decision at which the two loops part, and the largest x1 difference before it. Both
 # loops part after 87 to 452 samples at the least point x 1.25, with x1 within 0.42 mV. The model
 # without its sampling phase leaves 1.5 mV to 4.4 mV in x1 there.

@@ -920,6 +920,32 @@ the extracted netlist from 30 s, 82 s and 160 s to 13 s, 34 s and 42 s. Before i
 runs of the first sign-off of this layout took 218.6 CPU-minutes, and its spec check 1975 s of
 wall time with `-j 8`.
 
+### CI
+
+`.ci/run` on a clean clone of cd47027 (2026-12-25, 8 cores, empty HOME, `JOBS` left at the core count)
+passed in 52 min 37 s. `make test` prints the time of each stage:
+
+| Stage | Time |
+|---|---|
+| system packages | 3 s |
+| virtual environments | 43 s |
+| `make run` (both modulator studies, tables, both sizings, views) | 253 s |
+| pytest (784 passed, 5 listed misses) | 1720 s |
+| `verify --short`, first block | 70 s |
+| `verify --short`, relaxed block | 48 s |
+| `signoff run signoff/integrator_ota.toml` | 877 s |
+| `signoff run signoff/relaxed_ota.toml` | 0 s |
+| datasheet against the committed one | 46 s |
+| `check-model` | 94 s |
+| guard-ring and modulator checks | 2 s |
+
+Two things in that run were changed afterwards. The pytest stage was held up by the module-scoped
+XSPICE loops of `tests/test_xspice.py`, which two workers each simulated at one run at a time
+(1651 s and 1638 s of fixture set-up), so the tests now run on half as many workers as `JOBS`, each
+with two cores, and that module stays on one worker (`--dist loadgroup`). The relaxed block's
+sign-off took 0 s because `make run` wrote no netlist of that cell, so every row stopped on the
+missing `build/relaxed_ota/bias.spice` and stood open; `make run` now writes it.
+
 ## Sizing against an optimizer
 
 The lab manual's optimization script (Integrated Heterogeneous Systems Design, Lab Manual,
