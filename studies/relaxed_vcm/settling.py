@@ -3,6 +3,7 @@
 import argparse
 
 from common import FIRST, SECOND, built, finish, names, run_all, say, vcm_load
+from ansatz_sizer.size import shown
 
 # Source of vcm, the cell whose reference drives the pin, and the shares on it
 CASES = {
@@ -22,7 +23,7 @@ if __name__ == "__main__":
     cell, first_share, second_share = CASES[args.case]
     chosen = names(args.corners)
     folder = built(cell, args.net)
-    say(f"{args.case}: {cell} from {folder}, first integrator's share {'on' if first_share else 'off'}, "
+    say(f"{args.case}: {cell} from {shown(folder)}, first integrator's share {'on' if first_share else 'off'}, "
         f"second integrator's sampling capacitor {'on' if second_share else 'off'}")
     jobs = [(vcm_load(name, folder, cell, first_share, second_share), f"{args.case}_{name}",
              ("vcm_quiet", "vcm_error_uv", "error_phase1_uv")) for name in chosen]
