@@ -43,21 +43,20 @@ model: venv
 	mv build/model/second_integrator_figures.txt studies/second_integrator/recorded.txt
 
 # Sweep the tables, size from the default requirement and build every view, then search the second
-# integrator's least figures and size the relaxed OTA on the same tables
+# integrator's least figures, size the relaxed OTA on the same tables and build its views
 run: venv
 	@started=$$(date +%s); \
 	$(VENV)/bin/ansatz-sizer run -j $(JOBS) && \
 	$(VENV)/bin/ansatz-sizer model --integrator second -j $(JOBS) && \
 	$(VENV)/bin/ansatz-sizer size --requirement $(SECOND) -j $(JOBS) && \
-	$(VENV)/bin/ansatz-sizer netlist --sizing designs/relaxed_ota/sizing.toml && \
+	$(VENV)/bin/ansatz-sizer run --requirement $(SECOND) --from-sizing && \
 	echo "== stage run took $$(( $$(date +%s) - started )) s"
 
-# Rebuild the netlist, layout and symbol from the committed sizing with the package in this folder,
-# as the planted layout faults do in their copies, where the venv points at the original
+# Rebuild both blocks' netlists, symbols and layouts from their committed sizings with the package in
+# this folder, as the planted layout faults do in their copies, where the venv points at the original
 views:
-	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli netlist
-	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli layout
-	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli symbol
+	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli run --from-sizing
+	env PYTHONPATH=. $(PYTHON) -m ansatz_sizer.cli run --requirement $(SECOND) --from-sizing
 
 pytest: run
 	$(VENV)/bin/pytest -v -n $(TEST_WORKERS) --dist loadgroup --durations=10
