@@ -74,23 +74,32 @@ datasheet: venv
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS)
 
 # Run every check, then print the open items whether or not one failed. The datasheet is written
-# again from this run's report and must agree with the committed one.
+# again from this run's report and must agree with the committed one. The failed stages and tests are
+# printed again last, because CI shows the end of the output.
 test: run
-	@status=0; started=$$(date +%s); \
+	@status=0; failed=""; started=$$(date +%s); mkdir -p build/test; \
 	stage() { echo "== stage $$1 took $$(( $$(date +%s) - started )) s"; started=$$(date +%s); }; \
-	$(VENV)/bin/pytest -v -n $(TEST_WORKERS) --dist loadgroup --durations=10 || status=1; stage pytest; \
-	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || status=1; stage verify-short; \
-	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS) || status=1; stage verify-short-second; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; stage signoff; \
-	signoff run $(SECOND_CONFIG) -j $(JOBS) || status=1; stage signoff-second; \
+	fail() { status=1; failed="$$failed $$1"; }; \
+	{ $(VENV)/bin/pytest -v -rfE -n $(TEST_WORKERS) --dist loadgroup --durations=10; echo $$? > build/test/pytest.status; } \
+		2>&1 | tee build/test/pytest.log; \
+	test "$$(cat build/test/pytest.status)" = 0 || fail pytest; stage pytest; \
+	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || fail verify-short; stage verify-short; \
+	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS) || fail verify-short-second; \
+	stage verify-short-second; \
+	signoff run $(CONFIG) -j $(JOBS) || fail signoff; stage signoff; \
+	signoff run $(SECOND_CONFIG) -j $(JOBS) || fail signoff-second; stage signoff-second; \
 	rm -f build/datasheet/datasheet.md; \
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \
-		--against designs/integrator_ota/datasheet.md || status=1; stage datasheet; \
-	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; stage check-model; \
-	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; stage check-guard-ring; \
-	$(VENV)/bin/ansatz-sizer check-modulator || status=1; stage check-modulator; \
+		--against designs/integrator_ota/datasheet.md || fail datasheet; stage datasheet; \
+	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || fail check-model; stage check-model; \
+	$(VENV)/bin/ansatz-sizer check-guard-ring || fail check-guard-ring; stage check-guard-ring; \
+	$(VENV)/bin/ansatz-sizer check-modulator || fail check-modulator; stage check-modulator; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \
+	if [ $$status -ne 0 ]; then \
+		echo "Failed stages:$$failed"; \
+		grep -E '^(FAILED|ERROR) ' build/test/pytest.log || true; \
+	else echo "Every stage passed"; fi; \
 	exit $$status
 
 clean:

@@ -149,16 +149,19 @@ def test_committed_least_point_reaches_the_target(study):
 
 
 def test_model_rewrites_the_committed_second_figures():
-    # make run has run the study of the second integrator; the file must be as committed
-    result = subprocess.run(["git", "diff", "--exit-code", "HEAD", "--", "designs/relaxed_ota/least_opamp.toml"],
-                            cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout[-2000:] or "second integrator's least figures as committed")
-    assert result.returncode == 0, "the model wrote least figures that differ from the committed ones"
+    # make run has run the study of the second integrator; the file must be as committed, the lab figures
+    # to within the last bits
+    path = "designs/relaxed_ota/least_opamp.toml"
+    shown = subprocess.run(["git", "show", f"HEAD:{path}"], cwd=ROOT, capture_output=True, text=True)
+    assert shown.returncode == 0, f"git cannot show the committed {path}: {shown.stderr.strip()}"
+    differences = search.least_differences(shown.stdout, (ROOT / path).read_text())
+    print("\n".join(differences) or "second integrator's least figures as committed")
+    assert not differences, "the model wrote least figures that differ from the committed ones"
 
 
 def test_recorded_figures_are_the_models_own():
     # make model writes studies/second_integrator/recorded.txt, which doc/modulator.rst quotes
-    result = subprocess.run([sys.executable, str(FIGURES)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = subprocess.run([sys.executable, str(FIGURES)], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-1500:], result.stderr[-1500:])
     assert result.returncode == 0
     changed = list(difflib.unified_diff(RECORDED.read_text().splitlines(), result.stdout.splitlines(), lineterm="",

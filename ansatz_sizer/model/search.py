@@ -354,6 +354,50 @@ def read_least(path=LEAST, section="sky130", keys=("gain_db", "slew_vus", "gbw_m
     return values
 
 
+# Relative spread allowed between two writings of a lab-loop figure. The grid points come from numpy's
+# power and log, whose last bit can differ between CPUs that take different SIMD paths.
+LAB_TOLERANCE = 1e-12
+
+
+def least_differences(committed, written, tolerance=LAB_TOLERANCE):
+    """Lines in which two least-figure files disagree: the [lab] figures beyond the relative tolerance, every
+    other line in full. Raises ModelError when either text is not such a file."""
+    tables = []
+    for name, text in (("committed", committed), ("written", written)):
+        try:
+            tables.append(tomllib.loads(text))
+        except tomllib.TOMLDecodeError as error:
+            raise ModelError(f"the {name} least figures do not parse: {error}") from error
+        if not isinstance(tables[-1].get("lab"), dict) or not tables[-1]["lab"]:
+            raise ModelError(f"the {name} least figures have no [lab] table")
+    first, second = tables
+    differences = []
+
+    # Compare the lab figures by value
+    for key in sorted(set(first["lab"]) | set(second["lab"])):
+        old, new = first["lab"].get(key), second["lab"].get(key)
+        numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (old, new))
+        if not numbers or not math.isclose(old, new, rel_tol=tolerance, abs_tol=0.0):
+            differences.append(f"[lab] {key}: {old!r} committed, {new!r} written")
+
+    # Compare every other line as text
+    def other_lines(text):
+        lines, section = [], None
+        for line in text.splitlines():
+            if line.startswith("["):
+                section = line.strip()
+            elif section == "[lab]" and "=" in line:
+                continue
+            lines.append(line)
+        return lines
+
+    old_lines, new_lines = other_lines(committed), other_lines(written)
+    if len(old_lines) != len(new_lines):
+        differences.append(f"{len(old_lines)} other lines committed, {len(new_lines)} written")
+    differences += [f"committed {old!r}, written {new!r}" for old, new in zip(old_lines, new_lines) if old != new]
+    return differences
+
+
 def figures_text(figures):
     return ", ".join(f"{value:.2f}" for value in figures) + f" dB, least {least_over_set(figures):.2f} dB"
 
