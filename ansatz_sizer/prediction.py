@@ -9,7 +9,7 @@ import numpy as np
 
 from . import pdk_file
 from .lut import FINGER_WIDTH, corner_key
-from .requirement import FactorError, factors_of, factors_path
+from .requirement import FactorError, factors_path, read_factors
 
 # Kind, length and finger-count keys of each transistor
 DEVICES = {
@@ -368,6 +368,21 @@ def common_window(windows):
     return max(lows), min(highs)
 
 
+def measured_geometry(design, geometry):
+    """Which candidates have the pair and mirror that the offset factors were measured on. A factor below 1
+    is taken only for those, because it was seen to change with the pair's length; any other candidate
+    takes at least 1. With no geometry, as for factors given by hand, every candidate counts as measured."""
+    count = len(np.atleast_1d(design["nf1"]))
+    if geometry is None:
+        return np.ones(count, dtype=bool)
+    same = np.ones(count, dtype=bool)
+    for name, (kind, length, fingers) in (("M1", ("pfet", "l1", "nf1")), ("M3", ("nfet", "l3", "nf3"))):
+        l, w, nf = geometry[name]
+        same &= np.isclose(np.asarray(design[length], dtype=float), l) & (np.asarray(design[fingers]) == nf)
+        same &= bool(np.isclose(w, FINGER_WIDTH[kind]))
+    return same
+
+
 def predict(tables, corners, design, requirement, levels, exact=True, mim=True, offset_factors=True):
     """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates), with the
     reference's (vcm, current) at each corner. With mim, the Miller capacitor takes its high corner for
@@ -377,10 +392,15 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True, 
     process; a mapping of process to factor stands in for the committed file, and False leaves it out."""
     if len(levels) != len(corners):
         raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
+    geometry = None
     try:
-        factors = factors_of(factors_path(requirement.cell)) if offset_factors is True else dict(offset_factors or {})
+        if offset_factors is True:
+            factors, geometry, _ = read_factors(factors_path(requirement.cell))
+        else:
+            factors = dict(offset_factors or {})
     except FactorError as error:
         raise PredictionError(str(error)) from error
+    measured = measured_geometry(design, geometry)
     unknown = sorted({corner.process for corner in corners} - set(factors)) if offset_factors else []
     if unknown:
         raise PredictionError(f"no offset factor for process {', '.join(unknown)}")
@@ -404,7 +424,8 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True, 
             figures[room].append(shifted.headroom())
             figures[name].append(20 * np.log10(shifted.gain()))
         systematic, sigma = circuit.offset()
-        sigma = sigma * factors.get(corner.process, 1.0)
+        factor = factors.get(corner.process, 1.0)
+        sigma = sigma * np.where(measured, factor, max(factor, 1.0))
         circuit.mim = high
         miller = circuit.miller()
         caps = circuit.capacitances()

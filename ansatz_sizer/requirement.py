@@ -116,6 +116,7 @@ class Requirement:
     grid: Grid
     modulator: Modulator
     source: Path
+    steps: int = 1
 
 
 def read_section(data, name, keys, path, others=()):
@@ -339,7 +340,7 @@ def read_order(data, path, margins):
     search = data.get("search")
     if not isinstance(search, dict):
         raise RequirementError(f"{path}: missing [search] table")
-    unknown = sorted(set(search) - {"spend", "relax"})
+    unknown = sorted(set(search) - {"spend", "relax", "steps"})
     if unknown:
         raise RequirementError(f"{path}: [search] has unknown keys {', '.join(unknown)}")
     relax = search.get("relax", [])
@@ -348,7 +349,10 @@ def read_order(data, path, margins):
     spend = search.get("spend", [])
     if not isinstance(spend, list) or any(key not in margins for key in spend) or len(set(spend)) != len(spend):
         raise RequirementError(f"{path}: [search] spend must list distinct margins of {', '.join(margins)}")
-    return tuple(relax), tuple(spend)
+    steps = search.get("steps", 1)
+    if isinstance(steps, bool) or not isinstance(steps, int) or not 1 <= steps <= 10:
+        raise RequirementError(f"{path}: [search] steps must be a whole number from 1 to 10, not {steps!r}")
+    return tuple(relax), tuple(spend), steps
 
 
 def load_requirement(path=REQUIREMENT):
@@ -376,7 +380,7 @@ def load_requirement(path=REQUIREMENT):
         raise RequirementError(f"{path}: [margins] a supply margin of {margins['supply_current']} leaves no current")
     headroom = read_section(data, "headroom", ("margin_v", "step_v"), path)
     wiring = read_section(data, "wiring", WIRING, path)
-    relax, spend = read_order(data, path, margins)
+    relax, spend, steps = read_order(data, path, margins)
     grid = read_grid(data, path)
 
     # Modulator, and the cell that serves the integrator it searches
@@ -387,7 +391,7 @@ def load_requirement(path=REQUIREMENT):
                                f"{modulator.integrator} integrator")
     return Requirement(cell, kit, block["cload_pf"] * 1e-12, margins, headroom["margin_v"], headroom["step_v"],
                        {key[:-3]: value * 1e-15 for key, value in wiring.items()}, relax, spend, grid, modulator,
-                       path)
+                       path, steps)
 
 
 def is_committed(path):

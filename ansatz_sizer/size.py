@@ -68,6 +68,7 @@ class Plan:
     spent: tuple
     relaxed: tuple
     goals: dict
+    left: dict = dataclasses.field(default_factory=dict)
 
 
 def signoff_files(cell=None):
@@ -190,15 +191,25 @@ def shortfall(figures, goals, row_limits):
 
 
 def spent(requirement, keys):
-    """The requirement with the margins named set to zero."""
-    return dataclasses.replace(requirement, margins={key: 0.0 if key in keys else value
+    """The requirement with the margins named set to zero, or to the fraction left of each where keys holds
+    (name, fraction) pairs."""
+    left = dict(key if isinstance(key, tuple) else (key, 0.0) for key in keys)
+    return dataclasses.replace(requirement, margins={key: value * left.get(key, 1.0)
                                                      for key, value in requirement.margins.items()})
 
 
 def attempts(requirement):
     """(rows given up, margins spent) in the order they are tried: every margin in the requirement's order
-    before the next row is given up, and the fewest margins spent for each set of rows."""
-    margins = [tuple(requirement.spend[:count]) for count in range(len(requirement.spend) + 1)]
+    before the next row is given up, and the fewest margins spent for each set of rows. With [search] steps
+    above 1, each margin is spent in that many equal steps, and an entry names (margin, fraction left)."""
+    steps = requirement.steps
+    if steps == 1:
+        margins = [tuple(requirement.spend[:count]) for count in range(len(requirement.spend) + 1)]
+    else:
+        margins = [()]
+        for count, key in enumerate(requirement.spend):
+            done = tuple((name, 0.0) for name in requirement.spend[:count])
+            margins += [done + ((key, (steps - step) / steps),) for step in range(1, steps + 1)]
     return [(tuple(requirement.relax[:count]), keys) for count in range(len(requirement.relax) + 1)
             for keys in margins]
 
@@ -356,7 +367,9 @@ def choose(found, supply, row_limits, requirement, confirm):
             exact = shortfall(figures, goals, row_limits)
             if all(exact[row][0] <= 0 for row in kept):
                 unmet = [row for row, miss in exact.items() if miss[0] > 0]
-                return int(index), rank, figures, unmet, Plan(tuple(keys), tuple(relaxed), goals)
+                names = tuple(key[0] if isinstance(key, tuple) else key for key in keys)
+                left = {key[0]: key[1] for key in keys if isinstance(key, tuple)}
+                return int(index), rank, figures, unmet, Plan(names, tuple(relaxed), goals, left)
     return None
 
 
@@ -427,7 +440,7 @@ def search(tables, corners, requirement, row_limits, levels, log=print):
     if chosen is not None:
         index, rank, figures, unmet, plan = chosen
         log(f"chosen: candidate {index}, rank {rank + 1} of the eligible; margins spent: "
-            f"{', '.join(plan.spent) or 'none'}; rows given up: {', '.join(plan.relaxed) or 'none'}; "
+            f"{', '.join(key + (f' ({plan.left[key]:.2g} left)' if plan.left.get(key) else '') for key in plan.spent) or 'none'}; rows given up: {', '.join(plan.relaxed) or 'none'}; "
             f"misses {', '.join(unmet) or 'nothing'}")
         return take(design, np.array([index])), figures, unmet, plan
 
@@ -530,7 +543,8 @@ def plan_text(plan, requirement):
     """What the search spent and gave up, in a sentence or two."""
     if plan is None:
         return []
-    spent_text = ", ".join(f"{key} ({requirement.margins[key]:g} to 0)" for key in plan.spent)
+    spent_text = ", ".join(f"{key} ({requirement.margins[key]:g} to "
+                           f"{requirement.margins[key] * plan.left.get(key, 0.0):.4g})" for key in plan.spent)
     lines = [f"Margins spent, in the requirement's order: {spent_text or 'none'}.",
              f"Rows given up: {', '.join(plan.relaxed) or 'none'}."]
     return lines + [""]

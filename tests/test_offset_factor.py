@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from ansatz_sizer import ROOT, lut, offset_factor, size
-from ansatz_sizer.prediction import PredictionError, predict
+from ansatz_sizer import ROOT, lut, offset_factor, prediction, size
+from ansatz_sizer.prediction import PredictionError, measured_geometry, predict
 from ansatz_sizer.requirement import load_requirement
 from ansatz_sizer.sizing import load
 from ansatz_sizer.spice import TYPICAL
@@ -81,3 +81,59 @@ def test_a_process_without_a_factor_is_refused(tmp_path):
     with pytest.raises(PredictionError, match="no offset factor for process tt"):
         predict(lut.load_tables([TYPICAL]), [TYPICAL], size.design_from_sizing(sizing), requirement,
                 size.levels_of(sizing, [TYPICAL]), exact=False, offset_factors={"ss": 1.0})
+
+
+# Factors below 1 on other geometries
+
+GEOMETRY = {"M1": [0.75, 2, 24], "M3": [1.5, 1, 8]}
+
+
+@pytest.mark.parametrize("order", ["measured_first", "other_first"])
+def test_only_the_measured_pair_and_mirror_count_as_measured(order):
+    rows = [(0.75, 24, 1.5, 8), (1.0, 20, 1.5, 8)]
+    rows = rows if order == "measured_first" else rows[::-1]
+    design = {"l1": np.array([row[0] for row in rows]), "nf1": np.array([row[1] for row in rows]),
+              "l3": np.array([row[2] for row in rows]), "nf3": np.array([row[3] for row in rows])}
+    measured = measured_geometry(design, GEOMETRY)
+    assert list(measured) == [row == (0.75, 24, 1.5, 8) for row in rows]
+
+
+@pytest.mark.parametrize("change", [("l3", 1.0), ("nf3", 4), ("nf1", 20), ("l1", 1.0)])
+def test_one_device_off_the_measured_geometry_is_another(change):
+    design = {"l1": np.array([0.75]), "nf1": np.array([24]), "l3": np.array([1.5]), "nf3": np.array([8])}
+    assert measured_geometry(design, GEOMETRY)[0]
+    design[change[0]] = np.array([change[1]])
+    assert not measured_geometry(design, GEOMETRY)[0]
+
+
+def test_without_a_geometry_every_candidate_counts_as_measured():
+    design = {"l1": np.array([0.75, 1.0]), "nf1": np.array([24, 20]), "l3": np.array([1.5, 1.5]),
+              "nf3": np.array([8, 8])}
+    assert measured_geometry(design, None).all()
+
+
+@pytest.mark.parametrize("factor, other", [(0.96, 1.0), (1.02, 1.02)])
+def test_a_factor_below_one_serves_only_its_own_geometry(tmp_path, monkeypatch, factor, other):
+    # The committed relaxed sizing against a factors file of its own geometry and of another
+    requirement = load_requirement(ROOT / "requirements" / "second_integrator.toml")
+    sizing = load(ROOT / "designs" / "relaxed_ota" / "sizing.toml")
+    design = size.design_from_sizing(sizing)
+    own = {"M1": [float(design["l1"][0]), 2, int(design["nf1"][0])],
+           "M3": [float(design["l3"][0]), 1, int(design["nf3"][0])]}
+    tables = lut.load_tables([TYPICAL])
+    levels = size.levels_of(sizing, [TYPICAL])
+    plain, _ = predict(tables, [TYPICAL], design, requirement, levels, exact=False, offset_factors=False)
+    sigmas = {}
+    for name, geometry in (("own", own), ("other", {"M1": [own["M1"][0], 2, own["M1"][2] + 4], "M3": own["M3"]})):
+        text = "[sizing]\n" + "".join(f"{key} = {value}\n" for key, value in geometry.items())
+        for process in ("tt", "ss", "ff", "sf", "fs"):
+            text += (f"[process.{process}]\ncorner = \"typical\"\nsamples = 120\nmeasured_sigma_mv = 1.0\n"
+                     f"predicted_sigma_mv = 1.0\nfactor = {factor}\n")
+        path = tmp_path / f"{name}.toml"
+        path.write_text(text)
+        monkeypatch.setattr(prediction, "factors_path", lambda cell=None, path=path: path)
+        figures, _ = predict(tables, [TYPICAL], design, requirement, levels, exact=False)
+        sigmas[name] = figures["sigma_mv"][0, 0]
+    print(f"sigma {plain['sigma_mv'][0, 0]:.4f} mV plain, {sigmas['own']:.4f} own, {sigmas['other']:.4f} other")
+    assert sigmas["own"] == pytest.approx(factor * plain["sigma_mv"][0, 0])
+    assert sigmas["other"] == pytest.approx(other * plain["sigma_mv"][0, 0])

@@ -280,9 +280,16 @@ def test_a_sizing_whose_cell_is_not_an_identifier_is_refused(tmp_path):
 
 # Layout of a cell whose sign-off configuration names none yet
 
-def test_run_lays_out_only_a_cell_whose_configuration_names_a_layout():
+def test_run_lays_out_both_committed_cells():
     print({cell: run.layout_named(cell) for cell in ("integrator_ota", "relaxed_ota")})
     assert run.layout_named("integrator_ota") is True
+    assert run.layout_named("relaxed_ota") is True
+
+
+def test_run_skips_the_layout_of_a_cell_whose_configuration_names_none(tmp_path, monkeypatch):
+    config = tmp_path / "nokit.toml"
+    config.write_text('[library]\ncells = ["relaxed_ota"]\nlayout = ""\n')
+    monkeypatch.setattr(size, "signoff_files", lambda cell=None: (tmp_path / "nokit.limits.toml", config))
     assert run.layout_named("relaxed_ota") is False
 
 

@@ -2,6 +2,7 @@
 
 import math
 import subprocess
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -290,6 +291,45 @@ def test_project_rows_go_before_offset(requirement, goals, order):
     assert pair[index] is step_miss
     assert plan.relaxed == ("gain_at_step_low",)
     assert "input_offset" not in unmet
+
+
+@pytest.mark.parametrize("order", ["part_first", "part_second"])
+@pytest.mark.parametrize("steps", [1, 2])
+def test_a_margin_is_spent_in_steps(requirement, goals, order, steps):
+    # One candidate meets the offset goal with half its margin left, the other, cheaper, only with the
+    # whole margin spent. In one step the cheaper wins; in two the half step is tried first and the other wins.
+    half_left = {"vos_mv": 6.9, "pm_deg": 61.5, "idd_ua": 149.0}
+    none_left = {"vos_mv": 7.9, "pm_deg": 61.5, "idd_ua": 120.0}
+    pair = (half_left, none_left) if order == "part_first" else (none_left, half_left)
+    index, unmet, plan = pick(replace(requirement, steps=steps), goals, *pair)
+    assert unmet == [] and plan.relaxed == ()
+    assert plan.spent == ("supply_current", "input_offset")
+    if steps == 1:
+        assert pair[index] is none_left
+        assert plan.left == {}
+    else:
+        assert pair[index] is half_left
+        assert plan.left == {"supply_current": 0.0, "input_offset": 0.5}
+        assert "input_offset (0.3 to 0.15)" in size.plan_text(plan, requirement)[0]
+
+
+def test_steps_list_every_part_of_each_margin_in_order(requirement):
+    tried = [keys for relaxed, keys in size.attempts(replace(requirement, steps=2)) if relaxed == ()]
+    assert tried[:4] == [(), (("supply_current", 0.5),), (("supply_current", 0.0),),
+                         (("supply_current", 0.0), ("input_offset", 0.5))]
+    assert len(tried) == 1 + 2 * len(requirement.spend)
+    assert [keys for relaxed, keys in size.attempts(requirement) if relaxed == ()][:3] == [
+        (), ("supply_current",), ("supply_current", "input_offset")]
+
+
+@pytest.mark.parametrize("steps", ["0", "11", "true", "2.5", '"2"'])
+def test_steps_outside_one_to_ten_are_refused(tmp_path, steps):
+    text = REQUIREMENT.read_text()
+    path = tmp_path / "requirement.toml"
+    path.write_text(text.replace("[search]\n", f"[search]\nsteps = {steps}\n"))
+    assert f"steps = {steps}" in path.read_text()
+    with pytest.raises(RequirementError, match="steps must be a whole number"):
+        load_requirement(path)
 
 
 def test_spend_list_with_an_unknown_margin_is_refused(tmp_path):
