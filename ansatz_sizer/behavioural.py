@@ -10,30 +10,15 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT
-from .requirement import default_cell
+from .requirement import REQUIREMENT, RequirementError
 from .spice import SpiceError, corners_from_limits, header, run_many, spice_number
 from .topology import PORTS
+from .views import cell_views, shown
 
-# The block of the default requirement, whose sign-off run the model is carded from
-CELL = default_cell()
-
-SOURCE = ROOT / "designs" / CELL / f"{CELL}.va"
-MODULE = f"{CELL}_va"
-OUT = BUILD / "behavioural"
-OSDI = OUT / f"{CELL}.osdi"
-CARDS = OUT / "cards"
-CHECK_REPORT = OUT / "check.md"
-REPORT = BUILD / "signoff" / CELL / "report.json"
-LIMITS = ROOT / "signoff" / f"{CELL}.limits.toml"
-CONFIG = ROOT / "signoff" / f"{CELL}.toml"
-BENCHES = ROOT / "benches"
-BIAS = BUILD / CELL / "bias.spice"
-BIAS_INPUT = f"build/{CELL}/bias.spice"
-BIAS_INCLUDE = f".include $ROOT/build/{CELL}/bias.spice"
 COMPILER = "openvaf"
 
 # Tolerances of the model against the extracted block at typical
@@ -46,7 +31,9 @@ OFFSET_MV = 0.1
 # Limit on UGF against gain times the dominant pole, from the model's own parameters
 POLE_PRODUCT_FRACTION = 0.01
 
-# Rows the model carries: bench, figure, unit in values.csv, and how the worst is picked
+# Rows the model carries: bench, figure, unit in values.csv, and how the worst is picked. The worst is
+# sign-off's, the value nearest the row's limit, so the offset's is its greatest 3-sigma end (a row with
+# a maximum only), not the end of greatest magnitude.
 ROWS = {
     "gain": ("ac", "gain_db", "dB", "least"),
     "unity_gain_bandwidth": ("ac", "ugbw_mhz", "MHz", "least"),
@@ -54,7 +41,7 @@ ROWS = {
     "slew_rise": ("slew", "sr_rise_vus", "V/us", "least"),
     "slew_fall": ("slew", "sr_fall_vus", "V/us", "least"),
     "supply_current": ("supply", "idd_ua", "uA", "greatest"),
-    "input_offset": ("offset", "vos_mv", "mV", "magnitude"),
+    "input_offset": ("offset", "vos_mv", "mV", "greatest"),
 }
 OFFSET_ROW = "input_offset"
 
@@ -98,28 +85,32 @@ class SignoffRun:
         return f"signoff-{self.digest}"
 
 
-def shown(path):
-    path = Path(path)
+def views_of(views):
+    """The given views, or the default requirement's, with a requirement error as a model error."""
+    if views is not None:
+        return views
     try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
+        return cell_views(REQUIREMENT)
+    except RequirementError as error:
+        raise ModelError(str(error)) from error
 
 
-def read_report(path=REPORT):
+def read_report(path=None, views=None):
     """The sign-off run behind a report.json: its figures, its values table and its extracted netlist."""
-    path = Path(path)
+    views = views_of(views)
+    cell = views.cell
+    path = Path(path or views.report)
     try:
         raw = path.read_bytes()
     except OSError as error:
         raise ModelError(f"cannot read the sign-off report {path}: {error}; run 'signoff run "
-                         f"signoff/{CELL}.toml' first") from error
+                         f"{shown(views.config)}' first") from error
     try:
         report = json.loads(raw)
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"{path} is not JSON: {error}") from error
-    if not isinstance(report, dict) or report.get("name") != CELL:
-        raise ModelError(f"{path} is not a sign-off report of {CELL}")
+    if not isinstance(report, dict) or report.get("name") != cell:
+        raise ModelError(f"{path} is not a sign-off report of {cell}")
 
     # Worst figure of every carried row
     figures = report.get("figures")
@@ -133,7 +124,7 @@ def read_report(path=REPORT):
         worst[row] = float(value)
 
     # Extracted netlist, as the pex check names it
-    prefix = f"build/signoff/{CELL}/"
+    prefix = f"build/signoff/{cell}/"
     checks = report.get("checks")
     pex = checks.get("pex") if isinstance(checks, dict) else None
     items = pex.get("items") if isinstance(pex, dict) else None
@@ -146,19 +137,20 @@ def read_report(path=REPORT):
     netlist = path.parent / named[0][len(prefix):]
 
     inputs = report.get("inputs")
-    bias_hash = inputs.get(BIAS_INPUT) if isinstance(inputs, dict) else None
+    bias_hash = inputs.get(views.bias_input) if isinstance(inputs, dict) else None
     if not isinstance(bias_hash, str):
-        raise ModelError(f"{path} lists no input {BIAS_INPUT}")
+        raise ModelError(f"{path} lists no input {views.bias_input}")
     written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     return SignoffRun(path, hashlib.sha256(raw).hexdigest()[:8], str(report.get("verdict")),
                       written.strftime("%Y-%m-%d %H:%M UTC"), worst, path.parent / "spec" / "values.csv",
                       netlist, bias_hash)
 
 
-def all_corners():
+def all_corners(views=None):
     """The locked corners and the configuration's crossings, by name."""
+    views = views_of(views)
     corners = {}
-    for source in (LIMITS, CONFIG):
+    for source in (views.limits, views.config):
         try:
             found = corners_from_limits(source)
         except SpiceError as error:
@@ -217,11 +209,10 @@ def entries(values, row):
 
 
 def worst(pairs, sense):
-    """The worst (corner, value): least, greatest, or greatest in magnitude. The first of equals wins."""
+    """The worst (corner, value): least or greatest. The first of equals wins."""
     if not pairs:
         raise ModelError("no values to pick the worst from")
-    key = {"least": lambda pair: pair[1], "greatest": lambda pair: -pair[1],
-           "magnitude": lambda pair: -abs(pair[1])}[sense]
+    key = {"least": lambda pair: pair[1], "greatest": lambda pair: -pair[1]}[sense]
     return min(pairs, key=key)
 
 
@@ -272,7 +263,7 @@ def corner_figures(values, corner, corners, offset_worst=False):
 
 
 def read_bias(path=None):
-    path = BIAS if path is None else path
+    path = views_of(None).bias if path is None else path
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -330,19 +321,30 @@ def model_parameters(figures, pins, ibias):
     }
 
 
-def model_name(run, corner):
-    return f"{CELL}_{run.digest}_{corner}"
+def check_range(pins, corner):
+    """Refuse an output range that does not hold the corner's vcm, which a range bench misread gives."""
+    low, high = pins["headroom_low_v"], corner.vdd - pins["headroom_high_v"]
+    if not low < pins["vcm_v"] < high:
+        raise ModelError(f"the output range at {corner.name}, {low:.4f} V to {high:.4f} V, does not hold vcm "
+                         f"({pins['vcm_v']:.4f} V)")
 
 
-def card_text(run, corner, rows, figures, pins, parameters):
-    name = model_name(run, corner.name)
+def model_name(run, corner, cell):
+    return f"{cell}_{run.digest}_{corner}"
+
+
+def card_text(run, corner, rows, figures, pins, parameters, views=None):
+    views = views_of(views)
+    cell = views.cell
+    name = model_name(run, corner.name, cell)
+    benches = shown(views.benches)
     chosen = "typical" if rows == ["typical"] else "the worst " + ", ".join(row for row in rows if row != "typical")
-    lines = [f"* {CELL} behavioural card, {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
-             f"* Written by ansatz-sizer model-cards (ansatz_sizer/behavioural.py) for {MODULE} in "
-             f"designs/{CELL}/{CELL}.va. Do not edit.",
+    lines = [f"* {cell} behavioural card, {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
+             f"* Written by ansatz-sizer model-cards{views.option} (ansatz_sizer/behavioural.py) for {views.module} "
+             f"in {shown(views.source)}. Do not edit.",
              f"* Sign-off run {run.name}: {shown(run.report)}, verdict {run.verdict}, written {run.written}.",
              f"* Chosen for {chosen}. Figures from spec/values.csv of that run, pins and output range from",
-             "* benches/model_pins.sp and benches/model_range.sp on the run's extracted netlist at this corner.",
+             f"* {benches}/model_pins.sp and {benches}/model_range.sp on the run's extracted netlist at this corner.",
              f"* gain {figures['gain_db']:.3f} dB, unity-gain frequency {figures['ugbw_mhz']:.4g} MHz, "
              f"phase margin {figures['pm_deg']:.2f} deg,",
              f"* slew rates {figures['sr_rise_vus']:.4g} and {figures['sr_fall_vus']:.4g} V/us, "
@@ -350,15 +352,65 @@ def card_text(run, corner, rows, figures, pins, parameters):
              f"* vcm {pins['vcm_v']:.4f} V behind {pins['vcm_ohm']:.4g} Ohm, "
              f"input capacitance {pins['cin_ff']:.4g} fF,",
              f"* output range {pins['headroom_low_v']:.3f} V to vdd - {pins['headroom_high_v']:.3f} V",
-             f".model {name} {MODULE}"]
+             f".model {name} {views.module}"]
     lines += [f"+ {key}={spice_number(value)}" for key, value in parameters.items()]
-    lines += [f".subckt {CELL} {' '.join(PORTS)}", f"n{CELL} {' '.join(PORTS)} {name}", f".ends {CELL}"]
+    lines += [f".subckt {cell} {' '.join(PORTS)}", f"n{cell} {' '.join(PORTS)} {name}", f".ends {cell}"]
     return "\n".join(lines) + "\n"
 
 
-def compile_model(source=SOURCE, out=OSDI, compiler=COMPILER, log=print):
+def source_parts(views, template=None):
+    """The model of a cell other than the default requirement's, as its header and body: the default cell's
+    model, which is kept by hand, with the title and the module renamed."""
+    base = views_of(None)
+    if views.cell == base.cell:
+        raise ModelError(f"{shown(base.source)} is the model that the other cells' are written from, and is kept "
+                         "by hand")
+    template = Path(template or base.source)
+    try:
+        text = template.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read the model {template}: {error}") from error
+    title = f"// {base.cell} behavioural model\n"
+    heading = f"module {base.module}("
+    if not text.startswith(title) or text.count(heading) != 1:
+        raise ModelError(f"{template} does not begin with '{title.strip()}' or holds no single '{heading}'")
+    body = text[len(title):].replace(heading, f"module {views.module}(")
+    if base.cell in body:
+        raise ModelError(f"{template} names {base.cell} outside its title and module line")
+    note = textwrap.wrap(f"Generated by ansatz-sizer model-source{views.option} (ansatz_sizer/behavioural.py) "
+                         f"from {shown(template)}, with the module renamed. Its cards set every parameter but "
+                         "rout. Do not edit.", 96)
+    return "".join(f"// {line}\n" for line in [f"{views.cell} behavioural model", *note]), body
+
+
+def source_text(views, template=None):
+    return "".join(source_parts(views, template))
+
+
+def check_source(views, path=None):
+    """Refuse a cell's written model that is not the one its template gives."""
+    if views.cell == views_of(None).cell:
+        return
+    path = Path(path or views.source)
+    try:
+        committed = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read the model {path}: {error}; run ansatz-sizer "
+                         f"model-source{views.option}") from error
+    # Compare the body alone, since the header names the requirement by the path it was given
+    header, body = source_parts(views)
+    lines = committed.splitlines(keepends=True)
+    comments = next((index for index, line in enumerate(lines) if not line.startswith("//")), len(lines))
+    if lines[:1] != header.splitlines(keepends=True)[:1] or "".join(lines[comments:]) != body:
+        raise ModelError(f"{shown(path)} is not the model that ansatz-sizer model-source{views.option} "
+                         "writes from its template; run it again")
+
+
+def compile_model(source=None, out=None, compiler=COMPILER, log=print, views=None):
     """Compile the Verilog-A model with OpenVAF into build/, and move it into place once it exists."""
-    source, out = Path(source), Path(out)
+    if source is None or out is None:
+        views = views_of(views)
+    source, out = Path(source or views.source), Path(out or views.osdi)
     if shutil.which(compiler) is None:
         raise ModelError(f"the Verilog-A compiler {compiler} is not on the path")
     if not source.is_file():
@@ -381,24 +433,26 @@ def compile_model(source=SOURCE, out=OSDI, compiler=COMPILER, log=print):
     return out
 
 
-def bench_parts(name):
-    path = BENCHES / f"{name}.sp"
+def bench_parts(name, views=None):
+    views = views_of(views)
+    path = views.benches / f"{name}.sp"
     try:
         title, body = path.read_text().split("\n", 1)
     except (OSError, ValueError) as error:
         raise ModelError(f"cannot read the bench {path}: {error}") from error
-    if body.count(BIAS_INCLUDE) != 1 or body.count(".control") != 1:
-        raise ModelError(f"{path}: expected one '{BIAS_INCLUDE}' and one .control")
+    if body.count(views.bias_include) != 1 or body.count(".control") != 1:
+        raise ModelError(f"{path}: expected one '{views.bias_include}' and one .control")
     return title, body
 
 
-def model_deck(bench, card, osdi, corner, bias_text):
+def model_deck(bench, card, osdi, corner, bias_text, views=None):
     """A bench on the Verilog-A model, with the card in place of the block's netlist."""
+    views = views_of(views)
     osdi = Path(osdi)
     if not osdi.is_file():
-        raise ModelError(f"the compiled model {osdi} does not exist; run ansatz-sizer model-cards")
-    title, body = bench_parts(bench)
-    body = body.replace(BIAS_INCLUDE, bias_text.rstrip("\n"))
+        raise ModelError(f"the compiled model {osdi} does not exist; run ansatz-sizer model-cards{views.option}")
+    title, body = bench_parts(bench, views)
+    body = body.replace(views.bias_include, bias_text.rstrip("\n"))
 
     # Load the compiled model before ngspice reads the circuit
     body = body.replace(".control", f".control\npre_osdi {osdi.resolve()}", 1)
@@ -406,10 +460,11 @@ def model_deck(bench, card, osdi, corner, bias_text):
                       f".include {Path(card).resolve()}", body])
 
 
-def block_deck(bench, corner, netlist, bias_text):
+def block_deck(bench, corner, netlist, bias_text, views=None):
     """A bench on sign-off's extracted netlist, with the KLU solver as sign-off uses it."""
-    title, body = bench_parts(bench)
-    body = body.replace(BIAS_INCLUDE, bias_text.rstrip("\n"))
+    views = views_of(views)
+    title, body = bench_parts(bench, views)
+    body = body.replace(views.bias_include, bias_text.rstrip("\n"))
     try:
         kit = header(corner)
     except SpiceError as error:
@@ -424,14 +479,14 @@ def run_jobs(jobs, parallel):
         raise ModelError(str(error)) from error
 
 
-def measure_pins(chosen, corners, netlist, bias_text, parallel=None, log=print):
+def measure_pins(chosen, corners, netlist, bias_text, parallel=None, log=print, views=None):
     """The pins and output range of the extracted block at each card's corner."""
     # Run a crossing on its process models alone. It moves only the MIM capacitors (the block holds
     # no kit resistor), which these DC and 10 kHz figures do not see.
     jobs, keys = [], []
     for name in chosen:
         for bench, names in PIN_FIGURES.items():
-            deck = block_deck(bench, corners[name], netlist, bias_text)
+            deck = block_deck(bench, corners[name], netlist, bias_text, views)
             jobs.append((deck, f"behavioural_block_{bench}_{name}", names))
             keys.append(name)
     log(f"measuring the pins of the extracted block at {len(chosen)} corners: {len(jobs)} ngspice runs")
@@ -443,6 +498,7 @@ def measure_pins(chosen, corners, netlist, bias_text, parallel=None, log=print):
 
 @dataclass(frozen=True)
 class Inputs:
+    views: object
     run: SignoffRun
     corners: dict
     values: dict
@@ -450,36 +506,42 @@ class Inputs:
     ibias: float
 
 
-def read_inputs(report=REPORT):
+def read_inputs(report=None, views=None, bias=None):
     """Every input of the cards and the check, read and cross-checked before anything runs."""
-    run = read_report(report)
-    corners = all_corners()
+    views = views_of(views)
+    bias = Path(bias or views.bias)
+    run = read_report(report, views)
+    corners = all_corners(views)
     values = read_values(run.values, corners)
     check_run(values, run)
-    bias_text, ibias = read_bias()
+    bias_text, ibias = read_bias(bias)
     if hashlib.sha256(bias_text.encode()).hexdigest() != run.bias_hash:
-        raise ModelError(f"{shown(BIAS)} differs from the one sign-off ran with ({run.report}); run the netlist step "
+        raise ModelError(f"{shown(bias)} differs from the one sign-off ran with ({run.report}); run the netlist step "
                          "and sign-off again")
     if not run.netlist.is_file():
         raise ModelError(f"the extracted netlist {run.netlist} named by {run.report} does not exist")
     for bench in ("ac", "loop", "slew", "supply", "offset", "sc_step", *PIN_FIGURES):
-        bench_parts(bench)
-    return Inputs(run, corners, values, bias_text, ibias)
+        bench_parts(bench, views)
+    check_source(views)
+    return Inputs(views, run, corners, values, bias_text, ibias)
 
 
-def write_cards(inputs, parallel=None, out=CARDS, log=print):
+def write_cards(inputs, parallel=None, out=None, log=print):
     """One card for typical and for each row's worst corner, written under build/ and moved into place."""
+    views = inputs.views
+    out = Path(out or views.cards)
     chosen = card_corners(inputs.values)
-    pins = measure_pins(chosen, inputs.corners, inputs.run.netlist, inputs.bias_text, parallel, log)
+    pins = measure_pins(chosen, inputs.corners, inputs.run.netlist, inputs.bias_text, parallel, log, views)
     staged = Path(out).parent / "staged" / Path(out).name
     shutil.rmtree(staged, ignore_errors=True)
     staged.mkdir(parents=True)
     cards = {}
     for name, rows in chosen.items():
         figures = corner_figures(inputs.values, name, inputs.corners, offset_worst=OFFSET_ROW in rows)
+        check_range(pins[name], inputs.corners[name])
         parameters = model_parameters(figures, pins[name], inputs.ibias)
         (staged / f"{name}.lib").write_text(card_text(inputs.run, inputs.corners[name], rows, figures, pins[name],
-                                                      parameters))
+                                                      parameters, views))
         cards[name] = {"rows": rows, "figures": figures, "pins": pins[name], "parameters": parameters}
     shutil.rmtree(out, ignore_errors=True)
     staged.replace(out)
@@ -513,19 +575,21 @@ def pole_product(parameters):
     return 10 ** (parameters["gain_db"] / 20) * parameters["pole1"] / 1e6
 
 
-def check(inputs, cards, osdi=OSDI, out=CARDS, parallel=None, log=print):
+def check(inputs, cards, osdi=None, out=None, parallel=None, log=print):
     """The model at typical against the extracted block's figures of the same run, and one SC step on both."""
+    views = inputs.views
+    osdi = Path(osdi or views.osdi)
     typical = inputs.corners["typical"]
-    card = Path(out) / "typical.lib"
+    card = Path(out or views.cards) / "typical.lib"
     parameters = cards["typical"]["parameters"]
     block = dict(cards["typical"]["figures"])
 
-    jobs = [(model_deck(bench, card, osdi, typical, inputs.bias_text), f"behavioural_model_{bench}",
+    jobs = [(model_deck(bench, card, osdi, typical, inputs.bias_text, views), f"behavioural_model_{bench}",
              [ROWS[row][1] for row in ROWS if ROWS[row][0] == bench])
             for bench in ("ac", "loop", "slew", "supply", "offset")]
-    jobs += [(model_deck("sc_step", card, osdi, typical, inputs.bias_text), "behavioural_model_sc_step",
+    jobs += [(model_deck("sc_step", card, osdi, typical, inputs.bias_text, views), "behavioural_model_sc_step",
               STEP_FIGURES),
-             (block_deck("sc_step", typical, inputs.run.netlist, inputs.bias_text), "behavioural_block_sc_step",
+             (block_deck("sc_step", typical, inputs.run.netlist, inputs.bias_text, views), "behavioural_block_sc_step",
               STEP_FIGURES)]
     log(f"running ac, loop, slew, supply, offset and sc_step on the model with {shown(card)}, "
         "and sc_step on the extracted block")
@@ -543,9 +607,9 @@ def check(inputs, cards, osdi=OSDI, out=CARDS, parallel=None, log=print):
 
 
 def check_text(inputs, verdicts, steps, product):
-    run = inputs.run
-    lines = [f"# {CELL} behavioural model against the extracted block", "",
-             f"Written by `ansatz-sizer check-model` from the sign-off run {run.name} ({shown(run.report)}, "
+    run, views = inputs.run, inputs.views
+    lines = [f"# {views.cell} behavioural model against the extracted block", "",
+             f"Written by `ansatz-sizer check-model{views.option}` from the sign-off run {run.name} ({shown(run.report)}, "
              f"verdict {run.verdict}, written {run.written}). The block's figures are those of `spec/values.csv` "
              "at typical, and the model's are the same testbenches run on the Verilog-A model with the typical card.",
              "", "| Figure | Block, extracted | Model | Difference | Tolerance | Met |", "|---|---|---|---|---|---|"]
@@ -560,8 +624,8 @@ def check_text(inputs, verdicts, steps, product):
     lines += ["", f"Gain times the dominant pole is {product:.4g} MHz from the card's own parameters, against "
               f"{verdicts['ugbw_mhz']['model']:.4g} MHz measured on the model "
               f"({100 * (verdicts['ugbw_mhz']['model'] / product - 1):+.2f}%).", "",
-              "One SC integration step (`benches/sc_step.sp`, 0.6 V on 1 pF into 3.33 pF) at typical, read at the "
-              "end of the half period:", "", "| Output | Block, extracted | Model |", "|---|---|---|",
+              f"One SC integration step (`{shown(views.benches / 'sc_step.sp')}`, with the step and capacitors of its "
+              "parameters) at typical, read at the end of the half period:", "", "| Output | Block, extracted | Model |", "|---|---|---|",
               f"| at the end of phase 1, V | {block['out_start_v']:.5f} | {model['out_start_v']:.5f} |",
               f"| at the end of phase 2, V | {block['out_end_v']:.5f} | {model['out_end_v']:.5f} |",
               f"| step, mV | {block['out_step_mv']:.3f} | {model['out_step_mv']:.3f} |"]
@@ -577,16 +641,47 @@ def log_verdicts(verdicts, log=print):
 
 def arguments(prog, argv):
     parser = argparse.ArgumentParser(prog=prog)
-    parser.add_argument("--report", default=REPORT, help="sign-off report.json")
+    parser.add_argument("--requirement", default=REQUIREMENT, help="requirement whose [block] cell is modelled")
+    parser.add_argument("--report", default=None, help="sign-off report.json (default: build/signoff/CELL/)")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
     return parser.parse_args(argv)
+
+
+def requirement_views(requirement):
+    try:
+        return cell_views(requirement)
+    except RequirementError as error:
+        raise ModelError(str(error)) from error
+
+
+def source_main(argv=None):
+    parser = argparse.ArgumentParser(prog="ansatz-sizer model-source")
+    parser.add_argument("--requirement", default=REQUIREMENT, help="requirement whose [block] cell is modelled")
+    args = parser.parse_args(argv)
+    try:
+        views = requirement_views(args.requirement)
+        text = source_text(views)
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        print("model-source failed: nothing was written")
+        return 2
+
+    # Write under build/, then move into place
+    staged = views.output("behavioural") / "staged" / views.source.name
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    staged.write_text(text)
+    views.source.parent.mkdir(parents=True, exist_ok=True)
+    staged.replace(views.source)
+    print(f"wrote {shown(views.source)}")
+    return 0
 
 
 def cards_main(argv=None):
     args = arguments("ansatz-sizer model-cards", argv)
     try:
-        inputs = read_inputs(args.report)
-        compile_model()
+        views = requirement_views(args.requirement)
+        inputs = read_inputs(args.report, views)
+        compile_model(views=views)
         write_cards(inputs, args.jobs)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -597,8 +692,9 @@ def cards_main(argv=None):
 def check_main(argv=None):
     args = arguments("ansatz-sizer check-model", argv)
     try:
-        inputs = read_inputs(args.report)
-        osdi = compile_model()
+        views = requirement_views(args.requirement)
+        inputs = read_inputs(args.report, views)
+        osdi = compile_model(views=views)
         cards = write_cards(inputs, args.jobs)
         verdicts, steps, product = check(inputs, cards, osdi, parallel=args.jobs)
     except ModelError as error:
@@ -607,12 +703,13 @@ def check_main(argv=None):
         return 2
 
     log_verdicts(verdicts)
-    staged = OUT / "staged" / CHECK_REPORT.name
+    report = views.check_report
+    staged = report.parent / "staged" / report.name
     staged.write_text(check_text(inputs, verdicts, steps, product))
-    staged.replace(CHECK_REPORT)
+    staged.replace(report)
     print(f"SC step at typical: block {steps['block']['out_step_mv']:.3f} mV, "
           f"model {steps['model']['out_step_mv']:.3f} mV")
-    print(f"wrote {shown(CHECK_REPORT)}")
+    print(f"wrote {shown(report)}")
     missed = [LABELS[figure] for figure, verdict in verdicts.items() if not verdict["met"]]
     if abs(verdicts["ugbw_mhz"]["model"] / product - 1) > POLE_PRODUCT_FRACTION:
         missed.append("unity-gain frequency against gain times the dominant pole")

@@ -13,6 +13,8 @@ STEPS = {
     "check-prediction": ("ansatz_sizer.verify:check_main", "compare predicted gm, gds and GBW with ngspice at typical"),
     "check-modulator": ("ansatz_sizer.model.bench:check_main",
                         "compare sign-off's modulator SQNDR at typical with the model on its ac and slew figures"),
+    "model-source": ("ansatz_sizer.behavioural:source_main",
+                     "write a cell's Verilog-A model from the default cell's, with the module renamed"),
     "model-cards": ("ansatz_sizer.behavioural:cards_main",
                     "compile the Verilog-A model and write its cards from the sign-off run"),
     "check-model": ("ansatz_sizer.behavioural:check_main",

@@ -1,4 +1,4 @@
-"""Integrator OTA datasheet"""
+"""OTA datasheet"""
 
 import argparse
 import csv
@@ -13,36 +13,23 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT
-from .behavioural import BIAS, BIAS_INCLUDE, BIAS_INPUT, CELL, MODULE, read_bias
+from . import ROOT
+from .behavioural import ModelError
+from .behavioural import read_bias as read_bench_bias
+from .requirement import REQUIREMENT, RequirementError
 from .sizing import SizingError
 from .sizing import load as load_sizing
 from .spice import SpiceError, kit_library, run_many, spice_number
 from .symbol import PINS
 from .topology import PORTS, ROLES
+from .views import cell_views, shown
 
-DESIGN = ROOT / "designs" / CELL
-DATASHEET = DESIGN / "datasheet.md"
-REPORT = BUILD / "signoff" / CELL / "report.json"
-LIMITS = ROOT / "signoff" / f"{CELL}.limits.toml"
-CONFIG = ROOT / "signoff" / f"{CELL}.toml"
 PENDING = ROOT / "signoff" / "pending"
-SIZING = DESIGN / "sizing.toml"
-PREDICTION = DESIGN / "prediction.md"
-VERIFICATION = DESIGN / "verification.md"
-LEAST = DESIGN / "least_opamp.toml"
-LEF = DESIGN / f"{CELL}.lef"
-BENCHES = ROOT / "benches"
-OUT = BUILD / "datasheet"
-
-# Sources of the block, whose last commit names the datasheet's commit
-SOURCES = (f"designs/{CELL}", f":(exclude)designs/{CELL}/datasheet.md", "benches", ":(exclude)benches/relaxed_ota",
-           f"signoff/{CELL}.toml",
-           f"signoff/{CELL}.limits.toml", "ansatz_sizer/topology.py", "ansatz_sizer/netlist.py",
-           "ansatz_sizer/layout")
-
-# Keys of signoff/pending that concern the block, its hand-over views and its modulator study
-PENDING_PREFIXES = (f"{CELL}:", "ip:", "model:")
+# Keys of signoff/pending that concern every block's hand-over views and modulator study, beside the
+# block's own
+SHARED_PENDING = ("ip:", "model:")
+# Shared sources of every block, beside its own design folder, testbenches and sign-off files
+SHARED_SOURCES = ("ansatz_sizer/topology.py", "ansatz_sizer/netlist.py", "ansatz_sizer/layout")
 
 # Significant digits of sign-off's spec/table.md
 DIGITS = 5
@@ -57,7 +44,6 @@ FIGURE_TOLERANCE = 0.01
 OFFSET_ROW = "input_offset"
 PM_ROW = "phase_margin"
 SLEW_ROWS = ("slew_rise", "slew_fall")
-CELL_WORD = f"the bounding box of {CELL}"
 SAMPLES_WORD = re.compile(r"^(?P<corner>[^,]+), 3sigma of (?P<count>\d+) samples$")
 
 PIN_USES = {
@@ -75,6 +61,27 @@ SIDES = {"vinp": "west", "vinn": "west", "ibias": "west", "vout": "east", "vcm":
 
 class DatasheetError(Exception):
     pass
+
+
+def views_of(views):
+    """The given views, or the default requirement's, with a requirement error as a datasheet error."""
+    if views is not None:
+        return views
+    return requirement_views(REQUIREMENT)
+
+
+def requirement_views(requirement):
+    try:
+        return cell_views(requirement)
+    except RequirementError as error:
+        raise DatasheetError(str(error)) from error
+
+
+def read_bias(path):
+    try:
+        return read_bench_bias(path)
+    except ModelError as error:
+        raise DatasheetError(str(error)) from error
 
 
 @dataclass(frozen=True)
@@ -99,6 +106,7 @@ class Row:
     project: bool = False
     corners: tuple = ()
     samples: int = 0
+    cell: str = ""
 
     @property
     def limit(self):
@@ -123,7 +131,11 @@ class Row:
 
     @property
     def on_cell(self):
-        return self.figure.startswith(f"{CELL}.")
+        return bool(self.cell) and self.figure.startswith(f"{self.cell}.")
+
+    @property
+    def cell_word(self):
+        return f"the bounding box of {self.cell}"
 
 
 @dataclass(frozen=True)
@@ -156,14 +168,6 @@ def printed(value):
     return float(figure(value))
 
 
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def read_text(path, what):
     try:
         return Path(path).read_text()
@@ -186,9 +190,10 @@ def number(value, where):
 
 # Specification
 
-def read_corners(limits=LIMITS, config=CONFIG):
+def read_corners(views=None):
+    views = views_of(views)
     corners = {}
-    for path in (limits, config):
+    for path in (views.limits, views.config):
         for index, entry in enumerate(read_toml(path, "sign-off configuration").get("corner", []), 1):
             where = f"{path}: corner {index}"
             name = entry.get("name")
@@ -202,13 +207,14 @@ def read_corners(limits=LIMITS, config=CONFIG):
             corners[name] = Corner(name, entry["process"], number(entry.get("vdd"), f"{where} vdd"),
                                    number(entry.get("temp"), f"{where} temp"), *passive)
     if "typical" not in corners:
-        raise DatasheetError(f"{limits} has no corner named typical")
+        raise DatasheetError(f"{views.limits} has no corner named typical")
     return corners
 
 
-def read_rows(limits=LIMITS, config=CONFIG):
+def read_rows(views=None):
+    views = views_of(views)
     rows = {}
-    for path, project in ((limits, False), (config, True)):
+    for path, project in ((views.limits, False), (views.config, True)):
         for index, entry in enumerate(read_toml(path, "sign-off configuration").get("spec", []), 1):
             where = f"{path}: spec {index}"
             name, source = entry.get("name"), entry.get("figure")
@@ -219,9 +225,9 @@ def read_rows(limits=LIMITS, config=CONFIG):
             bars = {key: number(entry[key], f"{where} {key}") for key in ("min", "max") if key in entry}
             rows[name] = Row(name, source, str(entry.get("unit", "")), str(entry.get("about", name)),
                              bars.get("min"), bars.get("max"), bool(entry.get("stretch", False)), project,
-                             tuple(entry.get("corners", ())), int(entry.get("samples", 0)))
+                             tuple(entry.get("corners", ())), int(entry.get("samples", 0)), views.cell)
     if not rows:
-        raise DatasheetError(f"{limits} has no [[spec]] rows")
+        raise DatasheetError(f"{views.limits} has no [[spec]] rows")
     return rows
 
 
@@ -237,23 +243,25 @@ class Run:
     inputs: dict
 
 
-def read_report(path=REPORT):
-    path = Path(path)
+def read_report(path=None, views=None):
+    views = views_of(views)
+    cell = views.cell
+    path = Path(path or views.report)
     try:
         report = json.loads(Path(path).read_bytes())
     except OSError as error:
         raise DatasheetError(f"cannot read the sign-off report {path}: {error}; run 'signoff run "
-                             f"signoff/{CELL}.toml' first") from error
+                             f"{shown(views.config)}' first") from error
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from error
-    if not isinstance(report, dict) or report.get("name") != CELL:
-        raise DatasheetError(f"{path} is not a sign-off report of {CELL}")
+    if not isinstance(report, dict) or report.get("name") != cell:
+        raise DatasheetError(f"{path} is not a sign-off report of {cell}")
     for key, kind in (("version", str), ("verdict", str), ("figures", dict), ("checks", dict), ("inputs", dict)):
         if not isinstance(report.get(key), kind):
             raise DatasheetError(f"{path} has no {key}")
 
     # Extracted netlist, as the pex check names it
-    prefix = f"build/signoff/{CELL}/"
+    prefix = f"build/signoff/{cell}/"
     items = (report["checks"].get("pex") or {}).get("items")
     texts = [str(item.get("text", "")) for item in items or () if isinstance(item, dict)]
     named = [found[1] for found in (re.search(r"\bin (\S+\.spice)\b", text) for text in texts) if found]
@@ -263,7 +271,7 @@ def read_report(path=REPORT):
                path.parent / named[0][len(prefix):], report["inputs"])
 
 
-def check_inputs(run, root=ROOT):
+def check_inputs(run, root=ROOT, views=None):
     """Refuse a run whose inputs differ from the files of this checkout."""
     changed = []
     for name, digest in sorted(run.inputs.items()):
@@ -274,7 +282,7 @@ def check_inputs(run, root=ROOT):
             changed.append(name)
     if changed:
         raise DatasheetError(f"{', '.join(changed)} changed since the sign-off run of {run.report}; run "
-                             f"'signoff run signoff/{CELL}.toml' again")
+                             f"'signoff run {shown(views_of(views).config)}' again")
 
 
 def read_values(path, rows, corners):
@@ -315,9 +323,9 @@ def read_values(path, rows, corners):
         else:
             corner = text
         if row.on_cell:
-            if corner != CELL_WORD:
-                raise DatasheetError(f"{where}: {name} is given for {corner!r}, not {CELL_WORD!r}")
-            corner = CELL
+            if corner != row.cell_word:
+                raise DatasheetError(f"{where}: {name} is given for {corner!r}, not {row.cell_word!r}")
+            corner = row.cell
         elif corner not in corners:
             raise DatasheetError(f"{where}: {name} at unknown corner {corner!r}")
         try:
@@ -330,7 +338,7 @@ def read_values(path, rows, corners):
 
     # Every row at every corner it is judged at
     for name, row in rows.items():
-        expected = [CELL] if row.on_cell else list(row.corners or corners)
+        expected = [row.cell] if row.on_cell else list(row.corners or corners)
         count = 2 if row.samples else 1
         for corner in expected:
             found = sum(value.corner == corner for value in values[name])
@@ -354,7 +362,7 @@ def judge(rows, values):
     for name, row in rows.items():
         found = values[name]
         least = worst(row, found)
-        typical = [value for value in found if value.corner in ("typical", CELL)]
+        typical = [value for value in found if value.corner in ("typical", row.cell)]
         judged[name] = Judged(row, found, least, worst(row, typical), row.margin(least.value) >= 0)
     return judged
 
@@ -437,16 +445,17 @@ def read_report_table(path, header, columns, what):
     return picked
 
 
-def read_prediction(path=PREDICTION):
+def read_prediction(path):
     return read_report_table(path, "| Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |",
                              (4, 5), "prediction report")
 
 
-def read_verification(path=VERIFICATION):
+def read_verification(path):
     return read_report_table(path, "| Row | Limit | Worst measured | Corner | Met |", (2, 3), "verification report")
 
 
-def read_pending(path=PENDING):
+def read_pending(path=PENDING, views=None):
+    prefixes = (f"{views_of(views).cell}:", *SHARED_PENDING)
     items = []
     for number_, line in enumerate(read_text(path, "the pending list").splitlines(), 1):
         if not line.strip():
@@ -454,19 +463,19 @@ def read_pending(path=PENDING):
         found = re.match(r"^(\S+)\s+(\S.*)$", line)
         if not found:
             raise DatasheetError(f"{path}, line {number_} has a key and no reason")
-        if found[1].startswith(PENDING_PREFIXES):
+        if found[1].startswith(prefixes):
             items.append((found[1], found[2].strip()))
     return items
 
 
-def read_least(path=LEAST):
+def read_least(path):
     table = read_toml(path, "modulator study").get("sky130")
     if not isinstance(table, dict):
         raise DatasheetError(f"{path} has no [sky130] table")
     return {key: number(table.get(key), f"{path}: sky130.{key}") for key in ("gain_db", "slew_vus", "gbw_mhz")}
 
 
-def read_lef(path=LEF):
+def read_lef(path):
     text = read_text(path, "LEF")
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
     origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
@@ -487,12 +496,23 @@ def read_lef(path=LEF):
             "origin": (float(origin[1]), float(origin[2])), "pins": pins}
 
 
-def source_commit(root=ROOT):
+def sources(views=None):
+    """The block's sources: its design folder but the datasheet, its testbench folder but the folders of
+    other blocks' testbenches inside it, its two sign-off files and the shared sources."""
+    views = views_of(views)
+    cell, benches = views.cell, views.benches
+    others = [f":(exclude){shown(path)}" for path in sorted(benches.iterdir()) if path.is_dir()]
+    return (f"designs/{cell}", f":(exclude)designs/{cell}/datasheet.md", shown(benches), *others,
+            f"signoff/{cell}.toml", f"signoff/{cell}.limits.toml", *SHARED_SOURCES)
+
+
+def source_commit(root=ROOT, views=None):
     """The last commit that changed the block's sources, and whether any of them differ from it."""
+    paths = sources(views)
     try:
-        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *SOURCES], cwd=root, capture_output=True,
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=root, capture_output=True,
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=root, capture_output=True,
                                  text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git cannot name the commit of the block's sources in {root}: {error}") from error
@@ -509,6 +529,7 @@ def figures_digest(values):
 
 @dataclass
 class Sheet:
+    views: object
     run: Run
     corners: dict
     rows: dict
@@ -526,12 +547,13 @@ class Sheet:
         return f"figures {self.digest}"
 
 
-def read_inputs(report=REPORT, root=ROOT):
+def read_inputs(report=None, root=ROOT, views=None):
     """Every input of the datasheet, read and cross-checked before anything runs or is written."""
-    run = read_report(report)
-    check_inputs(run, root)
-    corners = read_corners()
-    rows = read_rows()
+    views = views_of(views)
+    run = read_report(report, views)
+    check_inputs(run, root, views)
+    corners = read_corners(views)
+    rows = read_rows(views)
     values = read_values(run.report.parent / "spec" / "values.csv", rows, corners)
     judged = judge(rows, values)
     check_figures(judged, run)
@@ -539,28 +561,28 @@ def read_inputs(report=REPORT, root=ROOT):
     check_table(judged, read_table(table_path, rows), table_path)
 
     # Schematic and predicted worst figures beside the extracted ones
-    predicted, verified = read_prediction(), read_verification()
+    predicted, verified = read_prediction(views.prediction), read_verification(views.verification)
     for name, row in rows.items():
         if not row.stretch and not row.project and (name not in predicted or name not in verified):
-            raise DatasheetError(f"{PREDICTION.name} or {VERIFICATION.name} has no worst figure of the binding "
-                                 f"row {name}")
+            raise DatasheetError(f"{views.prediction.name} or {views.verification.name} has no worst figure of the "
+                                 f"binding row {name}")
     for name, entry in judged.items():
         entry.predicted = predicted.get(name)
         entry.schematic = verified.get(name)
     try:
-        sizing = load_sizing(SIZING)
+        sizing = load_sizing(views.sizing)
     except SizingError as error:
         raise DatasheetError(str(error)) from error
     for name in corners:
         base = base_corner(corners[name], corners).name
         if base not in sizing.levels:
-            raise DatasheetError(f"{SIZING} has no reference level at {base}")
+            raise DatasheetError(f"{views.sizing} has no reference level at {base}")
     if not run.netlist.is_file():
         raise DatasheetError(f"the extracted netlist {run.netlist} named by {run.report} does not exist")
-    read_bias()
-    commit, dirty = source_commit(root)
-    return Sheet(run, corners, rows, judged, sizing, read_least(), read_lef(), read_pending(), commit, dirty,
-                 figures_digest(values))
+    read_bias(views.bias)
+    commit, dirty = source_commit(root, views)
+    return Sheet(views, run, corners, rows, judged, sizing, read_least(views.least), read_lef(views.lef),
+                 read_pending(views=views), commit, dirty, figures_digest(values))
 
 
 def base_corner(corner, corners):
@@ -576,29 +598,32 @@ def base_corner(corner, corners):
 # Text
 
 def header_lines(sheet):
+    views = sheet.views
     state = " with uncommitted changes to its sources" if sheet.dirty else ""
-    return [f"# {CELL} datasheet", "",
-            f"Generated by `ansatz-sizer datasheet` (ansatz_sizer/datasheet.py) from the sign-off run "
-            f"`signoff run signoff/{CELL}.toml` of commit {sheet.commit}{state}, the last commit that changed "
+    return [f"# {views.cell} datasheet", "",
+            f"Generated by `ansatz-sizer datasheet{views.option}` (ansatz_sizer/datasheet.py) from the sign-off run "
+            f"`signoff run {shown(views.config)}` of commit {sheet.commit}{state}, the last commit that changed "
             f"the block's sources. Run {sheet.run_name} (the digest of its figures as printed here), report "
             f"version {sheet.run.version}, verdict {sheet.run.verdict}. Do not edit. Every figure is printed to "
             f"{DIGITS} significant digits, as sign-off's own table prints it."]
 
 
 def description_lines(sheet):
-    return ["", "The block is the op-amp of the first integrator of a second-order switched-capacitor "
+    views = sheet.views
+    cell = views.cell
+    return ["", f"The block is the op-amp of the {views.integrator} integrator of a second-order switched-capacitor "
             "delta-sigma modulator. It is a two-stage Miller amplifier on sky130 with a pfet input pair, an nfet "
             "mirror load, an nfet common-source second stage and a MIM Miller capacitor without a nulling "
             "resistor. It carries its own input common-mode reference on the `vcm` pin.",
             "", "## Pins", "", "| Pin | Direction | Symbol side | Use |", "|---|---|---|---|"] + \
         [f"| {port} | {PINS[port][0]} | {SIDES[port]} | {PIN_USES[port]} |" for port in PORTS] + \
         ["", "The pins are in the subcircuit's port order. Place the block in a netlist as", "",
-         "```", f"x1 {' '.join(PORTS)} {CELL}", "```", "",
-         f"with `build/{CELL}/{CELL}.spice` and `build/{CELL}/bias.spice` included, or place the xschem symbol "
-         f"`designs/{CELL}/{CELL}.sym`. For a faster system simulation, compile the Verilog-A model "
-         f"`designs/{CELL}/{CELL}.va` (module `{MODULE}`, same pins) with `ansatz-sizer model-cards`, load "
-         f"`build/behavioural/{CELL}.osdi` with `pre_osdi` and include a card of `build/behavioural/cards/`, which "
-         f"defines the same subcircuit `{CELL}`. The README shows both in full."]
+         "```", f"x1 {' '.join(PORTS)} {cell}", "```", "",
+         f"with `build/{cell}/{cell}.spice` and `{views.bias_input}` included, or place the xschem symbol "
+         f"`designs/{cell}/{cell}.sym`. For a faster system simulation, compile the Verilog-A model "
+         f"`{shown(views.source)}` (module `{views.module}`, same pins) with `ansatz-sizer model-cards{views.option}`, "
+         f"load `{shown(views.osdi)}` with `pre_osdi` and include a card of `{shown(views.cards)}/`, which "
+         f"defines the same subcircuit `{cell}`. The README shows both in full."]
 
 
 def condition_lines(sheet):
@@ -651,8 +676,8 @@ def specification_lines(sheet):
              "Each row is judged at every corner above, on the RC-extracted layout, and met only where it holds at "
              "all of them. Typical is the figure at the typical corner, and worst is the one closest to its limit, at "
              "the corner named. The schematic and predicted "
-             "worst figures are those of `designs/integrator_ota/verification.md` and "
-             "`designs/integrator_ota/prediction.md`, each at its own worst corner.", "", *header,
+             f"worst figures are those of `{shown(sheet.views.verification)}` and "
+             f"`{shown(sheet.views.prediction)}`, each at its own worst corner.", "", *header,
              *map(row_line, binding), "", "## Stretch and project rows", "",
              "Stretch rows are goals of the specification that gate nothing. Project rows are the project's own "
              "limits, which sign-off gates like the specification's.", "", *header,
@@ -702,7 +727,7 @@ def layout_lines(sheet):
     lef = sheet.lef
     area = sheet.judged.get("area")
     lines = ["", "## Layout", "",
-             f"The cell's outline in `designs/{CELL}/{CELL}.lef` is {lef['width']:.3f} um by {lef['height']:.3f} um "
+             f"The cell's outline in `{shown(sheet.views.lef)}` is {lef['width']:.3f} um by {lef['height']:.3f} um "
              f"from the origin ({lef['origin'][0]:.3f}, {lef['origin'][1]:.3f}), "
              f"{lef['width'] * lef['height']:.1f} um2."]
     if area:
@@ -716,7 +741,7 @@ def layout_lines(sheet):
 
 
 def device_lines(sheet):
-    lines = ["", "## Devices", "", "From `designs/integrator_ota/sizing.toml`. Widths are per finger.", "",
+    lines = ["", "## Devices", "", f"From `{shown(sheet.views.sizing)}`. Widths are per finger.", "",
              "| Device | Role | Kind | L um | W um | Fingers | Total W um |", "|---|---|---|---|---|---|---|"]
     for device in sheet.sizing.mosfets:
         kind = device.model.removeprefix("sky130_fd_pr__")
@@ -735,7 +760,7 @@ def modulator_lines(sheet):
     pairs = [("gain", "gain_db", "dB"), ("unity_gain_bandwidth", "gbw_mhz", "MHz"),
              ("slew_rise", "slew_vus", "V/us"), ("slew_fall", "slew_vus", "V/us")]
     lines = ["", "## Modulator margins", "",
-             "The modulator study (`designs/integrator_ota/least_opamp.toml`) gives the least op-amp figures with "
+             f"The modulator study (`{shown(sheet.views.least)}`) gives the least op-amp figures with "
              "which the modulator still reaches its SQNDR target. The worst extracted figure of each row stands "
              "beside it. The unity-gain frequency is set against the study's gain-bandwidth product.", "",
              "| Row | Modulator least | Worst extracted | Corner | Margin |", "|---|---|---|---|---|"]
@@ -756,14 +781,17 @@ def modulator_lines(sheet):
 
 
 def plot_lines(sheet):
+    views = sheet.views
+    benches = shown(views.benches)
     return ["", "## Plots", "",
-            "`ansatz-sizer datasheet` draws these under `build/datasheet/` from its own ngspice runs on the run's "
-            "extracted netlist, with the testbenches of `benches/`. They are not committed.", "",
+            f"`ansatz-sizer datasheet{views.option}` draws these under `{shown(views.output('datasheet'))}/` from its "
+            f"own ngspice runs on the run's extracted netlist, with the testbenches of `{benches}/`. They are not "
+            "committed.", "",
             "| File | Shows |", "|---|---|",
-            "| bode.png | open-loop gain and phase (benches/ac.sp) at typical and at the worst phase-margin corner |",
-            "| step.png | the unity-feedback step (benches/slew.sp) at typical and at the worst slew corner |",
-            "| offset.png | the offset of the samples at the worst offset corner (benches/offset.sp) |",
-            "| noise.png | input-referred noise against frequency at typical (benches/noise.sp) |"]
+            f"| bode.png | open-loop gain and phase ({benches}/ac.sp) at typical and at the worst phase-margin corner |",
+            f"| step.png | the unity-feedback step ({benches}/slew.sp) at typical and at the worst slew corner |",
+            f"| offset.png | the offset of the samples at the worst offset corner ({benches}/offset.sp) |",
+            f"| noise.png | input-referred noise against frequency at typical ({benches}/noise.sp) |"]
 
 
 def text(sheet):
@@ -800,15 +828,18 @@ def kit_header(corner, mismatch=False):
     return "\n".join(lines)
 
 
-def bench_deck(bench, corner, netlist, bias_text, extra=(), mismatch=False):
-    """A testbench of benches/ on the extracted netlist, with lines added at the end of its control block."""
+def bench_deck(bench, corner, netlist, bias_text, extra=(), mismatch=False, views=None):
+    """A testbench of the block's folder on the extracted netlist, with lines added at the end of its control
+    block."""
+    views = views_of(views)
+    path = views.benches / f"{bench}.sp"
     try:
-        title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+        title, body = path.read_text().split("\n", 1)
     except (OSError, ValueError) as error:
-        raise DatasheetError(f"cannot read the testbench {BENCHES / bench}.sp: {error}") from error
-    if body.count(BIAS_INCLUDE) != 1 or body.count(".endc") != 1:
-        raise DatasheetError(f"benches/{bench}.sp: expected one '{BIAS_INCLUDE}' and one .endc")
-    body = body.replace(BIAS_INCLUDE, bias_text.rstrip("\n"))
+        raise DatasheetError(f"cannot read the testbench {path}: {error}") from error
+    if body.count(views.bias_include) != 1 or body.count(".endc") != 1:
+        raise DatasheetError(f"{shown(path)}: expected one '{views.bias_include}' and one .endc")
+    body = body.replace(views.bias_include, bias_text.rstrip("\n"))
     body = body.replace(".endc", "\n".join([*extra, ".endc"]))
     return "\n".join([title, kit_header(corner, mismatch), ".option klu", f".include {Path(netlist).resolve()}",
                       body])
@@ -870,17 +901,18 @@ def plot_corners(sheet):
 
 def simulate(sheet, parallel=None, log=print):
     """Bode, step, offset samples and noise on the extracted netlist, each checked against the table."""
-    bias_text, _ = read_bias()
+    views = sheet.views
+    bias_text, _ = read_bias(views.bias)
     netlist, corners = sheet.run.netlist, sheet.corners
     chosen = plot_corners(sheet)
     samples = sheet.rows[OFFSET_ROW].samples
-    jobs = [(bench_deck("ac", corners[name], netlist, bias_text, BODE_LINES), f"datasheet_bode_{name}",
+    jobs = [(bench_deck("ac", corners[name], netlist, bias_text, BODE_LINES, views=views), f"datasheet_bode_{name}",
              ("gain_db", "ugbw_mhz")) for name in dict.fromkeys(("typical", chosen["pm"]))]
-    jobs += [(bench_deck("slew", corners[name], netlist, bias_text, STEP_LINES), f"datasheet_step_{name}",
+    jobs += [(bench_deck("slew", corners[name], netlist, bias_text, STEP_LINES, views=views), f"datasheet_step_{name}",
               ("sr_rise_vus", "sr_fall_vus")) for name in dict.fromkeys(("typical", chosen["slew"]))]
-    jobs.append((bench_deck("noise", corners["typical"], netlist, bias_text, NOISE_LINES), "datasheet_noise_typical",
-                 ("vn_nvrthz",)))
-    offset_deck = bench_deck("offset", corners[chosen["offset"]], netlist, bias_text, mismatch=True)
+    jobs.append((bench_deck("noise", corners["typical"], netlist, bias_text, NOISE_LINES, views=views),
+                 "datasheet_noise_typical", ("vn_nvrthz",)))
+    offset_deck = bench_deck("offset", corners[chosen["offset"]], netlist, bias_text, mismatch=True, views=views)
     jobs += [(offset_deck, f"datasheet_offset_{chosen['offset']}_{seed}", ("vos_mv",), seed)
              for seed in range(1, samples + 1)]
     log(f"running {len(jobs)} ngspice runs on {shown(netlist)}")
@@ -1079,18 +1111,21 @@ def check_against(committed, written):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ansatz-sizer datasheet")
-    parser.add_argument("--report", default=REPORT, help="sign-off report.json")
-    parser.add_argument("--out", default=DATASHEET, help="where the datasheet goes")
+    parser.add_argument("--requirement", default=REQUIREMENT, help="requirement whose [block] cell is described")
+    parser.add_argument("--report", default=None, help="sign-off report.json (default: build/signoff/CELL/)")
+    parser.add_argument("--out", default=None, help="where the datasheet goes (default: designs/CELL/datasheet.md)")
     parser.add_argument("--no-plots", action="store_true", help="write the text alone, with no ngspice runs")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs in parallel")
     parser.add_argument("--against", help="a committed datasheet that must agree with the one written")
     args = parser.parse_args(argv)
-    out = Path(args.out)
-    staged = OUT / "staged"
     try:
         if args.against is not None and not Path(args.against).is_file():
             raise DatasheetError(f"{args.against}: datasheet not found")
-        sheet = read_inputs(args.report)
+        views = requirement_views(args.requirement)
+        out = Path(args.out or views.datasheet)
+        plots = views.output("datasheet")
+        staged = plots / "staged"
+        sheet = read_inputs(args.report, views=views)
         written = text(sheet)
         shutil.rmtree(staged, ignore_errors=True)
         staged.mkdir(parents=True)
@@ -1110,7 +1145,7 @@ def main(argv=None):
 
     # Move the plots and then the text into place
     for path in staged.glob("*.png"):
-        path.replace(OUT / path.name)
+        path.replace(plots / path.name)
     out.parent.mkdir(parents=True, exist_ok=True)
     (staged / out.name).replace(out)
     print(f"wrote {shown(out)} from {shown(sheet.run.report)} ({sheet.run_name}, verdict {sheet.run.verdict})")

@@ -2,20 +2,52 @@
 
 import json
 import math
+import re
 import shutil
+from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
 from ansatz_sizer import ROOT, behavioural, spice
 from ansatz_sizer.behavioural import ModelError
+from ansatz_sizer.requirement import REQUIREMENT, SECOND, RequirementError
+from ansatz_sizer.views import bench_folder, cell_views
 
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
-BIAS_TEXT = ("* bias for the integrator_ota benches\n.param ibias = 2.5e-06\n.param cload = 2e-12\n"
-             ".param tclock = 2.44140625e-07\n")
 EXPECTED_CARDS = {"typical": ["typical"], "sf_cold_low": ["gain"],
                   "fs_hot_low_cap_high": ["unity_gain_bandwidth", "slew_rise", "slew_fall"],
                   "ss_hot_high_cap_low": ["phase_margin"], "fs_hot_high": ["supply_current"],
                   "fs_cold_low": ["input_offset"]}
+
+
+@dataclass(frozen=True)
+class Block:
+    """A cell's sign-off excerpt and the bias file its run was made with."""
+    requirement: Path
+    fixture: Path
+    bias_text: str
+    cards: dict
+
+    @property
+    def views(self):
+        return cell_views(self.requirement)
+
+
+BLOCKS = {
+    "first": Block(REQUIREMENT, FIXTURE, "* bias for the integrator_ota benches\n.param ibias = 2.5e-06\n"
+                   ".param cload = 2e-12\n.param tclock = 2.44140625e-07\n", EXPECTED_CARDS),
+    "second": Block(SECOND, ROOT / "tests" / "fixtures" / "signoff_relaxed", "* bias for the relaxed_ota benches\n"
+                    ".param ibias = 2.5e-06\n.param cload = 1e-12\n.param tclock = 2.44140625e-07\n",
+                    EXPECTED_CARDS),
+}
+FIRST = BLOCKS["first"]
+BIAS_TEXT = FIRST.bias_text
+
+
+@pytest.fixture(params=sorted(BLOCKS))
+def block(request):
+    return BLOCKS[request.param]
 
 
 @pytest.fixture(autouse=True)
@@ -23,25 +55,25 @@ def runs_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "RUNS", tmp_path / "runs")
 
 
-def signoff_folder(tmp_path):
+def signoff_folder(tmp_path, block=FIRST):
     """The fixture's report and values table in the layout that sign-off writes."""
-    folder = tmp_path / "build" / "signoff" / "integrator_ota"
+    folder = tmp_path / "build" / "signoff" / block.views.cell
     (folder / "spec").mkdir(parents=True)
-    shutil.copy(FIXTURE / "report.json", folder / "report.json")
-    shutil.copy(FIXTURE / "values.csv", folder / "spec" / "values.csv")
+    shutil.copy(block.fixture / "report.json", folder / "report.json")
+    shutil.copy(block.fixture / "values.csv", folder / "spec" / "values.csv")
     return folder / "report.json"
 
 
-def fixture_run(tmp_path):
-    report = signoff_folder(tmp_path)
-    run = behavioural.read_report(report)
-    corners = behavioural.all_corners()
+def fixture_run(tmp_path, block=FIRST):
+    report = signoff_folder(tmp_path, block)
+    run = behavioural.read_report(report, block.views)
+    corners = behavioural.all_corners(block.views)
     return run, corners, behavioural.read_values(run.values, corners)
 
 
-def typical_parameters(values, corners):
+def typical_parameters(values, corners, block=FIRST):
     figures = behavioural.corner_figures(values, "typical", corners)
-    pins = json.loads((FIXTURE / "pins_typical.json").read_text())
+    pins = json.loads((block.fixture / "pins_typical.json").read_text())
     return figures, pins, behavioural.model_parameters(figures, pins, 2.5e-6)
 
 
@@ -83,17 +115,29 @@ def test_a_figure_missing_or_not_finite_cannot_be_judged():
 
 # Worst corners
 
-@pytest.mark.parametrize("sense, expected", (("least", ("b", 1.0)), ("greatest", ("c", 3.0)),
-                                             ("magnitude", ("d", -4.0))))
+@pytest.mark.parametrize("sense, expected", (("least", ("d", -4.0)), ("greatest", ("c", 3.0))))
 def test_worst_is_picked_in_both_orders(sense, expected):
-    pairs = [("a", 2.0), ("b", 1.0), ("c", 3.0), ("d", -4.0)] if sense == "magnitude" else \
-        [("a", 2.0), ("b", 1.0), ("c", 3.0)]
+    pairs = [("a", 2.0), ("b", 1.0), ("c", 3.0), ("d", -4.0)]
     assert behavioural.worst(pairs, sense) == expected
     assert behavioural.worst(list(reversed(pairs)), sense) == expected
 
 
-def test_worst_corner_of_a_row_in_both_orders(tmp_path):
-    run, corners, values = fixture_run(tmp_path)
+def test_worst_offset_is_the_end_nearest_the_limit_not_the_greatest_magnitude(tmp_path):
+    """The relaxed run's lower 3-sigma end at ff_hot_high (-15.597 mV) is of greater magnitude than the
+    upper end at fs_cold_low (15.008 mV), but sign-off judges a maximum-only row on its greatest value."""
+    run, _, values = fixture_run(tmp_path, BLOCKS["second"])
+    found = behavioural.entries(values, "input_offset")
+    least = min(found, key=lambda pair: pair[1])
+    print(f"greatest end {max(found, key=lambda pair: pair[1])}, least end {least}, report {run.figures['input_offset']}")
+    assert abs(least[1]) > run.figures["input_offset"]
+    for pairs in (found, list(reversed(found))):
+        corner, value = behavioural.worst(pairs, behavioural.ROWS["input_offset"][3])
+        assert corner == "fs_cold_low" and value == pytest.approx(run.figures["input_offset"], rel=1e-12)
+    behavioural.check_run(values, run)
+
+
+def test_worst_corner_of_a_row_in_both_orders(tmp_path, block):
+    run, corners, values = fixture_run(tmp_path, block)
     for row, (_, _, _, sense) in behavioural.ROWS.items():
         found = behavioural.entries(values, row)
         forward = behavioural.worst(found, sense)
@@ -102,9 +146,9 @@ def test_worst_corner_of_a_row_in_both_orders(tmp_path):
         assert forward[1] == backward[1] == pytest.approx(run.figures[row], rel=1e-9)
 
 
-def test_cards_are_chosen_for_typical_and_each_rows_worst(tmp_path):
-    _, _, values = fixture_run(tmp_path)
-    assert behavioural.card_corners(values) == EXPECTED_CARDS
+def test_cards_are_chosen_for_typical_and_each_rows_worst(tmp_path, block):
+    _, _, values = fixture_run(tmp_path, block)
+    assert behavioural.card_corners(values) == block.cards
 
 
 def test_offset_of_a_card_is_the_mean_or_the_worst_end(tmp_path):
@@ -120,31 +164,60 @@ def test_offset_of_a_card_is_the_mean_or_the_worst_end(tmp_path):
 
 # Inputs that must fail
 
-def test_a_missing_report_fails(tmp_path):
+def test_a_missing_report_fails(tmp_path, block):
     with pytest.raises(ModelError, match="report.json"):
-        behavioural.read_report(tmp_path / "report.json")
+        behavioural.read_report(tmp_path / "report.json", block.views)
 
 
-def test_a_report_without_a_figure_fails(tmp_path):
-    report = signoff_folder(tmp_path)
+@pytest.mark.parametrize("reader, other", (("first", "second"), ("second", "first")))
+def test_a_report_of_the_other_cell_fails(tmp_path, reader, other):
+    report = signoff_folder(tmp_path, BLOCKS[other])
+    with pytest.raises(ModelError, match=f"not a sign-off report of {BLOCKS[reader].views.cell}"):
+        behavioural.read_report(report, BLOCKS[reader].views)
+
+
+def test_a_report_without_a_figure_fails(tmp_path, block):
+    report = signoff_folder(tmp_path, block)
     data = json.loads(report.read_text())
     del data["figures"]["spec.slew_fall"]
     report.write_text(json.dumps(data))
     with pytest.raises(ModelError, match="spec.slew_fall"):
-        behavioural.read_report(report)
+        behavioural.read_report(report, block.views)
 
 
-def test_a_missing_values_table_fails(tmp_path):
-    report = signoff_folder(tmp_path)
+def test_a_garbled_report_fails(tmp_path, block):
+    report = signoff_folder(tmp_path, block)
+    report.write_text(report.read_text()[:200])
+    with pytest.raises(ModelError, match="is not JSON"):
+        behavioural.read_report(report, block.views)
+
+
+def test_a_missing_values_table_fails(tmp_path, block):
+    report = signoff_folder(tmp_path, block)
     (report.parent / "spec" / "values.csv").unlink()
-    run = behavioural.read_report(report)
+    run = behavioural.read_report(report, block.views)
     with pytest.raises(ModelError, match="values.csv"):
-        behavioural.read_values(run.values, behavioural.all_corners())
+        behavioural.read_values(run.values, behavioural.all_corners(block.views))
+
+
+def first_line(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start))
+
+
+def garbled_value(text):
+    line = first_line(text, "slew_fall,typical,")
+    name, corner, value, rest = line.split(",", 3)
+    return text.replace(line, ",".join((name, corner, value[:3] + "x" + value[3:], rest)))
+
+
+def wrong_unit(text):
+    line = first_line(text, "phase_margin,typical,")
+    return text.replace(line, line.replace(",deg,", ",rad,"))
 
 
 @pytest.mark.parametrize("garble, says", (
-    (lambda text: text.replace("22.08864", "22.0x8864"), "not a number"),
-    (lambda text: text.replace("phase_margin,typical,63.2457,deg", "phase_margin,typical,63.2457,rad"), "rad"),
+    (garbled_value, "not a number"),
+    (wrong_unit, "rad"),
     (lambda text: text.replace("row,where,value,unit,netlist", "row;where;value;unit;netlist"), "columns"),
     (lambda text: text.replace("gain,typical", "gain,nokit_corner"), "unknown corner"),
     (lambda text: text + "supply_current,typical,135.1,uA,layout\n", "2 values of supply_current"),
@@ -152,43 +225,55 @@ def test_a_missing_values_table_fails(tmp_path):
      "no slew_rise at typical"),
     (lambda text: text[:len(text) // 2], "values.csv"),
 ))
-def test_a_garbled_values_table_fails(tmp_path, garble, says):
-    report = signoff_folder(tmp_path)
+def test_a_garbled_values_table_fails(tmp_path, block, garble, says):
+    report = signoff_folder(tmp_path, block)
     table = report.parent / "spec" / "values.csv"
     table.write_text(garble(table.read_text()))
-    run = behavioural.read_report(report)
+    run = behavioural.read_report(report, block.views)
     with pytest.raises(ModelError, match=says) as caught:
-        behavioural.check_run(behavioural.read_values(run.values, behavioural.all_corners()), run)
+        behavioural.check_run(behavioural.read_values(run.values, behavioural.all_corners(block.views)), run)
     print(caught.value)
     assert "values.csv" in str(caught.value)
 
 
-def test_a_values_table_of_another_run_fails(tmp_path):
-    report = signoff_folder(tmp_path)
+def test_a_values_table_of_another_run_fails(tmp_path, block):
+    report = signoff_folder(tmp_path, block)
     table = report.parent / "spec" / "values.csv"
-    table.write_text(table.read_text().replace("sf_cold_low,61.071774168", "sf_cold_low,61.5"))
-    run = behavioural.read_report(report)
+    line = first_line(table.read_text(), "gain,sf_cold_low,")
+    table.write_text(table.read_text().replace(line, "gain,sf_cold_low,61.5,dB,layout"))
+    run = behavioural.read_report(report, block.views)
     with pytest.raises(ModelError, match="not from one run"):
-        behavioural.check_run(behavioural.read_values(run.values, behavioural.all_corners()), run)
+        behavioural.check_run(behavioural.read_values(run.values, behavioural.all_corners(block.views)), run)
 
 
-def test_a_missing_netlist_or_another_bias_fails(tmp_path, monkeypatch):
-    report = signoff_folder(tmp_path)
+def test_a_missing_netlist_or_another_bias_fails(tmp_path, block):
+    report = signoff_folder(tmp_path, block)
     bias = tmp_path / "bias.spice"
-    bias.write_text(BIAS_TEXT)
-    monkeypatch.setattr(behavioural, "BIAS", bias)
-    with pytest.raises(ModelError, match="netlists/integrator_ota.spice"):
-        behavioural.read_inputs(report)
-    bias.write_text(BIAS_TEXT.replace("2e-12", "1.5e-12"))
+    bias.write_text(block.bias_text)
+    cell = block.views.cell
+    with pytest.raises(ModelError, match=f"netlists/{cell}.spice"):
+        behavioural.read_inputs(report, block.views, bias)
+    bias.write_text(block.bias_text.replace("e-12", "1e-12"))
     with pytest.raises(ModelError, match="differs from the one sign-off ran with"):
-        behavioural.read_inputs(report)
+        behavioural.read_inputs(report, block.views, bias)
 
 
-def test_a_check_that_cannot_run_exits_non_zero(tmp_path, capsys):
-    assert behavioural.check_main(["--report", str(tmp_path / "report.json")]) == 2
+def test_a_check_that_cannot_run_exits_non_zero(tmp_path, capsys, block):
+    assert behavioural.check_main(["--requirement", str(block.requirement),
+                                   "--report", str(tmp_path / "report.json")]) == 2
     said = capsys.readouterr()
     print(said.err)
     assert "report.json" in said.err and "could not run" in said.out
+
+
+def test_a_garbled_requirement_cannot_run(tmp_path, capsys):
+    requirement = tmp_path / "second.toml"
+    requirement.write_text(SECOND.read_text().replace("[block]", "[blocks]"))
+    assert behavioural.check_main(["--requirement", str(requirement)]) == 2
+    assert behavioural.cards_main(["--requirement", str(tmp_path / "missing.toml")]) == 2
+    said = capsys.readouterr()
+    print(said.err)
+    assert "second.toml" in said.err and "missing.toml" in said.err
 
 
 def test_a_missing_osdi_fails(tmp_path):
@@ -207,9 +292,9 @@ def test_a_compiler_that_writes_nothing_fails(tmp_path):
         behavioural.compile_model(out=tmp_path / "model.osdi", compiler=str(silent), log=lambda *_: None)
 
 
-def test_a_model_that_openvaf_refuses_fails(tmp_path):
-    broken = tmp_path / "integrator_ota.va"
-    text = behavioural.SOURCE.read_text()
+def test_a_model_that_openvaf_refuses_fails(tmp_path, block):
+    broken = tmp_path / block.views.source.name
+    text = block.views.source.read_text()
     planted = text.replace("I(vdd, vss) <+ idd;", "I(vdd, vss) <+ idd")
     assert planted != text
     broken.write_text(planted)
@@ -220,11 +305,88 @@ def test_a_model_that_openvaf_refuses_fails(tmp_path):
     assert not (tmp_path / "model.osdi").exists()
 
 
+# Views of each cell
+
+def test_each_cell_has_its_own_views():
+    first, second = BLOCKS["first"].views, BLOCKS["second"].views
+    print(f"{first.cell}: {first.benches}, {first.cards}; {second.cell}: {second.benches}, {second.cards}")
+    assert (first.cell, first.option, first.integrator) == ("integrator_ota", "", "first")
+    assert (second.cell, second.integrator) == ("relaxed_ota", "second")
+    assert second.option == " --requirement requirements/second_integrator.toml"
+    assert first.benches == ROOT / "benches" and second.benches == ROOT / "benches" / "relaxed_ota"
+    assert first.cards == ROOT / "build" / "behavioural" / "cards"
+    assert second.cards == ROOT / "build" / "behavioural" / "relaxed_ota" / "cards"
+    for name in ("source", "osdi", "cards", "check_report", "report", "bias", "config", "limits"):
+        assert getattr(first, name) != getattr(second, name), name
+
+
+def test_every_bench_of_each_cell_includes_its_own_bias(block):
+    views = block.views
+    for bench in ("ac", "loop", "slew", "supply", "offset", "sc_step", *behavioural.PIN_FIGURES):
+        _, body = behavioural.bench_parts(bench, views)
+        assert f" {views.cell}\n" in body, bench
+
+
+def test_decks_in_two_folders_are_refused(tmp_path):
+    config = tmp_path / "relaxed_ota.toml"
+    config.write_text((ROOT / "signoff" / "relaxed_ota.toml").read_text().replace(
+        'deck = "benches/relaxed_ota/loop.sp"', 'deck = "benches/loop.sp"'))
+    with pytest.raises(RequirementError, match="2 folders"):
+        bench_folder(config)
+    config.write_text("[library]\n")
+    with pytest.raises(RequirementError, match="0 folders"):
+        bench_folder(config)
+    config.write_text("[[bench]\n")
+    with pytest.raises(RequirementError, match="cannot read"):
+        bench_folder(config)
+
+
+def test_the_second_model_is_the_first_with_its_module_renamed():
+    views = BLOCKS["second"].views
+    first = BLOCKS["first"].views.source.read_text()
+    committed = views.source.read_text()
+    assert committed == behavioural.source_text(views)
+    assert "module relaxed_ota_va(" in committed and "relaxed_ota_va" not in first
+    assert committed.splitlines()[-60:] == first.splitlines()[-60:]
+    behavioural.check_source(views)
+
+
+def test_an_edited_second_model_fails(tmp_path):
+    views = BLOCKS["second"].views
+    copy = tmp_path / views.source.name
+    for planted in (lambda text: text.replace("rout = 1 ", "rout = 2 "),
+                    lambda text: text.replace("// relaxed_ota behavioural model\n", ""),
+                    lambda text: text.replace("\n\n`include", "\nreal extra;\n\n`include", 1)):
+        text = behavioural.source_text(views)
+        assert planted(text) != text
+        copy.write_text(planted(text))
+        with pytest.raises(ModelError, match="model-source"):
+            behavioural.check_source(views, copy)
+    copy.unlink()
+    with pytest.raises(ModelError, match="cannot read the model"):
+        behavioural.check_source(views, copy)
+
+
+def test_the_first_model_is_kept_by_hand_and_a_bad_template_fails(tmp_path, capsys):
+    with pytest.raises(ModelError, match="kept by hand"):
+        behavioural.source_text(BLOCKS["first"].views)
+    assert behavioural.source_main([]) == 2
+    second = BLOCKS["second"].views
+    template = tmp_path / "template.va"
+    text = BLOCKS["first"].views.source.read_text()
+    for planted, says in ((text.replace("module integrator_ota_va(", "module other_va("), "no single"),
+                          (text + "// integrator_ota\n", "outside its title")):
+        template.write_text(planted)
+        with pytest.raises(ModelError, match=says):
+            behavioural.source_text(second, template)
+    print(capsys.readouterr().err)
+
+
 # Parameters and hand checks
 
-def test_parameters_reproduce_gain_crossing_and_phase_margin(tmp_path):
-    _, corners, values = fixture_run(tmp_path)
-    figures, _, parameters = typical_parameters(values, corners)
+def test_parameters_reproduce_gain_crossing_and_phase_margin(tmp_path, block):
+    _, corners, values = fixture_run(tmp_path, block)
+    figures, _, parameters = typical_parameters(values, corners, block)
     gain = 10 ** (parameters["gain_db"] / 20)
     crossing = parameters["pole1"] * math.sqrt(gain * gain - 1)
     margin = 180 - math.degrees(math.atan(crossing / parameters["pole1"])) \
@@ -238,36 +400,56 @@ def test_parameters_reproduce_gain_crossing_and_phase_margin(tmp_path):
     assert parameters["idd"] == pytest.approx(figures["idd_ua"] * 1e-6 - 2.5e-6)
 
 
-def test_card_names_the_run_and_holds_every_parameter(tmp_path):
-    run, corners, values = fixture_run(tmp_path)
-    figures, pins, parameters = typical_parameters(values, corners)
-    text = behavioural.card_text(run, corners["typical"], ["typical"], figures, pins, parameters)
+@pytest.mark.parametrize("low, high, holds", ((0.5369, 0.16, True), (0.5371, 0.16, False), (0.07, 0.9629, True),
+                                               (0.07, 0.9631, False)))
+def test_an_output_range_without_vcm_fails(low, high, holds):
+    """vcm at 0.537 V and vdd at 1.5 V: each end just inside and just past vcm. The relaxed block's
+    typical range read 1.257 V at the bottom with the first block's criterion, which this refuses."""
+    pins = {"vcm_v": 0.537, "headroom_low_v": low, "headroom_high_v": high}
+    if holds:
+        behavioural.check_range(pins, spice.TYPICAL)
+    else:
+        with pytest.raises(ModelError, match="does not hold vcm"):
+            behavioural.check_range(pins, spice.TYPICAL)
+
+
+def test_card_names_the_run_and_holds_every_parameter(tmp_path, block):
+    run, corners, values = fixture_run(tmp_path, block)
+    figures, pins, parameters = typical_parameters(values, corners, block)
+    views = block.views
+    text = behavioural.card_text(run, corners["typical"], ["typical"], figures, pins, parameters, views)
     print(text)
-    model = f"integrator_ota_{run.digest}_typical"
-    assert f".model {model} integrator_ota_va" in text
-    assert f"nintegrator_ota vinp vinn vout vcm ibias vdd vss {model}" in text
-    assert run.name in text and "verdict OPEN" in text
+    cell = views.cell
+    model = f"{cell}_{run.digest}_typical"
+    assert f".model {model} {cell}_va" in text
+    assert f"n{cell} vinp vinn vout vcm ibias vdd vss {model}" in text
+    assert f".subckt {cell} " in text and f"model-cards{views.option} " in text
+    assert f"{views.benches.relative_to(ROOT)}/model_pins.sp" in text
+    assert run.name in text and f"verdict {run.verdict}" in text
     for key in parameters:
         assert f"+ {key}=" in text
 
 
 @pytest.fixture
-def compiled(tmp_path):
-    return behavioural.compile_model(out=tmp_path / "model" / "integrator_ota.osdi", log=print)
+def compiled(tmp_path, block):
+    return behavioural.compile_model(out=tmp_path / "model" / block.views.osdi.name, log=print, views=block.views)
 
 
-def test_hand_checks_on_the_model(tmp_path, compiled):
-    """The model's own crossing against gain times its dominant pole, and its slew rates against their
-    parameters: in the slew testbench the limited current charges the integrating node at exactly
-    the parameter's rate, and the output follows it."""
-    run, corners, values = fixture_run(tmp_path)
-    figures, pins, parameters = typical_parameters(values, corners)
+def test_hand_checks_on_the_model(tmp_path, block, compiled):
+    """The model's own crossing against gain times its dominant pole, its slew rates against their
+    parameters (in the slew testbench the limited current charges the integrating node at exactly
+    the parameter's rate, and the output follows it), and the SC step against the charge the bench
+    moves, the sampled step times the ratio of the two capacitors."""
+    views = block.views
+    run, corners, values = fixture_run(tmp_path, block)
+    figures, pins, parameters = typical_parameters(values, corners, block)
     card = tmp_path / "typical.lib"
-    card.write_text(behavioural.card_text(run, corners["typical"], ["typical"], figures, pins, parameters))
-    jobs = [(behavioural.model_deck(bench, card, compiled, spice.TYPICAL, BIAS_TEXT), f"hand_{bench}", names)
+    card.write_text(behavioural.card_text(run, corners["typical"], ["typical"], figures, pins, parameters, views))
+    jobs = [(behavioural.model_deck(bench, card, compiled, spice.TYPICAL, block.bias_text, views), f"hand_{bench}",
+             names)
             for bench, names in (("ac", ["gain_db", "ugbw_mhz"]), ("slew", ["sr_rise_vus", "sr_fall_vus"]),
-                                 ("offset", ["vos_mv"]))]
-    ac, slew, offset = spice.run_many(jobs, 2)
+                                 ("offset", ["vos_mv"]), ("sc_step", behavioural.STEP_FIGURES))]
+    ac, slew, offset, step = spice.run_many(jobs, 2)
     product = behavioural.pole_product(parameters)
     print(f"model: gain {ac.figures['gain_db']:.3f} dB, crossing {ac.figures['ugbw_mhz']:.4f} MHz, gain times pole1 "
           f"{product:.4f} MHz; slew {slew.figures['sr_rise_vus']:.3f} and {slew.figures['sr_fall_vus']:.3f} V/us "
@@ -278,3 +460,11 @@ def test_hand_checks_on_the_model(tmp_path, compiled):
     assert slew.figures["sr_rise_vus"] == pytest.approx(parameters["slew_rise"] / 1e6, rel=0.02)
     assert slew.figures["sr_fall_vus"] == pytest.approx(parameters["slew_fall"] / 1e6, rel=0.02)
     assert offset.figures["vos_mv"] == pytest.approx(parameters["vos"] * 1e3, abs=behavioural.OFFSET_MV)
+
+    # The bench samples its step on csample and moves it into csample / ki
+    bench = (views.benches / "sc_step.sp").read_text()
+    sampled = float(re.search(r"^\.param step = (\S+)$", bench, re.M)[1])
+    ratio = float(re.search(r"^\.param cintegrate = \{csample / (\S+)\}$", bench, re.M)[1])
+    print(f"SC step {step.figures['out_step_mv']:.3f} mV on the model, {ratio} x {sampled * 1e3:g} mV = "
+          f"{ratio * sampled * 1e3:.3f} mV by hand")
+    assert step.figures["out_step_mv"] == pytest.approx(ratio * sampled * 1e3, rel=0.02)

@@ -9,28 +9,46 @@ import pytest
 
 from ansatz_sizer import ROOT, datasheet
 from ansatz_sizer.datasheet import DatasheetError, Row, Value
+from ansatz_sizer.requirement import REQUIREMENT, SECOND
+from ansatz_sizer.views import cell_views
 
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_datasheet"
+COMMITTED = ROOT / "designs" / "integrator_ota" / "datasheet.md"
+# Each block's requirement and a whole sign-off run of it
+BLOCKS = {"first": (REQUIREMENT, FIXTURE), "second": (SECOND, ROOT / "tests" / "fixtures" / "signoff_relaxed")}
+
+
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def views(request):
+    return cell_views(BLOCKS[request.param][0])
 
 
 @pytest.fixture(scope="module")
-def rows():
-    return datasheet.read_rows()
+def rows(views):
+    return datasheet.read_rows(views)
 
 
 @pytest.fixture(scope="module")
-def corners():
-    return datasheet.read_corners()
+def corners(views):
+    return datasheet.read_corners(views)
+
+
+def fixture_of(views):
+    return next(folder for requirement, folder in BLOCKS.values() if cell_views(requirement) == views)
+
+
+def copied_run(folder, fixture):
+    """A fixture's sign-off files in the folder layout that sign-off writes."""
+    (folder / "spec").mkdir()
+    shutil.copy(fixture / "report.json", folder / "report.json")
+    for name in ("values.csv", "table.md"):
+        shutil.copy(fixture / name, folder / "spec" / name)
+    return folder
 
 
 @pytest.fixture
-def run_folder(tmp_path):
-    """The fixture's sign-off files in the folder layout that sign-off writes."""
-    (tmp_path / "spec").mkdir()
-    shutil.copy(FIXTURE / "report.json", tmp_path / "report.json")
-    for name in ("values.csv", "table.md"):
-        shutil.copy(FIXTURE / name, tmp_path / "spec" / name)
-    return tmp_path
+def run_folder(tmp_path, views):
+    return copied_run(tmp_path, fixture_of(views))
 
 
 def edited(run_folder, name, old, new, count=1):
@@ -47,23 +65,23 @@ def read(run_folder, rows, corners):
     return values, judged
 
 
-def sheet(run_folder, rows, corners):
+def sheet(run_folder, rows, corners, views):
     """A sheet from the fixture and the committed design files, without git or a build."""
     values, judged = read(run_folder, rows, corners)
-    run = datasheet.read_report(run_folder / "report.json")
+    run = datasheet.read_report(run_folder / "report.json", views)
     for name, entry in judged.items():
-        entry.predicted = datasheet.read_prediction().get(name)
-        entry.schematic = datasheet.read_verification().get(name)
-    return datasheet.Sheet(run, corners, rows, judged, datasheet.load_sizing(datasheet.SIZING), datasheet.read_least(),
-                           datasheet.read_lef(), datasheet.read_pending(), "0000000", False,
-                           datasheet.figures_digest(values))
+        entry.predicted = datasheet.read_prediction(views.prediction).get(name)
+        entry.schematic = datasheet.read_verification(views.verification).get(name)
+    return datasheet.Sheet(views, run, corners, rows, judged, datasheet.load_sizing(views.sizing),
+                           datasheet.read_least(views.least), datasheet.read_lef(views.lef),
+                           datasheet.read_pending(views=views), "0000000", False, datasheet.figures_digest(values))
 
 
 # Reading the sign-off run
 
-def test_fixture_reads_whole_and_agrees_with_its_report(run_folder, rows, corners):
+def test_fixture_reads_whole_and_agrees_with_its_report(run_folder, rows, corners, views):
     _, judged = read(run_folder, rows, corners)
-    run = datasheet.read_report(run_folder / "report.json")
+    run = datasheet.read_report(run_folder / "report.json", views)
     datasheet.check_figures(judged, run)
     path = run_folder / "spec" / "table.md"
     datasheet.check_table(judged, datasheet.read_table(path, rows), path)
@@ -82,6 +100,32 @@ def test_missing_row_fails(run_folder, rows, corners):
     path.write_text("".join(line for line in lines if not line.startswith("phase_margin,ss_hot_high,")))
     with pytest.raises(DatasheetError, match="0 values of phase_margin at ss_hot_high"):
         datasheet.read_values(path, rows, corners)
+
+
+def test_area_of_another_cell_fails(run_folder, rows, corners, views):
+    other = next(cell_views(requirement).cell for requirement, _ in BLOCKS.values()
+                 if cell_views(requirement) != views)
+    path = edited(run_folder, "values.csv", f"the bounding box of {views.cell}", f"the bounding box of {other}")
+    with pytest.raises(DatasheetError, match=f"not 'the bounding box of {views.cell}'"):
+        datasheet.read_values(path, rows, corners)
+
+
+@pytest.mark.parametrize("reader, other", (("first", "second"), ("second", "first")))
+def test_a_report_of_the_other_cell_fails(tmp_path, reader, other):
+    shutil.copy(BLOCKS[other][1] / "report.json", tmp_path / "report.json")
+    views = cell_views(BLOCKS[reader][0])
+    with pytest.raises(DatasheetError, match=f"not a sign-off report of {views.cell}"):
+        datasheet.read_report(tmp_path / "report.json", views)
+
+
+def test_a_garbled_or_missing_report_fails(run_folder, views):
+    path = run_folder / "report.json"
+    path.write_text(path.read_text()[:300])
+    with pytest.raises(DatasheetError, match="is not JSON"):
+        datasheet.read_report(path, views)
+    path.unlink()
+    with pytest.raises(DatasheetError, match=f"run 'signoff run signoff/{views.cell}.toml' first"):
+        datasheet.read_report(path, views)
 
 
 def test_garbled_number_fails(run_folder, rows, corners):
@@ -120,9 +164,9 @@ def test_table_status_against_values(run_folder, rows, corners):
         datasheet.check_table(judged, datasheet.read_table(path, rows), path)
 
 
-def test_report_figure_against_values(run_folder, rows, corners):
+def test_report_figure_against_values(run_folder, rows, corners, views):
     _, judged = read(run_folder, rows, corners)
-    run = datasheet.read_report(run_folder / "report.json")
+    run = datasheet.read_report(run_folder / "report.json", views)
     figures = dict(run.figures, **{"spec.gain": run.figures["spec.gain"] + 0.01})
     with pytest.raises(DatasheetError, match="not from one run"):
         datasheet.check_figures(judged, replace(run, figures=figures))
@@ -171,9 +215,10 @@ def row_line(text, name):
                 line.startswith(f"| {name} ("))
 
 
-def test_missed_rows_are_never_printed_met(run_folder, rows, corners):
-    written = datasheet.text(sheet(run_folder, rows, corners))
-    for name, entry in sheet(run_folder, rows, corners).judged.items():
+def test_missed_rows_are_never_printed_met(run_folder, rows, corners, views):
+    built = sheet(run_folder, rows, corners, views)
+    written = datasheet.text(built)
+    for name, entry in built.judged.items():
         cells = row_line(written, name).split(" | ")
         status = cells[6]
         assert status == ("met" if entry.met else "**missed**"), (name, status)
@@ -181,21 +226,73 @@ def test_missed_rows_are_never_printed_met(run_folder, rows, corners):
             assert f"{name} ({datasheet.figure(entry.worst.value)} {entry.row.unit} at {entry.worst.corner}" in written
 
 
-def test_a_row_pushed_past_its_limit_is_printed_missed(run_folder, rows, corners):
+def test_a_row_pushed_past_its_limit_is_printed_missed(run_folder, rows, corners, views):
     path = run_folder / "spec" / "values.csv"
     line = next(line for line in path.read_text().splitlines() if line.startswith("phase_margin,typical,"))
     edited(run_folder, "values.csv", line, "phase_margin,typical,54.999,deg,layout")
-    built = sheet(run_folder, rows, corners)
+    built = sheet(run_folder, rows, corners, views)
     written = datasheet.text(built)
     assert not built.judged["phase_margin"].met
     assert row_line(written, "phase_margin").split(" | ")[6] == "**missed**"
     assert "phase_margin (54.999 deg at typical, limit at least 55 deg)" in written
 
 
-def test_every_open_item_is_listed(run_folder, rows, corners):
-    written = datasheet.text(sheet(run_folder, rows, corners))
-    for key, _ in datasheet.read_pending():
+def test_every_open_item_is_listed(run_folder, rows, corners, views):
+    written = datasheet.text(sheet(run_folder, rows, corners, views))
+    for key, _ in datasheet.read_pending(views=views):
         assert f"| {key} |" in written
+
+
+def test_each_block_lists_its_own_open_items(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("integrator_ota:spec:gain  first\nrelaxed_ota:spec:gain  second\nip:lef  both\n"
+                    "next:relaxed_ota:view:lef  neither\n")
+    first, second = (cell_views(BLOCKS[name][0]) for name in ("first", "second"))
+    assert datasheet.read_pending(path, first) == [("integrator_ota:spec:gain", "first"), ("ip:lef", "both")]
+    assert datasheet.read_pending(path, second) == [("relaxed_ota:spec:gain", "second"), ("ip:lef", "both")]
+
+
+def test_each_block_text_names_its_own_files_only(run_folder, rows, corners, views):
+    written = datasheet.text(sheet(run_folder, rows, corners, views))
+    others = {cell_views(requirement).cell for requirement, _ in BLOCKS.values()} - {views.cell}
+    benches = views.benches.relative_to(ROOT)
+    for other in others:
+        assert other not in written
+    assert written.startswith(f"# {views.cell} datasheet\n")
+    assert f"`ansatz-sizer datasheet{views.option}` (ansatz_sizer/datasheet.py)" in written
+    assert f"with `ansatz-sizer model-cards{views.option}`, load `{views.osdi.relative_to(ROOT)}`" in written
+    assert f"the op-amp of the {views.integrator} integrator" in written
+    for bench in ("ac", "slew", "offset", "noise"):
+        assert f"({benches}/{bench}.sp)" in written
+    print(written.splitlines()[2])
+
+
+def test_the_first_block_keeps_the_words_of_its_committed_datasheet(tmp_path):
+    """The first block's paths and commands as its committed datasheet has them, which CI compares word
+    for word."""
+    views = cell_views(REQUIREMENT)
+    folder = copied_run(tmp_path, FIXTURE)
+    committed = COMMITTED.read_text()
+    written = datasheet.text(sheet(folder, datasheet.read_rows(views), datasheet.read_corners(views), views))
+    for words in ("Generated by `ansatz-sizer datasheet` (ansatz_sizer/datasheet.py) from the sign-off run "
+                  "`signoff run signoff/integrator_ota.toml` of commit",
+                  "with `ansatz-sizer model-cards`, load `build/behavioural/integrator_ota.osdi` with `pre_osdi` "
+                  "and include a card of `build/behavioural/cards/`",
+                  "`ansatz-sizer datasheet` draws these under `build/datasheet/` from its own ngspice runs on the "
+                  "run's extracted netlist, with the testbenches of `benches/`.",
+                  "| bode.png | open-loop gain and phase (benches/ac.sp) at typical",
+                  "The block is the op-amp of the first integrator"):
+        assert words in committed and words in written, words
+
+
+def test_sources_of_each_block():
+    first, second = (datasheet.sources(cell_views(BLOCKS[name][0])) for name in ("first", "second"))
+    print(first, second, sep="\n")
+    assert first[:4] == ("designs/integrator_ota", ":(exclude)designs/integrator_ota/datasheet.md", "benches",
+                         ":(exclude)benches/relaxed_ota")
+    assert second[:3] == ("designs/relaxed_ota", ":(exclude)designs/relaxed_ota/datasheet.md", "benches/relaxed_ota")
+    assert "signoff/relaxed_ota.limits.toml" in second and "signoff/integrator_ota.toml" in first
+    assert not any("integrator_ota" in source for source in second)
 
 
 def test_pending_line_without_reason_fails(tmp_path):
@@ -205,9 +302,9 @@ def test_pending_line_without_reason_fails(tmp_path):
         datasheet.read_pending(path)
 
 
-def test_lef_without_size_fails(tmp_path):
+def test_lef_without_size_fails(tmp_path, views):
     path = tmp_path / "cell.lef"
-    path.write_text(datasheet.LEF.read_text().replace("SIZE", "SIZED"))
+    path.write_text(views.lef.read_text().replace("SIZE", "SIZED"))
     with pytest.raises(DatasheetError, match="no SIZE"):
         datasheet.read_lef(path)
 
@@ -257,8 +354,6 @@ def test_read_columns_refuses_a_garbled_file(tmp_path):
 
 
 # Committed datasheet against a later run
-
-COMMITTED = ROOT / "designs" / "integrator_ota" / "datasheet.md"
 
 
 def test_a_second_run_of_the_same_sources_agrees():
@@ -321,7 +416,18 @@ def test_a_missing_datasheet_cannot_be_compared(tmp_path):
     assert datasheet.check_against(present, present)
 
 
-def test_against_a_missing_datasheet_refuses_before_running(tmp_path, capsys):
-    assert datasheet.main(["--against", str(tmp_path / "missing.md"), "--out", str(tmp_path / "out.md"),
-                           "--no-plots"]) == 2
+@pytest.mark.parametrize("name", sorted(BLOCKS))
+def test_against_a_missing_datasheet_refuses_before_running(tmp_path, capsys, name):
+    assert datasheet.main(["--requirement", str(BLOCKS[name][0]), "--against", str(tmp_path / "missing.md"),
+                           "--out", str(tmp_path / "out.md"), "--no-plots"]) == 2
     assert not (tmp_path / "out.md").exists()
+
+
+def test_a_missing_report_or_requirement_refuses_before_writing(tmp_path, capsys):
+    for arguments in (["--requirement", str(SECOND), "--report", str(tmp_path / "report.json")],
+                      ["--requirement", str(tmp_path / "missing.toml")]):
+        assert datasheet.main([*arguments, "--out", str(tmp_path / "out.md"), "--no-plots"]) == 2
+        assert not (tmp_path / "out.md").exists()
+    said = capsys.readouterr().err
+    print(said)
+    assert "report.json" in said and "missing.toml" in said

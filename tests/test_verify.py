@@ -150,11 +150,15 @@ def test_missing_bench_fails(tmp_path):
 
 # Benches of the second cell, the first cell's decks with the cell's name
 
+# Decks of the Verilog-A model's check, which sign-off does not run
+MODEL_DECKS = ("model_pins.sp", "model_range.sp", "sc_step.sp")
+
+
 def relaxed_decks():
-    return sorted((ROOT / "benches" / "relaxed_ota").glob("*.sp"))
+    return sorted(path for path in (ROOT / "benches" / "relaxed_ota").glob("*.sp") if path.name not in MODEL_DECKS)
 
 
-@pytest.mark.parametrize("name", ["ac", "loop", "slew", "supply", "offset", "noise", "psrr", "swing"])
+@pytest.mark.parametrize("name", ["ac", "loop", "slew", "supply", "offset", "noise", "psrr", "swing", "model_pins"])
 def test_the_second_cells_deck_is_the_first_cells(name):
     first = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     second = (ROOT / "benches" / "relaxed_ota" / f"{name}.sp").read_text().splitlines()
