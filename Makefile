@@ -69,9 +69,10 @@ signoff: run
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(SECOND_CONFIG) -j $(JOBS)
 
-# Write the datasheet from the last sign-off run
+# Write both blocks' datasheets from their last sign-off runs
 datasheet: venv
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS)
+	$(VENV)/bin/ansatz-sizer datasheet --requirement $(SECOND) -j $(JOBS)
 
 # Run every check, then print the open items whether or not one failed. The datasheet is written
 # again from this run's report and must agree with the committed one.
@@ -87,6 +88,7 @@ test: run
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \
 		--against designs/integrator_ota/datasheet.md || status=1; stage datasheet; \
 	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || status=1; stage check-model; \
+	$(VENV)/bin/ansatz-sizer check-model --requirement $(SECOND) -j $(JOBS) || status=1; stage check-model-second; \
 	$(VENV)/bin/ansatz-sizer check-guard-ring || status=1; stage check-guard-ring; \
 	$(VENV)/bin/ansatz-sizer check-modulator || status=1; stage check-modulator; \
 	echo "Open items in signoff/pending:"; \

@@ -24,9 +24,9 @@ PENDING = ROOT / "signoff" / "pending"
 LIMITS = ROOT / "signoff" / "relaxed_ota.limits.toml"
 FIGURES = ROOT / "studies" / "second_integrator" / "figures.py"
 RECORDED = ROOT / "studies" / "second_integrator" / "recorded.txt"
-# Items of the block besides its rows that stay open until its layout is built
-PENDING_ITEMS = ("layout", "drc", "lvs", "extraction", "faults", "view:xschem_symbol", "view:lef",
-                 "view:verilog_a", "view:datasheet", "signoff")
+# Items of the block besides its rows that stay open until its layout is built. The Verilog-A model and
+# the datasheet are built from the relaxed block's sign-off run, so their rows may be closed.
+PENDING_ITEMS = ("layout", "drc", "lvs", "extraction", "faults", "view:xschem_symbol", "view:lef", "signoff")
 # Folders of committed files that a run of the model could write
 COMMITTED = ("designs", "requirements", "signoff", "studies/second_integrator")
 
