@@ -7,7 +7,8 @@ for the first integrator of a second-order switched-capacitor delta-sigma modula
 
 The block's figures, pins, operating conditions and open items are in its datasheet,
 [`designs/integrator_ota/datasheet.md`](designs/integrator_ota/datasheet.md), which is written from
-the last sign-off run.
+the last sign-off run. The second integrator's op-amp, the relaxed OTA, has its own,
+[`designs/relaxed_ota/datasheet.md`](designs/relaxed_ota/datasheet.md).
 
 The integrator OTA is a two-stage Miller amplifier on the sky130 PDK. A pfet_01v8_lvt input pair
 (M1, M2) with its n-well on the tail node and a pfet_01v8_lvt tail source (M5) drives an
@@ -447,9 +448,10 @@ not a step failed. `.ci/run` installs what CI needs and calls `make test`.
 | sign-off | `signoff run signoff/integrator_ota.toml` | `build/signoff/integrator_ota/report.json` |
 | relaxed OTA's sign-off | `signoff run signoff/relaxed_ota.toml` | `build/signoff/relaxed_ota/report.json` |
 | modulator check | `ansatz-sizer check-modulator` | nothing; exits non-zero on a miss |
-| model cards | `ansatz-sizer model-cards [--report FILE]` | `build/behavioural/integrator_ota.osdi`, `build/behavioural/cards/CORNER.lib` |
-| model check | `ansatz-sizer check-model [--report FILE]` | the cards, `build/behavioural/check.md`; exits non-zero on a miss |
-| datasheet | `ansatz-sizer datasheet [--report FILE] [--out FILE]` | `designs/integrator_ota/datasheet.md`, plots in `build/datasheet/` |
+| model source | `ansatz-sizer model-source --requirement FILE` | `designs/CELL/CELL.va` of a cell other than the default requirement's |
+| model cards | `ansatz-sizer model-cards [--requirement FILE] [--report FILE]` | `build/behavioural/integrator_ota.osdi`, `build/behavioural/cards/CORNER.lib` |
+| model check | `ansatz-sizer check-model [--requirement FILE] [--report FILE]` | the cards, `build/behavioural/check.md`; exits non-zero on a miss |
+| datasheet | `ansatz-sizer datasheet [--requirement FILE] [--report FILE] [--out FILE]` | `designs/integrator_ota/datasheet.md`, plots in `build/datasheet/` |
 
 `ansatz-sizer run --from-sizing` builds the netlist, symbol and layout from the sizing file as it is.
 After a change to the sizer or the requirement, run `ansatz-sizer verify`, then `ansatz-sizer run`,
@@ -546,7 +548,8 @@ resistance, `ibias` is a resistive load to vdd, and the quiescent current flows 
 
 `ansatz-sizer model-cards` compiles the model with OpenVAF into `build/behavioural/integrator_ota.osdi`,
 which is never committed, and writes a card `build/behavioural/cards/CORNER.lib` for typical and for
-the worst corner of each row above. It reads the sign-off report
+the worst corner of each row above. The worst is sign-off's own, the value nearest the row's limit,
+so the offset's is its greatest 3-sigma end and not the end of greatest magnitude. It reads the sign-off report
 `build/signoff/integrator_ota/report.json` (`--report FILE` for another one), the values table
 `spec/values.csv` beside it and the extracted netlist that the report's pex check names, and it runs
 `benches/model_pins.sp` and `benches/model_range.sp` on that netlist at each card's corner. It stops
@@ -664,6 +667,9 @@ when a slew rate of the step runs or the noise at 10 kHz differs from the table 
 when the samples' 3-sigma ends differ from the table's by more than 0.01 mV. `--no-plots` writes the
 text alone.
 
+The model and the datasheet of the relaxed OTA are built by the same steps with `--requirement
+requirements/second_integrator.toml` (section "Hand-over views of the relaxed OTA" below).
+
 ## Another requirement
 
 Every step takes `--requirement FILE`. The load, the clock, the band, the tone and the margins all
@@ -691,9 +697,11 @@ of `[block]` names the design folder `designs/CELL/`, the build folder `build/CE
 subcircuit, the layout cell and the LEF, so it must be a plain identifier (letters, digits and
 underscores, not starting with a digit). It must also be the cell that serves the integrator the
 requirement searches, `integrator_ota` for the first and `relaxed_ota` for the second. A requirement
-kept in `requirements/` writes into `designs/CELL/`. The steps that are given no requirement
-(`symbol`, `check-guard-ring`, `datasheet`, `model-cards`, `check-model`) take the cell of the
-default requirement, and `symbol` and `check-guard-ring` also take `--requirement`.
+kept in `requirements/` writes into `designs/CELL/`. The steps `symbol`, `check-guard-ring`,
+`datasheet`, `model-source`, `model-cards` and `check-model` take the cell of the default requirement
+unless `--requirement` names another. The model and the datasheet of the default requirement's cell
+are built in `build/behavioural/` and `build/datasheet/`, and those of any other cell in a folder of
+its own inside them (`build/behavioural/relaxed_ota/`, `build/datasheet/relaxed_ota/`).
 `requirements/second_integrator.toml` sizes the relaxed OTA (section "Relaxed OTA" below). A
 requirement's cell must have its locked limits and its sign-off configuration in `signoff/`, because
 the project's own rows and the benches are read from there.
@@ -851,6 +859,59 @@ MIM corners and the first block's wiring allowance, which the schematic runs lea
 offset corner differs, because the sigma of 30 copies scatters by about 13%. Every row is met on the
 schematic, so `signoff/pending` lists the binding rows because no layout exists yet, and the
 review's findings above as rows of their own.
+
+### Hand-over views of the relaxed OTA
+
+The relaxed OTA has the first block's hand-over views, each built by the same step with `--requirement
+requirements/second_integrator.toml`. The LEF and the symbol are committed in `designs/relaxed_ota/`
+and checked by the `[[rebuilt]]` entries of `signoff/relaxed_ota.toml`.
+
+The Verilog-A model `designs/relaxed_ota/relaxed_ota.va` is the first block's model with its module
+renamed to `relaxed_ota_va`. `ansatz-sizer model-source --requirement
+requirements/second_integrator.toml` writes it from `designs/integrator_ota/integrator_ota.va` and
+names itself in the file's header, so change the first block's model and run the step again.
+`model-cards` and `check-model` refuse a copy whose body differs from the one the step writes. The
+cards, the compiled model and `check.md` of this block are built in `build/behavioural/relaxed_ota/`:
+
+    .venv/bin/ansatz-sizer check-model --requirement requirements/second_integrator.toml -j 2
+
+The pins are measured with `benches/relaxed_ota/model_pins.sp`, the first block's deck with the cell's
+name. The range bench `benches/relaxed_ota/model_range.sp` differs from the first block's in its
+criterion. At 61 dB of gain the linear part of the inverting stage's input error alone comes to
+0.8 mV at the top of the range, and one unsettled point of the extracted sweep passed 1 mV at
+1.25 V, so the first block's criterion gave a range from 1.257 V to vdd - 0.169 V at typical, which
+does not hold vcm. The relaxed bench takes the 1 mV from a straight line through the error 0.1 V
+either side of vcm, which gives 0.044 V to vdd - 0.085 V. `model-cards` refuses a range that does not
+hold the corner's vcm. The SC step `benches/relaxed_ota/sc_step.sp` samples the first integrator's
+largest output in the sky130 loop (130.5 mV from vcm, `studies/relaxed_vcm/README.md`) on
+Cs2 = 0.7 pF and moves it into Ci2 = 1 pF (ki2 = 0.7).
+
+Run against the relaxed block's sign-off of main at 48dca22 (signoff-06348af6, verdict FAIL, copied
+into `build/signoff/relaxed_ota/`), with the code and model of commit 8dc246f and `-j 2`, in 2 min 17 s
+of wall time on two cores, the check printed:
+
+| Figure | Block, extracted | Model | Difference |
+|---|---|---|---|
+| gain | 60.93 dB | 60.93 dB | 0.000 dB |
+| unity-gain frequency | 14.67 MHz | 14.68 MHz | +0.05% |
+| phase margin | 65.36 deg | 65.34 deg | -0.016 deg |
+| slew rate, rise | 9.379 V/us | 9.375 V/us | -0.05% |
+| slew rate, fall | 10.10 V/us | 10.09 V/us | -0.14% |
+| supply current | 46.11 uA | 46.11 uA | 0.00% |
+| offset, against `vos` = -0.378 mV | | -0.377 mV | +0.000 mV |
+
+The SC step was 91.365 mV on the extracted block and 90.915 mV on the model, against
+0.7 x 130.5 mV = 91.35 mV by hand. The cards were chosen for the same corners as the first block's.
+The offset card stands at fs_cold_low, whose upper 3-sigma end (15.008 mV) is sign-off's worst, and
+not at ff_hot_high, whose lower end (-15.597 mV) is of greater magnitude. `make test` runs the check
+after the first block's.
+
+`designs/relaxed_ota/datasheet.md` is written by `ansatz-sizer datasheet --requirement
+requirements/second_integrator.toml` from the same run, with its plots in `build/datasheet/relaxed_ota/`
+(35 ngspice runs, 1 min 52 s with `-j 2`). Its sources are `designs/relaxed_ota/` except the
+datasheet, `benches/relaxed_ota/`, the cell's two sign-off files, the topology, the netlister and the
+layout generator. Its open items are the `relaxed_ota:` rows of `signoff/pending` as they stood when
+it was written, so write it again after they change. `make test` does not compare it with a fresh run.
 
 ## Testbenches
 
