@@ -74,9 +74,10 @@ datasheet: venv
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS)
 	$(VENV)/bin/ansatz-sizer datasheet --requirement $(SECOND) -j $(JOBS)
 
-# Run every check, then print the open items whether or not one failed. The datasheet is written
-# again from this run's report and must agree with the committed one. The failed stages and tests are
-# printed again last, because CI shows the end of the output.
+# Run every check, then print the open items whether or not one failed. The two blocks are signed off
+# at the same time, each with its own log, so that one run's tail overlaps the other's. Each datasheet
+# is written again from this run's report and must agree with the committed one. The failed stages
+# and tests are printed again last, because CI shows the end of the output.
 test: run
 	@status=0; failed=""; started=$$(date +%s); mkdir -p build/test; \
 	stage() { echo "== stage $$1 took $$(( $$(date +%s) - started )) s"; started=$$(date +%s); }; \
@@ -87,11 +88,19 @@ test: run
 	$(VENV)/bin/ansatz-sizer verify --short -j $(JOBS) || fail verify-short; stage verify-short; \
 	$(VENV)/bin/ansatz-sizer verify --short --requirement $(SECOND) -j $(JOBS) || fail verify-short-second; \
 	stage verify-short-second; \
-	signoff run $(CONFIG) -j $(JOBS) || fail signoff; stage signoff; \
-	signoff run $(SECOND_CONFIG) -j $(JOBS) || fail signoff-second; stage signoff-second; \
-	rm -f build/datasheet/datasheet.md; \
+	{ signoff run $(CONFIG) -j $(JOBS) > build/test/signoff.log 2>&1; echo $$? > build/test/signoff.status; } & \
+	{ signoff run $(SECOND_CONFIG) -j $(JOBS) > build/test/signoff-second.log 2>&1; \
+		echo $$? > build/test/signoff-second.status; } & \
+	wait; \
+	cat build/test/signoff.log; test "$$(cat build/test/signoff.status)" = 0 || fail signoff; \
+	cat build/test/signoff-second.log; test "$$(cat build/test/signoff-second.status)" = 0 || fail signoff-second; \
+	stage "signoff, both blocks at once"; \
+	rm -f build/datasheet/datasheet.md build/datasheet/relaxed_ota/datasheet.md; \
 	$(VENV)/bin/ansatz-sizer datasheet -j $(JOBS) --out build/datasheet/datasheet.md \
 		--against designs/integrator_ota/datasheet.md || fail datasheet; stage datasheet; \
+	$(VENV)/bin/ansatz-sizer datasheet --requirement $(SECOND) -j $(JOBS) \
+		--out build/datasheet/relaxed_ota/datasheet.md --against designs/relaxed_ota/datasheet.md \
+		|| fail datasheet-second; stage datasheet-second; \
 	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || fail check-model; stage check-model; \
 	$(VENV)/bin/ansatz-sizer check-model --requirement $(SECOND) -j $(JOBS) || fail check-model-second; \
 	stage check-model-second; \

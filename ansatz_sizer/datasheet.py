@@ -455,7 +455,8 @@ def read_verification(path):
 
 
 def read_pending(path=PENDING, views=None):
-    prefixes = (f"{views_of(views).cell}:", *SHARED_PENDING)
+    cell = views_of(views).cell
+    prefixes = (f"{cell}:", f"review:{cell}:", *SHARED_PENDING)
     items = []
     for number_, line in enumerate(read_text(path, "the pending list").splitlines(), 1):
         if not line.strip():

@@ -26,7 +26,6 @@ FIGURES = ROOT / "studies" / "second_integrator" / "figures.py"
 RECORDED = ROOT / "studies" / "second_integrator" / "recorded.txt"
 # Items of the block besides its rows that stay open until its layout is built. The Verilog-A model and
 # the datasheet are built from the relaxed block's sign-off run, so their rows may be closed.
-PENDING_ITEMS = ("layout", "drc", "lvs", "extraction", "faults", "view:xschem_symbol", "view:lef", "signoff")
 # Folders of committed files that a run of the model could write
 COMMITTED = ("designs", "requirements", "signoff", "studies/second_integrator")
 
@@ -444,30 +443,23 @@ def pending_reasons():
     return dict((line.split(None, 1) + [""])[:2] for line in PENDING.read_text().splitlines() if line.strip())
 
 
-def test_every_binding_row_of_the_relaxed_block_is_pending_and_no_stretch_row():
-    # Without a layout every binding row fails sign-off; a stretch row gates nothing, and signoff refuses a
-    # pending row under which nothing fails
+def test_the_relaxed_block_has_no_item_left_to_build():
+    # Every part of the cell is built and judged by sign-off, so no next:relaxed_ota row stands
+    reasons = pending_reasons()
+    left = sorted(key for key in reasons if key.startswith("next:relaxed_ota"))
+    print(f"next:relaxed_ota rows: {left or 'none'}")
+    assert not left
+
+
+def test_pending_rows_of_the_relaxed_block_name_binding_rows_with_reasons():
+    # A stretch row gates nothing, so only binding and project rows may stand open, each with its reason
     locked = tomllib.loads(LIMITS.read_text())["spec"]
     own = tomllib.loads((ROOT / "signoff" / "relaxed_ota.toml").read_text())["spec"]
+    binding = {row["name"] for row in locked + own if not row.get("stretch")}
     reasons = pending_reasons()
-    print(f"relaxed_ota keys {sorted(key for key in reasons if key.startswith('relaxed_ota:'))}")
+    keys = sorted(key for key in reasons if key.startswith("relaxed_ota:"))
+    print(f"relaxed_ota keys {keys}")
     assert len(locked) == 10 and len(own) == 4
-    for row in locked + own:
-        key = f"relaxed_ota:spec:{row['name']}"
-        if row.get("stretch"):
-            assert key not in reasons, f"{key} is a stretch row"
-        else:
-            assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
-    assert all(reasons.get(f"next:relaxed_ota:{item}", "").strip() for item in PENDING_ITEMS)
-
-
-def test_the_items_signoff_has_no_check_for_have_rows_under_next():
-    # Until the configuration names a layout, drc, lvs, pex, lef and faults are not applicable, and signoff
-    # refuses a pending row of the cell under which nothing fails, so these items stand under next:relaxed_ota
-    reasons = pending_reasons()
-    for item in PENDING_ITEMS:
-        key = f"next:relaxed_ota:{item}"
-        print(f"{key}: {reasons.get(key)}")
-        assert reasons.get(key, "").strip(), f"{key} is not pending with a reason"
-    keys = [key for key in reasons if key.startswith("relaxed_ota:")]
-    assert keys and all(key.startswith("relaxed_ota:spec:") for key in keys)
+    for key in keys:
+        assert key.startswith("relaxed_ota:spec:") and key.split(":", 2)[2] in binding, key
+        assert reasons[key].strip(), f"{key} has no reason"

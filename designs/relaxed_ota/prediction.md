@@ -4,49 +4,49 @@ Written by `ansatz-sizer size` from the gm/ID tables and `requirements/second_in
 
 | Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |
 |---|---|---|---|---|---|
-| gain | at least 50 | 41.00 | 50.83 | 57.55 | sf_cold_low |
-| gain_at_step_low | at least 50 | 41.00 | 50.83 | 52.40 | sf_cold_low |
-| gain_at_step_high | at least 50 | 41.00 | 50.83 | 59.45 | fs_hot_low |
-| unity_gain_bandwidth | at least 10 | 1.41 | 11.00 | 11.08 | ss_hot_low |
-| phase_margin | at least 55 | - | 55.00 | 56.33 | ss_hot_high |
-| slew_rise | at least 4 | 0.40 | 4.40 | 8.28 | fs_hot_low |
-| slew_fall | at least 4 | 0.40 | 4.40 | 8.28 | fs_hot_low |
-| supply_current | at most 50 | - | 50.00 | 48.90 | fs_hot_high |
-| input_offset | at most 15 | - | 15.00 | 14.96 | fs_cold_low |
-| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 141 mV | sf_cold_low |
+| gain | at least 50 | 41.00 | 50.83 | 60.66 | sf_cold_low |
+| gain_at_step_low | at least 50 | 41.00 | 50.83 | 54.23 | sf_cold_low |
+| gain_at_step_high | at least 50 | 41.00 | 50.83 | 62.82 | sf_cold_low |
+| unity_gain_bandwidth | at least 10 | 1.41 | 11.00 | 11.45 | ss_hot_low |
+| phase_margin | at least 55 | - | 55.00 | 56.68 | ss_hot_high |
+| slew_rise | at least 4 | 0.40 | 4.40 | 9.97 | fs_hot_low |
+| slew_fall | at least 4 | 0.40 | 4.40 | 9.97 | fs_hot_low |
+| supply_current | at most 50 | - | 50.00 | 48.25 | fs_hot_high |
+| input_offset | at most 15 | - | 12.50 | 12.17 | fs_cold_low |
+| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 127 mV | sf_cold_low |
 
-Margins spent, in the requirement's order: supply_current (0.1 to 0), input_offset (0.3 to 0), phase_margin_deg (5 to 0).
+Margins spent, in the requirement's order: supply_current (0.1 to 0), phase_margin_deg (5 to 0), input_offset (0.4004 to 0.2002).
 Rows given up: none.
 
 Unmet rows: none.
 
-Corners with the least margin kept: ss_hot_low, tt_hot_low.
+Corners with the least margin kept: fs_cold_low, fs_cold_high.
 
 ## Every corner
 
 | Corner | Gain dB | Gain low dB | Gain high dB | UGBW MHz | PM deg | SR rise | SR fall | IDD uA | Offset mV | Sigma mV | Headroom mV | vcm V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 60.96 | 59.20 | 61.91 | 12.90 | 59.20 | 10.69 | 10.69 | 46.03 | 13.73 | 4.53 | 300 | 0.536 |
-| tt_cold_low | 59.66 | 57.35 | 60.83 | 14.25 | 60.44 | 10.65 | 10.65 | 44.94 | 14.30 | 4.55 | 208 | 0.409 |
-| tt_cold_high | 59.92 | 57.73 | 61.08 | 14.65 | 60.25 | 10.98 | 10.98 | 46.49 | 14.24 | 4.54 | 278 | 0.418 |
-| tt_hot_low | 61.20 | 60.01 | 61.52 | 11.13 | 56.87 | 10.19 | 10.19 | 45.96 | 13.86 | 4.45 | 172 | 0.696 |
-| tt_hot_high | 61.77 | 60.47 | 62.49 | 11.41 | 56.64 | 10.46 | 10.46 | 47.24 | 13.89 | 4.44 | 307 | 0.706 |
-| ss_cold_low | 59.48 | 56.72 | 60.83 | 14.20 | 60.18 | 10.54 | 10.54 | 44.50 | 14.67 | 4.52 | 184 | 0.349 |
-| ss_cold_high | 59.75 | 57.15 | 61.09 | 14.64 | 59.94 | 10.90 | 10.90 | 46.11 | 14.59 | 4.51 | 260 | 0.359 |
-| ss_hot_low | 61.61 | 60.31 | 62.12 | 11.08 | 56.62 | 10.06 | 10.06 | 45.37 | 13.37 | 4.42 | 142 | 0.643 |
-| ss_hot_high | 62.08 | 60.73 | 62.84 | 11.39 | 56.33 | 10.37 | 10.37 | 46.68 | 13.41 | 4.42 | 341 | 0.653 |
-| ff_cold_low | 59.71 | 57.66 | 60.76 | 14.25 | 60.79 | 10.74 | 10.74 | 45.37 | 13.95 | 4.59 | 231 | 0.469 |
-| ff_cold_high | 59.96 | 58.01 | 61.02 | 14.62 | 60.63 | 11.05 | 11.05 | 46.88 | 13.91 | 4.59 | 279 | 0.478 |
-| ff_hot_low | 60.62 | 59.44 | 60.73 | 11.24 | 57.17 | 10.27 | 10.27 | 46.89 | 14.40 | 4.48 | 209 | 0.740 |
-| ff_hot_high | 61.34 | 59.97 | 62.06 | 11.48 | 57.01 | 10.54 | 10.54 | 48.16 | 14.41 | 4.47 | 273 | 0.749 |
-| sf_cold_low | 57.55 | 52.40 | 59.50 | 14.31 | 60.59 | 10.58 | 10.58 | 44.70 | 13.78 | 4.53 | 141 | 0.239 |
-| sf_cold_high | 57.90 | 53.41 | 59.75 | 14.73 | 60.40 | 10.91 | 10.91 | 46.31 | 13.73 | 4.52 | 150 | 0.248 |
-| sf_hot_low | 60.70 | 59.29 | 61.46 | 11.23 | 56.69 | 10.13 | 10.13 | 45.56 | 14.24 | 4.43 | 207 | 0.530 |
-| sf_hot_high | 61.00 | 59.59 | 61.85 | 11.49 | 56.51 | 10.38 | 10.38 | 46.80 | 14.25 | 4.43 | 263 | 0.539 |
-| fs_cold_low | 60.52 | 58.27 | 61.52 | 13.98 | 60.77 | 10.69 | 10.69 | 45.18 | 14.96 | 4.61 | 168 | 0.584 |
-| fs_cold_high | 60.83 | 58.66 | 61.90 | 14.37 | 60.53 | 11.03 | 11.03 | 46.71 | 14.91 | 4.61 | 249 | 0.593 |
-| fs_hot_low | 60.30 | 59.02 | 59.45 | 11.19 | 57.32 | 8.28 | 8.28 | 47.50 | 13.57 | 4.49 | 161 | 0.836 |
-| fs_hot_high | 61.81 | 60.00 | 62.59 | 11.48 | 57.06 | 8.58 | 8.58 | 48.90 | 13.60 | 4.49 | 272 | 0.847 |
+| typical | 64.18 | 62.18 | 65.23 | 13.28 | 59.55 | 10.95 | 10.95 | 45.43 | 11.28 | 3.73 | 309 | 0.520 |
+| tt_cold_low | 62.92 | 60.27 | 64.21 | 14.78 | 60.63 | 10.91 | 10.91 | 44.36 | 11.63 | 3.74 | 197 | 0.394 |
+| tt_cold_high | 63.20 | 60.71 | 64.47 | 15.20 | 60.45 | 11.26 | 11.26 | 45.89 | 11.57 | 3.73 | 286 | 0.403 |
+| tt_hot_low | 64.46 | 63.07 | 64.91 | 11.49 | 57.20 | 10.42 | 10.42 | 45.37 | 11.44 | 3.69 | 157 | 0.678 |
+| tt_hot_high | 65.00 | 63.52 | 65.80 | 11.79 | 56.99 | 10.72 | 10.72 | 46.62 | 11.46 | 3.69 | 299 | 0.688 |
+| ss_cold_low | 62.61 | 59.38 | 64.10 | 14.76 | 60.33 | 10.80 | 10.80 | 43.93 | 11.90 | 3.71 | 176 | 0.335 |
+| ss_cold_high | 62.93 | 59.94 | 64.37 | 15.22 | 60.10 | 11.18 | 11.18 | 45.52 | 11.83 | 3.70 | 246 | 0.344 |
+| ss_hot_low | 64.76 | 63.24 | 65.38 | 11.45 | 56.96 | 10.30 | 10.30 | 44.79 | 11.04 | 3.67 | 131 | 0.624 |
+| ss_hot_high | 65.21 | 63.67 | 66.05 | 11.78 | 56.68 | 10.63 | 10.63 | 46.08 | 11.06 | 3.66 | 333 | 0.634 |
+| ff_cold_low | 63.08 | 60.74 | 64.23 | 14.74 | 61.02 | 11.01 | 11.01 | 44.79 | 11.36 | 3.77 | 218 | 0.454 |
+| ff_cold_high | 63.32 | 61.07 | 64.48 | 15.12 | 60.88 | 11.33 | 11.33 | 46.27 | 11.33 | 3.77 | 289 | 0.463 |
+| ff_hot_low | 63.98 | 62.61 | 64.23 | 11.58 | 57.51 | 10.61 | 10.61 | 46.28 | 11.85 | 3.71 | 188 | 0.725 |
+| ff_hot_high | 64.66 | 63.16 | 65.45 | 11.84 | 57.36 | 10.87 | 10.87 | 47.52 | 11.87 | 3.71 | 265 | 0.735 |
+| sf_cold_low | 60.66 | 54.23 | 62.82 | 14.88 | 60.80 | 10.85 | 10.85 | 44.13 | 11.23 | 3.73 | 127 | 0.225 |
+| sf_cold_high | 61.01 | 55.27 | 63.07 | 15.31 | 60.61 | 11.19 | 11.19 | 45.72 | 11.19 | 3.72 | 136 | 0.234 |
+| sf_hot_low | 63.88 | 62.26 | 64.73 | 11.62 | 57.06 | 10.38 | 10.38 | 44.98 | 11.76 | 3.69 | 196 | 0.511 |
+| sf_hot_high | 64.17 | 62.57 | 65.10 | 11.90 | 56.88 | 10.65 | 10.65 | 46.20 | 11.76 | 3.68 | 255 | 0.520 |
+| fs_cold_low | 63.71 | 61.08 | 64.86 | 14.41 | 60.95 | 10.95 | 10.95 | 44.60 | 12.17 | 3.78 | 155 | 0.569 |
+| fs_cold_high | 64.04 | 61.54 | 65.24 | 14.82 | 60.74 | 11.31 | 11.31 | 46.10 | 12.11 | 3.78 | 259 | 0.578 |
+| fs_hot_low | 63.67 | 62.23 | 63.04 | 11.49 | 57.62 | 9.97 | 9.97 | 46.86 | 11.18 | 3.72 | 136 | 0.825 |
+| fs_hot_high | 65.07 | 63.14 | 65.93 | 11.81 | 57.38 | 10.32 | 10.32 | 48.25 | 11.20 | 3.72 | 296 | 0.836 |
 
 ## Devices
 
@@ -54,17 +54,17 @@ Finger by finger, as `sizing.toml` gives them.
 
 | Device | Kind | L um | Finger width um | Fingers |
 |---|---|---|---|---|
-| M1 | pfet_01v8_lvt | 0.75 | 2 | 16 |
-| M2 | pfet_01v8_lvt | 0.75 | 2 | 16 |
-| M3 | nfet_01v8_lvt | 1 | 1 | 8 |
-| M4 | nfet_01v8_lvt | 1 | 1 | 8 |
-| M5 | pfet_01v8_lvt | 2 | 2 | 13 |
-| M6 | nfet_01v8_lvt | 0.35 | 1 | 50 |
+| M1 | pfet_01v8_lvt | 1 | 2 | 16 |
+| M2 | pfet_01v8_lvt | 1 | 2 | 16 |
+| M3 | nfet_01v8_lvt | 1.5 | 1 | 8 |
+| M4 | nfet_01v8_lvt | 1.5 | 1 | 8 |
+| M5 | pfet_01v8_lvt | 2 | 2 | 12 |
+| M6 | nfet_01v8_lvt | 0.35 | 1 | 52 |
 | M7 | pfet_01v8_lvt | 2 | 2 | 40 |
 | M8 | pfet_01v8_lvt | 2 | 2 | 4 |
 | M10 | pfet_01v8_lvt | 2 | 2 | 1 |
 | M11 | nfet_01v8_lvt | 1 | 1 | 1 |
-| CC | cap_mim_m3_1 | 17 by 17 | - | 1 unit |
+| CC | cap_mim_m3_1 | 16 by 16 | - | 1 unit |
 
 ## Input common-mode window
 
@@ -72,29 +72,29 @@ The input common mode at which every device that must be saturated keeps VDS - V
 
 | Corner | vcm V | Lowest V | Fails below | Highest V | Fails above |
 |---|---|---|---|---|---|
-| typical | 0.536 | 0.336 | M2 | 0.786 | M5 |
-| tt_cold_low | 0.409 | 0.239 | M2 | 0.524 | M5 |
-| tt_cold_high | 0.418 | 0.238 | M2 | 0.833 | M5 |
-| tt_hot_low | 0.696 | 0.471 | M1 | 0.776 | M5 |
-| tt_hot_high | 0.706 | 0.471 | M1 | 1.081 | M5 |
-| ss_cold_low | 0.349 | 0.204 | M6 | 0.439 | M5 |
-| ss_cold_high | 0.359 | 0.204 | M6 | 0.749 | M5 |
-| ss_hot_low | 0.643 | 0.408 | M2 | 0.693 | M5 |
-| ss_hot_high | 0.653 | 0.408 | M2 | 0.998 | M5 |
-| ff_cold_low | 0.469 | 0.299 | M2 | 0.609 | M5 |
-| ff_cold_high | 0.478 | 0.298 | M2 | 0.918 | M5 |
-| ff_hot_low | 0.740 | 0.540 | M1 | 0.855 | M5 |
-| ff_hot_high | 0.749 | 0.539 | M1 | 1.164 | M5 |
-| sf_cold_low | 0.239 | 0.204 | M6 | 0.394 | M5 |
-| sf_cold_high | 0.248 | 0.203 | M6 | 0.703 | M5 |
-| sf_hot_low | 0.530 | 0.280 | M1 | 0.645 | M5 |
-| sf_hot_high | 0.539 | 0.284 | M1 | 0.954 | M5 |
-| fs_cold_low | 0.584 | 0.444 | M2 | 0.659 | M5 |
-| fs_cold_high | 0.593 | 0.443 | M2 | 0.968 | M5 |
-| fs_hot_low | 0.836 | 0.671 | M2 | 0.901 | M5 |
-| fs_hot_high | 0.847 | 0.672 | M2 | 1.212 | M5 |
+| typical | 0.520 | 0.310 | M2 | 0.755 | M5 |
+| tt_cold_low | 0.394 | 0.219 | M2 | 0.499 | M5 |
+| tt_cold_high | 0.403 | 0.218 | M2 | 0.803 | M5 |
+| tt_hot_low | 0.678 | 0.443 | M1 | 0.738 | M5 |
+| tt_hot_high | 0.688 | 0.443 | M1 | 1.043 | M5 |
+| ss_cold_low | 0.335 | 0.205 | M6 | 0.415 | M5 |
+| ss_cold_high | 0.344 | 0.204 | M6 | 0.724 | M5 |
+| ss_hot_low | 0.624 | 0.384 | M2 | 0.659 | M5 |
+| ss_hot_high | 0.634 | 0.384 | M2 | 0.964 | M5 |
+| ff_cold_low | 0.454 | 0.274 | M2 | 0.579 | M5 |
+| ff_cold_high | 0.463 | 0.278 | M2 | 0.883 | M5 |
+| ff_hot_low | 0.725 | 0.510 | M1 | 0.820 | M5 |
+| ff_hot_high | 0.735 | 0.510 | M1 | 1.125 | M5 |
+| sf_cold_low | 0.225 | 0.200 | M6 | 0.370 | M5 |
+| sf_cold_high | 0.234 | 0.204 | M6 | 0.674 | M5 |
+| sf_hot_low | 0.511 | 0.256 | M1 | 0.611 | M5 |
+| sf_hot_high | 0.520 | 0.260 | M1 | 0.915 | M5 |
+| fs_cold_low | 0.569 | 0.419 | M2 | 0.629 | M5 |
+| fs_cold_high | 0.578 | 0.423 | M2 | 0.933 | M5 |
+| fs_hot_low | 0.825 | 0.640 | M2 | 0.865 | M5 |
+| fs_hot_high | 0.836 | 0.641 | M2 | 1.171 | M5 |
 
-One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.672 V, the least high end 0.394 V).
+One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.641 V, the least high end 0.370 V).
 
 ## Fingers and the nf form at an extreme corner
 
@@ -102,18 +102,18 @@ At sf_cold_low, the drain current of each current source at the bias point of th
 
 | Device | Fingers | Finger by finger uA | nf form uA | Difference |
 |---|---|---|---|---|
-| M5 | 13 | 7.788 | 8.244 | +5.8% |
-| M7 | 40 | 25.589 | 27.077 | +5.8% |
+| M5 | 12 | 7.180 | 7.597 | +5.8% |
+| M7 | 40 | 25.618 | 27.107 | +5.8% |
 | M10 | 1 | 0.624 | 0.624 | +0.0% |
 
 ## Offset sigma factors
 
-The random offset is the threshold mismatch of the pair and the mirror, multiplied by a factor measured on the schematic by `ansatz-sizer offset-factor` (`designs/relaxed_ota/offset_factors.toml`), each process at one corner, on the sizing with M1 L 0.75 um, 16 fingers, M3 L 1 um, 8 fingers:
+The random offset is the threshold mismatch of the pair and the mirror, multiplied by a factor measured on the schematic by `ansatz-sizer offset-factor` (`designs/relaxed_ota/offset_factors.toml`), each process at one corner, on the sizing with M1 L 1 um, 16 fingers, M3 L 1.5 um, 8 fingers:
 
 | Process | Corner | Copies | Measured sigma mV | Predicted sigma mV | Factor |
 |---|---|---|---|---|---|
-| tt | typical | 120 | 4.532 | 4.600 | 0.985 |
-| ss | ss_cold_low | 120 | 4.517 | 4.564 | 0.990 |
-| ff | ff_cold_low | 120 | 4.588 | 4.676 | 0.981 |
-| sf | sf_cold_low | 120 | 4.529 | 4.572 | 0.991 |
-| fs | fs_cold_low | 120 | 4.610 | 4.691 | 0.983 |
+| tt | typical | 120 | 3.730 | 3.769 | 0.990 |
+| ss | ss_cold_low | 120 | 3.708 | 3.731 | 0.994 |
+| ff | ff_cold_low | 120 | 3.768 | 3.827 | 0.985 |
+| sf | sf_cold_low | 120 | 3.727 | 3.737 | 0.997 |
+| fs | fs_cold_low | 120 | 3.779 | 3.839 | 0.985 |
