@@ -104,7 +104,9 @@ test: run
 	$(VENV)/bin/ansatz-sizer check-model -j $(JOBS) || fail check-model; stage check-model; \
 	$(VENV)/bin/ansatz-sizer check-model --requirement $(SECOND) -j $(JOBS) || fail check-model-second; \
 	stage check-model-second; \
-	$(VENV)/bin/ansatz-sizer check-guard-ring || fail check-guard-ring; stage check-guard-ring; \
+	$(VENV)/bin/ansatz-sizer check-guard-ring || fail check-guard-ring; \
+	$(VENV)/bin/ansatz-sizer check-guard-ring --requirement $(SECOND) || fail check-guard-ring-second; \
+	stage check-guard-ring; \
 	$(VENV)/bin/ansatz-sizer check-modulator || fail check-modulator; stage check-modulator; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \

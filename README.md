@@ -260,9 +260,19 @@ every device at its size, the matched rows, the guard rings (in the plan and wit
 `ansatz-sizer check-guard-ring` on Magic's GDS), the inputs and the aspect ratio. It takes the
 committed `designs/relaxed_ota/sizing.toml`, and its variant tests start from
 `tests/cases/layout/relaxed_ota_provisional.toml`, a copy of the provisional sizing in
-`studies/relaxed_vcm/provisional/`. The committed relaxed sizing takes placement variant 2 at an
-aspect ratio of 1.44 (`ansatz-sizer layout --sizing designs/relaxed_ota/sizing.toml --out
-build/relaxed_ota` on commit c7b8fe0, 2026-12-25). DRC and LVS have not been run on it yet.
+`studies/relaxed_vcm/provisional/`.
+
+### Layout of the relaxed OTA
+
+`make run` and `make views` lay out `relaxed_ota` from `designs/relaxed_ota/sizing.toml` with the same
+step, and `signoff/relaxed_ota.toml` names its GDS, LEF and RC extraction. The committed sizing takes
+placement variant 3 of 672 (the reference moved 1.5 um east) at 98.995 um by 71.010 um (LEF), an
+aspect ratio of 1.39 and 7030 um2. In the sign-off run of 779a5a0 (section "Figures after
+extraction") Magic and KLayout found no DRC violation, netgen matched every device and port, and the
+LEF check passed. `ansatz-sizer check-guard-ring --requirement requirements/second_integrator.toml`
+finds the pair and its tail in the n-tap ring on vdd and the mirror in the p-tap ring on vss, and
+`make test` runs it on both cells. The wiring of the first relaxed layout (48dca22), measured with
+`ansatz-sizer wiring` on its extracted netlist, is the allowance of `requirements/second_integrator.toml`.
 
 The provisional relaxed sizing gives the cell below (commit de980d0, 25 December 2026). The checks
 were run with `signoff run --only drc,lvs,pex,lef` on a draft configuration of the cell with
@@ -738,8 +748,8 @@ block, with the same ports, devices and 21 corners. It is sized by the same flow
 (50 dB, 10 MHz and 4 V/us into 1 pF, 55 deg, 50 uA and 15 mV at 3 sigma). Its own rows and benches
 are in `signoff/relaxed_ota.toml`, and its testbenches in `benches/relaxed_ota/`. These are the first
 block's decks with the cell's name, which `tests/test_verify.py` checks line by line, plus the
-settling bench of this block. The configuration has no layout yet, so sign-off holds every row to the
-schematic until the next issue adds the layout, DRC, LVS, extraction and the hand-over views.
+settling bench of this block. The same layout step draws it (section "Layout of the relaxed OTA"
+below), and `make test` signs it off after RC extraction beside the first block.
 
 ### Common mode
 
@@ -769,96 +779,117 @@ the numpy loop's SQNDR falls 1 dB (`studies/relaxed_vcm/tolerance.py`), and the 
 the reasons for the factor. The first block's `benches/vcm_load.sp` and its row are unchanged.
 
 One reviewer with no part in the choice read it against the requirements and the plan, on the
-schematic of the committed sizing (`studies/relaxed_vcm/review/`, `doc/design_review.rst`, section
+schematic of the sizing of that time (`studies/relaxed_vcm/review/`, `doc/design_review.rst`, section
 "Review of the relaxed block's common mode"). Start-up, headroom at the 1.35 V corners, the supply
-current and the row's own bench passed. Three findings stand open in `signoff/pending`. At
-sf_cold_low the gain is 39.0 dB at vcm - 0.179 V, inside the 176.3 mV output range that the loop
-needs (`next:relaxed_ota:output_swing`). The reference's level spreads by 33.3 mV sigma under
-mismatch there, and 9 of 60 copies leave the input window (`next:relaxed_ota:vcm_mismatch`). With
-the block's own input pair on its pin, as in the second integrator, the settling error reaches
-322.1 uV at ss_cold_low against the 300 uV row, which the row's bench leaves out
-(`relaxed_ota:spec:vcm_settling`).
+current and the row's own bench passed. Three of its findings were run again on the sizing of
+779a5a0 and stand open in `signoff/pending`. At sf_cold_low the gain is 36.3 dB at vcm - 0.179 V,
+inside the 176.3 mV output range that the loop needs (`review:relaxed_ota:output_swing`). The
+reference's level spreads by 27.9 mV sigma under mismatch there (`review:relaxed_ota:vcm_mismatch`),
+and its diode MLP keeps -42.1 mV of VDS - VDSAT at fs_hot_low (`review:relaxed_ota:reference_headroom`).
+With the block's own input pair on its pin, as in the second integrator, the schematic's settling
+error reached 322.1 uV at ss_cold_low against the 300 uV row, which the row's bench leaves out
+(`relaxed_ota:spec:vcm_settling`, which now misses on its own bench after extraction).
 
 ### Running the flow
 
-Size the block, with the modulator study, the tables and the views, from the top of the repository:
+Size the block and build its views from the top of the repository:
 
     .venv/bin/ansatz-sizer run --requirement requirements/second_integrator.toml -j 3
 
 This writes `designs/relaxed_ota/least_opamp.toml`, `sizing.toml` and `prediction.md`, and the
-netlist and symbol under `build/relaxed_ota/`. The layout step is left out while
-`signoff/relaxed_ota.toml` names no layout. `make run` sizes the block again on the tables
-of the first block's run, and `tests/test_size.py` checks that the committed sizing is the sizer's
-own. Then verify it on the schematic and check the prediction:
+netlist, symbol and layout under `build/relaxed_ota/`. `make run` sizes the block again on the tables
+of the first block's run and builds the same views, and `tests/test_size.py` checks that the
+committed sizing is the sizer's own. Then verify it on the schematic, check the prediction and sign
+it off:
 
     .venv/bin/ansatz-sizer verify --requirement requirements/second_integrator.toml -j 3
     .venv/bin/ansatz-sizer check-prediction --requirement requirements/second_integrator.toml
+    signoff run signoff/relaxed_ota.toml -j 8
 
 `verify` writes `designs/relaxed_ota/verification.md` and the supply floor row of
-`signoff/relaxed_ota.toml`. `make test` runs its short form on typical and the two corners with the
-least predicted margin (64 s with `-j 5`), and `signoff run signoff/relaxed_ota.toml`, which ends
-SIGNOFF OPEN while the block has no layout (2 min 23 s with `-j 5` on 2026-12-25). Measure the offset factors again whenever the pair or the mirror changes,
-because `tests/test_verify.py` refuses factors of another sizing:
+`signoff/relaxed_ota.toml`. Measure the offset factors again whenever the pair or the mirror changes,
+because `tests/test_verify.py` refuses factors of another sizing, and size again after it:
 
     .venv/bin/ansatz-sizer offset-factor --requirement requirements/second_integrator.toml -j 3
 
-The sizer spent the supply, offset and phase-margin margins and gave up no row. The grid of the
-requirement first held pairs of 8, 12, 24 and 48 fingers and Miller units up to 16 um, on which the
-best sizing missed offset by 0.5 mV (15.50 mV predicted at fs_cold_low) with every margin spent. A
-grid with mirrors of up to 24 fingers and 3 um gave the same sizing. Pairs of 16 and 20 fingers and
-Miller units of 17 and 18 um were then added, and the block was sized with a 16-finger pair and a
-17 um unit.
+### How the sizing was reached
 
-### Verified figures
+The first sizing (commit 48dca22) was made on the first block's wiring allowance (80, 35, 68, 345 and
+95 fF) and spent the supply, offset and phase-margin margins whole. After extraction every binding row
+held but the offset, 15.008 mV at fs_cold_low against 15 mV with 14.96 mV predicted, while the phase
+margin kept 60.6 deg against 56.3 deg predicted. Three changes to the requirement followed.
 
-The offset factors were measured on the final sizing (0.981 to 0.991,
-`designs/relaxed_ota/offset_factors.toml`). They do not carry over from the first block (1.027), nor from this block's provisional 12-finger
-pair (0.932 to 0.943). At typical the predicted gm and gds of every device and the GBW agree with
-the ngspice operating point within 0.4% (`ansatz-sizer check-prediction --requirement
-requirements/second_integrator.toml`, commit 68ff8e4 with the same sizing, 2026-12-25).
+* The wiring is the cell's own, 32.5, 30.3, 26.9, 56.6 and 46.2 fF measured with `ansatz-sizer wiring`
+  on that layout's extracted netlist and each raised by a fifth.
+* The phase margin is spent before the offset margin.
+* Margins are spent in halves (`[search] steps = 2`), so the offset keeps half its margin where the
+  whole cannot be kept. Without steps, a margin is either kept or spent whole, and the offset always
+  landed within 0.5 mV of its limit.
 
-A 300-copy draw on seeds of its own (`studies/relaxed_offset/draw.py`, recorded in
-`studies/relaxed_offset/recorded.txt`, commit 30e4f47 with the final sizing, 2026-12-25) gives an
-offset sigma of 4.260 mV at typical and 4.341 mV at fs_cold_low, against 4.531 mV and 4.610 mV
-predicted. The prediction reads 6% high, which is within one standard error of the difference
-between this draw (4.1% for 300 copies) and the 120 copies that the factors came from (6.5%).
+The offset factors then alternated between sizings. Factors measured on a pair of 0.75 um came out
+near 0.96 and on a pair of 1 um near 1.02, and each set made the sizer choose the other pair. The
+prediction now takes a factor below 1 only for the pair and mirror it was measured on, and at least
+1 for every other candidate. With that rule the sizing and its own factors agreed after one more
+round: a pair of 16 fingers of 2 um by 1 um, a mirror of 8 fingers of 1 um by 1.5 um and factors of
+0.985 to 0.997. Offset keeps 0.2002 of its 0.4004 margin (the verification of the first sizing
+raised it from 0.3). The first block's sizing and prediction are unchanged by these rules
+(`ansatz-sizer size` with `--out` under `build/`, compared with the committed files).
+
+### Figures after extraction
 
 The full verification ran once outside CI, `ansatz-sizer verify --requirement
-requirements/second_integrator.toml -j 3` at commit dcb368d on 2026-12-25
-(`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each. The first round
-met every row, so no margin was raised. The run took 18 min 36 s of wall time, beside the 300-copy
-draws on two more ngspice runs and a CI run on the same 8 cores. The settling row comes
-from `signoff sim signoff/relaxed_ota.toml vcm_load_second --schematic -j 2` at commit f074be8
-(`studies/relaxed_vcm/recorded/settling_second.txt`).
+requirements/second_integrator.toml -j 7` at commit 015e271 with the sizing that 779a5a0 commits
+(`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each, in 6 min 22 s.
+The first round met every row. The sign-off column is `signoff run signoff/relaxed_ota.toml -j 8` at
+779a5a0, in 8 min 30 s on 8 cores with a study of two ngspice runs beside it. It ran the kit's DRC
+in Magic and KLayout, netgen LVS, Magic RC extraction of the flattened cell and the benches on the
+extracted netlist at the 21 locked corners and the two MIM crossings, with 30 offset seeds a corner.
 
-| Row | Limit | Predicted worst | verify, 21 corners | signoff, 23 corners |
+| Row | Limit | Predicted worst | verify, schematic | signoff, extracted |
 |---|---|---|---|---|
-| gain | 50 dB or more | 57.55 dB (sf_cold_low) | 57.55 dB (sf_cold_low) | 57.55 dB (sf_cold_low) |
-| gain at vcm - 0.1 V | 50 dB or more | 52.40 dB (sf_cold_low) | 52.72 dB (sf_cold_low) | 52.73 dB (sf_cold_low) |
-| gain at vcm + 0.1 V | 50 dB or more | 59.45 dB (fs_hot_low) | 59.44 dB (fs_hot_low) | 59.44 dB (fs_hot_low_cap_high) |
-| unity-gain bandwidth | 10 MHz or more | 11.08 MHz (ss_hot_low) | 13.38 MHz (ss_hot_low) | 12.09 MHz (fs_hot_low_cap_high) |
-| phase margin | 55 deg or more | 56.33 deg (ss_hot_high) | 64.92 deg (ss_hot_high) | 62.60 deg (ss_hot_high_cap_low) |
-| slew rate, rise | 4 V/us or more | 8.28 V/us (fs_hot_low) | 9.48 V/us (sf_hot_low) | 9.02 V/us (fs_hot_low_cap_high) |
-| slew rate, fall | 4 V/us or more | 8.28 V/us (fs_hot_low) | 9.84 V/us (ss_hot_low) | 9.22 V/us (fs_hot_low_cap_high) |
-| supply current | 50 uA or less | 48.90 uA (fs_hot_high) | 48.89 uA (fs_hot_high) | 48.89 uA (fs_hot_high) |
-| input offset, 3 sigma | 15 mV or less | 14.96 mV (fs_cold_low) | 14.51 mV (ff_hot_high) | 12.34 mV (fs_cold_low) |
-| vcm settling | 300 uV or less | not predicted | not run | 124 uV (ss_hot_low) |
-| supply floor | 40.6 uA or more | - | 44.49 uA (ss_cold_low) | 44.49 uA (ss_cold_low) |
-| input noise at 10 kHz (stretch) | 100 nV/rtHz or less | not predicted | not run | 670.6 nV/rtHz, missed (ss_hot_high_cap_low) |
+| gain | 50 dB or more | 60.66 dB (sf_cold_low) | 60.69 dB (sf_cold_low) | 60.70 dB (sf_cold_low) |
+| gain at vcm - 0.1 V | 50 dB or more | 54.23 dB (sf_cold_low) | 54.81 dB (sf_cold_low) | 54.85 dB (sf_cold_low) |
+| gain at vcm + 0.1 V | 50 dB or more | 62.82 dB (sf_cold_low) | 62.79 dB (sf_cold_low) | 62.80 dB (sf_cold_low) |
+| unity-gain bandwidth | 10 MHz or more | 11.45 MHz (ss_hot_low) | 13.68 MHz (ss_hot_low) | 11.63 MHz (fs_hot_low_cap_high) |
+| phase margin | 55 deg or more | 56.68 deg (ss_hot_high) | 61.75 deg (ss_hot_high) | 56.62 deg (ss_hot_high_cap_low) |
+| slew rate, rise | 4 V/us or more | 9.97 V/us (fs_hot_low) | 9.89 V/us (ss_hot_low) | 9.05 V/us (ss_hot_low) |
+| slew rate, fall | 4 V/us or more | 9.97 V/us (fs_hot_low) | 9.67 V/us (ss_hot_low) | 9.18 V/us (fs_hot_low_cap_high) |
+| supply current | 50 uA or less | 48.25 uA (fs_hot_high) | 48.23 uA (fs_hot_high) | 48.29 uA (fs_hot_high) |
+| input offset, 3 sigma | 15 mV or less | 12.17 mV (fs_cold_low) | 11.08 mV (ff_hot_low) | 12.63 mV (fs_cold_low) |
+| vcm settling | 300 uV or less | not predicted | not run | 533.1 uV, missed (ss_hot_low) |
+| supply floor | 40.3 uA or more | - | 43.93 uA (ss_cold_low) | 44.02 uA (ss_cold_low) |
+| input noise at 10 kHz (stretch) | 100 nV/rtHz or less | not predicted | not run | 669.8 nV/rtHz, missed (ss_hot_high_cap_low) |
 | PSRR at 10 kHz (stretch) | 40 dB or more | not predicted | not run | 25.2 dB, missed (fs_hot_low_cap_high) |
+| area (stretch) | 8000 um2 or less | - | - | 7030 um2 |
 
-The signoff column comes from `signoff run signoff/relaxed_ota.toml --only spec -j 5` at commit
-18ead53 on 2026-12-25, which holds every row to the schematic while the configuration names no layout
-(the 21 locked corners, the two MIM crossings, and its own 30 offset seeds). It reports every binding
-and project row met on the schematic and open only for the missing layout. The stretch rows of noise
-and PSRR miss, as the first block's do. Their benches drive the input from the block's own vcm pin,
-so the reference's noise and supply ripple count in them.
+Every binding row holds after extraction. The prediction now carries the cell's own wiring, so the
+extracted phase margin lands on it (56.62 against 56.68 deg), where the first sizing's allowance left
+4 deg unspent. The stretch rows of noise and PSRR miss, as the first block's do, because their
+benches drive the input from the block's own vcm pin.
 
-The predicted bandwidth and phase margin lie below the schematic's, because the prediction takes the
-MIM corners and the first block's wiring allowance, which the schematic runs leave out. The worst
-offset corner differs, because the sigma of 30 copies scatters by about 13%. Every row is met on the
-schematic, so `signoff/pending` lists the binding rows because no layout exists yet, and the
-review's findings above as rows of their own.
+The settling row misses after extraction, 533.1 uV against 300 uV at ss_hot_low with 122.4 uV on the
+schematic, and stands in `signoff/pending` with three attempts in its `out_of_reach` list.
+`studies/relaxed_vcm/extracted.py` (recorded in `studies/relaxed_vcm/recorded/extracted.txt`, at
+779a5a0) finds the cause. 100 fF on `bda`, the gate of the reference's class-AB sink MB6, takes
+the schematic error from 122.4 to 1830.6 uV, while the same on `level`, `shift` or `ibf` adds at
+most 20 uV, and extraction puts about 28 fF of wiring on `bda`. More pin capacitance makes the error
+worse (593.7 uV with 0.45 pF more, 1393.4 uV with 2 pF), so the pin's recovery binds and not the
+size of the kick. A sink ratio of 10 or 5 instead of 20 moves the level by 53 to 107 mV and does
+not help (587.7 to 829.5 uV).
+
+### Faults planted on this design
+
+`signoff/relaxed_ota.toml` carries the first block's five faults as seven `[[fault]]` entries, each
+a patch on a copy rebuilt by `make views`, which now builds both cells. In the sign-off run above
+each was caught by value:
+
+| Fault | Caught by | Value |
+|---|---|---|
+| doubled Miller capacitor | unity-gain bandwidth | 6.08 MHz at fs_hot_low_cap_high against 10 MHz |
+| via2 from the second-stage input to the output | gain, and LVS | -55.9 dB at sf_cold_high; x unmatched |
+| opened tail | supply floor, and LVS | 11.28 uA at ss_cold_low against 40.3 uA; tail and btail unmatched |
+| second via1 0.05 um from the first | KLayout DRC | via.2, 1 at (1, 49.88) |
+| nfet table in pfet sizing | `check-prediction --requirement requirements/second_integrator.toml` | prediction test failed |
 
 ### Hand-over views of the relaxed OTA
 
