@@ -19,6 +19,9 @@ EXPECTED_CARDS = {"typical": ["typical"], "sf_cold_low": ["gain"],
                   "fs_hot_low_cap_high": ["unity_gain_bandwidth", "slew_rise", "slew_fall"],
                   "ss_hot_high_cap_low": ["phase_margin"], "fs_hot_high": ["supply_current"],
                   "fs_cold_low": ["input_offset"]}
+# The relaxed run's slowest rising edge is at ss_hot_low, not at the high MIM crossing
+SECOND_CARDS = {**{corner: rows for corner, rows in EXPECTED_CARDS.items() if corner != "fs_hot_low_cap_high"},
+                "fs_hot_low_cap_high": ["unity_gain_bandwidth", "slew_fall"], "ss_hot_low": ["slew_rise"]}
 
 
 @dataclass(frozen=True)
@@ -39,7 +42,7 @@ BLOCKS = {
                    ".param cload = 2e-12\n.param tclock = 2.44140625e-07\n", EXPECTED_CARDS),
     "second": Block(SECOND, ROOT / "tests" / "fixtures" / "signoff_relaxed", "* bias for the relaxed_ota benches\n"
                     ".param ibias = 2.5e-06\n.param cload = 1e-12\n.param tclock = 2.44140625e-07\n",
-                    EXPECTED_CARDS),
+                    SECOND_CARDS),
 }
 FIRST = BLOCKS["first"]
 BIAS_TEXT = FIRST.bias_text
@@ -123,8 +126,8 @@ def test_worst_is_picked_in_both_orders(sense, expected):
 
 
 def test_worst_offset_is_the_end_nearest_the_limit_not_the_greatest_magnitude(tmp_path):
-    """The relaxed run's lower 3-sigma end at ff_hot_high (-15.597 mV) is of greater magnitude than the
-    upper end at fs_cold_low (15.008 mV), but sign-off judges a maximum-only row on its greatest value."""
+    """The relaxed run's lower 3-sigma end at ff_hot_high (-13.35 mV) is of greater magnitude than the
+    upper end at fs_cold_low (12.63 mV), but sign-off judges a maximum-only row on its greatest value."""
     run, _, values = fixture_run(tmp_path, BLOCKS["second"])
     found = behavioural.entries(values, "input_offset")
     least = min(found, key=lambda pair: pair[1])

@@ -16,21 +16,22 @@ unity_gain_bandwidth = 0.1
 phase_margin_deg = 5
 slew = 0.1
 supply_current = 0.1
-input_offset = 0.3
+input_offset = 0.4004
 
 # Saturation margin over VDSAT and the half step of the slew bench, as for the first integrator
 [headroom]
 margin_v = 0.05
 step_v = 0.1
 
-# The first integrator's extracted wiring, kept as the allowance until this cell has a layout of
-# its own. The block is smaller, so its wires are shorter and these values err high.
+# Wiring of this cell's own layout, measured with ansatz-sizer wiring on the RC-extracted netlist of
+# the sizing committed at 48dca22 (32.5, 30.3, 26.9, 56.6 and 46.2 fF), each raised by a fifth so that a
+# resized layout with longer wires stays inside it
 [wiring]
-x_ff = 80.0
-x_to_vout_ff = 35.0
-mir_ff = 68.0
-tail_ff = 345.0
-vout_ff = 95.0
+x_ff = 39.0
+x_to_vout_ff = 36.4
+mir_ff = 32.3
+tail_ff = 67.9
+vout_ff = 55.4
 
 # Sizing grid for 10 MHz and 4 V/us into 1 pF within 50 uA, from a hand estimate. A Miller
 # capacitor of 0.2 to 0.5 pF needs a pair gm of about 30 uS, so the tail takes 1.25 to 10 uA
@@ -57,10 +58,14 @@ output_fingers = [8, 12, 16, 24, 32, 40, 48, 56, 64]
 nominal_output_fingers = 16
 reference_sink_length_um = 1.0
 
-# Margins are spent and rows given up in the first integrator's order. The second integrator's
-# offset reaches the input divided by the first's gain, so offset goes before gain here too.
+# Margins are spent in halves, the phase margin before the offset. After extraction the sizing of
+# 48dca22 kept 60.6 deg against 56.3 deg predicted, while its offset at 3 sigma of 30 copies came to
+# 15.008 mV against 14.96 mV predicted, so the offset keeps what margin it can. Rows are given up in the
+# first integrator's order, offset before gain, because the second integrator's offset reaches the
+# input divided by the first's gain.
 [search]
-spend = ["supply_current", "input_offset", "phase_margin_deg", "gain", "unity_gain_bandwidth", "slew"]
+spend = ["supply_current", "phase_margin_deg", "input_offset", "gain", "unity_gain_bandwidth", "slew"]
+steps = 2
 relax = ["gain_at_step_low", "gain_at_step_high", "input_offset", "gain"]
 
 # Reference loop of the lab manual, section 4.3, in its own units, as for the first integrator.
