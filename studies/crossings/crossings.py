@@ -1,4 +1,4 @@
-"""integrator_ota at the crossing corners"""
+"""An OTA at the crossing corners"""
 
 import argparse
 import csv
@@ -18,15 +18,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from ansatz_sizer import spice  # noqa: E402
 
-CELL = "integrator_ota"
-CONFIG = ROOT / "signoff" / f"{CELL}.toml"
-LIMITS = ROOT / "signoff" / f"{CELL}.limits.toml"
-SCHEMATIC = ROOT / "build" / CELL / f"{CELL}.spice"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
-NETLISTS = {"extracted": EXTRACTED, "schematic": SCHEMATIC}
-BIAS_INCLUDE = f".include $ROOT/build/{CELL}/bias.spice"
-WORK = ROOT / "build" / "studies" / "crossings"
+DEFAULT_CONFIG = "signoff/integrator_ota.toml"
+REQUIREMENTS = ROOT / "requirements"
 PARALLEL = 3
+
+# Set by configure() from the sign-off configuration
+CELL = CONFIG = LIMITS = SCHEMATIC = EXTRACTED = BIAS_INCLUDE = WORK = None
+NETLISTS = {}
 
 PROCESSES = ("ss", "ff")
 SKEWED = ("sf", "fs")
@@ -41,7 +39,7 @@ SHORTEST = "supply"
 TIMING_SPREAD = 0.15
 
 # Benches the MIM corner moves, run beside the shortest one
-MOVED = ("loop", "ac")
+MOVED = ("loop", "ac", "slew")
 
 STEPS = ["build", "time", "capacitance", "crossings", "skewed", "compare", "report"]
 
@@ -130,6 +128,38 @@ def read_toml(path):
         raise CrossingError(f"cannot read {path}: {error}") from error
 
 
+def configure(config):
+    """Cell, limits, netlists and run folder of one sign-off configuration."""
+    global CELL, CONFIG, LIMITS, SCHEMATIC, EXTRACTED, NETLISTS, BIAS_INCLUDE, WORK
+    path = (ROOT / config).resolve()
+    settings = read_toml(path)
+    cells = settings.get("library", {}).get("cells")
+    if not isinstance(cells, list) or len(cells) != 1 or not isinstance(cells[0], str) or not cells[0]:
+        raise CrossingError(f"{config}: [library] cells must name exactly one cell, not {cells!r}")
+    include = settings.get("include")
+    if not isinstance(include, str) or not include.endswith(".limits.toml"):
+        raise CrossingError(f"{config}: include must name the cell's locked limits file, not {include!r}")
+    limits = ROOT / include
+    if not limits.is_file():
+        raise CrossingError(f"{config}: the limits file {include} does not exist")
+    CELL, CONFIG, LIMITS = cells[0], path, limits
+    SCHEMATIC = ROOT / "build" / CELL / f"{CELL}.spice"
+    EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    NETLISTS = {"extracted": EXTRACTED, "schematic": SCHEMATIC}
+    BIAS_INCLUDE = f".include $ROOT/build/{CELL}/bias.spice"
+    WORK = ROOT / "build" / "studies" / "crossings" / CELL
+    return settings
+
+
+def requirement():
+    """The committed requirement whose cell is CELL."""
+    found = [path for path in sorted(REQUIREMENTS.glob("*.toml"))
+             if read_toml(path).get("block", {}).get("cell") == CELL]
+    if len(found) != 1:
+        raise CrossingError(f"{len(found)} requirements under {REQUIREMENTS} name the cell {CELL}, not one")
+    return found[0]
+
+
 def benches():
     decks, commands = {}, {}
     for bench in read_toml(CONFIG).get("bench", []):
@@ -200,10 +230,11 @@ def write_table(path, header_row, table):
 
 def build():
     python = ROOT / ".venv" / "bin" / "python"
-    # Run the steps of make run with os.cpu_count at the study's limit, because the table sweep and
-    # the reference step otherwise start one ngspice run a core
-    flow = f"import os, sys; os.cpu_count = lambda: {PARALLEL}; from ansatz_sizer.run import main; sys.exit(main())"
-    for command in (["make", "venv"], [str(python), "-c", flow], ["signoff", "extract", f"signoff/{CELL}.toml"]):
+    # Build the views from the committed sizing, as make views does, so that the study judges the
+    # sizing that sign-off judges
+    flow = [str(python), "-m", "ansatz_sizer.cli", "run", "--requirement", str(requirement().relative_to(ROOT)),
+            "--from-sizing"]
+    for command in (["make", "venv"], flow, ["signoff", "extract", str(CONFIG.relative_to(ROOT))]):
         say(f"== {' '.join(command)}")
         if subprocess.run(command, cwd=ROOT).returncode != 0:
             raise CrossingError(f"'{' '.join(command)}' failed")
@@ -386,8 +417,12 @@ def compare():
     folder.mkdir()
     lines = ['kind = "analog"', 'kit = "sky130"', "", "[library]", f'cells = ["{CELL}"]',
              f'layout = "build/{CELL}/{CELL}.gds"', f'schematic = "build/{CELL}/{CELL}.spice"',
-             f'lef = ["build/{CELL}/{CELL}.lef"]', 'parasitics = "rc"', "",
-             "[[corner]]", 'name = "typical"', 'process = "tt"', "vdd = 1.5", "temp = 27"]
+             f'lef = ["build/{CELL}/{CELL}.lef"]', 'parasitics = "rc"', ""]
+    # Solve with the options of the cell's own sign-off
+    options = read_toml(CONFIG).get("spice", {}).get("options")
+    if options:
+        lines += ["[spice]", f'options = "{options}"', ""]
+    lines += ["[[corner]]", 'name = "typical"', 'process = "tt"', "vdd = 1.5", "temp = 27"]
     for name, (corner, cap) in corners.items():
         process, heat, level = corner.split("_")
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {SUPPLIES[level]}",
@@ -495,14 +530,22 @@ def report():
 
 
 def main(argv=None):
+    global PARALLEL
     parser = argparse.ArgumentParser(prog="python3 studies/crossings/crossings.py")
     parser.add_argument("steps", nargs="*", metavar="STEP", help=f"any of {', '.join(STEPS)}; by default every one")
+    parser.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration of the cell (default {DEFAULT_CONFIG})")
+    parser.add_argument("-j", "--jobs", type=int, default=PARALLEL, help=f"ngspice runs at once (default {PARALLEL})")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"--jobs must be 1 or more, not {args.jobs}")
+    PARALLEL = args.jobs
     unknown = [step for step in args.steps if step not in STEPS]
     if unknown:
         parser.error(f"no step {', '.join(unknown)}; the steps are {', '.join(STEPS)}")
     args.steps = args.steps or STEPS
     try:
+        configure(args.config)
+        say(f"cell {CELL}, {CONFIG.relative_to(ROOT)} and {LIMITS.relative_to(ROOT)}, {PARALLEL} ngspice runs at once")
         if "build" in args.steps:
             build()
         check_inputs()
