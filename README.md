@@ -325,6 +325,13 @@ at its high corner and the phase margin with it at its low corner, at every corn
 `ss_hot_high_cap_low`), so every row is signed off there as well. The study itself was not run
 again on this block.
 
+The study takes the cell's configuration, and its run on the relaxed OTA (`python3
+studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 2`, commit 844c019, recorded in
+`studies/crossings/recorded_relaxed_ota.txt`) also ran the slew bench at the 48 crossings. No crossing
+missed a row of the relaxed limits on either netlist. The least margins after extraction were
+11.35 MHz of UGBW at ss, 125 C, 1.35 V and 7.99 V/us of rising slew at sf, 125 C, 1.35 V, both with
+the MIM high, and 60.64 deg of phase margin at ss, 125 C, 1.65 V with the MIM low.
+
 ## Figures
 
 The worst corner of each row after RC extraction comes from the sign-off run of `.ci/run` on a

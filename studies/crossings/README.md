@@ -1,4 +1,8 @@
-# Crossing corners of integrator_ota
+# Crossing corners
+
+The study runs each OTA of the modulator at crossings of the kit's MIM corners with its process
+corners, which the locked corners leave out. The first block, `integrator_ota`, is described first,
+and the second block, `relaxed_ota`, has a section of its own at the end.
 
 The OTA holds four MIM capacitors (`sky130_fd_pr__cap_mim_m3_1`): the Miller capacitor CC1 and the
 bias filter CBF1 (20 um x 20 um each), the vcm buffer's CFF1 (4 um x 4 um) and the vcm pin's CP1
@@ -51,26 +55,29 @@ capacitors are plain elements and do not move with either corner.
 
 From the root of a clone of the repository:
 
-    python3 studies/crossings/crossings.py [STEP ...]
+    python3 studies/crossings/crossings.py [--config signoff/CELL.toml] [-j JOBS] [STEP ...]
 
-Without steps, every step runs in order. The `build` step runs `make venv`, the steps of `make run`
-and `signoff extract signoff/integrator_ota.toml`, so a fresh clone needs Python, ngspice, Magic and
-`signoff`, and `make venv` needs the network the first time. Everything is written below
-`build/studies/crossings/`, and at most 3 ngspice runs go at once.
+Without steps, every step runs in order. `--config` names the cell's sign-off configuration
+(`signoff/integrator_ota.toml` by default, `signoff/relaxed_ota.toml` for the second block), from which
+the script takes the cell, its locked limits file and its benches. The `build` step runs `make venv`,
+builds the cell's views from its committed sizing (`ansatz-sizer run --requirement ... --from-sizing`,
+as `make views` does) and runs `signoff extract` on the configuration, so a fresh clone needs Python,
+ngspice, Magic and `signoff`, and `make venv` needs the network the first time. Everything is written
+below `build/studies/crossings/CELL/`, and at most `-j` ngspice runs go at once (3 by default).
 
 | Step | Writes | What it does |
 |---|---|---|
 | `build` | `build/` of the flow | the schematic netlist, the layout and the extracted netlist |
-| `time` | `timing.csv` | each bench of `signoff/integrator_ota.toml` once at typical on the extracted netlist, one at a time |
+| `time` | `timing.csv` | each bench of the configuration once at typical on the extracted netlist, one at a time |
 | `capacitance` | `capacitance.csv` | every MIM's capacitance from ngspice at each MIM corner, against ca (w + dw)(l + dw) from the kit's file (must agree within 0.1 %) |
-| `crossings` | `crossings.csv` | the shortest bench, `loop` and `ac` at ss and ff, MIM typical, high and low, on both netlists |
+| `crossings` | `crossings.csv` | the shortest bench, `loop`, `ac` and `slew` at ss and ff, MIM typical, high and low, on both netlists |
 | `skewed` | `skewed.csv` | the same at sf and fs |
 | `compare` | `compare.csv` | `signoff sim` of the same benches at ss, -40 C, 1.35 V with res and cap high and at ff, 125 C, 1.35 V with res and cap low, against the study's own extracted runs (must agree within 0.2 %) |
 | `report` | `table.md` | the results table, the least margin of each row and every miss |
 
-The `build` step caps `os.cpu_count` at 3 for the flow, because its table sweep and reference step
-otherwise start one ngspice run a core. A failed run is listed in its CSV file and ends the script
-with an error.
+A failed run is listed in its CSV file and ends the script with an error. The `slew` bench joined the
+crossings with the second block, and the first block's results below were made before, with `supply`,
+`loop` and `ac` only, by the full flow of `make run` in the `build` step.
 
 ## Shortest bench
 
@@ -202,3 +209,84 @@ made before the final `build` step, gave every figure of the table to within 0.0
   gains, which the MIM corner does not move, as the gain column shows.
 - The offset, noise and psrr benches were not run at the crossings.
 - The wiring capacitance of the extracted netlist stays as extracted at every MIM corner.
+
+## relaxed_ota
+
+The second integrator's OTA is drawn by the same generator and holds the same four MIM capacitors,
+with a smaller Miller capacitor: CC1 (17 um x 17 um, 588.2 fF typical, 663.2 fF high, 517.8 fF low),
+CBF1 (20 um x 20 um), CFF1 (4 um x 4 um) and CP1 (15 um x 15 um). None of the 21 locked corners of
+`signoff/relaxed_ota.limits.toml` sets `cap`, and `signoff/relaxed_ota.toml` adds the first block's two
+crossings (`fs_hot_low_cap_high` and `ss_hot_high_cap_low`). The study ran every step on it once,
+outside CI, with
+
+    .venv/bin/python studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 2
+
+at commit 844c019 on 2026-12-25, on the committed sizing and the layout of that commit (placement
+variant 2). Its whole output is kept in `recorded_relaxed_ota.txt` (generated, with the command and
+commit in its header). The run took 22 minutes on 2 cores, 384 ngspice runs for the crossings and
+the skewed corners, and none failed.
+
+The `capacitance` step found ngspice and the kit's formula equal to the printed digit for all four
+capacitors at every MIM corner. In the `time` step the noise bench (5.4 s) came out shorter than the
+supply bench (5.9 s), within the 15 % spread, so the crossings ran `supply` as for the first block,
+with `loop`, `ac` and `slew`. The `compare` step gave the same figures through `signoff sim` (with the
+configuration's `klu` option) to within 0.001 of the printed digits for supply current, phase margin,
+gain and UGBW, and to within 0.2 % for the slew rates (9.411 V/us against 9.392 V/us on the falling
+edge at ss, -40 C, 1.35 V with the MIM high, just inside the step's 0.02 V/us).
+
+### Crossings of the specification's ranges
+
+The crossings that the specification's ranges allow, slow and cold and fast and hot at 1.35 V, gave
+these figures (extracted netlist, then schematic):
+
+| Corner | MIM | Gain (dB) | UGBW (MHz) | Phase margin (deg) | Slew rise (V/us) | Slew fall (V/us) | Supply (uA) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.35 V | typical | 59.53 / 59.51 | 16.23 / 17.24 | 65.98 / 67.88 | 9.39 / 10.28 | 10.52 / 10.49 | 44.59 / 44.49 |
+| ss, -40 C, 1.35 V | high | 59.53 / 59.51 | 14.63 / 15.44 | 67.87 / 69.66 | 8.60 / 9.35 | 9.41 / 9.44 | 44.59 / 44.49 |
+| ss, -40 C, 1.35 V | low | 59.53 / 59.51 | 18.08 / 19.36 | 63.77 / 65.77 | 10.26 / 11.33 | 11.81 / 11.72 | 44.59 / 44.49 |
+| ff, 125 C, 1.35 V | typical | 60.53 / 60.53 | 12.72 / 13.52 | 63.80 / 65.62 | 8.94 / 9.74 | 9.53 / 10.12 | 46.95 / 46.89 |
+| ff, 125 C, 1.35 V | high | 60.53 / 60.53 | 11.46 / 12.11 | 65.83 / 67.55 | 8.21 / 8.89 | 8.62 / 9.12 | 46.95 / 46.89 |
+| ff, 125 C, 1.35 V | low | 60.53 / 60.53 | 14.16 / 15.16 | 61.44 / 63.37 | 9.74 / 10.69 | 10.60 / 11.28 | 46.95 / 46.89 |
+| Limit | | 50 or more | 10 or more | 55 or more | 4 or more | 4 or more | 50 or less |
+
+Every one of them meets every relaxed limit on both netlists. The least margin among them is the
+UGBW at ff, 125 C, 1.35 V with the MIM high, 11.46 MHz after extraction.
+
+### Rows against the limits
+
+Over all 48 crossings (ss, ff, sf and fs, -40 C and 125 C, 1.35 V and 1.65 V, MIM typical, high and
+low), the worst figure of each row whose bench was run:
+
+| Row | Limit | Netlist | Worst | Corner | MIM | Margin |
+|---|---|---|---|---|---|---|
+| gain | min 50 dB | extracted | 57.57 | sf_cold_low | typical, high, low | 7.57 |
+| gain | min 50 dB | schematic | 57.55 | sf_cold_low | typical, high, low | 7.55 |
+| unity_gain_bandwidth | min 10 MHz | extracted | 11.35 | ss_hot_low | high | 1.35 |
+| unity_gain_bandwidth | min 10 MHz | schematic | 11.99 | ss_hot_low | high | 1.99 |
+| phase_margin | min 55 deg | extracted | 60.64 | ss_hot_high | low | 5.64 |
+| phase_margin | min 55 deg | schematic | 62.60 | ss_hot_high | low | 7.60 |
+| slew_rise | min 4 V/us | extracted | 7.99 | sf_hot_low | high | 3.99 |
+| slew_rise | min 4 V/us | schematic | 8.66 | sf_hot_low | high | 4.66 |
+| slew_fall | min 4 V/us | extracted | 8.38 | ss_hot_low | high | 4.38 |
+| slew_fall | min 4 V/us | schematic | 8.87 | ss_hot_low | high | 4.87 |
+| supply_current | max 50 uA | extracted | 48.95 | fs_hot_high | typical, high, low | 1.05 |
+| supply_current | max 50 uA | schematic | 48.89 | fs_hot_high | typical, high, low | 1.11 |
+| supply_current_floor | min 40.6 uA | extracted | 44.59 | ss_cold_low | typical, high, low | 3.99 |
+| supply_current_floor | min 40.6 uA | schematic | 44.49 | ss_cold_low | typical, high, low | 3.89 |
+
+No crossing misses any of these rows, on the extracted netlist or on the schematic, so no row goes
+into `signoff/pending`. As on the first block, the high MIM sets the least bandwidth and slew rate
+and the low MIM the least phase margin, and the gain and supply current do not move with the MIM.
+
+Two crossings that sign-off does not run lie below its worst corner. The sign-off run of
+`signoff run signoff/relaxed_ota.toml -j 4` at commit 48dca22 gives 11.449 MHz and 8.341 V/us (rise)
+at `fs_hot_low_cap_high`, and the study gives 11.35 MHz at ss, 125 C, 1.35 V with the MIM high and
+7.99 V/us (rise) at sf, 125 C, 1.35 V with the MIM high, after extraction. Both keep a margin of more
+than 13 % and nearly a factor of 2. At the two crossings that sign-off does run, the study agrees with
+that run: 11.45 MHz, 8.34 V/us and 8.70 V/us at fs, 125 C, 1.35 V with the MIM high, and 60.64 deg at
+ss, 125 C, 1.65 V with the MIM low.
+
+The `slew`, `loop` and `ac` benches are the binding rows that the MIM moves. As for the first block,
+the `vcm_load_second`, swing, offset, noise and psrr benches were not run at the crossings, so the
+rows vcm_settling, gain_at_step_low, gain_at_step_high, input_offset and the stretch rows are not
+judged here.
