@@ -517,6 +517,60 @@ Second integrator checks
    * - Every row of ``signoff/relaxed_ota.limits.toml`` and every item of the block
      - a ``relaxed_ota:`` row with a reason in ``signoff/pending``
 
+Both blocks' extracted figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/two_blocks/two_blocks.py`` runs the model with both op-amps at their signed-off figures
+after RC extraction. For each block it reads the sign-off run's ``spec/values.csv`` and
+``report.json`` (by default under ``build/signoff/CELL/``) and takes the least gain, unity-gain
+bandwidth, rising slew rate and falling slew rate over every corner, each at its own corner. The
+slower edge stands for the slew rate, as in the modulator bench. It refuses a run whose table lacks a
+row or a column, holds a value that is not a finite number, judged a row on the schematic, or whose
+least value differs from the report's own figure. ``--first-datasheet`` takes the first block's four
+figures from the Specification table of its datasheet instead, which names its sign-off run. The loop,
+tone and amplitude set are those of ``requirements/first_integrator.toml``, and the figure is the
+least SQNDR over the set. It is a stretch figure against 92 dB and gates nothing.
+
+Run it from the top of the repository with::
+
+    .venv/bin/python studies/two_blocks/two_blocks.py [--first FOLDER] [--second FOLDER] [--first-datasheet FILE]
+
+This run gave 94.89 dB, the least of the seven at 1.019 V (``studies/two_blocks/recorded.txt``,
+generated, made at commit 068ecfb with
+``.venv/bin/python studies/two_blocks/two_blocks.py --first-datasheet designs/integrator_ota/datasheet.md``
+on 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Op-amp
+     - Gain
+     - Slew rate (slower edge)
+     - UGBW
+     - Sign-off run
+   * - First, ``integrator_ota``
+     - 61.072 dB (sf_cold_low)
+     - 16.457 V/us, rise (fs_hot_low_cap_high)
+     - 22.347 MHz (fs_hot_low_cap_high)
+     - ``signoff run signoff/integrator_ota.toml`` of commit 9c6436d, from ``designs/integrator_ota/datasheet.md``
+   * - Second, ``relaxed_ota``
+     - 57.569 dB (sf_cold_low)
+     - 8.3409 V/us, rise (fs_hot_low_cap_high)
+     - 11.449 MHz (fs_hot_low_cap_high)
+     - ``signoff run signoff/relaxed_ota.toml -j 4`` of commit 48dca22 (report.json SHA-256 06348af6,
+       verdict FAIL on the offset and vcm settling rows), copied into ``build/signoff/relaxed_ota/``
+
+The seven amplitudes gave 96.83, 96.50, 95.57, 95.36, 94.89, 95.06 and 95.39 dB. Each figure is the
+worst of its own corner, so no corner holds all six at once and the point is more pessimistic than
+any corner of the two blocks.
+
+``tests/test_two_blocks.py`` checks the pick with unequal values in both orders, the slower edge in
+both orders, tied corners, a missing or garbled table, report, datasheet or row, and the stretch
+verdict at 92.00 dB and 91.99 dB. It also runs both op-amps at their locked limits (60 dB, 8 V/us,
+20 MHz and 50 dB, 4 V/us, 10 MHz), which must give the 93.74 dB that the model and the XSPICE loop
+give there (section "Agreement with the numpy model") within 0.005 dB, and the two op-amps swapped,
+which must differ from it by more than 0.5 dB (96.43 dB).
+
 XSPICE loop
 -----------
 
