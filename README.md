@@ -332,7 +332,7 @@ at its high corner and the phase margin with it at its low corner, at every corn
 `ss_hot_high_cap_low`), so every row is signed off there as well. The study itself was not run
 again on this block.
 
-The study takes the cell's configuration, and its run on the relaxed OTA (`python3
+The study takes the cell's configuration, and its run on the relaxed OTA (`.venv/bin/python
 studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 2`, commit 844c019, recorded in
 `studies/crossings/recorded_relaxed_ota.txt`) also ran the slew bench at the 48 crossings. No crossing
 missed a row of the relaxed limits on either netlist. The least margins after extraction were
