@@ -535,8 +535,8 @@ Run it from the top of the repository with::
 
     .venv/bin/python studies/two_blocks/two_blocks.py [--first FOLDER] [--second FOLDER] [--first-datasheet FILE]
 
-This run gave 94.89 dB, the least of the seven at 1.019 V (``studies/two_blocks/recorded.txt``,
-generated, made at commit 068ecfb with
+This run gave 93.90 dB, the least of the seven at 1.019 V (``studies/two_blocks/recorded.txt``,
+generated, made at commit 4153eee with
 ``.venv/bin/python studies/two_blocks/two_blocks.py --first-datasheet designs/integrator_ota/datasheet.md``
 on 2026-12-25):
 
@@ -554,13 +554,13 @@ on 2026-12-25):
      - 22.347 MHz (fs_hot_low_cap_high)
      - ``signoff run signoff/integrator_ota.toml`` of commit 9c6436d, from ``designs/integrator_ota/datasheet.md``
    * - Second, ``relaxed_ota``
-     - 57.569 dB (sf_cold_low)
-     - 8.3409 V/us, rise (fs_hot_low_cap_high)
-     - 11.449 MHz (fs_hot_low_cap_high)
-     - ``signoff run signoff/relaxed_ota.toml -j 4`` of commit 48dca22 (report.json SHA-256 06348af6,
-       verdict FAIL on the offset and vcm settling rows), copied into ``build/signoff/relaxed_ota/``
+     - 60.704 dB (sf_cold_low)
+     - 9.0541 V/us, rise (ss_hot_low)
+     - 11.632 MHz (fs_hot_low_cap_high)
+     - ``signoff run signoff/relaxed_ota.toml -j 8`` of commit 779a5a0, the final sizing (report.json
+       SHA-256 40a3bda3, verdict FAIL), copied into ``build/signoff/relaxed_ota/``
 
-The seven amplitudes gave 96.83, 96.50, 95.57, 95.36, 94.89, 95.06 and 95.39 dB. Each figure is the
+The seven amplitudes gave 98.98, 97.81, 95.22, 94.86, 93.90, 98.43 and 94.86 dB. Each figure is the
 worst of its own corner, so no corner holds all six at once and the point is more pessimistic than
 any corner of the two blocks.
 
