@@ -223,7 +223,8 @@ outside CI, with
 
 at commit 844c019 on 2026-12-25, on the committed sizing and the layout of that commit (placement
 variant 2). Its whole output is kept in `recorded_relaxed_ota.txt` (generated, with the command and
-commit in its header). The run took 22 minutes on 2 cores, 384 ngspice runs for the crossings and
+commit in its header). The block was resized on main after this run (779a5a0), and the study was
+not run again on the new sizing. The run took 22 minutes on 2 cores, 384 ngspice runs for the crossings and
 the skewed corners, and none failed.
 
 The `capacitance` step found ngspice and the kit's formula equal to the printed digit for all four
