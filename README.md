@@ -118,6 +118,13 @@ writes the figures at the locked limits and against the issue's independent loop
 92.02 dB over gains within 2 dB of the limit. `doc/modulator.rst`, section "Second integrator", gives every figure and compares them with
 the independent loop.
 
+With both blocks at their worst figures after RC extraction, the loop keeps 93.90 dB, the least over
+the amplitude set against the 92 dB stretch target (`studies/two_blocks/two_blocks.py
+--first-datasheet designs/integrator_ota/datasheet.md` at commit 4153eee, recorded in
+`studies/two_blocks/recorded.txt`). The first op-amp stood at 61.072 dB, 16.457 V/us and 22.347 MHz
+from the sign-off of 9c6436d, and the second at 60.704 dB, 9.0541 V/us and 11.632 MHz from the
+sign-off of 779a5a0 (the final sizing). `doc/modulator.rst`, section "Both blocks' extracted figures", gives the runs.
+
 ## Sizing
 
 The sizer follows the gm/ID method on lookup tables of the kit's own models.
@@ -335,6 +342,13 @@ at its high corner and the phase margin with it at its low corner, at every corn
 `signoff/integrator_ota.toml` keeps both crossings as corners of its own (`fs_hot_low_cap_high` and
 `ss_hot_high_cap_low`), so every row is signed off there as well. The study itself was not run
 again on this block.
+
+The study takes the cell's configuration, and its run on the relaxed OTA (`.venv/bin/python
+studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 2`, commit 844c019, recorded in
+`studies/crossings/recorded_relaxed_ota.txt`) also ran the slew bench at the 48 crossings. No crossing
+missed a row of the relaxed limits on either netlist. The least margins after extraction were
+11.35 MHz of UGBW at ss, 125 C, 1.35 V and 7.99 V/us of rising slew at sf, 125 C, 1.35 V, both with
+the MIM high, and 60.64 deg of phase margin at ss, 125 C, 1.65 V with the MIM low.
 
 ## Figures
 
