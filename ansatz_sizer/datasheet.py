@@ -456,7 +456,7 @@ def read_verification(path):
 
 def read_pending(path=PENDING, views=None):
     cell = views_of(views).cell
-    prefixes = (f"{cell}:", f"review:{cell}:", *SHARED_PENDING)
+    prefixes = (f"{cell}:", f"next:{cell}:", *SHARED_PENDING)
     items = []
     for number_, line in enumerate(read_text(path, "the pending list").splitlines(), 1):
         if not line.strip():

@@ -903,7 +903,7 @@ stay open.
        corner keeps 55.7 dB or more at plus and minus 0.18 V.
      - Open. The project's gain rows at the slew step (plus and minus 0.1 V) pass, so no row sees it.
      - ``review/swing.py all`` (``swing_all.txt``) and ``review/x2_range.py``;
-       ``review:relaxed_ota:output_swing`` in ``signoff/pending``.
+       ``next:relaxed_ota:output_swing`` in ``signoff/pending``.
    * - 2
      - The reference's level spreads under mismatch by 33.3 mV sigma at sf, -40 C, 1.35 V (60
        copies, 0.121 V to 0.304 V), 30.8 mV of it from the level generator. 9 of 60 copies fall
@@ -912,7 +912,7 @@ stay open.
      - Open. The first block's reference has the same structure.
      - ``review/vcm_mismatch.py`` (``vcm_mismatch_60.txt``, ``vcm_mismatch_split.txt``,
        ``vcm_mismatch_hot.txt``), ``review/headroom.py sf_cold_low -0.118`` and
-       ``review/headroom.py ss_hot_low 0.074``; ``review:relaxed_ota:vcm_mismatch`` in
+       ``review/headroom.py ss_hot_low 0.074``; ``next:relaxed_ota:vcm_mismatch`` in
        ``signoff/pending``.
    * - 3
      - The settling row's bench leaves out the block's own input pair, which hangs on its pin. In a
@@ -933,7 +933,7 @@ stay open.
        the amplifier's devices only.
      - Open.
      - ``review/headroom.py all`` (``headroom_all.txt``) and ``review/mlp_point.py``;
-       ``review:relaxed_ota:reference_headroom`` in ``signoff/pending``.
+       ``next:relaxed_ota:reference_headroom`` in ``signoff/pending``.
    * - 6
      - The row's bench takes its step (130.5 mV) from the locked limits. With the sized block's own
        typical figures the largest step is 132.3 mV, 1.4% more.
@@ -968,7 +968,8 @@ and 50 dB is kept only above vcm - 0.140 V (``review/swing.py all``, ``swing_779
 level spreads by 27.9 mV sigma there over 60 copies, from 0.149 V to 0.280 V
 (``review/vcm_mismatch.py sf_cold_low 60``, ``vcm_mismatch_779a5a0.txt``). MLP keeps -42.1 mV at
 fs, 125 C, 1.35 V and 5.5 mV at ff, 125 C, 1.35 V (``review/headroom.py all``,
-``headroom_779a5a0.txt``). All three stay open under ``review:relaxed_ota:`` keys of
-``signoff/pending``, which the relaxed datasheet lists. After extraction the settling row itself misses
+``headroom_779a5a0.txt``). All three stay open as ``next:relaxed_ota:`` rows of
+``signoff/pending``, which the relaxed datasheet lists, because no row of the configuration
+measures them yet and the locked list takes no other key for them. After extraction the settling row itself misses
 (533.1 uV at ss_hot_low), and ``studies/relaxed_vcm/extracted.py`` traces it to the wiring on
 ``bda``, the gate of the reference's sink.

@@ -246,13 +246,13 @@ def test_every_open_item_is_listed(run_folder, rows, corners, views):
 def test_each_block_lists_its_own_open_items(tmp_path):
     path = tmp_path / "pending"
     path.write_text("integrator_ota:spec:gain  first\nrelaxed_ota:spec:gain  second\nip:lef  both\n"
-                    "next:relaxed_ota:view:lef  neither\nreview:relaxed_ota:output_swing  second's review\n"
-                    "review:integrator_ota:range  first's review\n")
+                    "next:relaxed_ota:output_swing  second's finding\nnext:integrator_ota:range  first's finding\n"
+                    "next:comparator  neither\nreview:relaxed_ota:range  neither\n")
     first, second = (cell_views(BLOCKS[name][0]) for name in ("first", "second"))
     assert datasheet.read_pending(path, first) == [("integrator_ota:spec:gain", "first"), ("ip:lef", "both"),
-                                                   ("review:integrator_ota:range", "first's review")]
+                                                   ("next:integrator_ota:range", "first's finding")]
     assert datasheet.read_pending(path, second) == [("relaxed_ota:spec:gain", "second"), ("ip:lef", "both"),
-                                                    ("review:relaxed_ota:output_swing", "second's review")]
+                                                    ("next:relaxed_ota:output_swing", "second's finding")]
 
 
 def test_each_block_text_names_its_own_files_only(run_folder, rows, corners, views):

@@ -797,9 +797,9 @@ schematic of the sizing of that time (`studies/relaxed_vcm/review/`, `doc/design
 "Review of the relaxed block's common mode"). Start-up, headroom at the 1.35 V corners, the supply
 current and the row's own bench passed. Three of its findings were run again on the sizing of
 779a5a0 and stand open in `signoff/pending`. At sf_cold_low the gain is 36.3 dB at vcm - 0.179 V,
-inside the 176.3 mV output range that the loop needs (`review:relaxed_ota:output_swing`). The
-reference's level spreads by 27.9 mV sigma under mismatch there (`review:relaxed_ota:vcm_mismatch`),
-and its diode MLP keeps -42.1 mV of VDS - VDSAT at fs_hot_low (`review:relaxed_ota:reference_headroom`).
+inside the 176.3 mV output range that the loop needs (`next:relaxed_ota:output_swing`). The
+reference's level spreads by 27.9 mV sigma under mismatch there (`next:relaxed_ota:vcm_mismatch`),
+and its diode MLP keeps -42.1 mV of VDS - VDSAT at fs_hot_low (`next:relaxed_ota:reference_headroom`).
 With the block's own input pair on its pin, as in the second integrator, the schematic's settling
 error reached 322.1 uV at ss_cold_low against the 300 uV row, which the row's bench leaves out
 (`relaxed_ota:spec:vcm_settling`, which now misses on its own bench after extraction).
