@@ -901,19 +901,21 @@ stay open.
        sf, -40 C, 1.35 V the gain is 39.0 dB at vout - vcm = -0.179 V (42.1 dB at 1.65 V), and
        50 dB is kept only above vcm - 0.120 V. The own vcm sits at 0.239 V there. Every other
        corner keeps 55.7 dB or more at plus and minus 0.18 V.
-     - Open. The project's gain rows at the slew step (plus and minus 0.1 V) pass, so no row sees it.
+     - Open, now a row. The project's gain rows at the slew step (plus and minus 0.1 V) pass, so the
+       rows ``gain_at_swing_low`` and ``gain_at_swing_high`` were added for it (below the table).
      - ``review/swing.py all`` (``swing_all.txt``) and ``review/x2_range.py``;
-       ``next:relaxed_ota:output_swing`` in ``signoff/pending``.
+       the rows ``gain_at_swing_low`` and ``gain_at_swing_high``; ``relaxed_ota:spec:gain_at_swing_low`` in ``signoff/pending``.
    * - 2
      - The reference's level spreads under mismatch by 33.3 mV sigma at sf, -40 C, 1.35 V (60
        copies, 0.121 V to 0.304 V), 30.8 mV of it from the level generator. 9 of 60 copies fall
        below the input window, and at the lowest copy M6 keeps -34.2 mV against 50 mV at
        vcm - 0.1 V. The offset bench measures vout - vcm, so verification never sees it.
-     - Open. The first block's reference has the same structure.
+     - Open, now a row (``vcm_level_spread``, below the table). The first block's reference has the
+       same structure.
      - ``review/vcm_mismatch.py`` (``vcm_mismatch_60.txt``, ``vcm_mismatch_split.txt``,
        ``vcm_mismatch_hot.txt``), ``review/headroom.py sf_cold_low -0.118`` and
-       ``review/headroom.py ss_hot_low 0.074``; ``next:relaxed_ota:vcm_mismatch`` in
-       ``signoff/pending``.
+       ``review/headroom.py ss_hot_low 0.074``; the row ``vcm_level_spread``;
+       ``relaxed_ota:spec:vcm_level_spread`` in ``signoff/pending``.
    * - 3
      - The settling row's bench leaves out the block's own input pair, which hangs on its pin. In a
        second integrator with its inputs on its own vcm the error at the end of phase 2 is
@@ -931,9 +933,9 @@ stay open.
      - The level shifter's diode MLP keeps -49.1 mV against 50 mV at fs, 125 C, 1.35 V (-5.8 mV at
        ff, 125 C, 1.35 V, and both hot 1.65 V corners fail too). The sizer's headroom check covers
        the amplifier's devices only.
-     - Open.
+     - Closed without a change: MLP is a diode (below the table).
      - ``review/headroom.py all`` (``headroom_all.txt``) and ``review/mlp_point.py``;
-       ``next:relaxed_ota:reference_headroom`` in ``signoff/pending``.
+       closed by the reading below the table.
    * - 6
      - The row's bench takes its step (130.5 mV) from the locked limits. With the sized block's own
        typical figures the largest step is 132.3 mV, 1.4% more.
@@ -968,8 +970,26 @@ and 50 dB is kept only above vcm - 0.140 V (``review/swing.py all``, ``swing_779
 level spreads by 27.9 mV sigma there over 60 copies, from 0.149 V to 0.280 V
 (``review/vcm_mismatch.py sf_cold_low 60``, ``vcm_mismatch_779a5a0.txt``). MLP keeps -42.1 mV at
 fs, 125 C, 1.35 V and 5.5 mV at ff, 125 C, 1.35 V (``review/headroom.py all``,
-``headroom_779a5a0.txt``). All three stay open as ``next:relaxed_ota:`` rows of
-``signoff/pending``, which the relaxed datasheet lists, because no row of the configuration
-measures them yet and the locked list takes no other key for them. After extraction the settling row itself misses
-(533.1 uV at ss_hot_low), and ``studies/relaxed_vcm/extracted.py`` traces it to the wiring on
-``bda``, the gate of the reference's sink.
+``headroom_779a5a0.txt``).
+
+Findings 1 and 2 are now rows of ``signoff/relaxed_ota.toml``, judged after extraction at every
+corner. ``gain_at_swing_low`` and ``gain_at_swing_high`` (``benches/relaxed_ota/output_swing.sp``,
+the review's own circuit) hold the open-loop gain at 50 dB or more with both inputs at vcm and the
+output 0.18 V below and above it. ``vcm_level_spread`` (``benches/relaxed_ota/vcm_level.sp``) holds
+the sigma of the level over 30 mismatch samples at typical and sf, -40 C, 1.35 V to 8.3 mV, a third
+of the 25 mV that the sizer keeps the level inside every input window. Both misses stand in
+``signoff/pending`` as rows of the cell.
+
+Finding 5 is closed without a change. MLP is a diode, with its gate and drain on ``level`` and its
+source and body on ``shift``, so its VDS is its VGS and it has no drain that a swing can pull out of
+saturation. It runs in weak inversion at those corners, where the model's VDSAT of a few thermal
+voltages exceeds its small VGS; the current then depends on VDS through a factor of about
+1 - exp(-VDS / Ut), which the simulation includes. What the device sets is the level, and that is
+simulated at every corner by the sizer's reference runs (the window table of
+``designs/relaxed_ota/prediction.md``, the level 25 mV or more inside every window) and after
+extraction by the ``vcm_level`` bench. The 50 mV margin of the sizer's headroom check is for devices
+that must stay current sources or gain devices while their drain moves, and the check keeps to those.
+
+After extraction the settling row itself misses (533.1 uV at ss_hot_low), and
+``studies/relaxed_vcm/extracted.py`` traces it to the wiring on ``bda``, the gate of the
+reference's sink.

@@ -443,9 +443,6 @@ def pending_reasons():
     return dict((line.split(None, 1) + [""])[:2] for line in PENDING.read_text().splitlines() if line.strip())
 
 
-@pytest.mark.xfail(reason="three findings of the review of the relaxed block's common mode (output swing, level "
-                          "spread under mismatch, MLP headroom) stand as next:relaxed_ota rows until rows of the "
-                          "configuration measure them", strict=True)
 def test_the_relaxed_block_has_no_item_left_to_build():
     # Every part of the cell is built and judged by sign-off, so no next:relaxed_ota row stands
     reasons = pending_reasons()
@@ -462,7 +459,7 @@ def test_pending_rows_of_the_relaxed_block_name_binding_rows_with_reasons():
     reasons = pending_reasons()
     keys = sorted(key for key in reasons if key.startswith("relaxed_ota:"))
     print(f"relaxed_ota keys {keys}")
-    assert len(locked) == 10 and len(own) == 4
+    assert len(locked) == 10 and len(own) == 7
     for key in keys:
         assert key.startswith("relaxed_ota:spec:") and key.split(":", 2)[2] in binding, key
         assert reasons[key].strip(), f"{key} has no reason"

@@ -796,13 +796,15 @@ One reviewer with no part in the choice read it against the requirements and the
 schematic of the sizing of that time (`studies/relaxed_vcm/review/`, `doc/design_review.rst`, section
 "Review of the relaxed block's common mode"). Start-up, headroom at the 1.35 V corners, the supply
 current and the row's own bench passed. Three of its findings were run again on the sizing of
-779a5a0 and stand open in `signoff/pending`. At sf_cold_low the gain is 36.3 dB at vcm - 0.179 V,
-inside the 176.3 mV output range that the loop needs (`next:relaxed_ota:output_swing`). The
-reference's level spreads by 27.9 mV sigma under mismatch there (`next:relaxed_ota:vcm_mismatch`),
-and its diode MLP keeps -42.1 mV of VDS - VDSAT at fs_hot_low (`next:relaxed_ota:reference_headroom`).
-With the block's own input pair on its pin, as in the second integrator, the schematic's settling
-error reached 322.1 uV at ss_cold_low against the 300 uV row, which the row's bench leaves out
-(`relaxed_ota:spec:vcm_settling`, which now misses on its own bench after extraction).
+779a5a0. At sf_cold_low the gain is 36.3 dB at vcm - 0.179 V, inside the 176.3 mV output range that
+the loop needs, and the reference's level spreads by 27.9 mV sigma under mismatch there. Both are now
+rows of the configuration (`gain_at_swing_low` and `gain_at_swing_high`, `vcm_level_spread`) that miss
+after extraction and stand in `signoff/pending`. The third, the diode MLP at -42.1 mV of VDS - VDSAT
+at fs_hot_low, is closed without a change, because a diode's VDS is its VGS and the level it sets is
+simulated at every corner (`doc/design_review.rst`). With the block's own input pair on its pin, as
+in the second integrator, the schematic's settling error reached 322.1 uV at ss_cold_low against the
+300 uV row, which the row's bench leaves out (`relaxed_ota:spec:vcm_settling`, which now misses on its
+own bench after extraction).
 
 ### Running the flow
 
@@ -854,8 +856,10 @@ raised it from 0.3). The first block's sizing and prediction are unchanged by th
 The full verification ran once outside CI, `ansatz-sizer verify --requirement
 requirements/second_integrator.toml -j 7` at commit 015e271 with the sizing that 779a5a0 commits
 (`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each, in 6 min 22 s.
-The first round met every row. The sign-off column is `signoff run signoff/relaxed_ota.toml -j 8` at
-779a5a0, in 8 min 30 s on 8 cores with a study of two ngspice runs beside it. It ran the kit's DRC
+The first round met every row. It ran before the swing and level rows existed. The sign-off column
+is `signoff run signoff/relaxed_ota.toml -j 8` at 779a5a0, in 8 min 30 s on 8 cores with a study of
+two ngspice runs beside it, and for the swing and level rows `signoff run signoff/relaxed_ota.toml
+-j 7` on the tree of the commit that added them, with the same figures in every other row. It ran the kit's DRC
 in Magic and KLayout, netgen LVS, Magic RC extraction of the flattened cell and the benches on the
 extracted netlist at the 21 locked corners and the two MIM crossings, with 30 offset seeds a corner.
 
@@ -870,6 +874,9 @@ extracted netlist at the 21 locked corners and the two MIM crossings, with 30 of
 | slew rate, fall | 4 V/us or more | 9.97 V/us (fs_hot_low) | 9.67 V/us (ss_hot_low) | 9.18 V/us (fs_hot_low_cap_high) |
 | supply current | 50 uA or less | 48.25 uA (fs_hot_high) | 48.23 uA (fs_hot_high) | 48.29 uA (fs_hot_high) |
 | input offset, 3 sigma | 15 mV or less | 12.17 mV (fs_cold_low) | 11.08 mV (ff_hot_low) | 12.63 mV (fs_cold_low) |
+| gain, output at vcm - 0.18 V | 50 dB or more | not predicted | not run | 36.39 dB, missed (sf_cold_low) |
+| gain, output at vcm + 0.18 V | 50 dB or more | not predicted | not run | 59.39 dB (fs_hot_low_cap_high) |
+| sigma of the vcm level, 30 samples | 8.3 mV or less | not predicted | not run | 35.64 mV, missed (typical) |
 | vcm settling | 300 uV or less | not predicted | not run | 533.1 uV, missed (ss_hot_low) |
 | supply floor | 40.3 uA or more | - | 43.93 uA (ss_cold_low) | 44.02 uA (ss_cold_low) |
 | input noise at 10 kHz (stretch) | 100 nV/rtHz or less | not predicted | not run | 669.8 nV/rtHz, missed (ss_hot_high_cap_low) |
