@@ -44,7 +44,7 @@ FIGURE_TOLERANCE = 0.01
 OFFSET_ROW = "input_offset"
 PM_ROW = "phase_margin"
 SLEW_ROWS = ("slew_rise", "slew_fall")
-SAMPLES_WORD = re.compile(r"^(?P<corner>[^,]+), 3sigma of (?P<count>\d+) samples$")
+SAMPLES_WORD = re.compile(r"^(?P<corner>[^,]+), (?P<statistic>[a-z0-9/]+) of (?P<count>\d+) samples$")
 
 PIN_USES = {
     "vinp": "non-inverting input",
@@ -107,6 +107,12 @@ class Row:
     corners: tuple = ()
     samples: int = 0
     cell: str = ""
+    statistic: str = "3sigma"
+
+    @property
+    def ends(self):
+        """Values sign-off gives of a sampled row at each corner: both ends for 3sigma, else one."""
+        return 2 if self.statistic == "3sigma" else 1
 
     @property
     def limit(self):
@@ -225,7 +231,8 @@ def read_rows(views=None):
             bars = {key: number(entry[key], f"{where} {key}") for key in ("min", "max") if key in entry}
             rows[name] = Row(name, source, str(entry.get("unit", "")), str(entry.get("about", name)),
                              bars.get("min"), bars.get("max"), bool(entry.get("stretch", False)), project,
-                             tuple(entry.get("corners", ())), int(entry.get("samples", 0)), views.cell)
+                             tuple(entry.get("corners", ())), int(entry.get("samples", 0)), views.cell,
+                             str(entry.get("statistic", "3sigma")))
     if not rows:
         raise DatasheetError(f"{views.limits} has no [[spec]] rows")
     return rows
@@ -317,8 +324,9 @@ def read_values(path, rows, corners):
         text = entry["where"]
         if row.samples:
             found = SAMPLES_WORD.match(text)
-            if not found or int(found["count"]) != row.samples:
-                raise DatasheetError(f"{where}: {name} at {text!r}, not '<corner>, 3sigma of {row.samples} samples'")
+            if not found or int(found["count"]) != row.samples or found["statistic"] != row.statistic:
+                raise DatasheetError(f"{where}: {name} at {text!r}, not "
+                                     f"'<corner>, {row.statistic} of {row.samples} samples'")
             corner = found["corner"]
         else:
             corner = text
@@ -339,7 +347,7 @@ def read_values(path, rows, corners):
     # Every row at every corner it is judged at
     for name, row in rows.items():
         expected = [row.cell] if row.on_cell else list(row.corners or corners)
-        count = 2 if row.samples else 1
+        count = row.ends if row.samples else 1
         for corner in expected:
             found = sum(value.corner == corner for value in values[name])
             if found != count:

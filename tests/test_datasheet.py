@@ -94,6 +94,34 @@ def test_missing_values_file_fails(tmp_path, rows, corners):
         datasheet.read_values(tmp_path / "values.csv", rows, corners)
 
 
+# A sampled row of another statistic
+
+@pytest.fixture
+def second_run(tmp_path):
+    views = cell_views(SECOND)
+    return views, copied_run(tmp_path, fixture_of(views)), datasheet.read_rows(views), datasheet.read_corners(views)
+
+
+def test_a_sigma_row_gives_one_value_a_corner(second_run):
+    views, folder, rows, corners = second_run
+    assert rows["vcm_level_spread"].statistic == "sigma" and rows["vcm_level_spread"].ends == 1
+    assert rows["input_offset"].statistic == "3sigma" and rows["input_offset"].ends == 2
+    values = datasheet.read_values(folder / "spec" / "values.csv", rows, corners)
+    found = values["vcm_level_spread"]
+    print(f"vcm_level_spread: {[(value.corner, value.value) for value in found]}")
+    assert sorted(value.corner for value in found) == ["sf_cold_low", "typical"]
+
+
+@pytest.mark.parametrize("old, new", [("typical, sigma of 30 samples", "typical, 3sigma of 30 samples"),
+                                      ("typical, sigma of 30 samples", "typical, sigma of 29 samples"),
+                                      ("fs_cold_low, 3sigma of 30 samples", "fs_cold_low, sigma of 30 samples")])
+def test_a_sampled_row_with_another_statistic_or_count_fails(second_run, old, new):
+    views, folder, rows, corners = second_run
+    path = edited(folder, "values.csv", old, new)
+    with pytest.raises(DatasheetError, match="of 30 samples'"):
+        datasheet.read_values(path, rows, corners)
+
+
 def test_missing_row_fails(run_folder, rows, corners):
     path = run_folder / "spec" / "values.csv"
     lines = path.read_text().splitlines(keepends=True)

@@ -938,32 +938,34 @@ hold the corner's vcm. The SC step `benches/relaxed_ota/sc_step.sp` samples the 
 largest output in the sky130 loop (130.5 mV from vcm, `studies/relaxed_vcm/README.md`) on
 Cs2 = 0.7 pF and moves it into Ci2 = 1 pF (ki2 = 0.7).
 
-Run against the relaxed block's sign-off of main at 48dca22 (signoff-06348af6, verdict FAIL, copied
-into `build/signoff/relaxed_ota/`), with the code and model of commit 8dc246f and `-j 2`, in 2 min 17 s
-of wall time on two cores, the check printed:
+Run against the relaxed block's sign-off of 779a5a0 (signoff-40a3bda3, verdict FAIL on its settling
+row and on the pending rows of that time), with `-j 8` in 1 min 6 s, the check printed:
 
 | Figure | Block, extracted | Model | Difference |
 |---|---|---|---|
-| gain | 60.93 dB | 60.93 dB | 0.000 dB |
-| unity-gain frequency | 14.67 MHz | 14.68 MHz | +0.05% |
-| phase margin | 65.36 deg | 65.34 deg | -0.016 deg |
-| slew rate, rise | 9.379 V/us | 9.375 V/us | -0.05% |
-| slew rate, fall | 10.10 V/us | 10.09 V/us | -0.14% |
-| supply current | 46.11 uA | 46.11 uA | 0.00% |
-| offset, against `vos` = -0.378 mV | | -0.377 mV | +0.000 mV |
+| gain | 64.16 dB | 64.16 dB | 0.000 dB |
+| unity-gain frequency | 14.89 MHz | 14.90 MHz | +0.05% |
+| phase margin | 61.98 deg | 61.96 deg | -0.018 deg |
+| slew rate, rise | 9.796 V/us | 9.787 V/us | -0.09% |
+| slew rate, fall | 10.35 V/us | 10.33 V/us | -0.17% |
+| supply current | 45.51 uA | 45.51 uA | 0.00% |
+| offset, against `vos` = -0.489 mV | | -0.489 mV | +0.000 mV |
 
-The SC step was 91.365 mV on the extracted block and 90.915 mV on the model, against
-0.7 x 130.5 mV = 91.35 mV by hand. The cards were chosen for the same corners as the first block's.
-The offset card stands at fs_cold_low, whose upper 3-sigma end (15.008 mV) is sign-off's worst, and
-not at ff_hot_high, whose lower end (-15.597 mV) is of greater magnitude. `make test` runs the check
-after the first block's.
+The SC step was 91.367 mV on the extracted block and 90.890 mV on the model, against
+0.7 x 130.5 mV = 91.35 mV by hand. The cards were chosen for typical and each row's worst corner, the
+rising slew rate's at ss_hot_low. The offset card stands at fs_cold_low, whose upper 3-sigma end
+(12.63 mV) is sign-off's worst, and not at ff_hot_high, whose lower end (-13.35 mV) is of greater
+magnitude. `make test` runs the check after the first block's.
 
 `designs/relaxed_ota/datasheet.md` is written by `ansatz-sizer datasheet --requirement
 requirements/second_integrator.toml` from the same run, with its plots in `build/datasheet/relaxed_ota/`
-(35 ngspice runs, 1 min 52 s with `-j 2`). Its sources are `designs/relaxed_ota/` except the
-datasheet, `benches/relaxed_ota/`, the cell's two sign-off files, the topology, the netlister and the
-layout generator. Its open items are the `relaxed_ota:` rows of `signoff/pending` as they stood when
-it was written, so write it again after they change. `make test` does not compare it with a fresh run.
+(the committed one from the sign-off run on the tree of c1321b0, with `-j 8` in 44 s). Its sources
+are `designs/relaxed_ota/` except the datasheet, `benches/relaxed_ota/`, the cell's two sign-off
+files, the topology, the netlister and the layout generator. Its open items are the `relaxed_ota:`
+and `next:relaxed_ota:` rows of `signoff/pending` as they stood when it was written, so write it
+again after they change. `make test` writes it again from its own sign-off run and compares it with
+the committed one, as for the first block. A sampled row may give the sigma of its samples
+(`statistic = "sigma"`, one value a corner) as well as both 3-sigma ends.
 
 ## Testbenches
 
