@@ -343,12 +343,14 @@ at its high corner and the phase margin with it at its low corner, at every corn
 `ss_hot_high_cap_low`), so every row is signed off there as well. The study itself was not run
 again on this block.
 
-The study takes the cell's configuration, and its run on the relaxed OTA (`.venv/bin/python
-studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 2`, commit 844c019, recorded in
-`studies/crossings/recorded_relaxed_ota.txt`) also ran the slew bench at the 48 crossings. No crossing
-missed a row of the relaxed limits on either netlist. The least margins after extraction were
-11.35 MHz of UGBW at ss, 125 C, 1.35 V and 7.99 V/us of rising slew at sf, 125 C, 1.35 V, both with
-the MIM high, and 60.64 deg of phase margin at ss, 125 C, 1.65 V with the MIM low.
+The study takes the cell's configuration, and its run on the relaxed OTA's final sizing
+(`.venv/bin/python studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 6`, commit
+82879b7, recorded in `studies/crossings/recorded_relaxed_ota.txt`) also ran the slew bench at the 48
+crossings. No crossing missed a row of the relaxed limits on either netlist. The least margins after
+extraction were 11.57 MHz of UGBW at ss, 125 C, 1.35 V and 8.53 V/us of falling slew at sf, 125 C,
+1.35 V, both with the MIM high, and 56.62 deg of phase margin at ss, 125 C, 1.65 V with the MIM low.
+The run's own check against `signoff sim` found one slew rate 0.64 % apart, past its 0.02 V/us
+(`studies/crossings/README.md`).
 
 ## Figures
 

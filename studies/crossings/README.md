@@ -216,24 +216,20 @@ The second integrator's OTA is drawn by the same generator and holds the same fo
 with a smaller Miller capacitor: CC1 (17 um x 17 um, 588.2 fF typical, 663.2 fF high, 517.8 fF low),
 CBF1 (20 um x 20 um), CFF1 (4 um x 4 um) and CP1 (15 um x 15 um). None of the 21 locked corners of
 `signoff/relaxed_ota.limits.toml` sets `cap`, and `signoff/relaxed_ota.toml` adds the first block's two
-crossings (`fs_hot_low_cap_high` and `ss_hot_high_cap_low`). The study ran every step on it once,
-outside CI, with
+crossings (`fs_hot_low_cap_high` and `ss_hot_high_cap_low`). The study ran every step on the
+committed sizing of 779a5a0 (placement variant 3), outside CI, with
 
-    .venv/bin/python studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 2
+    .venv/bin/python studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 6
 
-at commit 844c019 on 2026-12-25, on the committed sizing and the layout of that commit (placement
-variant 2). Its whole output is kept in `recorded_relaxed_ota.txt` (generated, with the command and
-commit in its header). The block was resized on main after this run (779a5a0), and the study was
-not run again on the new sizing. The run took 22 minutes on 2 cores, 384 ngspice runs for the crossings and
-the skewed corners, and none failed.
-
-The `capacitance` step found ngspice and the kit's formula equal to the printed digit for all four
-capacitors at every MIM corner. In the `time` step the noise bench (5.4 s) came out shorter than the
-supply bench (5.9 s), within the 15 % spread, so the crossings ran `supply` as for the first block,
-with `loop`, `ac` and `slew`. The `compare` step gave the same figures through `signoff sim` (with the
-configuration's `klu` option) to within 0.001 of the printed digits for supply current, phase margin,
-gain and UGBW, and to within 0.2 % for the slew rates (9.411 V/us against 9.392 V/us on the falling
-edge at ss, -40 C, 1.35 V with the MIM high, just inside the step's 0.02 V/us).
+at commit 82879b7 on 2026-12-25, in 17 min 32 s on 8 cores beside a test run on two. 384 ngspice
+runs for the crossings and the skewed corners gave no failed run. The `compare` step then stopped the
+run: through `signoff sim` the falling slew rate at ss, -40 C, 1.35 V with the MIM high came out
+9.8232 V/us against the study's 9.8863 V/us, 0.64 % apart and past the step's 0.02 V/us. The other
+eleven figures of that step agreed to the printed digits or within 0.14 %. The `report` step was run
+alone on the same runs afterwards (`crossings.py --config signoff/relaxed_ota.toml report`). The
+whole output of both is kept in `recorded_relaxed_ota.txt` (generated, with the commands and commit
+in its header). An earlier run at 844c019, on the sizing before 779a5a0, found no miss either and is
+in the git history of that file.
 
 ### Crossings of the specification's ranges
 
@@ -242,16 +238,16 @@ these figures (extracted netlist, then schematic):
 
 | Corner | MIM | Gain (dB) | UGBW (MHz) | Phase margin (deg) | Slew rise (V/us) | Slew fall (V/us) | Supply (uA) |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.35 V | typical | 59.53 / 59.51 | 16.23 / 17.24 | 65.98 / 67.88 | 9.39 / 10.28 | 10.52 / 10.49 | 44.59 / 44.49 |
-| ss, -40 C, 1.35 V | high | 59.53 / 59.51 | 14.63 / 15.44 | 67.87 / 69.66 | 8.60 / 9.35 | 9.41 / 9.44 | 44.59 / 44.49 |
-| ss, -40 C, 1.35 V | low | 59.53 / 59.51 | 18.08 / 19.36 | 63.77 / 65.77 | 10.26 / 11.33 | 11.81 / 11.72 | 44.59 / 44.49 |
-| ff, 125 C, 1.35 V | typical | 60.53 / 60.53 | 12.72 / 13.52 | 63.80 / 65.62 | 8.94 / 9.74 | 9.53 / 10.12 | 46.95 / 46.89 |
-| ff, 125 C, 1.35 V | high | 60.53 / 60.53 | 11.46 / 12.11 | 65.83 / 67.55 | 8.21 / 8.89 | 8.62 / 9.12 | 46.95 / 46.89 |
-| ff, 125 C, 1.35 V | low | 60.53 / 60.53 | 14.16 / 15.16 | 61.44 / 63.37 | 9.74 / 10.69 | 10.60 / 11.28 | 46.95 / 46.89 |
+| ss, -40 C, 1.35 V | typical | 62.66 / 62.65 | 16.59 / 17.71 | 62.50 / 64.82 | 9.87 / 10.77 | 11.05 / 10.46 | 44.02 / 43.93 |
+| ss, -40 C, 1.35 V | high | 62.66 / 62.65 | 14.98 / 15.87 | 64.75 / 66.97 | 9.07 / 9.82 | 9.89 / 9.35 | 44.02 / 43.93 |
+| ss, -40 C, 1.35 V | low | 62.66 / 62.65 | 18.43 / 19.84 | 59.86 / 62.32 | 10.76 / 11.84 | 12.40 / 11.79 | 44.02 / 43.93 |
+| ff, 125 C, 1.35 V | typical | 63.91 / 63.92 | 12.93 / 13.80 | 60.31 / 62.55 | 9.30 / 10.15 | 9.53 / 9.95 | 46.33 / 46.27 |
+| ff, 125 C, 1.35 V | high | 63.91 / 63.92 | 11.68 / 12.38 | 62.72 / 64.84 | 9.11 / 9.40 | 9.00 / 9.29 | 46.33 / 46.27 |
+| ff, 125 C, 1.35 V | low | 63.91 / 63.92 | 14.36 / 15.46 | 57.53 / 59.85 | 10.12 / 11.13 | 10.61 / 11.09 | 46.33 / 46.27 |
 | Limit | | 50 or more | 10 or more | 55 or more | 4 or more | 4 or more | 50 or less |
 
 Every one of them meets every relaxed limit on both netlists. The least margin among them is the
-UGBW at ff, 125 C, 1.35 V with the MIM high, 11.46 MHz after extraction.
+phase margin at ff, 125 C, 1.35 V with the MIM low, 57.53 deg after extraction.
 
 ### Rows against the limits
 
@@ -260,32 +256,31 @@ low), the worst figure of each row whose bench was run:
 
 | Row | Limit | Netlist | Worst | Corner | MIM | Margin |
 |---|---|---|---|---|---|---|
-| gain | min 50 dB | extracted | 57.57 | sf_cold_low | typical, high, low | 7.57 |
-| gain | min 50 dB | schematic | 57.55 | sf_cold_low | typical, high, low | 7.55 |
-| unity_gain_bandwidth | min 10 MHz | extracted | 11.35 | ss_hot_low | high | 1.35 |
-| unity_gain_bandwidth | min 10 MHz | schematic | 11.99 | ss_hot_low | high | 1.99 |
-| phase_margin | min 55 deg | extracted | 60.64 | ss_hot_high | low | 5.64 |
-| phase_margin | min 55 deg | schematic | 62.60 | ss_hot_high | low | 7.60 |
-| slew_rise | min 4 V/us | extracted | 7.99 | sf_hot_low | high | 3.99 |
-| slew_rise | min 4 V/us | schematic | 8.66 | sf_hot_low | high | 4.66 |
-| slew_fall | min 4 V/us | extracted | 8.38 | ss_hot_low | high | 4.38 |
-| slew_fall | min 4 V/us | schematic | 8.87 | ss_hot_low | high | 4.87 |
-| supply_current | max 50 uA | extracted | 48.95 | fs_hot_high | typical, high, low | 1.05 |
-| supply_current | max 50 uA | schematic | 48.89 | fs_hot_high | typical, high, low | 1.11 |
-| supply_current_floor | min 40.6 uA | extracted | 44.59 | ss_cold_low | typical, high, low | 3.99 |
-| supply_current_floor | min 40.6 uA | schematic | 44.49 | ss_cold_low | typical, high, low | 3.89 |
+| gain | min 50 dB | extracted | 60.70 | sf_cold_low | typical, high, low | 10.70 |
+| gain | min 50 dB | schematic | 60.69 | sf_cold_low | typical, high, low | 10.69 |
+| unity_gain_bandwidth | min 10 MHz | extracted | 11.57 | ss_hot_low | high | 1.57 |
+| unity_gain_bandwidth | min 10 MHz | schematic | 12.28 | ss_hot_low | high | 2.28 |
+| phase_margin | min 55 deg | extracted | 56.62 | ss_hot_high | low | 1.62 |
+| phase_margin | min 55 deg | schematic | 59.01 | ss_hot_high | low | 4.01 |
+| slew_rise | min 4 V/us | extracted | 8.65 | sf_hot_low | high | 4.65 |
+| slew_rise | min 4 V/us | schematic | 9.04 | ss_hot_low | high | 5.04 |
+| slew_fall | min 4 V/us | extracted | 8.53 | sf_hot_low | high | 4.53 |
+| slew_fall | min 4 V/us | schematic | 8.75 | sf_hot_low | high | 4.75 |
+| supply_current | max 50 uA | extracted | 48.29 | fs_hot_high | typical, high, low | 1.71 |
+| supply_current | max 50 uA | schematic | 48.23 | fs_hot_high | typical, high, low | 1.77 |
+| supply_current_floor | min 40.3 uA | extracted | 44.02 | ss_cold_low | typical, high, low | 3.72 |
+| supply_current_floor | min 40.3 uA | schematic | 43.93 | ss_cold_low | typical, high, low | 3.63 |
 
 No crossing misses any of these rows, on the extracted netlist or on the schematic, so no row goes
 into `signoff/pending`. As on the first block, the high MIM sets the least bandwidth and slew rate
 and the low MIM the least phase margin, and the gain and supply current do not move with the MIM.
 
-Two crossings that sign-off does not run lie below its worst corner. The sign-off run of
-`signoff run signoff/relaxed_ota.toml -j 4` at commit 48dca22 gives 11.449 MHz and 8.341 V/us (rise)
-at `fs_hot_low_cap_high`, and the study gives 11.35 MHz at ss, 125 C, 1.35 V with the MIM high and
-7.99 V/us (rise) at sf, 125 C, 1.35 V with the MIM high, after extraction. Both keep a margin of more
-than 13 % and nearly a factor of 2. At the two crossings that sign-off does run, the study agrees with
-that run: 11.45 MHz, 8.34 V/us and 8.70 V/us at fs, 125 C, 1.35 V with the MIM high, and 60.64 deg at
-ss, 125 C, 1.65 V with the MIM low.
+Three crossings that sign-off does not run lie below its worst corner after extraction. Sign-off on
+the tree of c1321b0 gives 11.63 MHz of UGBW and 9.18 V/us of falling slew at `fs_hot_low_cap_high`
+and 9.05 V/us of rising slew at ss_hot_low. The study gives 11.57 MHz at ss, 125 C, 1.35 V with the
+MIM high, and 8.65 and 8.53 V/us at sf, 125 C, 1.35 V with the MIM high. All keep 15 % or more of
+margin. The phase margin's worst, 56.62 deg at ss, 125 C, 1.65 V with the MIM low, is a crossing that
+sign-off runs, and both give the same figure.
 
 The `slew`, `loop` and `ac` benches are the binding rows that the MIM moves. As for the first block,
 the `vcm_load_second`, swing, offset, noise and psrr benches were not run at the crossings, so the
