@@ -1039,29 +1039,29 @@ wall time with `-j 8`.
 
 ### CI
 
-`.ci/run` on a clean clone of cd47027 (2026-12-25, 8 cores, empty HOME, `JOBS` left at the core count)
-passed in 52 min 37 s. `make test` prints the time of each stage:
+`.ci/run` on a clean clone of 1db4f98 (2026-12-25, 8 cores, empty HOME, `JOBS` left at the core count,
+the machine otherwise idle) passed in 53 min 50 s and printed "Every stage passed". `make test` prints
+the time of each stage:
 
 | Stage | Time |
 |---|---|
 | system packages | 3 s |
-| virtual environments | 43 s |
-| `make run` (both modulator studies, tables, both sizings, views) | 253 s |
-| pytest (784 passed, 5 listed misses) | 1720 s |
-| `verify --short`, first block | 70 s |
-| `verify --short`, relaxed block | 48 s |
-| `signoff run signoff/integrator_ota.toml` | 877 s |
-| `signoff run signoff/relaxed_ota.toml` | 0 s |
-| datasheet against the committed one | 46 s |
-| `check-model` | 94 s |
-| guard-ring and modulator checks | 2 s |
+| virtual environments | 57 s |
+| `make run` (both modulator studies, tables, both sizings, both cells' views) | 294 s |
+| pytest (917 passed, 5 listed misses) | 898 s |
+| `verify --short`, first block | 99 s |
+| `verify --short`, relaxed block | 58 s |
+| `signoff run` of both blocks at once, each with `-j 8` (SIGNOFF OPEN twice) | 1532 s |
+| datasheet against the committed one, first block | 47 s |
+| datasheet against the committed one, relaxed block | 38 s |
+| `check-model`, first block | 111 s |
+| `check-model`, relaxed block | 90 s |
+| guard-ring checks of both blocks and modulator check | 3 s |
 
-Two things in that run were changed afterwards. The pytest stage was held up by the module-scoped
-XSPICE loops of `tests/test_xspice.py`, which two workers each simulated at one run at a time
-(1651 s and 1638 s of fixture set-up), so the tests now run on half as many workers as `JOBS`, each
-with two cores, and that module stays on one worker (`--dist loadgroup`). The relaxed block's
-sign-off took 0 s because `make run` wrote no netlist of that cell, so every row stopped on the
-missing `build/relaxed_ota/bias.spice` and stood open; `make run` now writes it.
+The two sign-offs at once took 1532 s, more than the 836 s and 630 s that each took alone in earlier
+runs on the same machine (`.ci/run` of 0f963ce, and `signoff run signoff/relaxed_ota.toml -j 7` on the
+tree of c1321b0). With 16 ngspice runs on 8 cores the overlap gains nothing, so running them one
+after the other, each with every core, is the better order and the next change to make here.
 
 ## Sizing against an optimizer
 
