@@ -371,12 +371,14 @@ def common_window(windows):
 def measured_geometry(design, geometry):
     """Which candidates have the pair and mirror that the offset factors were measured on. A factor below 1
     is taken only for those, because it was seen to change with the pair's length; any other candidate
-    takes at least 1. With no geometry, as for factors given by hand, every candidate counts as measured."""
+    takes at least 1. With no geometry, as for factors passed in as a mapping, every candidate counts as
+    measured."""
     count = len(np.atleast_1d(design["nf1"]))
     if geometry is None:
         return np.ones(count, dtype=bool)
     same = np.ones(count, dtype=bool)
-    for name, (kind, length, fingers) in (("M1", ("pfet", "l1", "nf1")), ("M3", ("nfet", "l3", "nf3"))):
+    for name in ("M1", "M3"):
+        kind, length, fingers = DEVICES[name]
         l, w, nf = geometry[name]
         same &= np.isclose(np.asarray(design[length], dtype=float), l) & (np.asarray(design[fingers]) == nf)
         same &= bool(np.isclose(w, FINGER_WIDTH[kind]))
