@@ -1,24 +1,18 @@
 """Crossings study: configuration and the worst of each row"""
 
 import csv
-import importlib.util
 
 import pytest
 
 from ansatz_sizer import ROOT
 
+import study_script
+
 SCRIPT = ROOT / "studies" / "crossings" / "crossings.py"
 COLUMNS = ["corner", "cap", "netlist", "bench", "figure", "value", "seconds", "status", "reason"]
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-crossings = load_script()
+crossings = study_script.load(SCRIPT, "crossings")
 
 
 @pytest.fixture

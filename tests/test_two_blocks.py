@@ -1,12 +1,13 @@
 """Worst figures of two sign-off runs in the modulator model"""
 
-import importlib.util
 import json
 
 import pytest
 
 from ansatz_sizer import ROOT
 from ansatz_sizer.model.search import REQUIREMENTS, least_over_set, load_study
+
+import study_script
 
 SCRIPT = ROOT / "studies" / "two_blocks" / "two_blocks.py"
 HEADER = "row,where,value,unit,netlist"
@@ -17,14 +18,7 @@ FIRST_LIMITS = {"gain_db": 60.0, "slew_vus": 8.0, "gbw_mhz": 20.0}
 SECOND_LIMITS = {"gain_db": 50.0, "slew_vus": 4.0, "gbw_mhz": 10.0}
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("two_blocks", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-two_blocks = load_script()
+two_blocks = study_script.load(SCRIPT, "two_blocks")
 
 
 def entries(**rows):
