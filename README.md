@@ -954,7 +954,7 @@ row and on the pending rows of that time), with `-j 8` in 1 min 6 s, the check p
 | offset, against `vos` = -0.489 mV | | -0.489 mV | +0.000 mV |
 
 The SC step was 91.367 mV on the extracted block and 90.890 mV on the model, against
-0.7 x 130.5 mV = 91.35 mV by hand. The cards were chosen for typical and each row's worst corner, the
+the product 0.7 x 130.5 mV = 91.35 mV. The cards were chosen for typical and each row's worst corner, the
 rising slew rate's at ss_hot_low. The offset card stands at fs_cold_low, whose upper 3-sigma end
 (12.63 mV) is sign-off's worst, and not at ff_hot_high, whose lower end (-13.35 mV) is of greater
 magnitude. `make test` runs the check after the first block's.
