@@ -1,4 +1,5 @@
-* integrator OTA loop gain, unity feedback, Middlebrook double injection
+* integrator OTA loop gain, unity feedback with vinp on the own vcm pin as in use,
+* Middlebrook double injection
 .include $ROOT/build/integrator_ota/bias.spice
 vdd vdd 0 {vdd}
 
@@ -7,12 +8,8 @@ vdd vdd 0 {vdd}
 .nodeset v(vout)={vdd - 0.8} v(vcm)={vdd - 0.8}
 
 ib ibias 0 {ibias}
-xdut ref vfb vout vcm ibias vdd 0 integrator_ota
+xdut vcm vfb vout vcm ibias vdd 0 integrator_ota
 cl vout 0 {cload}
-
-* take the common mode from vcm, quiet above a nanohertz
-rcm vcm ref 1g
-ccm ref 0 1
 
 * break the loop at the output, the amplifier and load on vout, the feedback on vfb
 vinject vfb vout dc 0 ac 1
