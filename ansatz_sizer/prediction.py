@@ -9,6 +9,7 @@ import numpy as np
 
 from . import pdk_file
 from .lut import FINGER_WIDTH, corner_key
+from .pin import Pin
 from .requirement import FactorError, factors_path, read_factors
 
 # Kind, length and finger-count keys of each transistor
@@ -88,10 +89,14 @@ class Circuit:
     pin level and supply current at that corner."""
 
     def __init__(self, table, vdd, design, requirement, level, shift=0.0, fields=FIELDS, devices=None):
-        if len(level) != 2 or not all(math.isfinite(value) for value in level):
-            raise PredictionError(f"the reference level must be a finite (vcm, current) pair, not {level!r}")
+        # The pin's admittance, which only the loop needs, may be left out
+        if len(level) not in (2, 3) or not all(math.isfinite(value) for value in level[:2]) or (
+                len(level) == 3 and not isinstance(level[2], Pin)):
+            raise PredictionError(f"the reference level must be a finite (vcm, current) pair, with the pin's "
+                                  f"admittance or without, not {level!r}")
         self.table, self.vdd, self.design, self.requirement = table, vdd, design, requirement
-        self.level = level
+        self.level = level[:2]
+        self.pin = level[2] if len(level) == 3 else None
         self.mim = 1.0
         self.fields = fields
         self.devices = devices or {name: table.device(kind, design[length], design[count])
@@ -218,8 +223,16 @@ class Circuit:
         out = self.requirement.cload + op["M6"]["capbd"] + op["M7"]["capbd"] + op["M7"]["cgdo"] + wiring["vout"]
         return {"x": x, "mir": mir, "out": out}
 
+    def pin_admittance(self, frequencies):
+        """The reference pin's admittance, which the loop sees because vinp is on the pin in use."""
+        if self.pin is None:
+            raise PredictionError("the loop needs the reference pin's admittance, and the level came without it")
+        return self.pin.admittance(frequencies)
+
     def analytic_loop(self):
-        """Unity-gain frequency and phase margin from the two-pole model with zero and doublet."""
+        """Unity-gain frequency and phase margin from the two-pole model with zero and doublet. The pin, on
+        which vinp hangs in use, is left to the nodal loop, because its small effect on the crossover and
+        the phase there has either sign (a lag at one block's crossover, a lead at the other's)."""
         op, caps, miller = self.op, self.capacitances(), self.miller()
         gm1, gm6, gm3 = op["M2"]["gm"], op["M6"]["gm"], op["M3"]["gm"]
         pole2 = gm6 * miller / (caps["x"] * caps["out"] + miller * (caps["x"] + caps["out"]))
@@ -235,7 +248,8 @@ class Circuit:
         return unity / (2 * math.pi), phase
 
     def transfer(self, mode, frequencies=FREQUENCIES):
-        """Open-loop response by nodal analysis: 'ac' drives vinp, 'loop' drives vinn with its load on vout."""
+        """Open-loop response by nodal analysis: 'ac' drives vinp; 'loop' drives vinn with its load on vout and
+        vinp on the reference's pin, as in use, and 'quiet_loop' the same with vinp on a quiet reference."""
         op, wiring = self.op, self.requirement.wiring
         count = np.size(self.design["ibias"])
         nodes = {"tail": 0, "mir": 1, "x": 2, "out": 3, "vinp": 4, "vinn": 5, "ground": None}
@@ -290,7 +304,13 @@ class Circuit:
         capacitor("mir", "ground", wiring["mir"])
         capacitor("tail", "ground", wiring["tail"])
         capacitor("out", "ground", wiring["vout"] + self.requirement.cload)
-        if mode == "loop":
+        omega = 2 * math.pi * np.asarray(frequencies)
+        if mode in ("loop", "quiet_loop"):
+            # On the reference's pin, vinp is solved for too, with the pin's admittance to ground
+            if mode == "loop":
+                pin, solved = self.pin_admittance(np.asarray(frequencies)), 5
+            else:
+                pin, solved = np.zeros(len(omega)), 4
             # Drive the gate of M1 and load the output with its gate charge, as the closed loop does
             values = op["M1"]
             tail, mir, out = nodes["tail"], nodes["mir"], nodes["out"]
@@ -301,14 +321,15 @@ class Circuit:
             capacitor("out", "mir", values["cgdo"])
             driven = nodes["vinn"]
         elif mode == "ac":
+            pin, solved = np.zeros(len(omega)), 4
             driven = nodes["vinp"]
         else:
             raise ValueError(f"unknown mode {mode!r}")
 
-        omega = 2 * math.pi * np.asarray(frequencies)
         admittance = conductance[:, None] + 1j * omega[None, :, None, None] * capacitance[:, None]
-        inner = admittance[:, :, :4, :4]
-        drive = -admittance[:, :, :4, driven]
+        admittance[:, :, nodes["vinp"], nodes["vinp"]] += pin[None, :]
+        inner = admittance[:, :, :solved, :solved]
+        drive = -admittance[:, :, :solved, driven]
         solution = np.linalg.solve(inner, drive[..., None])[..., 0]
         response = solution[:, :, nodes["out"]]
         return response if mode == "ac" else -response
@@ -389,8 +410,10 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True, 
     """Predicted figures of each candidate at each corner, arrays of shape (corners, candidates), with the
     reference's (vcm, current) at each corner. With mim, the Miller capacitor takes its high corner for
     the unity-gain frequency and the slew rates and its low corner for the phase margin, because no
-    locked corner sets the MIM and any of them can meet either; without, it stays at nom. With
-    offset_factors True, the random offset takes the factor measured on the schematic for the corner's
+    locked corner sets the MIM and any of them can meet either; without, it stays at nom. The exact phase
+    margin is the lesser of the loop's with vinp on the reference's pin, given with each level at the MIM's
+    low corner, and with vinp on a quiet reference, because the block must hold it either way; the analytic screen judges only
+    the quiet loop and leaves the pin to the exact check. With offset_factors True, the random offset takes the factor measured on the schematic for the corner's
     process; a mapping of process to factor stands in for the committed file, and False leaves it out."""
     if len(levels) != len(corners):
         raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
@@ -437,7 +460,8 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True, 
             unity, _ = crossing(FREQUENCIES, circuit.transfer("ac"))
             circuit.mim = low
             _, angle = crossing(FREQUENCIES, circuit.transfer("loop"))
-            margin = 180 + angle
+            _, quiet = crossing(FREQUENCIES, circuit.transfer("quiet_loop"))
+            margin = 180 + np.minimum(angle, quiet)
         else:
             unity, _ = circuit.analytic_loop()
             circuit.mim = low

@@ -2,10 +2,13 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
+from . import pdk_file
 from .netlist import capacitor_line, mosfet_line
+from .pin import PIN_FREQUENCIES, PIN_SWEEP, Pin, PinError
 from .spice import SpiceError, header, run_many, spice_number
 from .topology import REFERENCE_CAPACITORS, REFERENCE_MOSFETS
 
@@ -35,6 +38,9 @@ CAPACITORS = {
     "CP": (15.0, 15.0, 1),
 }
 
+# The kit's MIM parameters at their low corner
+MIM_LOW = Path("sky130A", "libs.tech", "combined", "continuous", "parameters_cap_low.spice")
+
 # Level candidates, enumerated in this order: MLN length, then MLP fingers
 DIODE_LENGTHS = (4.0, 6.0, 8.0, 10.0, 12.0, 16.0)
 REPLICA_FINGERS = (7, 10, 14, 20)
@@ -47,10 +53,27 @@ class ReferenceError(Exception):
 
 @dataclass(frozen=True)
 class Levels:
-    """Pin level and supply current of every candidate at every corner, arrays of shape (corners, candidates)."""
+    """Pin level and supply current of every candidate at every corner, arrays of shape (corners, candidates),
+    and the pin's conductance and capacitance, of shape (corners, candidates, points)."""
     candidates: tuple
     vcm: np.ndarray
     idd: np.ndarray
+    pin_g: np.ndarray
+    pin_c: np.ndarray
+
+    def pin(self, corner, candidate):
+        try:
+            return Pin(tuple(float(value) for value in self.pin_g[corner, candidate]),
+                       tuple(float(value) for value in self.pin_c[corner, candidate]))
+        except PinError as error:
+            raise ReferenceError(str(error)) from error
+
+
+def mim_low():
+    try:
+        return pdk_file(MIM_LOW)
+    except FileNotFoundError as error:
+        raise SpiceError(f"the MIM's low corner cannot be found: {error}") from error
 
 
 def candidates():
@@ -70,10 +93,13 @@ def device_line(name, model, nodes, l, w, nf):
     return mosfet_line(name, nodes, model, l, round(w * nf, 6), nf)
 
 
-def deck(corner, options, bias, ibias):
+def deck(corner, options, bias, ibias, bda=0.0):
     """Every level candidate at one corner, each copy on a supply source of its own, and the shared bias
-    diodes on another, so that each idd is that copy's own current."""
-    lines = [f"* vcm reference candidates at {corner.name}", header(corner).rstrip(),
+    diodes on another, so that each idd is that copy's own current. bda is the wiring allowance on the
+    sink's gate in F, which the pin's admittance depends on and no level does."""
+    # The MIM capacitors at their low corner, where the prediction judges the phase margin that the pin's
+    # admittance bears on; no MIM sets a DC level
+    lines = [f"* vcm reference candidates at {corner.name}", header(corner).rstrip(), f".include {mim_low()}",
              "vbias vddb 0 {vdd}", f"ib ibias 0 {spice_number(ibias)}"]
 
     # Put the bias devices on their own supply
@@ -97,20 +123,49 @@ def deck(corner, options, bias, ibias):
             lines += [capacitor_line(f"{name}{unit}_{index}", nodes, model, w, l) for unit in range(1, units + 1)]
         control += [f"let vcm_{index} = v(vcm{index})", f"let idd_{index} = -i(vdd{index}) * 1e6",
                     f"print vcm_{index} idd_{index}"]
+        lines.append(f"ipin{index} 0 vcm{index} dc 0 ac 1")
+        if bda:
+            lines.append(f"cbda{index} bda{index} 0 {spice_number(bda)}")
+
+    # Drive 1 A into every pin at once; the copies share only the bias diodes' low-impedance nodes
+    control += [PIN_SWEEP]
+    control += [f"let pin_f_{point} = real(frequency[{point}])" for point in range(len(PIN_FREQUENCIES))]
+    control += ["print " + " ".join(f"pin_f_{point}" for point in range(len(PIN_FREQUENCIES)))]
+    for index in range(len(options)):
+        control.append(f"let ypin{index} = 1 / v(vcm{index})")
+        for point in range(len(PIN_FREQUENCIES)):
+            control += [f"let pin_g_{index}_{point} = real(ypin{index}[{point}])",
+                        f"let pin_c_{index}_{point} = imag(ypin{index}[{point}]) / (2 * pi * pin_f_{point}) * 1e15"]
+        control.append("print " + " ".join(f"pin_g_{index}_{point} pin_c_{index}_{point}"
+                                           for point in range(len(PIN_FREQUENCIES))))
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def simulate(corners, bias, ibias, parallel=None):
-    """Operating point of every level candidate at every corner."""
+def simulate(corners, bias, ibias, parallel=None, bda=0.0):
+    """Operating point and pin admittance of every level candidate at every corner, with bda F of wiring on
+    the sink's gate."""
+    if not (isinstance(bda, (int, float)) and not isinstance(bda, bool) and math.isfinite(bda) and bda >= 0):
+        raise ReferenceError(f"the wiring on bda must be a finite capacitance of 0 F or more, not {bda!r}")
     options = candidates()
+    points = range(len(PIN_FREQUENCIES))
     names = [f"{kind}_{index}" for index in range(len(options)) for kind in ("vcm", "idd")]
-    jobs = [(deck(corner, options, bias, ibias), f"reference_{corner.name}", names) for corner in corners]
+    names += [f"pin_f_{point}" for point in points]
+    names += [f"pin_{kind}_{index}_{point}" for index in range(len(options)) for point in points for kind in "gc"]
+    jobs = [(deck(corner, options, bias, ibias, bda), f"reference_{corner.name}", names) for corner in corners]
     results = run_many(jobs, parallel)
     vcm = np.array([[result.figures[f"vcm_{index}"] for index in range(len(options))] for result in results])
     idd = np.array([[result.figures[f"idd_{index}"] for index in range(len(options))] for result in results]) * 1e-6
     if not np.all(np.isfinite(vcm)) or not np.all(np.isfinite(idd)):
         raise SpiceError("a reference operating point is not a finite number")
-    return Levels(options, vcm, idd)
+    for result in results:
+        swept = [result.figures[f"pin_f_{point}"] for point in points]
+        if not np.allclose(swept, PIN_FREQUENCIES, rtol=1e-6):
+            raise SpiceError(f"the pin's AC sweep ran at {swept} Hz, not at {list(PIN_FREQUENCIES)}")
+    pin_g = np.array([[[result.figures[f"pin_g_{index}_{point}"] for point in points] for index in range(len(options))]
+                      for result in results])
+    pin_c = np.array([[[result.figures[f"pin_c_{index}_{point}"] for point in points] for index in range(len(options))]
+                      for result in results]) * 1e-15
+    return Levels(options, vcm, idd, pin_g, pin_c)
 
 
 def margins(vcm, windows):

@@ -23,7 +23,7 @@ KIND_NAMES = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8_lvt"}
 MIM_SIDE = 30.0
 
 MARGINS = ("gain", "unity_gain_bandwidth", "phase_margin_deg", "slew", "supply_current", "input_offset")
-WIRING = ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff")
+WIRING = ("x_ff", "x_to_vout_ff", "mir_ff", "tail_ff", "vout_ff", "bda_ff")
 # Rows the search may give up, the sizer's rows
 ROWS = ("gain", "gain_at_step_low", "gain_at_step_high", "unity_gain_bandwidth", "phase_margin", "slew_rise",
         "slew_fall", "supply_current", "input_offset")

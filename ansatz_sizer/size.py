@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD, ROOT, reference
+from .pin import PIN_FREQUENCIES
 from .lut import TABLES, TableError, corner_key, load_tables
 from .model.loop import ModelError
 from .model.search import LEAST, load_study, read_least
@@ -260,8 +261,8 @@ def bias_devices(design):
 
 
 def levels_of(sizing, corners):
-    """The committed reference level at each corner, for the prediction code."""
-    return [sizing.level(corner.name) for corner in corners]
+    """The committed reference level and pin admittance at each corner, for the prediction code."""
+    return [(*sizing.level(corner.name), sizing.pin(corner.name)) for corner in corners]
 
 
 def unique_rows(design, keys):
@@ -489,9 +490,13 @@ def sizing_text(candidate, requirement, unmet, reference_sizes, corners, levels,
               f"units = {int(values['cc_units'])}", ""]
     for name, (width, length, units) in reference.CAPACITORS.items():
         lines += [f"[capacitor.{name}]", f"w = {number(width)}", f"l = {number(length)}", f"units = {units}", ""]
-    lines.append("# The reference's pin level and supply current at each corner, from its own operating point")
-    for corner, (vcm, current) in zip(corners, levels):
-        lines += ["", f"[level.{corner.name}]", f"vcm_v = {vcm:.6f}", f"idd_ua = {current * 1e6:.6f}"]
+    lines += ["# The reference's pin level and supply current at each corner, from its own operating point, and the",
+              "# pin's conductance (uS) and capacitance (fF) to AC ground at " + ", ".join(
+                  f"{frequency / 1e6:.3g}" for frequency in PIN_FREQUENCIES) + " MHz"]
+    for corner, (vcm, current, pin) in zip(corners, levels):
+        lines += ["", f"[level.{corner.name}]", f"vcm_v = {vcm:.6f}", f"idd_ua = {current * 1e6:.6f}",
+                  "pin_g_us = [" + ", ".join(f"{value * 1e6:.6g}" for value in pin.conductance) + "]",
+                  "pin_c_ff = [" + ", ".join(f"{value * 1e15:.6g}" for value in pin.capacitance) + "]"]
     return "\n".join(lines) + "\n"
 
 
@@ -650,7 +655,7 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     # Simulate every level candidate of the reference once
     bias = bias_devices(shapes(requirement.grid))
     log(f"reference: {len(reference.candidates())} level candidates at {len(corners)} corners")
-    simulated = reference.simulate(corners, bias, requirement.grid.ibias, parallel)
+    simulated = reference.simulate(corners, bias, requirement.grid.ibias, parallel, requirement.wiring["bda"])
 
     # Size the amplifier with the default level, move the level to the middle of its windows, and size
     # again, until the level stays or the rounds run out. The round whose level keeps farthest inside
@@ -660,7 +665,8 @@ def size(requirement_path=REQUIREMENT, tables_dir=TABLES, out=SIZING, report=REP
     pick = options.index(reference.DEFAULT)
     rounds = []
     for round_number in range(1, REFERENCE_ROUNDS + 1):
-        levels = list(zip(simulated.vcm[:, pick], simulated.idd[:, pick]))
+        levels = list(zip(simulated.vcm[:, pick], simulated.idd[:, pick],
+                          [simulated.pin(index, pick) for index in range(len(corners))]))
         log(f"reference round {round_number}: level candidate {options[pick]}")
         candidate, figures, unmet, plan = search(tables, corners, requirement, row_limits, levels, log)
         windows = windows_of(tables, corners, candidate, requirement, levels)

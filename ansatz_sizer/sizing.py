@@ -1,11 +1,17 @@
 """Sizing file"""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .pin import PIN_FREQUENCIES, Pin, PinError
 from .requirement import CELL_NAME, KIT
 from .topology import CAPACITORS, MOSFETS
+
+
+# The pin's conductance in uS and capacitance in fF at each of PIN_FREQUENCIES
+PIN_KEYS = ("pin_g_us", "pin_c_ff")
 
 
 class SizingError(Exception):
@@ -59,8 +65,20 @@ class Sizing:
         """The reference's simulated (vcm in V, supply current in A) at a corner."""
         if corner not in self.levels:
             raise SizingError(f"{self.source}: no reference level for corner {corner!r}")
-        vcm, current = self.levels[corner]
+        vcm, current = self.levels[corner][:2]
         return vcm, current * 1e-6
+
+    def pin(self, corner):
+        """The reference pin's admittance at a corner, which the loop of the prediction sees through vinp."""
+        if corner not in self.levels:
+            raise SizingError(f"{self.source}: no reference level for corner {corner!r}")
+        if len(self.levels[corner]) < 4:
+            raise SizingError(f"{self.source}: no pin admittance for corner {corner!r}; size it again")
+        _, _, conductance, capacitance = self.levels[corner]
+        try:
+            return Pin(tuple(value * 1e-6 for value in conductance), tuple(value * 1e-15 for value in capacitance))
+        except PinError as error:
+            raise SizingError(f"{self.source}: level {corner}: {error}") from error
 
 
 def _number(table, key, where, integer=False):
@@ -132,9 +150,17 @@ def load(path):
     read = {}
     for corner, entry in levels.items():
         where = f"{path}: level {corner}"
-        if not isinstance(entry, dict) or set(entry) != {"vcm_v", "idd_ua"}:
-            raise SizingError(f"{where}: give exactly vcm_v and idd_ua")
+        # Sizings written before the sizer measured the pin's admittance carry only the level
+        if not isinstance(entry, dict) or set(entry) not in ({"vcm_v", "idd_ua"}, {"vcm_v", "idd_ua", *PIN_KEYS}):
+            raise SizingError(f"{where}: give vcm_v and idd_ua, and either both or neither of {' and '.join(PIN_KEYS)}")
         read[corner] = (_number(entry, "vcm_v", where), _number(entry, "idd_ua", where))
+        for key in PIN_KEYS if PIN_KEYS[0] in entry else ():
+            values = entry[key]
+            if not isinstance(values, list) or len(values) != len(PIN_FREQUENCIES) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                    for value in values):
+                raise SizingError(f"{where}: {key} must be a list of {len(PIN_FREQUENCIES)} finite numbers")
+            read[corner] += (tuple(float(value) for value in values),)
 
     # Sizings written before the sizer recorded the clock carry none, which only the netlist step needs
     clock = _number(block, "clock_mhz", f"{path}: [block]") if "clock_mhz" in block else None

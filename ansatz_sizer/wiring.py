@@ -17,6 +17,7 @@ ALLOWANCE = {
     "mir_ff": ("mir", None),
     "tail_ff": ("tail", None),
     "vout_ff": ("vout", "-x"),
+    "bda_ff": ("bda", None),
 }
 
 

@@ -22,13 +22,16 @@ margin_v = 0.05
 step_v = 0.1
 
 # Wiring from signoff extract of the first sizer output, the pair's gate coupling to the
-# mirror node counted on mir
+# mirror node counted on mir. bda, the gate of the reference's sink, which sets the vcm pin's
+# impedance that the loop sees through vinp, is from ansatz-sizer wiring on the RC-extracted
+# netlist of the sizing committed at 3f832b1 (32.0 fF)
 [wiring]
 x_ff = 80.0
 x_to_vout_ff = 35.0
 mir_ff = 68.0
 tail_ff = 345.0
 vout_ff = 95.0
+bda_ff = 32.0
 
 # Sizing grid, enumerated in a fixed order. The bias is held at the point an earlier, wider grid
 # chose, because the reference's pfet sources and nfet sink mirror M8 and M11. Lengths in um, each

@@ -25,13 +25,16 @@ step_v = 0.1
 
 # Wiring of this cell's own layout, measured with ansatz-sizer wiring on the RC-extracted netlist of
 # the sizing committed at 48dca22 (32.5, 30.3, 26.9, 56.6 and 46.2 fF), each raised by a fifth so that a
-# resized layout with longer wires stays inside it
+# resized layout with longer wires stays inside it. bda, the gate of the reference's sink, which sets
+# the vcm pin's impedance that the loop sees through vinp, is measured the same way on the sizing
+# committed at 779a5a0 (27.0 fF) and raised by a fifth
 [wiring]
 x_ff = 39.0
 x_to_vout_ff = 36.4
 mir_ff = 32.3
 tail_ff = 67.9
 vout_ff = 55.4
+bda_ff = 32.4
 
 # Sizing grid for 10 MHz and 4 V/us into 1 pF within 50 uA, from a hand estimate. A Miller
 # capacitor of 0.2 to 0.5 pF needs a pair gm of about 30 uS, so the tail takes 1.25 to 10 uA

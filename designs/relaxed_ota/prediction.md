@@ -4,49 +4,49 @@ Written by `ansatz-sizer size` from the gm/ID tables and `requirements/second_in
 
 | Row | Limit | Modulator least | Sizing goal | Predicted worst | Corner |
 |---|---|---|---|---|---|
-| gain | at least 50 | 41.00 | 50.83 | 60.66 | sf_cold_low |
-| gain_at_step_low | at least 50 | 41.00 | 50.83 | 54.23 | sf_cold_low |
-| gain_at_step_high | at least 50 | 41.00 | 50.83 | 62.82 | sf_cold_low |
-| unity_gain_bandwidth | at least 10 | 1.41 | 11.00 | 11.45 | ss_hot_low |
-| phase_margin | at least 55 | - | 55.00 | 56.68 | ss_hot_high |
-| slew_rise | at least 4 | 0.40 | 4.40 | 9.97 | fs_hot_low |
-| slew_fall | at least 4 | 0.40 | 4.40 | 9.97 | fs_hot_low |
-| supply_current | at most 50 | - | 50.00 | 48.25 | fs_hot_high |
-| input_offset | at most 15 | - | 12.50 | 12.17 | fs_cold_low |
-| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 127 mV | sf_cold_low |
+| gain | at least 50 | 41.00 | 50.83 | 61.06 | sf_cold_low |
+| gain_at_step_low | at least 50 | 41.00 | 50.83 | 54.94 | sf_cold_low |
+| gain_at_step_high | at least 50 | 41.00 | 50.83 | 63.13 | fs_hot_low |
+| unity_gain_bandwidth | at least 10 | 1.41 | 11.00 | 11.41 | ss_hot_low |
+| phase_margin | at least 55 | - | 55.00 | 55.05 | ss_hot_high |
+| slew_rise | at least 4 | 0.40 | 4.40 | 8.96 | fs_hot_low |
+| slew_fall | at least 4 | 0.40 | 4.40 | 8.96 | fs_hot_low |
+| supply_current | at most 50 | - | 50.00 | 46.24 | fs_hot_high |
+| input_offset | at most 15 | - | 15.00 | 13.68 | fs_cold_low |
+| headroom (VDS - VDSAT - margin) | at least 0 V | 0 | 132 mV | ss_hot_low |
 
-Margins spent, in the requirement's order: supply_current (0.1 to 0), phase_margin_deg (5 to 0), input_offset (0.4004 to 0.2002).
+Margins spent, in the requirement's order: supply_current (0.1 to 0), phase_margin_deg (5 to 0), input_offset (0.4004 to 0).
 Rows given up: none.
 
 Unmet rows: none.
 
-Corners with the least margin kept: fs_cold_low, fs_cold_high.
+Corners with the least margin kept: ss_hot_low, tt_hot_low.
 
 ## Every corner
 
 | Corner | Gain dB | Gain low dB | Gain high dB | UGBW MHz | PM deg | SR rise | SR fall | IDD uA | Offset mV | Sigma mV | Headroom mV | vcm V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 64.18 | 62.18 | 65.23 | 13.28 | 59.55 | 10.95 | 10.95 | 45.43 | 11.28 | 3.73 | 309 | 0.520 |
-| tt_cold_low | 62.92 | 60.27 | 64.21 | 14.78 | 60.63 | 10.91 | 10.91 | 44.36 | 11.63 | 3.74 | 197 | 0.394 |
-| tt_cold_high | 63.20 | 60.71 | 64.47 | 15.20 | 60.45 | 11.26 | 11.26 | 45.89 | 11.57 | 3.73 | 286 | 0.403 |
-| tt_hot_low | 64.46 | 63.07 | 64.91 | 11.49 | 57.20 | 10.42 | 10.42 | 45.37 | 11.44 | 3.69 | 157 | 0.678 |
-| tt_hot_high | 65.00 | 63.52 | 65.80 | 11.79 | 56.99 | 10.72 | 10.72 | 46.62 | 11.46 | 3.69 | 299 | 0.688 |
-| ss_cold_low | 62.61 | 59.38 | 64.10 | 14.76 | 60.33 | 10.80 | 10.80 | 43.93 | 11.90 | 3.71 | 176 | 0.335 |
-| ss_cold_high | 62.93 | 59.94 | 64.37 | 15.22 | 60.10 | 11.18 | 11.18 | 45.52 | 11.83 | 3.70 | 246 | 0.344 |
-| ss_hot_low | 64.76 | 63.24 | 65.38 | 11.45 | 56.96 | 10.30 | 10.30 | 44.79 | 11.04 | 3.67 | 131 | 0.624 |
-| ss_hot_high | 65.21 | 63.67 | 66.05 | 11.78 | 56.68 | 10.63 | 10.63 | 46.08 | 11.06 | 3.66 | 333 | 0.634 |
-| ff_cold_low | 63.08 | 60.74 | 64.23 | 14.74 | 61.02 | 11.01 | 11.01 | 44.79 | 11.36 | 3.77 | 218 | 0.454 |
-| ff_cold_high | 63.32 | 61.07 | 64.48 | 15.12 | 60.88 | 11.33 | 11.33 | 46.27 | 11.33 | 3.77 | 289 | 0.463 |
-| ff_hot_low | 63.98 | 62.61 | 64.23 | 11.58 | 57.51 | 10.61 | 10.61 | 46.28 | 11.85 | 3.71 | 188 | 0.725 |
-| ff_hot_high | 64.66 | 63.16 | 65.45 | 11.84 | 57.36 | 10.87 | 10.87 | 47.52 | 11.87 | 3.71 | 265 | 0.735 |
-| sf_cold_low | 60.66 | 54.23 | 62.82 | 14.88 | 60.80 | 10.85 | 10.85 | 44.13 | 11.23 | 3.73 | 127 | 0.225 |
-| sf_cold_high | 61.01 | 55.27 | 63.07 | 15.31 | 60.61 | 11.19 | 11.19 | 45.72 | 11.19 | 3.72 | 136 | 0.234 |
-| sf_hot_low | 63.88 | 62.26 | 64.73 | 11.62 | 57.06 | 10.38 | 10.38 | 44.98 | 11.76 | 3.69 | 196 | 0.511 |
-| sf_hot_high | 64.17 | 62.57 | 65.10 | 11.90 | 56.88 | 10.65 | 10.65 | 46.20 | 11.76 | 3.68 | 255 | 0.520 |
-| fs_cold_low | 63.71 | 61.08 | 64.86 | 14.41 | 60.95 | 10.95 | 10.95 | 44.60 | 12.17 | 3.78 | 155 | 0.569 |
-| fs_cold_high | 64.04 | 61.54 | 65.24 | 14.82 | 60.74 | 11.31 | 11.31 | 46.10 | 12.11 | 3.78 | 259 | 0.578 |
-| fs_hot_low | 63.67 | 62.23 | 63.04 | 11.49 | 57.62 | 9.97 | 9.97 | 46.86 | 11.18 | 3.72 | 136 | 0.825 |
-| fs_hot_high | 65.07 | 63.14 | 65.93 | 11.81 | 57.38 | 10.32 | 10.32 | 48.25 | 11.20 | 3.72 | 296 | 0.836 |
+| typical | 64.65 | 62.39 | 65.79 | 13.30 | 58.01 | 10.62 | 10.62 | 43.53 | 12.64 | 4.20 | 293 | 0.536 |
+| tt_cold_low | 63.29 | 60.36 | 64.67 | 14.70 | 59.42 | 10.55 | 10.55 | 42.51 | 13.10 | 4.24 | 198 | 0.409 |
+| tt_cold_high | 63.58 | 60.80 | 64.95 | 15.13 | 59.13 | 10.89 | 10.89 | 43.99 | 13.03 | 4.23 | 272 | 0.418 |
+| tt_hot_low | 64.87 | 63.25 | 65.35 | 11.48 | 55.61 | 10.13 | 10.13 | 43.45 | 12.83 | 4.16 | 159 | 0.696 |
+| tt_hot_high | 65.49 | 63.77 | 66.38 | 11.78 | 55.32 | 10.42 | 10.42 | 44.67 | 12.83 | 4.15 | 311 | 0.706 |
+| ss_cold_low | 62.96 | 59.49 | 64.54 | 14.64 | 59.20 | 10.44 | 10.44 | 42.10 | 13.26 | 4.18 | 176 | 0.349 |
+| ss_cold_high | 63.27 | 59.99 | 64.82 | 15.11 | 58.85 | 10.81 | 10.81 | 43.63 | 13.18 | 4.17 | 254 | 0.359 |
+| ss_hot_low | 65.18 | 63.44 | 65.85 | 11.41 | 55.42 | 10.00 | 10.00 | 42.90 | 12.35 | 4.11 | 132 | 0.643 |
+| ss_hot_high | 65.68 | 63.91 | 66.62 | 11.74 | 55.05 | 10.33 | 10.33 | 44.14 | 12.36 | 4.10 | 330 | 0.653 |
+| ff_cold_low | 63.47 | 60.84 | 64.71 | 14.71 | 59.71 | 10.66 | 10.66 | 42.91 | 12.95 | 4.31 | 219 | 0.469 |
+| ff_cold_high | 63.76 | 61.26 | 65.00 | 15.10 | 59.48 | 10.97 | 10.97 | 44.35 | 12.90 | 4.30 | 275 | 0.478 |
+| ff_hot_low | 64.36 | 62.74 | 64.62 | 11.60 | 55.82 | 10.33 | 10.33 | 44.33 | 13.34 | 4.22 | 194 | 0.740 |
+| ff_hot_high | 65.13 | 63.32 | 66.03 | 11.86 | 55.60 | 10.58 | 10.58 | 45.54 | 13.32 | 4.21 | 277 | 0.749 |
+| sf_cold_low | 61.06 | 54.94 | 63.27 | 14.75 | 59.71 | 10.49 | 10.49 | 42.30 | 12.62 | 4.20 | 136 | 0.239 |
+| sf_cold_high | 61.47 | 56.16 | 63.56 | 15.19 | 59.43 | 10.82 | 10.82 | 43.83 | 12.58 | 4.19 | 144 | 0.248 |
+| sf_hot_low | 64.36 | 62.57 | 65.27 | 11.56 | 55.60 | 10.07 | 10.07 | 43.09 | 13.06 | 4.13 | 197 | 0.530 |
+| sf_hot_high | 64.70 | 62.95 | 65.70 | 11.84 | 55.35 | 10.34 | 10.34 | 44.26 | 13.06 | 4.12 | 267 | 0.539 |
+| fs_cold_low | 64.12 | 61.20 | 65.34 | 14.43 | 59.53 | 10.60 | 10.60 | 42.73 | 13.68 | 4.31 | 156 | 0.584 |
+| fs_cold_high | 64.47 | 61.66 | 65.77 | 14.85 | 59.22 | 10.95 | 10.95 | 44.18 | 13.61 | 4.30 | 246 | 0.593 |
+| fs_hot_low | 63.77 | 61.83 | 63.13 | 11.54 | 55.82 | 8.96 | 8.96 | 44.89 | 12.63 | 4.21 | 146 | 0.836 |
+| fs_hot_high | 65.37 | 62.92 | 66.43 | 11.86 | 55.50 | 9.28 | 9.28 | 46.24 | 12.64 | 4.20 | 267 | 0.847 |
 
 ## Devices
 
@@ -56,15 +56,15 @@ Finger by finger, as `sizing.toml` gives them.
 |---|---|---|---|---|
 | M1 | pfet_01v8_lvt | 1 | 2 | 16 |
 | M2 | pfet_01v8_lvt | 1 | 2 | 16 |
-| M3 | nfet_01v8_lvt | 1.5 | 1 | 8 |
-| M4 | nfet_01v8_lvt | 1.5 | 1 | 8 |
-| M5 | pfet_01v8_lvt | 2 | 2 | 12 |
-| M6 | nfet_01v8_lvt | 0.35 | 1 | 52 |
+| M3 | nfet_01v8_lvt | 1.5 | 1 | 4 |
+| M4 | nfet_01v8_lvt | 1.5 | 1 | 4 |
+| M5 | pfet_01v8_lvt | 2 | 2 | 9 |
+| M6 | nfet_01v8_lvt | 0.35 | 1 | 32 |
 | M7 | pfet_01v8_lvt | 2 | 2 | 40 |
 | M8 | pfet_01v8_lvt | 2 | 2 | 4 |
 | M10 | pfet_01v8_lvt | 2 | 2 | 1 |
 | M11 | nfet_01v8_lvt | 1 | 1 | 1 |
-| CC | cap_mim_m3_1 | 16 by 16 | - | 1 unit |
+| CC | cap_mim_m3_1 | 14 by 14 | - | 1 unit |
 
 ## Input common-mode window
 
@@ -72,29 +72,29 @@ The input common mode at which every device that must be saturated keeps VDS - V
 
 | Corner | vcm V | Lowest V | Fails below | Highest V | Fails above |
 |---|---|---|---|---|---|
-| typical | 0.520 | 0.310 | M2 | 0.755 | M5 |
-| tt_cold_low | 0.394 | 0.219 | M2 | 0.499 | M5 |
-| tt_cold_high | 0.403 | 0.218 | M2 | 0.803 | M5 |
-| tt_hot_low | 0.678 | 0.443 | M1 | 0.738 | M5 |
-| tt_hot_high | 0.688 | 0.443 | M1 | 1.043 | M5 |
-| ss_cold_low | 0.335 | 0.205 | M6 | 0.415 | M5 |
-| ss_cold_high | 0.344 | 0.204 | M6 | 0.724 | M5 |
-| ss_hot_low | 0.624 | 0.384 | M2 | 0.659 | M5 |
-| ss_hot_high | 0.634 | 0.384 | M2 | 0.964 | M5 |
-| ff_cold_low | 0.454 | 0.274 | M2 | 0.579 | M5 |
-| ff_cold_high | 0.463 | 0.278 | M2 | 0.883 | M5 |
-| ff_hot_low | 0.725 | 0.510 | M1 | 0.820 | M5 |
-| ff_hot_high | 0.735 | 0.510 | M1 | 1.125 | M5 |
-| sf_cold_low | 0.225 | 0.200 | M6 | 0.370 | M5 |
-| sf_cold_high | 0.234 | 0.204 | M6 | 0.674 | M5 |
-| sf_hot_low | 0.511 | 0.256 | M1 | 0.611 | M5 |
-| sf_hot_high | 0.520 | 0.260 | M1 | 0.915 | M5 |
-| fs_cold_low | 0.569 | 0.419 | M2 | 0.629 | M5 |
-| fs_cold_high | 0.578 | 0.423 | M2 | 0.933 | M5 |
-| fs_hot_low | 0.825 | 0.640 | M2 | 0.865 | M5 |
-| fs_hot_high | 0.836 | 0.641 | M2 | 1.171 | M5 |
+| typical | 0.536 | 0.341 | M2 | 0.771 | M5 |
+| tt_cold_low | 0.409 | 0.249 | M2 | 0.514 | M5 |
+| tt_cold_high | 0.418 | 0.248 | M2 | 0.818 | M5 |
+| tt_hot_low | 0.696 | 0.481 | M1 | 0.761 | M5 |
+| tt_hot_high | 0.706 | 0.481 | M1 | 1.066 | M5 |
+| ss_cold_low | 0.349 | 0.209 | M6 | 0.429 | M5 |
+| ss_cold_high | 0.359 | 0.209 | M6 | 0.739 | M5 |
+| ss_hot_low | 0.643 | 0.418 | M2 | 0.678 | M5 |
+| ss_hot_high | 0.653 | 0.423 | M2 | 0.983 | M5 |
+| ff_cold_low | 0.469 | 0.304 | M2 | 0.594 | M5 |
+| ff_cold_high | 0.478 | 0.303 | M2 | 0.898 | M5 |
+| ff_hot_low | 0.740 | 0.550 | M1 | 0.840 | M5 |
+| ff_hot_high | 0.749 | 0.549 | M1 | 1.144 | M5 |
+| sf_cold_low | 0.239 | 0.209 | M6 | 0.384 | M5 |
+| sf_cold_high | 0.248 | 0.208 | M6 | 0.688 | M5 |
+| sf_hot_low | 0.530 | 0.295 | M1 | 0.635 | M5 |
+| sf_hot_high | 0.539 | 0.299 | M1 | 0.939 | M5 |
+| fs_cold_low | 0.584 | 0.449 | M2 | 0.644 | M5 |
+| fs_cold_high | 0.593 | 0.448 | M2 | 0.948 | M5 |
+| fs_hot_low | 0.836 | 0.676 | M2 | 0.886 | M5 |
+| fs_hot_high | 0.847 | 0.677 | M2 | 1.192 | M5 |
 
-One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.641 V, the least high end 0.370 V).
+One level for every corner would have to lie in the common window, which is empty (the highest low end is 0.677 V, the least high end 0.384 V).
 
 ## Fingers and the nf form at an extreme corner
 
@@ -102,8 +102,8 @@ At sf_cold_low, the drain current of each current source at the bias point of th
 
 | Device | Fingers | Finger by finger uA | nf form uA | Difference |
 |---|---|---|---|---|
-| M5 | 12 | 7.180 | 7.597 | +5.8% |
-| M7 | 40 | 25.618 | 27.107 | +5.8% |
+| M5 | 9 | 5.386 | 5.689 | +5.6% |
+| M7 | 40 | 25.589 | 27.077 | +5.8% |
 | M10 | 1 | 0.624 | 0.624 | +0.0% |
 
 ## Offset sigma factors
