@@ -125,10 +125,17 @@ def test_a_sweep_at_other_frequencies_is_refused(monkeypatch):
 
 
 def test_the_pin_against_the_block_netlist(tmp_path):
-    # Second simulation: the relaxed block's own netlist, vinp on a quiet reference so that only the
-    # reference hangs on the pin, driven by 1 A at the pin, against the sizing's pin at typical
+    # Second simulation: the relaxed block's own netlist with the requirement's wiring allowance on bda,
+    # vinp on a quiet reference so that only the reference hangs on the pin, driven by 1 A at the pin,
+    # against the sizing's pin at typical
     sizing = load(RELAXED)
     netlist.write(RELAXED, out_dir=tmp_path)
+    cell = tmp_path / "relaxed_ota.spice"
+    bda = load_requirement(SECOND).wiring["bda"]
+    text, count = re.subn(r"(?im)^(\.ends\b.*)$", lambda found: f"cbdaw bda vss {bda:.6g}\n{found[1]}",
+                          cell.read_text())
+    assert count == 1, "the netlist must hold one subcircuit"
+    cell.write_text(text)
     deck = "\n".join([
         "* relaxed block's pin admittance",
         header(TYPICAL).rstrip("\n"),
