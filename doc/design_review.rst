@@ -855,7 +855,7 @@ the plan's review apply to it as follows.
        capacitor on cap_mim_m3_1, so it has no nulling device and no Rz gm6 window to work.
      - ``designs/relaxed_ota/sizing.toml`` (no nulling device), and the phase margin of the plain
        capacitor in ``tests/test_size.py::test_prediction_of_the_second_cell_against_the_schematic``
-       and the verification at 21 corners (64.92 deg at ss_hot_high, ``designs/relaxed_ota/verification.md``).
+       and the verification at 21 corners (61.37 deg at ss_hot_high, ``designs/relaxed_ota/verification.md``).
    * - 11
      - The nulling device's own capacitance costs about 3 deg at the top of its window.
      - Not built, as in finding 10.
@@ -875,6 +875,10 @@ the plan's review apply to it as follows.
      - Single SQNDR points near the locked limits scatter by 2 to 4 dB.
      - As for the first block's table above.
      - ``tests/test_second_integrator.py::test_locked_limits_keep_92_db_over_gains_within_2_db``.
+   * - 14
+     - With vinp on the own vcm pin, 54.2 deg at ss_hot_high_cap_low.
+     - Loop benches drive vinp from the pin; the sizer's loop sees it; sized again.
+     - The phase_margin row, ``tests/test_pin.py``, fault ``pin_left_out_of_loop``.
 
 
 Review of the relaxed block's common mode

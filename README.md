@@ -146,7 +146,8 @@ capbd, capbs, the overlap capacitances, vth and vdsat, and the capacitance of MI
 `signoff/integrator_ota.toml` and the requirement `requirements/first_integrator.toml`. For every
 candidate of the requirement's fixed grid (its `[grid]` table) it solves the bias point at each corner and predicts every row: DC gain
 at vcm and at vcm plus and minus 0.1 V, unity-gain frequency and phase margin by nodal analysis
-with the full charge matrix of each transistor and the wiring allowance, both slew rates from the
+with the full charge matrix of each transistor and the wiring allowance (the phase margin the lesser
+of the loop with vinp on the reference's pin, as in use, and with vinp on a quiet reference), both slew rates from the
 pair's large-signal current at the 0.2 V step (the unity-gain frequency and the slew rates with the
 Miller capacitor at the kit's high MIM corner, the phase margin with it at the low corner), supply current, offset (the pair term
 sqrt(2) sw_mm_vth0 / sqrt(WL), the mirror term weighted by gm3/gm1, and the systematic offset) and
@@ -167,14 +168,17 @@ the lowest and highest vcm at which every device keeps its saturation margin at 
 The sizer sizes the common-mode reference in a step of its own before the amplifier.
 `ansatz_sizer/reference.py` simulates 24 level candidates (MLN from 4 um to 16 um long, MLP of 7 to
 20 fingers) with the fixed buffer and filter at each corner, one ngspice operating point a corner,
-and reads the pin's level and the reference's own supply current. The amplifier is then searched
+and reads the pin's level and the reference's own supply current, then drives 1 A into each pin in
+an AC run at five points a decade from 1 MHz to 100 MHz, with the MIM capacitors at their low corner
+and the wiring allowance `bda_ff` on the sink's gate, and reads the pin's admittance, which the
+loop sees through M2's gate charge because the tail follows the output. The amplifier is then searched
 with that level as its input common mode and that current added to its supply. The level candidate
 farthest inside every corner's window takes the next round, and the rounds stop when the level
 stays (at most three). The windows move with each round's sizing, so the level can swing between
 rounds, and the round whose level keeps the most margin inside its own sizing's windows is kept. The bias row of the grid is held at 2.5 uA into four fingers at L = 2 um,
-because the reference's sources mirror M8. The chosen level and current at each corner are written
-into `sizing.toml` as `[level.CORNER]` tables, which the prediction code and `ansatz-sizer verify`
-read.
+because the reference's sources mirror M8. The chosen level, current and pin admittance at each corner are
+written into `sizing.toml` as `[level.CORNER]` tables, which the prediction code and `ansatz-sizer
+verify` read.
 
 `ansatz-sizer verify` sizes, runs every deck bench of the sign-off configuration on the schematic
 at all 21 corners, and measures the offset from 30 mismatch copies of the block, six copies a deck
@@ -187,14 +191,16 @@ supply current less half the least tail current) of `signoff/integrator_ota.toml
 margin and fails on a missed row that is not pending.
 
 The wiring allowance of the requirement is the capacitance that extraction adds on x (to ground and
-to vout), mir, tail and vout. `ansatz-sizer wiring` sums it from the netlist of `signoff extract
+to vout), mir, tail and vout, and on bda, the gate of the reference's sink, whose wiring raises the
+pin's impedance. `ansatz-sizer wiring` sums it from the netlist of `signoff extract
 signoff/integrator_ota.toml` and prints it as a `[wiring]` table. On the matched layout it reads
 53.0 fF, 37.4 fF, 29.6 fF, 88.7 fF and 116.5 fF, against the requirement's 80, 35, 68, 345 and
 95 fF, which came from the first, wide layout. With the measured figures the prediction of the
 committed sizing lies within 0.3 deg and 1.1% of its extracted phase margin and unity-gain
 frequency, and the sizer would choose a sizing of about 4 uA less with 0.8 deg of predicted phase margin,
 so the requirement keeps the older, pessimistic figures (`studies/compensation/plain_miller/README.md`,
-attempt 5).
+attempt 5). Its bda allowance, 32.0 fF, is the tool's sum on the extracted netlist of the layout of
+3f832b1.
 
 `ansatz-sizer check-prediction` compares the predicted gm and gds of every transistor and the
 predicted unity-gain frequency at typical with the ngspice operating point and AC run of the
@@ -273,9 +279,9 @@ committed `designs/relaxed_ota/sizing.toml`, and its variant tests start from
 
 `make run` and `make views` lay out `relaxed_ota` from `designs/relaxed_ota/sizing.toml` with the same
 step, and `signoff/relaxed_ota.toml` names its GDS, LEF and RC extraction. The committed sizing takes
-placement variant 3 of 672 (the reference moved 1.5 um east) at 98.995 um by 71.010 um (LEF), an
-aspect ratio of 1.39 and 7030 um2. In the sign-off run of 779a5a0 (section "Figures after
-extraction") Magic and KLayout found no DRC violation, netgen matched every device and port, and the
+placement variant 10 of 672 (the reference moved 1 um down and 1.5 um east) at 103.155 um by
+72.010 um (LEF), an aspect ratio of 1.43 and 7428 um2. In the sign-off run on the tree of 84560f2
+(section "Figures after extraction") Magic and KLayout found no DRC violation, netgen matched every device and port, and the
 LEF check passed. `ansatz-sizer check-guard-ring --requirement requirements/second_integrator.toml`
 finds the pair and its tail in the n-tap ring on vdd and the mirror in the p-tap ring on vss, and
 `make test` runs it on both cells. The wiring of the first relaxed layout (48dca22), measured with
@@ -343,10 +349,11 @@ at its high corner and the phase margin with it at its low corner, at every corn
 `ss_hot_high_cap_low`), so every row is signed off there as well. The study itself was not run
 again on this block.
 
-The study takes the cell's configuration, and its run on the relaxed OTA's final sizing
+The study takes the cell's configuration, and its run on the relaxed OTA's sizing of 779a5a0
 (`.venv/bin/python studies/crossings/crossings.py --config signoff/relaxed_ota.toml -j 6`, commit
-82879b7, recorded in `studies/crossings/recorded_relaxed_ota.txt`) also ran the slew bench at the 48
-crossings. No crossing missed a row of the relaxed limits on either netlist. The least margins after
+82879b7, recorded in `studies/crossings/recorded_relaxed_ota.txt`, with the loop bench of that time,
+vinp on a quiet reference) also ran the slew bench at the 48 crossings. It was not run on the
+present sizing, which the sign-off judges at the two crossings of its configuration. No crossing missed a row of the relaxed limits on either netlist. The least margins after
 extraction were 11.57 MHz of UGBW at ss, 125 C, 1.35 V and 8.53 V/us of falling slew at sf, 125 C,
 1.35 V, both with the MIM high, and 56.62 deg of phase margin at ss, 125 C, 1.65 V with the MIM low.
 The run's own check against `signoff sim` found one slew rate 0.64 % apart, past its 0.02 V/us
@@ -363,13 +370,17 @@ fix. The schematic figures of the binding and step rows come from `ansatz-sizer 
 (`designs/integrator_ota/verification.md`, the 21 locked corners with the MIM at nom), those of
 noise, PSRR and vcm settling from `signoff sim signoff/integrator_ota.toml noise psrr vcm_load
 --schematic` at all 23 corners, and the predictions from `designs/integrator_ota/prediction.md`,
-which takes the MIM high for the bandwidth and slew and low for the phase margin.
+which takes the MIM high for the bandwidth and slew and low for the phase margin. The extracted phase
+margin is from `signoff run signoff/integrator_ota.toml -j 4` on the tree of 06b4892, whose loop bench
+drives vinp from the block's own vcm pin; every other extracted figure of that run equals the one in
+the table. The schematic phase margin and the shift table below were taken with vinp on a quiet
+reference; the predicted one is the lesser of both loops, here the quiet one.
 
 | Row | Limit | Predicted worst | Worst, schematic | Worst, extracted |
 |---|---|---|---|---|
 | gain | 60 dB or more | 61.1 dB (sf, -40 C, 1.35 V) | 61.1 dB (sf, -40 C, 1.35 V) | 61.1 dB (sf, -40 C, 1.35 V) |
 | unity-gain bandwidth | 20 MHz or more | 22.4 MHz (fs, 125 C, 1.35 V, MIM high) | 26.5 MHz (fs, 125 C, 1.35 V) | 22.3 MHz (fs, 125 C, 1.35 V, MIM high) |
-| phase margin | 55 deg or more | 56.3 deg (ss, 125 C, 1.65 V, MIM low) | 63.8 deg (ss, 125 C, 1.65 V) | 58.5 deg (ss, 125 C, 1.65 V, MIM low) |
+| phase margin | 55 deg or more | 56.3 deg (ss, 125 C, 1.65 V, MIM low) | 63.8 deg (ss, 125 C, 1.65 V) | 58.2 deg (ss, 125 C, 1.65 V, MIM low) |
 | slew rate, rise | 8 V/us or more | 21.0 V/us (fs, 125 C, 1.35 V, MIM high) | 18.9 V/us (ss, 125 C, 1.35 V) | 16.5 V/us (fs, 125 C, 1.35 V, MIM high) |
 | slew rate, fall | 8 V/us or more | 21.0 V/us (fs, 125 C, 1.35 V, MIM high) | 21.0 V/us (ss, 125 C, 1.35 V) | 18.5 V/us (fs, 125 C, 1.35 V, MIM high) |
 | supply current | 150 uA or less | 141.7 uA (fs, 125 C, 1.65 V) | 141.6 uA (fs, 125 C, 1.65 V) | 141.9 uA (fs, 125 C, 1.65 V) |
@@ -772,8 +783,8 @@ below), and `make test` signs it off after RC extraction beside the first block.
 The block carries its own common-mode reference on its `vcm` pin, a smaller copy of the first
 block's, and does not take the first integrator's pin. The choice was made on three grounds, which
 `studies/relaxed_vcm/README.md` sets out with its runs. The own reference's settling figure below is
-on the final sizing, and the other figures are on the study's provisional sizing, which has the same
-reference.
+on the sizing of 779a5a0, and the other figures are on the study's provisional sizing, which has the
+same reference.
 
 | Ground | First block's pin, shared | Own reference |
 |---|---|---|
@@ -848,52 +859,63 @@ The offset factors then alternated between sizings. Factors measured on a pair o
 near 0.96 and on a pair of 1 um near 1.02, and each set made the sizer choose the other pair. The
 prediction now takes a factor below 1 only for the pair and mirror it was measured on, and at least
 1 for every other candidate. With that rule the sizing and its own factors agreed after one more
-round: a pair of 16 fingers of 2 um by 1 um, a mirror of 8 fingers of 1 um by 1.5 um and factors of
-0.985 to 0.997. Offset keeps 0.2002 of its 0.4004 margin (the verification of the first sizing
-raised it from 0.3). The first block's sizing and prediction are unchanged by these rules
-(`ansatz-sizer size` with `--out` under `build/`, compared with the committed files).
+round.
+
+The loop bench drives vinp from the block's own vcm pin, and the prediction's loop sees that pin
+(section "Sizing"), with the allowance `bda_ff` of 32.4 fF on the sink's gate, the 27.0 fF that
+`ansatz-sizer wiring` sums on the extracted layout of 779a5a0 raised by a fifth like the other
+allowances. The committed sizing is the sizer's own under these rules: a pair of 16 fingers of 2 um
+by 1 um, a mirror of 4 fingers of 1 um by 1.5 um, a tail of 9 fingers, M6 of 32 fingers, a Miller
+capacitor of 14 um and the level candidate MLN 16 um with MLP of 14 fingers. The supply, phase and
+offset margins are spent whole, and the prediction gives 55.05 deg at ss_hot_high against 55 deg.
+Its offset factors, measured on that pair and mirror, are 0.941 to 0.948, and sizing again with them
+leaves the sizing as it is. The first block's sizing and prediction are unchanged by these rules
+(`ansatz-sizer size` with `--out` under `build/`, compared with the committed files), because on its
+pin the loop leads and the quiet loop gives the lesser margin.
 
 ### Figures after extraction
 
-The full verification ran once outside CI, `ansatz-sizer verify --requirement
-requirements/second_integrator.toml -j 7` at commit 015e271 with the sizing that 779a5a0 commits
-(`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each, in 6 min 22 s.
-The first round met every row. It ran before the swing and level rows existed. The sign-off column
-is `signoff run signoff/relaxed_ota.toml -j 8` at 779a5a0, in 8 min 30 s on 8 cores with a study of
-two ngspice runs beside it, and for the swing and level rows `signoff run signoff/relaxed_ota.toml
--j 7` on the tree of the commit that added them, with the same figures in every other row. It ran the kit's DRC
-in Magic and KLayout, netgen LVS, Magic RC extraction of the flattened cell and the benches on the
+The full verification ran outside CI, `ansatz-sizer verify --requirement
+requirements/second_integrator.toml -j 4` on the tree of f60a107 with the committed sizing
+(`designs/relaxed_ota/verification.md`), 21 corners with 30 mismatch samples each, beside another
+run of four ngspice jobs. The first round met every row; the verification runs no swing or level
+bench. The sign-off column is `signoff run signoff/relaxed_ota.toml -j 8` on the tree of 84560f2
+(report SHA-256 99a166c3), with the spec check in 4 min 27 s on 8 cores. It ran the kit's DRC in
+Magic and KLayout, netgen LVS, Magic RC extraction of the flattened cell and the benches on the
 extracted netlist at the 21 locked corners and the two MIM crossings, with 30 offset seeds a corner.
 
 | Row | Limit | Predicted worst | verify, schematic | signoff, extracted |
 |---|---|---|---|---|
-| gain | 50 dB or more | 60.66 dB (sf_cold_low) | 60.69 dB (sf_cold_low) | 60.70 dB (sf_cold_low) |
-| gain at vcm - 0.1 V | 50 dB or more | 54.23 dB (sf_cold_low) | 54.81 dB (sf_cold_low) | 54.85 dB (sf_cold_low) |
-| gain at vcm + 0.1 V | 50 dB or more | 62.82 dB (sf_cold_low) | 62.79 dB (sf_cold_low) | 62.80 dB (sf_cold_low) |
-| unity-gain bandwidth | 10 MHz or more | 11.45 MHz (ss_hot_low) | 13.68 MHz (ss_hot_low) | 11.63 MHz (fs_hot_low_cap_high) |
-| phase margin | 55 deg or more | 56.68 deg (ss_hot_high) | 61.75 deg (ss_hot_high) | 56.62 deg (ss_hot_high_cap_low) |
-| slew rate, rise | 4 V/us or more | 9.97 V/us (fs_hot_low) | 9.89 V/us (ss_hot_low) | 9.05 V/us (ss_hot_low) |
-| slew rate, fall | 4 V/us or more | 9.97 V/us (fs_hot_low) | 9.67 V/us (ss_hot_low) | 9.18 V/us (fs_hot_low_cap_high) |
-| supply current | 50 uA or less | 48.25 uA (fs_hot_high) | 48.23 uA (fs_hot_high) | 48.29 uA (fs_hot_high) |
-| input offset, 3 sigma | 15 mV or less | 12.17 mV (fs_cold_low) | 11.08 mV (ff_hot_low) | 12.63 mV (fs_cold_low) |
-| gain, output at vcm - 0.18 V | 50 dB or more | not predicted | not run | 36.39 dB, missed (sf_cold_low) |
-| gain, output at vcm + 0.18 V | 50 dB or more | not predicted | not run | 59.39 dB (fs_hot_low_cap_high) |
-| sigma of the vcm level, 30 samples | 8.3 mV or less | not predicted | not run | 35.64 mV, missed (typical) |
-| vcm settling | 300 uV or less | not predicted | not run | 533.1 uV, missed (ss_hot_low) |
-| supply floor | 40.3 uA or more | - | 43.93 uA (ss_cold_low) | 44.02 uA (ss_cold_low) |
-| input noise at 10 kHz (stretch) | 100 nV/rtHz or less | not predicted | not run | 669.8 nV/rtHz, missed (ss_hot_high_cap_low) |
-| PSRR at 10 kHz (stretch) | 40 dB or more | not predicted | not run | 25.2 dB, missed (fs_hot_low_cap_high) |
-| area (stretch) | 8000 um2 or less | - | - | 7030 um2 |
+| gain | 50 dB or more | 61.06 dB (sf_cold_low) | 61.07 dB (sf_cold_low) | 61.09 dB (sf_cold_low) |
+| gain at vcm - 0.1 V | 50 dB or more | 54.94 dB (sf_cold_low) | 55.33 dB (sf_cold_low) | 55.36 dB (sf_cold_low) |
+| gain at vcm + 0.1 V | 50 dB or more | 63.13 dB (fs_hot_low) | 63.13 dB (fs_hot_low) | 63.08 dB (fs_hot_low_cap_high) |
+| unity-gain bandwidth | 10 MHz or more | 11.41 MHz (ss_hot_low) | 13.94 MHz (ss_hot_low) | 11.90 MHz (fs_hot_low_cap_high) |
+| phase margin | 55 deg or more | 55.05 deg (ss_hot_high) | 61.37 deg (ss_hot_high) | 55.17 deg (ss_hot_high_cap_low) |
+| slew rate, rise | 4 V/us or more | 8.96 V/us (fs_hot_low) | 9.98 V/us (ss_hot_low) | 9.12 V/us (sf_hot_low) |
+| slew rate, fall | 4 V/us or more | 8.96 V/us (fs_hot_low) | 9.93 V/us (ss_hot_low) | 9.13 V/us (fs_hot_low_cap_high) |
+| supply current | 50 uA or less | 46.24 uA (fs_hot_high) | 46.22 uA (fs_hot_high) | 46.29 uA (fs_hot_high) |
+| input offset, 3 sigma | 15 mV or less | 12.93 mV (fs_cold_low) | 10.67 mV (fs_cold_low) | 13.24 mV (fs_cold_low) |
+| gain, output at vcm - 0.18 V | 50 dB or more | not predicted | not run | 40.52 dB, missed (sf_cold_low) |
+| gain, output at vcm + 0.18 V | 50 dB or more | not predicted | not run | 58.87 dB (fs_hot_low_cap_high) |
+| sigma of the vcm level, 30 samples | 8.3 mV or less | not predicted | not run | 28.39 mV, missed (typical) |
+| vcm settling | 300 uV or less | not predicted | not run | 523.4 uV, missed (ss_hot_low) |
+| supply floor | 39.4 uA or more | - | 42.10 uA (ss_cold_low) | 42.19 uA (ss_cold_low) |
+| input noise at 10 kHz (stretch) | 100 nV/rtHz or less | not predicted | not run | 670.8 nV/rtHz, missed (ss_hot_high_cap_low) |
+| PSRR at 10 kHz (stretch) | 40 dB or more | not predicted | not run | 25.1 dB, missed (fs_hot_low_cap_high) |
+| area (stretch) | 8000 um2 or less | - | - | 7428 um2 |
 
-Every binding row holds after extraction. The prediction now carries the cell's own wiring, so the
-extracted phase margin lands on it (56.62 against 56.68 deg), where the first sizing's allowance left
-4 deg unspent. The stretch rows of noise and PSRR miss, as the first block's do, because their
-benches drive the input from the block's own vcm pin.
+Every binding row holds after extraction. The phase margin, with vinp on the block's own pin, lands
+0.12 deg above the prediction (55.17 against 55.05 deg), which carries the cell's own wiring and the
+pin's admittance with the bda allowance; the sizer spent the phase margin's whole 5 deg margin to keep
+the supply current under its limit, so 0.17 deg is all the row keeps. The stretch rows of noise and
+PSRR miss, as the first block's do, because their benches drive the input from the block's own vcm
+pin.
 
-The settling row misses after extraction, 533.1 uV against 300 uV at ss_hot_low with 122.4 uV on the
-schematic, and stands in `signoff/pending` with three attempts in its `out_of_reach` list.
-`studies/relaxed_vcm/extracted.py` (recorded in `studies/relaxed_vcm/recorded/extracted.txt`, at
-779a5a0) finds the cause. 100 fF on `bda`, the gate of the reference's class-AB sink MB6, takes
+The settling row misses after extraction, 523.4 uV against 300 uV at ss_hot_low with 124.8 uV on the
+schematic (`signoff sim signoff/relaxed_ota.toml vcm_load_second --schematic`), and stands in
+`signoff/pending` with three attempts in its `out_of_reach` list, made on the sizing of 779a5a0 and
+before. `studies/relaxed_vcm/extracted.py` (recorded in `studies/relaxed_vcm/recorded/extracted.txt`,
+at 779a5a0) finds the cause. 100 fF on `bda`, the gate of the reference's class-AB sink MB6, takes
 the schematic error from 122.4 to 1830.6 uV, while the same on `level`, `shift` or `ibf` adds at
 most 20 uV, and extraction puts about 28 fF of wiring on `bda`. More pin capacitance makes the error
 worse (593.7 uV with 0.45 pF more, 1393.4 uV with 2 pF), so the pin's recovery binds and not the
@@ -903,16 +925,17 @@ not help (587.7 to 829.5 uV).
 ### Faults planted on this design
 
 `signoff/relaxed_ota.toml` carries the first block's five faults as seven `[[fault]]` entries, each
-a patch on a copy rebuilt by `make views`, which now builds both cells. In the sign-off run above
-each was caught by value:
+a patch on a copy rebuilt by `make views`, which now builds both cells, and an eighth that leaves the
+pin out of the prediction's loop. In the sign-off run above each was caught by value:
 
 | Fault | Caught by | Value |
 |---|---|---|
-| doubled Miller capacitor | unity-gain bandwidth | 6.08 MHz at fs_hot_low_cap_high against 10 MHz |
-| via2 from the second-stage input to the output | gain, and LVS | -55.9 dB at sf_cold_high; x unmatched |
-| opened tail | supply floor, and LVS | 11.28 uA at ss_cold_low against 40.3 uA; tail and btail unmatched |
-| second via1 0.05 um from the first | KLayout DRC | via.2, 1 at (1, 49.88) |
+| doubled Miller capacitor | unity-gain bandwidth | 6.20 MHz at fs_hot_low_cap_high against 10 MHz |
+| via2 from the second-stage input to the output | gain, and LVS | -58.5 dB at sf_cold_high; x unmatched |
+| opened tail | supply floor, and LVS | 11.27 uA at ss_cold_low against 39.4 uA; tail and btail unmatched |
+| second via1 0.05 um from the first | KLayout DRC | via.2, 1 at (1, 50.88) |
 | nfet table in pfet sizing | `check-prediction --requirement requirements/second_integrator.toml` | prediction test failed |
+| vinp left out of the nodes the loop solves | `tests/test_pin.py::test_the_relaxed_loop_loses_phase_on_its_pin` | 1 failed |
 
 ### Hand-over views of the relaxed OTA
 
@@ -940,24 +963,23 @@ hold the corner's vcm. The SC step `benches/relaxed_ota/sc_step.sp` samples the 
 largest output in the sky130 loop (130.5 mV from vcm, `studies/relaxed_vcm/README.md`) on
 Cs2 = 0.7 pF and moves it into Ci2 = 1 pF (ki2 = 0.7).
 
-Run against the relaxed block's sign-off of 779a5a0 (signoff-40a3bda3, verdict FAIL on its settling
-row and on the pending rows of that time), with `-j 8` in 1 min 6 s, the check printed:
+Run against the relaxed block's sign-off on the tree of 84560f2 (signoff-99a166c3, verdict OPEN),
+with `-j 6` in 1 min 26 s, the check printed:
 
 | Figure | Block, extracted | Model | Difference |
 |---|---|---|---|
-| gain | 64.16 dB | 64.16 dB | 0.000 dB |
-| unity-gain frequency | 14.89 MHz | 14.90 MHz | +0.05% |
-| phase margin | 61.98 deg | 61.96 deg | -0.018 deg |
-| slew rate, rise | 9.796 V/us | 9.787 V/us | -0.09% |
-| slew rate, fall | 10.35 V/us | 10.33 V/us | -0.17% |
-| supply current | 45.51 uA | 45.51 uA | 0.00% |
-| offset, against `vos` = -0.489 mV | | -0.489 mV | +0.000 mV |
+| gain | 64.63 dB | 64.63 dB | 0.000 dB |
+| unity-gain frequency | 15.23 MHz | 15.24 MHz | +0.03% |
+| phase margin, vinp on the pin | 60.9 deg | 60.89 deg | -0.013 deg |
+| slew rate, rise | 9.918 V/us | 9.911 V/us | -0.07% |
+| slew rate, fall | 11.24 V/us | 11.2 V/us | -0.30% |
+| supply current | 43.61 uA | 43.61 uA | 0.00% |
+| offset, against its parameter | 0.6522 mV | 0.6518 mV | 0.000 mV |
 
-The SC step was 91.367 mV on the extracted block and 90.890 mV on the model, against
+The SC step was 91.346 mV on the extracted block and 91.697 mV on the model, against
 the product 0.7 x 130.5 mV = 91.35 mV. The cards were chosen for typical and each row's worst corner, the
-rising slew rate's at ss_hot_low. The offset card stands at fs_cold_low, whose upper 3-sigma end
-(12.63 mV) is sign-off's worst, and not at ff_hot_high, whose lower end (-13.35 mV) is of greater
-magnitude. `make test` runs the check after the first block's.
+rising slew rate's at sf_hot_low. The offset card stands at fs_cold_low, whose upper 3-sigma end
+(13.24 mV) is sign-off's worst. `make test` runs the check after the first block's.
 
 `designs/relaxed_ota/datasheet.md` is written by `ansatz-sizer datasheet --requirement
 requirements/second_integrator.toml` from the same run, with its plots in `build/datasheet/relaxed_ota/`
@@ -974,7 +996,7 @@ the committed one, as for the first block. A sampled row may give the sigma of i
 | Bench | Deck | Figures |
 |---|---|---|
 | ac | quasi-open loop, DC feedback through 1 GOhm and 1 F | gain_db, ugbw_mhz |
-| loop | unity feedback, Middlebrook double injection at the output | pm_deg |
+| loop | unity feedback with vinp on the block's own vcm pin, Middlebrook double injection at the output | pm_deg |
 | slew | unity feedback, 0.2 V step centred on vcm | sr_rise_vus, sr_fall_vus |
 | supply | unity feedback at vcm | idd_ua |
 | offset | unity feedback at vcm, one mismatch sample a run | vos_mv |
@@ -985,10 +1007,10 @@ the committed one, as for the first block. A sampled row may give the sigma of i
 | vcm_load_second | relaxed OTA only: two 0.7 pF capacitors, one shared with vcm on each clock edge | error_phase1_uv, error_phase2_uv, vcm_error_uv |
 | modulator | command: the ac and slew testbenches, then the numpy model | sqndr_db |
 
-The ac, loop, slew and swing testbenches take the DC level of vcm through a 1 GOhm and 1 F
-low-pass, so they judge the amplifier alone. The noise and psrr testbenches drive the input straight
-from vcm, because the modulator uses the same pin as its reference, so the reference's own noise and
-supply ripple count in those rows. The swing and vcm_load rows are the project's own, and
+The ac, slew and swing testbenches take the DC level of vcm through a 1 GOhm and 1 F low-pass, so
+they judge the amplifier alone. The loop, noise and psrr testbenches drive vinp straight from the
+block's own vcm pin, because the integrator uses the same pin as its reference: the pin's impedance
+is then in the loop, and the reference's own noise and supply ripple count in those rows. The swing and vcm_load rows are the project's own, and
 `doc/design_review.rst` explains why they exist. Every bench sets `.nodeset` on vout and vcm at
 VDD - 0.8 V, because the operating point of the RC-extracted netlist took over ten times as long
 through gmin stepping without it.
