@@ -535,10 +535,10 @@ Run it from the top of the repository with::
 
     .venv/bin/python studies/two_blocks/two_blocks.py [--first FOLDER] [--second FOLDER] [--first-datasheet FILE]
 
-This run gave 93.90 dB, the least of the seven at 1.019 V (``studies/two_blocks/recorded.txt``,
-generated, made at commit 4153eee with
+This run gave 94.39 dB, the least of the seven at 1 V (``studies/two_blocks/recorded.txt``,
+generated, made at commit 986c5ce with
 ``.venv/bin/python studies/two_blocks/two_blocks.py --first-datasheet designs/integrator_ota/datasheet.md``
-on 2026-12-25):
+on 2026-12-26):
 
 .. list-table::
    :header-rows: 1
@@ -551,16 +551,16 @@ on 2026-12-25):
    * - First, ``integrator_ota``
      - 61.072 dB (sf_cold_low)
      - 16.457 V/us, rise (fs_hot_low_cap_high)
-     - 22.347 MHz (fs_hot_low_cap_high)
-     - ``signoff run signoff/integrator_ota.toml`` of commit 9c6436d, from ``designs/integrator_ota/datasheet.md``
+     - 22.349 MHz (fs_hot_low_cap_high)
+     - ``signoff run signoff/integrator_ota.toml`` of commit 06b4892, from ``designs/integrator_ota/datasheet.md``
    * - Second, ``relaxed_ota``
-     - 60.704 dB (sf_cold_low)
-     - 9.0541 V/us, rise (ss_hot_low)
-     - 11.632 MHz (fs_hot_low_cap_high)
-     - ``signoff run signoff/relaxed_ota.toml -j 8`` of commit 779a5a0, the final sizing (report.json
-       SHA-256 40a3bda3, verdict FAIL), copied into ``build/signoff/relaxed_ota/``
+     - 61.091 dB (sf_cold_low)
+     - 9.124 V/us, rise (sf_hot_low)
+     - 11.897 MHz (fs_hot_low_cap_high)
+     - ``signoff run signoff/relaxed_ota.toml -j 8`` on the tree of 84560f2 (report.json SHA-256
+       99a166c3, verdict OPEN), in ``build/signoff/relaxed_ota/``
 
-The seven amplitudes gave 98.98, 97.81, 95.22, 94.86, 93.90, 98.43 and 94.86 dB. Each figure is the
+The seven amplitudes gave 98.63, 97.58, 95.26, 94.39, 95.20, 97.31 and 95.26 dB. Each figure is the
 worst of its own corner, so no corner holds all six at once and the point is more pessimistic than
 any corner of the two blocks.
 

@@ -118,12 +118,12 @@ writes the figures at the locked limits and against the issue's independent loop
 92.02 dB over gains within 2 dB of the limit. `doc/modulator.rst`, section "Second integrator", gives every figure and compares them with
 the independent loop.
 
-With both blocks at their worst figures after RC extraction, the loop keeps 93.90 dB, the least over
+With both blocks at their worst figures after RC extraction, the loop keeps 94.39 dB, the least over
 the amplitude set against the 92 dB stretch target (`studies/two_blocks/two_blocks.py
---first-datasheet designs/integrator_ota/datasheet.md` at commit 4153eee, recorded in
-`studies/two_blocks/recorded.txt`). The first op-amp stood at 61.072 dB, 16.457 V/us and 22.347 MHz
-from the sign-off of 9c6436d, and the second at 60.704 dB, 9.0541 V/us and 11.632 MHz from the
-sign-off of 779a5a0 (the final sizing). `doc/modulator.rst`, section "Both blocks' extracted figures", gives the runs.
+--first-datasheet designs/integrator_ota/datasheet.md` at commit 986c5ce, recorded in
+`studies/two_blocks/recorded.txt`). The first op-amp stood at 61.072 dB, 16.457 V/us and 22.349 MHz
+from the sign-off of 06b4892, and the second at 61.091 dB, 9.124 V/us and 11.897 MHz from the
+sign-off on the tree of 84560f2. `doc/modulator.rst`, section "Both blocks' extracted figures", gives the runs.
 
 ## Sizing
 
