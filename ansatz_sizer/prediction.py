@@ -411,10 +411,12 @@ def predict(tables, corners, design, requirement, levels, exact=True, mim=True, 
     reference's (vcm, current) at each corner. With mim, the Miller capacitor takes its high corner for
     the unity-gain frequency and the slew rates and its low corner for the phase margin, because no
     locked corner sets the MIM and any of them can meet either; without, it stays at nom. The exact phase
-    margin is the lesser of the loop's with vinp on the reference's pin, given with each level at the MIM's
-    low corner, and with vinp on a quiet reference, because the block must hold it either way; the analytic screen judges only
-    the quiet loop and leaves the pin to the exact check. With offset_factors True, the random offset takes the factor measured on the schematic for the corner's
-    process; a mapping of process to factor stands in for the committed file, and False leaves it out."""
+    margin is the lesser of the loop's with vinp on the reference's pin, whose admittance comes with each
+    level at the MIM's low corner, and with vinp on a quiet reference, because the block must hold it
+    either way. The analytic screen judges the quiet loop only and leaves the pin to the exact check.
+    With offset_factors True, the random offset takes the factor measured on the schematic for the
+    corner's process; a mapping of process to factor stands in for the committed file, and False leaves
+    it out."""
     if len(levels) != len(corners):
         raise PredictionError(f"{len(levels)} reference levels for {len(corners)} corners")
     geometry = None

@@ -19,9 +19,9 @@ EXPECTED_CARDS = {"typical": ["typical"], "sf_cold_low": ["gain"],
                   "fs_hot_low_cap_high": ["unity_gain_bandwidth", "slew_rise", "slew_fall"],
                   "ss_hot_high_cap_low": ["phase_margin"], "fs_hot_high": ["supply_current"],
                   "fs_cold_low": ["input_offset"]}
-# The relaxed run's slowest rising edge is at ss_hot_low, not at the high MIM crossing
+# The relaxed run's slowest rising edge is at sf_hot_low, not at the high MIM crossing
 SECOND_CARDS = {**{corner: rows for corner, rows in EXPECTED_CARDS.items() if corner != "fs_hot_low_cap_high"},
-                "fs_hot_low_cap_high": ["unity_gain_bandwidth", "slew_fall"], "ss_hot_low": ["slew_rise"]}
+                "fs_hot_low_cap_high": ["unity_gain_bandwidth", "slew_fall"], "sf_hot_low": ["slew_rise"]}
 
 
 @dataclass(frozen=True)
@@ -126,17 +126,21 @@ def test_worst_is_picked_in_both_orders(sense, expected):
 
 
 def test_worst_offset_is_the_end_nearest_the_limit_not_the_greatest_magnitude(tmp_path):
-    """The relaxed run's lower 3-sigma end at ff_hot_high (-13.35 mV) is of greater magnitude than the
-    upper end at fs_cold_low (12.63 mV), but sign-off judges a maximum-only row on its greatest value."""
+    """Sign-off judges a maximum-only row on its greatest value, so a lower 3-sigma end of greater
+    magnitude than the greatest upper end must not be taken."""
     run, _, values = fixture_run(tmp_path, BLOCKS["second"])
-    found = behavioural.entries(values, "input_offset")
-    least = min(found, key=lambda pair: pair[1])
-    print(f"greatest end {max(found, key=lambda pair: pair[1])}, least end {least}, report {run.figures['input_offset']}")
-    assert abs(least[1]) > run.figures["input_offset"]
-    for pairs in (found, list(reversed(found))):
-        corner, value = behavioural.worst(pairs, behavioural.ROWS["input_offset"][3])
-        assert corner == "fs_cold_low" and value == pytest.approx(run.figures["input_offset"], rel=1e-12)
     behavioural.check_run(values, run)
+    found = behavioural.entries(values, "input_offset")
+    greatest = max(found, key=lambda pair: pair[1])
+    least = min(found, key=lambda pair: pair[1])
+
+    # Push the least end past the greatest in magnitude
+    pushed = [(corner, -(greatest[1] + 1.0) if (corner, value) == least else value) for corner, value in found]
+    print(f"greatest end {greatest}, least end {least} pushed to {-(greatest[1] + 1.0):.4g}")
+    for pairs in (pushed, list(reversed(pushed))):
+        corner, value = behavioural.worst(pairs, behavioural.ROWS["input_offset"][3])
+        assert corner == greatest[0] == "fs_cold_low"
+        assert value == pytest.approx(run.figures["input_offset"], rel=1e-12)
 
 
 def test_worst_corner_of_a_row_in_both_orders(tmp_path, block):

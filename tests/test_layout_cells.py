@@ -206,8 +206,9 @@ def test_aspect_limit_is_inclusive(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
 def test_least_aspect_ratio_is_taken_when_none_is_short_enough(monkeypatch, order):
+    # Of the first 16 variants, five route the committed relaxed sizing, each at another aspect ratio
     sizing = load(RELAXED)
-    variants = layout.VARIANTS[:8]
+    variants = layout.VARIANTS[:16]
     ratios = {}
     for variant in variants:
         try:

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {integrator_ota in unity feedback: 2 pF load, loop broken at the output by Vinject and Iinject} -420 -340 0 0 0.4 0.4 {}
+T {integrator_ota in unity feedback: 2 pF load, vinp on the vcm pin, loop broken at the output by Vinject and Iinject} -420 -340 0 0 0.4 0.4 {}
 C {integrator_ota.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 -40 0 0 {name=p1 lab=vinp}
 C {lab_pin.sym} -100 -20 0 0 {name=p2 lab=vinn}
@@ -22,12 +22,9 @@ C {gnd.sym} -300 -170 0 0 {name=l2 lab=GND}
 C {isource.sym} -200 -200 0 0 {name=Ib value=\{ibias\}}
 C {lab_pin.sym} -200 -230 0 0 {name=p10 lab=ibias}
 C {gnd.sym} -200 -170 0 0 {name=l3 lab=GND}
-C {res.sym} 250 -200 0 0 {name=Rcm value=1G footprint=1206 device=resistor m=1}
+C {vsource.sym} 250 -200 0 0 {name=Vcm value=0 savecurrent=false}
 C {lab_pin.sym} 250 -230 0 0 {name=p11 lab=vcm}
 C {lab_pin.sym} 250 -170 0 0 {name=p12 lab=vinp}
-C {capa.sym} 350 -200 0 0 {name=Ccm m=1 value=1 footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 350 -230 0 0 {name=p13 lab=vinp}
-C {gnd.sym} 350 -170 0 0 {name=l4 lab=GND}
 C {vsource.sym} -300 200 0 0 {name=Vinject value="dc 0 ac 1" savecurrent=false}
 C {lab_pin.sym} -300 170 0 0 {name=p14 lab=vinn}
 C {lab_pin.sym} -300 230 0 0 {name=p15 lab=vout}

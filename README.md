@@ -547,7 +547,8 @@ To place the block in your own xschem testbench:
    the project does.
 
 `tests/cases/symbol/unity_ugf.sch` is such a testbench. It holds the supply, the bias source, a 2 pF
-load and the loop bench's Middlebrook injection at the output, with the same control block. Its
+load, vinp on the `vcm` pin through a 0 V source and the loop bench's Middlebrook injection at the
+output, with the same control block. Its
 `xschemrc` adds xschem's own devices and the folder named by `INTEGRATOR_OTA_SYMBOLS` to the library
 path. The schematic names no file, because the check puts the corner's `.lib`, `.temp` and
 `.param vdd` lines and both includes in front of xschem's netlist. `ansatz_sizer.symbol.check`
@@ -555,8 +556,8 @@ netlists it with `xschem -n -s -q -x -r --no_x` and an empty `HOME`, checks that
 lists the ports in order, runs it at typical beside the loop bench and requires the unity-gain
 frequency of the loop gain within 2% and the phase margin within 2 deg of the loop bench's. The phase is compared
 because a copy of the symbol with vinp and vinn exchanged keeps the crossing and turns the phase by
-180 deg. In the run of `tests/test_symbol.py` on the sizing of commit 7948fc6 both gave 30.85 MHz
-and 65.73 deg. The copies with vinp and vinn, or vout and vcm, exchanged fail, the first on its
+180 deg. In the run of `tests/test_symbol.py` on the sizing of 06b4892 both gave 29.03 MHz and
+64.36 deg. The copies with vinp and vinn, or vout and vcm, exchanged fail, the first on its
 instance line and phase margin, the second on its instance line and a loop that never crosses unity.
 
 ### Verilog-A model
