@@ -651,7 +651,7 @@ def condition_lines(sheet):
               "| Corner | Process | Supply V | Temperature C | Passives | vcm V | Reference current uA |",
               "|---|---|---|---|---|---|---|"]
     for corner in corners.values():
-        vcm, current = sizing.levels[base_corner(corner, corners).name][:2]
+        vcm, current = sizing.levels[base_corner(corner, corners).name]
         passive = f"{corner.res} res, {corner.cap} cap" if corner.cap else "typical"
         lines.append(f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} | {passive} | "
                      f"{vcm:.4f} | {current:.3f} |")

@@ -304,13 +304,7 @@ class Circuit:
         capacitor("mir", "ground", wiring["mir"])
         capacitor("tail", "ground", wiring["tail"])
         capacitor("out", "ground", wiring["vout"] + self.requirement.cload)
-        omega = 2 * math.pi * np.asarray(frequencies)
         if mode in ("loop", "quiet_loop"):
-            # On the reference's pin, vinp is solved for too, with the pin's admittance to ground
-            if mode == "loop":
-                pin, solved = self.pin_admittance(np.asarray(frequencies)), 5
-            else:
-                pin, solved = np.zeros(len(omega)), 4
             # Drive the gate of M1 and load the output with its gate charge, as the closed loop does
             values = op["M1"]
             tail, mir, out = nodes["tail"], nodes["mir"], nodes["out"]
@@ -321,13 +315,18 @@ class Circuit:
             capacitor("out", "mir", values["cgdo"])
             driven = nodes["vinn"]
         elif mode == "ac":
-            pin, solved = np.zeros(len(omega)), 4
             driven = nodes["vinp"]
         else:
             raise ValueError(f"unknown mode {mode!r}")
 
+        omega = 2 * math.pi * np.asarray(frequencies)
         admittance = conductance[:, None] + 1j * omega[None, :, None, None] * capacitance[:, None]
-        admittance[:, :, nodes["vinp"], nodes["vinp"]] += pin[None, :]
+
+        # On the reference's pin, vinp is solved for too, with the pin's admittance to ground
+        solved = 4
+        if mode == "loop":
+            admittance[:, :, nodes["vinp"], nodes["vinp"]] += self.pin_admittance(frequencies)[None, :]
+            solved = 5
         inner = admittance[:, :, :solved, :solved]
         drive = -admittance[:, :, :solved, driven]
         solution = np.linalg.solve(inner, drive[..., None])[..., 0]

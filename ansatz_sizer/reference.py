@@ -2,13 +2,13 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import pdk_file
 from .netlist import capacitor_line, mosfet_line
 from .pin import PIN_FREQUENCIES, PIN_SWEEP, Pin, PinError
+from .prediction import MIM_FILES
 from .spice import SpiceError, header, run_many, spice_number
 from .topology import REFERENCE_CAPACITORS, REFERENCE_MOSFETS
 
@@ -37,9 +37,6 @@ CAPACITORS = {
     "CFF": (4.0, 4.0, 1),
     "CP": (15.0, 15.0, 1),
 }
-
-# The kit's MIM parameters at their low corner
-MIM_LOW = Path("sky130A", "libs.tech", "combined", "continuous", "parameters_cap_low.spice")
 
 # Level candidates, enumerated in this order: MLN length, then MLP fingers
 DIODE_LENGTHS = (4.0, 6.0, 8.0, 10.0, 12.0, 16.0)
@@ -71,7 +68,7 @@ class Levels:
 
 def mim_low():
     try:
-        return pdk_file(MIM_LOW)
+        return pdk_file(MIM_FILES["low"])
     except FileNotFoundError as error:
         raise SpiceError(f"the MIM's low corner cannot be found: {error}") from error
 

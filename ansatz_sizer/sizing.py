@@ -1,6 +1,5 @@
 """Sizing file"""
 
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -53,6 +52,7 @@ class Sizing:
     levels: dict
     source: Path
     clock_mhz: float = None
+    pins: dict = None
 
     def device(self, name):
         """The transistor of this name."""
@@ -65,20 +65,16 @@ class Sizing:
         """The reference's simulated (vcm in V, supply current in A) at a corner."""
         if corner not in self.levels:
             raise SizingError(f"{self.source}: no reference level for corner {corner!r}")
-        vcm, current = self.levels[corner][:2]
+        vcm, current = self.levels[corner]
         return vcm, current * 1e-6
 
     def pin(self, corner):
         """The reference pin's admittance at a corner, which the loop of the prediction sees through vinp."""
         if corner not in self.levels:
             raise SizingError(f"{self.source}: no reference level for corner {corner!r}")
-        if len(self.levels[corner]) < 4:
+        if corner not in (self.pins or {}):
             raise SizingError(f"{self.source}: no pin admittance for corner {corner!r}; size it again")
-        _, _, conductance, capacitance = self.levels[corner]
-        try:
-            return Pin(tuple(value * 1e-6 for value in conductance), tuple(value * 1e-15 for value in capacitance))
-        except PinError as error:
-            raise SizingError(f"{self.source}: level {corner}: {error}") from error
+        return self.pins[corner]
 
 
 def _number(table, key, where, integer=False):
@@ -147,23 +143,29 @@ def load(path):
     levels = data.get("level")
     if not isinstance(levels, dict) or not levels:
         raise SizingError(f"{path}: missing [level.CORNER] tables of the reference")
-    read = {}
+    read, pins = {}, {}
     for corner, entry in levels.items():
         where = f"{path}: level {corner}"
         # Sizings written before the sizer measured the pin's admittance carry only the level
         if not isinstance(entry, dict) or set(entry) not in ({"vcm_v", "idd_ua"}, {"vcm_v", "idd_ua", *PIN_KEYS}):
             raise SizingError(f"{where}: give vcm_v and idd_ua, and either both or neither of {' and '.join(PIN_KEYS)}")
         read[corner] = (_number(entry, "vcm_v", where), _number(entry, "idd_ua", where))
-        for key in PIN_KEYS if PIN_KEYS[0] in entry else ():
+        if PIN_KEYS[0] not in entry:
+            continue
+        arrays = []
+        for key, scale in zip(PIN_KEYS, (1e-6, 1e-15)):
             values = entry[key]
-            if not isinstance(values, list) or len(values) != len(PIN_FREQUENCIES) or not all(
-                    isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-                    for value in values):
+            if not isinstance(values, list) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
                 raise SizingError(f"{where}: {key} must be a list of {len(PIN_FREQUENCIES)} finite numbers")
-            read[corner] += (tuple(float(value) for value in values),)
+            arrays.append(tuple(value * scale for value in values))
+        try:
+            pins[corner] = Pin(*arrays)
+        except PinError as error:
+            raise SizingError(f"{where}: {error}") from error
 
     # Sizings written before the sizer recorded the clock carry none, which only the netlist step needs
     clock = _number(block, "clock_mhz", f"{path}: [block]") if "clock_mhz" in block else None
     return Sizing(cell, kit, _number(block, "ibias_ua", f"{path}: [block]"),
                   _number(block, "cload_pf", f"{path}: [block]"),
-                  tuple(mosfets), tuple(caps), read, path, clock)
+                  tuple(mosfets), tuple(caps), read, path, clock, pins)

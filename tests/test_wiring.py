@@ -13,8 +13,8 @@ def test_the_small_case_against_its_sums():
     print("summing the small case")
     values = allowance(SMALL)
 
-    # Sum by hand: x to vout 20 + 10, x elsewhere 10 + 5, mir 5 + 7, tail 20 + 3, vout 50 + 5 besides x,
-    # bda 6 + 2
+    # Sums of the case's capacitors: x to vout 20 + 10, x elsewhere 10 + 5, mir 5 + 7, tail 20 + 3,
+    # vout 50 + 5 besides x, bda 6 + 2
     expected = {"x_ff": 15.0, "x_to_vout_ff": 30.0, "mir_ff": 12.0, "tail_ff": 23.0, "vout_ff": 55.0,
                 "bda_ff": 8.0}
     assert values == pytest.approx(expected, abs=1e-9)
